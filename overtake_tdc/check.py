@@ -1,0 +1,117 @@
+"""Hold every measured figure against spec/tdc.yaml (``make check`` / ``tdc-check``).
+
+Prints one table: row, block, corner, measured, limit, the brief's figure, margin, status.
+Exits 1 on any FAIL or missing figure, 2 if the table itself is refused.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+from . import results, spec as spec_mod
+
+
+@dataclass
+class Line:
+    row: str
+    block: str
+    corner: str
+    value: float | None
+    limit: str
+    brief: str
+    margin: float | None
+    status: str  # PASS / FAIL / MISSING
+    note: str = ""
+
+
+def _fmt(x: float | None) -> str:
+    if x is None:
+        return "-"
+    return f"{x:.4g}"
+
+
+def _worst(row: spec_mod.Row, values: list[float]) -> float:
+    lim = row.limit
+    if lim.compare in ("lt", "le"):
+        return max(values)
+    if lim.compare in ("gt", "ge"):
+        return min(values)
+    if lim.compare == "eq":
+        return max(values, key=lambda v: abs(v - lim.value))
+    return max(values, key=abs)
+
+
+def _judge(row, block, corner, value, note=""):
+    lim = row.limit
+    if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+        return Line(row.id, block, corner, None, lim.text(), row.brief_text, None, "MISSING",
+                    note or "no figure measured")
+    ok = lim.holds(value)
+    return Line(row.id, block, corner, float(value), lim.text(), row.brief_text, lim.margin(value),
+                "PASS" if ok else "FAIL", note)
+
+
+def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
+    if scope not in spec.scopes:
+        raise spec_mod.SpecError(f"{spec.path}: unknown scope {scope!r}; use one of {list(spec.scopes)}")
+    lines: list[Line] = []
+    for block in blocks or spec.blocks:
+        for row in spec.rows:
+            for c in spec.corners_for(row, scope):
+                fig = results.read(block, row.bench, c.name)
+                value = None if fig is None else fig.get(row.metric)
+                extra = ", ".join(f"{k}={_fmt(fig.get(k))}" for k in row.also_report) if fig else ""
+                lines.append(_judge(row, block, c.name, value, extra))
+            if not row.mismatch:
+                continue
+            for c in spec.mc_corners(scope):
+                mc = results.read(block, row.bench, c.name, mc=True)
+                label = f"MC {c.name}"
+                samples = (mc or {}).get("samples") or []
+                vals = [s.get(row.metric) for s in samples]
+                if not samples or any(not isinstance(v, (int, float)) for v in vals):
+                    lines.append(_judge(row, block, label, None, "no Monte Carlo figures"))
+                    continue
+                good = sum(row.limit.holds(v) for v in vals)
+                note = f"n={len(vals)}, yield {100 * good / len(vals):.0f}%, worst sample"
+                lines.append(_judge(row, block, label, _worst(row, vals), note))
+    return lines
+
+
+def render(lines: list[Line]) -> str:
+    head = ("row", "block", "corner", "measured", "limit", "brief", "margin", "status", "note")
+    rows = [head] + [(l.row, l.block, l.corner, _fmt(l.value), l.limit, l.brief, _fmt(l.margin),
+                      l.status, l.note) for l in lines]
+    widths = [max(len(r[i]) for r in rows) for i in range(len(head))]
+    out = ["  ".join(c.ljust(w) for c, w in zip(r, widths)).rstrip() for r in rows]
+    out.insert(1, "  ".join("-" * w for w in widths))
+    n_fail = sum(l.status != "PASS" for l in lines)
+    out.append(f"\n{len(lines)} figures: {len(lines) - n_fail} PASS, "
+               f"{sum(l.status == 'FAIL' for l in lines)} FAIL, "
+               f"{sum(l.status == 'MISSING' for l in lines)} MISSING")
+    return "\n".join(out)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--scope", default="ci", help="corner scope from the spec's 'scopes' (ci, full)")
+    ap.add_argument("--block", action="append", help="check only this block (repeatable)")
+    ap.add_argument("--spec", default=str(spec_mod.SPEC_PATH), help="specification table")
+    a = ap.parse_args(argv)
+    try:
+        sp = spec_mod.load(a.spec)
+        unknown = [b for b in a.block or [] if b not in sp.blocks]
+        if unknown:
+            raise spec_mod.SpecError(f"{sp.path}: unknown block(s) {unknown}; table has {list(sp.blocks)}")
+        lines = evaluate(sp, a.scope, a.block)
+    except spec_mod.SpecError as exc:
+        print(f"check refused: {exc}", file=sys.stderr)
+        return 2
+    print(render(lines))
+    return 0 if all(l.status == "PASS" for l in lines) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,250 @@
+"""Batch ngspice runner: one single-threaded ngspice process per job, ``nproc`` at a time.
+
+Each job runs in ``build/sim/<block>/<bench>/<corner>[/<point>]/`` with the kit's
+``.spiceinit`` beside the deck. Results are keyed by the content of the deck (and of the
+start-up file and ngspice version), so a changed deck always runs again and an unchanged
+one is taken from ``result.json``. A run that fails in any way raises ``SimError`` naming
+the deck and its log; it never yields a number.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from . import kit
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("TDC_BUILD", REPO / "build"))
+PARSER_VERSION = "1"  # bump when parsing changes, so cached results are not reused
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})\b")
+# Lines by which ngspice tells that the run is not to be trusted, even when it exits 0.
+_FATAL = [
+    re.compile(p, re.I)
+    for p in (
+        r"\berror\b",
+        r"timestep too small",
+        r"no convergence",
+        r"simulation\(s\) aborted",
+        r"is not a valid .* ignored",
+        r"\bfailed!",
+        r"could not find",
+        r"singular matrix",
+    )
+]
+
+
+class SimError(RuntimeError):
+    """One or more ngspice runs failed; the message names each deck and log."""
+
+
+@dataclass
+class Job:
+    block: str
+    bench: str
+    corner: str
+    deck: str
+    measures: tuple[str, ...] = ()
+    point: str = ""
+    files: tuple[str, ...] = ()   # files the deck writes (wrdata) that must exist afterwards
+    timeout_s: float = 3600.0
+
+    @property
+    def run_dir(self) -> Path:
+        d = BUILD / "sim" / self.block / self.bench / self.corner
+        return d / self.point if self.point else d
+
+    @property
+    def deck_path(self) -> Path:
+        return self.run_dir / "deck.cir"
+
+    @property
+    def log_path(self) -> Path:
+        return self.run_dir / "deck.log"
+
+    def key(self) -> str:
+        h = hashlib.sha256()
+        for part in (self.deck, kit.spiceinit().read_text(), ngspice_version(), PARSER_VERSION,
+                     ",".join(self.measures), ",".join(self.files)):
+            h.update(part.encode())
+            h.update(b"\0")
+        return h.hexdigest()
+
+
+@dataclass
+class Result:
+    job: Job
+    values: dict[str, float]
+    cpu_s: float
+    reused: bool
+    files: dict[str, Path] = field(default_factory=dict)
+
+    def __getitem__(self, name: str) -> float:
+        return self.values[name]
+
+
+@lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise kit.KitError("ngspice is not on PATH: install ngspice 45 (this project is measured with it)")
+    out = subprocess.run([exe, "-v"], capture_output=True, text=True, env=kit.tool_env()).stdout
+    m = re.search(r"ngspice-(\S+)", out)
+    return m.group(1) if m else out.strip()
+
+
+def parse_log(text: str) -> tuple[dict[str, float], list[str]]:
+    """Values printed as ``name = number`` and the lines that make the run untrustworthy."""
+    values: dict[str, float] = {}
+    problems: list[str] = []
+    for line in text.splitlines():
+        m = _VALUE_LINE.match(line)
+        if m:
+            values.setdefault(m.group(1).lower(), float(m.group(2)))
+        if any(p.search(line) for p in _FATAL):
+            problems.append(line.strip())
+    return values, problems
+
+
+def _check(job: Job, rc: int, log: str) -> dict[str, float]:
+    values, problems = parse_log(log)
+    missing = [m for m in job.measures if m.lower() not in values]
+    bad = [m for m in job.measures if m.lower() in values and not math.isfinite(values[m.lower()])]
+    absent = [f for f in job.files if not (job.run_dir / f).is_file()]
+    reasons = []
+    if rc != 0:
+        reasons.append(f"ngspice exited with {rc}")
+    reasons += problems[:5]
+    if missing:
+        reasons.append(f"measurement(s) not found in the log: {', '.join(missing)}")
+    if bad:
+        reasons.append(f"measurement(s) not finite: {', '.join(bad)}")
+    if absent:
+        reasons.append(f"output file(s) not written: {', '.join(absent)}")
+    if reasons:
+        raise SimError(f"{job.deck_path}: " + "; ".join(reasons) + f" (log: {job.log_path})")
+    return {m: values[m.lower()] for m in job.measures}
+
+
+def _execute(job: Job) -> tuple[int, float]:
+    """Run ngspice on the job's deck; return (exit code, CPU seconds of the child)."""
+    with open(job.log_path, "w") as log:
+        proc = subprocess.Popen(
+            ["ngspice", "-b", job.deck_path.name], cwd=job.run_dir, stdout=log,
+            stderr=subprocess.STDOUT, env=kit.tool_env(), start_new_session=True)
+        timer = threading.Timer(job.timeout_s, lambda: os.killpg(proc.pid, signal.SIGKILL))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    if proc.returncode < 0:
+        with open(job.log_path, "a") as log:
+            log.write(f"\nerror: killed by signal {-proc.returncode} (timeout {job.timeout_s} s?)\n")
+    return proc.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_one(job: Job) -> Result:
+    key = job.key()
+    res_path = job.run_dir / "result.json"
+    if res_path.is_file():
+        try:
+            cached = json.loads(res_path.read_text())
+        except json.JSONDecodeError:
+            cached = {}
+        if cached.get("key") == key and all((job.run_dir / f).is_file() for f in job.files):
+            return Result(job, cached["values"], cached["cpu_s"], True,
+                          {f: job.run_dir / f for f in job.files})
+    job.run_dir.mkdir(parents=True, exist_ok=True)
+    res_path.unlink(missing_ok=True)
+    for f in job.files:
+        (job.run_dir / f).unlink(missing_ok=True)
+    job.deck_path.write_text(job.deck)
+    shutil.copy(kit.spiceinit(), job.run_dir / ".spiceinit")
+    rc, cpu = _execute(job)
+    values = _check(job, rc, job.log_path.read_text(errors="replace"))
+    res_path.write_text(json.dumps({"key": key, "values": values, "cpu_s": cpu}, indent=1))
+    return Result(job, values, cpu, False, {f: job.run_dir / f for f in job.files})
+
+
+def workers_default() -> int:
+    env = os.environ.get("TDC_JOBS")
+    return max(1, int(env)) if env else (os.cpu_count() or 1)
+
+
+class _Progress:
+    """One line, rewritten in a terminal and printed every ~10% otherwise."""
+
+    def __init__(self, total: int, label: str, workers: int, enabled: bool):
+        self.total, self.label, self.workers = total, label, workers
+        self.enabled = enabled and total > 1
+        self.done = self.reused = 0
+        self.cpu = 0.0
+        self.t0 = time.monotonic()
+        self.tty = sys.stderr.isatty()
+        self._last_pct = -1
+
+    def update(self, r: Result | None):
+        self.done += 1
+        if r is not None:
+            self.reused += r.reused
+            self.cpu += 0 if r.reused else r.cpu_s
+        if not self.enabled:
+            return
+        elapsed = time.monotonic() - self.t0
+        left = elapsed / self.done * (self.total - self.done)
+        msg = (f"[{self.label}] {self.done}/{self.total} jobs ({self.reused} reused), "
+               f"{elapsed:.0f} s elapsed, ~{left:.0f} s left")
+        pct = 10 * self.done // self.total
+        if self.tty:
+            sys.stderr.write("\r" + msg + ("\n" if self.done == self.total else ""))
+            sys.stderr.flush()
+        elif pct != self._last_pct:
+            self._last_pct = pct
+            print(msg, file=sys.stderr, flush=True)
+
+
+def run(jobs: list[Job], workers: int | None = None, progress: bool = True) -> list[Result]:
+    """Run jobs in parallel and return their results in the order given.
+
+    Every job is run (or reused) even if some fail, so nothing already simulated is lost;
+    then all failures are raised together.
+    """
+    if not jobs:
+        return []
+    dirs = [j.run_dir for j in jobs]
+    if len(set(dirs)) != len(dirs):
+        raise ValueError("two jobs share a run folder: give each a distinct corner/point")
+    workers = workers or workers_default()
+    label = f"{jobs[0].block}/{jobs[0].bench}"
+    bar = _Progress(len(jobs), label, workers, progress)
+    results: list[Result | None] = [None] * len(jobs)
+    errors: list[str] = []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = {pool.submit(run_one, j): i for i, j in enumerate(jobs)}
+        for fut in as_completed(futs):
+            try:
+                results[futs[fut]] = fut.result()
+                bar.update(results[futs[fut]])
+            except Exception as exc:  # noqa: BLE001 - collected and re-raised below
+                errors.append(str(exc))
+                bar.update(None)
+    if errors:
+        more = f"\n... and {len(errors) - 10} more" if len(errors) > 10 else ""
+        raise SimError(f"{len(errors)} of {len(jobs)} runs failed:\n" + "\n".join(errors[:10]) + more)
+    return results  # type: ignore[return-value]

@@ -1,0 +1,151 @@
+"""The specification table (spec/tdc.yaml): loading and guarding it.
+
+The brief's rows are written here once more, as the reference the table is held to: a table
+that drops a brief row, misquotes the brief's figure, or moves a limit without a reason is
+refused before anything is checked against it.
+"""
+from __future__ import annotations
+
+import operator
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import kit
+
+REPO = Path(__file__).resolve().parent.parent
+SPEC_PATH = REPO / "spec" / "tdc.yaml"
+
+# id -> (brief's text, compare, value, unit): the figures of the developers' brief.
+BRIEF = {
+    "resolution": ("< 20 ps", "lt", 20, "ps"),
+    "inl": ("< 0.25 LSB", "lt", 0.25, "LSB"),
+    "dnl": ("< 0.25 LSB", "lt", 0.25, "LSB"),
+    "codes": ("16 codes, no missing code", "eq", 16, "codes"),
+    "jitter": ("reported", "report", None, "ps"),
+    "power": ("reported (at 100 MHz conversion rate)", "report", None, "uW"),
+}
+COMPARES = {"lt": operator.lt, "le": operator.le, "gt": operator.gt, "ge": operator.ge,
+            "eq": operator.eq}
+SYMBOL = {"lt": "<", "le": "<=", "gt": ">", "ge": ">=", "eq": "=", "report": "reported"}
+CORNER_CLASSES = ("typical", "extremes", "all")
+
+
+class SpecError(ValueError):
+    """The specification table is not acceptable; the message names the file and the row."""
+
+
+@dataclass(frozen=True)
+class Limit:
+    compare: str
+    value: float | None
+    unit: str
+
+    def text(self) -> str:
+        if self.compare == "report":
+            return "reported"
+        v = f"{self.value:g}"
+        return f"{SYMBOL[self.compare]} {v} {self.unit}"
+
+    def holds(self, x: float) -> bool:
+        if self.compare == "report":
+            return x == x and abs(x) != float("inf")
+        return COMPARES[self.compare](x, self.value)
+
+    def margin(self, x: float) -> float | None:
+        """Distance to the limit in the passing direction (negative = failing)."""
+        if self.compare in ("lt", "le"):
+            return self.value - x
+        if self.compare in ("gt", "ge"):
+            return x - self.value
+        if self.compare == "eq":
+            return -abs(x - self.value)
+        return None
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    title: str
+    brief_text: str
+    limit: Limit
+    reason: str | None
+    metric: str
+    bench: str
+    definition: str
+    corners: str
+    mismatch: bool
+    also_report: tuple[str, ...]
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: Path
+    blocks: tuple[str, ...]
+    rows: tuple[Row, ...]
+    scopes: dict
+
+    def corners_for(self, row: Row, scope: str) -> tuple[kit.Corner, ...]:
+        return kit.corners(self.scopes[scope][row.corners])
+
+    def mc_corners(self, scope: str) -> tuple[kit.Corner, ...]:
+        return kit.corners(self.scopes[scope]["mc"])
+
+
+def _need(d: dict, key: str, where: str):
+    if key not in d:
+        raise SpecError(f"{where}: missing field {key!r}")
+    return d[key]
+
+
+def load(path: Path | str = SPEC_PATH) -> Spec:
+    path = Path(path)
+    try:
+        raw = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"{path}: specification table not found") from None
+    except yaml.YAMLError as exc:
+        raise SpecError(f"{path}: not valid YAML: {exc}") from None
+    if not isinstance(raw, dict) or not isinstance(raw.get("rows"), list):
+        raise SpecError(f"{path}: expected a mapping with a list 'rows'")
+    rows = []
+    for i, r in enumerate(raw["rows"]):
+        where = f"{path} row {i + 1} ({r.get('id', '?') if isinstance(r, dict) else '?'})"
+        if not isinstance(r, dict):
+            raise SpecError(f"{where}: a row must be a mapping")
+        rid = _need(r, "id", where)
+        b, lim = _need(r, "brief", where), _need(r, "limit", where)
+        limit = Limit(_need(lim, "compare", where), lim.get("value"), _need(lim, "unit", where))
+        if limit.compare not in COMPARES and limit.compare != "report":
+            raise SpecError(f"{where}: unknown compare {limit.compare!r}")
+        if limit.compare != "report" and not isinstance(limit.value, (int, float)):
+            raise SpecError(f"{where}: limit value must be a number")
+        corners = _need(r, "corners", where)
+        if corners not in CORNER_CLASSES:
+            raise SpecError(f"{where}: corners must be one of {CORNER_CLASSES}, not {corners!r}")
+        row = Row(rid, _need(r, "title", where), _need(b, "text", where), limit, r.get("reason"),
+                  _need(r, "metric", where), _need(r, "bench", where), _need(r, "definition", where),
+                  corners, bool(r.get("mismatch", False)), tuple(r.get("also_report") or ()))
+        if rid in BRIEF:
+            text, cmp_, value, unit = BRIEF[rid]
+            if (b.get("text"), b.get("compare"), b.get("value"), b.get("unit")) != (text, cmp_, value, unit):
+                raise SpecError(f"{where}: the brief's figure is {text!r} ({cmp_} {value} {unit}); "
+                                f"the table quotes {b!r}. Restore the brief's figure.")
+            moved = (limit.compare, limit.value, limit.unit) != (cmp_, value, unit)
+            if moved and not (isinstance(row.reason, str) and len(row.reason.split()) >= 8):
+                raise SpecError(f"{where}: limit {limit.text()} differs from the brief's {text!r} "
+                                f"without a written engineering reason (field 'reason')")
+        rows.append(row)
+    ids = [r.id for r in rows]
+    dropped = [k for k in BRIEF if k not in ids]
+    if dropped:
+        raise SpecError(f"{path}: the brief's row(s) {', '.join(dropped)} were deleted; every "
+                        f"row of the brief stays in the table")
+    if len(set(ids)) != len(ids):
+        raise SpecError(f"{path}: duplicate row ids")
+    scopes = _need(raw, "scopes", str(path))
+    for name, m in scopes.items():
+        for cls in CORNER_CLASSES + ("mc",):
+            kit.corners(_need(m, cls, f"{path} scope {name}"))
+    return Spec(path, tuple(_need(raw, "blocks", str(path))), tuple(rows), scopes)

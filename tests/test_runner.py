@@ -1,0 +1,73 @@
+"""The batch runner on a real (tiny) inverter-chain deck, and its refusals."""
+import pytest
+
+from overtake_tdc import deck, kit, runner, smoke
+
+
+def test_chain_at_typical_and_extremes(build_dir):
+    corners = kit.corners("typical,extremes")
+    res = {r.job.corner: r for r in runner.run(smoke.chain_jobs(corners), progress=False)}
+    assert set(res) == {c.name for c in corners}
+    tt, ss, ff = (res[n]["tpd_fall"] * 1e12 for n in ("tt_1p20_27", "ss_1p08_120", "ff_1p32_m40"))
+    # kit-notes: ~26 ps tt, ~41 ps ss/1.08/120, ~17 ps ff/1.32/-40 for this inverter
+    assert 20 < tt < 32 and 33 < ss < 50 and 13 < ff < 22
+    assert ff < tt < ss
+    for r in res.values():
+        assert (build_dir / "sim" / "smoke" / "inv_chain" / r.job.corner / "deck.log").is_file()
+        assert (r.job.run_dir / ".spiceinit").is_file()
+
+
+def test_results_keyed_by_deck_content(build_dir):
+    c = kit.TYPICAL
+    first = runner.run(smoke.chain_jobs(c), progress=False)[0]
+    again = runner.run(smoke.chain_jobs(c), progress=False)[0]
+    assert not first.reused and again.reused and again.values == first.values
+    changed = runner.run(smoke.chain_jobs(c, wn="2u"), progress=False)[0]
+    assert not changed.reused and changed.values != first.values
+
+
+def test_syntax_error_names_deck_and_log(build_dir):
+    c = kit.TYPICAL[0]
+    bad = deck.build(c, "Vdd vdd 0 1.2\nX1 vdd out nosuchcell", "op\nprint v(vdd)", title="bad")
+    job = runner.Job("smoke", "bad_syntax", c.name, bad, ("vdd",))
+    with pytest.raises(runner.SimError) as err:
+        runner.run([job], progress=False)
+    msg = str(err.value)
+    assert str(job.deck_path) in msg and str(job.log_path) in msg
+
+
+def test_missing_measurement_is_an_error_not_a_number(build_dir):
+    c = kit.TYPICAL[0]
+    d = smoke.chain_deck(c).replace("meas tran iavg", "meas tran iavg_renamed")
+    job = runner.Job("smoke", "missing_meas", c.name, d, smoke.MEASURES)
+    with pytest.raises(runner.SimError, match=r"not found in the log: iavg"):
+        runner.run([job], progress=False)
+    assert not (job.run_dir / "result.json").exists()
+
+
+def test_failed_measure_is_an_error(build_dir):
+    c = kit.TYPICAL[0]
+    d = smoke.chain_deck(c).replace("tran 1p 4n", "tran 1p 4n\nmeas tran never when v(n1)=5")
+    job = runner.Job("smoke", "failed_meas", c.name, d, smoke.MEASURES)
+    with pytest.raises(runner.SimError, match="failed"):
+        runner.run([job], progress=False)
+
+
+def test_one_failure_does_not_lose_the_others(build_dir):
+    good = smoke.chain_jobs(kit.corners("typical,ff_1p32_m40"))
+    bad = runner.Job("smoke", "inv_chain", "broken", "* empty\n.end\n", ("x",))
+    with pytest.raises(runner.SimError, match="1 of 3 runs failed"):
+        runner.run(good + [bad], progress=False)
+    assert all((j.run_dir / "result.json").is_file() for j in good)
+
+
+def test_monte_carlo_seed_is_fixed_and_matters(build_dir):
+    c = kit.TYPICAL[0]
+    def mc(seed, point):
+        d = smoke.chain_deck(c, mismatch=True, seed=seed)
+        return runner.Job("smoke", "mc", c.name, d, smoke.MEASURES, point=point)
+    a, b, a2 = runner.run([mc(11, "a"), mc(12, "b"), mc(11, "a2")], progress=False)
+    assert a.values == a2.values            # same seed, same sample
+    assert a["tpd_fall"] != b["tpd_fall"]   # mismatch is really on
+    with pytest.raises(ValueError, match="fixed seed"):
+        smoke.chain_deck(c, mismatch=True)
