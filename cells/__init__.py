@@ -1,0 +1,1 @@
+"""Cell library shared by both TDCs: one folder per cell (netlist, benches, layout, datasheet)."""
