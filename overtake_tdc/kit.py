@@ -77,6 +77,17 @@ def klayout_tech_dir() -> Path:
     return _must_exist(kit_dir() / "libs.tech" / "klayout")
 
 
+def klayout_python_dirs() -> tuple[Path, Path]:
+    """Folders to put on sys.path so the kit's PCell library (SG13_dev) loads in klayout.db."""
+    py = klayout_tech_dir() / "python"
+    return _must_exist(py), _must_exist(py / "pycell4klayout-api" / "source" / "python")
+
+
+def drc_rule_values() -> Path:
+    """JSON with the value of every rule of the kit's KLayout DRC deck."""
+    return _must_exist(klayout_tech_dir() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json")
+
+
 def drc_script() -> Path:
     return _must_exist(klayout_tech_dir() / "tech" / "drc" / "run_drc.py")
 
