@@ -8,10 +8,10 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all setup test smoke speedup check check-full clean
+.PHONY: all setup test smoke speedup milestone1 check check-full clean
 
 ## main job: set-up, the flow that exists, and the specification check (report, non-fatal)
-all: setup smoke
+all: setup smoke milestone1
 	$(VPY) -m overtake_tdc.check --scope ci | tee build/check-ci.txt || true
 	@echo "main job done: see build/check-ci.txt"
 
@@ -35,6 +35,10 @@ smoke: setup
 ## parallel speed-up of the runner, written to docs/runner-speedup.md
 speedup: setup
 	$(VPY) -m overtake_tdc.smoke --speedup
+
+## first milestone: device probe, hand models, validation, plots, docs/milestone1.md
+milestone1: setup
+	$(VPY) -m sizing.milestone1 --probe $(if $(LONG),--long)
 
 ## hold measured figures against spec/tdc.yaml; fails on any FAIL or missing figure
 check: setup

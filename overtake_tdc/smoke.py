@@ -14,8 +14,7 @@ from . import deck, kit, runner
 
 BODY = """
 .subckt sinv a y vdd vss
-XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
-XN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+{devices}
 .ends
 Vdd vdd 0 {{vdd}}
 Vin n0 0 pulse(0 {{vdd}} 100p 20p 20p 2n 4n)
@@ -31,12 +30,25 @@ MEASURES = ("tpd_fall", "tpd_rise", "iavg")
 
 
 def chain_deck(corner: kit.Corner, n: int = 9, wn: str = "1u", wp: str = "1.4u",
-               tstop: str = "4n", mismatch: bool = False, seed: int | None = None) -> str:
-    """Per-stage delay in the middle of an n-stage chain (stage n//2 -> n//2+1)."""
+               tstop: str = "4n", mismatch: bool = False, seed: int | None = None,
+               cload_ff: float = 0.0, units: int = 1, span: int = 0) -> str:
+    """Per-stage delay in the middle of an n-stage chain (stage n//2 -> n//2+1).
+    cload_ff: an extra (bench-only, ideal) load capacitor on every stage output.
+    units: each inverter is this many separate wn/wp devices in parallel (mismatch averages).
+    span: also measure `tline`, the rising-edge delay over `span` (even) stages."""
+    devices = "\n".join(f"XP{u} y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1\n"
+                        f"XN{u} y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1" for u in range(units))
     stages = "\n".join(f"X{i} n{i} n{i + 1} vdd 0 sinv" for i in range(n))
+    if cload_ff:
+        stages += "\n" + "\n".join(f"CL{i} n{i + 1} 0 {cload_ff}f" for i in range(n))
     a = n // 2 if (n // 2) % 2 == 0 else n // 2 - 1  # even node: rises with the input
-    cmds = COMMANDS.format(a=a, b=a + 1, tstop=tstop).replace("{half}", f"{corner.vdd / 2:g}")
-    return deck.build(corner, BODY.format(wn=wn, wp=wp, stages=stages), cmds,
+    cmds = COMMANDS.format(a=a, b=a + 1, tstop=tstop)
+    if span:
+        if span % 2 or a + span > n:
+            raise ValueError(f"span {span} must be even and fit the {n}-stage chain")
+        cmds += f"meas tran tline trig v(n{a}) val={{half}} rise=1 targ v(n{a + span}) val={{half}} rise=1\n"
+    cmds = cmds.replace("{half}", f"{corner.vdd / 2:g}")
+    return deck.build(corner, BODY.format(devices=devices, stages=stages), cmds,
                       title=f"inverter chain n={n}", mismatch=mismatch, seed=seed)
 
 

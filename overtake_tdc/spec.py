@@ -77,6 +77,7 @@ class Row:
     corners: str
     mismatch: bool
     also_report: tuple[str, ...]
+    decision: str = ""
 
 
 @dataclass(frozen=True)
@@ -116,6 +117,10 @@ def load(path: Path | str = SPEC_PATH) -> Spec:
             raise SpecError(f"{where}: a row must be a mapping")
         rid = _need(r, "id", where)
         b, lim = _need(r, "brief", where), _need(r, "limit", where)
+        if b is None:
+            if rid in BRIEF:
+                raise SpecError(f"{where}: a brief row must quote the brief's figure")
+            b = {"text": "none (project row)"}
         limit = Limit(_need(lim, "compare", where), lim.get("value"), _need(lim, "unit", where))
         if limit.compare not in COMPARES and limit.compare != "report":
             raise SpecError(f"{where}: unknown compare {limit.compare!r}")
@@ -126,7 +131,10 @@ def load(path: Path | str = SPEC_PATH) -> Spec:
             raise SpecError(f"{where}: corners must be one of {CORNER_CLASSES}, not {corners!r}")
         row = Row(rid, _need(r, "title", where), _need(b, "text", where), limit, r.get("reason"),
                   _need(r, "metric", where), _need(r, "bench", where), _need(r, "definition", where),
-                  corners, bool(r.get("mismatch", False)), tuple(r.get("also_report") or ()))
+                  corners, bool(r.get("mismatch", False)), tuple(r.get("also_report") or ()),
+                  str(r.get("decision") or ""))
+        if rid not in BRIEF and not (isinstance(row.reason, str) and len(row.reason.split()) >= 8):
+            raise SpecError(f"{where}: a row the project added needs a written reason")
         if rid in BRIEF:
             text, cmp_, value, unit = BRIEF[rid]
             if (b.get("text"), b.get("compare"), b.get("value"), b.get("unit")) != (text, cmp_, value, unit):

@@ -2,6 +2,9 @@
 #
 # Each row keeps the brief's figure; `limit` is the project's limit. The limit may differ
 # from the brief's figure only with a written engineering `reason` (first milestone, once).
+# Rows the project added (`brief: null`) carry the reason they were added. `decision` says
+# what the first milestone (docs/milestone1.md) did with the row. The limits are frozen in
+# spec/tdc.frozen.json: a test fails if one moves.
 # `compare`: lt/le/gt/ge/eq against `limit`, or `report` (the figure must be measured and
 # finite; there is no limit). `corners`: typical | extremes | all, mapped to corner sets by
 # `scopes` below. `mismatch`: every Monte Carlo sample is held to the row too.
@@ -22,10 +25,28 @@ rows:
     brief: {text: "< 20 ps", compare: lt, value: 20, unit: ps}
     limit: {compare: lt, value: 20, unit: ps}
     reason: null
+    decision: >-
+      confirmed: a 2.4 GHz ADPLL with a 100 MHz reference and a -100 dBc/Hz in-band target
+      leaves the TDC floor -101 dBc/Hz, which needs LSB <= 20.5 ps (docs/milestone1.md)
     metric: lsb_ps
     bench: transfer
     definition: average step, endpoint fit (T15 - T1)/14
     corners: typical
+    mismatch: false
+
+  - id: resolution_pvt
+    title: resolution over PVT (project row)
+    brief: null
+    limit: {compare: lt, value: 20, unit: ps}
+    reason: >-
+      added at the first milestone: the in-band phase-noise target (-100 dBc/Hz at 2.4 GHz,
+      TDC floor -101 dBc/Hz, LSB <= 20.5 ps) must hold at every supply and temperature,
+      not only at the typical corner
+    decision: added (tightening written down, not silent)
+    metric: lsb_ps
+    bench: transfer
+    definition: average step, endpoint fit, at every PVT corner
+    corners: all
     mismatch: false
 
   - id: inl
@@ -33,6 +54,8 @@ rows:
     brief: {text: "< 0.25 LSB", compare: lt, value: 0.25, unit: LSB}
     limit: {compare: lt, value: 0.25, unit: LSB}
     reason: null
+    decision: >-
+      confirmed: INL under 0.25 LSB keeps fractional spurs below the quantisation floor
     metric: inl_max_lsb
     also_report: [inl_pp_lsb]
     bench: transfer
@@ -45,6 +68,8 @@ rows:
     brief: {text: "< 0.25 LSB", compare: lt, value: 0.25, unit: LSB}
     limit: {compare: lt, value: 0.25, unit: LSB}
     reason: null
+    decision: >-
+      confirmed: a DNL of 0.25 LSB raises the quantisation noise by under 0.3 dB
     metric: dnl_max_lsb
     also_report: [dnl_pp_lsb]
     bench: transfer
@@ -57,17 +82,38 @@ rows:
     brief: {text: "16 codes, no missing code", compare: eq, value: 16, unit: codes}
     limit: {compare: eq, value: 16, unit: codes}
     reason: null
+    decision: >-
+      confirmed: +-6 sigma of a 3 ps rms lock phase error is under 2 LSB; 16 codes hold it with
+      room for the offset, acquisition errors saturate the code
     metric: codes_seen
     bench: transfer
     definition: distinct output codes 0..15 seen over the sweep; a zero-width code counts as missing
     corners: all
     mismatch: true
 
+  - id: monotonic
+    title: monotonic transfer (project row)
+    brief: null
+    limit: {compare: eq, value: 1, unit: (yes)}
+    reason: >-
+      added at the first milestone: a non-monotonic phase detector reverses the loop's
+      correction locally and can hold the loop in a false lock point
+    decision: added
+    metric: monotonic
+    bench: transfer
+    definition: the output code never decreases as the input time increases over the sweep
+    corners: all
+    mismatch: true
+
   - id: jitter
     title: RMS jitter
     brief: {text: reported, compare: report, value: null, unit: ps}
-    limit: {compare: report, value: null, unit: ps}
-    reason: null
+    limit: {compare: lt, value: 1.8, unit: ps}
+    reason: >-
+      revised at the first milestone from 'reported' to a limit: TDC jitter adds
+      (2 pi f_DCO sigma)^2 / f_ref of in-band noise; kept 10 dB under the quantisation noise
+      of a 20 ps LSB (LSB/sqrt(12) = 5.8 ps) it must stay below 1.8 ps rms
+    decision: revised (a limit derived from the phase-noise budget)
     metric: jitter_rms_ps
     bench: jitter
     definition: RMS of the code-transition time under device noise (trnoise method)
@@ -79,8 +125,24 @@ rows:
     brief: {text: "reported (at 100 MHz conversion rate)", compare: report, value: null, unit: uW}
     limit: {compare: report, value: null, unit: uW}
     reason: null
+    decision: "confirmed: the application sets no power budget; reported"
     metric: power_uw
     bench: power
     definition: VDD x average supply current over several 10 ns conversions at 100 MHz
     corners: extremes
+    mismatch: false
+
+  - id: conversion_time
+    title: conversion time (project row)
+    brief: null
+    limit: {compare: lt, value: 5, unit: ns}
+    reason: >-
+      added at the first milestone: the loop filter registers the code anywhere between the
+      STOP edge plus the conversion time and the next STOP edge; at least half of the 10 ns
+      reference period must stay open for it, at every corner
+    decision: added
+    metric: conversion_ns
+    bench: conversion
+    definition: STOP rising edge to the last output bit settled within 10 % of the rails, worst code
+    corners: all
     mismatch: false

@@ -5,9 +5,11 @@ import pytest
 from overtake_tdc import check, kit, results, spec
 
 GOOD = {"lsb_ps": 15.0, "inl_max_lsb": 0.1, "inl_pp_lsb": 0.15, "dnl_max_lsb": 0.12,
-        "dnl_pp_lsb": 0.2, "codes_seen": 16, "jitter_rms_ps": 0.8, "power_uw": 120.0}
-BENCHES = {"transfer": ["lsb_ps", "inl_max_lsb", "inl_pp_lsb", "dnl_max_lsb", "dnl_pp_lsb", "codes_seen"],
-           "jitter": ["jitter_rms_ps"], "power": ["power_uw"]}
+        "dnl_pp_lsb": 0.2, "codes_seen": 16, "monotonic": True, "jitter_rms_ps": 0.8,
+        "power_uw": 120.0, "conversion_ns": 1.5}
+BENCHES = {"transfer": ["lsb_ps", "inl_max_lsb", "inl_pp_lsb", "dnl_max_lsb", "dnl_pp_lsb",
+                        "codes_seen", "monotonic"],
+           "jitter": ["jitter_rms_ps"], "power": ["power_uw"], "conversion": ["conversion_ns"]}
 
 
 def fill(block, figs=GOOD, mc_figs=GOOD, n_mc=5):
@@ -88,7 +90,8 @@ def test_refuses_moved_limit_without_reason(tmp_path):
     def loosen_with_reason(raw):
         loosen(raw)
         _row(raw, "inl")["reason"] = "the loop filter averages 64 codes so an INL of 0.5 LSB is harmless"
-    assert spec.load(_edited(tmp_path, loosen_with_reason)).rows[1].limit.value == 0.5
+    loaded = spec.load(_edited(tmp_path, loosen_with_reason))
+    assert next(r for r in loaded.rows if r.id == "inl").limit.value == 0.5
 
 
 def test_refuses_misquoted_brief(tmp_path):
@@ -105,3 +108,10 @@ def test_unknown_scope_and_corner(tmp_path):
         raw["scopes"]["ci"]["mc"] = ["tt_1p2_27"]
     with pytest.raises(kit.KitError, match="unknown corner"):
         spec.load(_edited(tmp_path, bad_corner))
+
+
+def test_project_row_needs_a_reason(tmp_path):
+    def strip(raw):
+        _row(raw, "conversion_time")["reason"] = None
+    with pytest.raises(spec.SpecError, match="project added needs a written reason"):
+        spec.load(_edited(tmp_path, strip))

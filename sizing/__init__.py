@@ -1,0 +1,1 @@
+"""First milestone: hand analysis of gate delay, mismatch and inverter noise (numpy)."""

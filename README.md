@@ -32,11 +32,14 @@ What they produce (all under `build/`, git-ignored):
 | `build/results/<block>/<bench>/<corner>.json` | measured figures (Monte Carlo: `mc_<corner>.json`) |
 | `build/check-ci.txt` | the specification table: measured vs limit vs the brief's figure |
 
-Today the flow is the foundation: the runner's inverter-chain smoke bench at the `ci` corners
-and the checker. The TDC figures are still missing, so the check table reports MISSING for
-them (the main job prints it; `make check` fails on it, as it must).
+Today the flow is: the runner's inverter-chain smoke bench at the `ci` corners, the first
+milestone (device operating points at all 45 corners, hand models of delay, mismatch and noise,
+their validation against ngspice, the specification decision: `docs/milestone1.md`), and the
+checker. The TDC figures are still missing, so the check table reports MISSING for them (the
+main job prints it; `make check` fails on it, as it must).
 
-Other targets: `make check` (fails on any FAIL or missing figure), `make check-full`
+Other targets: `make milestone1` (hand analysis and decision table, about 2 minutes;
+`LONG=1` for the long validation), `make check` (fails on any FAIL or missing figure), `make check-full`
 (all 45 corners), `make speedup` (runner speed-up, written to `docs/runner-speedup.md`),
 `make clean`.
 
@@ -52,7 +55,9 @@ Other targets: `make check` (fails on any FAIL or missing figure), `make check-f
 | `overtake_tdc/check.py` | `make check`: measured figures against the table |
 | `overtake_tdc/results.py` | where figures are stored |
 | `overtake_tdc/smoke.py` | inverter-chain smoke bench and the speed-up measurement |
-| `tests/cases/` | inputs written by the project (hand-worked transfer curves) |
+| `sizing/` | first milestone: device probe (`device_params.csv`), delay/mismatch/noise models, ADPLL budget, validation |
+| `spec/tdc.frozen.json` | the limits frozen at the first milestone (a test holds the table to it) |
+| `tests/cases/` | inputs written by the project (hand-worked transfer curves, known points) |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 | `docs/` | reports and measured notes |
 
