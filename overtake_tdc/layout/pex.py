@@ -1,0 +1,148 @@
+"""Parasitic extraction with Magic (ext2spice with coupling capacitances) and the ngspice check.
+
+Why Magic and not klayout-pex: Magic 8.3 and the kit's magicrc are on the machine already,
+extraction of a cell takes well under a second, and the netlist it writes calls the kit's
+model subcircuits (sg13_lv_nmos/pmos with w, l, ad, as, pd, ps) so it simulates with the
+kit models as it is. klayout-pex needs its own Python 3.12 environment and a package the
+project does not otherwise use. What Magic gives here: device geometry, net capacitance
+to substrate and net-to-net coupling capacitance (cthresh 0: every one); no wire resistance
+(no extresist), which for cells of a few microns is far below the device resistance.
+
+The layout is flattened (klayout.db) into one cell before Magic reads it: the kit PCells
+and our templates split a device over several cells (the gate extension and contact live
+in the template cell, the channel in the PCell), which Magic's hierarchical extractor
+would not join into one device.
+
+    python -m overtake_tdc.layout.pex X.gds [--top CELL]
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import kit, runner
+from . import tools
+
+_MAGIC_SCRIPT = """\
+gds read {gds}
+load {top}
+select top cell
+extract do capacitance
+extract do coupling
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {out}
+quit -noprompt
+"""
+# ext2spice lvs resets cthresh to infinity, so cthresh must come after it (kit-notes.md).
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
+_MOS = re.compile(r"^X\S*\s.*\bsg13_(lv|hv)_(n|p)mos\b", re.I | re.M)
+_CAP = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpnu]?)F?\s*$", re.I | re.M)
+_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+@dataclass
+class PexResult:
+    cell: str
+    netlist: Path
+    ports: list[str]
+    devices: int
+    caps: list[tuple[str, str, float]] = field(default_factory=list)  # (a, b, farad)
+    log: Path | None = None
+    seconds: float = 0.0
+
+    @property
+    def total_cap_f(self) -> float:
+        return sum(c for _, _, c in self.caps)
+
+    def cap_on(self, net: str) -> float:
+        """Everything hanging on one net (to substrate and coupling), in farad."""
+        return sum(c for a, b, c in self.caps if net in (a, b))
+
+    def summary(self) -> str:
+        return (f"PEX {self.cell}: {self.devices} devices, {len(self.caps)} capacitances, "
+                f"{self.total_cap_f * 1e15:.3f} fF in all ({self.seconds:.1f} s) -> {self.netlist}")
+
+
+def parse_netlist(path: Path, top: str) -> tuple[list[str], int, list[tuple[str, str, float]]]:
+    text = path.read_text()
+    ports = None
+    for name, pins in _SUBCKT.findall(text):
+        if name == top:
+            ports = pins.split()
+    if ports is None:
+        raise tools.ToolError(f"{path} has no .subckt {top}: Magic extracted something else; see its log")
+    caps = [(a, b, float(v) * _SCALE[u.lower()]) for a, b, v, u in _CAP.findall(text)]
+    return ports, len(_MOS.findall(text)), caps
+
+
+def flatten(gds: Path, top: str | None, out: Path) -> str:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top) if top else ly.top_cell()
+    if cell is None:
+        raise tools.ToolError(f"{gds} has no cell {top!r}")
+    cell.flatten(True)
+    opt = kdb.SaveLayoutOptions()
+    opt.add_cell(cell.cell_index())
+    ly.write(str(out), opt)
+    return cell.name
+
+
+def extract(gds: Path, top: str | None = None, *, cell: str | None = None) -> PexResult:
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise tools.ToolError(f"PEX: no layout at {gds}")
+    magic = tools.need("magic", "parasitic extraction")
+    d = tools.build_dir(cell or top or gds.stem, "pex")
+    flat = d / "flat.gds"
+    top = flatten(gds, top, flat)
+    out = d / f"{top}_pex.spice"
+    (d / "extract.tcl").write_text(_MAGIC_SCRIPT.format(gds=flat.name, top=top, out=out.name))
+    r = tools.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"], d, "magic.log",
+                  timeout=600)
+    if r.returncode != 0 or not out.is_file():
+        raise tools.ToolError(f"Magic extraction of {gds} failed (exit {r.returncode}, netlist "
+                              f"{'written' if out.is_file() else 'missing'}); read {r.log}")
+    ports, devices, caps = parse_netlist(out, top)
+    if devices == 0:
+        raise tools.ToolError(f"{out} holds no transistor: check the layers Magic read ({r.log})")
+    return PexResult(cell or top, out, ports, devices, caps, r.log, r.seconds)
+
+
+def simulate(run_dir: Path, deck_text: str, measures: tuple[str, ...], timeout: float = 300) -> dict[str, float]:
+    """Run one ngspice deck in run_dir (beside the kit .spiceinit); its measured values.
+
+    The project runner's log reader decides whether the run is to be trusted."""
+    tools.need("ngspice", "the post-layout simulation")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit(), run_dir / ".spiceinit")
+    (run_dir / "deck.cir").write_text(deck_text)
+    r = tools.run(["ngspice", "-b", "deck.cir"], run_dir, "deck.log", timeout=timeout)
+    values, problems = runner.parse_log(r.text())
+    missing = [m for m in measures if m.lower() not in values]
+    if r.returncode != 0 or problems or missing:
+        why = [f"exit {r.returncode}"] + problems[:5] + ([f"missing {', '.join(missing)}"] if missing else [])
+        raise tools.ToolError(f"ngspice on {run_dir / 'deck.cir'}: {'; '.join(why)} (log {r.log})")
+    return {m: values[m.lower()] for m in measures}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("gds", type=Path)
+    ap.add_argument("--top")
+    a = ap.parse_args(argv)
+    print(extract(a.gds, a.top).summary())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
