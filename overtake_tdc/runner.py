@@ -61,6 +61,7 @@ class Job:
     measures: tuple[str, ...] = ()
     point: str = ""
     files: tuple[str, ...] = ()   # files the deck writes (wrdata) that must exist afterwards
+    optional: tuple[str, ...] = ()  # measures that may legitimately fail (absent from values)
     timeout_s: float = 3600.0
 
     @property
@@ -79,7 +80,7 @@ class Job:
     def key(self) -> str:
         h = hashlib.sha256()
         for part in (self.deck, kit.spiceinit().read_text(), ngspice_version(), PARSER_VERSION,
-                     ",".join(self.measures), ",".join(self.files)):
+                     ",".join(self.measures), ",".join(self.files), ",".join(self.optional)):
             h.update(part.encode())
             h.update(b"\0")
         return h.hexdigest()
@@ -120,8 +121,15 @@ def parse_log(text: str) -> tuple[dict[str, float], list[str]]:
     return values, problems
 
 
+def _about_optional(line: str, optional: tuple[str, ...]) -> bool:
+    """A failed-measure line naming one of the job's optional measures."""
+    words = set(re.findall(r"[\w.]+", line.lower()))
+    return "meas" in line.lower() and any(o.lower() in words for o in optional)
+
+
 def _check(job: Job, rc: int, log: str) -> dict[str, float]:
     values, problems = parse_log(log)
+    problems = [p for p in problems if not _about_optional(p, job.optional)]
     missing = [m for m in job.measures if m.lower() not in values]
     bad = [m for m in job.measures if m.lower() in values and not math.isfinite(values[m.lower()])]
     absent = [f for f in job.files if not (job.run_dir / f).is_file()]
@@ -137,7 +145,9 @@ def _check(job: Job, rc: int, log: str) -> dict[str, float]:
         reasons.append(f"output file(s) not written: {', '.join(absent)}")
     if reasons:
         raise SimError(f"{job.deck_path}: " + "; ".join(reasons) + f" (log: {job.log_path})")
-    return {m: values[m.lower()] for m in job.measures}
+    out = {m: values[m.lower()] for m in job.measures}
+    out.update({m: values[m.lower()] for m in job.optional if m.lower() in values})
+    return out
 
 
 def _execute(job: Job) -> tuple[int, float]:

@@ -71,3 +71,11 @@ def test_monte_carlo_seed_is_fixed_and_matters(build_dir):
     assert a["tpd_fall"] != b["tpd_fall"]   # mismatch is really on
     with pytest.raises(ValueError, match="fixed seed"):
         smoke.chain_deck(c, mismatch=True)
+
+
+def test_optional_measure_may_fail_but_others_may_not(build_dir):
+    c = kit.TYPICAL[0]
+    d = smoke.chain_deck(c).replace("tran 1p 4n", "tran 1p 4n\nmeas tran never when v(n1)=5")
+    r = runner.run([runner.Job("smoke", "optional", c.name, d, smoke.MEASURES, optional=("never",))],
+                   progress=False)[0]
+    assert "never" not in r.values and r["tpd_fall"] > 0
