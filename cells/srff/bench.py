@@ -24,6 +24,7 @@ from overtake_tdc import deck, kit, runner, staircase
 HERE = Path(__file__).resolve().parent
 CELLS = HERE.parent
 BLOCK = "srff"
+NETLIST = HERE / "srff.sp"   # a bench may be pointed at an extracted netlist instead
 T_CLK = 2.5e-9         # source time of the measured (second) clock edge
 PERIOD = 2e-9
 LEAD_RANGE = 40e-12    # search +-40 ps around the clock edge
@@ -73,7 +74,8 @@ def _pwl(points) -> str:
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
 
-def deck_text(c: kit.Corner, lead: float, prev: int, mismatch: bool = False, seed: int | None = None) -> str:
+def deck_text(c: kit.Corner, lead: float, prev: int, mismatch: bool = False, seed: int | None = None,
+              netlist: Path = NETLIST) -> str:
     """d rises (db falls) at the source `lead` s before the second clock edge; in the first
     cycle d is steady at `prev` so the flop starts from that decision."""
     v = c.vdd
@@ -85,7 +87,7 @@ def deck_text(c: kit.Corner, lead: float, prev: int, mismatch: bool = False, see
     else:
         d = [(0, 0), (t_event, 0), (t_event + r, v)]
     db = [(t, v - x) for t, x in d]
-    body = (deck.include(CELLS / "inverter" / "inverter.sp") + deck.include(HERE / "srff.sp")
+    body = (deck.include(CELLS / "inverter" / "inverter.sp") + deck.include(netlist)
             + BODY.format(t1=t1, thigh=PERIOD / 2 - r, period=PERIOD, pwl_d=_pwl(d), pwl_db=_pwl(db)))
     cmds = CONTROL.format(tstep=TSTEP, tstop=T_CLK + T_LATE + 0.05e-9, half=v / 2, t_early=T_CLK + T_EARLY,
                           t_late=T_CLK + T_LATE, t_from=T_CLK - 0.2e-9)
@@ -93,9 +95,10 @@ def deck_text(c: kit.Corner, lead: float, prev: int, mismatch: bool = False, see
                       mismatch=mismatch, seed=seed)
 
 
-def job(c: kit.Corner, lead: float, prev: int, bench: str, seed: int | None = None) -> runner.Job:
+def job(c: kit.Corner, lead: float, prev: int, bench: str, seed: int | None = None,
+        netlist: Path = NETLIST) -> runner.Job:
     tag = f"prev{prev}_lead{lead * 1e12:+.4f}ps" + (f"_s{seed}" if seed is not None else "")
-    return runner.Job(BLOCK, bench, c.name, deck_text(c, lead, prev, seed is not None, seed),
+    return runner.Job(BLOCK, bench, c.name, deck_text(c, lead, prev, seed is not None, seed, netlist),
                       MEASURES, point=tag, optional=OPTIONAL)
 
 
@@ -130,30 +133,32 @@ class Threshold:
 
 
 def thresholds(c: kit.Corner, prevs=(0,), seeds=(None,), tol: float = 0.02e-12,
-               bench: str = "threshold") -> list[Threshold]:
+               bench: str = "threshold", netlist: Path = NETLIST) -> list[Threshold]:
     """Decision threshold by bisection for each previous state and Monte Carlo seed."""
     stairs = []
     for prev in prevs:
         for seed in seeds:
             stairs.append(staircase.Staircase(
                 key=f"{prev}_{seed}", levels=(1,), lo=-LEAD_RANGE, hi=LEAD_RANGE,
-                make_job=lambda x, p=prev, s=seed: job(c, x, p, bench, s),
+                make_job=lambda x, p=prev, s=seed: job(c, x, p, bench, s, netlist),
                 read=lambda r: decision(r, c.vdd)))
     staircase.solve(stairs, tol, coarse=2)
     out = []
     for s, (prev, seed) in zip(stairs, [(p, sd) for p in prevs for sd in seeds]):
         a, b = s.bracket(1)
-        res = runner.run([job(c, a, prev, bench, seed), job(c, b, prev, bench, seed)], progress=False)
+        res = runner.run([job(c, a, prev, bench, seed, netlist), job(c, b, prev, bench, seed, netlist)],
+                         progress=False)
         offset = np.mean([r["tclk"] - r["tx"] for r in res])
         out.append(Threshold(c.name, prev, seed, 0.5 * (a + b) * 1e12, float(offset) * 1e12, (b - a) * 1e12))
     return out
 
 
 def clk_to_decision(c: kit.Corner, thr_lead: float, offsets_ps=(0.01, 0.03, 0.1, 0.3, 1, 3, 10, 30),
-                    bench: str = "clk_to_q") -> list[dict]:
+                    bench: str = "clk_to_q", netlist: Path = NETLIST) -> list[dict]:
     """Clock-to-decision delay for leads above and below the threshold (both signs)."""
     leads = [thr_lead + s * o * 1e-12 for o in offsets_ps for s in (+1, -1)]
-    res = runner.run([job(c, x, 0 if x > thr_lead else 1, bench) for x in leads], progress=False)
+    res = runner.run([job(c, x, 0 if x > thr_lead else 1, bench, netlist=netlist) for x in leads],
+                     progress=False)
     rows = []
     for x, r in zip(leads, res):
         code = decision(r, c.vdd)
