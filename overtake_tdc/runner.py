@@ -79,7 +79,7 @@ class Job:
 
     def key(self) -> str:
         h = hashlib.sha256()
-        for part in (self.deck, kit.spiceinit().read_text(), ngspice_version(), PARSER_VERSION,
+        for part in (self.deck, included_fingerprint(self.deck), kit.spiceinit().read_text(), ngspice_version(), PARSER_VERSION,
                      ",".join(self.measures), ",".join(self.files), ",".join(self.optional)):
             h.update(part.encode())
             h.update(b"\0")
@@ -96,6 +96,27 @@ class Result:
 
     def __getitem__(self, name: str) -> float:
         return self.values[name]
+
+
+_INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', re.I | re.M)
+
+
+def included_fingerprint(text: str, depth: int = 0) -> str:
+    """Content of every file a deck includes by absolute path (recursively), so that a
+    changed netlist included by a deck invalidates its cached result. Kit files, found on
+    ngspice's search path by relative name, are covered by the kit version in .spiceinit."""
+    if depth > 8:
+        return ""
+    parts = []
+    for name in _INCLUDE.findall(text):
+        p = Path(name)
+        if p.is_absolute() and p.is_file():
+            body = p.read_text(errors="replace")
+            parts.append(f"{p}:{hashlib.sha256(body.encode()).hexdigest()}")
+            parts.append(included_fingerprint(body, depth + 1))
+        elif p.is_absolute():
+            parts.append(f"{p}:missing")
+    return ";".join(parts)
 
 
 @lru_cache(maxsize=None)

@@ -79,3 +79,18 @@ def test_optional_measure_may_fail_but_others_may_not(build_dir):
     r = runner.run([runner.Job("smoke", "optional", c.name, d, smoke.MEASURES, optional=("never",))],
                    progress=False)[0]
     assert "never" not in r.values and r["tpd_fall"] > 0
+
+
+def test_changed_included_netlist_is_not_reused(build_dir, tmp_path):
+    c = kit.TYPICAL[0]
+    sub = tmp_path / "cell.sp"
+    sub.write_text(".subckt cell a y vdd vss\nXN y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n"
+                   "XP y a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1\n.ends\n")
+    body = deck.include(sub) + "Vdd vdd 0 1.2\nVin a 0 pulse(0 1.2 50p 20p 20p 1n 2n)\nX1 a y vdd 0 cell\nC1 y 0 5f"
+    cmds = "tran 1p 1n\nmeas tran t when v(y)=0.6 fall=1"
+    job = lambda: runner.Job("smoke", "include", c.name, deck.build(c, body, cmds, title="inc"), ("t",))
+    first = runner.run([job()], progress=False)[0]
+    assert runner.run([job()], progress=False)[0].reused
+    sub.write_text(sub.read_text().replace("w=1u", "w=2u"))
+    again = runner.run([job()], progress=False)[0]
+    assert not again.reused and again["t"] < first["t"]
