@@ -132,7 +132,9 @@ _NOMATCH = re.compile(r"Netlists don't match")
 
 
 def run(gds: Path, cdl: Path, top: str | None = None, *, cell: str | None = None,
-        timeout: float = 1200) -> LvsResult:
+        timeout: float = 1200, options: tuple[str, ...] = ()) -> LvsResult:
+    """options: extra run_lvs.py switches, e.g. ("--no_simplify",) to compare every
+    device on its own instead of after the deck's merging of parallel devices."""
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     for p, what in ((gds, "layout"), (cdl, "schematic CDL")):
         if not p.is_file():
@@ -145,6 +147,7 @@ def run(gds: Path, cdl: Path, top: str | None = None, *, cell: str | None = None
            "--run_mode=deep"]
     if top:
         cmd.append(f"--topcell={top}")
+    cmd += list(options)
     r = tools.run(cmd, d, "lvs.log", timeout=timeout)
     text = r.text()
     dbs = sorted(d.glob("*.lvsdb"))

@@ -21,6 +21,7 @@ import argparse
 import re
 import shutil
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -84,7 +85,17 @@ def parse_netlist(path: Path, top: str) -> tuple[list[str], int, list[tuple[str,
     return ports, len(_MOS.findall(text)), caps
 
 
+# Reading a GDS with kit PCell variants re-runs the kit's PCell code, which is not safe
+# in two threads at once (seen: "Impl not set!"): extractions may run in a thread pool.
+_READ_LOCK = threading.Lock()
+
+
 def flatten(gds: Path, top: str | None, out: Path) -> str:
+    with _READ_LOCK:
+        return _flatten(gds, top, out)
+
+
+def _flatten(gds: Path, top: str | None, out: Path) -> str:
     ly = kdb.Layout()
     ly.read(str(gds))
     cell = ly.cell(top) if top else ly.top_cell()
@@ -116,6 +127,20 @@ def extract(gds: Path, top: str | None = None, *, cell: str | None = None) -> Pe
     if devices == 0:
         raise tools.ToolError(f"{out} holds no transistor: check the layers Magic read ({r.log})")
     return PexResult(cell or top, out, ports, devices, caps, r.log, r.seconds)
+
+
+def with_ports(text: str, top: str, ports: list[str]) -> str:
+    """The extracted netlist with `top`'s ports in the schematic's order (Magic orders them
+    its own way), so it drops in wherever the schematic subcircuit is instantiated."""
+    m = [x for x in _SUBCKT.finditer(text) if x.group(1) == top]
+    if len(m) != 1:
+        raise tools.ToolError(f"extracted netlist: {len(m)} .subckt {top} (expected one)")
+    have = m[0].group(2).split()
+    if sorted(have) != sorted(ports):
+        raise tools.ToolError(f"extracted {top} has ports {have}, the schematic {ports}: "
+                              f"a pin label is missing or extra in the layout")
+    a, b = m[0].span(2)
+    return text[:a] + " ".join(ports) + text[b:]
 
 
 def simulate(run_dir: Path, deck_text: str, measures: tuple[str, ...], timeout: float = 300) -> dict[str, float]:

@@ -33,6 +33,9 @@ from .rules import AREAS
 from .rules import rule as R
 
 L_SUPPORTED = (130,)  # column pitch = PCell S/D pitch only at L = 0.13 um (see grids.COL)
+# Longer gates: one finger only, the device centred between two tracks a whole number of
+# columns apart, each S/D strip joined to its track by a Metal1 landing (see _mos_layout).
+L_LONG_MAX = 10_000  # model validity (kit-notes)
 
 # Gate contact: Cont in a poly pad (Cnt.d each side) under a Metal1 pad big enough for a
 # Via1 with end cap on every side and for the Metal1 minimum area.
@@ -108,9 +111,10 @@ def pcell_geometry(kind: str, w: int, l: int, nf: int) -> PCellGeometry:
 def _mos_params(params) -> tuple[int, int, int]:
     p = dict(params or {})
     w, l, nf = int(p.get("w", 0)), int(p.get("l", 130)), int(p.get("nf", 1))
-    if l not in L_SUPPORTED:
-        raise ValueError(f"MOS template: l={l} nm not supported (only {L_SUPPORTED}): the column "
-                         f"grid equals the PCell's S/D pitch at L=0.13 um")
+    if l not in L_SUPPORTED and not (nf == 1 and L_SUPPORTED[0] < l <= L_LONG_MAX and l % R("grid") == 0):
+        raise ValueError(f"MOS template: l={l} nm, nf={nf} not supported: multi-finger devices only at "
+                         f"l={L_SUPPORTED} (the column grid is the PCell's S/D pitch there); longer "
+                         f"gates up to {L_LONG_MAX} nm with one finger")
     if nf < 1 or w <= 0 or w % nf or (w // nf) % R("grid"):
         raise ValueError(f"MOS template: w={w} nm, nf={nf}: w/nf must be a whole multiple of "
                          f"{R('grid')} nm")
@@ -127,14 +131,38 @@ def _mos_layout(kind: str, params):
     height = -(-(END_MARGIN + wf + GATE_LINE) // ROW) * ROW  # whole rows
     dy = height - GATE_LINE - ay1  # PCell offset: channel top sits GATE_LINE under the top
     first_sd_x = (g.sd_strips[0][0] + g.sd_strips[0][2]) // 2
-    dx = TRACK0 - first_sd_x  # first S/D strip on the first track
-    width = (nf + 1) * COL
+    if l in L_SUPPORTED:
+        span, off = nf, 0
+    else:
+        # one long finger: its S/D pitch is no whole number of columns; centre the device
+        # between track 0 and the first track far enough out, `off` nm from each
+        pitch = (g.sd_strips[1][0] + g.sd_strips[1][2]) // 2 - first_sd_x
+        span = -(-pitch // COL)
+        off = (span * COL - pitch) // 2
+        if (span * COL - pitch) % (2 * R("grid")):
+            raise ValueError(f"{kind} l={l}: S/D pitch {pitch} nm cannot be centred on the 5 nm grid")
+    dx = TRACK0 + off - first_sd_x  # first S/D strip on (or `off` right of) the first track
+    width = (span + 1) * COL
     centres = [(s[0] + s[2]) // 2 + dx for s in g.sd_strips]
-    if centres != [TRACK0 + k * COL for k in range(nf + 1)]:
-        raise ValueError(f"{kind} PCell S/D strips at {centres}, not on the column grid")
+    tracks = [TRACK0 + k * COL for k in range(0, span + 1, span // nf)]
+    if any(abs(c - t) != off for c, t in zip(centres, tracks)) or len(centres) != len(tracks):
+        raise ValueError(f"{kind} PCell S/D strips at {centres}, not on the column grid {tracks}")
     if ax0 + dx < R("Act.b") // 2 or width - (ax1 + dx) < R("Act.b") // 2:
         raise ValueError(f"{kind} Activ leaves less than Act.b/2 to the template edge")
-    return dict(w=w, l=l, nf=nf, g=g, dx=dx, dy=dy, width=width, height=height)
+    return dict(w=w, l=l, nf=nf, g=g, dx=dx, dy=dy, width=width, height=height, tracks=tracks, off=off)
+
+
+def _sd_boxes(m) -> list[tuple[int, int, int, int]]:
+    """S/D Metal1 boxes in template coordinates: the PCell strips, or for a long device the
+    landing on the track (a Metal1 wire's width, the strip's height) that joins the strip."""
+    out = []
+    for (x0, y0, x1, y1), t in zip(m["g"].sd_strips, m["tracks"]):
+        y0, y1 = y0 + m["dy"], y1 + m["dy"]
+        if m["off"]:
+            out.append((t - M1_V1_SIDE, y0, t + M1_V1_SIDE, y1))
+        else:
+            out.append((x0 + m["dx"], y0, x1 + m["dx"], y1))
+    return out
 
 
 def _mos_bbox(kind):
@@ -148,9 +176,9 @@ def _mos_pins(kind):
     def pins(params=None):
         m = _mos_layout(kind, params)
         out = {}
-        for k, (x0, y0, x1, y1) in enumerate(m["g"].sd_strips):
+        for k, (x0, y0, x1, y1) in enumerate(_sd_boxes(m)):
             name = f"{'S' if k % 2 == 0 else 'D'}{k // 2}"
-            out[name] = _pin(name, "Metal1", _box(x0 + m["dx"], y0 + m["dy"], x1 + m["dx"], y1 + m["dy"]))
+            out[name] = _pin(name, "Metal1", _box(x0, y0, x1, y1))
         yg = m["height"]
         out["G"] = _pin("G", "Metal1", _box(TRACK0 - M1_PAD // 2, yg - M1_PAD // 2,
                                             TRACK0 + M1_PAD // 2, yg + M1_PAD // 2))
@@ -177,6 +205,9 @@ def _mos_generate(kind):
         c = R("Cnt.a") // 2
         el["gcont"] = _rect("Cont", TRACK0 - c, yg - c, TRACK0 + c, yg + c)
         el["gpad"] = _rect("Metal1", TRACK0 - M1_PAD // 2, yg - M1_PAD // 2, TRACK0 + M1_PAD // 2, yg + M1_PAD // 2)
+        if m["off"]:
+            for k, box in enumerate(_sd_boxes(m)):
+                el[f"landing{k}"] = _rect("Metal1", *box)
         if kind == "pmos":
             # N-well filled out to the template's far edge, so it merges with an abutting
             # N-well tap whatever the row rounding left between them (PCell: NW.c around Activ).

@@ -1,0 +1,85 @@
+"""Post-layout bench of the flip-flop (not run in CI: several minutes).
+
+Extracts the layout (Magic, coupling capacitances), then runs the cell's own benches on the
+schematic and on the extracted netlist at the typical corner and the two extremes:
+decision threshold (offset) by bisection, and clock-to-decision delay 1 ps and 10 ps either
+side of the threshold. Also the extracted capacitance of each net of a matched pair.
+
+    python -m cells.srff.postlayout [--corners tt_1p20_27,ss_1p08_120,ff_1p32_m40] [--tol 0.05]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import time
+
+from overtake_tdc import kit, runner
+from overtake_tdc.layout import cellflow
+
+from . import bench, layout
+
+CORNERS = "tt_1p20_27,ss_1p08_120,ff_1p32_m40"
+PAIRS = (("d", "db"), ("x", "y"), ("sm", "sp"), ("s", "r"), ("q", "qb"))
+OVERDRIVE_PS = (1, 10)
+
+
+def extract() -> cellflow.CellResult:
+    return cellflow.check(layout.build(), layout.NETLIST, layout.CELL, do_drc=False, do_lvs=False, do_png=False)
+
+
+def measure(c: kit.Corner, netlist, tag: str, tol: float) -> dict:
+    thr = bench.thresholds(c, prevs=(0,), tol=tol, bench=f"thr_{tag}", netlist=netlist)[0]
+    rows = bench.clk_to_decision(c, thr.lead_ps * 1e-12, offsets_ps=OVERDRIVE_PS, bench=f"c2d_{tag}",
+                                 netlist=netlist)
+    delay = {f"{r['dlead_ps']:+.0f}": r["clk_to_dec_ps"] for r in rows}
+    return {"offset_ps": thr.offset_ps, "lead_ps": thr.lead_ps, "bracket_ps": thr.bracket_ps, "c2d_ps": delay}
+
+
+def run(corners: str = CORNERS, tol_ps: float = 0.05) -> dict:
+    t0 = time.monotonic()
+    cell = extract()
+    out = {"caps_fF": {a: [cell.pex.cap_on(a) * 1e15, cell.pex.cap_on(b) * 1e15] for a, b in PAIRS},
+           "total_fF": cell.pex.total_cap_f * 1e15, "corners": {}}
+    for c in kit.corners(corners):
+        out["corners"][c.name] = {"pre": measure(c, bench.NETLIST, "pre", tol_ps * 1e-12),
+                                  "post": measure(c, cell.netlist, "post", tol_ps * 1e-12)}
+    out["seconds"] = time.monotonic() - t0
+    dest = runner.BUILD / "layout" / layout.CELL / "postlayout.json"
+    dest.write_text(json.dumps(out, indent=1))
+    return out
+
+
+def table(res: dict) -> str:
+    keys = sorted(next(iter(res["corners"].values()))["pre"]["c2d_ps"], key=float)
+    head = ("| corner | offset pre / post (ps) | "
+            + " | ".join(f"clk->decision at {k} ps, pre / post (ps)" for k in keys) + " |")
+    lines = [head, "|---" * (2 + len(keys)) + "|"]
+    for name, v in res["corners"].items():
+        pre, post = v["pre"], v["post"]
+        cells = [f"{pre['c2d_ps'][k]:.1f} / {post['c2d_ps'][k]:.1f}" for k in keys]
+        lines.append(f"| {name} | {pre['offset_ps']:.2f} / {post['offset_ps']:.2f} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def caps_table(res: dict) -> str:
+    lines = ["| net pair | extracted C (fF) | difference |", "|---|---|---|"]
+    for (a, b) in PAIRS:
+        ca, cb = res["caps_fF"][a]
+        lines.append(f"| {a} / {b} | {ca:.2f} / {cb:.2f} | {ca - cb:+.2f} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corners", default=CORNERS)
+    ap.add_argument("--tol", type=float, default=0.05, help="bisection tolerance, ps")
+    a = ap.parse_args(argv)
+    res = run(a.corners, a.tol)
+    print(table(res))
+    print()
+    print(caps_table(res))
+    print(f"\n{res['seconds']:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

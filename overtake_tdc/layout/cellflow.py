@@ -1,0 +1,116 @@
+"""One cell of the library through the layout checks: GDS, CDL from its simulation
+netlist, DRC (full deck, no density), LVS, Magic extraction with the ports in the
+schematic's order, and a PNG. Everything goes to build/layout/<cell>/.
+
+The extracted netlist (<cell>_pex.sp) defines the cell under its own name and with the
+schematic's port order, so a bench that includes it instead of the schematic file runs
+on the extracted view unchanged.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import laygo2.object as lo
+
+from .. import runner
+from . import cdl, drc, export, lvs, pex, picture
+
+
+@dataclass
+class CellResult:
+    cell: str
+    gds: Path
+    cdl: Path
+    netlist: Path | None = None  # extracted, ports in schematic order
+    png: Path | None = None
+    size_um: tuple[float, float] = (0.0, 0.0)
+    drc: drc.DrcResult | None = None
+    lvs: lvs.LvsResult | None = None
+    pex: pex.PexResult | None = None
+    schematic: Path | None = None  # the simulation netlist the CDL was written from
+    seconds: dict[str, float] = field(default_factory=dict)
+
+    @property
+    def area_um2(self) -> float:
+        return self.size_um[0] * self.size_um[1]
+
+    @property
+    def clean(self) -> bool:
+        return bool(self.drc and self.drc.clean and self.lvs and self.lvs.match and self.pex)
+
+    def summary(self) -> str:
+        w, h = self.size_um
+        lines = [f"{self.cell}: {w:.2f} x {h:.2f} um = {self.area_um2:.1f} um2"]
+        for part in (self.drc, self.lvs, self.pex):
+            if part is not None:
+                lines.append("  " + part.summary().replace("\n", "\n  "))
+        lines.append("  times: " + ", ".join(f"{k} {v:.1f} s" for k, v in self.seconds.items()))
+        return "\n".join(lines)
+
+
+def bbox_um(gds: Path, top: str) -> tuple[float, float]:
+    """Cell size: its prBoundary (the abutment outline) if it has one, else the outline of
+    its diffusions, poly and metals (not of implants and wells that reach past the edge)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    box = kdb.Box()
+    pr = ly.find_layer(189, 0)
+    if pr is not None and not cell.bbox_per_layer(pr).empty():
+        box = cell.bbox_per_layer(pr)
+        return box.width() * ly.dbu, box.height() * ly.dbu
+    for ln, dt in ((1, 0), (5, 0), (8, 0), (10, 0), (30, 0)):
+        li = ly.find_layer(ln, dt)
+        if li is not None:
+            box += cell.bbox_per_layer(li)
+    return box.width() * ly.dbu, box.height() * ly.dbu
+
+
+def prepare(dsn: lo.Design, netlist: Path, cell: str, *, stdcells: bool = False) -> CellResult:
+    """GDS and CDL of the cell (in this process: the export builds kit PCells)."""
+    d = runner.BUILD / "layout" / cell
+    d.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    gds = export.write_gds(dsn, d / f"{cell}.gds")
+    cdl_path = d / f"{cell}.cdl"
+    cdl_path.write_text(cdl.to_cdl(netlist, cell, stdcells=stdcells))
+    res = CellResult(cell, gds, cdl_path, size_um=bbox_um(gds, cell))
+    res.seconds["draw"] = time.monotonic() - t0
+    res.schematic = Path(netlist)
+    return res
+
+
+def run_drc(res: CellResult) -> None:
+    res.drc = drc.run(res.gds, res.cell, cell=res.cell)
+    res.seconds["drc"] = res.drc.seconds
+
+
+def run_lvs(res: CellResult) -> None:
+    # --no_simplify: the deck's simplify merges parallel devices; without it every unit
+    # device of the netlist is paired with one drawn device, W and L each.
+    res.lvs = lvs.run(res.gds, res.cdl, res.cell, cell=res.cell, options=("--no_simplify",))
+    res.seconds["lvs"] = res.lvs.seconds
+
+
+def run_pex(res: CellResult) -> None:
+    """Magic extraction; <cell>_pex.sp has the schematic's port order (see module doc)."""
+    res.pex = pex.extract(res.gds, res.cell, cell=res.cell)
+    res.seconds["pex"] = res.pex.seconds
+    res.netlist = res.gds.parent / f"{res.cell}_pex.sp"
+    res.netlist.write_text(pex.with_ports(res.pex.netlist.read_text(), res.cell, cdl.ports(res.schematic, res.cell)))
+
+
+def run_png(res: CellResult) -> None:
+    res.png = picture.png(res.gds, res.gds.parent / f"{res.cell}.png", res.cell)
+
+
+def check(dsn: lo.Design, netlist: Path, cell: str, *, stdcells: bool = False, do_drc: bool = True,
+          do_lvs: bool = True, do_pex: bool = True, do_png: bool = True) -> CellResult:
+    res = prepare(dsn, netlist, cell, stdcells=stdcells)
+    for wanted, step in ((do_drc, run_drc), (do_lvs, run_lvs), (do_pex, run_pex), (do_png, run_png)):
+        if wanted:
+            step(res)
+    return res
