@@ -25,12 +25,15 @@ HERE = Path(__file__).resolve().parent
 CELLS = HERE.parent
 BLOCK = "srff"
 NETLIST = HERE / "srff.sp"   # a bench may be pointed at an extracted netlist instead
-T_CLK = 2.5e-9         # source time of the measured (second) clock edge
-PERIOD = 2e-9
-LEAD_RANGE = 40e-12    # search +-40 ps around the clock edge
+PERIOD = 10e-9         # the TDC's 100 MHz: the amplifier has 5 ns (clock high) to decide
+T_CLK = 3e-9           # source time of the measured (second) clock edge; the first one, at
+                       # 0.5 ns with 1 ns high, only sets the previous decision
+LEAD_RANGE = 100e-12   # search +-100 ps around the clock edge (slow corners decide late)
 T_EARLY = 0.6e-9       # first read, after the edge (clock still high)
-T_LATE = 1.9e-9        # second read, just before the next edge (clock low since 1 ns)
+T_LATE = 9.9e-9        # second read, just before the next edge (clock low since 5 ns)
 TSTEP = "5p"           # print step; the time-step control (reltol 1e-4, trtol 1) sets accuracy
+TMAX = "50p"           # largest internal step: the idle nanoseconds cost little (against
+                       # 5p: offsets within 0.01 ps; state dependence moves by ~0.05 ps)
 
 
 class FlopError(RuntimeError):
@@ -39,7 +42,7 @@ class FlopError(RuntimeError):
 
 BODY = """
 Vdd vdd 0 {{vdd}}
-Vck ck0 0 pulse(0 {{vdd}} {t1} 20p 20p {thigh} {period})
+Vck ck0 0 pwl({pwl_ck})
 Xc1 ck0 ck1 vdd 0 dinv6
 Xc2 ck1 clk vdd 0 dinv6
 Vd d0 0 pwl({pwl_d})
@@ -55,18 +58,16 @@ Xlqb qb nqb vdd 0 dinv_unit
 """
 
 CONTROL = """
-tran {tstep} {tstop}
+tran {tstep} {tstop} 0 {tmax}
 meas tran tclk when v(clk)={half} rise=2
 meas tran tx when v(d)=v(db) rise=1
 meas tran q_early find v(q) at={t_early}
-meas tran s_early find v(xff.s) at={t_early}
-meas tran r_early find v(xff.r) at={t_early}
 meas tran q_late find v(q) at={t_late}
 meas tran qb_late find v(qb) at={t_late}
 meas tran tdec when v(xff.s)={half} rise=1 from={t_from}
 meas tran tdec_r when v(xff.r)={half} rise=1 from={t_from}
 """
-MEASURES = ("tclk", "tx", "q_early", "s_early", "r_early", "q_late", "qb_late")
+MEASURES = ("tclk", "tx", "q_early", "q_late", "qb_late")
 OPTIONAL = ("tdec", "tdec_r")
 
 
@@ -80,16 +81,17 @@ def deck_text(c: kit.Corner, lead: float, prev: int, mismatch: bool = False, see
     cycle d is steady at `prev` so the flop starts from that decision."""
     v = c.vdd
     t_event = T_CLK - lead
-    t1 = T_CLK - PERIOD
     r = 20e-12
+    ck = [(0, 0), (0.5e-9, 0), (0.5e-9 + r, v), (1.5e-9, v), (1.5e-9 + r, 0),
+          (T_CLK, 0), (T_CLK + r, v), (T_CLK + PERIOD / 2, v), (T_CLK + PERIOD / 2 + r, 0)]
     if prev:
-        d = [(0, v), (t1 + 0.5e-9, v), (t1 + 0.5e-9 + r, 0), (t_event, 0), (t_event + r, v)]
+        d = [(0, v), (1.8e-9, v), (1.8e-9 + r, 0), (t_event, 0), (t_event + r, v)]
     else:
         d = [(0, 0), (t_event, 0), (t_event + r, v)]
     db = [(t, v - x) for t, x in d]
     body = (deck.include(CELLS / "inverter" / "inverter.sp") + deck.include(netlist)
-            + BODY.format(t1=t1, thigh=PERIOD / 2 - r, period=PERIOD, pwl_d=_pwl(d), pwl_db=_pwl(db)))
-    cmds = CONTROL.format(tstep=TSTEP, tstop=T_CLK + T_LATE + 0.05e-9, half=v / 2, t_early=T_CLK + T_EARLY,
+            + BODY.format(pwl_ck=_pwl(ck), pwl_d=_pwl(d), pwl_db=_pwl(db)))
+    cmds = CONTROL.format(tstep=TSTEP, tmax=TMAX, tstop=T_CLK + T_LATE + 0.05e-9, half=v / 2, t_early=T_CLK + T_EARLY,
                           t_late=T_CLK + T_LATE, t_from=T_CLK - 0.2e-9)
     return deck.build(c, body, cmds, title=f"srff lead={lead * 1e12:.3f}ps prev={prev}",
                       mismatch=mismatch, seed=seed)
@@ -105,9 +107,9 @@ def job(c: kit.Corner, lead: float, prev: int, bench: str, seed: int | None = No
 def decision(r: runner.Result, vdd: float) -> int:
     """0/1 from the read just before the next edge, which must be clean. Near the threshold
     the sense amplifier may still be undecided at the early read (both of its buffered outputs
-    low): slow, but legitimate. What is an error is a decision already taken at the early read
-    (one output high) that the held output later contradicts -- the late change the
-    kit-notes warn of -- or any mid-rail level at the late read."""
+    low): slow, but legitimate. Errors: a mid-rail level at the late read; an amplifier
+    decision that the held output contradicts (a decision lost, or the late change the
+    kit-notes warn of)."""
     l, lb = r["q_late"], r["qb_late"]
     for name, x in (("q before the next edge", l), ("qb before the next edge", lb)):
         if 0.2 * vdd < x < 0.8 * vdd:
@@ -115,11 +117,27 @@ def decision(r: runner.Result, vdd: float) -> int:
     if (l > vdd / 2) == (lb > vdd / 2):
         raise FlopError(f"{r.job.deck_path}: q and qb equal ({l:.2f}, {lb:.2f} V)")
     code = int(l > vdd / 2)
-    s_hi, r_hi = r["s_early"] > 0.8 * vdd, r["r_early"] > 0.8 * vdd
-    if (s_hi and r_hi) or (s_hi and code == 0) or (r_hi and code == 1):
-        raise FlopError(f"{r.job.deck_path}: decision changed after the edge (s {r['s_early']:.2f}, "
-                        f"r {r['r_early']:.2f} V early; q {l:.2f} V late)")
+    amp = amplifier_decision(r)
+    if amp is None:
+        raise FlopError(f"{r.job.deck_path}: the amplifier never decided")
+    both = "tdec" in r.values and "tdec_r" in r.values
+    # Deep in metastability both amplifier outputs may sag past the buffers' threshold
+    # before one wins (both s and r pulse); the latch then settles to either code, which
+    # is a legitimate outcome so close to the threshold as long as it settles cleanly.
+    if not both and amp[0] != code:
+        raise FlopError(f"{r.job.deck_path}: the amplifier decided {amp[0]} at "
+                        f"{(amp[1] - r['tclk']) * 1e12:.0f} ps but q holds {code}")
     return code
+
+
+def amplifier_decision(r: runner.Result) -> tuple[int, float] | None:
+    """(1 if its d side won else 0, time) of the first buffered amplifier output to rise."""
+    ts, tr = r.values.get("tdec"), r.values.get("tdec_r")
+    if ts is None and tr is None:
+        return None
+    if tr is None or (ts is not None and ts < tr):
+        return 1, ts
+    return 0, tr
 
 
 @dataclass
@@ -142,7 +160,7 @@ def thresholds(c: kit.Corner, prevs=(0,), seeds=(None,), tol: float = 0.02e-12,
                 key=f"{prev}_{seed}", levels=(1,), lo=-LEAD_RANGE, hi=LEAD_RANGE,
                 make_job=lambda x, p=prev, s=seed: job(c, x, p, bench, s, netlist),
                 read=lambda r: decision(r, c.vdd)))
-    staircase.solve(stairs, tol, coarse=2)
+    staircase.solve(stairs, tol, coarse=8)
     out = []
     for s, (prev, seed) in zip(stairs, [(p, sd) for p in prevs for sd in seeds]):
         a, b = s.bracket(1)
@@ -162,15 +180,13 @@ def clk_to_decision(c: kit.Corner, thr_lead: float, offsets_ps=(0.01, 0.03, 0.1,
     rows = []
     for x, r in zip(leads, res):
         code = decision(r, c.vdd)
-        t = r.values.get("tdec" if code else "tdec_r")
-        if t is None:
-            raise FlopError(f"{r.job.deck_path}: no decision edge found")
+        t = amplifier_decision(r)[1]
         rows.append({"dlead_ps": (x - thr_lead) * 1e12, "code": code,
                      "clk_to_dec_ps": (t - r["tclk"]) * 1e12})
     return rows
 
 
-def metastability(rows: list[dict], budget_s: float = 1e-9) -> dict:
+def metastability(rows: list[dict], budget_s: float = 3e-9) -> dict:
     """tau from the log-linear part of delay vs |input lead - threshold|, and the window of
     leads whose decision would take longer than `budget_s`."""
     d = np.array([abs(r["dlead_ps"]) for r in rows]) * 1e-12
@@ -179,5 +195,76 @@ def metastability(rows: list[dict], budget_s: float = 1e-9) -> dict:
     slope, icpt = np.polyfit(np.log(d[small]), t[small], 1)
     tau = -slope
     window = 2 * float(np.exp((budget_s - icpt) / slope))
-    return {"tau_ps": tau * 1e12, "window_fs_at_budget": window * 1e15,
+    return {"tau_ps": float(tau * 1e12), "window_fs_3ns": window * 1e15,
             "nominal_ps": float(t[~small].min() * 1e12)}
+
+
+# ----------------------------------------------------------------------------- characterisation
+# The flip-flop's own limits, derived from the TDC specification (see README.md):
+LIMITS = {
+    "offset_sigma_ps": 0.30,        # Vernier INL/DNL budget of the first milestone
+    "state_dependence_ps": 0.10,    # 0.014 LSB of the smallest (7 ps) LSB: invisible in DNL
+    "nominal_ps": 500.0,            # clock to decision: leaves decoder and code window in 5 ns
+    "window_fs_3ns": 1e-6,          # inputs still undecided 3 ns after the edge (5 ns code
+                                    # window minus Vernier line and decoder): with an LSB of
+                                    # 7 ps or more, under 1e-10 of conversions per flop
+}
+TOL = 0.01e-12                      # bisection of thresholds: about the simulator's own noise
+
+
+def _threshold_stairs(cs, prev, centre, half, seeds=(None,), netlist: Path = NETLIST, bench="threshold"):
+    return [staircase.Staircase(
+        key=f"{c.name}_{prev}_{sd}", levels=(1,), lo=centre[c.name] - half, hi=centre[c.name] + half,
+        make_job=lambda x, c=c, sd=sd: job(c, x, prev, bench, sd, netlist),
+        read=lambda r, c=c: decision(r, c.vdd)) for c in cs for sd in seeds]
+
+
+def _offset(c, st, prev, seed, bench, netlist) -> Threshold:
+    """Threshold from a solved staircase; the offset is measured at the flop's pins in the two
+    bracketing runs (already simulated: taken from the cache)."""
+    a, b = st.bracket(1)
+    res = runner.run([job(c, a, prev, bench, seed, netlist), job(c, b, prev, bench, seed, netlist)],
+                     progress=False)
+    return Threshold(c.name, prev, seed, 0.5 * (a + b) * 1e12,
+                     float(np.mean([r["tclk"] - r["tx"] for r in res])) * 1e12, (b - a) * 1e12)
+
+
+def characterise(corners, mc_corner: kit.Corner, mc_samples: int, netlist: Path = NETLIST,
+                 meta_offsets=(0.01, 0.1, 1.0, 30.0)) -> dict:
+    """Every bench, each stage run for all corners at once (one parallel batch per round):
+    threshold, state dependence, clock to decision, metastability; Monte Carlo at mc_corner."""
+    cs = list(corners)
+    out = {"corners": {}, "limits": LIMITS}
+    zero = {c.name: 0.0 for c in cs}
+    stairs0 = _threshold_stairs(cs, 0, zero, LEAD_RANGE, netlist=netlist)
+    staircase.solve(stairs0, TOL, coarse=8)
+    thr = {c.name: _offset(c, st, 0, None, "threshold", netlist) for c, st in zip(cs, stairs0)}
+    centre = {n: t.lead_ps * 1e-12 for n, t in thr.items()}
+    stairs1 = _threshold_stairs(cs, 1, centre, 1e-12, netlist=netlist, bench="state")
+    staircase.solve(stairs1, TOL)
+    leads = [(c, centre[c.name] + sgn * o * 1e-12) for c in cs for o in meta_offsets for sgn in (1, -1)]
+    res = runner.run([job(c, x, 0 if x > centre[c.name] else 1, "clk_to_q", netlist=netlist)
+                      for c, x in leads])
+    for c, st in zip(cs, stairs1):
+        rows = []
+        for (cc, x), r in zip(leads, res):
+            if cc is c:
+                rows.append({"dlead_ps": (x - centre[c.name]) * 1e12, "code": decision(r, c.vdd),
+                             "clk_to_dec_ps": (amplifier_decision(r)[1] - r["tclk"]) * 1e12})
+        out["corners"][c.name] = {
+            "offset_ps": thr[c.name].offset_ps, "threshold_lead_ps": thr[c.name].lead_ps,
+            "state_dependence_ps": float(np.mean(st.bracket(1)) * 1e12 - thr[c.name].lead_ps),
+            **metastability(rows), "clk_to_dec_rows": rows}
+    if mc_samples:
+        if mc_corner.name not in centre:
+            st = _threshold_stairs([mc_corner], 0, {mc_corner.name: 0.0}, LEAD_RANGE, netlist=netlist)
+            staircase.solve(st, TOL, coarse=8)
+            centre[mc_corner.name] = st[0].transitions()[1]
+        seeds = tuple(range(1, mc_samples + 1))
+        # +-3 ps around the nominal threshold is about 12 offset sigmas
+        mc = _threshold_stairs([mc_corner], 0, centre, 3e-12, seeds, netlist, bench="mc")
+        staircase.solve(mc, 0.05e-12)
+        offs = np.array([_offset(mc_corner, st, 0, sd, "mc", netlist).offset_ps for st, sd in zip(mc, seeds)])
+        out["mc"] = {"corner": mc_corner.name, "samples": mc_samples, "offset_mean_ps": float(offs.mean()),
+                     "offset_sigma_ps": float(offs.std(ddof=1)), "offsets_ps": offs.tolist()}
+    return out

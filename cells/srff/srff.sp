@@ -20,19 +20,19 @@ XMT tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM1 x d tail vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM2 y db tail vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMS x vdd y vss sg13_lv_nmos w=0.15u l=1u ng=1
-XM3 sm sp x vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM4 sp sm y vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM5 sm sp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM6 sp sm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XR1 sm clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XR2 sp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XR3 x clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XR4 y clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM3 sm sp x vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM4 sp sm y vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM5 sm sp vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+XM6 sp sm vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+XR1 sm clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XR2 sp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XR3 x clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XR4 y clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * --- buffers: s goes high when d won (sm fell), r when db won (sp fell)
-XBP1 s sm vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
-XBN1 s sm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XBP2 r sp vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
-XBN2 r sp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBP1 s sm vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XBN1 s sm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBP2 r sp vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XBN2 r sp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * --- NOR SR latch: qb = nor(s, q), q = nor(r, qb)
 XLP1 n1 s vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
 XLP2 qb q n1 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
