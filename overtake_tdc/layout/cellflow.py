@@ -104,7 +104,8 @@ def run_pex(res: CellResult) -> None:
 
 
 def run_png(res: CellResult) -> None:
-    res.png = picture.png(res.gds, res.gds.parent / f"{res.cell}.png", res.cell)
+    w, h = res.size_um
+    res.png = picture.png(res.gds, res.gds.parent / f"{res.cell}.png", res.cell, texts=w < 4 * h)
 
 
 def check(dsn: lo.Design, netlist: Path, cell: str, *, stdcells: bool = False, do_drc: bool = True,

@@ -51,6 +51,8 @@ class LvsResult:
     schematic_nets: int = 0
     layout_devices: int = 0
     schematic_devices: int = 0
+    layout_subcircuits: int = 0  # instances of cells (e.g. kit standard cells) paired
+    schematic_subcircuits: int = 0
     bad_nets: list[str] = field(default_factory=list)  # "layout/schematic" names, '-' if missing
     bad_devices: list[str] = field(default_factory=list)
     bad_pins: list[str] = field(default_factory=list)
@@ -62,7 +64,10 @@ class LvsResult:
     def summary(self) -> str:
         head = (f"LVS {self.cell}: {'MATCH' if self.match else 'MISMATCH'} -- nets layout/schematic "
                 f"{self.layout_nets}/{self.schematic_nets}, devices {self.layout_devices}/"
-                f"{self.schematic_devices} ({self.seconds:.1f} s)")
+                f"{self.schematic_devices}"
+                + (f", cell instances {self.layout_subcircuits}/{self.schematic_subcircuits}"
+                   if self.layout_subcircuits or self.schematic_subcircuits else "")
+                + f" ({self.seconds:.1f} s)")
         lines = [head]
         if self.bad_nets:
             lines.append(f"  nets not matched: {', '.join(self.bad_nets)}")
@@ -121,6 +126,11 @@ def read_lvsdb(path: Path, res: LvsResult) -> None:
             if a is not None and b is not None:
                 for p, va, vb in _sizes(a, b):
                     res.size_mismatches.append(SizeMismatch(_name(a), _name(b), p, va, vb))
+        for sp in xref.each_subcircuit_pair(cp):
+            res.layout_subcircuits += sp.first() is not None
+            res.schematic_subcircuits += sp.second() is not None
+            if sp.status() not in _OK:
+                res.bad_devices.append(f"{_name(sp.first())}/{_name(sp.second())}")
         for pp in xref.each_pin_pair(cp):
             if pp.status() not in _OK:
                 res.bad_pins.append(f"{_name(pp.first())}/{_name(pp.second())}")

@@ -44,7 +44,8 @@ quit -noprompt
 """
 # ext2spice lvs resets cthresh to infinity, so cthresh must come after it (kit-notes.md).
 
-_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
+# a .subckt header with its '+' continuation lines (Magic wraps long port lists)
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*(?:\n\+.*)*)$", re.I | re.M)
 _MOS = re.compile(r"^X\S*\s.*\bsg13_(lv|hv)_(n|p)mos\b", re.I | re.M)
 _CAP = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpnu]?)F?\s*$", re.I | re.M)
 _SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -78,7 +79,7 @@ def parse_netlist(path: Path, top: str) -> tuple[list[str], int, list[tuple[str,
     ports = None
     for name, pins in _SUBCKT.findall(text):
         if name == top:
-            ports = pins.split()
+            ports = pins.replace("\n+", " ").split()
     if ports is None:
         raise tools.ToolError(f"{path} has no .subckt {top}: Magic extracted something else; see its log")
     caps = [(a, b, float(v) * _SCALE[u.lower()]) for a, b, v, u in _CAP.findall(text)]
@@ -101,6 +102,14 @@ def _flatten(gds: Path, top: str | None, out: Path) -> str:
     cell = ly.cell(top) if top else ly.top_cell()
     if cell is None:
         raise tools.ToolError(f"{gds} has no cell {top!r}")
+    # Labels of child cells (a standard cell's A, X, VDD) would name or port top-level nets
+    # after flattening: only the top cell's own labels count.
+    for ci in cell.called_cells():
+        child = ly.cell(ci)
+        for li in ly.layer_indexes():
+            texts = [s for s in child.shapes(li).each() if s.is_text()]
+            for s in texts:
+                child.shapes(li).erase(s)
     cell.flatten(True)
     opt = kdb.SaveLayoutOptions()
     opt.add_cell(cell.cell_index())
@@ -135,7 +144,7 @@ def with_ports(text: str, top: str, ports: list[str]) -> str:
     m = [x for x in _SUBCKT.finditer(text) if x.group(1) == top]
     if len(m) != 1:
         raise tools.ToolError(f"extracted netlist: {len(m)} .subckt {top} (expected one)")
-    have = m[0].group(2).split()
+    have = m[0].group(2).replace("\n+", " ").split()
     if sorted(have) != sorted(ports):
         raise tools.ToolError(f"extracted {top} has ports {have}, the schematic {ports}: "
                               f"a pin label is missing or extra in the layout")

@@ -18,13 +18,15 @@ from .. import kit
 MAX_BYTES = 100_000
 
 
-def png(gds: Path, out: Path, top: str | None = None, width: int = 900, max_bytes: int = MAX_BYTES) -> Path:
+def png(gds: Path, out: Path, top: str | None = None, width: int = 900, max_bytes: int = MAX_BYTES,
+        texts: bool = True) -> Path:
+    """texts=False for long cells, where labels would cover the drawing."""
     gds, out = Path(gds), Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     view = klay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if texts else "false")
     view.load_layout(str(gds), True)
     view.load_layer_props(str(kit.klayout_tech_dir() / "tech" / "sg13g2.lyp"))
     if top:
