@@ -268,3 +268,17 @@ def characterise(corners, mc_corner: kit.Corner, mc_samples: int, netlist: Path 
         out["mc"] = {"corner": mc_corner.name, "samples": mc_samples, "offset_mean_ps": float(offs.mean()),
                      "offset_sigma_ps": float(offs.std(ddof=1)), "offsets_ps": offs.tolist()}
     return out
+
+
+def offsets(cs, netlist: Path = NETLIST) -> dict[str, float]:
+    """Nominal decision threshold (crossing lead at the pins, s) per corner: what the TDC
+    composite benches add to X_k - C_k. Same runs as `characterise`, so cached runs are reused."""
+    cs = list(cs)
+    stairs = _threshold_stairs(cs, 0, {c.name: 0.0 for c in cs}, LEAD_RANGE, netlist=netlist)
+    staircase.solve(stairs, TOL, coarse=8)
+    return {c.name: _offset(c, st, 0, None, "threshold", netlist).offset_ps * 1e-12 for c, st in zip(cs, stairs)}
+
+
+def offset_sigma(c: kit.Corner, samples: int, netlist: Path = NETLIST) -> float:
+    """Monte Carlo sigma (s) of the threshold at corner c (seeds 1..samples)."""
+    return characterise([], c, samples, netlist)["mc"]["offset_sigma_ps"] * 1e-12

@@ -1,0 +1,276 @@
+"""Benches shared by both TDCs (any block with the common interface, see overtake_tdc/tdc.py).
+
+Stimulus: START and STOP are 100 MHz rail-to-rail clocks from ideal sources, each reaching
+the block through two `dinv6` inverters (no ideal edge at the block's pins). The input time
+is the delay from the START pin's rising edge to the STOP pin's, measured in every run.
+
+Transfer curve, two ways:
+
+* literal (long form): one transient per input time, two 10 ns periods at that input (so the
+  state is not the power-up state); the code is read from the decoder outputs 5 ns after STOP
+  (the start of the loop filter's window) and again just before the next STOP edge. The two
+  reads must agree and be clean, else it is an error, not a code. Transitions are found by
+  parallel bisection (overtake_tdc/staircase.py) or a literal step sweep.
+* composite (short form): one transient gives, for every flip-flop k, the time X_k at which its
+  two inputs cross after the START pin edge and the time C_k at which its clock rises after the
+  STOP pin edge. Flop k reads 1 iff its inputs cross at least phi before its clock, phi being
+  the flip-flop's measured decision threshold (cells/srff/bench.py), so the code reaches k at
+  input time T_k = X_k - C_k + phi. Checked against the literal bisection at typical.
+
+Monte Carlo (composite): one mismatch transient per seed gives X_k and C_k of that sample; each
+flip-flop's own threshold mismatch is drawn from the flip-flop's measured Monte Carlo sigma at
+the same corner (independent devices), with a generator seeded by the same seed.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import deck, kit, measure, runner, staircase, tdc
+
+PERIOD = 10e-9
+T0 = 1e-9             # first START edge (source)
+WARMUP = 4e-9         # a short first period (2 ns high): leaves the lines, flops and decoder
+                      # in a used state, not the power-up state, at half the cost of 10 ns
+TMAX = "20p"          # largest internal step; edges are resolved by the step control
+                      # (20p vs 5p moved tap times by 0.05 ps, all alike)
+READ_EARLY = 5e-9     # after the STOP pin edge: the loop filter's window opens here
+READ_LATE = 9.8e-9    # just before the next STOP edge
+N_CODES = 16
+
+
+class TdcError(RuntimeError):
+    """A TDC run gave no clean code; the message names the deck."""
+
+
+@dataclass
+class Design:
+    """What a bench needs to know about one TDC netlist."""
+    block: str                       # result folder name, e.g. tdc_delayline
+    subckt: str
+    netlist: Path
+    flop_inputs: list[tuple[str, str]]   # (d, db) net of flop k inside the block
+    flop_clocks: list[str]               # clock net of flop k inside the block
+    noisy_nodes: list[tuple[str, str]] = field(default_factory=list)  # (stage output, its cell)
+    span: tuple[float, float] = (-100e-12, 700e-12)   # input range that surely covers all codes
+
+
+def _edges_pwl(rises: list[float], vdd: float, highs: list[float] | None = None, r: float = 20e-12) -> str:
+    """Rail-to-rail pulses rising at `rises`, each high for `highs` (default half a period)."""
+    highs = highs or [PERIOD / 2] * len(rises)
+    pts = [(0.0, 0.0)]
+    for t, h in zip(rises, highs):
+        pts += [(t, 0.0), (t + r, vdd), (t + h, vdd), (t + h + r, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+
+
+def _body(d: Design, c: kit.Corner, start_rises, stop_rises, extra: str = "", highs=None) -> str:
+    inc = "".join(deck.include(p) for p in tdc.CELL_NETLISTS) + deck.include(d.netlist)
+    return inc + f"""
+Vdd vdd 0 {{vdd}}
+Vdut vddut 0 {{vdd}}
+Vsta s0 0 pwl({_edges_pwl(start_rises, c.vdd, highs)})
+Vsto p0 0 pwl({_edges_pwl(stop_rises, c.vdd, highs)})
+* bench drivers: two delay-line inverters each, so the pins see real edges
+Xs1 s0 s1 vdd 0 dinv6
+Xs2 s1 start vdd 0 dinv6
+Xp1 p0 p1 vdd 0 dinv6
+Xp2 p1 stop vdd 0 dinv6
+XDUT start stop q0 q1 q2 q3 ofs vddut 0 {d.subckt}
+* outputs drive a standard-cell flip-flop input each (the loop filter's register)
+Xl0 q0 l0 vdd 0 dinv_unit
+Xl1 q1 l1 vdd 0 dinv_unit
+Xl2 q2 l2 vdd 0 dinv_unit
+Xl3 q3 l3 vdd 0 dinv_unit
+{extra}
+"""
+
+
+# ---------------------------------------------------------------------------- literal points
+def point_deck(d: Design, c: kit.Corner, delay: float, mismatch=False, seed=None,
+               netlist: Path | None = None) -> str:
+    """Two periods at input delay `delay` (source); code read in the second."""
+    if netlist is not None:
+        d = Design(**{**d.__dict__, "netlist": netlist})
+    starts = [T0, T0 + WARMUP]
+    stops = [t + delay for t in starts]
+    highs = [WARMUP / 2, PERIOD / 2]
+    h = c.vdd / 2
+    t_stop2 = stops[1]
+    reads = []
+    for tag, t in (("e", READ_EARLY), ("l", READ_LATE)):
+        for b in ("q0", "q1", "q2", "q3", "ofs"):
+            reads.append(f"meas tran {b}_{tag} find v({b}) at={t_stop2 + t:.6e}")
+    cmds = (f"tran 5p {t_stop2 + READ_LATE + 0.05e-9:.6e} 0 {TMAX}\n"
+            f"meas tran tsta when v(start)={h} rise=2\n"
+            f"meas tran tsto when v(stop)={h} rise=2\n" + "\n".join(reads))
+    return deck.build(c, _body(d, c, starts, stops, highs=highs), cmds, title=f"{d.block} delay={delay * 1e12:.3f}ps",
+                      mismatch=mismatch, seed=seed, stdcells=True)
+
+
+POINT_MEASURES = ("tsta", "tsto") + tuple(f"{b}_{t}" for t in ("e", "l") for b in ("q0", "q1", "q2", "q3", "ofs"))
+
+
+def point_job(d: Design, c: kit.Corner, delay: float, bench: str = "transfer_point", seed=None,
+              netlist: Path | None = None) -> runner.Job:
+    tag = f"d{delay * 1e12:+09.4f}ps" + (f"_s{seed}" if seed is not None else "")
+    return runner.Job(d.block, bench, c.name, point_deck(d, c, delay, seed is not None, seed, netlist),
+                      POINT_MEASURES, point=tag)
+
+
+def read_code(r: runner.Result, vdd: float) -> int:
+    """Code from the decoder outputs; both reads clean and equal, else TdcError."""
+    codes = []
+    for tag in ("e", "l"):
+        bits = []
+        for b in ("q0", "q1", "q2", "q3"):
+            v = r[f"{b}_{tag}"]
+            if 0.1 * vdd < v < 0.9 * vdd:
+                raise TdcError(f"{r.job.deck_path}: {b} at {v:.3f} V "
+                               f"{'5 ns after STOP' if tag == 'e' else 'before the next STOP'}")
+            bits.append(int(v > vdd / 2))
+        codes.append(sum(bit << i for i, bit in enumerate(bits)))
+    if codes[0] != codes[1]:
+        raise TdcError(f"{r.job.deck_path}: code changed inside the window ({codes[0]} -> {codes[1]})")
+    return codes[0]
+
+
+def literal_transitions(d: Design, c: kit.Corner, tol: float, lo: float, hi: float, coarse: int = 16,
+                        bench: str = "transfer_bisect", netlist: Path | None = None) -> dict:
+    """Code transitions by parallel bisection on literal two-period runs; input time of every
+    point is the measured pin-to-pin delay."""
+    st = staircase.Staircase(key=c.name, levels=tuple(range(1, N_CODES)), lo=lo, hi=hi,
+                             make_job=lambda x: point_job(d, c, x, bench, netlist=netlist),
+                             read=lambda r: read_code(r, c.vdd))
+    staircase.solve([st], tol, coarse=coarse)
+    # map source delays to measured pin-to-pin input times (linear, from all points)
+    xs = np.array(sorted(st.points))
+    res = runner.run([point_job(d, c, x, bench, netlist=netlist) for x in xs], progress=False)
+    pin = np.array([r["tsto"] - r["tsta"] for r in res])
+    slope, icpt = np.polyfit(xs, pin, 1)
+    trans = {k: slope * v + icpt for k, v in st.transitions().items()}
+    brackets = {k: tuple(slope * x + icpt for x in st.bracket(k)) for k in st.levels}
+    return {"transitions_s": [trans[k] for k in range(1, N_CODES)], "brackets": brackets,
+            "points": [(slope * x + icpt, st.points[x]) for x in xs], "reversals": st.reversals(),
+            "runs": len(xs)}
+
+
+def literal_sweep(d: Design, c: kit.Corner, lo: float, hi: float, step: float,
+                  bench: str = "transfer_sweep") -> tuple[np.ndarray, np.ndarray]:
+    xs = np.arange(lo, hi + step / 2, step)
+    res = runner.run([point_job(d, c, float(x), bench) for x in xs])
+    return np.array([r["tsto"] - r["tsta"] for r in res]), np.array([read_code(r, c.vdd) for r in res])
+
+
+# ---------------------------------------------------------------------------- composite form
+JITTER_PERIOD = 4e-9  # the jitter bench repeats edges faster: only the edges' own noise counts
+
+
+def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int = 1,
+              noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
+              period: float = PERIOD) -> str:
+    """START edges, then STOP edges late enough that the START edge has crossed every tap
+    first; X_k and C_k measured in every period."""
+    starts = [T0 + i * period for i in range(periods)]
+    stops = [t + period / 2 - 0.5e-9 for t in starts]     # all lines settled by then
+    highs = [period / 2] * periods
+    h = c.vdd / 2
+    extra = ""
+    if noise_s_i is not None:
+        from .jitter import trnoise_line
+        extra = "\n".join(trnoise_line(f"n{i}", f"xdut.{n}", noise_s_i[cell], nt)
+                          for i, (n, cell) in enumerate(d.noisy_nodes))
+    m = []
+    for p in range(periods):
+        m += [f"meas tran tsta{p} when v(start)={h} rise={p + 1}",
+              f"meas tran tsto{p} when v(stop)={h} rise={p + 1}"]
+        for k, ((a, b), ck) in enumerate(zip(d.flop_inputs, d.flop_clocks)):
+            m += [f"meas tran x{k}_{p} when v(xdut.{a})=v(xdut.{b}) rise=1 from={starts[p]:.6e}",
+                  f"meas tran c{k}_{p} when v(xdut.{ck})={h} rise=1 from={stops[p]:.6e}"]
+    end = stops[-1] + 1.5e-9
+    step = f"tran {nt:.3e} {end:.6e} 0 {nt:.3e}" if noise_s_i else f"tran 5p {end:.6e} 0 {TMAX}"
+    return deck.build(c, _body(d, c, starts, stops, extra, highs), step + "\n" + "\n".join(m),
+                      title=f"{d.block} tap crossings", mismatch=mismatch, seed=seed, stdcells=True)
+
+
+def taps_job(d: Design, c: kit.Corner, bench: str = "taps", seed=None, periods: int = 1,
+             noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
+             period: float = PERIOD) -> runner.Job:
+    ms = [f"tsta{p}" for p in range(periods)] + [f"tsto{p}" for p in range(periods)]
+    ms += [f"{v}{k}_{p}" for p in range(periods) for k in range(N_CODES) for v in ("x", "c")]
+    return runner.Job(d.block, bench, c.name,
+                      taps_deck(d, c, seed is not None, seed, periods, noise_s_i, nt, period),
+                      tuple(ms), point="" if seed is None else f"s{seed:04d}")
+
+
+def tap_times(r: runner.Result, period: int = 0) -> tuple[np.ndarray, np.ndarray]:
+    """X_k (input crossing after the START pin) and C_k (clock after the STOP pin), seconds."""
+    x = np.array([r[f"x{k}_{period}"] for k in range(N_CODES)]) - r[f"tsta{period}"]
+    ck = np.array([r[f"c{k}_{period}"] for k in range(N_CODES)]) - r[f"tsto{period}"]
+    return x, ck
+
+
+def composite_transitions(x: np.ndarray, ck: np.ndarray, phi: np.ndarray | float) -> np.ndarray:
+    """T_k = X_k - C_k + phi_k for the flops 1..15 (flop 0 is the offset flop)."""
+    t = x - ck + phi
+    return t[1:]
+
+
+def figures(transitions_s, ofs_transition_s: float | None = None) -> dict:
+    """The spec's figures from the 15 transitions (and the offset flop's own transition)."""
+    f = measure.from_transitions(np.asarray(transitions_s) * 1e12).as_dict()
+    f["monotonic"] = bool(np.all(np.diff(transitions_s) >= 0)) and f["monotonic"]
+    if ofs_transition_s is not None:
+        f["ofs_transition_ps"] = float(ofs_transition_s * 1e12)
+    return f
+
+
+# ---------------------------------------------------------------------------- other benches
+def power_deck(d: Design, c: kit.Corner, delay: float, periods: int = 3) -> str:
+    """Average DUT supply current over the conversions after the first."""
+    starts = [T0 + i * PERIOD for i in range(periods)]
+    cmds = (f"tran 5p {starts[-1] + PERIOD:.6e} 0 {TMAX}\n"
+            f"meas tran idut avg i(vdut) from={starts[1]:.6e} to={starts[-1] + PERIOD:.6e}")
+    return deck.build(c, _body(d, c, starts, [t + delay for t in starts]), cmds,
+                      title=f"{d.block} power", stdcells=True)
+
+
+def power_job(d: Design, c: kit.Corner, delay: float) -> runner.Job:
+    return runner.Job(d.block, "power", c.name, power_deck(d, c, delay), ("idut",))
+
+
+def conversion_deck(d: Design, c: kit.Corner, delay_from: float, delay_to: float) -> str:
+    """Period 1 at one code, period 2 at another: every bit that differs must settle; the
+    conversion time is STOP pin edge to the last bit within 10 % of its final rail."""
+    starts = [T0, T0 + WARMUP]
+    stops = [starts[0] + delay_from, starts[1] + delay_to]
+    highs = [WARMUP / 2, PERIOD / 2]
+    h, lo, hi = c.vdd / 2, 0.1 * c.vdd, 0.9 * c.vdd
+    m = [f"meas tran tsto when v(stop)={h} rise=2"]
+    for b in ("q0", "q1", "q2", "q3"):
+        m += [f"meas tran {b}_hi when v({b})={hi} cross=LAST",
+              f"meas tran {b}_lo when v({b})={lo} cross=LAST",
+              f"meas tran {b}_end find v({b}) at={stops[1] + READ_LATE:.6e}"]
+    cmds = f"tran 5p {stops[1] + READ_LATE + 0.05e-9:.6e} 0 {TMAX}\n" + "\n".join(m)
+    return deck.build(c, _body(d, c, starts, stops, highs=highs), cmds, title=f"{d.block} conversion",
+                      stdcells=True)
+
+
+def conversion_job(d: Design, c: kit.Corner, delay_from: float, delay_to: float) -> runner.Job:
+    opt = tuple(f"{b}_{s}" for b in ("q0", "q1", "q2", "q3") for s in ("hi", "lo"))
+    return runner.Job(d.block, "conversion", c.name, conversion_deck(d, c, delay_from, delay_to),
+                      ("tsto",) + tuple(f"{b}_end" for b in ("q0", "q1", "q2", "q3")),
+                      point=f"{delay_from * 1e12:+.0f}_{delay_to * 1e12:+.0f}ps", optional=opt)
+
+
+def conversion_time(r: runner.Result, vdd: float) -> float:
+    """Seconds from the second STOP pin edge to the last bit settling (0 if none moved)."""
+    last = 0.0
+    for b in ("q0", "q1", "q2", "q3"):
+        key = f"{b}_hi" if r[f"{b}_end"] > vdd / 2 else f"{b}_lo"
+        t = r.values.get(key)
+        if t is not None and t > r["tsto"]:
+            last = max(last, t - r["tsto"])
+    return last

@@ -1,0 +1,1 @@
+"""Inverter delay-line TDC: netlist, benches, layout and datasheet."""
