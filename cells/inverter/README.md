@@ -55,3 +55,62 @@ White short-circuit output noise current at the trip point (1 GHz), A^2/Hz -- th
 - trnoise method check (dinv6, tt_1p20_27): mean PSD over 1-10 GHz .noise -167.82 dB, trnoise transient -167.86 dB, error **-0.04 dB** (limit +-1.0 dB: PASS)
 - Jitter of a switching dinv6 line (19 edges, tt): 40.3 fs over 14 stages, 10.8 fs per stage; first milestone's hand estimate (eq. 2.4) 79 fs (+96 %); the same run without noise sources: 0.00 fs (the simulator's timing floor).
 <!-- end measured -->
+
+## Layout
+
+![the four cells abutted in a row, the right three mirrored](layout.png)
+
+Generator `layout.py` (`python -m cells.inverter.layout [cell ...]`: draw, DRC, LVS, extract;
+everything under `build/layout/<cell>/`), post-layout bench `postlayout.py`, tests
+`tests/test_cell_layouts.py`. Sizes are read from `inverter.sp`.
+
+| cell | size (abutment outline) | devices drawn |
+|---|---|---|
+| `dinv_unit` | 1.02 x 5.33 um (5.4 um2) | 1 n + 1 p finger |
+| `dinv6` | 3.57 x 5.33 um (19.0 um2) | 6 n + 6 p fingers |
+| `dinv14` | 7.65 x 5.33 um (40.8 um2) | 14 n + 14 p fingers |
+| `gload_unit` | 1.02 x 5.33 um (5.4 um2) | 1 n + 1 p finger, drains on the rails |
+
+**Structure.** One row: p-tap and vss rail at the bottom, the nmos, the gate line, the pmos,
+n-tap and vdd rail on top; every cell 13 rows (5.33 um) high with rails (Metal1 under Metal2
+pins) and taps at the same heights, so cells abut in a row and their taps and rails merge
+(checked: a row of all four, three of them mirrored, is DRC-clean). An inverter of n units
+is one kit PCell per type with n fingers of 1 um / 1.4 um: each finger is its own gate, so
+each unit is its own device -- in LVS and in the extracted netlist, hence in the mismatch
+models, as the netlist wants. The strips run S D S ... S, so an even number of units is
+symmetric about the cell centre with sources at both edges, and the gate is contacted at
+both ends of its poly bar (pins `a` on both Metal1 pads). Output `y`: Metal2 on two rows
+either side of the gate line joining all drains (pin on the lower one).
+
+**Why no Metal2 on the input.** A first version tied the two gate pads with Metal2 along the
+gate row; it ran beside the two `y` wires and raised the a-y (Miller) coupling from 0.34 to
+1.88 fF in `dinv6` (chain delay +16 % instead of +5 %). The poly bar joins the pads.
+
+**LVS.** The CDL is written from `inverter.sp` (flattened to kit devices, each unit device
+kept) and compared with `--no_simplify`, so no parallel devices are merged on either side:
+`dinv6` 12/12 devices, `dinv14` 28/28, each with W and L checked. Clean on the full DRC deck
+(862 rules, density off).
+
+**Extraction** (Magic, capacitance to substrate and coupling, no wire resistance):
+`dinv6` 12 devices and 3.92 fF in all, `dinv14` 28 devices and 8.29 fF. Per run: DRC 12-13 s,
+LVS 3-4 s, extraction 0.3 s (quiet machine).
+
+**Pre- vs post-layout** (`python -m cells.inverter.postlayout`, chain of nine cells, fan-out
+1, no wire between cells; ps):
+
+| cell | corner | tpHL pre / post | tpLH pre / post | post / pre |
+|---|---|---|---|---|
+| dinv6 | tt_1p20_27 | 25.93 / 27.21 | 26.26 / 27.61 | 1.050 |
+| dinv6 | ss_1p08_120 | 40.94 / 42.75 | 41.39 / 43.28 | 1.045 |
+| dinv6 | ff_1p32_m40 | 17.22 / 18.12 | 17.32 / 18.27 | 1.054 |
+| dinv6 | sf_1p08_m40 | 34.28 / 36.01 | 30.48 / 32.08 | 1.051 |
+| dinv6 | fs_1p08_m40 | 32.23 / 33.86 | 34.99 / 36.80 | 1.051 |
+| dinv14 | tt_1p20_27 | 25.93 / 27.00 | 26.26 / 27.39 | 1.042 |
+| dinv14 | ss_1p08_120 | 40.94 / 42.40 | 41.39 / 42.91 | 1.036 |
+| dinv14 | ff_1p32_m40 | 17.22 / 17.99 | 17.32 / 18.13 | 1.046 |
+| dinv14 | sf_1p08_m40 | 34.28 / 35.72 | 30.48 / 31.82 | 1.043 |
+| dinv14 | fs_1p08_m40 | 32.23 / 33.58 | 34.99 / 36.50 | 1.043 |
+
+The extracted cell is 4-5 % slower at every corner, rising and falling alike. Not included:
+the wire from one stage to the next and to the flip-flop taps, which the line's own layout
+will add.
