@@ -2,8 +2,10 @@
 
 Extracts the layout (Magic, coupling capacitances), then runs the cell's own benches on the
 schematic and on the extracted netlist at the typical corner and the two extremes:
-decision threshold (offset) by bisection, and clock-to-decision delay 1 ps and 10 ps either
-side of the threshold. Also the extracted capacitance of each net of a matched pair.
+decision threshold (offset) by bisection; clock-to-decision delay 0.01 ... 30 ps either side
+of the threshold, and from it (bench.metastability) the regeneration time constant and the
+window of input leads still undecided 3 ns after the edge. Also the extracted capacitance
+of each net of a matched pair.
 
     python -m cells.srff.postlayout [--corners tt_1p20_27,ss_1p08_120,ff_1p32_m40] [--tol 0.05]
 """
@@ -20,7 +22,7 @@ from . import bench, layout
 
 CORNERS = "tt_1p20_27,ss_1p08_120,ff_1p32_m40"
 PAIRS = (("d", "db"), ("x", "y"), ("sm", "sp"), ("s", "r"), ("q", "qb"))
-OVERDRIVE_PS = (1, 10)
+OVERDRIVE_PS = (0.01, 0.1, 1, 10, 30)
 
 
 def extract() -> cellflow.CellResult:
@@ -31,8 +33,9 @@ def measure(c: kit.Corner, netlist, tag: str, tol: float) -> dict:
     thr = bench.thresholds(c, prevs=(0,), tol=tol, bench=f"thr_{tag}", netlist=netlist)[0]
     rows = bench.clk_to_decision(c, thr.lead_ps * 1e-12, offsets_ps=OVERDRIVE_PS, bench=f"c2d_{tag}",
                                  netlist=netlist)
-    delay = {f"{r['dlead_ps']:+.0f}": r["clk_to_dec_ps"] for r in rows}
-    return {"offset_ps": thr.offset_ps, "lead_ps": thr.lead_ps, "bracket_ps": thr.bracket_ps, "c2d_ps": delay}
+    delay = {f"{r['dlead_ps']:+g}": r["clk_to_dec_ps"] for r in rows}
+    return {"offset_ps": thr.offset_ps, "lead_ps": thr.lead_ps, "bracket_ps": thr.bracket_ps, "c2d_ps": delay,
+            **bench.metastability(rows)}
 
 
 def run(corners: str = CORNERS, tol_ps: float = 0.05) -> dict:
@@ -50,14 +53,14 @@ def run(corners: str = CORNERS, tol_ps: float = 0.05) -> dict:
 
 
 def table(res: dict) -> str:
-    keys = sorted(next(iter(res["corners"].values()))["pre"]["c2d_ps"], key=float)
-    head = ("| corner | offset pre / post (ps) | "
-            + " | ".join(f"clk->decision at {k} ps, pre / post (ps)" for k in keys) + " |")
-    lines = [head, "|---" * (2 + len(keys)) + "|"]
+    lines = ["| corner | offset (ps) | clk->decision at -10 / +10 ps (ps) | at -1 / +1 ps (ps) | tau (ps) "
+             "| window undecided at 3 ns (fs) |", "|---|---|---|---|---|---|"]
     for name, v in res["corners"].items():
-        pre, post = v["pre"], v["post"]
-        cells = [f"{pre['c2d_ps'][k]:.1f} / {post['c2d_ps'][k]:.1f}" for k in keys]
-        lines.append(f"| {name} | {pre['offset_ps']:.2f} / {post['offset_ps']:.2f} | " + " | ".join(cells) + " |")
+        for tag in ("pre", "post"):
+            m = v[tag]
+            d = m["c2d_ps"]
+            lines.append(f"| {name} {tag} | {m['offset_ps']:.2f} | {d['-10']:.1f} / {d['+10']:.1f} | "
+                         f"{d['-1']:.1f} / {d['+1']:.1f} | {m['tau_ps']:.1f} | {m['window_fs_3ns']:.2e} |")
     return "\n".join(lines)
 
 

@@ -73,3 +73,70 @@ Measured by `python -m cells.srff.characterise` (80 s wall on 8 cores).
 
 ![clock to decision](clk_to_decision.png)
 <!-- end measured -->
+
+## Layout
+
+![srff layout](layout.png)
+
+Generator `layout.py` (`python -m cells.srff.layout`: draw, DRC, LVS, extract; everything
+under `build/layout/srff/`), post-layout bench `postlayout.py` (several minutes, not in CI),
+tests `tests/test_cell_layouts.py`. Device sizes are read from `srff.sp`.
+
+**Size** 7.14 x 17.63 um (125.9 um2), 14 columns by 43 rows, three bands of devices:
+
+| band | devices (left half, centre, right half) |
+|---|---|
+| C (top) | buffer 1, latch pair 1 (s), latch pair 2 (q) - latch pair 4 (qb), latch pair 3 (r), buffer 2 |
+| B | R1, M5/M3 pair, MS (centre) - M6/M4 pair, R2 |
+| A (bottom) | R3, M1, MT (centre) - M2, R4 |
+
+Each band is a tap row, an nmos row, one gate line and a pmos row; band B is upside down so
+it shares its vdd tap with A and its vss tap with C. Where an nmos and a pmos share a gate
+(M3/M5, M4/M6, buffers, latch) they abut on the gate line with one gate contact.
+
+**Symmetry.** The sense amplifier (bands A and B) is mirror-symmetric about the centre line
+between columns 6 and 7: each device of the left half has its mirror image (template
+transform MY) at the mirrored columns of the right half, and the tail MT and the 1 um
+equaliser MS sit on the centre line (MT gate contacted on both sides of it). The
+cross-coupled nets sm and sp cannot be mirror images where they cross; they take the same
+layers and lengths (a Metal2 row each, a Metal3 hop, a pad stub). Extracted capacitance of
+the matched nets:
+
+| net pair | extracted C (fF) | difference |
+|---|---|---|
+| d / db | 0.60 / 0.60 | +0.00 |
+| x / y | 2.31 / 2.27 | +0.04 |
+| sm / sp | 3.91 / 3.96 | -0.05 |
+| s / r | 0.86 / 0.86 | +0.00 |
+| q / qb | 2.53 / 2.26 | +0.26 (latch, after the decision) |
+
+Putting sm and sp on Metal2 rows two apart instead of adjacent cut their coupling from 0.82
+to 0.51 fF but made them differ by 0.30 fF; matching was kept.
+
+**Checks.** DRC clean on the full deck (862 rules, density off), 21 s. LVS against the CDL
+written from `srff.sp`: 24/24 devices with W and L, 16/16 nets (3.3 s). The internal nets
+carry text labels (s, r, sm, sp, x, y, tail, n1, n2), so the extracted netlist keeps their
+names and `bench.py` reads `v(xff.s)`, `v(xff.r)` on it unchanged. Magic extraction: 24
+devices, 88 capacitances, 22.9 fF in all (0.3 s); the extracted subcircuit has the
+schematic's port order, so `netlist=build/layout/srff/srff_pex.sp` drops into every bench.
+
+**Pre- vs post-layout** (`python -m cells.srff.postlayout`, threshold bisected to 0.05 ps,
+clock to decision 0.01-30 ps either side of the threshold, tau and 3 ns window from
+`bench.metastability` over those points):
+
+| corner | offset (ps) | clk->decision at -10 / +10 ps (ps) | at -1 / +1 ps (ps) | tau (ps) | window undecided at 3 ns (fs) |
+|---|---|---|---|---|---|
+| tt_1p20_27 pre | -25.42 | 151.4 / 115.0 | 253.8 / 205.8 | 54.5 | 1.57e-19 |
+| tt_1p20_27 post | -32.97 | 210.0 / 144.5 | 347.2 / 299.7 | 53.9 | 7.95e-19 |
+| ss_1p08_120 pre | -41.31 | 297.9 / 197.2 | 483.3 / 406.8 | 74.7 | 3.40e-12 |
+| ss_1p08_120 post | -53.56 | 423.7 / 276.4 | 676.6 / 597.9 | 76.0 | 1.40e-10 |
+| ff_1p32_m40 pre | -17.36 | 87.2 / 74.0 | 143.8 / 119.4 | 27.9 | 4.96e-42 |
+| ff_1p32_m40 post | -22.54 | 116.1 / 92.5 | 193.3 / 173.3 | 34.9 | 1.97e-32 |
+
+The layout's capacitance on x/y and sm/sp slows the discharge before regeneration: clock to
+decision grows by 30-45 %, the regeneration time constant hardly at all, and the systematic
+offset (common to all flops, a TDC offset) grows from -25 to -33 ps at tt. Still inside the
+limits above: slowest clock to decision at 10 ps overdrive 424 ps (limit 500 ps), window at
+3 ns 1.4e-10 fs (limit 1e-6 fs). The tau here comes from fewer points than the measured
+section's, hence the different pre-layout value. Not measured after layout: Monte Carlo
+offset sigma and state dependence.
