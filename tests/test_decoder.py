@@ -1,0 +1,115 @@
+"""therm2bin decoder: the rule's bubble bounds, the netlist against the rule on all 65536
+words, the short pattern set's cell coverage, transistor level at the ci corners, and
+planted faults that the checks must catch."""
+import re
+
+import pytest
+
+from cells.decoder import bench, coverage, gates, model, rule, stimulus
+from overtake_tdc import kit, runner
+
+CLEAN = [w for w, _ in rule.clean_words()]
+
+
+def test_rule_bubble_bounds():
+    assert [int(c) for c in rule.code(CLEAN)] == [0] + list(range(16))
+    assert rule.worst_error(rule.swaps()) == 0          # a swap bubble reads exactly
+    assert rule.worst_error(rule.single_flips()) == 1   # any one flip: at most one LSB
+    assert rule.worst_error(rule.double_flips()) == 2   # any two flips: at most two
+    assert rule.lipschitz_one()                         # ... from any word, not only clean ones
+    # t0 only qualifies t1: a lone t1 without t0 reads 0, a missing t0 costs one LSB
+    assert rule.code(0b10) == 0 and rule.code(0b11111110) == 6
+
+
+def test_netlist_equals_rule_on_every_word():
+    proof = model.prove()
+    assert proof["words_checked"] == 65536 and proof["mismatches"] == 0, proof
+    assert proof["lipschitz_one"] and proof["single_flip_error"] == 1
+
+
+def test_netlist_is_kit_cells_by_reference_only():
+    text = model.NETLIST.read_text()
+    assert not re.search(r"^\s*\.subckt\s+sg13g2_", text, re.I | re.M)  # no copied kit cell
+    assert not re.search(r"^\s*\.(include|lib)", text, re.I | re.M)     # the deck includes the kit
+    _, insts = gates.parse(model.NETLIST, model.SUBCKT)
+    cells = [c for _, c, _ in insts]
+    assert len(cells) == 56 and cells.count("sg13g2_xor2_1") == 22
+    assert cells.count("sg13g2_nand2_1") == 22 and cells.count("sg13g2_o21ai_1") == 11
+
+
+def test_model_refuses_ideal_elements(tmp_path):
+    bad = tmp_path / "therm2bin.sp"
+    bad.write_text(model.NETLIST.read_text().replace(".ends", "Rx b0 vss 1k\n.ends"))
+    with pytest.raises(gates.NetlistError, match="not a standard-cell instance"):
+        model.netlist_codes([0], bad)
+
+
+def test_short_set_applies_every_combination_to_every_cell():
+    seq = stimulus.sequences("ci")["cover"]
+    reachable = set().union(*coverage.combos(list(range(1 << 16))))
+    assert set().union(*coverage.combos(seq)) == reachable and len(reachable) == 268
+    assert set(CLEAN) <= set(seq)
+    singles = {w for w, _ in rule.single_flips()}
+    assert len(set(seq) & singles) >= 10
+
+
+def _fault_variants(tmp_path):
+    """One copy of the netlist per instance, that instance's function changed."""
+    swap = {"sg13g2_xor2_1": "sg13g2_xnor2_1", "sg13g2_and2_1": "sg13g2_or2_1",
+            "sg13g2_nand2_1": "sg13g2_nor2_1", "sg13g2_o21ai_1": "sg13g2_a21oi_1"}
+    lines = model.NETLIST.read_text().splitlines()
+    for i, line in enumerate(lines):
+        f = line.split()
+        if not f or not f[0].startswith("X"):
+            continue
+        f[-1] = swap[f[-1]]
+        path = tmp_path / f"fault_{f[0]}.sp"
+        path.write_text("\n".join(lines[:i] + [" ".join(f)] + lines[i + 1:]) + "\n")
+        yield f[0], path
+
+
+def test_every_single_cell_fault_is_caught_by_the_short_set(tmp_path):
+    seq = stimulus.sequences("ci")["cover"]
+    want = rule.code(seq)
+    for inst, path in _fault_variants(tmp_path):
+        assert model.prove(path)["mismatches"] > 0, inst
+        assert (model.netlist_codes(seq, path) != want).any(), f"short set misses a fault in {inst}"
+
+
+@pytest.fixture(scope="module")
+def spice(tmp_path_factory):
+    """The short form at the ci corners and the same bench on a netlist with a planted fault
+    (carry of adder 9 made a OR b: wrong only when exactly one of a, b is set and c is not),
+    in one runner batch so both fill the cores together."""
+    tmp = tmp_path_factory.mktemp("decoder")
+    faulty = tmp / "therm2bin.sp"
+    good = "Xfa9_g fa9_g c4 c5 vdd vss sg13g2_nand2_1"
+    text = model.NETLIST.read_text()
+    assert good in text
+    faulty.write_text(text.replace(good, good.replace("nand2", "nor2")))
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(runner, "BUILD", tmp / "build")
+        main = bench.jobs(kit.corners("ci"), "ci")
+        fault = bench.jobs(kit.TYPICAL, "ci", bench="fault", netlist=faulty, leak=False)
+        res = runner.run([j for j, _ in main + fault], progress=False)
+    return bench.collect(main, res[:len(main)]), bench.collect(fault, res[len(main):])
+
+
+def test_transistor_level_matches_rule_at_ci_corners(spice):
+    per, _ = spice
+    assert set(per) == {c.name for c in kit.corners("ci")}
+    for name, entry in per.items():
+        f = bench.figures(entry, kit.corner(name).vdd)
+        assert f["errors"] == 0, (name, f["first_errors"])          # right code, no mid-rail
+        assert f["patterns"] == len(stimulus.sequences("ci")["cover"])
+        assert 0 < f["delay_max_s"] < bench.DELAY_LIMIT, name
+        assert f["delay_max_s"] < bench.SLOT - 0.5e-9, name              # read after settling
+        assert len(f["cin_f"]) == 16 and 1e-15 < f["cin_min_f"] <= f["cin_max_f"] < 20e-15
+        assert 0 < f["i_quiescent_max_a"] < 1e-6
+        assert 10e-15 < f["e_step_max_j"] < 5e-12
+
+
+def test_planted_fault_fails_the_transistor_check(spice):
+    _, per = spice
+    f = bench.figures(per[kit.TYPICAL[0].name], kit.TYPICAL[0].vdd)
+    assert f["errors"] > 0
