@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
+from cells.decoder import layout as dec_layout
 from cells.inverter import bench as inv_bench
 from cells.inverter import layout as inv_layout
 from cells.srff import layout as ff_layout
@@ -28,14 +29,15 @@ ROW_MIRRORED = (False, False, False, False, True, True, True)
 def cells():
     res = {c: cellflow.prepare(inv_layout.build(c), inv_layout.NETLIST, c) for c in INVERTERS}
     res["srff"] = cellflow.prepare(ff_layout.build(), ff_layout.NETLIST, "srff")
+    res["therm2bin"] = cellflow.prepare(dec_layout.build(), dec_layout.NETLIST, "therm2bin", stdcells=True)
     row_gds = assemble.row([inv_layout.build(c) for c in ROW], "inv_row",
                            runner.BUILD / "layout" / "inv_row" / "inv_row.gds", ROW_MIRRORED)
     row = {}
     tasks = [lambda: row.setdefault("drc", drc.run(row_gds, "inv_row", cell="inv_row")),
-             lambda: cellflow.run_drc(res["srff"])]
+             lambda: cellflow.run_drc(res["srff"]), lambda: cellflow.run_drc(res["therm2bin"])]
     for r in res.values():
         tasks += [lambda r=r: cellflow.run_lvs(r), lambda r=r: cellflow.run_pex(r)]
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         for f in [pool.submit(t) for t in tasks]:
             f.result()
     res["inv_row"] = row
@@ -49,10 +51,25 @@ def test_inverter_cells_abut_drc_clean(cells):
     assert {"M1.b", "Gat.b", "NW.b", "pSD.d", "M2.b"} <= res.rules  # the full deck ran
 
 
-def test_srff_drc_clean(cells):
-    res = cells["srff"].drc
+@pytest.mark.parametrize("cell", ("srff", "therm2bin"))
+def test_drc_clean(cells, cell):
+    res = cells[cell].drc
     print(res.summary())
     assert res.clean, res.summary()
+
+
+def test_decoder_is_kit_cells_by_reference_and_matches(cells):
+    r = cells["therm2bin"]
+    text = r.cdl.read_text()
+    n_cells = text.count("\nX")
+    assert n_cells > 20 and "sg13g2_stdcell.cdl" in text
+    assert r.lvs.match, r.lvs.summary()
+    assert r.lvs.layout_subcircuits == r.lvs.schematic_subcircuits == n_cells
+    assert r.lvs.layout_devices == r.lvs.schematic_devices  # devices inside the kit cells
+    # every port is a pin of the extracted view, in the schematic's order
+    assert r.pex.devices > 6 * n_cells
+    ports = cdl.ports(r.schematic, "therm2bin")
+    assert f".subckt therm2bin {' '.join(ports)}\n" in r.netlist.read_text()
 
 
 @pytest.mark.parametrize("cell", INVERTERS + ("srff",))

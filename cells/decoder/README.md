@@ -155,3 +155,53 @@ decoder, the offset flop 3.2 fF: the figures for the flop's output stage.
   rerun and the list updated (nothing checks this automatically).
 * No Monte Carlo (static logic, full-swing levels; the delay spread is not characterised).
 * The sum tree still glitches on multi-input steps; that energy is in E/step.
+
+## Layout
+
+![therm2bin layout (labels hidden)](layout.png)
+
+Generator `layout.py` (`python -m cells.decoder.layout`: place, route, DRC, LVS, extract;
+everything under `build/layout/therm2bin/`), placer/router `overtake_tdc/layout/stdrow.py`,
+post-layout bench `postlayout.py` (about 2 minutes for the ci corners, not in CI), tests
+`tests/test_cell_layouts.py`.
+
+**Size** 155.52 x 14.04 um (2184 um2; cells alone 588 um2): one row of the 56 kit cells,
+abutted, under a routing channel of 12 Metal3 tracks.
+
+* The cells are instances of the kit's own layouts, copied from the kit GDS by the export at
+  build time; nothing of the kit is in the repository. Their rails (Metal1) join by abutment
+  and carry the supply pins (vdd, vss, at the left end); their taps are the built-in ones
+  under the rails.
+* Routing over the cells: each signal pin gets a Via1 inside its own Metal1 (no Metal1 is
+  added to a kit cell), a vertical Metal2 wire straight up to the channel, and each net one
+  horizontal Metal3 track there (left-edge assignment). All Via1s of the row are at least a
+  Metal2 pitch apart, found per cell over every choice of pin rectangle, so Metal2 wires never
+  meet; Metal2 only vertical and Metal3 only horizontal, so nets cross freely. Tracks are used
+  every other pitch: on neighbouring tracks long nets coupled up to 15 fF each.
+* The cell order is chosen by simulated annealing (fixed seed, reproducible) for short wires
+  and few tracks: 0.93 mm of Metal3 against 1.07 mm in netlist order.
+* Ports t0..t15, b0..b3 are Metal3 pins on their tracks (the top-level router connects there);
+  internal nets are labelled, so the extracted netlist keeps their names.
+
+**Checks.** DRC clean on the full deck (862 rules, density off, 9-25 s). LVS against the CDL
+written from `therm2bin.sp` with the kit's standard-cell CDL included: 56/56 cell instances,
+104/104 nets, every device inside the cells with W and L (2.5-7 s). Magic extraction of the
+flattened row: 380 transistors, 327 fF of capacitance in all (0.4 s); the extracted netlist has
+the schematic's port order, so `bench.py` runs on it through its `netlist=` argument.
+
+**Pre- vs post-layout** (`python -m cells.decoder.postlayout`, the bench's ci form, 39 words
+per corner, each output loaded by one kit inverter):
+
+| corner | errors pre / post | worst delay pre / post (ps) | max input C pre / post (fF) | energy per step pre / post (fJ) |
+|---|---|---|---|---|
+| tt_1p20_27 | 0 / 0 | 874 / 1277 | 13.50 / 21.80 | 240 / 371 |
+| ss_1p08_120 | 0 / 0 | 1369 / 2029 | 12.77 / 21.24 | 189 / 295 |
+| ff_1p32_m40 | 0 / 0 | 574 / 842 | 14.38 / 22.58 | 300 / 461 |
+| sf_1p08_m40 | 0 / 0 | 1061 / 1656 | 13.23 / 21.76 | 189 / 294 |
+| fs_1p08_m40 | 0 / 0 | 1134 / 1678 | 13.05 / 21.49 | 189 / 296 |
+
+Logic unchanged; the worst delay grows by about 50 % (ss: 2.03 ns against the 2.5 ns limit)
+and the load on a flop output from 14 to 22 fF. Of the 400 ps added at tt about 140 ps are the
+cells' own extracted parasitics (the kit's spice netlists have none: with only those kept the
+worst delay is 949 ps) and the rest the routing. A shorter row (two or three rows with the
+channel between them) would roughly halve the wire; not done.
