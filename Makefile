@@ -8,12 +8,17 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all setup test smoke speedup milestone1 check check-full clean
+.PHONY: all setup test smoke speedup milestone1 cells layout tdc references check check-full report clean
 
-## main job: set-up, the flow that exists, and the specification check (report, non-fatal)
+# LONG=1 on the cell/TDC targets runs their long (report) form; `all` always does.
+LONGFLAG = $(if $(LONG),--long)
+
+## main job: the whole flow in its long form, then the specification check and the reports
 all: setup smoke milestone1
-	$(VPY) -m overtake_tdc.check --scope ci | tee build/check-ci.txt || true
-	@echo "main job done: see build/check-ci.txt"
+	$(MAKE) cells layout tdc LONG=1
+	$(VPY) -m overtake_tdc.check --scope full | tee build/check-full.txt || true
+	$(MAKE) report
+	@echo "main job done: docs/comparison.md, docs/tdc_*.md, build/check-full.txt"
 
 ## venv with the pinned packages and the project installed in it
 setup: $(VENV)/.installed
@@ -39,6 +44,33 @@ speedup: setup
 ## first milestone: device probe, hand models, validation, plots, docs/milestone1.md
 milestone1: setup
 	$(VPY) -m sizing.milestone1 --probe $(if $(LONG),--long)
+
+## cell library: characterisation and datasheets (cells/*/README.md)
+cells: setup
+	$(VPY) -m cells.inverter.characterise $(LONGFLAG)
+	$(VPY) -m cells.srff.characterise $(LONGFLAG)
+	$(VPY) -m cells.decoder.bench --corners ci --form $(if $(LONG),long,ci)
+
+## cell layouts: DRC, LVS, extraction, post-layout benches (build/layout/)
+layout: setup
+	$(VPY) -m overtake_tdc.layout.inverter
+	$(VPY) -m cells.inverter.postlayout
+	$(VPY) -m cells.srff.postlayout
+	$(VPY) -m cells.decoder.postlayout
+
+## both TDCs: every bench of the specification (ci scope, or full with LONG=1)
+tdc: setup
+	$(VPY) -m tdc_delayline.bench --scope $(if $(LONG),full,ci)
+	$(VPY) -m tdc_vernier.bench --scope $(if $(LONG),full,ci)
+
+## the literal transfer curves at typical that CI holds the short form against (committed)
+references: setup
+	$(VPY) -m tdc_delayline.bench --reference
+	$(VPY) -m tdc_vernier.bench --reference
+
+## datasheets of the TDCs and the comparison report, from the stored figures
+report: setup
+	$(VPY) -m overtake_tdc.comparison
 
 ## hold measured figures against spec/tdc.yaml; fails on any FAIL or missing figure
 check: setup

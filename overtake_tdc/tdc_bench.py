@@ -55,6 +55,8 @@ class Design:
     flop_clocks: list[str]               # clock net of flop k inside the block
     noisy_nodes: list[tuple[str, str]] = field(default_factory=list)  # (stage output, its cell)
     span: tuple[float, float] = (-100e-12, 700e-12)   # input range that surely covers all codes
+    literal_tol: float = 0.2e-12         # bisection bracket of the literal long form
+    reference: Path | None = None        # committed literal transitions at typical
 
 
 def _edges_pwl(rises: list[float], vdd: float, highs: list[float] | None = None, r: float = 20e-12) -> str:
@@ -165,7 +167,7 @@ def literal_sweep(d: Design, c: kit.Corner, lo: float, hi: float, step: float,
 
 
 # ---------------------------------------------------------------------------- composite form
-JITTER_PERIOD = 4e-9  # the jitter bench repeats edges faster: only the edges' own noise counts
+JITTER_PERIOD = 3e-9  # the jitter bench repeats edges faster: only the edges' own noise counts
 
 
 def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int = 1,
@@ -228,40 +230,31 @@ def figures(transitions_s, ofs_transition_s: float | None = None) -> dict:
 
 
 # ---------------------------------------------------------------------------- other benches
-def power_deck(d: Design, c: kit.Corner, delay: float, periods: int = 3) -> str:
-    """Average DUT supply current over the conversions after the first."""
-    starts = [T0 + i * PERIOD for i in range(periods)]
-    cmds = (f"tran 5p {starts[-1] + PERIOD:.6e} 0 {TMAX}\n"
-            f"meas tran idut avg i(vdut) from={starts[1]:.6e} to={starts[-1] + PERIOD:.6e}")
-    return deck.build(c, _body(d, c, starts, [t + delay for t in starts]), cmds,
-                      title=f"{d.block} power", stdcells=True)
-
-
-def power_job(d: Design, c: kit.Corner, delay: float) -> runner.Job:
-    return runner.Job(d.block, "power", c.name, power_deck(d, c, delay), ("idut",))
-
-
 def conversion_deck(d: Design, c: kit.Corner, delay_from: float, delay_to: float) -> str:
-    """Period 1 at one code, period 2 at another: every bit that differs must settle; the
-    conversion time is STOP pin edge to the last bit within 10 % of its final rail."""
-    starts = [T0, T0 + WARMUP]
-    stops = [starts[0] + delay_from, starts[1] + delay_to]
-    highs = [WARMUP / 2, PERIOD / 2]
+    """A warm-up period at one code, then two full periods at another: every bit that differs
+    must settle after the second STOP edge -- the conversion time is that edge (at the pin) to
+    the last bit within 10 % of its final rail -- and the DUT's supply current averaged over
+    the two full periods gives the power at a 100 MHz conversion rate."""
+    starts = [T0, T0 + WARMUP, T0 + WARMUP + PERIOD]
+    stops = [starts[0] + delay_from, starts[1] + delay_to, starts[2] + delay_to]
+    highs = [WARMUP / 2, PERIOD / 2, PERIOD / 2]
     h, lo, hi = c.vdd / 2, 0.1 * c.vdd, 0.9 * c.vdd
-    m = [f"meas tran tsto when v(stop)={h} rise=2"]
+    t_read = stops[1] + READ_LATE
+    m = [f"meas tran tsto when v(stop)={h} rise=2",
+         f"meas tran idut avg i(vdut) from={starts[1]:.6e} to={starts[1] + 2 * PERIOD:.6e}"]
     for b in ("q0", "q1", "q2", "q3"):
-        m += [f"meas tran {b}_hi when v({b})={hi} cross=LAST",
-              f"meas tran {b}_lo when v({b})={lo} cross=LAST",
-              f"meas tran {b}_end find v({b}) at={stops[1] + READ_LATE:.6e}"]
-    cmds = f"tran 5p {stops[1] + READ_LATE + 0.05e-9:.6e} 0 {TMAX}\n" + "\n".join(m)
-    return deck.build(c, _body(d, c, starts, stops, highs=highs), cmds, title=f"{d.block} conversion",
+        m += [f"meas tran {b}_hi when v({b})={hi} cross=LAST to={t_read:.6e}",
+              f"meas tran {b}_lo when v({b})={lo} cross=LAST to={t_read:.6e}",
+              f"meas tran {b}_end find v({b}) at={t_read:.6e}"]
+    cmds = f"tran 5p {starts[1] + 2 * PERIOD:.6e} 0 {TMAX}\n" + "\n".join(m)
+    return deck.build(c, _body(d, c, starts, stops, highs=highs), cmds, title=f"{d.block} conversion and power",
                       stdcells=True)
 
 
 def conversion_job(d: Design, c: kit.Corner, delay_from: float, delay_to: float) -> runner.Job:
     opt = tuple(f"{b}_{s}" for b in ("q0", "q1", "q2", "q3") for s in ("hi", "lo"))
     return runner.Job(d.block, "conversion", c.name, conversion_deck(d, c, delay_from, delay_to),
-                      ("tsto",) + tuple(f"{b}_end" for b in ("q0", "q1", "q2", "q3")),
+                      ("tsto", "idut") + tuple(f"{b}_end" for b in ("q0", "q1", "q2", "q3")),
                       point=f"{delay_from * 1e12:+.0f}_{delay_to * 1e12:+.0f}ps", optional=opt)
 
 

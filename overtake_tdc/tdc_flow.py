@@ -17,7 +17,6 @@ from . import kit, results, runner
 from . import tdc_bench as tb
 
 MC_SEED0 = 1
-JITTER_NT = 2e-12     # trnoise step: 1/(4 NT) = 125 GHz, above any edge's band
 
 
 @dataclass
@@ -28,12 +27,13 @@ class Scope:
     mc_samples: int
     literal_corners: tuple
     jitter_periods: int
+    jitter_nt: float      # trnoise step: 1/(4 NT) stays above an edge's band (31 GHz at 8 ps)
 
 
 SCOPES = {
-    "ci": Scope("ci", kit.corners("ci"), kit.corners("typical"), 20, kit.corners("typical"), 12),
+    "ci": Scope("ci", kit.corners("ci"), kit.corners("typical"), 20, kit.corners("typical"), 4, 8e-12),
     "full": Scope("full", kit.corners("full"), kit.corners("tt_1p20_27,ss_1p08_120"), 200,
-                  kit.corners("ci"), 40),
+                  kit.corners("ci"), 24, 2e-12),
 }
 
 
@@ -82,27 +82,24 @@ def monte_carlo(d: tb.Design, c, samples: int) -> list[dict]:
     return out
 
 
-def power_and_conversion(d: tb.Design, corners, lsb: dict[str, float]) -> dict:
-    jobs, conv = [], []
-    for c in corners:
-        mid = d.span[0] + 0.5 * (d.span[1] - d.span[0])
-        jobs.append(tb.power_job(d, c, mid))
-        lo, hi = d.span
-        for a, b in ((lo, hi), (hi, lo)):
-            conv.append((c, tb.conversion_job(d, c, a, b)))
-    pres = runner.run(jobs)
-    cres = runner.run([j for _, j in conv])
-    out = {c.name: {"power_uw": -r["idut"] * c.vdd * 1e6} for c, r in zip(corners, pres)}
-    for (c, _), r in zip(conv, cres):
-        t = tb.conversion_time(r, c.vdd) * 1e9
-        out[c.name]["conversion_ns"] = max(out[c.name].get("conversion_ns", 0.0), t)
+def power_and_conversion(d: tb.Design, corners) -> dict:
+    """From code 0 (input before the range) to code 15 (after it): every output bit moves,
+    through the decoder's longest carry chain. Long form adds the way back (15 -> 0)."""
+    lo, hi = d.span
+    pairs = [(lo, hi)] + ([(hi, lo)] if len(corners) > len(kit.corners("ci")) else [])
+    jobs = [(c, tb.conversion_job(d, c, a, b)) for c in corners for a, b in pairs]
+    out: dict = {}
+    for (c, _), r in zip(jobs, runner.run([j for _, j in jobs])):
+        o = out.setdefault(c.name, {"conversion_ns": 0.0, "power_uw": 0.0})
+        o["conversion_ns"] = max(o["conversion_ns"], tb.conversion_time(r, c.vdd) * 1e9)
+        o["power_uw"] = max(o["power_uw"], -r["idut"] * c.vdd * 1e6)
     return out
 
 
-def jitter(d: tb.Design, corners, periods: int) -> dict:
+def jitter(d: tb.Design, corners, periods: int, nt: float) -> dict:
     psd = _noise_psd(corners)
     res = runner.run([tb.taps_job(d, c, bench="jitter", periods=periods, noise_s_i=psd[c.name],
-                                  nt=JITTER_NT, period=tb.JITTER_PERIOD) for c in corners])
+                                  nt=nt, period=tb.JITTER_PERIOD) for c in corners])
     out = {}
     for c, r in zip(corners, res):
         ts = np.array([tb.composite_transitions(*tb.tap_times(r, p), 0.0) for p in range(periods)])
@@ -112,8 +109,9 @@ def jitter(d: tb.Design, corners, periods: int) -> dict:
     return out
 
 
-def literal_check(d: tb.Design, c, composite: dict, tol: float = 0.2e-12) -> dict:
+def literal_check(d: tb.Design, c, composite: dict) -> dict:
     """Literal bisection of all 15 transitions; agreement with the composite form in LSB."""
+    tol = d.literal_tol
     lit = tb.literal_transitions(d, c, tol, *d.span)
     figs = tb.figures(lit["transitions_s"])
     comp = np.array(composite["transitions_ps"])
@@ -130,9 +128,8 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
     sc = SCOPES[scope]
     t0 = time.monotonic()
     data = {"scope": scope, "transfer": transfer(d, sc.corners)}
-    lsb = {n: f["lsb_ps"] for n, f in data["transfer"].items()}
-    pc = power_and_conversion(d, sc.corners, lsb)
-    jit = jitter(d, kit.corners("ci"), sc.jitter_periods)
+    pc = power_and_conversion(d, sc.corners)
+    jit = jitter(d, kit.corners("ci"), sc.jitter_periods, sc.jitter_nt)
     for name, f in data["transfer"].items():
         results.write(d.block, "transfer", name, f)
         results.write(d.block, "power", name, {"power_uw": pc[name]["power_uw"]})
@@ -145,7 +142,48 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
         samples = monte_carlo(d, c, sc.mc_samples)
         results.write_mc(d.block, "transfer", c.name, samples, MC_SEED0)
         data["mc"][c.name] = samples
-    if literal:
+    if literal and scope == "full":
         data["literal"] = {c.name: literal_check(d, c, data["transfer"][c.name]) for c in sc.literal_corners}
+    if d.reference is not None and d.reference.is_file():
+        data["reference"] = compare_reference(d, d.reference, data["transfer"][kit.TYPICAL[0].name])
     data["wall_s"] = time.monotonic() - t0
     return data
+
+
+# ------------------------------------------------------------------ literal reference at typical
+def fingerprint(d: tb.Design) -> str:
+    """Content hash of the block's netlist and every cell netlist it uses."""
+    import hashlib
+    h = hashlib.sha256()
+    for p in (d.netlist,) + tb.tdc.CELL_NETLISTS:
+        h.update(p.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def write_reference(d: tb.Design, path) -> dict:
+    """Long form at typical: literal bisection of all 15 transitions, kept in the repository
+    (small JSON) so that CI can hold its composite short form against it."""
+    import json
+    c = kit.TYPICAL[0]
+    lit = tb.literal_transitions(d, c, d.literal_tol, *d.span)
+    ref = {"corner": c.name, "fingerprint": fingerprint(d), "tol_ps": d.literal_tol * 1e12, "runs": lit["runs"],
+           "reversals": lit["reversals"], "transitions_ps": [t * 1e12 for t in lit["transitions_s"]],
+           "note": "literal two-period runs bisected by overtake_tdc.tdc_flow.write_reference"}
+    path.write_text(json.dumps(ref, indent=1) + "\n")
+    return ref
+
+
+def compare_reference(d: tb.Design, path, composite: dict) -> dict:
+    """Composite transitions against the committed literal reference: the mean shift (the
+    flip-flop threshold taken from the cell bench) and the largest remaining difference in LSB."""
+    import json
+    ref = json.loads(path.read_text())
+    if ref["fingerprint"] != fingerprint(d):
+        raise RuntimeError(f"{path} was made from another netlist: regenerate it with "
+                           f"`python -m {d.block}.bench --reference` (long form, about 20 min on 8 cores)")
+    lit = np.array(ref["transitions_ps"])
+    diff = np.array(composite["transitions_ps"]) - lit
+    lsb = (lit[-1] - lit[0]) / 14
+    rel = (diff - diff.mean()) / lsb
+    return {"mean_shift_ps": float(diff.mean()), "max_rel_diff_lsb": float(np.max(np.abs(rel))),
+            "literal_lsb_ps": float(lsb), "tol_ps": ref["tol_ps"]}

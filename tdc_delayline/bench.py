@@ -8,12 +8,15 @@ from __future__ import annotations
 
 import argparse
 import json
+from pathlib import Path
 
 from overtake_tdc import kit, results, runner, tdc_bench, tdc_flow
 
 from . import netlist
 
+REFERENCE = Path(__file__).resolve().parent / "reference_tt.json"
 BLOCK = "tdc_delayline"
+REFERENCE_TOL = 0.2e-12    # 0.007 LSB
 
 
 def design(dummy: bool = False, oversize=None, block: str = BLOCK) -> tdc_bench.Design:
@@ -27,16 +30,54 @@ def design(dummy: bool = False, oversize=None, block: str = BLOCK) -> tdc_bench.
         path, name = netlist.NETLIST, BLOCK
     return tdc_bench.Design(block=block, subckt=name, netlist=path,
                             flop_inputs=netlist.flop_pairs(dummy), flop_clocks=["clk"] * 16,
-                            noisy_nodes=netlist.stage_outputs(dummy), span=(-150e-12, 750e-12))
+                            noisy_nodes=netlist.stage_outputs(dummy), span=(-150e-12, 750e-12), literal_tol=REFERENCE_TOL,
+                            reference=None if (dummy or oversize) else REFERENCE)
+
+
+FAULT = (8, 4)     # stage 8 drawn 4x wide: a real sizing error, not an ideal element
+
+
+def fault_figures(corner=None) -> dict:
+    """Composite transfer of the planted-fault netlist, stored as block `tdc_delayline_fault`
+    so the checker can be run on it."""
+    c = corner or kit.TYPICAL[0]
+    d = design(oversize=FAULT, block=f"{BLOCK}_fault")
+    figs = tdc_flow.transfer(d, [c])[c.name]
+    results.write(d.block, "transfer", c.name, figs)
+    return figs
+
+
+def dummy_comparison(corners=None) -> dict:
+    """Plain line against the variant with a dummy inverter in front of both lines (the
+    thesis's sec. 5.1.6): first-stage delay, DNL, INL, offset, power per corner."""
+    cs = list(corners or kit.corners("ci"))
+    out = {}
+    for tag, d in (("plain", design()), ("dummy", design(dummy=True, block=f"{BLOCK}_dummy"))):
+        tr = tdc_flow.transfer(d, cs)
+        pw = tdc_flow.power_and_conversion(d, cs)
+        for c in cs:
+            f = tr[c.name]
+            out.setdefault(c.name, {})[tag] = {
+                "first_stage_ps": f["transitions_ps"][0] - f["ofs_transition_ps"],
+                "lsb_ps": f["lsb_ps"], "dnl_max_lsb": f["dnl_max_lsb"], "inl_max_lsb": f["inl_max_lsb"],
+                "offset_ps": f["offset_ps"], "power_uw": pw[c.name]["power_uw"]}
+    return out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--scope", default="ci", choices=sorted(tdc_flow.SCOPES))
     ap.add_argument("--no-literal", action="store_true")
+    ap.add_argument("--reference", action="store_true",
+                    help="rewrite the literal reference at typical (REFERENCE) and stop")
     a = ap.parse_args(argv)
+    if a.reference:
+        ref = tdc_flow.write_reference(design(), REFERENCE)
+        print(f"wrote {REFERENCE} ({ref['runs']} literal runs)")
+        return
     data = tdc_flow.characterise(design(), a.scope, literal=not a.no_literal)
     out = results.path(BLOCK, "characterise", a.scope)
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1, default=float))
     print(f"wrote {out}")
 

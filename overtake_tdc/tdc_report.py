@@ -1,0 +1,121 @@
+"""Datasheet page of one TDC from its characterisation data (docs/<block>.md + PNGs)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import check, report, spec  # noqa: E402
+
+REPO = Path(__file__).resolve().parent.parent
+DOCS = REPO / "docs"
+
+
+def _save(fig, block: str, name: str) -> str:
+    out = DOCS / block
+    out.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(out / name, dpi=80)
+    plt.close(fig)
+    return f"{block}/{name}"
+
+
+def plot_transfer(block: str, data: dict) -> str:
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for name, f in data["transfer"].items():
+        t = np.array(f["transitions_ps"])
+        x = np.concatenate([[t[0] - f["lsb_ps"]], np.repeat(t, 2), [t[-1] + f["lsb_ps"]]])
+        y = np.concatenate([[0, 0], np.repeat(np.arange(1, 16), 2)[:-1], [15, 15]])[: len(x)]
+        ax.step(np.concatenate([[t[0] - f["lsb_ps"]], t, [t[-1] + f["lsb_ps"]]]),
+                np.concatenate([[0], np.arange(1, 16), [15]]), where="post", label=name, lw=1)
+    for name, lit in (data.get("literal") or {}).items():
+        pts = np.array(lit.get("points") or [])
+        if len(pts):
+            ax.plot(pts[:, 0] * 1e12, pts[:, 1], "k.", ms=3, label=f"literal runs {name}")
+    ax.set(xlabel="input time START->STOP (ps)", ylabel="code", title=f"{block}: transfer curve")
+    ax.legend(fontsize=6)
+    return _save(fig, block, "transfer.png")
+
+
+def plot_linearity(block: str, data: dict) -> str:
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for name, f in data["transfer"].items():
+        a1.plot(range(1, 15), f["dnl_lsb"], ".-", ms=3, lw=0.8, label=name)
+        a2.plot(range(1, 16), f["inl_lsb"], ".-", ms=3, lw=0.8, label=name)
+    for a, t in ((a1, "DNL"), (a2, "INL")):
+        a.axhline(0.25, color="r", lw=0.6)
+        a.axhline(-0.25, color="r", lw=0.6)
+        a.set(xlabel="code", ylabel=f"{t} (LSB)", title=f"{t} over PVT corners")
+    if len(data["transfer"]) <= 8:
+        a1.legend(fontsize=6)
+    return _save(fig, block, "linearity.png")
+
+
+def plot_mc(block: str, data: dict) -> str:
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    for name, samples in data["mc"].items():
+        ax.hist([s["dnl_max_lsb"] for s in samples], bins=20, alpha=0.6, label=f"max|DNL| {name}")
+        ax.hist([s["inl_max_lsb"] for s in samples], bins=20, alpha=0.6, label=f"max|INL| {name}")
+    ax.axvline(0.25, color="r", lw=0.8)
+    ax.set(xlabel="LSB", ylabel="samples", title=f"{block}: Monte Carlo (mismatch)")
+    ax.legend(fontsize=6)
+    return _save(fig, block, "montecarlo.png")
+
+
+def corner_table(data: dict) -> str:
+    rows = []
+    for name, f in data["transfer"].items():
+        pc = data["power_conversion"].get(name, {})
+        j = data["jitter"].get(name, {})
+        rows.append([name, f["lsb_ps"], f["offset_ps"], f["full_scale_ps"], f["dnl_max_lsb"], f["dnl_pp_lsb"],
+                     f["inl_max_lsb"], f["inl_pp_lsb"], f["codes_seen"], "yes" if f["monotonic"] else "NO",
+                     pc.get("power_uw", float("nan")), pc.get("conversion_ns", float("nan")),
+                     j.get("jitter_rms_ps", "-")])
+    return report.table(["corner", "LSB (ps)", "offset (ps)", "full scale (ps)", "max abs DNL", "DNL p-p",
+                         "max abs INL", "INL p-p", "codes", "monotonic", "power (uW)", "conversion (ns)",
+                         "jitter (ps)"], rows)
+
+
+def mc_summary(data: dict) -> str:
+    lines = []
+    for name, samples in data["mc"].items():
+        dnl = np.array([s["dnl_max_lsb"] for s in samples])
+        inl = np.array([s["inl_max_lsb"] for s in samples])
+        lsb = np.array([s["lsb_ps"] for s in samples])
+        widths = np.array([np.diff(s["transitions_ps"]) for s in samples])
+        ok = np.array([s["dnl_max_lsb"] < 0.25 and s["inl_max_lsb"] < 0.25 and s["codes_seen"] == 16
+                       and s["monotonic"] for s in samples])
+        lines.append(f"- {name}, {len(samples)} seeds: LSB {lsb.mean():.2f} ps (sigma {lsb.std(ddof=1):.3f}); "
+                     f"max abs DNL median {np.median(dnl):.3f}, worst {dnl.max():.3f} LSB; max abs INL "
+                     f"median {np.median(inl):.3f}, worst {inl.max():.3f} LSB; sigma of one code width "
+                     f"{widths.std(axis=0, ddof=1).mean():.3f} ps ({widths.std(axis=0, ddof=1).mean() / lsb.mean():.3f} LSB); "
+                     f"yield against the limits {100 * ok.mean():.0f} %")
+    return "\n".join(lines)
+
+
+def write(block: str, title: str, intro: str, data: dict, scope: str, extra: str = "") -> Path:
+    figs = [plot_transfer(block, data), plot_linearity(block, data), plot_mc(block, data)]
+    lines = check.evaluate(spec.load(), scope, [block])
+    text = [f"# {title}\n", intro.strip(), "",
+            f"Figures from `python -m {block}.bench --scope {scope}` ({data['wall_s'] / 60:.0f} min wall); "
+            "composite short form per corner, literal bisection where stated.\n",
+            "## Specification check\n", "```", check.render(lines), "```\n",
+            "## Corners\n", corner_table(data), "",
+            "## Monte Carlo\n", mc_summary(data), ""]
+    if data.get("literal"):
+        text.append("## Composite form against the literal transfer curve\n")
+        for name, lit in data["literal"].items():
+            text.append(f"- {name}: literal bisection ({lit['runs']} runs, brackets {lit['tol_ps']:.2f} ps): "
+                        f"LSB {lit['literal']['lsb_ps']:.3f} ps, max abs DNL {lit['literal']['dnl_max_lsb']:.3f}, "
+                        f"max abs INL {lit['literal']['inl_max_lsb']:.3f} LSB; composite transitions differ by "
+                        f"{lit['mean_shift_ps']:+.2f} ps on average (offset) and by at most "
+                        f"**{lit['max_rel_diff_lsb']:.3f} LSB** after it (limit 0.02 LSB)")
+        text.append("")
+    text += [extra, "## Plots\n"] + [f"![{f}]({f})" for f in figs]
+    out = DOCS / f"{block}.md"
+    out.write_text("\n".join(text) + "\n")
+    return out

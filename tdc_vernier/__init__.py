@@ -1,0 +1,1 @@
+"""Vernier TDC: netlist, benches, layout and datasheet."""

@@ -1,0 +1,52 @@
+"""Benches of the Vernier TDC: the shared TDC benches (overtake_tdc/tdc_bench.py,
+tdc_flow.py) on this netlist.
+
+    python -m tdc_vernier.bench [--scope ci|full] [--no-literal]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+from pathlib import Path
+
+from overtake_tdc import results, runner, tdc_bench, tdc_flow
+
+from . import netlist
+
+REFERENCE = Path(__file__).resolve().parent / "reference_tt.json"
+BLOCK = "tdc_vernier"
+REFERENCE_TOL = 0.08e-12   # 0.007 LSB
+
+
+def design(dload: int | None = None, block: str = BLOCK) -> tdc_bench.Design:
+    if dload is not None and dload != netlist.DLOAD:
+        path = netlist.write(runner.BUILD / "netlists" / f"{BLOCK}_dload{dload}.sp",
+                             name=f"{BLOCK}_dload{dload}", dload=dload)
+        name = f"{BLOCK}_dload{dload}"
+    else:
+        path, name = netlist.NETLIST, BLOCK
+    return tdc_bench.Design(block=block, subckt=name, netlist=path, flop_inputs=netlist.flop_pairs(),
+                            flop_clocks=netlist.flop_clocks(), noisy_nodes=netlist.stage_outputs(),
+                            span=(-80e-12, 320e-12), literal_tol=REFERENCE_TOL, reference=REFERENCE)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--scope", default="ci", choices=sorted(tdc_flow.SCOPES))
+    ap.add_argument("--no-literal", action="store_true")
+    ap.add_argument("--reference", action="store_true",
+                    help="rewrite the literal reference at typical (REFERENCE) and stop")
+    a = ap.parse_args(argv)
+    if a.reference:
+        ref = tdc_flow.write_reference(design(), REFERENCE)
+        print(f"wrote {REFERENCE} ({ref['runs']} literal runs)")
+        return
+    data = tdc_flow.characterise(design(), a.scope, literal=not a.no_literal)
+    out = results.path(BLOCK, "characterise", a.scope)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1, default=float))
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

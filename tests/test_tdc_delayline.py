@@ -1,0 +1,59 @@
+"""Delay-line TDC, short form: every figure of the specification at typical and extremes plus
+20 Monte Carlo seeds, held against spec/tdc.yaml; the composite form against the committed
+literal reference; the planted oversized-inverter fault; the dummy input inverter variant."""
+import numpy as np
+import pytest
+
+from overtake_tdc import check, kit, spec, tdc_flow
+from tdc_delayline import bench
+
+BLOCK = "tdc_delayline"
+KNOWN_FAILS = {"resolution", "resolution_pvt"}   # docs/milestone1.md: the line's LSB is ~27 ps
+
+
+@pytest.fixture(scope="module")
+def data():
+    return tdc_flow.characterise(bench.design(), "ci", literal=False)
+
+
+def test_specification_verdicts(data):
+    lines = check.evaluate(spec.load(), "ci", [BLOCK])
+    assert lines and not [l for l in lines if l.status == "MISSING"]
+    wrong = [(l.row, l.corner, l.value) for l in lines if l.status != "PASS" and l.row not in KNOWN_FAILS]
+    assert not wrong, wrong
+    # the delay line cannot reach 20 ps on SG13G2: it must fail the resolution rows, not pass by accident
+    res = {l.corner: l for l in lines if l.row == "resolution"}
+    assert res["tt_1p20_27"].status == "FAIL" and 22 < res["tt_1p20_27"].value < 33
+
+
+def test_mismatch_is_seen(data):
+    samples = data["mc"]["tt_1p20_27"]
+    assert len(samples) >= 20
+    widths = np.array([np.diff(s["transitions_ps"]) for s in samples])
+    sigma = widths.std(axis=0, ddof=1).mean()
+    assert 0.05 < sigma < 2.0            # ps per code: mismatch moves the codes, and not wildly
+    assert len({round(s["lsb_ps"], 4) for s in samples}) == len(samples)
+
+
+def test_composite_agrees_with_literal_reference(data):
+    ref = data.get("reference")
+    assert ref is not None, f"missing {bench.REFERENCE}: run python -m tdc_delayline.bench --reference"
+    assert ref["max_rel_diff_lsb"] < 0.02
+
+
+def test_planted_oversized_inverter_fails_dnl(data):
+    bench.fault_figures()
+    def dnl_status(block):
+        return {l.corner: l.status for l in check.evaluate(spec.load(), "ci", [block]) if l.row == "dnl"}
+    assert dnl_status(f"{BLOCK}_fault")["tt_1p20_27"] == "FAIL"
+    assert dnl_status(BLOCK)["tt_1p20_27"] == "PASS"
+
+
+def test_dummy_input_inverter_comparison():
+    cmp_ = bench.dummy_comparison(kit.corners("typical"))["tt_1p20_27"]
+    plain, dummy = cmp_["plain"], cmp_["dummy"]
+    # the dummy adds one stage before both lines: later offset, more power ...
+    assert dummy["offset_ps"] > plain["offset_ps"] + 10
+    assert dummy["power_uw"] > plain["power_uw"]
+    # ... and the datasheet keeps the plain line because the dummy buys no linearity
+    assert plain["dnl_max_lsb"] < 0.25 and dummy["dnl_max_lsb"] > plain["dnl_max_lsb"] - 0.02

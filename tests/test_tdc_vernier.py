@@ -1,0 +1,49 @@
+"""Vernier TDC, short form: every figure of the specification at typical and extremes plus 20
+Monte Carlo seeds, held against spec/tdc.yaml; the composite form against the committed
+literal reference; LSB drift over the corners."""
+import numpy as np
+import pytest
+
+from overtake_tdc import check, spec, tdc_flow
+from tdc_vernier import bench
+
+BLOCK = "tdc_vernier"
+
+
+@pytest.fixture(scope="module")
+def data():
+    return tdc_flow.characterise(bench.design(), "ci", literal=False)
+
+
+def test_specification_verdicts(data):
+    lines = check.evaluate(spec.load(), "ci", [BLOCK])
+    assert lines and not [l for l in lines if l.status == "MISSING"]
+    failing = [(l.row, l.corner, l.value) for l in lines if l.status != "PASS"]
+    assert not failing, failing
+
+
+def test_lsb_tracks_supply_and_temperature(data):
+    lsb = {n: f["lsb_ps"] for n, f in data["transfer"].items()}
+    assert 9 < lsb["tt_1p20_27"] < 13                       # designed for about 11 ps
+    assert lsb["ss_1p08_120"] > lsb["tt_1p20_27"] > lsb["ff_1p32_m40"]
+    assert max(lsb.values()) < 20
+
+
+def test_mismatch_is_seen_and_accumulates(data):
+    samples = data["mc"]["tt_1p20_27"]
+    assert len(samples) >= 20
+    t = np.array([s["transitions_ps"] for s in samples])
+    spread = t.std(axis=0, ddof=1)
+    assert spread[-1] > spread[0]            # INL accumulates along the lines
+    assert np.diff(t, axis=1).std(axis=0, ddof=1).mean() > 0.05
+
+
+def test_composite_agrees_with_literal_reference(data):
+    ref = data.get("reference")
+    assert ref is not None, f"missing {bench.REFERENCE}: run python -m tdc_vernier.bench --reference"
+    assert ref["max_rel_diff_lsb"] < 0.02
+
+
+def test_conversion_time_fits_the_period(data):
+    for name, pc in data["power_conversion"].items():
+        assert 0.5 < pc["conversion_ns"] < 5, name
