@@ -1,0 +1,64 @@
+"""Pre- against post-layout transfer of a TDC block by the composite "taps" bench.
+
+The same bench runs on the schematic netlist and on the Magic-extracted one (a Design whose
+netlist is the extracted file; the internal nets the bench probes -- every flip-flop's d,
+db and clock -- are labelled in the layout, so they keep their names). The flip-flop's
+decision threshold phi is the flip-flop bench's own per corner (cells/srff/bench.py:
+offsets, -25.4 ps at typical); it shifts every transition alike, so LSB, DNL and INL do not
+depend on it, only the offset does.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import replace
+from pathlib import Path
+
+from . import kit, runner
+from . import tdc_bench as tb
+
+CORNERS = "tt_1p20_27,ss_1p08_120,ff_1p32_m40"
+FIGS = ("lsb_ps", "dnl_max_lsb", "inl_max_lsb", "offset_ps", "ofs_transition_ps", "monotonic")
+
+
+def phis(corners) -> dict[str, float]:
+    from cells.srff import bench as srff
+    return srff.offsets(corners)
+
+
+def post_design(pre: tb.Design, netlist: Path) -> tb.Design:
+    return replace(pre, block=f"{pre.block}_pex", netlist=Path(netlist))
+
+
+def compare(pre: tb.Design, extracted: Path, corners: str = CORNERS) -> dict:
+    """Figures per corner for the schematic ('pre') and the extracted view ('post'), with the
+    tap times X_k and clock times C_k of both (ps)."""
+    t0 = time.monotonic()
+    cs = list(kit.corners(corners))
+    phi = phis(cs)
+    post = post_design(pre, extracted)
+    jobs = [tb.taps_job(d, c) for d in (pre, post) for c in cs]
+    res = runner.run(jobs)
+    out = {"phi_ps": {c.name: phi[c.name] * 1e12 for c in cs}, "corners": {}}
+    for i, (tag, d) in enumerate((("pre", pre), ("post", post))):
+        for j, c in enumerate(cs):
+            x, ck = tb.tap_times(res[i * len(cs) + j])
+            figs = tb.figures(tb.composite_transitions(x, ck, phi[c.name]),
+                              ofs_transition_s=(x - ck + phi[c.name])[0])
+            entry = {k: figs[k] for k in FIGS}
+            entry.update(dnl_lsb=figs["dnl_lsb"], inl_lsb=figs["inl_lsb"],
+                         x_ps=[v * 1e12 for v in x], c_ps=[v * 1e12 for v in ck])
+            out["corners"].setdefault(c.name, {})[tag] = entry
+    out["seconds"] = time.monotonic() - t0
+    return out
+
+
+def table(res: dict) -> str:
+    lines = ["| corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) "
+             "| offset pre / post (ps) | clock skew post (ps) |", "|---|---|---|---|---|---|"]
+    for name, v in res["corners"].items():
+        p, q = v["pre"], v["post"]
+        skew = max(q["c_ps"]) - min(q["c_ps"])
+        lines.append(f"| {name} | {p['lsb_ps']:.2f} / {q['lsb_ps']:.2f} | {p['dnl_max_lsb']:.3f} / "
+                     f"{q['dnl_max_lsb']:.3f} | {p['inl_max_lsb']:.3f} / {q['inl_max_lsb']:.3f} | "
+                     f"{p['offset_ps']:.1f} / {q['offset_ps']:.1f} | {skew:.2f} |")
+    return "\n".join(lines)
