@@ -39,7 +39,7 @@ import numpy as np
 from cells.decoder import layout as dec_layout
 from cells.inverter import layout as inv_layout
 from cells.srff import layout as ff_layout
-from overtake_tdc.layout import channel, flopbank
+from overtake_tdc.layout import channel, flopbank, power
 from overtake_tdc.layout.cellrow import GATE, OUT, OUT2, CellRow, xs
 from overtake_tdc.layout.grids import COL, ROW
 from overtake_tdc.layout.top import MIN_LEN, Top
@@ -244,59 +244,32 @@ def _clock_tree(top: Top, ck: CellRow, row0: int, y_bar: int, c_root: int) -> li
 
 
 def _power(top: Top, xr: int, dec, xdec: int, ydec: int, ck: CellRow, lb: CellRow, la: CellRow, yf, ffr) -> None:
-    strap = STRAP * COL
-    x_vss, x_vdd = strap // 2, xr - strap // 2
-    y_bot, y_top = 0, la.y1
-    for x0 in (0, xr - strap):  # Metal4 strap over a Metal3 one: the stacks' pads merge in it
-        top.rect("Metal4", x0, y_bot, x0 + strap, y_top)
-        top.rect("Metal3", x0 + strap // 2 - 300, y_bot, x0 + strap // 2 + 300, y_top)
-    top.pin("vss", "Metal4", 0, y_bot, strap, y_bot + 2000)
-    top.pin("vdd", "Metal4", xr - strap, y_bot, xr, y_bot + 2000)
-
-    def to_strap(net: str, y: int, x_end: int) -> None:
-        """A Metal1 rail continued to its strap (from x_end), stacked up to Metal4 there."""
-        if net == "vss":
-            top.rect("Metal1", 0, y - 150, x_end, y + 150)
-            top.stack(x_vss, y, 1, 3, "h", "v")
-        else:
-            top.rect("Metal1", x_end, y - 150, xr, y + 150)
-            top.stack(x_vdd, y, 1, 3, "h", "v")
-
-    # decoder rails (Metal1, at its bottom and top edge of the cell row)
-    dec_rails = {p.netname: np.sort(np.asarray(p.xy), axis=0) for p in dec.pins.values() if p.netname in ("vss", "vdd")}
+    pw = power.Power(top, xr, 0, la.y1, STRAP)
+    # decoder rails (Metal1, at the bottom and top edge of its cell row)
     dec_w = top.size("therm2bin")[0]
-    for net, ((_, y0), (_, y1)) in dec_rails.items():
-        y = ydec + int(y0 + y1) // 2
-        to_strap(net, y, xdec + COL if net == "vss" else xdec + dec_w - COL)
+    for p in dec.pins.values():
+        if p.netname in ("vss", "vdd"):
+            y = ydec + int(np.asarray(p.xy)[:, 1].mean())
+            pw.rail(p.netname, y, xdec + COL if p.netname == "vss" else xdec + dec_w - COL)
     # flip-flop rails (upright rows) continued from the row's ends
     first_x, last_x = col0(0) * COL, col0(15) * COL + top.size("srff")[0]
     for r in ffr.vss:
-        to_strap("vss", yf(r), first_x + COL)
+        pw.rail("vss", yf(r), first_x + COL)
     for r in ffr.vdd:
-        to_strap("vdd", yf(r), last_x - COL)
-    # filled rows reach both ends already: stack at the strap
-    for row in (ck, lb, la):
-        top.stack(x_vss, row.rail_y("vss"), 1, 3, "h", "v")
-        top.stack(x_vdd, row.rail_y("vdd"), 1, 3, "h", "v")
-    # Metal4 stripes over the line rows, stitched in every position's gap
-    half = 400
-    stripes = [("vss", yf(min(ffr.vss)), lb.rail_y("vss")), ("vdd", lb.rail_y("vdd"), la.rail_y("vdd")),
-               ("vss", la.rail_y("vss"), la.rail_y("vss"))]
-    gap = 300
-    for net, y0, y1 in stripes:
-        lo_, hi = min(y0, y1) - half, max(y0, y1) + half
-        if net == "vss":
-            top.rect("Metal4", strap, lo_, xr - strap - gap, hi)
-        else:
-            top.rect("Metal4", strap + gap, lo_, xr - strap, hi)
-        for c in _stitch_cols():
-            for y in {y0, y1} - {yf(min(ffr.vss))}:
-                top.stack(xs(c), y, 1, 3, "h", "v")
-            if y0 != y1 and net == "vdd":  # two rails under one stripe: one Metal3 piece
-                top.wire("Metal3", (xs(c), y0), (xs(c), y1))
-    for k in range(16):  # flip-flop vss tracks into the stripe above them
+        pw.rail("vdd", yf(r), last_x - COL)
+    for row in (ck, lb, la):  # filled rows reach both ends already
+        pw.rail("vss", row.rail_y("vss"))
+        pw.rail("vdd", row.rail_y("vdd"))
+    # Metal4 stripes over the line rows, stitched in every position's gap; the one over the
+    # flip-flops' top rail takes their vss tracks too
+    stitches = [xs(c) for c in _stitch_cols()]
+    y_ff = yf(min(ffr.vss))
+    pw.stripe("vss", [y_ff, lb.rail_y("vss")], stitches, stitched=[lb.rail_y("vss")])
+    pw.stripe("vdd", [lb.rail_y("vdd"), la.rail_y("vdd")], stitches)
+    pw.stripe("vss", [la.rail_y("vss")], stitches)
+    for k in range(16):
         for t in flopbank.VSS_TRACKS:
-            top.via(3, xs(col0(k) + t), yf(min(ffr.vss)), "v", "h")
+            top.via(3, xs(col0(k) + t), y_ff, "v", "h")
 
 
 def _stitch_cols() -> list[int]:
