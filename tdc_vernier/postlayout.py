@@ -34,7 +34,7 @@ def main(argv=None):
     ap.add_argument("--corners", default=tdc_postlayout.CORNERS)
     a = ap.parse_args(argv)
     res = run(a.corners)
-    print(tdc_postlayout.table(res))
+    print(tdc_postlayout.table(res, common_clock=False))
     print(f"{res['seconds']:.0f} s")
 
 
