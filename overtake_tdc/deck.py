@@ -47,7 +47,8 @@ def control(commands: str, *, seed: int | None = None) -> str:
 def build(corner: kit.Corner, body: str, commands: str, *, title: str,
           mismatch: bool = False, seed: int | None = None, stdcells: bool = False,
           options: str = TIMING_OPTIONS) -> str:
+    """`seed` fixes ngspice's random generator: mismatch draws and trnoise sequences alike."""
     if mismatch and seed is None:
         raise ValueError(f"{title}: a mismatch deck needs a fixed seed (else runs are unrepeatable)")
     return (header(corner, title=title, mismatch=mismatch, stdcells=stdcells, options=options)
-            + body.strip() + "\n" + control(commands, seed=seed if mismatch else None))
+            + body.strip() + "\n" + control(commands, seed=seed))

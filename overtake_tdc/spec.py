@@ -78,6 +78,7 @@ class Row:
     mismatch: bool
     also_report: tuple[str, ...]
     decision: str = ""
+    ci_corners: tuple[str, ...] = ()   # a narrower corner set for the CI scope (with a reason)
 
 
 @dataclass(frozen=True)
@@ -88,6 +89,8 @@ class Spec:
     scopes: dict
 
     def corners_for(self, row: Row, scope: str) -> tuple[kit.Corner, ...]:
+        if scope == "ci" and row.ci_corners:
+            return kit.corners(list(row.ci_corners))
         return kit.corners(self.scopes[scope][row.corners])
 
     def mc_corners(self, scope: str) -> tuple[kit.Corner, ...]:
@@ -127,12 +130,14 @@ def load(path: Path | str = SPEC_PATH) -> Spec:
         if limit.compare != "report" and not isinstance(limit.value, (int, float)):
             raise SpecError(f"{where}: limit value must be a number")
         corners = _need(r, "corners", where)
+        for name in r.get("ci_corners") or ():
+            kit.corner(name)
         if corners not in CORNER_CLASSES:
             raise SpecError(f"{where}: corners must be one of {CORNER_CLASSES}, not {corners!r}")
         row = Row(rid, _need(r, "title", where), _need(b, "text", where), limit, r.get("reason"),
                   _need(r, "metric", where), _need(r, "bench", where), _need(r, "definition", where),
                   corners, bool(r.get("mismatch", False)), tuple(r.get("also_report") or ()),
-                  str(r.get("decision") or ""))
+                  str(r.get("decision") or ""), tuple(r.get("ci_corners") or ()))
         if rid not in BRIEF and not (isinstance(row.reason, str) and len(row.reason.split()) >= 8):
             raise SpecError(f"{where}: a row the project added needs a written reason")
         if rid in BRIEF:

@@ -55,6 +55,7 @@ class Design:
     flop_clocks: list[str]               # clock net of flop k inside the block
     noisy_nodes: list[tuple[str, str]] = field(default_factory=list)  # (stage output, its cell)
     span: tuple[float, float] = (-100e-12, 700e-12)   # input range that surely covers all codes
+    settle: float = 1.5e-9               # worst-corner time for an edge to cross a whole line
     literal_tol: float = 0.2e-12         # bisection bracket of the literal long form
     reference: Path | None = None        # committed literal transitions at typical
 
@@ -167,17 +168,19 @@ def literal_sweep(d: Design, c: kit.Corner, lo: float, hi: float, step: float,
 
 
 # ---------------------------------------------------------------------------- composite form
-JITTER_PERIOD = 3e-9  # the jitter bench repeats edges faster: only the edges' own noise counts
-
-
 def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int = 1,
               noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
-              period: float = PERIOD) -> str:
+              period: float = PERIOD, noise_seed: int | None = None) -> str:
     """START edges, then STOP edges late enough that the START edge has crossed every tap
-    first; X_k and C_k measured in every period."""
-    starts = [T0 + i * period for i in range(periods)]
-    stops = [t + period / 2 - 0.5e-9 for t in starts]     # all lines settled by then
-    highs = [period / 2] * periods
+    first; X_k and C_k measured in every period. A single period ends once the STOP edge has
+    crossed its line, with both inputs still high: no falling edge is simulated for nothing."""
+    if periods == 1:
+        starts, stops = [T0], [T0 + d.settle]
+        highs = [2 * d.settle + 0.1e-9]
+    else:
+        starts = [T0 + i * period for i in range(periods)]
+        stops = [t + period / 2 - 0.5e-9 for t in starts]
+        highs = [period / 2] * periods
     h = c.vdd / 2
     extra = ""
     if noise_s_i is not None:
@@ -191,20 +194,23 @@ def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int 
         for k, ((a, b), ck) in enumerate(zip(d.flop_inputs, d.flop_clocks)):
             m += [f"meas tran x{k}_{p} when v(xdut.{a})=v(xdut.{b}) rise=1 from={starts[p]:.6e}",
                   f"meas tran c{k}_{p} when v(xdut.{ck})={h} rise=1 from={stops[p]:.6e}"]
-    end = stops[-1] + 1.5e-9
+    end = stops[-1] + (d.settle if periods == 1 else 1.5e-9)
     step = f"tran {nt:.3e} {end:.6e} 0 {nt:.3e}" if noise_s_i else f"tran 5p {end:.6e} 0 {TMAX}"
     return deck.build(c, _body(d, c, starts, stops, extra, highs), step + "\n" + "\n".join(m),
-                      title=f"{d.block} tap crossings", mismatch=mismatch, seed=seed, stdcells=True)
+                      title=f"{d.block} tap crossings", mismatch=mismatch,
+                      seed=seed if mismatch else noise_seed, stdcells=True)
 
 
 def taps_job(d: Design, c: kit.Corner, bench: str = "taps", seed=None, periods: int = 1,
              noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
-             period: float = PERIOD) -> runner.Job:
+             period: float = PERIOD, noise_seed: int | None = None) -> runner.Job:
     ms = [f"tsta{p}" for p in range(periods)] + [f"tsto{p}" for p in range(periods)]
     ms += [f"{v}{k}_{p}" for p in range(periods) for k in range(N_CODES) for v in ("x", "c")]
+    point = "" if seed is None else f"s{seed:04d}"
+    point += "" if noise_seed is None else f"n{noise_seed:04d}"
     return runner.Job(d.block, bench, c.name,
-                      taps_deck(d, c, seed is not None, seed, periods, noise_s_i, nt, period),
-                      tuple(ms), point="" if seed is None else f"s{seed:04d}")
+                      taps_deck(d, c, seed is not None, seed, periods, noise_s_i, nt, period, noise_seed),
+                      tuple(ms), point=point)
 
 
 def tap_times(r: runner.Result, period: int = 0) -> tuple[np.ndarray, np.ndarray]:
@@ -230,32 +236,32 @@ def figures(transitions_s, ofs_transition_s: float | None = None) -> dict:
 
 
 # ---------------------------------------------------------------------------- other benches
-def conversion_deck(d: Design, c: kit.Corner, delay_from: float, delay_to: float) -> str:
+def conversion_deck(d: Design, c: kit.Corner, delay_from: float, delay_to: float, full: int = 2) -> str:
     """A warm-up period at one code, then two full periods at another: every bit that differs
     must settle after the second STOP edge -- the conversion time is that edge (at the pin) to
     the last bit within 10 % of its final rail -- and the DUT's supply current averaged over
     the two full periods gives the power at a 100 MHz conversion rate."""
-    starts = [T0, T0 + WARMUP, T0 + WARMUP + PERIOD]
-    stops = [starts[0] + delay_from, starts[1] + delay_to, starts[2] + delay_to]
-    highs = [WARMUP / 2, PERIOD / 2, PERIOD / 2]
+    starts = [T0] + [T0 + WARMUP + i * PERIOD for i in range(full)]
+    stops = [starts[0] + delay_from] + [t + delay_to for t in starts[1:]]
+    highs = [WARMUP / 2] + [PERIOD / 2] * full
     h, lo, hi = c.vdd / 2, 0.1 * c.vdd, 0.9 * c.vdd
     t_read = stops[1] + READ_LATE
     m = [f"meas tran tsto when v(stop)={h} rise=2",
-         f"meas tran idut avg i(vdut) from={starts[1]:.6e} to={starts[1] + 2 * PERIOD:.6e}"]
+         f"meas tran idut avg i(vdut) from={starts[1]:.6e} to={starts[1] + full * PERIOD:.6e}"]
     for b in ("q0", "q1", "q2", "q3"):
         m += [f"meas tran {b}_hi when v({b})={hi} cross=LAST to={t_read:.6e}",
               f"meas tran {b}_lo when v({b})={lo} cross=LAST to={t_read:.6e}",
               f"meas tran {b}_end find v({b}) at={t_read:.6e}"]
-    cmds = f"tran 5p {starts[1] + 2 * PERIOD:.6e} 0 {TMAX}\n" + "\n".join(m)
+    cmds = f"tran 5p {starts[1] + full * PERIOD:.6e} 0 {TMAX}\n" + "\n".join(m)
     return deck.build(c, _body(d, c, starts, stops, highs=highs), cmds, title=f"{d.block} conversion and power",
                       stdcells=True)
 
 
-def conversion_job(d: Design, c: kit.Corner, delay_from: float, delay_to: float) -> runner.Job:
+def conversion_job(d: Design, c: kit.Corner, delay_from: float, delay_to: float, full: int = 2) -> runner.Job:
     opt = tuple(f"{b}_{s}" for b in ("q0", "q1", "q2", "q3") for s in ("hi", "lo"))
-    return runner.Job(d.block, "conversion", c.name, conversion_deck(d, c, delay_from, delay_to),
+    return runner.Job(d.block, "conversion", c.name, conversion_deck(d, c, delay_from, delay_to, full),
                       ("tsto", "idut") + tuple(f"{b}_end" for b in ("q0", "q1", "q2", "q3")),
-                      point=f"{delay_from * 1e12:+.0f}_{delay_to * 1e12:+.0f}ps", optional=opt)
+                      point=f"{delay_from * 1e12:+.0f}_{delay_to * 1e12:+.0f}ps_{full}", optional=opt)
 
 
 def conversion_time(r: runner.Result, vdd: float) -> float:

@@ -26,14 +26,16 @@ class Scope:
     mc_corners: tuple
     mc_samples: int
     literal_corners: tuple
-    jitter_periods: int
+    jitter_corners: tuple
+    jitter_seeds: int     # runs that differ only in their noise sequence
     jitter_nt: float      # trnoise step: 1/(4 NT) stays above an edge's band (31 GHz at 8 ps)
 
 
 SCOPES = {
-    "ci": Scope("ci", kit.corners("ci"), kit.corners("typical"), 20, kit.corners("typical"), 4, 8e-12),
+    "ci": Scope("ci", kit.corners("ci"), kit.corners("typical"), 20, kit.corners("typical"),
+                kit.corners("tt_1p20_27,ss_1p08_120"), 4, 8e-12),
     "full": Scope("full", kit.corners("full"), kit.corners("tt_1p20_27,ss_1p08_120"), 200,
-                  kit.corners("ci"), 24, 2e-12),
+                  kit.corners("ci"), kit.corners("ci"), 20, 2e-12),
 }
 
 
@@ -86,8 +88,10 @@ def power_and_conversion(d: tb.Design, corners) -> dict:
     """From code 0 (input before the range) to code 15 (after it): every output bit moves,
     through the decoder's longest carry chain. Long form adds the way back (15 -> 0)."""
     lo, hi = d.span
-    pairs = [(lo, hi)] + ([(hi, lo)] if len(corners) > len(kit.corners("ci")) else [])
-    jobs = [(c, tb.conversion_job(d, c, a, b)) for c in corners for a, b in pairs]
+    long = len(corners) > len(kit.corners("ci"))
+    pairs = [(lo, hi)] + ([(hi, lo)] if long else [])
+    # power: averaged over one conversion in the short form, two in the long form
+    jobs = [(c, tb.conversion_job(d, c, a, b, full=2 if long else 1)) for c in corners for a, b in pairs]
     out: dict = {}
     for (c, _), r in zip(jobs, runner.run([j for _, j in jobs])):
         o = out.setdefault(c.name, {"conversion_ns": 0.0, "power_uw": 0.0})
@@ -96,16 +100,21 @@ def power_and_conversion(d: tb.Design, corners) -> dict:
     return out
 
 
-def jitter(d: tb.Design, corners, periods: int, nt: float) -> dict:
+def jitter(d: tb.Design, corners, seeds: int, nt: float) -> dict:
+    """One conversion per run with a trnoise source on every delay-stage output, `seeds` runs
+    that differ only in the noise sequence: everything deterministic is identical from run to
+    run, so the spread of a transition time over the runs is its noise jitter alone."""
     psd = _noise_psd(corners)
-    res = runner.run([tb.taps_job(d, c, bench="jitter", periods=periods, noise_s_i=psd[c.name],
-                                  nt=nt, period=tb.JITTER_PERIOD) for c in corners])
-    out = {}
-    for c, r in zip(corners, res):
-        ts = np.array([tb.composite_transitions(*tb.tap_times(r, p), 0.0) for p in range(periods)])
-        sig = ts.std(axis=0, ddof=1)
-        out[c.name] = {"jitter_rms_ps": float(sig[-1] * 1e12), "jitter_first_ps": float(sig[0] * 1e12),
-                       "periods": periods}
+    jobs = [(c, tb.taps_job(d, c, bench="jitter", noise_s_i=psd[c.name], nt=nt, noise_seed=s))
+            for c in corners for s in range(1, seeds + 1)]
+    out: dict = {}
+    by_corner: dict = {}
+    for (c, _), r in zip(jobs, runner.run([j for _, j in jobs])):
+        by_corner.setdefault(c.name, []).append(tb.composite_transitions(*tb.tap_times(r), 0.0))
+    for name, ts in by_corner.items():
+        sig = np.array(ts).std(axis=0, ddof=1)
+        out[name] = {"jitter_rms_ps": float(sig[-1] * 1e12), "jitter_first_ps": float(sig[0] * 1e12),
+                     "jitter_all_ps": (sig * 1e12).tolist(), "runs": len(ts)}
     return out
 
 
@@ -129,7 +138,7 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
     t0 = time.monotonic()
     data = {"scope": scope, "transfer": transfer(d, sc.corners)}
     pc = power_and_conversion(d, sc.corners)
-    jit = jitter(d, kit.corners("ci"), sc.jitter_periods, sc.jitter_nt)
+    jit = jitter(d, sc.jitter_corners, sc.jitter_seeds, sc.jitter_nt)
     for name, f in data["transfer"].items():
         results.write(d.block, "transfer", name, f)
         results.write(d.block, "power", name, {"power_uw": pc[name]["power_uw"]})

@@ -97,6 +97,20 @@ def mc_summary(data: dict) -> str:
     return "\n".join(lines)
 
 
+def cpu_table(block: str) -> str:
+    """CPU seconds per bench, summed over the runs stored for this block (cached runs count
+    once: the figure is what the bench costs from scratch)."""
+    import json
+    from . import runner
+    rows = []
+    root = runner.BUILD / "sim" / block
+    for bench in sorted(p.name for p in root.iterdir() if p.is_dir()) if root.is_dir() else []:
+        cpu = [json.loads(f.read_text())["cpu_s"] for f in (root / bench).rglob("result.json")]
+        if cpu:
+            rows.append([bench, len(cpu), sum(cpu), sum(cpu) / len(cpu)])
+    return report.table(["bench", "runs", "CPU total (s)", "CPU per run (s)"], rows)
+
+
 def write(block: str, title: str, intro: str, data: dict, scope: str, extra: str = "") -> Path:
     figs = [plot_transfer(block, data), plot_linearity(block, data), plot_mc(block, data)]
     lines = check.evaluate(spec.load(), scope, [block])
@@ -115,7 +129,8 @@ def write(block: str, title: str, intro: str, data: dict, scope: str, extra: str
                         f"{lit['mean_shift_ps']:+.2f} ps on average (offset) and by at most "
                         f"**{lit['max_rel_diff_lsb']:.3f} LSB** after it (limit 0.02 LSB)")
         text.append("")
-    text += [extra, "## Plots\n"] + [f"![{f}]({f})" for f in figs]
+    text += [extra, "## CPU time of the benches\n", cpu_table(block), "",
+             "## Plots\n"] + [f"![{f}]({f})" for f in figs]
     out = DOCS / f"{block}.md"
     out.write_text("\n".join(text) + "\n")
     return out

@@ -116,8 +116,12 @@ rows:
     decision: revised (a limit derived from the phase-noise budget)
     metric: jitter_rms_ps
     bench: jitter
-    definition: RMS of the code-transition time under device noise (trnoise method)
+    definition: RMS over noise seeds of the last code-transition time (trnoise method)
     corners: extremes
+    # The trnoise runs force a few-ps time step and cost minutes each; the CI short form holds
+    # the row at typical and at the slowest corner (where jitter is largest), the long form at
+    # typical and all extremes.
+    ci_corners: [tt_1p20_27, ss_1p08_120]
     mismatch: false
 
   - id: power

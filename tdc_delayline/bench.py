@@ -16,7 +16,7 @@ from . import netlist
 
 REFERENCE = Path(__file__).resolve().parent / "reference_tt.json"
 BLOCK = "tdc_delayline"
-REFERENCE_TOL = 0.2e-12    # 0.007 LSB
+REFERENCE_TOL = 0.3e-12    # midpoint within 0.006 LSB
 
 
 def design(dummy: bool = False, oversize=None, block: str = BLOCK) -> tdc_bench.Design:
@@ -30,7 +30,7 @@ def design(dummy: bool = False, oversize=None, block: str = BLOCK) -> tdc_bench.
         path, name = netlist.NETLIST, BLOCK
     return tdc_bench.Design(block=block, subckt=name, netlist=path,
                             flop_inputs=netlist.flop_pairs(dummy), flop_clocks=["clk"] * 16,
-                            noisy_nodes=netlist.stage_outputs(dummy), span=(-150e-12, 750e-12), literal_tol=REFERENCE_TOL,
+                            noisy_nodes=netlist.stage_outputs(dummy), span=(-150e-12, 750e-12), settle=1.0e-9, literal_tol=REFERENCE_TOL,
                             reference=None if (dummy or oversize) else REFERENCE)
 
 
@@ -68,6 +68,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--scope", default="ci", choices=sorted(tdc_flow.SCOPES))
     ap.add_argument("--no-literal", action="store_true")
+    ap.add_argument("--variants", action="store_true",
+                    help="also run the planted fault and the dummy-inverter variant")
     ap.add_argument("--reference", action="store_true",
                     help="rewrite the literal reference at typical (REFERENCE) and stop")
     a = ap.parse_args(argv)
@@ -76,6 +78,9 @@ def main(argv=None):
         print(f"wrote {REFERENCE} ({ref['runs']} literal runs)")
         return
     data = tdc_flow.characterise(design(), a.scope, literal=not a.no_literal)
+    if a.variants:
+        data["fault"] = {"stage": FAULT[0], "factor": FAULT[1], "typical": fault_figures()}
+        data["dummy"] = dummy_comparison(kit.corners("ci"))
     out = results.path(BLOCK, "characterise", a.scope)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1, default=float))

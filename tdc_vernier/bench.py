@@ -15,7 +15,7 @@ from . import netlist
 
 REFERENCE = Path(__file__).resolve().parent / "reference_tt.json"
 BLOCK = "tdc_vernier"
-REFERENCE_TOL = 0.08e-12   # 0.007 LSB
+REFERENCE_TOL = 0.15e-12   # midpoint within 0.007 LSB
 
 
 def design(dload: int | None = None, block: str = BLOCK) -> tdc_bench.Design:
@@ -27,7 +27,7 @@ def design(dload: int | None = None, block: str = BLOCK) -> tdc_bench.Design:
         path, name = netlist.NETLIST, BLOCK
     return tdc_bench.Design(block=block, subckt=name, netlist=path, flop_inputs=netlist.flop_pairs(),
                             flop_clocks=netlist.flop_clocks(), noisy_nodes=netlist.stage_outputs(),
-                            span=(-80e-12, 320e-12), literal_tol=REFERENCE_TOL, reference=REFERENCE)
+                            span=(-80e-12, 320e-12), settle=2.6e-9, literal_tol=REFERENCE_TOL, reference=REFERENCE)
 
 
 def main(argv=None):
