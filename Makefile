@@ -51,12 +51,18 @@ cells: setup
 	$(VPY) -m cells.srff.characterise $(LONGFLAG)
 	$(VPY) -m cells.decoder.bench --corners ci --form $(if $(LONG),long,ci)
 
-## cell layouts: DRC, LVS, extraction, post-layout benches (build/layout/)
+## layouts: cells and both TDCs drawn, DRC, LVS, extraction, post-layout benches (build/layout/)
 layout: setup
-	$(VPY) -m overtake_tdc.layout.inverter
+	$(VPY) -m cells.inverter.layout
+	$(VPY) -m cells.srff.layout
+	$(VPY) -m cells.decoder.layout
+	$(VPY) -m tdc_delayline.layout
+	$(VPY) -m tdc_vernier.layout
 	$(VPY) -m cells.inverter.postlayout
 	$(VPY) -m cells.srff.postlayout
 	$(VPY) -m cells.decoder.postlayout
+	$(VPY) -m tdc_delayline.postlayout
+	$(VPY) -m tdc_vernier.postlayout
 
 ## both TDCs: every bench of the specification (ci scope, or full with LONG=1)
 tdc: setup

@@ -1,65 +1,70 @@
 # overtake-tdc
 
 Two time-to-digital converters for the phase detector of an all-digital PLL (100 MHz
-reference), designed at transistor level on IHP SG13G2 (1.2 V `sg13_lv_nmos`/`sg13_lv_pmos`):
+reference), designed at transistor level on IHP SG13G2 (1.2 V `sg13_lv_nmos`/`sg13_lv_pmos`),
+laid out, DRC/LVS clean and re-simulated after extraction:
 
 * **tdc_delayline** -- two complementary 15-stage inverter lines, 16 clocked SR flip-flops
   (the first measures the offset) and a bubble-tolerant thermometer-to-binary decoder built
   from kit standard cells;
-* **tdc_vernier** -- a Vernier line pair, LSB = td1 - td2.
+* **tdc_vernier** -- a Vernier line pair of the same inverter cell, LSB = td1 - td2, the same
+  flip-flop as early-late detector and the same decoder.
 
-Both are held to one 4-bit specification (`spec/tdc.yaml`) from 1.08 V to 1.32 V and
--40 C to 120 C over the five process corners and mismatch; both are to be laid out, DRC/LVS
-clean and re-simulated after extraction. The first release compares the two.
+Both are held to one 4-bit specification (`spec/tdc.yaml`, decided and frozen at the first
+milestone, [docs/milestone1.md](docs/milestone1.md)) from 1.08 V to 1.32 V, -40 C to 120 C,
+five process corners and mismatch. The comparison of the two is
+[docs/comparison.md](docs/comparison.md); the datasheets are
+[docs/tdc_delayline.md](docs/tdc_delayline.md) and [docs/tdc_vernier.md](docs/tdc_vernier.md).
 
-## Two commands (fresh machine of this kind: Debian, ngspice 45, KLayout, kit at `/opt/pdk`)
+## Two commands (fresh machine of this kind: Debian, ngspice 45, KLayout 0.30, Magic, kit at `/opt/pdk`)
 
 ```sh
-make all     # main job: venv + packages, the flow that exists, then the spec check table
-make test    # the tests CI runs (.ci/run calls exactly this)
+make all     # main job: set-up, the whole flow in its long form, spec check, datasheets and comparison
+make test    # the tests CI runs: the short form of every bench (.ci/run calls exactly this)
 ```
 
 Both create `.venv/` (Python 3.11, packages pinned in `requirements.txt`) on first use.
 `PDK_ROOT` defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` (this machine's default
-is sky130A). Set `TDC_JOBS=N` to change the number of parallel ngspice processes (default:
-`nproc`).
+is sky130A). ngspice runs one single-threaded process per job, `nproc` at a time
+(`TDC_JOBS=N` to change it).
 
-What they produce (all under `build/`, git-ignored):
+`make all` is long: on 8 cores the long forms take hours (all 45 corners, 200 Monte Carlo
+seeds per corner studied, literal bisection of the transfer curves). It writes:
 
 | where | what |
 |---|---|
-| `build/sim/<block>/<bench>/<corner>/[<point>/]` | deck, `.spiceinit`, ngspice log, `result.json` of each run |
+| `build/sim/<block>/<bench>/<corner>/[<point>/]` | deck, `.spiceinit`, ngspice log, `result.json` of every run (reused only if the deck and every file it includes are unchanged) |
 | `build/results/<block>/<bench>/<corner>.json` | measured figures (Monte Carlo: `mc_<corner>.json`) |
-| `build/check-ci.txt` | the specification table: measured vs limit vs the brief's figure |
+| `build/layout/<cell>/` | GDS, DRC/LVS reports, extracted netlists |
+| `build/check-full.txt` | the specification table: measured vs limit vs the brief's figure |
+| `docs/*.md`, `cells/*/README.md` | datasheets and reports (committed, regenerated) |
 
-Today the flow is: the runner's inverter-chain smoke bench at the `ci` corners, the first
-milestone (device operating points at all 45 corners, hand models of delay, mismatch and noise,
-their validation against ngspice, the specification decision: `docs/milestone1.md`), and the
-checker. The TDC figures are still missing, so the check table reports MISSING for them (the
-main job prints it; `make check` fails on it, as it must).
-
-Other targets: `make milestone1` (hand analysis and decision table, about 2 minutes;
-`LONG=1` for the long validation), `make check` (fails on any FAIL or missing figure), `make check-full`
-(all 45 corners), `make speedup` (runner speed-up, written to `docs/runner-speedup.md`),
-`make clean`.
+Steps of the main job, each a target: `make milestone1` (hand analysis), `make cells`
+(cell benches and datasheets), `make layout` (cell layouts and post-layout benches),
+`make tdc` (both TDCs; `LONG=1` for the long form), `make references` (the literal transfer
+curves at typical that CI holds the short form against; committed), `make report`,
+`make check` (short scope, fails on any FAIL or missing figure), `make check-full`,
+`make speedup` (runner speed-up, `docs/runner-speedup.md`), `make clean`.
 
 ## Where things are
 
 | path | what |
 |---|---|
-| `overtake_tdc/kit.py` | kit paths, model corner sections, the PVT grid (45 corners) and its named subsets |
-| `overtake_tdc/deck.py` | deck header for one corner, control block, fixed-seed Monte Carlo |
-| `overtake_tdc/runner.py` | parallel ngspice runner, content-keyed results, failure detection |
-| `overtake_tdc/measure.py` | TDC figures from a transfer curve: LSB, offset, DNL/INL (both definitions), missing codes |
-| `overtake_tdc/spec.py`, `spec/tdc.yaml` | the specification table and its guards |
-| `overtake_tdc/check.py` | `make check`: measured figures against the table |
-| `overtake_tdc/results.py` | where figures are stored |
-| `overtake_tdc/smoke.py` | inverter-chain smoke bench and the speed-up measurement |
-| `sizing/` | first milestone: device probe (`device_params.csv`), delay/mismatch/noise models, ADPLL budget, validation |
-| `spec/tdc.frozen.json` | the limits frozen at the first milestone (a test holds the table to it) |
-| `tests/cases/` | inputs written by the project (hand-worked transfer curves, known points) |
-| `tests/fixtures/` | files taken from elsewhere (none yet) |
-| `docs/` | reports and measured notes |
+| `spec/tdc.yaml`, `spec/tdc.frozen.json` | the specification (brief's figure beside each limit, reasons) and its frozen limits |
+| `overtake_tdc/kit.py` | kit paths, model corner sections, the PVT grid (45 corners) and its subsets |
+| `overtake_tdc/deck.py`, `runner.py` | decks for a corner; the parallel ngspice runner |
+| `overtake_tdc/measure.py`, `staircase.py` | TDC figures from a transfer curve; parallel bisection of transitions |
+| `overtake_tdc/spec.py`, `check.py`, `results.py` | the table's guards; `make check`; stored figures |
+| `overtake_tdc/tdc.py`, `tdc_bench.py`, `tdc_flow.py` | what both TDCs share: interface, flip-flop bank, decoder; benches; the characterisation flow |
+| `overtake_tdc/jitter.py` | the trnoise method (source sizing, PSD, edge times) |
+| `overtake_tdc/tdc_report.py`, `comparison.py`, `report.py` | datasheet pages and the comparison |
+| `overtake_tdc/layout/` | the layout flow: laygo2 technology for SG13G2, klayout.db export, DRC/LVS/extraction wrappers ([docs/layout-flow.md](docs/layout-flow.md)) |
+| `sizing/` | first milestone: device probe, delay/mismatch/noise hand models, ADPLL budget |
+| `cells/inverter/` | delay inverters: netlist, chain bench, noise and trnoise method, layout, datasheet |
+| `cells/srff/` | the clocked SR flip-flop: netlist, benches, layout, datasheet |
+| `cells/decoder/` | the bubble-tolerant ones-counter decoder: netlist, logic proof, benches, layout, datasheet |
+| `tdc_delayline/`, `tdc_vernier/` | each TDC: netlist generator and netlist, benches, layout, literal reference |
+| `tests/` | the CI tests; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere (none) |
 
 ## Corners
 
@@ -71,4 +76,6 @@ Process {tt, ss, ff, sf, fs} x VDD {1.08, 1.20, 1.32} V x T {-40, 27, 120} C, na
 ## Packages
 
 All packages the brief names are served by PyPI and used as named: numpy, matplotlib,
-PyYAML, pytest, klayout, laygo2 (versions in `requirements.txt`).
+PyYAML, pytest, klayout, laygo2 (versions in `requirements.txt`). laygo2 ships nothing for
+SG13G2 and its own GDS export drops rotations, paths and labels: the technology and the
+export to klayout.db are the project's own (`overtake_tdc/layout/`).
