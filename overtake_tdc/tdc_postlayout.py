@@ -6,14 +6,9 @@ db and clock -- are labelled in the layout, so they keep their names). The flip-
 decision threshold phi is the flip-flop bench's own per corner (cells/srff/bench.py:
 offsets, -25.4 ps at typical); it shifts every transition alike, so LSB, DNL and INL do not
 depend on it, only the offset does.
-
-The shared bench stops 1.5 ns after the STOP edge; the extracted Vernier's STOP line reaches
-its last taps later than that at ss_1p08_120, so here both views run TAIL longer (the same
-deck otherwise: the internal step is fixed by TMAX, not by the stop time).
 """
 from __future__ import annotations
 
-import re
 import time
 from dataclasses import replace
 from pathlib import Path
@@ -22,7 +17,6 @@ from . import kit, runner
 from . import tdc_bench as tb
 
 CORNERS = "tt_1p20_27,ss_1p08_120,ff_1p32_m40"
-TAIL = 1.5e-9
 FIGS = ("lsb_ps", "dnl_max_lsb", "inl_max_lsb", "offset_ps", "ofs_transition_ps", "monotonic")
 
 
@@ -35,16 +29,6 @@ def post_design(pre: tb.Design, netlist: Path) -> tb.Design:
     return replace(pre, block=f"{pre.block}_pex", netlist=Path(netlist))
 
 
-def taps_job(d: tb.Design, c: kit.Corner) -> runner.Job:
-    """tdc_bench.taps_job with the transient TAIL longer (bench 'taps_long')."""
-    job = tb.taps_job(d, c)
-    deck, n = re.subn(r"^(tran 5p )(\S+)", lambda m: f"{m.group(1)}{float(m.group(2)) + TAIL:.6e}", job.deck,
-                      count=1, flags=re.M)
-    if n != 1:
-        raise ValueError("tdc_bench.taps_deck changed: no 'tran 5p <stop>' line to lengthen")
-    return replace(job, bench="taps_long", deck=deck)
-
-
 def compare(pre: tb.Design, extracted: Path, corners: str = CORNERS) -> dict:
     """Figures per corner for the schematic ('pre') and the extracted view ('post'), with the
     tap times X_k and clock times C_k of both (ps)."""
@@ -52,7 +36,7 @@ def compare(pre: tb.Design, extracted: Path, corners: str = CORNERS) -> dict:
     cs = list(kit.corners(corners))
     phi = phis(cs)
     post = post_design(pre, extracted)
-    jobs = [taps_job(d, c) for d in (pre, post) for c in cs]
+    jobs = [tb.taps_job(d, c) for d in (pre, post) for c in cs]
     res = runner.run(jobs)
     out = {"phi_ps": {c.name: phi[c.name] * 1e12 for c in cs}, "corners": {}}
     for i, (tag, d) in enumerate((("pre", pre), ("post", post))):

@@ -22,9 +22,10 @@ The STOP buffer drives a binary H-tree: four levels of Metal3 (each segment's mi
 from the level below by a Metal4 vertical), then a Metal4 riser up the centre line of every
 flip-flop to a bar across its two clock tracks; every flip-flop sees the same path.
 
-Power: Metal4 stripes over the line rows' rails (stitched down in every stage's gap and on
-the flip-flops' vss tracks), Metal4 straps at the block ends (vss left, vdd right) that
-every rail reaches (cells' Metal1 tap rails, continued by fillers).
+Power: Metal4 straps at the block ends (vss left, vdd right) that every rail reaches (cells'
+Metal1 tap rails, continued by fillers); Metal4 stripes over the line rows' rails (stitched
+down in every stage's gap and on the flip-flops' vss tracks); Metal5 stripes over the
+flip-flops' other rails and the clock row's, which the tree and the outputs cross on Metal4.
 
     python -m tdc_delayline.layout
 """
@@ -270,6 +271,17 @@ def _power(top: Top, xr: int, dec, xdec: int, ydec: int, ck: CellRow, lb: CellRo
     for k in range(16):
         for t in flopbank.VSS_TRACKS:
             top.via(3, xs(col0(k) + t), y_ff, "v", "h")
+    # Metal5 stripes over the rails the clock tree and the outputs cross on Metal4: the
+    # flip-flops' other three rails and the clock row's, stitched between those verticals
+    for r in ffr.vss:
+        if r != min(ffr.vss):
+            pw.stripe5("vss", [yf(r)], [(xs(col0(k) + t), yf(r), 3) for k in range(16) for t in flopbank.VSS_TRACKS])
+    for r in ffr.vdd:
+        pw.stripe5("vdd", [yf(r)], [(xs(col0(k) + t), yf(r), 2) for k in range(16) for t in flopbank.EDGE_TRACKS])
+    cells = [range(c, c + ck.cols_of(key)) for c, key in ck.cells]
+    free = [col0(k) + 10 for k in range(16) if not any(col0(k) + 10 in r for r in cells)]
+    for net in ("vss", "vdd"):
+        pw.stripe5(net, [ck.rail_y(net)], [(xs(c), ck.rail_y(net), 1) for c in free])
 
 
 def _stitch_cols() -> list[int]:

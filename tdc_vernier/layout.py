@@ -22,8 +22,8 @@ to a bar across its two clock tracks -- the same path for every stage. Inverter 
 inside a line: Metal2 on the gate row from the driver's last drain track to the next pad.
 
 Power: Metal4 straps at both ends (vss left, vdd right) reached by every rail; Metal4
-stripes over the START rows' rails, stitched in every stage; the STOP row and the
-flip-flops' lower rails are fed from the ends (the risers and outputs cross them on Metal4).
+stripes over the START rows' rails, stitched in every stage; Metal5 stripes over the STOP
+row's and the flip-flops' other rails (the risers and outputs cross those on Metal4).
 
     python -m tdc_vernier.layout
 """
@@ -240,6 +240,20 @@ def _power(top: Top, xr: int, dec, xdec: int, ydec: int, stop: CellRow, start: C
     for k in range(16):
         for t in flopbank.VSS_TRACKS:
             top.via(3, xs(col0(k) + ff_track(t)), y_ff, "v", "h")
+    # Metal5 stripes over the rails the risers and outputs cross on Metal4: the flip-flops'
+    # other three rails and the STOP row's (its vdd rail and the flip-flops' bottom one share a
+    # stripe), stitched between those verticals
+    def ff_stitch(r, tracks, level):
+        return [(xs(col0(k) + ff_track(t)), yf(r), level) for k in range(16) for t in tracks]
+    stop_cols = [col0(p) + c for p in range(STAGES + 1) for c in (7, 22)]
+    bottom_vdd = yf(max(ffr.vdd))
+    for r in ffr.vss:
+        if r != min(ffr.vss):
+            pw.stripe5("vss", [yf(r)], ff_stitch(r, flopbank.VSS_TRACKS, 3))
+    pw.stripe5("vdd", [yf(min(ffr.vdd))], ff_stitch(min(ffr.vdd), flopbank.EDGE_TRACKS, 2))
+    pw.stripe5("vdd", [stop.rail_y("vdd"), bottom_vdd], ff_stitch(max(ffr.vdd), flopbank.EDGE_TRACKS, 2)
+               + [(xs(c), stop.rail_y("vdd"), 2) for c in stop_cols])
+    pw.stripe5("vss", [stop.rail_y("vss")], [(xs(c), stop.rail_y("vss"), 2) for c in stop_cols])
 
 
 def main(argv=None) -> int:

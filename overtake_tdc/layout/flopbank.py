@@ -20,6 +20,7 @@ D_TRACK, DB_TRACK = 5, 8          # block Metal3 lands on the d / db Metal2 here
 CLK_TRACKS = (6, 7)               # centre tracks: clock Metal3 of the cell (GA .. GA+2)
 Q_TRACK = 4                       # q Metal3 of the cell (GC-1 .. GC+1)
 VSS_TRACKS = (2, 11)              # vss Metal3 of the cell, from the top vss rail down
+EDGE_TRACKS = (0, 13)             # free of Metal3 at the two vdd rails: a block's stacks land there
 
 
 @dataclass
@@ -62,8 +63,15 @@ def check(top: Top, key: str, r: FlopRows) -> None:
         return not (m3 & kdb.Region(kdb.Box(x - 10, y - 10, x + 10, y + 10))).is_empty()
 
     gc = r.q - 1
-    need = [(t, r.ga + 1) for t in CLK_TRACKS] + [(Q_TRACK, gc)] + [(t, min(r.vss)) for t in VSS_TRACKS]
+    need = ([(t, r.ga + 1) for t in CLK_TRACKS] + [(Q_TRACK, gc)]
+            + [(t, v) for t in VSS_TRACKS for v in r.vss])
     missing = [p for p in need if not has(*p)]
+    # stacks on the vdd rails: their Metal3 pad (720 nm) and a row of space either side
+    for t in EDGE_TRACKS:
+        for v in r.vdd:
+            x, y = TRACK0 + t * COL, v * ROW
+            if not (m3 & kdb.Region(kdb.Box(x - 300, y - 360 - 210, x + 300, y + 360 + 210))).is_empty():
+                missing.append(f"no Metal3 expected near track {t}, row {v}")
     # upright, the input band is at the bottom: the corridor runs from the d row down
     free = kdb.Region()
     for t in (D_TRACK, DB_TRACK):

@@ -25,13 +25,15 @@ _NUMBERS = {
     "NWell": 31,
     "Via3": 49,
     "Metal4": 50,
+    "Via4": 66,
+    "Metal5": 67,
     "TEXT": 63,
     "prBoundary": 189,
 }
 _PURPOSES = {"drawing": DRAWING, "pin": PIN, "text": TEXT}
 
 # Layers that carry nets and so may carry pins (their text purpose is read by LVS).
-ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4")
+ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 
 class LayerError(KeyError):

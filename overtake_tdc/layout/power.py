@@ -1,5 +1,6 @@
 """Supply of a block: Metal4 straps at its two ends (vss left, vdd right) that every rail
-reaches, and Metal4 stripes over rails where no signal crosses on Metal4.
+reaches, Metal4 stripes over rails where no signal crosses on Metal4, and Metal5 stripes
+over the rails that signals cross on Metal4 (stitched where the Metal4 is free).
 
 Each strap lies over a Metal3 strap of its own, so the via stacks that bring the rails up
 (Metal1 -> Metal4) merge their Metal3 pads into one piece. A stripe over two rails of one
@@ -49,3 +50,18 @@ class Power:
                 self.top.stack(x, y, lo_level, 3, "h", "v")
             if len(stitched) > 1:
                 self.top.wire("Metal3", (x, stitched[0]), (x, stitched[-1]))
+
+    def stripe5(self, net: str, rails: list[int], stitches: list[tuple[int, int, int]]) -> None:
+        """A Metal5 stripe over the rails at heights `rails`, joined to its strap by Via4s and
+        stitched down at each (x, y, lo_level) by a stack from Metal<lo_level> (1: a tap rail,
+        2: a Metal2 rail, 3: a cell's own Metal3 ending on the rail)."""
+        lo_, hi = min(rails) - HALF, max(rails) + HALF
+        if net == "vss":
+            self.top.rect("Metal5", 0, lo_, self.xr - self.strap - GAP, hi)
+        else:
+            self.top.rect("Metal5", self.strap + GAP, lo_, self.xr, hi)
+        for y in rails:
+            for dx in (-300, 300):
+                self.top.via(4, self.x[net] + dx, y, "v", "h")
+        for x, y, lo_level in stitches:
+            self.top.stack(x, y, lo_level, 4, "v" if lo_level == 3 else "h", "h")

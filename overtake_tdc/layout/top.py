@@ -2,7 +2,7 @@
 instanced as often as needed) and the block's own wiring drawn in nm with klayout.db.
 
 Cells come in as laygo2 Designs (exported once each by export.to_layout, hierarchy and kit
-PCell variants kept). The wiring helpers know the metal stack up to Metal4: a wire is a
+PCell variants kept). The wiring helpers know the metal stack up to Metal5: a wire is a
 rectangle on the centre line with its end caps, a via gets pads that are long along the wire
 they sit on (the end-cap enclosure, 50 nm) and narrow across it (5/10 nm), so a via lands on a
 minimum-width wire without widening it. Lone via stacks get pads of minimum area.
@@ -25,15 +25,15 @@ from . import export, layers, pcells
 from .rules import AREAS
 from .rules import rule as R
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
-CUTS = {1: "Via1", 2: "Via2", 3: "Via3"}
-CUT = 190                      # V1.a = V2.a = V3.a
-WIDTH = {"Metal1": 210, "Metal2": 200, "Metal3": 200, "Metal4": 200}  # Metal1 holds a Via1 pad
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4"}
+CUT = 190                      # V1.a = V2.a = V3.a = V4.a (main rules)
+WIDTH = {"Metal1": 210, "Metal2": 200, "Metal3": 200, "Metal4": 200, "Metal5": 200}  # Metal1 holds a Via1 pad
 SIDE = {("Metal1", 1): 10, ("Metal2", 1): 5, ("Metal2", 2): 5, ("Metal3", 2): 5, ("Metal3", 3): 5,
-        ("Metal4", 3): 5}      # V1.c, M2.c, V2.c, M3.c, V3.c, M4.c
-END = 50                       # V1.c1, M2.c1, V2.c1, M3.c1, V3.c1, M4.c1
+        ("Metal4", 3): 5, ("Metal4", 4): 5, ("Metal5", 4): 5}  # V1.c, M2.c, V2.c, M3.c, V3.c, M4.c, V4.c, M5.c
+END = 50                       # V1.c1, M2.c1, V2.c1, M3.c1, V3.c1, M4.c1, V4.c1, M5.c1 (extra rules)
 CAP = CUT // 2 + END           # 145: wire end beyond a via centre
-MIN_LEN = -(-AREAS["M2.d"] // 200)  # 720: shortest 200 nm wide Metal2/3/4 piece (M2.d = M3.d = M4.d)
+MIN_LEN = -(-AREAS["M2.d"] // 200)  # 720: shortest 200 nm wide Metal2..5 piece (M2.d = ... = M5.d = 0.144 um2)
 MIN_LEN += -MIN_LEN % (2 * R("grid"))
 
 
@@ -102,7 +102,7 @@ class Top:
             raise ValueError(f"{layer} wire {a} -> {b} is not straight")
 
     def via(self, level: int, x: int, y: int, lower: str = "h", upper: str = "v") -> None:
-        """Via `level` (1: Metal1-Metal2 ... 3: Metal3-Metal4) at (x, y); `lower`/`upper` is
+        """Via `level` (1: Metal1-Metal2 ... 4: Metal4-Metal5) at (x, y); `lower`/`upper` is
         the direction ('h', 'v') of the wire each pad sits on."""
         h = CUT // 2
         self.rect(CUTS[level], x - h, y - h, x + h, y + h)
@@ -116,8 +116,8 @@ class Top:
 
     def stack(self, x: int, y: int, lo_level: int, hi_level: int, lower: str = "h", upper: str = "v") -> None:
         """Vias from Metal<lo_level> up to Metal<hi_level + 1> at one point; the metals in
-        between get pads of minimum area (Metal2 horizontal, Metal3 vertical)."""
-        inner = {"Metal2": "h", "Metal3": "v"}
+        between get pads of minimum area (Metal2 horizontal, Metal3 and Metal4 vertical)."""
+        inner = {"Metal2": "h", "Metal3": "v", "Metal4": "v"}
         for level in range(lo_level, hi_level + 1):
             lo_d = lower if level == lo_level else inner[METALS[level - 1]]
             up_d = upper if level == hi_level else inner[METALS[level]]

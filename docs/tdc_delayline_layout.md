@@ -13,7 +13,8 @@ extraction, picture; everything under `build/layout/tdc_delayline/`), post-layou
 `tests/test_tdc_layouts.py`. Block assembly helpers: `overtake_tdc/layout/top.py` (cells by
 reference, wires and vias up to Metal4), `cellrow.py` (rows of inverter cells with fillers),
 `channel.py` (flip-flop outputs to the decoder), `flopbank.py` (where the block lands on the
-flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks).
+flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks), `filler.py`;
+`overtake_tdc/tdc_postlayout.py` (pre/post comparison).
 
 **Size** 159.63 x 54.94 um = 8770 um2. The decoder row (155.5 um) sets the width.
 
@@ -43,13 +44,13 @@ flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks).
   positions take d from line A and db from line B, odd ones the other way round (the
   netlist's twist); the two landing tracks (5 and 8) are mirror images in the flip-flop, and
   the flip-flop cell is checked (`flopbank.check`) to have no Metal3 in that corridor.
-  Extracted capacitance of the tap nets a1 ... b15: 6.849 ... 6.883 fF (spread 0.5 %);
-  sa 6.96 fF, sb 12.30 fF (its loads' bus).
+  Extracted capacitance of the tap nets a1 ... b15: 6.856 ... 6.889 fF (spread 0.5 %);
+  sa 6.97 fF, sb 12.30 fF (its loads' bus).
 * **STOP clock.** XC2's output goes up a Metal4 root at the tree's centre line to a binary
   H-tree (levels of 8, 4, 2, 1 positions on Metal3, each fed in its middle by Metal4 from the
   level below), then a Metal4 riser up each flip-flop's centre line to a bar across its two
   clock tracks: 67.3 um of wire from the root to every flip-flop, identical for all 16
-  (geometry, checked by a test). Clock net: 122 fF extracted.
+  (geometry, checked by a test). Clock net: 133 fF extracted.
 * **Outputs.** Each flip-flop's q leaves on Metal4 from its q track; where the decoder pin lies
   under it the wire drops straight onto the pin, otherwise a channel track joins it to a
   Metal4 drop inside the pin (all Metal4 verticals a pitch apart, tracks packed left edge
@@ -58,43 +59,46 @@ flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks).
   reached by every rail: the filled rows' tap rails, the flip-flop rails and the decoder's
   rails continued in Metal1. Metal4 stripes over the line rows' rails (vss under line B and
   over the flip-flops' top rail, the shared vdd of A and B, vss over line A), stitched down in
-  every position's gap and on the flip-flops' vss tracks. Pins: start (Metal4), stop (Metal2),
+  every position's gap and on the flip-flops' vss tracks. Metal5 stripes over the flip-flops'
+  three other rails and the clock row's two (the tree and the outputs cross those on Metal4),
+  stitched in every flip-flop (on its vss Metal3 tracks, and on its vdd rails at its two edge
+  tracks, which the cell is checked to keep free) and between the outputs in the clock row;
+  all stripes reach the straps. Pins: start (Metal4), stop (Metal2),
   q0-q3 (Metal3, decoder outputs), ofs (Metal4), vdd/vss (Metal4 straps).
 
-**Checks** (`tests/test_tdc_layouts.py`, both TDCs in 2.5 min on 2 cores of a loaded machine):
+**Checks** (`tests/test_tdc_layouts.py`, both TDCs in 1.8-2.5 min on 2 cores of a loaded machine):
 
 | check | result | time |
 |---|---|---|
-| DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 27-55 s |
+| DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 27-82 s (load) |
 | LVS (deep, no simplify) against the CDL from `tdc_delayline.sp` + cell netlists | match: 303/303 nets, 898/898 devices (W and L each), 56/56 kit cells, 9 pins | 4-8 s |
-| Magic extraction (coupling capacitances, no wire R) | 1252 devices, 3910 capacitances, 1032 fF | 1.5 s |
+| Magic extraction (coupling capacitances, no wire R) | 1252 devices, 3940 capacitances, 1068 fF | 1.5-1.7 s |
 
 The tap nets (sa, sb, a1 ... a15, b1 ... b15) and clk carry labels, so the extracted netlist
 keeps their names and the composite bench reads `v(xdut.a1)` ... on it unchanged.
 
 **Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_delayline.postlayout`): the composite
-"taps" bench (`tdc_bench.taps_job`, lengthened 1.5 ns: see the Vernier) on the schematic and on
-the extracted netlist, transitions T_k = X_k - C_k + phi with the flip-flop's schematic
+"taps" bench (`tdc_bench.taps_job`) on the schematic and on the extracted netlist, transitions T_k = X_k - C_k + phi with the flip-flop's schematic
 threshold phi (-25.4 ps at typical, -41.3 ps at ss_1p08_120, -17.4 ps at ff_1p32_m40):
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) | clock skew post (ps) |
 |---|---|---|---|---|---|
-| tt_1p20_27 | 27.52 / 31.00 | 0.007 / 0.010 | 0.010 / 0.011 | -44.2 / -61.6 | 0.00 |
-| ss_1p08_120 | 43.43 / 48.80 | 0.005 / 0.009 | 0.007 / 0.010 | -70.1 / -96.9 | 0.00 |
-| ff_1p32_m40 | 18.20 / 20.53 | 0.014 / 0.016 | 0.014 / 0.017 | -30.8 / -42.1 | 0.00 |
+| tt_1p20_27 | 27.52 / 31.01 | 0.007 / 0.010 | 0.010 / 0.011 | -44.2 / -63.6 | 0.00 |
+| ss_1p08_120 | 43.43 / 48.81 | 0.005 / 0.009 | 0.007 / 0.010 | -70.1 / -100.1 | 0.00 |
+| ff_1p32_m40 | 18.20 / 20.53 | 0.014 / 0.016 | 0.014 / 0.017 | -30.8 / -43.3 | 0.00 |
 
 All codes present and monotonic at the three corners, pre and post. The LSB grows by 12.6 %
 (tt): every stage output carries about 6.9 fF of wire (the tap wire, which has to cross the
 flip-flop's top band to reach d/db, and the inter-stage Metal2). DNL and INL stay at 0.01-0.02
-LSB: the wires are alike. The offset moves by -17 ps (tt): the 122 fF clock tree slows the
-STOP buffer (C_0 77.5 -> 101.7 ps after the STOP pin) more than the START split is slowed
+LSB: the wires are alike. The offset moves by -19 ps (tt): the 133 fF clock tree slows the
+STOP buffer (C_0 77.5 -> 103.7 ps after the STOP pin) more than the START split is slowed
 (X_0 56.2 -> 62.5 ps). The extracted flip-flop's own threshold is -33.0 ps at tt
 (cells/srff/README.md), not the -25.4 ps used here: that moves every transition by another
 -7.6 ps, and changes neither LSB, DNL nor INL. Clock skew 0.00 ps is what this extraction can
 show: it has no wire resistance, so the tree is one node and only the loads could differ.
 
-**Weak points.** Capacitance only (Magic, no R): the H-tree's balance and the supply rails'
-IR drop are geometric, not simulated. The flip-flop rows, the clock row and the decoder get
-their supply from the two end straps through 0.3 um Metal1 rails (about 160 um); Metal4
-stripes cover only the line rows, because the clock risers and the flip-flop outputs cross
-the others on Metal4.
+**Weak points.** Capacitance only (Magic, no R): the H-tree's balance and the supply's IR
+drop are geometric, not simulated. The decoder row takes its supply only at the two ends
+(0.3-0.5 um Metal1 rails, 155 um long). The tap wires have to cross the flip-flop's upper
+band (5.7 um of the 13.5 um) to reach d/db, which costs most of the 12.6 % LSB increase;
+the line's LSB already misses the 20 ps limit before layout (docs/milestone1.md).

@@ -37,23 +37,24 @@ extraction, picture under `build/layout/tdc_vernier/`), post-layout bench
   the centre. Each tap is one Metal3 vertical from the load bus down over its inverter's
   output to the flip-flop's input row: both taps of a stage are the same wire (mirror images
   in the flip-flop), and the loads hang on the tap wire, not on a branch of their own.
-  Extracted: s1 ... s15 14.06-14.07 fF, sb1 ... sb15 14.11 fF (with the load bus).
+  Extracted: s1 ... s15 14.07-14.08 fF, sb1 ... sb15 14.11-14.12 fF (with the load bus).
 * **Clocks.** STOP tap k (XPkb's output) goes up a Metal4 riser on the flip-flop's centre
   line to a bar across its two clock tracks, the same for every stage: p0 ... p15 extracted
-  16.43-16.54 fF.
+  17.09-17.20 fF.
 * **Supply.** As in the delay line: Metal4 straps at both ends, every rail taken to them (the
   flip-flop rails bridged across the gaps between flip-flops); Metal4 stripes over the START
   line's and the loads' rails, stitched on the cells' Metal2 rails in every stage and on the
-  flip-flops' vss tracks. The STOP row has no stripe: every riser and every flip-flop output
-  crosses it on Metal4.
+  flip-flops' vss tracks; Metal5 stripes over the STOP row's rails and the flip-flops' three
+  other rails (the risers and outputs cross those on Metal4), the STOP vdd rail and the
+  flip-flops' bottom vdd rail under one stripe, stitched in every stage and every flip-flop.
 
 **Checks** (`tests/test_tdc_layouts.py`):
 
 | check | result | time |
 |---|---|---|
-| DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 28-44 s |
+| DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 28-94 s (load) |
 | LVS (deep, no simplify) against the CDL from `tdc_vernier.sp` + cell netlists | match: 334/334 nets, 2734/2734 devices (W and L each), 56/56 kit cells, 9 pins | 5-7 s |
-| Magic extraction (coupling capacitances, no wire R) | 3088 devices, 3723 capacitances, 1501 fF | 5-7 s |
+| Magic extraction (coupling capacitances, no wire R) | 3088 devices, 3723 capacitances, 1546 fF | 5-7 s |
 
 The nets the composite bench probes (s0, sn, s1 ... s15, sb1 ... sb15, p0 ... p15) carry
 labels and keep their names in the extracted netlist.
@@ -63,23 +64,20 @@ phi = the flip-flop's schematic threshold, -25.4 ps at typical):
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) |
 |---|---|---|---|---|
-| tt_1p20_27 | 11.49 / 11.92 | 0.005 / 0.002 | 0.003 / 0.002 | -44.3 / -45.7 |
-| ss_1p08_120 | 17.53 / 18.30 | 0.005 / 0.002 | 0.007 / 0.002 | -69.9 / -72.3 |
-| ff_1p32_m40 | 7.94 / 8.23 | 0.002 / 0.003 | 0.003 / 0.004 | -29.6 / -30.6 |
+| tt_1p20_27 | 11.48 / 11.71 | 0.004 / 0.002 | 0.003 / 0.002 | -44.3 / -45.9 |
+| ss_1p08_120 | 17.53 / 17.96 | 0.005 / 0.001 | 0.004 / 0.001 | -69.9 / -72.5 |
+| ff_1p32_m40 | 7.94 / 8.10 | 0.001 / 0.002 | 0.002 / 0.002 | -29.6 / -30.7 |
 
 All codes present and monotonic. Both lines slow down alike (tt: START stage 66.6 -> 71.9 ps,
-STOP stage 55.1 -> 59.9 ps), so the LSB, their difference, grows by only 3.7 % and stays under
-the 20 ps limit at ss_1p08_120 (18.3 ps). DNL and INL stay below 0.01 LSB.
+STOP stage 55.1 -> 60.1 ps), so the LSB, their difference, grows by only 2.0 % and stays under
+the 20 ps limit at ss_1p08_120 (18.0 ps). DNL and INL stay below 0.01 LSB. The offset uses the
+schematic flip-flop's threshold; the extracted flip-flop's (-33.0 ps at tt, cells/srff)
+would move it by another -7.6 ps, LSB, DNL and INL unchanged.
 
-The shared bench (`tdc_bench.taps_deck`) ends its transient 1.5 ns after the STOP edge; the
-extracted STOP line reaches taps 14 and 15 later than that at ss_1p08_120 (tap 13 at 1.41 ns
-after the STOP source edge),
-so the measure failed. `overtake_tdc/tdc_postlayout.py` runs the same deck 1.5 ns longer for
-both views (bench `taps_long`; the delay line's figures came out identical to the short
-window's). The schematic is itself within 20 ps of that end at ss (tap 15 at 1.48 ns): the
-shared bench's window should grow (a change to `tdc_bench.py`, which is not mine).
+The bench's window (`settle` 2.6 ns in `tdc_vernier/bench.py`) holds the extracted STOP
+line: its tap 15 rises 1.53 ns after the STOP pin at ss_1p08_120 (1.41 ns before layout).
 
 **Weak points.** Capacitance only (no wire R): supply drop along the 265 um rails is not
-simulated, and the STOP line (no stripe) and the flip-flops' lower rails are fed from the ends
-only. The flip-flop row has 16-column gaps between flip-flops (the stage is twice as wide as
-a flip-flop): about 2300 um2 of the area holds only rail bridges.
+simulated; the decoder row takes its supply only at the block's ends. The flip-flop row has
+16-column gaps between flip-flops (a stage is twice as wide as a flip-flop): about 2300 um2
+of the area holds only rail bridges.
