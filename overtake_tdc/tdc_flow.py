@@ -196,3 +196,31 @@ def compare_reference(d: tb.Design, path, composite: dict) -> dict:
     rel = (diff - diff.mean()) / lsb
     return {"mean_shift_ps": float(diff.mean()), "max_rel_diff_lsb": float(np.max(np.abs(rel))),
             "literal_lsb_ps": float(lsb), "tol_ps": ref["tol_ps"]}
+
+
+def cli(design, argv=None, doc: str = "", variants=None) -> None:
+    """Command line shared by the TDC bench modules: characterise at a scope (optionally with
+    the block's own variants, a callable adding entries to the data), or rewrite the literal
+    reference at typical."""
+    import argparse
+    import json
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0] if doc else None)
+    ap.add_argument("--scope", default="ci", choices=sorted(SCOPES))
+    ap.add_argument("--no-literal", action="store_true")
+    if variants:
+        ap.add_argument("--variants", action="store_true", help="also run the block's variants")
+    ap.add_argument("--reference", action="store_true",
+                    help="rewrite the committed literal reference at typical and stop")
+    a = ap.parse_args(argv)
+    d = design()
+    if a.reference:
+        ref = write_reference(d, d.reference)
+        print(f"wrote {d.reference} ({ref['runs']} literal runs)")
+        return
+    data = characterise(d, a.scope, literal=not a.no_literal)
+    if variants and a.variants:
+        variants(data)
+    out = results.path(d.block, "characterise", a.scope)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1, default=float))
+    print(f"wrote {out}")

@@ -68,3 +68,21 @@ def table(res: dict, common_clock: bool = True) -> str:
             row += f" {max(q['c_ps']) - min(q['c_ps']):.2f} |"
         lines.append(row)
     return "\n".join(lines)
+
+
+def cli(block_bench, block_layout, clock_caps, argv=None, doc: str = "", common_clock: bool = True) -> None:
+    """Command line shared by the TDCs' postlayout modules: draw, extract, compare, store."""
+    import argparse
+    import json
+    from .layout import topflow
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0] if doc else None)
+    ap.add_argument("--corners", default=CORNERS)
+    a = ap.parse_args(argv)
+    top, plan = block_layout.build()
+    cell = topflow.check(top, block_layout.NETLIST, block_layout.CELL, do_drc=False, do_lvs=False, do_png=False)
+    res = compare(block_bench.design(), cell.netlist, a.corners)
+    res["pex"] = {"devices": cell.pex.devices, "caps": len(cell.pex.caps), "total_fF": cell.pex.total_cap_f * 1e15,
+                  **clock_caps(cell.pex, plan)}
+    (cell.gds.parent / "postlayout.json").write_text(json.dumps(res, indent=1))
+    print(table(res, common_clock=common_clock))
+    print(f"{res['seconds']:.0f} s")

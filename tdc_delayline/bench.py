@@ -6,8 +6,6 @@ and the dummy input inverter.
 """
 from __future__ import annotations
 
-import argparse
-import json
 from pathlib import Path
 
 from overtake_tdc import kit, results, runner, tdc_bench, tdc_flow
@@ -64,27 +62,13 @@ def dummy_comparison(corners=None) -> dict:
     return out
 
 
+def variants(data: dict) -> None:
+    data["fault"] = {"stage": FAULT[0], "factor": FAULT[1], "typical": fault_figures()}
+    data["dummy"] = dummy_comparison(kit.corners("ci"))
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--scope", default="ci", choices=sorted(tdc_flow.SCOPES))
-    ap.add_argument("--no-literal", action="store_true")
-    ap.add_argument("--variants", action="store_true",
-                    help="also run the planted fault and the dummy-inverter variant")
-    ap.add_argument("--reference", action="store_true",
-                    help="rewrite the literal reference at typical (REFERENCE) and stop")
-    a = ap.parse_args(argv)
-    if a.reference:
-        ref = tdc_flow.write_reference(design(), REFERENCE)
-        print(f"wrote {REFERENCE} ({ref['runs']} literal runs)")
-        return
-    data = tdc_flow.characterise(design(), a.scope, literal=not a.no_literal)
-    if a.variants:
-        data["fault"] = {"stage": FAULT[0], "factor": FAULT[1], "typical": fault_figures()}
-        data["dummy"] = dummy_comparison(kit.corners("ci"))
-    out = results.path(BLOCK, "characterise", a.scope)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(data, indent=1, default=float))
-    print(f"wrote {out}")
+    tdc_flow.cli(design, argv, __doc__, variants)
 
 
 if __name__ == "__main__":

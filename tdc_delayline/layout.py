@@ -195,9 +195,7 @@ def build() -> tuple[Top, Plan]:
     channel.draw(top, nets, {n.name: y_q for n in nets}, track_y)
     ofs = nets[0]
     top.pin("ofs", "Metal4", ofs.x_from - 100, y_q - 1500, ofs.x_from + 100, y_q - 500)
-    for b in range(4):
-        (x0, y0), (x1, y1) = dec_pins[f"b{b}"]
-        top.pin(f"q{b}", "Metal3", xdec + int(x0), ydec + int(y0), xdec + int(x1), ydec + int(y1))
+    channel.decoder_output_pins(top, dec_pins, xdec, ydec)
 
     # ---- power
     _power(top, xr, dec, xdec, ydec, ck, lb, la, yf, ffr)
@@ -293,10 +291,7 @@ def _stitch_cols() -> list[int]:
 
 def main(argv=None) -> int:
     from overtake_tdc.layout import topflow
-    top, plan = build()
-    res = topflow.check(top, NETLIST, CELL)
-    print(res.summary())
-    return 0 if res.clean else 1
+    return topflow.main_for(build, NETLIST, CELL)
 
 
 if __name__ == "__main__":

@@ -9,33 +9,17 @@ go to build/layout/tdc_delayline/postlayout.json.
 """
 from __future__ import annotations
 
-import argparse
-import json
-
 from overtake_tdc import tdc_postlayout
-from overtake_tdc.layout import topflow
 
 from . import bench, layout
 
 
-def run(corners: str = tdc_postlayout.CORNERS) -> dict:
-    top, plan = layout.build()
-    cell = topflow.check(top, layout.NETLIST, layout.CELL, do_drc=False, do_lvs=False, do_png=False)
-    out = tdc_postlayout.compare(bench.design(), cell.netlist, corners)
-    out["pex"] = {"devices": cell.pex.devices, "caps": len(cell.pex.caps), "total_fF": cell.pex.total_cap_f * 1e15,
-                  "clk_fF": cell.pex.cap_on("clk") * 1e15,
-                  "taps_fF": {n: cell.pex.cap_on(n) * 1e15 for n in plan.tap_x}}
-    (cell.gds.parent / "postlayout.json").write_text(json.dumps(out, indent=1))
-    return out
+def clock_caps(pex, plan) -> dict:
+    return {"clk_fF": pex.cap_on("clk") * 1e15, "taps_fF": {n: pex.cap_on(n) * 1e15 for n in plan.tap_x}}
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corners", default=tdc_postlayout.CORNERS)
-    a = ap.parse_args(argv)
-    res = run(a.corners)
-    print(tdc_postlayout.table(res))
-    print(f"{res['seconds']:.0f} s")
+    tdc_postlayout.cli(bench, layout, clock_caps, argv, __doc__)
 
 
 if __name__ == "__main__":

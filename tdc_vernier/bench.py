@@ -5,11 +5,9 @@ tdc_flow.py) on this netlist.
 """
 from __future__ import annotations
 
-import argparse
-import json
 from pathlib import Path
 
-from overtake_tdc import results, runner, tdc_bench, tdc_flow
+from overtake_tdc import runner, tdc_bench, tdc_flow
 
 from . import netlist
 
@@ -31,21 +29,7 @@ def design(dload: int | None = None, block: str = BLOCK) -> tdc_bench.Design:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--scope", default="ci", choices=sorted(tdc_flow.SCOPES))
-    ap.add_argument("--no-literal", action="store_true")
-    ap.add_argument("--reference", action="store_true",
-                    help="rewrite the literal reference at typical (REFERENCE) and stop")
-    a = ap.parse_args(argv)
-    if a.reference:
-        ref = tdc_flow.write_reference(design(), REFERENCE)
-        print(f"wrote {REFERENCE} ({ref['runs']} literal runs)")
-        return
-    data = tdc_flow.characterise(design(), a.scope, literal=not a.no_literal)
-    out = results.path(BLOCK, "characterise", a.scope)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(data, indent=1, default=float))
-    print(f"wrote {out}")
+    tdc_flow.cli(design, argv, __doc__)
 
 
 if __name__ == "__main__":

@@ -198,9 +198,7 @@ def build() -> tuple[Top, Plan]:
         top.via(3, n.x_from, y_q, "v", "v")
     channel.draw(top, nets, {n.name: y_q for n in nets}, lambda k: (track_row0 + k) * ROW)
     top.pin("ofs", "Metal4", nets[0].x_from - 100, stop.y0 + 500, nets[0].x_from + 100, stop.y0 + 1500)
-    for b in range(4):
-        (x0, y0), (x1, y1) = dec_pins[f"b{b}"]
-        top.pin(f"q{b}", "Metal3", xdec + int(x0), ydec + int(y0), xdec + int(x1), ydec + int(y1))
+    channel.decoder_output_pins(top, dec_pins, xdec, ydec)
 
     _power(top, xr, dec, xdec, ydec, stop, start, loads, yf, ffr)
     top.rect("prBoundary", 0, 0, xr, plan.height)
@@ -258,10 +256,7 @@ def _power(top: Top, xr: int, dec, xdec: int, ydec: int, stop: CellRow, start: C
 
 def main(argv=None) -> int:
     from overtake_tdc.layout import topflow
-    top, _ = build()
-    res = topflow.check(top, NETLIST, CELL)
-    print(res.summary())
-    return 0 if res.clean else 1
+    return topflow.main_for(build, NETLIST, CELL)
 
 
 if __name__ == "__main__":

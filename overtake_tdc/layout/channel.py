@@ -88,3 +88,10 @@ def draw(top: Top, nets: list[Net], y_from: dict[str, int], track_y) -> None:
         top.via(3, n.x_to, y, "h", "v")
         top.wire("Metal4", (n.x_from, y_from[n.name]), (n.x_from, y))
         top.wire("Metal4", (n.x_to, y), (n.x_to, y_pin))
+
+
+def decoder_output_pins(top, dec_pins, xdec: int, ydec: int) -> None:
+    """The block's q0..q3 pins on the decoder's b0..b3 (Metal3), placed at (xdec, ydec)."""
+    for b in range(4):
+        (x0, y0), (x1, y1) = dec_pins[f"b{b}"]
+        top.pin(f"q{b}", "Metal3", xdec + int(x0), ydec + int(y0), xdec + int(x1), ydec + int(y1))

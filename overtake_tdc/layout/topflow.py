@@ -60,3 +60,11 @@ def check(top: Top, netlist: Path, cell: str, *, do_drc: bool = True, do_lvs: bo
     if do_png:  # after the others: reading the GDS rebuilds kit PCells, not thread-safe
         run_png(res)
     return res
+
+
+def main_for(build, netlist, cell) -> int:
+    """Command line of a block's layout module: draw, check, print the verdict."""
+    top, _ = build()
+    res = check(top, netlist, cell)
+    print(res.summary())
+    return 0 if res.clean else 1
