@@ -252,7 +252,8 @@ def conversion_deck(d: Design, c: kit.Corner, delay_from: float, delay_to: float
         m += [f"meas tran {b}_hi when v({b})={hi} cross=LAST to={t_read:.6e}",
               f"meas tran {b}_lo when v({b})={lo} cross=LAST to={t_read:.6e}",
               f"meas tran {b}_end find v({b}) at={t_read:.6e}"]
-    cmds = f"tran 5p {starts[1] + full * PERIOD:.6e} 0 {TMAX}\n" + "\n".join(m)
+    end = max(starts[1] + full * PERIOD, t_read + 0.05e-9)
+    cmds = f"tran 5p {end:.6e} 0 {TMAX}\n" + "\n".join(m)
     return deck.build(c, _body(d, c, starts, stops, highs=highs), cmds, title=f"{d.block} conversion and power",
                       stdcells=True)
 
