@@ -32,7 +32,9 @@ def test_mismatch_is_seen(data):
     widths = np.array([np.diff(s["transitions_ps"]) for s in samples])
     sigma = widths.std(axis=0, ddof=1).mean()
     assert 0.05 < sigma < 2.0            # ps per code: mismatch moves the codes, and not wildly
-    assert len({round(s["lsb_ps"], 4) for s in samples}) == len(samples)
+    # every seed is its own sample: no two share their transitions (a seeding fault would
+    # repeat a whole sample; one figure such as the LSB may coincide by chance to 0.1 fs)
+    assert len({tuple(np.round(s["transitions_ps"], 3)) for s in samples}) == len(samples)
 
 
 def test_composite_agrees_with_literal_reference(data):
