@@ -58,6 +58,7 @@ class Design:
     settle: float = 1.5e-9               # worst-corner time for an edge to cross a whole line
     literal_tol: float = 0.2e-12         # bisection bracket of the literal long form
     reference: Path | None = None        # committed literal transitions at typical
+    literal_corners: str | None = None   # long form's literal check; None: the scope's own set
 
 
 def _edges_pwl(rises: list[float], vdd: float, highs: list[float] | None = None, r: float = 20e-12) -> str:

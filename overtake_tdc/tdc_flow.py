@@ -152,7 +152,8 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
         results.write_mc(d.block, "transfer", c.name, samples, MC_SEED0)
         data["mc"][c.name] = samples
     if literal and scope == "full":
-        data["literal"] = {c.name: literal_check(d, c, data["transfer"][c.name]) for c in sc.literal_corners}
+        lit_corners = kit.corners(d.literal_corners) if d.literal_corners else sc.literal_corners
+        data["literal"] = {c.name: literal_check(d, c, data["transfer"][c.name]) for c in lit_corners}
     if d.reference is not None and d.reference.is_file():
         data["reference"] = compare_reference(d, d.reference, data["transfer"][kit.TYPICAL[0].name])
     data["wall_s"] = time.monotonic() - t0

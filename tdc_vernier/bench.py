@@ -14,6 +14,11 @@ from . import netlist
 REFERENCE = Path(__file__).resolve().parent / "reference_tt.json"
 BLOCK = "tdc_vernier"
 REFERENCE_TOL = 0.15e-12   # midpoint within 0.007 LSB
+# A literal point of this block costs about 350 s CPU at typical (2700 devices, two periods),
+# a bisected curve about 110 points: the long form checks the composite form literally at
+# typical only (the committed reference) and relies on the same check of the delay line, whose
+# flip-flops and benches are the same, at the extremes.
+LITERAL_CORNERS = "typical"
 
 
 def design(dload: int | None = None, block: str = BLOCK) -> tdc_bench.Design:
@@ -25,7 +30,8 @@ def design(dload: int | None = None, block: str = BLOCK) -> tdc_bench.Design:
         path, name = netlist.NETLIST, BLOCK
     return tdc_bench.Design(block=block, subckt=name, netlist=path, flop_inputs=netlist.flop_pairs(),
                             flop_clocks=netlist.flop_clocks(), noisy_nodes=netlist.stage_outputs(),
-                            span=(-80e-12, 320e-12), settle=2.6e-9, literal_tol=REFERENCE_TOL, reference=REFERENCE)
+                            span=(-80e-12, 320e-12), settle=2.6e-9, literal_tol=REFERENCE_TOL, reference=REFERENCE,
+                            literal_corners=LITERAL_CORNERS)
 
 
 def main(argv=None):
