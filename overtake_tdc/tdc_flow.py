@@ -5,6 +5,17 @@ Short form (scope 'ci'): composite transfer at typical + extremes, 20 Monte Carl
 typical, power, conversion time and jitter at the same corners, and the literal bisection at
 typical as the check of the composite form. Long form ('full'): all 45 corners, 200 seeds at
 typical and at the slowest extreme, literal bisection at typical and the extremes.
+
+Edge interaction. The composite form measures each line with the other line's edge far away.
+In a Vernier the two edges race down the lines side by side, and a flip-flop that fires while
+the START edge is still inside the next stage disturbs it: the literal curve at typical bows by
+up to 0.22 LSB against the composite one (docs/tdc_vernier.md), which no choice of phi removes.
+The literal curve (long form, or the committed reference at typical) is the truth, so the
+composite figures are corrected by the shape of literal minus composite, in LSB, mean removed
+(the offset stays the composite's): at a corner with its own literal curve by that one, at
+any other corner by the one at typical scaled to the corner's LSB (an estimate, marked
+`interaction: typical` in the figures). Monte Carlo samples get the correction of their
+corner: mismatch moves the composite transitions, the interaction is systematic.
 """
 from __future__ import annotations
 
@@ -68,7 +79,26 @@ def transfer(d: tb.Design, corners) -> dict:
     return out
 
 
-def monte_carlo(d: tb.Design, c, samples: int) -> list[dict]:
+def interaction_shape(literal_ps, composite_ps) -> np.ndarray:
+    """Literal minus composite transitions, mean removed, in LSB of the composite curve (so
+    that adding it back, scaled by the composite LSB, gives the literal curve exactly)."""
+    lit, comp = np.asarray(literal_ps, float), np.asarray(composite_ps, float)
+    diff = lit - comp
+    return (diff - diff.mean()) / ((comp[-1] - comp[0]) / (len(comp) - 1))
+
+
+def corrected(figs: dict, shape_lsb, source: str) -> dict:
+    """Figures of composite transitions plus the interaction shape (LSB of this curve)."""
+    t = np.asarray(figs["transitions_ps"]) + np.asarray(shape_lsb) * figs["lsb_ps"]
+    keep = {k: v for k, v in figs.items() if k in ("phi_ps", "ofs_transition_ps", "seed")}
+    out = {**tb.figures(t * 1e-12), **keep}
+    out["interaction"] = source
+    out["interaction_lsb"] = [float(x) for x in shape_lsb]
+    out["composite"] = {k: figs[k] for k in ("transitions_ps", "lsb_ps", "dnl_max_lsb", "inl_max_lsb")}
+    return out
+
+
+def monte_carlo(d: tb.Design, c, samples: int, shape_lsb=None, source: str = "") -> list[dict]:
     phi = _flop_offsets([c])[c.name]
     sig = _flop_sigma(c, min(samples, 200))
     seeds = range(MC_SEED0, MC_SEED0 + samples)
@@ -80,7 +110,7 @@ def monte_carlo(d: tb.Design, c, samples: int) -> list[dict]:
         dphi = np.random.default_rng(s).normal(0.0, sig, tb.N_CODES)
         f = tb.figures(tb.composite_transitions(x, ck, phi + dphi))
         f["seed"] = s
-        out.append(f)
+        out.append(f if shape_lsb is None else corrected(f, shape_lsb, source))
     return out
 
 
@@ -124,19 +154,31 @@ def literal_check(d: tb.Design, c, composite: dict) -> dict:
     lit = tb.literal_transitions(d, c, tol, *d.span)
     figs = tb.figures(lit["transitions_s"])
     comp = np.array(composite["transitions_ps"])
-    diff = (np.array(lit["transitions_s"]) * 1e12 - comp)
+    diff = comp - np.array(lit["transitions_s"]) * 1e12
     # the composite's absolute offset depends on the flop threshold taken from the cell
     # bench; LSB and linearity depend on differences only: compare after removing the mean
-    rel = (diff - diff.mean()) / figs["lsb_ps"]
+    shape = interaction_shape(np.array(lit["transitions_s"]) * 1e12, comp)
     return {"literal": figs, "runs": lit["runs"], "reversals": lit["reversals"],
-            "mean_shift_ps": float(diff.mean()), "max_rel_diff_lsb": float(np.max(np.abs(rel))),
-            "tol_ps": tol * 1e12}
+            "mean_shift_ps": float(diff.mean()), "max_rel_diff_lsb": float(np.max(np.abs(shape))),
+            "shape_lsb": shape.tolist(), "tol_ps": tol * 1e12}
 
 
 def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
     sc = SCOPES[scope]
     t0 = time.monotonic()
     data = {"scope": scope, "transfer": transfer(d, sc.corners)}
+    typ = kit.TYPICAL[0].name
+    if literal and scope == "full":
+        lit_corners = kit.corners(d.literal_corners) if d.literal_corners else sc.literal_corners
+        data["literal"] = {c.name: literal_check(d, c, data["transfer"][c.name]) for c in lit_corners}
+    if d.reference is not None and d.reference.is_file():
+        data["reference"] = compare_reference(d, d.reference, data["transfer"][typ])
+    shapes = {n: (np.array(v["shape_lsb"]), "literal") for n, v in (data.get("literal") or {}).items()}
+    if typ not in shapes and "reference" in data:
+        shapes[typ] = (np.array(data["reference"]["shape_lsb"]), "literal")
+    if typ in shapes:
+        data["transfer"] = {n: corrected(f, *(shapes.get(n) or (shapes[typ][0], "typical")))
+                            for n, f in data["transfer"].items()}
     pc = power_and_conversion(d, sc.corners)
     jit = jitter(d, sc.jitter_corners, sc.jitter_seeds, sc.jitter_nt)
     for name, f in data["transfer"].items():
@@ -148,14 +190,10 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
     data["power_conversion"], data["jitter"] = pc, jit
     data["mc"] = {}
     for c in sc.mc_corners:
-        samples = monte_carlo(d, c, sc.mc_samples)
+        shape, source = shapes.get(c.name) or ((shapes[typ][0], "typical") if typ in shapes else (None, ""))
+        samples = monte_carlo(d, c, sc.mc_samples, shape, source)
         results.write_mc(d.block, "transfer", c.name, samples, MC_SEED0)
         data["mc"][c.name] = samples
-    if literal and scope == "full":
-        lit_corners = kit.corners(d.literal_corners) if d.literal_corners else sc.literal_corners
-        data["literal"] = {c.name: literal_check(d, c, data["transfer"][c.name]) for c in lit_corners}
-    if d.reference is not None and d.reference.is_file():
-        data["reference"] = compare_reference(d, d.reference, data["transfer"][kit.TYPICAL[0].name])
     data["wall_s"] = time.monotonic() - t0
     return data
 
@@ -193,10 +231,10 @@ def compare_reference(d: tb.Design, path, composite: dict) -> dict:
                            f"`python -m {d.block}.bench --reference` (long form, about 20 min on 8 cores)")
     lit = np.array(ref["transitions_ps"])
     diff = np.array(composite["transitions_ps"]) - lit
-    lsb = (lit[-1] - lit[0]) / 14
-    rel = (diff - diff.mean()) / lsb
-    return {"mean_shift_ps": float(diff.mean()), "max_rel_diff_lsb": float(np.max(np.abs(rel))),
-            "literal_lsb_ps": float(lsb), "tol_ps": ref["tol_ps"]}
+    shape = interaction_shape(lit, composite["transitions_ps"])
+    return {"mean_shift_ps": float(diff.mean()), "max_rel_diff_lsb": float(np.max(np.abs(shape))),
+            "literal_lsb_ps": float((lit[-1] - lit[0]) / 14), "literal": tb.figures(lit * 1e-12),
+            "shape_lsb": shape.tolist(), "tol_ps": ref["tol_ps"], "runs": ref["runs"]}
 
 
 def cli(design, argv=None, doc: str = "", variants=None) -> None:

@@ -74,10 +74,10 @@ def corner_table(data: dict) -> str:
         rows.append([name, f["lsb_ps"], f["offset_ps"], f["full_scale_ps"], f["dnl_max_lsb"], f["dnl_pp_lsb"],
                      f["inl_max_lsb"], f["inl_pp_lsb"], f["codes_seen"], "yes" if f["monotonic"] else "NO",
                      pc.get("power_uw", float("nan")), pc.get("conversion_ns", float("nan")),
-                     j.get("jitter_rms_ps", "-")])
+                     j.get("jitter_rms_ps", "-"), (f.get("composite") or {}).get("inl_max_lsb", "-")])
     return report.table(["corner", "LSB (ps)", "offset (ps)", "full scale (ps)", "max abs DNL", "DNL p-p",
                          "max abs INL", "INL p-p", "codes", "monotonic", "power (uW)", "conversion (ns)",
-                         "jitter (ps)"], rows)
+                         "jitter (ps)", "max abs INL, composite"], rows)
 
 
 def mc_summary(data: dict) -> str:
@@ -120,14 +120,21 @@ def write(block: str, title: str, intro: str, data: dict, scope: str, extra: str
             "## Specification check\n", "```", check.render(lines), "```\n",
             "## Corners\n", corner_table(data), "",
             "## Monte Carlo\n", mc_summary(data), ""]
-    if data.get("literal"):
-        text.append("## Composite form against the literal transfer curve\n")
-        for name, lit in data["literal"].items():
+    lits = dict(data.get("literal") or {})
+    if data.get("reference") and "tt_1p20_27" not in lits:
+        lits["tt_1p20_27"] = data["reference"]
+    if lits:
+        text += ["## Composite form against the literal transfer curve\n",
+                 "The composite form measures each line with the other line's edge far away; the literal "
+                 "form is the real conversion. Where they differ in shape, the figures above carry the "
+                 "literal shape (`overtake_tdc/tdc_flow.py`): the corner table's INL is the corrected one, "
+                 "the composite's own INL is beside it.\n"]
+        for name, lit in lits.items():
             text.append(f"- {name}: literal bisection ({lit['runs']} runs, brackets {lit['tol_ps']:.2f} ps): "
                         f"LSB {lit['literal']['lsb_ps']:.3f} ps, max abs DNL {lit['literal']['dnl_max_lsb']:.3f}, "
                         f"max abs INL {lit['literal']['inl_max_lsb']:.3f} LSB; composite transitions differ by "
                         f"{lit['mean_shift_ps']:+.2f} ps on average (offset) and by at most "
-                        f"**{lit['max_rel_diff_lsb']:.3f} LSB** after it (limit 0.02 LSB)")
+                        f"**{lit['max_rel_diff_lsb']:.3f} LSB** after it (the short form's target: 0.02 LSB)")
         text.append("")
     text += [extra, "## CPU time of the benches\n", cpu_table(block), "",
              "## Plots\n"] + [f"![{f}]({f})" for f in figs]

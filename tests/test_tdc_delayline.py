@@ -41,6 +41,10 @@ def test_composite_agrees_with_literal_reference(data):
     ref = data.get("reference")
     assert ref is not None, f"missing {bench.REFERENCE}: run python -m tdc_delayline.bench --reference"
     assert ref["max_rel_diff_lsb"] < 0.02
+    # the figures the check holds at typical are the literal curve's (the same rule as the Vernier's)
+    typ = data["transfer"]["tt_1p20_27"]
+    assert typ["interaction"] == "literal"
+    assert typ["inl_max_lsb"] == pytest.approx(ref["literal"]["inl_max_lsb"], rel=1e-6)
 
 
 def test_planted_oversized_inverter_fails_dnl(data):
