@@ -67,7 +67,7 @@ layout: setup
 ## both TDCs: every bench of the specification (ci scope, or full with LONG=1)
 tdc: setup
 	$(VPY) -m tdc_delayline.bench --scope $(if $(LONG),full,ci) --variants
-	$(VPY) -m tdc_vernier.bench --scope $(if $(LONG),full,ci)
+	$(VPY) -m tdc_vernier.bench --scope $(if $(LONG),full,ci) --variants
 
 ## the literal transfer curves at typical that CI holds the short form against (committed)
 references: setup

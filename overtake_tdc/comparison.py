@@ -71,6 +71,37 @@ def lsb_plot(datas) -> str:
     return out.name
 
 
+def iso_section(data: dict) -> str:
+    """The Vernier's isolated-input variant against the committed design (composite forms)."""
+    iso = data["iso"]
+    rows = [[n, data["transfer"][n].get("composite", data["transfer"][n])["lsb_ps"], f["lsb_ps"],
+             f["dnl_max_lsb"], f["inl_max_lsb"]] for n, f in iso["transfer"].items()]
+    def dist(samples, key):
+        v = np.array([s[key] for s in samples])
+        return f"median {np.median(v):.3f}, worst {v.max():.3f} LSB"
+    text = ["## Variant: isolated flip-flop inputs (not the committed design)\n",
+            "Every flip-flop input (d, db, clock) through its own buffer of two unit inverters "
+            "(`python -m tdc_vernier.bench --variants`; netlist `tdc_vernier/netlist.py` with `iso=True` and "
+            f"{iso['dload']} gate-load units instead of {iso['dload_committed']}). "
+            "Composite form on both sides, without the interaction correction, so that the table "
+            "shows what the buffers cost in mismatch.\n",
+            report.table(["corner", "LSB committed (ps)", "LSB iso (ps)", "max abs DNL iso", "max abs INL iso"], rows),
+            "",
+            f"- Monte Carlo at typical, {len(iso['mc'])} seeds, composite: committed design max abs DNL "
+            f"{dist(iso['mc_plain'], 'dnl_max_lsb')}, INL {dist(iso['mc_plain'], 'inl_max_lsb')}; iso "
+            f"variant DNL {dist(iso['mc'], 'dnl_max_lsb')}, INL {dist(iso['mc'], 'inl_max_lsb')}."]
+    lit = iso.get("literal")
+    if lit:
+        text.append(f"- Literal curve of the variant at typical ({lit['runs']} runs): its shape differs from "
+                    f"the composite one by {lit['max_rel_diff_lsb']:.3f} LSB (committed design: "
+                    f"{data['reference']['max_rel_diff_lsb']:.3f} LSB); literal max abs INL "
+                    f"{lit['literal']['inl_max_lsb']:.3f} LSB.")
+    else:
+        text.append("- What the buffers buy against the edge interaction needs the variant's literal curve "
+                    "(long form only, `--scope full --variants`): not measured in this scope.")
+    return "\n".join(text) + "\n\n"
+
+
 def main(argv=None) -> int:
     datas = {}
     for block in BLOCKS:
@@ -102,6 +133,8 @@ def main(argv=None) -> int:
             extra += (f"## Planted fault\n\nStage {data['fault']['stage']} drawn {data['fault']['factor']}x "
                       f"wide (four `dinv6` in parallel): max abs DNL {f['dnl_max_lsb']:.3f} LSB at typical, "
                       "which the specification check reports as FAIL (tests/test_tdc_delayline.py).\n\n")
+        if "iso" in data:
+            extra += iso_section(data)
         tdc_report.write(block, title, intro, data, scope, extra)
         verdicts[block] = check.evaluate(sp, scope, [block])
     png = lsb_plot(datas)
@@ -156,10 +189,11 @@ def main(argv=None) -> int:
         f"INL yield {mc_yield(vn, 'inl_max_lsb'):.0f} %). The delay line has no race -- STOP samples every "
         f"tap at once -- and its literal and composite curves agree to {interaction(dl):.3f} LSB.",
         "",
-        "Next step for the Vernier (not yet done): drive every flip-flop input through its own small "
-        "buffer (d, db and clock), so that no line node sees a flip-flop's kickback or its "
-        "state-dependent input capacitance; then the layout, the literal reference and the Monte Carlo "
-        "yield again.",
+        "Next step for the Vernier: take the flip-flops off the lines. The datasheet's variant with "
+        "every flip-flop input buffered by two unit inverters does that, but the buffers add their own "
+        "mismatch to every transition (its Monte Carlo is there); larger buffers, or a flip-flop with "
+        "less kickback and a state-independent input capacitance, are what to try next, each judged "
+        "by its literal curve and its Monte Carlo yield.",
         "",
         "## Row by row (worst corner of each)\n",
         report.table(["row", "brief", "limit", "delay line worst", "verdict", "Vernier worst", "verdict"], rows),

@@ -1,13 +1,13 @@
 """Benches of the Vernier TDC: the shared TDC benches (overtake_tdc/tdc_bench.py,
 tdc_flow.py) on this netlist.
 
-    python -m tdc_vernier.bench [--scope ci|full] [--no-literal]
+    python -m tdc_vernier.bench [--scope ci|full] [--no-literal] [--variants] [--reference]
 """
 from __future__ import annotations
 
 from pathlib import Path
 
-from overtake_tdc import runner, tdc_bench, tdc_flow
+from overtake_tdc import kit, runner, tdc_bench, tdc_flow
 
 from . import netlist
 
@@ -19,23 +19,47 @@ REFERENCE_TOL = 0.15e-12   # midpoint within 0.007 LSB
 # typical only (the committed reference) and relies on the same check of the delay line, whose
 # flip-flops and benches are the same, at the extremes.
 LITERAL_CORNERS = "typical"
+ISO_DLOAD = 5   # the iso variant's START loads: its buffers load the lines, 5 units keep the LSB near 12 ps
 
 
-def design(dload: int | None = None, block: str = BLOCK) -> tdc_bench.Design:
-    if dload is not None and dload != netlist.DLOAD:
-        path = netlist.write(runner.BUILD / "netlists" / f"{BLOCK}_dload{dload}.sp",
-                             name=f"{BLOCK}_dload{dload}", dload=dload)
-        name = f"{BLOCK}_dload{dload}"
+def design(dload=None, iso: bool = False, block: str = BLOCK) -> tdc_bench.Design:
+    """The committed netlist, or a variant with other START-line loads (int, or (sb, s)) and/or
+    isolated flip-flop inputs (written under build/)."""
+    if iso or (dload is not None and netlist.loads(dload) != netlist.loads()):
+        tag = "dload" + "_".join(str(v) for v in netlist.loads(dload).values()) + ("_iso" if iso else "")
+        path = netlist.write(runner.BUILD / "netlists" / f"{BLOCK}_{tag}.sp", name=f"{BLOCK}_{tag}",
+                             dload=dload, iso=iso)
+        name = f"{BLOCK}_{tag}"
     else:
         path, name = netlist.NETLIST, BLOCK
-    return tdc_bench.Design(block=block, subckt=name, netlist=path, flop_inputs=netlist.flop_pairs(),
-                            flop_clocks=netlist.flop_clocks(), noisy_nodes=netlist.stage_outputs(),
-                            span=(-80e-12, 320e-12), settle=2.6e-9, literal_tol=REFERENCE_TOL, reference=REFERENCE,
-                            literal_corners=LITERAL_CORNERS)
+    committed = path == netlist.NETLIST   # only it has a literal reference
+    return tdc_bench.Design(block=block, subckt=name, netlist=path, flop_inputs=netlist.flop_pairs(iso),
+                            flop_clocks=netlist.flop_clocks(iso), noisy_nodes=netlist.stage_outputs(),
+                            span=(-80e-12, 320e-12), settle=2.6e-9, literal_tol=REFERENCE_TOL,
+                            reference=REFERENCE if committed else None,
+                            literal_corners=LITERAL_CORNERS if committed else None)
+
+
+def iso_variant(data: dict) -> None:
+    """The isolated-input variant beside the committed design, both in the composite form (no
+    interaction correction: like against like): what the buffers cost in mismatch. The long
+    form adds the variant's literal curve at typical: what they buy against the interaction."""
+    sc = tdc_flow.SCOPES[data["scope"]]
+    d = design(dload=ISO_DLOAD, iso=True, block=f"{BLOCK}_iso")
+    c = kit.TYPICAL[0]
+    out = {"transfer": tdc_flow.transfer(d, sc.corners),
+           "mc": tdc_flow.monte_carlo(d, c, 20 if data["scope"] == "ci" else 50)}
+    if data["scope"] == "full":
+        out["literal"] = tdc_flow.literal_check(d, c, out["transfer"][c.name])
+    n = len(out["mc"])
+    out["mc_plain"] = [{k: s["composite"][k] if "composite" in s else s[k] for k in ("dnl_max_lsb", "inl_max_lsb")}
+                       for s in data["mc"][c.name][:n]]
+    out["dload"], out["dload_committed"] = ISO_DLOAD, netlist.DLOAD
+    data["iso"] = out
 
 
 def main(argv=None):
-    tdc_flow.cli(design, argv, __doc__)
+    tdc_flow.cli(design, argv, __doc__, iso_variant)
 
 
 if __name__ == "__main__":
