@@ -72,3 +72,21 @@ def test_figures_carry_the_literal_interaction(data):
 def test_conversion_time_fits_the_period(data):
     for name, pc in data["power_conversion"].items():
         assert 0.5 < pc["conversion_ns"] < 5, name
+
+
+def test_iso_variant_takes_every_flop_off_the_lines():
+    """Netlist only: in the iso variant no flip-flop pin touches a line node; in the committed
+    design flop k reads START tap k, the stage's inner node and STOP tap k directly."""
+    from tdc_vernier import netlist
+    def flops(text):
+        return [l.split()[1:4] for l in text.splitlines() if l.startswith("XF")]
+    line_nodes = {n for k in range(17) for n in (f"s{k}", f"sb{k}", f"p{k}", f"pb{k}")} | {"sn", "pn"}
+    plain, iso = flops(netlist.netlist()), flops(netlist.netlist(iso=True))
+    assert len(plain) == len(iso) == 16
+    assert plain[3] == ["s3", "sb3", "p3"]
+    assert not {n for pins in iso for n in pins} & line_nodes
+    text = netlist.netlist(iso=True)
+    for k in range(16):   # each buffered pin is driven by exactly ISO_UNITS unit inverters
+        for pin in (f"fd{k}", f"fdb{k}", f"fck{k}"):
+            drivers = [l for l in text.splitlines() if l.startswith("XB") and l.split()[2] == pin]
+            assert len(drivers) == netlist.ISO_UNITS, pin
