@@ -16,6 +16,23 @@ five process corners and mismatch. The comparison of the two is
 [docs/comparison.md](docs/comparison.md); the datasheets are
 [docs/tdc_delayline.md](docs/tdc_delayline.md) and [docs/tdc_vernier.md](docs/tdc_vernier.md).
 
+## Status (first release)
+
+Neither TDC meets every row yet ([docs/comparison.md](docs/comparison.md)). The delay line
+meets linearity with margin but its LSB (one inverter delay, about 27.5 ps at typical) cannot
+reach 20 ps on SG13G2. The Vernier reaches the LSB at every corner but fails INL under
+mismatch (80 % of 20 seeds at typical): its two edges race down the lines and each
+flip-flop that fires while the START edge is inside the next stage slows it, a 0.15 LSB bow
+that only the literal transfer curve shows. Its datasheet carries a variant with buffered
+flip-flop inputs as the start of the fix.
+
+How the figures are made: one transient per corner gives every tap and clock time (the
+composite form); the literal two-period conversion, bisected, is the truth it is held
+against. The delay line's composite curve agrees with its literal one to 0.015 LSB; the
+Vernier's does not (racing edges), so every figure carries the literal curve's shape
+(`overtake_tdc/tdc_flow.py`), and the 0.02 LSB agreement test is a strict expected failure
+for the Vernier until the interaction is designed out.
+
 ## Two commands (fresh machine of this kind: Debian, ngspice 45, KLayout 0.30, Magic, kit at `/opt/pdk`)
 
 ```sh
