@@ -45,8 +45,11 @@ class Scope:
 SCOPES = {
     "ci": Scope("ci", kit.corners("ci"), kit.corners("typical"), 20, kit.corners("typical"),
                 kit.corners("tt_1p20_27,ss_1p08_120"), 4, 8e-12),
+    # long form jitter: 2 ps trnoise step (delay line at typical, 4 seeds each: last transition
+    # 0.062 ps at 2 ps against 0.059 ps at 8 ps, but the first one 0.009 against 0.030 ps), 10
+    # seeds (sigma to +-24 %, the limit is 20x above the figure)
     "full": Scope("full", kit.corners("full"), kit.corners("tt_1p20_27,ss_1p08_120"), 200,
-                  kit.corners("ci"), kit.corners("ci"), 20, 2e-12),
+                  kit.corners("ci"), kit.corners("ci"), 10, 2e-12),
 }
 
 
@@ -120,8 +123,9 @@ def power_and_conversion(d: tb.Design, corners) -> dict:
     lo, hi = d.span
     long = len(corners) > len(kit.corners("ci"))
     pairs = [(lo, hi)] + ([(hi, lo)] if long else [])
-    # power: averaged over one conversion in the short form, two in the long form
-    jobs = [(c, tb.conversion_job(d, c, a, b, full=2 if long else 1)) for c in corners for a, b in pairs]
+    # power: one 10 ns conversion in which every output bit toggles, the worst case (delay line
+    # at typical: 439 uW; a second period at the same code draws 399 uW)
+    jobs = [(c, tb.conversion_job(d, c, a, b, full=1)) for c in corners for a, b in pairs]
     out: dict = {}
     for (c, _), r in zip(jobs, runner.run([j for _, j in jobs])):
         o = out.setdefault(c.name, {"conversion_ns": 0.0, "power_uw": 0.0})
