@@ -215,7 +215,11 @@ def run_one(job: Job) -> Result:
 
 def workers_default() -> int:
     env = os.environ.get("TDC_JOBS")
-    return max(1, int(env)) if env else (os.cpu_count() or 1)
+    if env:
+        return max(1, int(env))
+    # the CPUs this process may run on (as `nproc`), not the host's count: a CI container or
+    # taskset gives fewer
+    return len(os.sched_getaffinity(0)) or 1
 
 
 class _Progress:
