@@ -70,8 +70,23 @@ def _edges_pwl(rises: list[float], vdd: float, highs: list[float] | None = None,
     return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
 
 
-def _body(d: Design, c: kit.Corner, start_rises, stop_rises, extra: str = "", highs=None) -> str:
-    inc = "".join(deck.include(p) for p in tdc.CELL_NETLISTS) + deck.include(d.netlist)
+def _without_decoder(netlist: Path) -> str:
+    """The TDC subcircuit with its decoder left out, inlined into the deck (so the deck's
+    content still keys its result). Tap-crossing benches read the lines and the flop clocks
+    only; the decoder hangs on the flops' latch outputs, behind the sense amplifier's buffers.
+    Measured on the Vernier at typical: every X_k and C_k within 0.055 ps of the deck with the
+    decoder (0.005 LSB), at 25 % less CPU time."""
+    text = netlist.read_text()
+    if "\nXDEC " not in text:
+        raise ValueError(f"{netlist}: no XDEC line; regenerate it from its netlist.py")
+    return "".join("*" + l if l.startswith("XDEC ") else l for l in text.splitlines(keepends=True))
+
+
+def _body(d: Design, c: kit.Corner, start_rises, stop_rises, extra: str = "", highs=None,
+          decoder: bool = True) -> str:
+    cells = [p for p in tdc.CELL_NETLISTS if decoder or "decoder" not in p.parts]
+    inc = "".join(deck.include(p) for p in cells)
+    inc += deck.include(d.netlist) if decoder else "\n" + _without_decoder(Path(d.netlist))
     return inc + f"""
 Vdd vdd 0 {{vdd}}
 Vdut vddut 0 {{vdd}}
@@ -171,13 +186,16 @@ def literal_sweep(d: Design, c: kit.Corner, lo: float, hi: float, step: float,
 # ---------------------------------------------------------------------------- composite form
 def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int = 1,
               noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
-              period: float = PERIOD, noise_seed: int | None = None) -> str:
+              period: float = PERIOD, noise_seed: int | None = None, decoder: bool = False,
+              window: tuple[float, float] | None = None) -> str:
     """START edges, then STOP edges late enough that the START edge has crossed every tap
     first; X_k and C_k measured in every period. A single period ends once the STOP edge has
-    crossed its line, with both inputs still high: no falling edge is simulated for nothing."""
+    crossed its line, with both inputs still high: no falling edge is simulated for nothing.
+    `window` (START to STOP, STOP to the end) replaces the worst-corner `settle` of both."""
+    gap, tail = window or (d.settle, d.settle)
     if periods == 1:
-        starts, stops = [T0], [T0 + d.settle]
-        highs = [2 * d.settle + 0.1e-9]
+        starts, stops = [T0], [T0 + gap]
+        highs = [gap + tail + 0.1e-9]
     else:
         starts = [T0 + i * period for i in range(periods)]
         stops = [t + period / 2 - 0.5e-9 for t in starts]
@@ -195,22 +213,24 @@ def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int 
         for k, ((a, b), ck) in enumerate(zip(d.flop_inputs, d.flop_clocks)):
             m += [f"meas tran x{k}_{p} when v(xdut.{a})=v(xdut.{b}) rise=1 from={starts[p]:.6e}",
                   f"meas tran c{k}_{p} when v(xdut.{ck})={h} rise=1 from={stops[p]:.6e}"]
-    end = stops[-1] + (d.settle if periods == 1 else 1.5e-9)
+    end = stops[-1] + (tail if periods == 1 else 1.5e-9)
     step = f"tran {nt:.3e} {end:.6e} 0 {nt:.3e}" if noise_s_i else f"tran 5p {end:.6e} 0 {TMAX}"
-    return deck.build(c, _body(d, c, starts, stops, extra, highs), step + "\n" + "\n".join(m),
-                      title=f"{d.block} tap crossings", mismatch=mismatch,
-                      seed=seed if mismatch else noise_seed, stdcells=True)
+    return deck.build(c, _body(d, c, starts, stops, extra, highs, decoder),
+                      step + "\n" + "\n".join(m), title=f"{d.block} tap crossings",
+                      mismatch=mismatch, seed=seed if mismatch else noise_seed, stdcells=decoder)
 
 
 def taps_job(d: Design, c: kit.Corner, bench: str = "taps", seed=None, periods: int = 1,
              noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
-             period: float = PERIOD, noise_seed: int | None = None) -> runner.Job:
+             period: float = PERIOD, noise_seed: int | None = None,
+             decoder: bool = False, window: tuple[float, float] | None = None) -> runner.Job:
     ms = [f"tsta{p}" for p in range(periods)] + [f"tsto{p}" for p in range(periods)]
     ms += [f"{v}{k}_{p}" for p in range(periods) for k in range(N_CODES) for v in ("x", "c")]
     point = "" if seed is None else f"s{seed:04d}"
     point += "" if noise_seed is None else f"n{noise_seed:04d}"
     return runner.Job(d.block, bench, c.name,
-                      taps_deck(d, c, seed is not None, seed, periods, noise_s_i, nt, period, noise_seed),
+                      taps_deck(d, c, seed is not None, seed, periods, noise_s_i, nt, period, noise_seed,
+                                decoder, window),
                       tuple(ms), point=point)
 
 

@@ -139,7 +139,15 @@ def jitter(d: tb.Design, corners, seeds: int, nt: float) -> dict:
     that differ only in the noise sequence: everything deterministic is identical from run to
     run, so the spread of a transition time over the runs is its noise jitter alone."""
     psd = _noise_psd(corners)
-    jobs = [(c, tb.taps_job(d, c, bench="jitter", noise_s_i=psd[c.name], nt=nt, noise_seed=s))
+    # the noise forces the step down to nt everywhere, idle time included: each corner's
+    # window is cut to its own noiseless crossings plus 0.3 ns (the worst-corner `settle` is
+    # twice as long as typical needs)
+    win = {}
+    for c, r in zip(corners, runner.run([tb.taps_job(d, c) for c in corners])):
+        x, ck = tb.tap_times(r)
+        win[c.name] = (float(x.max()) + 0.3e-9, float(ck.max()) + 0.3e-9)
+    jobs = [(c, tb.taps_job(d, c, bench="jitter", noise_s_i=psd[c.name], nt=nt, noise_seed=s,
+                            window=win[c.name]))
             for c in corners for s in range(1, seeds + 1)]
     out: dict = {}
     by_corner: dict = {}
