@@ -160,20 +160,30 @@ def literal_transitions(d: Design, c: kit.Corner, tol: float, lo: float, hi: flo
                         bench: str = "transfer_bisect", netlist: Path | None = None) -> dict:
     """Code transitions by parallel bisection on literal two-period runs; input time of every
     point is the measured pin-to-pin delay."""
-    st = staircase.Staircase(key=c.name, levels=tuple(range(1, N_CODES)), lo=lo, hi=hi,
-                             make_job=lambda x: point_job(d, c, x, bench, netlist=netlist),
-                             read=lambda r: read_code(r, c.vdd))
-    staircase.solve([st], tol, coarse=coarse)
-    # map source delays to measured pin-to-pin input times (linear, from all points)
-    xs = np.array(sorted(st.points))
-    res = runner.run([point_job(d, c, x, bench, netlist=netlist) for x in xs], progress=False)
-    pin = np.array([r["tsto"] - r["tsta"] for r in res])
-    slope, icpt = np.polyfit(xs, pin, 1)
-    trans = {k: slope * v + icpt for k, v in st.transitions().items()}
-    brackets = {k: tuple(slope * x + icpt for x in st.bracket(k)) for k in st.levels}
-    return {"transitions_s": [trans[k] for k in range(1, N_CODES)], "brackets": brackets,
-            "points": [(slope * x + icpt, st.points[x]) for x in xs], "reversals": st.reversals(),
-            "runs": len(xs)}
+    return literal_transitions_at(d, [c], tol, lo, hi, coarse, bench, netlist)[c.name]
+
+
+def literal_transitions_at(d: Design, corners, tol: float, lo: float, hi: float, coarse: int = 16,
+                           bench: str = "transfer_bisect", netlist: Path | None = None) -> dict:
+    """literal_transitions at several corners, bisected together: every round keeps all
+    workers busy (one corner alone has at most 15 open brackets)."""
+    stairs = [staircase.Staircase(key=c.name, levels=tuple(range(1, N_CODES)), lo=lo, hi=hi,
+                                  make_job=lambda x, c=c: point_job(d, c, x, bench, netlist=netlist),
+                                  read=lambda r, c=c: read_code(r, c.vdd)) for c in corners]
+    staircase.solve(stairs, tol, coarse=coarse)
+    out = {}
+    for c, st in zip(corners, stairs):
+        # map source delays to measured pin-to-pin input times (linear, from all points)
+        xs = np.array(sorted(st.points))
+        res = runner.run([point_job(d, c, x, bench, netlist=netlist) for x in xs], progress=False)
+        pin = np.array([r["tsto"] - r["tsta"] for r in res])
+        slope, icpt = np.polyfit(xs, pin, 1)
+        trans = {k: slope * v + icpt for k, v in st.transitions().items()}
+        brackets = {k: tuple(slope * x + icpt for x in st.bracket(k)) for k in st.levels}
+        out[c.name] = {"transitions_s": [trans[k] for k in range(1, N_CODES)], "brackets": brackets,
+                       "points": [(slope * x + icpt, st.points[x]) for x in xs],
+                       "reversals": st.reversals(), "runs": len(xs)}
+    return out
 
 
 def literal_sweep(d: Design, c: kit.Corner, lo: float, hi: float, step: float,

@@ -160,10 +160,10 @@ def jitter(d: tb.Design, corners, seeds: int, nt: float) -> dict:
     return out
 
 
-def literal_check(d: tb.Design, c, composite: dict) -> dict:
+def literal_check(d: tb.Design, c, composite: dict, lit: dict | None = None) -> dict:
     """Literal bisection of all 15 transitions; agreement with the composite form in LSB."""
     tol = d.literal_tol
-    lit = tb.literal_transitions(d, c, tol, *d.span)
+    lit = lit or tb.literal_transitions(d, c, tol, *d.span)
     figs = tb.figures(lit["transitions_s"])
     comp = np.array(composite["transitions_ps"])
     diff = comp - np.array(lit["transitions_s"]) * 1e12
@@ -182,7 +182,9 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
     typ = kit.TYPICAL[0].name
     if literal and scope == "full":
         lit_corners = kit.corners(d.literal_corners) if d.literal_corners else sc.literal_corners
-        data["literal"] = {c.name: literal_check(d, c, data["transfer"][c.name]) for c in lit_corners}
+        lits = tb.literal_transitions_at(d, lit_corners, d.literal_tol, *d.span)
+        data["literal"] = {c.name: literal_check(d, c, data["transfer"][c.name], lits[c.name])
+                           for c in lit_corners}
     if d.reference is not None and d.reference.is_file():
         data["reference"] = compare_reference(d, d.reference, data["transfer"][typ])
     shapes = {n: (np.array(v["shape_lsb"]), "literal") for n, v in (data.get("literal") or {}).items()}

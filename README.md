@@ -46,7 +46,10 @@ is sky130A). ngspice runs one single-threaded process per job, `nproc` at a time
 (`TDC_JOBS=N` to change it).
 
 `make all` is long: on 8 cores the long forms take hours (all 45 corners, 200 Monte Carlo
-seeds per corner studied, literal bisection of the transfer curves). It writes:
+seeds per corner studied, literal bisection of the transfer curves). Measured CPU time per
+run: delay line about 35 s (taps), 90 s (conversion), 80 s (jitter); Vernier about 130 s,
+280 s and 220 s, and 350 s per literal point. The delay line's long form is about 2.5 hours
+on 6 cores; the Vernier's is about 40 CPU-hours (5 hours or more on 8 cores). It writes:
 
 | where | what |
 |---|---|
