@@ -101,11 +101,23 @@ def corrected(figs: dict, shape_lsb, source: str) -> dict:
     return out
 
 
+def windows(d: tb.Design, corners) -> dict[str, tuple[float, float]]:
+    """Per corner, START-to-STOP and STOP-to-end times for runs that repeat the nominal taps
+    run (noise, mismatch): its own last crossings plus 0.3 ns, against the worst-corner
+    `settle` (twice what typical needs; mismatch moves a crossing by picoseconds)."""
+    win = {}
+    for c, r in zip(corners, runner.run([tb.taps_job(d, c) for c in corners], progress=False)):
+        x, ck = tb.tap_times(r)
+        win[c.name] = (float(x.max()) + 0.3e-9, float(ck.max()) + 0.3e-9)
+    return win
+
+
 def monte_carlo(d: tb.Design, c, samples: int, shape_lsb=None, source: str = "") -> list[dict]:
     phi = _flop_offsets([c])[c.name]
     sig = _flop_sigma(c, min(samples, 200))
     seeds = range(MC_SEED0, MC_SEED0 + samples)
-    res = runner.run([tb.taps_job(d, c, bench="taps_mc", seed=s) for s in seeds])
+    win = windows(d, [c])[c.name]
+    res = runner.run([tb.taps_job(d, c, bench="taps_mc", seed=s, window=win) for s in seeds])
     out = []
     for s, r in zip(seeds, res):
         x, ck = tb.tap_times(r)
@@ -139,13 +151,8 @@ def jitter(d: tb.Design, corners, seeds: int, nt: float) -> dict:
     that differ only in the noise sequence: everything deterministic is identical from run to
     run, so the spread of a transition time over the runs is its noise jitter alone."""
     psd = _noise_psd(corners)
-    # the noise forces the step down to nt everywhere, idle time included: each corner's
-    # window is cut to its own noiseless crossings plus 0.3 ns (the worst-corner `settle` is
-    # twice as long as typical needs)
-    win = {}
-    for c, r in zip(corners, runner.run([tb.taps_job(d, c) for c in corners])):
-        x, ck = tb.tap_times(r)
-        win[c.name] = (float(x.max()) + 0.3e-9, float(ck.max()) + 0.3e-9)
+    # the noise forces the step down to nt everywhere, idle time included
+    win = windows(d, corners)
     jobs = [(c, tb.taps_job(d, c, bench="jitter", noise_s_i=psd[c.name], nt=nt, noise_seed=s,
                             window=win[c.name]))
             for c in corners for s in range(1, seeds + 1)]
