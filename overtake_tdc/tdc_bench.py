@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, kit, measure, runner, staircase, tdc
+from . import deck, kit, measure, runner, simview, staircase, tdc
 
 PERIOD = 10e-9
 T0 = 1e-9             # first START edge (source)
@@ -83,10 +83,16 @@ def _without_decoder(netlist: Path) -> str:
 
 
 def _body(d: Design, c: kit.Corner, start_rises, stop_rises, extra: str = "", highs=None,
-          decoder: bool = True) -> str:
+          decoder: bool = True, merged: bool = False) -> str:
+    """`merged`: the nominal simulation view (overtake_tdc/simview.py), for decks without mismatch."""
+    view = simview.merged_file if merged else (lambda p, text=None: p)
     cells = [p for p in tdc.CELL_NETLISTS if decoder or "decoder" not in p.parts]
-    inc = "".join(deck.include(p) for p in cells)
-    inc += deck.include(d.netlist) if decoder else "\n" + _without_decoder(Path(d.netlist))
+    inc = "".join(deck.include(view(p)) for p in cells)
+    if decoder:
+        inc += deck.include(view(d.netlist))
+    else:
+        text = _without_decoder(Path(d.netlist))
+        inc += "\n" + (simview.merge_parallel(text) if merged else text)
     return inc + f"""
 Vdd vdd 0 {{vdd}}
 Vdut vddut 0 {{vdd}}
@@ -125,7 +131,8 @@ def point_deck(d: Design, c: kit.Corner, delay: float, mismatch=False, seed=None
     cmds = (f"tran 5p {t_stop2 + READ_LATE + 0.05e-9:.6e} 0 {TMAX}\n"
             f"meas tran tsta when v(start)={h} rise=2\n"
             f"meas tran tsto when v(stop)={h} rise=2\n" + "\n".join(reads))
-    return deck.build(c, _body(d, c, starts, stops, highs=highs), cmds, title=f"{d.block} delay={delay * 1e12:.3f}ps",
+    return deck.build(c, _body(d, c, starts, stops, highs=highs, merged=not mismatch), cmds,
+                      title=f"{d.block} delay={delay * 1e12:.3f}ps",
                       mismatch=mismatch, seed=seed, stdcells=True)
 
 
@@ -164,18 +171,25 @@ def literal_transitions(d: Design, c: kit.Corner, tol: float, lo: float, hi: flo
 
 
 def literal_transitions_at(d: Design, corners, tol: float, lo: float, hi: float, coarse: int = 16,
-                           bench: str = "transfer_bisect", netlist: Path | None = None) -> dict:
+                           bench: str = "transfer_bisect", netlist: Path | None = None,
+                           racing: bool = False) -> dict:
     """literal_transitions at several corners, bisected together: every round keeps all
-    workers busy (one corner alone has at most 15 open brackets)."""
+    workers busy (one corner alone has at most 15 open brackets). `racing`: the racing-edge
+    runs (racing_deck) instead of the two-period conversions."""
+    def job(c, x):
+        return racing_job(d, c, x) if racing else point_job(d, c, x, bench, netlist=netlist)
+
+    def read(c, r):
+        return racing_code(r, c.vdd) if racing else read_code(r, c.vdd)
     stairs = [staircase.Staircase(key=c.name, levels=tuple(range(1, N_CODES)), lo=lo, hi=hi,
-                                  make_job=lambda x, c=c: point_job(d, c, x, bench, netlist=netlist),
-                                  read=lambda r, c=c: read_code(r, c.vdd)) for c in corners]
+                                  make_job=lambda x, c=c: job(c, x), read=lambda r, c=c: read(c, r))
+              for c in corners]
     staircase.solve(stairs, tol, coarse=coarse)
     out = {}
     for c, st in zip(corners, stairs):
         # map source delays to measured pin-to-pin input times (linear, from all points)
         xs = np.array(sorted(st.points))
-        res = runner.run([point_job(d, c, x, bench, netlist=netlist) for x in xs], progress=False)
+        res = runner.run([job(c, x) for x in xs], progress=False)
         pin = np.array([r["tsto"] - r["tsta"] for r in res])
         slope, icpt = np.polyfit(xs, pin, 1)
         trans = {k: slope * v + icpt for k, v in st.transitions().items()}
@@ -184,6 +198,37 @@ def literal_transitions_at(d: Design, corners, tol: float, lo: float, hi: float,
                        "points": [(slope * x + icpt, st.points[x]) for x in xs],
                        "reversals": st.reversals(), "runs": len(xs)}
     return out
+
+
+def racing_deck(d: Design, c: kit.Corner, delay: float) -> str:
+    """One period, both edges launched `delay` apart and left to race down the lines; every
+    flip-flop's output read once both lines have settled. The flip-flops decide as in a
+    conversion (racing edges, kickback and all), without the decoder and the second period of
+    the literal form: a fifth of its cost, the same decisions (docs/tdc_vernier.md)."""
+    end = T0 + delay + d.settle
+    h = c.vdd / 2
+    m = [f"meas tran tsta when v(start)={h} rise=1", f"meas tran tsto when v(stop)={h} rise=1"]
+    m += [f"meas tran q{k} find v({'ofs' if k == 0 else f'xdut.t{k}'}) at={end - 20e-12:.6e}"
+          for k in range(N_CODES)]
+    body = _body(d, c, [T0], [T0 + delay], highs=[delay + d.settle + 0.1e-9], decoder=False, merged=True)
+    return deck.build(c, body, f"tran 5p {end:.6e} 0 {TMAX}\n" + "\n".join(m),
+                      title=f"{d.block} racing edges delay={delay * 1e12:.3f}ps")
+
+
+def racing_job(d: Design, c: kit.Corner, delay: float, bench: str = "racing") -> runner.Job:
+    return runner.Job(d.block, bench, c.name, racing_deck(d, c, delay),
+                      ("tsta", "tsto") + tuple(f"q{k}" for k in range(N_CODES)), point=f"d{delay * 1e12:+09.4f}ps")
+
+
+def racing_code(r: runner.Result, vdd: float) -> int:
+    """The code a ones-counting decoder gives: flip-flops 1..15 reading 1 (clean levels only)."""
+    bits = []
+    for k in range(N_CODES):
+        v = r[f"q{k}"]
+        if 0.1 * vdd < v < 0.9 * vdd:
+            raise TdcError(f"{r.job.deck_path}: flip-flop {k} output at {v:.3f} V")
+        bits.append(int(v > vdd / 2))
+    return sum(bits[1:])
 
 
 def literal_sweep(d: Design, c: kit.Corner, lo: float, hi: float, step: float,
@@ -197,7 +242,7 @@ def literal_sweep(d: Design, c: kit.Corner, lo: float, hi: float, step: float,
 def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int = 1,
               noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
               period: float = PERIOD, noise_seed: int | None = None, decoder: bool = False,
-              window: tuple[float, float] | None = None) -> str:
+              window: tuple[float, float] | None = None, merged: bool = True) -> str:
     """START edges, then STOP edges late enough that the START edge has crossed every tap
     first; X_k and C_k measured in every period. A single period ends once the STOP edge has
     crossed its line, with both inputs still high: no falling edge is simulated for nothing.
@@ -225,7 +270,7 @@ def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int 
                   f"meas tran c{k}_{p} when v(xdut.{ck})={h} rise=1 from={stops[p]:.6e}"]
     end = stops[-1] + (tail if periods == 1 else 1.5e-9)
     step = f"tran {nt:.3e} {end:.6e} 0 {nt:.3e}" if noise_s_i else f"tran 5p {end:.6e} 0 {TMAX}"
-    return deck.build(c, _body(d, c, starts, stops, extra, highs, decoder),
+    return deck.build(c, _body(d, c, starts, stops, extra, highs, decoder, merged=not mismatch and merged),
                       step + "\n" + "\n".join(m), title=f"{d.block} tap crossings",
                       mismatch=mismatch, seed=seed if mismatch else noise_seed, stdcells=decoder)
 
@@ -233,14 +278,15 @@ def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int 
 def taps_job(d: Design, c: kit.Corner, bench: str = "taps", seed=None, periods: int = 1,
              noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
              period: float = PERIOD, noise_seed: int | None = None,
-             decoder: bool = False, window: tuple[float, float] | None = None) -> runner.Job:
+             decoder: bool = False, window: tuple[float, float] | None = None,
+             merged: bool = True) -> runner.Job:
     ms = [f"tsta{p}" for p in range(periods)] + [f"tsto{p}" for p in range(periods)]
     ms += [f"{v}{k}_{p}" for p in range(periods) for k in range(N_CODES) for v in ("x", "c")]
     point = "" if seed is None else f"s{seed:04d}"
     point += "" if noise_seed is None else f"n{noise_seed:04d}"
     return runner.Job(d.block, bench, c.name,
                       taps_deck(d, c, seed is not None, seed, periods, noise_s_i, nt, period, noise_seed,
-                                decoder, window),
+                                decoder, window, merged),
                       tuple(ms), point=point)
 
 
@@ -285,7 +331,8 @@ def conversion_deck(d: Design, c: kit.Corner, delay_from: float, delay_to: float
               f"meas tran {b}_end find v({b}) at={t_read:.6e}"]
     end = max(starts[1] + full * PERIOD, t_read + 0.05e-9)
     cmds = f"tran 5p {end:.6e} 0 {TMAX}\n" + "\n".join(m)
-    return deck.build(c, _body(d, c, starts, stops, highs=highs), cmds, title=f"{d.block} conversion and power",
+    return deck.build(c, _body(d, c, starts, stops, highs=highs, merged=True), cmds,
+                      title=f"{d.block} conversion and power",
                       stdcells=True)
 
 

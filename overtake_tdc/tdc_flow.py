@@ -8,14 +8,19 @@ typical and at the slowest extreme, literal bisection at typical and the extreme
 
 Edge interaction. The composite form measures each line with the other line's edge far away.
 In a Vernier the two edges race down the lines side by side, and a flip-flop that fires while
-the START edge is still inside the next stage disturbs it: the literal curve at typical bows by
-up to 0.22 LSB against the composite one (docs/tdc_vernier.md), which no choice of phi removes.
-The literal curve (long form, or the committed reference at typical) is the truth, so the
-composite figures are corrected by the shape of literal minus composite, in LSB, mean removed
-(the offset stays the composite's): at a corner with its own literal curve by that one, at
-any other corner by the one at typical scaled to the corner's LSB (an estimate, marked
-`interaction: typical` in the figures). Monte Carlo samples get the correction of their
-corner: mismatch moves the composite transitions, the interaction is systematic.
+the START edge is still inside the next stage disturbs it. Without a lead-in that bows the
+literal curve by 0.22 LSB against the composite one at typical; the committed Vernier's
+lead-in stages turn it into an offset (tdc_vernier/netlist.py), which the composite form's
+comparison with its literal reference removes. The literal curve (long form, or the
+committed reference at typical) stays the truth: the composite figures are corrected by the
+shape of literal minus composite, in LSB, mean removed (the offset stays the composite's): at
+a corner with its own literal curve by that one, at any other corner by the one at typical
+scaled to the corner's LSB (an estimate, marked `interaction: typical` in the figures).
+Monte Carlo samples get the correction of their corner: mismatch moves the composite
+transitions, the interaction is systematic.
+
+Nominal decks use the merged simulation view (overtake_tdc/simview.py); Monte Carlo decks
+keep every unit device.
 """
 from __future__ import annotations
 

@@ -36,8 +36,9 @@ def compare(pre: tb.Design, extracted: Path, corners: str = CORNERS) -> dict:
     cs = list(kit.corners(corners))
     phi = phis(cs)
     post = post_design(pre, extracted)
-    # the extracted decoder has no XDEC line to leave out: both views keep theirs
-    jobs = [tb.taps_job(d, c, decoder=True) for d in (pre, post) for c in cs]
+    # the extracted decoder has no XDEC line to leave out: both views keep theirs; the
+    # extracted view keeps every device as extracted (no merged simulation view)
+    jobs = [tb.taps_job(d, c, decoder=True, merged=d is pre) for d in (pre, post) for c in cs]
     res = runner.run(jobs)
     out = {"phi_ps": {c.name: phi[c.name] * 1e12 for c in cs}, "corners": {}}
     for i, (tag, d) in enumerate((("pre", pre), ("post", post))):

@@ -22,20 +22,22 @@ LITERAL_CORNERS = "typical"
 ISO_DLOAD = 5   # the iso variant's START loads: its buffers load the lines, 5 units keep the LSB near 12 ps
 
 
-def design(dload=None, iso: bool = False, block: str = BLOCK) -> tdc_bench.Design:
-    """The committed netlist, or a variant with other START-line loads (int, or (sb, s)) and/or
-    isolated flip-flop inputs (written under build/)."""
-    if iso or (dload is not None and netlist.loads(dload) != netlist.loads()):
-        tag = "dload" + "_".join(str(v) for v in netlist.loads(dload).values()) + ("_iso" if iso else "")
+def design(dload=None, iso: bool = False, block: str = BLOCK, lead: int | None = None) -> tdc_bench.Design:
+    """The committed netlist, or a variant with other START-line loads (int, or (sb, s)),
+    isolated flip-flop inputs and/or another number of lead-in stages (written under build/)."""
+    lead = netlist.LEAD if lead is None else lead
+    if iso or lead != netlist.LEAD or (dload is not None and netlist.loads(dload) != netlist.loads()):
+        tag = ("dload" + "_".join(str(v) for v in netlist.loads(dload).values()) + ("_iso" if iso else "")
+               + (f"_lead{lead}" if lead != netlist.LEAD else ""))
         path = netlist.write(runner.BUILD / "netlists" / f"{BLOCK}_{tag}.sp", name=f"{BLOCK}_{tag}",
-                             dload=dload, iso=iso)
+                             dload=dload, iso=iso, lead=lead)
         name = f"{BLOCK}_{tag}"
     else:
         path, name = netlist.NETLIST, BLOCK
     committed = path == netlist.NETLIST   # only it has a literal reference
-    return tdc_bench.Design(block=block, subckt=name, netlist=path, flop_inputs=netlist.flop_pairs(iso),
-                            flop_clocks=netlist.flop_clocks(iso), noisy_nodes=netlist.stage_outputs(),
-                            span=(-80e-12, 320e-12), settle=2.6e-9, literal_tol=REFERENCE_TOL,
+    return tdc_bench.Design(block=block, subckt=name, netlist=path, flop_inputs=netlist.flop_pairs(iso, lead),
+                            flop_clocks=netlist.flop_clocks(iso, lead), noisy_nodes=netlist.stage_outputs(lead),
+                            span=(-60e-12, 400e-12), settle=3.4e-9, literal_tol=REFERENCE_TOL,
                             reference=REFERENCE if committed else None,
                             literal_corners=LITERAL_CORNERS if committed else None)
 
@@ -58,8 +60,27 @@ def iso_variant(data: dict) -> None:
     data["iso"] = out
 
 
+def lead_variant(data: dict) -> None:
+    """What the lead-in buys: the racing-edge transitions (tdc_bench.racing_deck, every
+    flip-flop deciding with both edges in the lines, as in a conversion) at typical for the
+    committed design and for the same lines without the lead-in."""
+    c = kit.TYPICAL[0]
+    out = {}
+    for lead in (0, netlist.LEAD):
+        d = design(lead=lead, block=f"{BLOCK}_lead{lead}")
+        lit = tdc_bench.literal_transitions_at(d, [c], d.literal_tol, *d.span, racing=True)[c.name]
+        out[str(lead)] = {"racing": tdc_bench.figures(lit["transitions_s"]), "runs": lit["runs"],
+                          "composite": tdc_flow.transfer(d, [c])[c.name]}
+    data["lead"] = {"committed": netlist.LEAD, "corner": c.name, "variants": out}
+
+
+def variants(data: dict) -> None:
+    iso_variant(data)
+    lead_variant(data)
+
+
 def main(argv=None):
-    tdc_flow.cli(design, argv, __doc__, iso_variant)
+    tdc_flow.cli(design, argv, __doc__, variants)
 
 
 if __name__ == "__main__":

@@ -51,10 +51,19 @@ CELL = "tdc_vernier"
 PITCH = 30                 # columns per stage: two dinv14
 C0 = 4                     # first column of position 0 (room for the vss strap)
 STAGES = netlist.STAGES + 1  # 15 stages and the load stage
+LEAD = netlist.LEAD          # lead-in stages (with dummy flip-flops) before flip-flop 0
+NPOS = LEAD + STAGES         # positions 1..NPOS hold a stage of each line, position 0 the input buffers
+NFF = LEAD + 16              # flip-flops at positions 0..NFF-1: LEAD dummies, then F0..F15
 FF_COL = 8                 # flip-flop's first column inside its position (centred)
 SB_COL, S_COL = 13, 16     # tap columns: XSka's and XSkb's drain tracks next to the centre
 LOADS = netlist.DLOAD
 STRAP = 3
+
+
+def node(line: str, p: int) -> str:
+    """Net of a line at position p: tap ('s', 'p') or the inverted node before it ('sn', 'pn')."""
+    k = p - LEAD
+    return netlist._inner(line[0], k, LEAD) if line.endswith("n") else netlist._tap(line, k, LEAD)
 
 
 def col0(p: int) -> int:
@@ -93,13 +102,13 @@ def build() -> tuple[Top, Plan]:
     flopbank.check(top, "srff", ffr)
     dec = dec_layout.build()
     dec_w, dec_h = top.size("therm2bin")
-    ncols = col0(STAGES + 1) + 2 + 1 + STRAP
+    ncols = col0(NPOS + 1) + 2 + 1 + STRAP
     xr = ncols * COL
     plan = Plan(width=xr)
 
     # ---- decoder under the flip-flops' outputs, and the channel above it
     dec_pins = {p.netname: np.sort(np.asarray(p.xy), axis=0) for p in dec.pins.values()}
-    q_x = [xs(col0(k) + ff_track(flopbank.Q_TRACK)) for k in range(16)]
+    q_x = [xs(col0(LEAD + k) + ff_track(flopbank.Q_TRACK)) for k in range(16)]
     t_mid = np.mean([dec_pins[f"t{k}"][:, 0].mean() for k in range(16)])
     xdec = int(np.clip(np.mean(q_x) - t_mid, (STRAP + 1) * COL, xr - (STRAP + 1) * COL - dec_w))
     xdec -= xdec % COL
@@ -127,27 +136,27 @@ def build() -> tuple[Top, Plan]:
         row.put("dinv14", col0(0) + 15)               # sn -> s0 / pn -> p0
         jumper(top, row, col0(0) + 12, col0(0) + 15)
         jumper(top, row, col0(0) + 28, col0(1))
-        for p in range(1, STAGES + 1):
+        for p in range(1, NPOS + 1):
             row.put("dinv14", col0(p))                # a: k-1 -> bk
             row.put("dinv14", col0(p) + 15)           # b: bk -> k
             jumper(top, row, col0(p) + 13, col0(p) + 15)
-            if p < STAGES:
+            if p < NPOS:
                 jumper(top, row, col0(p) + 28, col0(p + 1))
-    stop.put("gload_unit", col0(STAGES + 1))          # XGEp on p16
-    jumper(top, stop, col0(STAGES) + 28, col0(STAGES + 1))
-    for p in range(1, STAGES + 1):                    # XSL: the START line's gate loads
+    stop.put("gload_unit", col0(NPOS + 1))            # XGEp on p16
+    jumper(top, stop, col0(NPOS) + 28, col0(NPOS + 1))
+    for p in range(1, NPOS + 1):                      # XSL: the START line's gate loads
         for i in range(LOADS):
             loads.put("gload_unit", col0(p) + 2 * i)
             loads.put("gload_unit", col0(p) + 15 + 2 * i)
-    loads.put("gload_unit", col0(STAGES) + 29)        # XGEs on s16
-    for p in range(1, STAGES + 1):
-        last = col0(p) + 15 + 2 * LOADS + (0 if p == STAGES else -2)
+    loads.put("gload_unit", col0(NPOS) + 29)          # XGEs on s16
+    for p in range(1, NPOS + 1):
+        last = col0(p) + 15 + 2 * LOADS + (0 if p == NPOS else -2)
         for c0, c1 in ((col0(p), col0(p) + SB_COL), (col0(p) + 15, last)):
             top.wire("Metal2", (xs(c0), loads.y(GATE)), (xs(c1), loads.y(GATE)))
         for i in range(LOADS):
             for c in (col0(p) + 2 * i, col0(p) + 15 + 2 * i):
                 top.via(1, xs(c), loads.y(GATE), "v", "h")
-    top.via(1, xs(col0(STAGES) + 29), loads.y(GATE), "v", "h")
+    top.via(1, xs(col0(NPOS) + 29), loads.y(GATE), "v", "h")
     for row in (stop, start, loads):
         row.fill(0, ncols - 1)
     for row, net in ((start, "start"), (stop, "stop")):
@@ -158,39 +167,38 @@ def build() -> tuple[Top, Plan]:
 
     # ---- flip-flops and START taps: identical Metal3 from the loads' bus to the d/db row
     y_lo, y_hi = yf(ffr.ga), loads.y(GATE)
-    for k in range(STAGES + 1):
-        if k < 16:
-            top.place("srff", (col0(k) + FF_COL) * COL, yff, mirror_x=True, mirror_y=True)
-        names = ("sn", "s0") if k == 0 else (f"sb{k}", f"s{k}")
-        for net, c in zip(names, (SB_COL, S_COL)):
-            x = xs(col0(k) + c)
-            lo_ = y_lo if k < 16 else start.y(GATE)
+    for p in range(NPOS + 1):
+        if p < NFF:
+            top.place("srff", (col0(p) + FF_COL) * COL, yff, mirror_x=True, mirror_y=True)
+        for name, c in zip((node("sn", p), node("s", p)), (SB_COL, S_COL)):
+            x = xs(col0(p) + c)
+            lo_ = y_lo if p < NFF else start.y(GATE)
             top.wire("Metal3", (x, lo_), (x, y_hi))
             top.via(2, x, start.y(OUT2), "h", "v")
-            if k > 0:
+            if p > 0:
                 top.via(2, x, y_hi, "h", "v")
-            if k < 16:
+            if p < NFF:
                 top.via(2, x, y_lo, "h", "v")
-                top.label(net, "Metal3", x, (start.y(GATE) + start.y(OUT2)) // 2)
-                plan.tap_x[net] = x
-                plan.tap_span[net] = (lo_, y_hi)
+                top.label(name, "Metal3", x, (start.y(GATE) + start.y(OUT2)) // 2)
+                plan.tap_x[name] = x
+                plan.tap_span[name] = (lo_, y_hi)
     if ff_track(flopbank.D_TRACK) != S_COL or ff_track(flopbank.DB_TRACK) != SB_COL:
         raise AssertionError("flip-flop d/db tracks are not under the START taps")
 
     # ---- STOP taps to the clock bars: Metal4 up each flip-flop's centre line
     y_bar = yf(ffr.ga + 1)
-    for k in range(16):
-        c6, c7 = sorted(xs(col0(k) + ff_track(t)) for t in flopbank.CLK_TRACKS)
+    for p in range(NFF):
+        c6, c7 = sorted(xs(col0(p) + ff_track(t)) for t in flopbank.CLK_TRACKS)
         x_c = (c6 + c7) // 2
-        x_out = xs(col0(k) + 15)                      # STOP tap k: XPkb's first track
+        x_out = xs(col0(p) + 15)                      # STOP tap k: XPkb's first track
         top.stack(x_out, stop.y(OUT2), 2, 3, "h", "h")
         top.wire("Metal4", (x_out, stop.y(OUT2)), (x_c, stop.y(OUT2)))
         top.wire("Metal4", (x_c, stop.y(OUT2)), (x_c, y_bar))
         top.wire("Metal4", (c6, y_bar), (c7, y_bar))
         for c in (c6, c7):
             top.via(3, c, y_bar, "v", "h")
-        top.label(f"p{k}", "Metal4", x_c, (stop.y1 + y_bar) // 2)
-        plan.clock_len[f"p{k}"] = (y_bar - stop.y(OUT2)) + (x_out - x_c) + (c7 - c6)
+        top.label(node("p", p), "Metal4", x_c, (stop.y1 + y_bar) // 2)
+        plan.clock_len[node("p", p)] = (y_bar - stop.y(OUT2)) + (x_out - x_c) + (c7 - c6)
 
     # ---- flip-flop outputs to the decoder
     y_q = yf(ffr.q - 1)
@@ -215,7 +223,7 @@ def _power(top: Top, xr: int, dec, xdec: int, ydec: int, stop: CellRow, start: C
             pw.rail(p.netname, y, xdec + COL if p.netname == "vss" else xdec + dec_w - COL)
     # flip-flop rails: bridged across the gaps between flip-flops, out to the straps
     first_x = (col0(0) + FF_COL) * COL
-    last_x = (col0(15) + FF_COL) * COL + top.size("srff")[0]
+    last_x = (col0(NFF - 1) + FF_COL) * COL + top.size("srff")[0]
     for r in ffr.vss:
         top.rect("Metal1", first_x, yf(r) - 150, last_x, yf(r) + 150)
         pw.rail("vss", yf(r), first_x + COL)
@@ -227,7 +235,7 @@ def _power(top: Top, xr: int, dec, xdec: int, ydec: int, stop: CellRow, start: C
         pw.rail("vdd", row.rail_y("vdd"))
     # stripes over the START rows, stitched on the cells' Metal2 rails (tracks 7 and 22 of a
     # stage are rail vias of an inverter below and of a gate load above)
-    both = [xs(col0(p) + c) for p in range(1, STAGES + 1) for c in (7, 22)]
+    both = [xs(col0(p) + c) for p in range(1, NPOS + 1) for c in (7, 22)]
     first = [xs(col0(0) + c) for c in (7, 22)]          # position 0: no loads above
     y_ff = yf(min(ffr.vss))
     pw.stripe("vss", [y_ff, start.rail_y("vss")], first + both, lo_level=2, stitched=[start.rail_y("vss")])
@@ -235,15 +243,15 @@ def _power(top: Top, xr: int, dec, xdec: int, ydec: int, stop: CellRow, start: C
     for x in first:
         top.stack(x, start.rail_y("vdd"), 2, 3, "h", "v")
     pw.stripe("vss", [loads.rail_y("vss")], both, lo_level=2)
-    for k in range(16):
+    for p in range(NFF):
         for t in flopbank.VSS_TRACKS:
-            top.via(3, xs(col0(k) + ff_track(t)), y_ff, "v", "h")
+            top.via(3, xs(col0(p) + ff_track(t)), y_ff, "v", "h")
     # Metal5 stripes over the rails the risers and outputs cross on Metal4: the flip-flops'
     # other three rails and the STOP row's (its vdd rail and the flip-flops' bottom one share a
     # stripe), stitched between those verticals
     def ff_stitch(r, tracks, level):
-        return [(xs(col0(k) + ff_track(t)), yf(r), level) for k in range(16) for t in tracks]
-    stop_cols = [col0(p) + c for p in range(STAGES + 1) for c in (7, 22)]
+        return [(xs(col0(p) + ff_track(t)), yf(r), level) for p in range(NFF) for t in tracks]
+    stop_cols = [col0(p) + c for p in range(NPOS + 1) for c in (7, 22)]
     bottom_vdd = yf(max(ffr.vdd))
     for r in ffr.vss:
         if r != min(ffr.vss):

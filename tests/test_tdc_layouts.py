@@ -86,9 +86,10 @@ def test_delay_line_taps_are_alike(blocks):
 
 def test_vernier_taps_and_clocks_are_alike(blocks):
     res, plan = blocks["tdc_vernier"]
-    spans = {v for k, v in plan.tap_span.items() if k not in ("s0", "sn")}
-    assert len(spans) == 1
-    assert len(set(plan.clock_len.values())) == 1 and len(plan.clock_len) == 16
+    first = (vn_layout.node("sn", 0), vn_layout.node("s", 0))   # the input buffer's nodes
+    spans = {v for k, v in plan.tap_span.items() if k not in first}
+    assert len(spans) == 1 and len(plan.tap_span) == 2 * vn_layout.NFF
+    assert len(set(plan.clock_len.values())) == 1 and len(plan.clock_len) == vn_layout.NFF
     for group in ([f"s{k}" for k in range(1, 15)], [f"sb{k}" for k in range(1, 15)],
                   [f"p{k}" for k in range(1, 15)]):
         caps = [res.pex.cap_on(n) for n in group]

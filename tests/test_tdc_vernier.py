@@ -1,6 +1,8 @@
 """Vernier TDC, short form: every figure of the specification at typical and extremes plus 20
 Monte Carlo seeds, held against spec/tdc.yaml; the composite form against the committed
 literal reference; LSB drift over the corners."""
+import re
+
 import numpy as np
 import pytest
 
@@ -78,8 +80,8 @@ def test_iso_variant_takes_every_flop_off_the_lines():
     """Netlist only: in the iso variant no flip-flop pin touches a line node; in the committed
     design flop k reads START tap k, the stage's inner node and STOP tap k directly."""
     from tdc_vernier import netlist
-    def flops(text):
-        return [l.split()[1:4] for l in text.splitlines() if l.startswith("XF")]
+    def flops(text):   # the measuring flip-flops XF0..XF15 (not the lead-in dummies XFL*)
+        return [l.split()[1:4] for l in text.splitlines() if re.match(r"XF\d", l)]
     line_nodes = {n for k in range(17) for n in (f"s{k}", f"sb{k}", f"p{k}", f"pb{k}")} | {"sn", "pn"}
     plain, iso = flops(netlist.netlist()), flops(netlist.netlist(iso=True))
     assert len(plain) == len(iso) == 16

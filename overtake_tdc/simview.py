@@ -1,0 +1,101 @@
+"""The nominal simulation view of a netlist: identical instances in parallel merged into one.
+
+The cells are drawn as separate unit devices in parallel (a `dinv14` is 14 unit inverters, a
+Vernier load is 7 unit gate loads) because the kit's length and width mismatch is drawn per
+device, not scaled with area: only separate devices average it. Without mismatch the units
+are identical, and N identical devices on the same nodes are exactly one device of
+multiplicity m=N (the kit's MOS subcircuits pass `m` to the model's `mult`). ngspice then
+solves a few hundred devices instead of thousands: the Vernier's nominal runs are several
+times faster, with the same tap times (tests/test_simview.py).
+
+Used for every deck without mismatch; Monte Carlo decks and extracted netlists keep every
+device. The merged files are derived, written under build/, never edited.
+"""
+from __future__ import annotations
+
+import hashlib
+from pathlib import Path
+
+from . import runner
+
+
+def _logical_lines(text: str) -> list[str]:
+    """SPICE lines with '+' continuations joined."""
+    out: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def _split_instance(line: str):
+    """(name, nodes, subckt, params) of an X line; params keep their order, m is separate."""
+    toks = line.split()
+    plain = [t for t in toks[1:] if "=" not in t]
+    params = [t for t in toks[1:] if "=" in t]
+    if len(toks) < 2 or not plain or any("=" in t for t in toks[1:len(plain) + 1]):
+        raise ValueError(f"cannot read instance line: {line!r}")
+    m = 1.0
+    rest = []
+    for p in params:
+        k, v = p.split("=", 1)
+        if k.lower() == "m":
+            m = float(v)
+        else:
+            rest.append(p)
+    return toks[0], tuple(plain[:-1]), plain[-1], tuple(rest), m
+
+
+def merge_parallel(text: str) -> str:
+    """Merge X instances that differ only in their name (same nodes, subcircuit and
+    parameters, inside the same subcircuit) into the first of them with m = their count."""
+    lines = _logical_lines(text)
+    groups: dict = {}
+    order: list = []
+    scope = ""
+    for i, line in enumerate(lines):
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            scope = line.split()[1]
+        elif low.startswith(".ends"):
+            scope = ""
+        elif line[:1] in ("x", "X"):
+            name, nodes, sub, params, m = _split_instance(line)
+            key = (scope, nodes, sub.lower(), params)
+            if key not in groups:
+                groups[key] = [i, name, 0.0]
+                order.append(key)
+            groups[key][2] += m
+    first = {g[0]: (key, g) for key, g in groups.items()}
+    merged_away = set()
+    for i, line in enumerate(lines):
+        if line[:1] in ("x", "X") and i not in first:
+            merged_away.add(i)
+    out = []
+    for i, line in enumerate(lines):
+        if i in merged_away:
+            continue
+        if i in first:
+            (scope, nodes, sub, params), (_, name, m) = first[i]
+            _, _, sub_orig, _, _ = _split_instance(line)
+            mult = "" if m == 1 else f" m={m:g}"
+            line = " ".join((name,) + nodes + (sub_orig,) + params) + mult
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def merged_file(path: Path | str, text: str | None = None) -> Path:
+    """The merged view of a netlist file (or of `text` standing for it), written under
+    build/netlists/merged/ with a name keyed by its content."""
+    path = Path(path)
+    body = merge_parallel(path.read_text() if text is None else text)
+    tag = hashlib.sha256(body.encode()).hexdigest()[:10]
+    out = runner.BUILD / "netlists" / "merged" / f"{path.stem}_{tag}.sp"
+    if not out.is_file():
+        out.parent.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_suffix(f".tmp{id(body)}")
+        tmp.write_text(body)
+        tmp.replace(out)
+    return out
