@@ -48,9 +48,10 @@ def _split_instance(line: str):
     return toks[0], tuple(plain[:-1]), plain[-1], tuple(rest), m
 
 
-def merge_parallel(text: str) -> str:
+def merge_parallel(text: str, only=None) -> str:
     """Merge X instances that differ only in their name (same nodes, subcircuit and
-    parameters, inside the same subcircuit) into the first of them with m = their count."""
+    parameters, inside the same subcircuit) into the first of them with m = their count;
+    `only(subckt)`: merge just the instances of the subcircuits it accepts."""
     lines = _logical_lines(text)
     groups: dict = {}
     order: list = []
@@ -63,7 +64,7 @@ def merge_parallel(text: str) -> str:
             scope = ""
         elif line[:1] in ("x", "X"):
             name, nodes, sub, params, m = _split_instance(line)
-            key = (scope, nodes, sub.lower(), params)
+            key = (scope, nodes, sub.lower(), params) if only is None or only(sub) else ("", i)
             if key not in groups:
                 groups[key] = [i, name, 0.0]
                 order.append(key)
@@ -78,10 +79,9 @@ def merge_parallel(text: str) -> str:
         if i in merged_away:
             continue
         if i in first:
-            (scope, nodes, sub, params), (_, name, m) = first[i]
-            _, _, sub_orig, _, _ = _split_instance(line)
-            mult = "" if m == 1 else f" m={m:g}"
-            line = " ".join((name,) + nodes + (sub_orig,) + params) + mult
+            m = first[i][1][2]
+            name, nodes, sub, params, _ = _split_instance(line)
+            line = " ".join((name,) + nodes + (sub,) + params) + ("" if m == 1 else f" m={m:g}")
         out.append(line)
     return "\n".join(out) + "\n"
 
@@ -99,3 +99,44 @@ def merged_file(path: Path | str, text: str | None = None) -> Path:
         tmp.write_text(body)
         tmp.replace(out)
     return out
+
+
+# ------------------------------------------------------------------ Monte Carlo: offset-only parts
+NOM = "_nom"
+
+
+def nominal_cells(paths) -> str:
+    """Copies of the cell netlists with every subcircuit renamed NAME_nom and every kit device
+    given mm_ok=0 (the kit's per-instance switch for its mismatch), merged: for the parts of a
+    block whose mismatch can only move its offset (the Vernier's lead-in)."""
+    texts = [Path(p).read_text() for p in paths]
+    names = {l.split()[1] for t in texts for l in t.splitlines() if l.lower().startswith(".subckt")}
+    out = []
+    for t in texts:
+        for line in _logical_lines(t):
+            low = line.lower()
+            if low.startswith((".subckt", ".ends")) and len(line.split()) > 1 and line.split()[1] in names:
+                toks = line.split()
+                toks[1] += NOM
+                line = " ".join(toks)
+            elif line[:1] in ("x", "X"):
+                name, nodes, sub, params, m = _split_instance(line)
+                if sub in names:
+                    sub += NOM
+                elif sub.startswith("sg13_"):
+                    params += ("mm_ok=0",)
+                line = " ".join((name,) + nodes + (sub,) + params) + ("" if m == 1 else f" m={m:g}")
+            out.append(line)
+    return merge_parallel("\n".join(out))
+
+
+def retarget(text: str, prefixes: tuple[str, ...]) -> str:
+    """Instances whose names start with one of `prefixes` call the NAME_nom cells instead
+    (merged where parallel); every other line is left as it is."""
+    out = []
+    for line in _logical_lines(text):
+        if line[:1] in ("x", "X") and line.split()[0].startswith(prefixes):
+            name, nodes, sub, params, m = _split_instance(line)
+            line = " ".join((name,) + nodes + (sub + NOM,) + params) + ("" if m == 1 else f" m={m:g}")
+        out.append(line)
+    return merge_parallel("\n".join(out), only=lambda sub: sub.endswith(NOM))

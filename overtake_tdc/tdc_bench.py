@@ -59,6 +59,9 @@ class Design:
     literal_tol: float = 0.2e-12         # bisection bracket of the literal long form
     reference: Path | None = None        # committed literal transitions at typical
     literal_corners: str | None = None   # long form's literal check; None: the scope's own set
+    # instance-name prefixes of parts whose mismatch can only move the offset (a delay before
+    # every tap of a line alike): Monte Carlo decks draw none for them (simview.retarget)
+    offset_only: tuple[str, ...] = ()
 
 
 def _edges_pwl(rises: list[float], vdd: float, highs: list[float] | None = None, r: float = 20e-12) -> str:
@@ -92,7 +95,11 @@ def _body(d: Design, c: kit.Corner, start_rises, stop_rises, extra: str = "", hi
         inc += deck.include(view(d.netlist))
     else:
         text = _without_decoder(Path(d.netlist))
-        inc += "\n" + (simview.merge_parallel(text) if merged else text)
+        if merged:
+            text = simview.merge_parallel(text)
+        elif d.offset_only:
+            text = simview.nominal_cells(cells) + simview.retarget(text, d.offset_only)
+        inc += "\n" + text
     return inc + f"""
 Vdd vdd 0 {{vdd}}
 Vdut vddut 0 {{vdd}}

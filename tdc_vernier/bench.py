@@ -39,7 +39,8 @@ def design(dload=None, iso: bool = False, block: str = BLOCK, lead: int | None =
                             flop_clocks=netlist.flop_clocks(iso, lead), noisy_nodes=netlist.stage_outputs(lead),
                             span=(-60e-12, 400e-12), settle=3.4e-9, literal_tol=REFERENCE_TOL,
                             reference=REFERENCE if committed else None,
-                            literal_corners=LITERAL_CORNERS if committed else None)
+                            literal_corners=LITERAL_CORNERS if committed else None,
+                            offset_only=netlist.LEAD_INSTANCES if lead else ())
 
 
 def iso_variant(data: dict) -> None:

@@ -39,6 +39,8 @@ STAGES = 15
 CELL = "dinv14"
 DLOAD = 7      # gate-load units per START-line inverter: LSB about 11 ps at tt (README)
 LEAD = 8       # lead-in stages with dummy flip-flops before the offset flop (docstring)
+# the lead-in's instances: their mismatch delays every tap of a line alike (offset only)
+LEAD_INSTANCES = ("XSE", "XSLE", "XPE", "XFL")
 ISO_UNITS = 2  # `dinv_unit`s in parallel per isolation buffer of the `iso` variant
 
 

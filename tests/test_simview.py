@@ -38,14 +38,49 @@ def test_unreadable_instance_is_an_error():
         simview.merge_parallel("X1 w=1u a b sub\n")
 
 
-@pytest.mark.parametrize("block", ["tdc_delayline"])
-def test_merged_view_keeps_the_tap_times(block, build_dir):
-    """One taps run each way at typical (the delay line: its units are what the Vernier's are)."""
+TIGHT = ".options reltol=1e-5 trtol=1 chgtol=1e-16"
+
+
+def _chain(view) -> runner.Job:
+    """Five loaded dinv14 stages (the Vernier's START line) in one view of the cell file."""
+    from overtake_tdc import deck
+    from overtake_tdc.tdc import CELLS
+    path = CELLS / "inverter" / "inverter.sp"
+    lines = [f"X{i} n{i} n{i + 1} vdd 0 dinv14" for i in range(5)]
+    lines += [f"XL{i}_{j} n{i + 1} vdd 0 gload_unit" for i in range(5) for j in range(7)]
+    body = (deck.include(view(path)) + "Vdd vdd 0 {vdd}\nVin n0 0 pulse(0 {vdd} 100p 20p 20p 2n 4n)\n"
+            + "\n".join(lines))
+    text = simview.merge_parallel(body) if view is simview.merged_file else body
+    cmds = "tran 5p 1.2n 0 20p\n" + "\n".join(
+        f"meas tran t{i} when v(n{i})=0.6 cross=1" for i in range(1, 6))
+    tag = "merged" if view is simview.merged_file else "units"
+    return runner.Job("simview", f"chain_{tag}", "tt_1p20_27",
+                      deck.build(kit.TYPICAL[0], text, cmds, title=f"chain {tag}", options=TIGHT),
+                      tuple(f"t{i}" for i in range(1, 6)))
+
+
+def test_merged_view_is_the_same_circuit(build_dir):
+    """At tight tolerances the two views agree to a few femtoseconds: same physics."""
+    units, merged = runner.run([_chain(lambda p: p), _chain(simview.merged_file)], progress=False)
+    assert "m=14" in simview.merged_file(units.job.deck.split('"')[1]).read_text()
+    assert "gload_unit m=7" in merged.job.deck
+    for i in range(1, 6):
+        assert abs(units[f"t{i}"] - merged[f"t{i}"]) < 0.01e-12, i
+
+
+def test_merged_view_keeps_the_tap_times(build_dir):
+    """A whole delay-line TDC at the benches' own tolerances, one taps run each way at typical:
+    the unit view drifts by its step control's charge tolerance (0.04 ps per stage, a uniform
+    0.15 % of the delay that moves no DNL or INL; the merged view is the closer of the two to
+    a tight run, tests above), and the merged view is at least twice as fast."""
     from tdc_delayline import bench
     d, c = bench.design(), kit.TYPICAL[0]
     sep, mer = runner.run([tb.taps_job(d, c, bench="view_units", merged=False),
                            tb.taps_job(d, c, bench="view_merged", merged=True)], progress=False)
     (x0, c0), (x1, c1) = tb.tap_times(sep), tb.tap_times(mer)
-    assert np.abs(x1 - x0).max() < 0.05e-12 and np.abs(c1 - c0).max() < 0.05e-12
+    dx = (x1 - x0) * 1e12
+    assert np.abs(dx).max() < 1.0 and np.abs(c1 - c0).max() < 0.3e-12
+    steps = np.diff(dx)
+    assert np.abs(steps - steps.mean()).max() < 0.05        # a uniform drift, no tap of its own
     assert mer.cpu_s < 0.7 * sep.cpu_s
     assert "netlists/merged/inverter_" in mer.job.deck and "merged" not in sep.job.deck

@@ -1,6 +1,6 @@
 """Vernier TDC, short form: every figure of the specification at typical and extremes plus 20
 Monte Carlo seeds, held against spec/tdc.yaml; the composite form against the committed
-literal reference; LSB drift over the corners."""
+literal reference (the lead-in leaves the racing edges no bow); LSB drift over the corners."""
 import re
 
 import numpy as np
@@ -10,9 +10,6 @@ from overtake_tdc import check, spec, tdc_flow
 from tdc_vernier import bench
 
 BLOCK = "tdc_vernier"
-# open failure, docs/tdc_vernier.md: the edge-interaction bow (0.15 LSB) plus mismatch puts
-# some samples' INL over 0.25 LSB; every other figure must pass
-KNOWN_FAILS = {("inl", "MC tt_1p20_27")}
 
 
 @pytest.fixture(scope="module")
@@ -23,8 +20,7 @@ def data():
 def test_specification_verdicts(data):
     lines = check.evaluate(spec.load(), "ci", [BLOCK])
     assert lines and not [l for l in lines if l.status == "MISSING"]
-    failing = [(l.row, l.corner, l.value) for l in lines
-               if l.status != "PASS" and (l.row, l.corner) not in KNOWN_FAILS]
+    failing = [(l.row, l.corner, l.value) for l in lines if l.status != "PASS"]
     assert not failing, failing
 
 
@@ -44,30 +40,22 @@ def test_mismatch_is_seen_and_accumulates(data):
     assert np.diff(t, axis=1).std(axis=0, ddof=1).mean() > 0.05
 
 
-@pytest.mark.xfail(strict=True, reason="racing edges: a flip-flop firing while the START edge is inside the "
-                   "next stage slows it; the composite form (edges apart) misses a bow of about 0.2 LSB "
-                   "(tdc_flow docstring); it passes only once the flip-flops are isolated from the lines")
 def test_composite_agrees_with_literal_reference(data):
     ref = data.get("reference")
     assert ref is not None, f"missing {bench.REFERENCE}: run python -m tdc_vernier.bench --reference"
     assert ref["max_rel_diff_lsb"] < 0.02
 
 
-def test_figures_carry_the_literal_interaction(data):
-    """What the check holds at typical is the literal curve's shape, not the composite's; the
-    other corners and every Monte Carlo sample carry the same bow."""
-    ref = data.get("reference")
-    assert ref is not None, f"missing {bench.REFERENCE}: run python -m tdc_vernier.bench --reference"
-    assert ref["max_rel_diff_lsb"] > 0.1          # the interaction is there, and large
+def test_lead_in_leaves_no_bow(data):
+    """The literal curve (racing edges through the decoder) is straight: the interaction of the
+    racing edges is an offset (0.15 LSB of INL without the lead-in, docs/tdc_vernier.md). The
+    figures the check holds at typical are the literal curve's own."""
+    ref = data["reference"]
+    assert ref["literal"]["inl_max_lsb"] < 0.05 and ref["literal"]["dnl_max_lsb"] < 0.05
     typ = data["transfer"]["tt_1p20_27"]
     assert typ["interaction"] == "literal"
     for key in ("lsb_ps", "dnl_max_lsb", "inl_max_lsb"):
         assert typ[key] == pytest.approx(ref["literal"][key], rel=1e-6), key
-    assert typ["inl_max_lsb"] > typ["composite"]["inl_max_lsb"] + 0.1
-    for name, f in data["transfer"].items():
-        if name != "tt_1p20_27":
-            assert f["interaction"] == "typical"
-            assert f["inl_max_lsb"] > f["composite"]["inl_max_lsb"] + 0.05, name
     assert all(s["interaction"] == "literal" for s in data["mc"]["tt_1p20_27"])
 
 
@@ -92,3 +80,24 @@ def test_iso_variant_takes_every_flop_off_the_lines():
         for pin in (f"fd{k}", f"fdb{k}", f"fck{k}"):
             drivers = [l for l in text.splitlines() if l.startswith("XB") and l.split()[2] == pin]
             assert len(drivers) == netlist.ISO_UNITS, pin
+
+
+def test_monte_carlo_draws_mismatch_for_every_measuring_device():
+    """Deck text only: in a Monte Carlo deck the lead-in (whose mismatch delays every tap of a
+    line alike: offset) calls the no-mismatch cells, every measuring stage, load and flip-flop
+    keeps its own unit devices with mismatch; a nominal deck merges the units."""
+    from overtake_tdc import kit
+    from overtake_tdc import tdc_bench as tb
+    from tdc_vernier import netlist
+    d, c = bench.design(), kit.TYPICAL[0]
+    mc = tb.taps_deck(d, c, mismatch=True, seed=1).splitlines()
+    inst = {l.split()[0]: l.split() for l in mc if l.startswith("X")}
+    lead = [n for n in inst if n.startswith(netlist.LEAD_INSTANCES)]
+    assert len(lead) == netlist.LEAD * 2 * 2 + netlist.LEAD * 2 + netlist.LEAD   # stages, loads, flops
+    assert all(inst[n][-1].endswith("_nom") or inst[n][-2].endswith("_nom") for n in lead)
+    measuring = [n for n in inst if n.startswith(("XS", "XP", "XF")) and n not in lead and not n.startswith(("XSI", "XPI"))]
+    assert len(measuring) >= 16 * 4 + 16 * 2 * netlist.DLOAD + 16
+    assert not [n for n in measuring if "_nom" in " ".join(inst[n]) or any(t.startswith("m=") for t in inst[n])]
+    assert "mos_tt_mismatch" in "\n".join(mc)
+    nom = tb.taps_deck(d, c)
+    assert "mm_ok" not in nom and "gload_unit m=7" in nom

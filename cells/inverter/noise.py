@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from overtake_tdc import deck, jitter, kit, runner
+from overtake_tdc import deck, jitter, kit, runner, simview
 
 HERE = Path(__file__).resolve().parent
 NETLIST = HERE / "inverter.sp"
@@ -29,8 +29,10 @@ BAND = (1e9, 10e9)
 NT = 1e-12           # trnoise step: 1/(4 NT) = 250 GHz, far above the band of an edge
 
 
-def _static_body(cell: str, vm: float | str) -> str:
-    return (deck.include(NETLIST) + "Vdd vdd 0 {vdd}\n"
+def _static_body(cell: str, vm: float | str, merged: bool = False) -> str:
+    """`merged`: the nominal simulation view (overtake_tdc/simview.py) for the transients; the
+    .noise decks keep every unit device, whose noise sources add."""
+    return (deck.include(simview.merged_file(NETLIST) if merged else NETLIST) + "Vdd vdd 0 {vdd}\n"
             f"Vin in 0 dc {vm} ac 1\n"
             f"X1 in out vdd 0 {cell}\n"
             f"X2 out load vdd 0 {cell}\n")
@@ -70,7 +72,7 @@ def trnoise_psd(c: kit.Corner, cell: str, vm: float, s_i: float, tstop: float = 
                 nt: float = NT) -> tuple[np.ndarray, np.ndarray]:
     # both stages carry their noise, as in .noise: the load stage, also biased at its trip
     # point, couples its own output noise back through its gate-drain capacitance
-    body = (_static_body(cell, f"{vm:.5f}").replace(" ac 1", "")
+    body = (_static_body(cell, f"{vm:.5f}", merged=True).replace(" ac 1", "")
             + jitter.trnoise_line("n1", "out", s_i, nt) + "\n"
             + jitter.trnoise_line("n2", "load", s_i, nt) + "\n")
     cmds = (f"tran {nt:.3e} {tstop:.3e} 0 {nt:.3e}\n"
@@ -119,7 +121,7 @@ def line_jitter(c: kit.Corner, cell: str = "dinv6", stages: int = 15, edges: int
             f"set wr_singlescale\nwrdata taps.txt v(n0) v(n2) v(n{2 * (stages // 2)})")
     res = {}
     for tag, body_lines in (("noise", noisy), ("quiet", lines)):
-        body = deck.include(NETLIST) + LINE_BODY.format(cell=cell, half=period / 2 - 20e-12,
+        body = deck.include(simview.merged_file(NETLIST)) + LINE_BODY.format(cell=cell, half=period / 2 - 20e-12,
                                                         period=period, stages="\n".join(body_lines))
         r = runner.run([runner.Job(BLOCK, f"line_{tag}", c.name,
                                    deck.build(c, body, cmds, title=f"{cell} line jitter {tag}"), (),

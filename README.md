@@ -8,7 +8,8 @@ laid out, DRC/LVS clean and re-simulated after extraction:
   (the first measures the offset) and a bubble-tolerant thermometer-to-binary decoder built
   from kit standard cells;
 * **tdc_vernier** -- a Vernier line pair of the same inverter cell, LSB = td1 - td2, the same
-  flip-flop as early-late detector and the same decoder.
+  flip-flop as early-late detector and the same decoder; eight lead-in stages with dummy
+  flip-flops turn the racing edges' interaction into an offset.
 
 Both are held to one 4-bit specification (`spec/tdc.yaml`, decided and frozen at the first
 milestone, [docs/milestone1.md](docs/milestone1.md)) from 1.08 V to 1.32 V, -40 C to 120 C,
@@ -73,6 +74,7 @@ curves at typical that CI holds the short form against; committed), `make report
 | `spec/tdc.yaml`, `spec/tdc.frozen.json` | the specification (brief's figure beside each limit, reasons) and its frozen limits |
 | `overtake_tdc/kit.py` | kit paths, model corner sections, the PVT grid (45 corners) and its subsets |
 | `overtake_tdc/deck.py`, `runner.py` | decks for a corner; the parallel ngspice runner |
+| `overtake_tdc/simview.py` | the nominal simulation view (identical parallel unit devices merged into one with m=N; Monte Carlo keeps every unit) |
 | `overtake_tdc/measure.py`, `staircase.py` | TDC figures from a transfer curve; parallel bisection of transitions |
 | `overtake_tdc/spec.py`, `check.py`, `results.py` | the table's guards; `make check`; stored figures |
 | `overtake_tdc/tdc.py`, `tdc_bench.py`, `tdc_flow.py` | what both TDCs share: interface, flip-flop bank, decoder; benches; the characterisation flow |

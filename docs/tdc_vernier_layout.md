@@ -13,17 +13,18 @@ extraction, picture under `build/layout/tdc_vernier/`), post-layout bench
 `tests/test_tdc_layouts.py`; the same block helpers as the delay line
 (`docs/tdc_delayline_layout.md`).
 
-**Size** 265.20 x 51.25 um = 13592 um2. One position is one stage, two `dinv14` = 30 columns
-= 15.3 um; 16 stages (15 and the load stage) and the input buffers set the width.
+**Size** 387.60 x 51.25 um = 19865 um2. One position is one stage, two `dinv14` = 30 columns
+= 15.3 um; 24 stages (8 lead-in, 15 measuring and the load stage) and the input buffers set
+the width.
 
 **Floorplan**, bottom to top:
 
 | row | content |
 |---|---|
 | START loads (upside down) | per stage 7 gate loads over XSka (on sb_k) and 7 over XSkb (on s_k) |
-| START line | XSI1, XSI2 (sn, s0), then XSka (s_k-1 -> sb_k), XSkb (sb_k -> s_k) |
-| flip-flops (rotated 180 degrees) | F0 ... F15, each centred under its stage |
-| STOP line | XPI1, XPI2 (pn, p0), then XPka, XPkb (-> p_k), load gate on p16 |
+| START line | XSI1, XSI2 (sn, ls0), the lead-in XSE1 ... XSE8 (-> ls1 ... ls7, s0), then XSka (s_k-1 -> sb_k), XSkb (sb_k -> s_k) |
+| flip-flops (rotated 180 degrees) | the lead-in's dummies FL0 ... FL7, then F0 ... F15, each centred under its stage |
+| STOP line | XPI1, XPI2 (pn, lp0), the lead-in XPE1 ... XPE8, then XPka, XPkb (-> p_k), load gate on p16 |
 | channel | 5 Metal3 tracks: flip-flop outputs to the decoder inputs |
 | decoder | `therm2bin`, placed under the flip-flop outputs' centre |
 
@@ -37,10 +38,15 @@ extraction, picture under `build/layout/tdc_vernier/`), post-layout bench
   the centre. Each tap is one Metal3 vertical from the load bus down over its inverter's
   output to the flip-flop's input row: both taps of a stage are the same wire (mirror images
   in the flip-flop), and the loads hang on the tap wire, not on a branch of their own.
-  Extracted: s1 ... s15 14.07-14.08 fF, sb1 ... sb15 14.11-14.12 fF (with the load bus).
+  Extracted: s1 ... s14 14.08 fF, sb1 ... sb14 14.12 fF (with the load bus), the lead-in's
+  ls1 ... ls7 14.08 fF: a lead-in stage is loaded like a measuring one.
 * **Clocks.** STOP tap k (XPkb's output) goes up a Metal4 riser on the flip-flop's centre
-  line to a bar across its two clock tracks, the same for every stage: p0 ... p15 extracted
-  17.09-17.20 fF.
+  line to a bar across its two clock tracks, the same for every stage: p0 ... p14 extracted
+  17.15-17.20 fF, the lead-in's lp0 ... lp7 16.90-16.99 fF.
+* **Lead-in.** Eight positions to the left of flip-flop 0, drawn exactly as a measuring
+  position (stage pair, loads, flip-flop, tap wires, clock riser); the dummy flip-flops'
+  outputs end on their own Q tracks. The decoder stays under the 16 measuring flip-flops, so
+  the area under the lead-in holds only the channel's supply: about 120 x 20 um unused.
 * **Supply.** As in the delay line: Metal4 straps at both ends, every rail taken to them (the
   flip-flop rails bridged across the gaps between flip-flops); Metal4 stripes over the START
   line's and the loads' rails, stitched on the cells' Metal2 rails in every stage and on the
@@ -52,9 +58,9 @@ extraction, picture under `build/layout/tdc_vernier/`), post-layout bench
 
 | check | result | time |
 |---|---|---|
-| DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 28-94 s (load) |
-| LVS (deep, no simplify) against the CDL from `tdc_vernier.sp` + cell netlists | match: 334/334 nets, 2734/2734 devices (W and L each), 56/56 kit cells, 9 pins | 5-7 s |
-| Magic extraction (coupling capacitances, no wire R) | 3088 devices, 3723 capacitances, 1546 fF | 5-7 s |
+| DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 157 s (3 tools sharing 3 cores) |
+| LVS (deep, no simplify) against the CDL from `tdc_vernier.sp` + cell netlists | match: 454/454 nets, 4046/4046 devices (W and L each), 56/56 kit cells, 9 pins | 52 s |
+| Magic extraction (coupling capacitances, no wire R) | 4400 devices, 4651 capacitances, 2084 fF | 53 s |
 
 The nets the composite bench probes (s0, sn, s1 ... s15, sb1 ... sb15, p0 ... p15) carry
 labels and keep their names in the extracted netlist.
