@@ -62,6 +62,10 @@ class Design:
     # instance-name prefixes of parts whose mismatch can only move the offset (a delay before
     # every tap of a line alike): Monte Carlo decks draw none for them (simview.retarget)
     offset_only: tuple[str, ...] = ()
+    # Monte Carlo and noise runs: STOP this many LSB behind the last transition (None: after
+    # the whole START line). Only where the racing edges are known not to interact that far
+    # apart (tests hold the taps against the edges-apart run)
+    race_guard_lsb: float | None = None
 
 
 def _edges_pwl(rises: list[float], vdd: float, highs: list[float] | None = None, r: float = 20e-12) -> str:

@@ -109,11 +109,18 @@ def corrected(figs: dict, shape_lsb, source: str) -> dict:
 def windows(d: tb.Design, corners) -> dict[str, tuple[float, float]]:
     """Per corner, START-to-STOP and STOP-to-end times for runs that repeat the nominal taps
     run (noise, mismatch): its own last crossings plus 0.3 ns, against the worst-corner
-    `settle` (twice what typical needs; mismatch moves a crossing by picoseconds)."""
+    `settle` (twice what typical needs; mismatch moves a crossing by picoseconds). With a
+    `race_guard_lsb`, STOP follows START that many LSB behind the last transition instead of
+    after the whole START line: the edges overlap in time, never closer than the guard."""
     win = {}
     for c, r in zip(corners, runner.run([tb.taps_job(d, c) for c in corners], progress=False)):
         x, ck = tb.tap_times(r)
-        win[c.name] = (float(x.max()) + 0.3e-9, float(ck.max()) + 0.3e-9)
+        if d.race_guard_lsb:
+            t = x - ck
+            gap = float(t.max() + d.race_guard_lsb * (t[-1] - t[1]) / (len(t) - 2))
+            win[c.name] = (gap, max(float(ck.max()), float(x.max()) - gap) + 0.3e-9)
+        else:
+            win[c.name] = (float(x.max()) + 0.3e-9, float(ck.max()) + 0.3e-9)
     return win
 
 

@@ -19,6 +19,10 @@ REFERENCE_TOL = 0.15e-12   # midpoint within 0.007 LSB
 # typical only (the committed reference) and relies on the same check of the delay line, whose
 # flip-flops and benches are the same, at the extremes.
 LITERAL_CORNERS = "typical"
+# Monte Carlo and jitter runs: STOP 10 LSB behind the last transition. A flip-flop's kick
+# slows the START edge only while the STOP edge is within 7 LSB of it (netlist docstring);
+# at typical the taps move by 0.01 LSB in shape against the edges-apart run, at 30 % less CPU
+RACE_GUARD_LSB = 10
 ISO_DLOAD = 5   # the iso variant's START loads: its buffers load the lines, 5 units keep the LSB near 12 ps
 
 
@@ -40,7 +44,8 @@ def design(dload=None, iso: bool = False, block: str = BLOCK, lead: int | None =
                             span=(-60e-12, 400e-12), settle=3.4e-9, literal_tol=REFERENCE_TOL,
                             reference=REFERENCE if committed else None,
                             literal_corners=LITERAL_CORNERS if committed else None,
-                            offset_only=netlist.LEAD_INSTANCES if lead else ())
+                            offset_only=netlist.LEAD_INSTANCES if lead else (),
+                            race_guard_lsb=RACE_GUARD_LSB)
 
 
 def iso_variant(data: dict) -> None:

@@ -101,3 +101,21 @@ def test_monte_carlo_draws_mismatch_for_every_measuring_device():
     assert "mos_tt_mismatch" in "\n".join(mc)
     nom = tb.taps_deck(d, c)
     assert "mm_ok" not in nom and "gload_unit m=7" in nom
+
+
+def test_monte_carlo_window_keeps_the_edges_apart_enough(data):
+    """Monte Carlo and jitter runs launch STOP RACE_GUARD_LSB behind the last transition, so
+    the two edges overlap in time: the nominal taps in that window have the shape of the
+    edges-apart run (the guard is outside the kick's reach)."""
+    from overtake_tdc import kit, runner
+    from overtake_tdc import tdc_bench as tb
+    d, c = bench.design(), kit.TYPICAL[0]
+    win = tdc_flow.windows(d, [c])[c.name]
+    assert win[0] < 0.5 * d.settle                      # the window is overlapped indeed
+    far, near = runner.run([tb.taps_job(d, c), tb.taps_job(d, c, bench="taps_window", window=win)],
+                           progress=False)
+    t0 = np.subtract(*tb.tap_times(far))
+    t1 = np.subtract(*tb.tap_times(near))
+    lsb = (t0[-1] - t0[1]) / 14
+    shape = (t1 - t0) - (t1 - t0).mean()
+    assert np.abs(shape).max() < 0.02 * lsb, shape / lsb

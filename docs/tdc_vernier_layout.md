@@ -9,7 +9,7 @@ is) drawn on IHP SG13G2 from the library cells, each placed by reference.
 
 Generator `tdc_vernier/layout.py` (`python -m tdc_vernier.layout`: draw, DRC, LVS,
 extraction, picture under `build/layout/tdc_vernier/`), post-layout bench
-`tdc_vernier/postlayout.py` (about 4 minutes with `TDC_JOBS=4`, not in CI), tests
+`tdc_vernier/postlayout.py` (about 16 minutes with `TDC_JOBS=2`, not in CI), tests
 `tests/test_tdc_layouts.py`; the same block helpers as the delay line
 (`docs/tdc_delayline_layout.md`).
 
@@ -62,7 +62,7 @@ the width.
 | LVS (deep, no simplify) against the CDL from `tdc_vernier.sp` + cell netlists | match: 454/454 nets, 4046/4046 devices (W and L each), 56/56 kit cells, 9 pins | 52 s |
 | Magic extraction (coupling capacitances, no wire R) | 4400 devices, 4651 capacitances, 2084 fF | 53 s |
 
-The nets the composite bench probes (s0, sn, s1 ... s15, sb1 ... sb15, p0 ... p15) carry
+The nets the composite bench probes (s0, sb0, s1 ... s15, sb1 ... sb15, p0 ... p15; the lead-in's ls*, lsb*, lp* too) carry
 labels and keep their names in the extracted netlist.
 
 **Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_vernier.postlayout`; composite "taps" bench,
@@ -70,20 +70,25 @@ phi = the flip-flop's schematic threshold, -25.4 ps at typical):
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) |
 |---|---|---|---|---|
-| tt_1p20_27 | 11.48 / 11.71 | 0.004 / 0.002 | 0.003 / 0.002 | -44.3 / -45.9 |
-| ss_1p08_120 | 17.53 / 17.96 | 0.005 / 0.001 | 0.004 / 0.001 | -69.9 / -72.5 |
-| ff_1p32_m40 | 7.94 / 8.10 | 0.001 / 0.002 | 0.002 / 0.002 | -29.6 / -30.7 |
+| tt_1p20_27 | 11.43 / 11.72 | 0.001 / 0.001 | 0.001 / 0.001 | 47.2 / 48.4 |
+| ss_1p08_120 | 17.45 / 17.96 | 0.002 / 0.001 | 0.002 / 0.002 | 69.6 / 72.0 |
+| ff_1p32_m40 | 7.87 / 8.10 | 0.001 / 0.002 | 0.001 / 0.002 | 33.3 / 34.4 |
 
-All codes present and monotonic. Both lines slow down alike (tt: START stage 66.6 -> 71.9 ps,
-STOP stage 55.1 -> 60.1 ps), so the LSB, their difference, grows by only 2.0 % and stays under
-the 20 ps limit at ss_1p08_120 (18.0 ps). DNL and INL stay below 0.01 LSB. The offset uses the
-schematic flip-flop's threshold; the extracted flip-flop's (-33.0 ps at tt, cells/srff)
-would move it by another -7.6 ps, LSB, DNL and INL unchanged.
+(schematic side on the merged simulation view, `overtake_tdc/simview.py`; the extracted
+netlist as extracted, 949 s with `TDC_JOBS=2`.) All codes present and monotonic. Both lines
+slow down alike (tt: START stage 66.5 -> 71.9 ps, STOP stage 55.0 -> 60.1 ps), so the LSB,
+their difference, grows by only 2.5 % and stays under the 20 ps limit at ss_1p08_120
+(17.96 ps). DNL and INL stay below 0.01 LSB. The offset uses the schematic flip-flop's
+threshold; the extracted flip-flop's (-33.0 ps at tt, cells/srff) would move it by another
+-7.6 ps, LSB, DNL and INL unchanged. The offset is positive since the lead-in: eight stages of
+td1 - td2 before flip-flop 0.
 
-The bench's window (`settle` 2.6 ns in `tdc_vernier/bench.py`) holds the extracted STOP
-line: its tap 15 rises 1.53 ns after the STOP pin at ss_1p08_120 (1.41 ns before layout).
+The bench's window (`settle` 3.4 ns in `tdc_vernier/bench.py`) holds the extracted lines:
+START tap 15 crosses 2.67 ns after the START pin and STOP tap 15 rises 2.29 ns after the
+STOP pin at ss_1p08_120 (2.47 and 2.10 ns before layout).
 
-**Weak points.** Capacitance only (no wire R): supply drop along the 265 um rails is not
+**Weak points.** Capacitance only (no wire R): supply drop along the 388 um rails is not
 simulated; the decoder row takes its supply only at the block's ends. The flip-flop row has
-16-column gaps between flip-flops (a stage is twice as wide as a flip-flop): about 2300 um2
-of the area holds only rail bridges.
+16-column gaps between flip-flops (a stage is twice as wide as a flip-flop): about 3500 um2
+of the area holds only rail bridges, and the corner under the lead-in (about 2400 um2) only
+the channel's supply.
