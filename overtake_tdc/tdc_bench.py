@@ -11,9 +11,9 @@ Transfer curve, two ways:
   (the start of the loop filter's window) and again just before the next STOP edge. The two
   reads must agree and be clean, else it is an error, not a code. Transitions are found by
   parallel bisection (overtake_tdc/staircase.py) or a literal step sweep.
-* composite (short form): one transient gives, for every flip-flop k, the time X_k at which its
-  two inputs cross after the START pin edge and the time C_k at which its clock rises after the
-  STOP pin edge. Flop k reads 1 iff its inputs cross at least phi before its clock, phi being
+* composite (short form): one transient (its second period, tdc_flow.NOMINAL_PERIODS) gives,
+  for every flip-flop k, the time X_k at which its two inputs cross after the START pin edge
+  and the time C_k at which its clock rises after the STOP pin edge. Flop k reads 1 iff its inputs cross at least phi before its clock, phi being
   the flip-flop's measured decision threshold (cells/srff/bench.py), so the code reaches k at
   input time T_k = X_k - C_k + phi. Checked against the literal bisection at typical.
 
@@ -279,7 +279,7 @@ def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int 
         for k, ((a, b), ck) in enumerate(zip(d.flop_inputs, d.flop_clocks)):
             m += [f"meas tran x{k}_{p} when v(xdut.{a})=v(xdut.{b}) rise=1 from={starts[p]:.6e}",
                   f"meas tran c{k}_{p} when v(xdut.{ck})={h} rise=1 from={stops[p]:.6e}"]
-    end = stops[-1] + (tail if periods == 1 else 1.5e-9)
+    end = stops[-1] + tail
     step = f"tran {nt:.3e} {end:.6e} 0 {nt:.3e}" if noise_s_i else f"tran 5p {end:.6e} 0 {TMAX}"
     return deck.build(c, _body(d, c, starts, stops, extra, highs, decoder, merged=not mismatch and merged),
                       step + "\n" + "\n".join(m), title=f"{d.block} tap crossings",

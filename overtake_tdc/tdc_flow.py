@@ -73,13 +73,23 @@ def _noise_psd(corners):
     return {c.name: {cell: noise.noise_psd(c, cell)["s_i"] for cell in ("dinv6", "dinv14")} for c in corners}
 
 
+# The nominal taps run measures the second of two periods: the first leaves the lines and
+# flip-flops in a used state, as in a conversion. Measured on the Vernier at typical: taken
+# from the power-up state, the STOP stage is 0.074 ps slower and the LSB 0.8 % smaller than in
+# the literal two-period runs; the second period gives the literal LSB (11.513 ps) exactly.
+NOMINAL_PERIODS = 2
+
+
+def nominal_taps(d: tb.Design, corners) -> list[tuple[np.ndarray, np.ndarray]]:
+    res = runner.run([tb.taps_job(d, c, periods=NOMINAL_PERIODS) for c in corners], progress=False)
+    return [tb.tap_times(r, NOMINAL_PERIODS - 1) for r in res]
+
+
 def transfer(d: tb.Design, corners) -> dict:
     """Composite transfer figures per corner (one transient each)."""
     phi = _flop_offsets(corners)
-    res = runner.run([tb.taps_job(d, c) for c in corners])
     out = {}
-    for c, r in zip(corners, res):
-        x, ck = tb.tap_times(r)
+    for c, (x, ck) in zip(corners, nominal_taps(d, corners)):
         t = tb.composite_transitions(x, ck, phi[c.name])
         figs = tb.figures(t, ofs_transition_s=(x - ck + phi[c.name])[0])
         figs["phi_ps"] = phi[c.name] * 1e12
@@ -113,8 +123,7 @@ def windows(d: tb.Design, corners) -> dict[str, tuple[float, float]]:
     `race_guard_lsb`, STOP follows START that many LSB behind the last transition instead of
     after the whole START line: the edges overlap in time, never closer than the guard."""
     win = {}
-    for c, r in zip(corners, runner.run([tb.taps_job(d, c) for c in corners], progress=False)):
-        x, ck = tb.tap_times(r)
+    for c, (x, ck) in zip(corners, nominal_taps(d, corners)):
         if d.race_guard_lsb:
             t = x - ck
             gap = float(t.max() + d.race_guard_lsb * (t[-1] - t[1]) / (len(t) - 2))

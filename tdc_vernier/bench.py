@@ -74,7 +74,8 @@ def lead_variant(data: dict) -> None:
     out = {}
     for lead in (0, netlist.LEAD):
         d = design(lead=lead, block=f"{BLOCK}_lead{lead}")
-        lit = tdc_bench.literal_transitions_at(d, [c], d.literal_tol, *d.span, racing=True)[c.name]
+        # without the lead-in the codes start 8 LSB (about 90 ps) earlier
+        lit = tdc_bench.literal_transitions_at(d, [c], d.literal_tol, -160e-12, d.span[1], racing=True)[c.name]
         out[str(lead)] = {"racing": tdc_bench.figures(lit["transitions_s"]), "runs": lit["runs"],
                           "composite": tdc_flow.transfer(d, [c])[c.name]}
     data["lead"] = {"committed": netlist.LEAD, "corner": c.name, "variants": out}

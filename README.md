@@ -19,20 +19,23 @@ five process corners and mismatch. The comparison of the two is
 
 ## Status (first release)
 
-Neither TDC meets every row yet ([docs/comparison.md](docs/comparison.md)). The delay line
-meets linearity with margin but its LSB (one inverter delay, about 27.5 ps at typical) cannot
-reach 20 ps on SG13G2. The Vernier reaches the LSB at every corner but fails INL under
-mismatch (80 % of 20 seeds at typical): its two edges race down the lines and each
-flip-flop that fires while the START edge is inside the next stage slows it, a 0.15 LSB bow
-that only the literal transfer curve shows. Its datasheet carries a variant with buffered
-flip-flop inputs as the start of the fix.
+The Vernier meets every row of the specification in the CI scope (typical, the four
+extremes, 20 Monte Carlo seeds at typical); the delay line meets every row but the LSB
+([docs/comparison.md](docs/comparison.md)). The delay line's LSB is one loaded inverter
+delay, 27.5 ps at typical, which no sizing brings under 20 ps on SG13G2. The Vernier's LSB is
+11.5 ps at typical and 17.6 ps at ss_1p08_120; its two edges race down the lines, and each
+flip-flop that fires while the START edge is inside the next stage slows it. Without a
+lead-in that bent the first codes (0.15 LSB of INL at typical); eight lead-in stages with
+dummy flip-flops give every code the same interaction, an offset (literal INL 0.009 LSB).
+What is weakest: the Vernier's INL under mismatch (worst of 20 seeds 0.20 LSB against 0.25;
+the 200-seed long form has not been run since the lead-in), and its power (about 2 mW).
 
 How the figures are made: one transient per corner gives every tap and clock time (the
 composite form); the literal two-period conversion, bisected, is the truth it is held
-against. The delay line's composite curve agrees with its literal one to 0.015 LSB; the
-Vernier's does not (racing edges), so every figure carries the literal curve's shape
-(`overtake_tdc/tdc_flow.py`), and the 0.02 LSB agreement test is a strict expected failure
-for the Vernier until the interaction is designed out.
+against at typical (committed references). Both TDCs' composite curves agree with their
+literal ones to under 0.02 LSB after the offset. Nominal runs use the merged simulation view
+(`overtake_tdc/simview.py`: identical parallel unit devices as one device with m=N, exact at
+tight tolerance and 2-4x faster); Monte Carlo runs keep every unit device.
 
 ## Two commands (fresh machine of this kind: Debian, ngspice 45, KLayout 0.30, Magic, kit at `/opt/pdk`)
 
@@ -48,9 +51,11 @@ is sky130A). ngspice runs one single-threaded process per job, `nproc` at a time
 
 `make all` is long: on 8 cores the long forms take hours (all 45 corners, 200 Monte Carlo
 seeds per corner studied, literal bisection of the transfer curves). Measured CPU time per
-run: delay line about 35 s (taps), 90 s (conversion), 80 s (jitter); Vernier about 130 s,
-280 s and 220 s, and 350 s per literal point. The delay line's long form is about 2.5 hours
-on 6 cores; the Vernier's is about 40 CPU-hours (5 hours or more on 8 cores). It writes:
+run (8 runs side by side): delay line about 12 s (taps), 72 s (conversion), 24 s (jitter,
+8 ps noise step), 23 s (Monte Carlo seed); Vernier about 56 s, 200 s, 63 s and 135 s, and
+180 s per literal point. The delay line's long form is about 2.5 hours on 6 cores; the
+Vernier's is estimated at 30 CPU-hours (about 4 hours on 8 cores) from these times, and has
+not been run since its lead-in was added. It writes:
 
 | where | what |
 |---|---|
