@@ -270,7 +270,7 @@ def compare_reference(d: tb.Design, path, composite: dict) -> dict:
     ref = json.loads(path.read_text())
     if ref["fingerprint"] != fingerprint(d):
         raise RuntimeError(f"{path} was made from another netlist: regenerate it with "
-                           f"`python -m {d.block}.bench --reference` (long form, about 20 min on 8 cores)")
+                           f"`python -m {d.block}.bench --reference` (long form: about 130 literal runs, an hour on 8 cores for the Vernier)")
     lit = np.array(ref["transitions_ps"])
     diff = np.array(composite["transitions_ps"]) - lit
     shape = interaction_shape(lit, composite["transitions_ps"])

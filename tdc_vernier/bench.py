@@ -14,8 +14,8 @@ from . import netlist
 REFERENCE = Path(__file__).resolve().parent / "reference_tt.json"
 BLOCK = "tdc_vernier"
 REFERENCE_TOL = 0.15e-12   # midpoint within 0.007 LSB
-# A literal point of this block costs about 350 s CPU at typical (2700 devices, two periods),
-# a bisected curve about 110 points: the long form checks the composite form literally at
+# A literal point of this block costs about 180 s CPU at typical (4046 devices, merged view, two periods),
+# a bisected curve about 130 points: the long form checks the composite form literally at
 # typical only (the committed reference) and relies on the same check of the delay line, whose
 # flip-flops and benches are the same, at the extremes.
 LITERAL_CORNERS = "typical"
