@@ -48,6 +48,10 @@ def _split_instance(line: str):
     return toks[0], tuple(plain[:-1]), plain[-1], tuple(rest), m
 
 
+def _instance_line(name, nodes, sub, params, m) -> str:
+    return " ".join((name,) + tuple(nodes) + (sub,) + tuple(params)) + ("" if m == 1 else f" m={m:g}")
+
+
 def merge_parallel(text: str, only=None) -> str:
     """Merge X instances that differ only in their name (same nodes, subcircuit and
     parameters, inside the same subcircuit) into the first of them with m = their count;
@@ -81,7 +85,7 @@ def merge_parallel(text: str, only=None) -> str:
         if i in first:
             m = first[i][1][2]
             name, nodes, sub, params, _ = _split_instance(line)
-            line = " ".join((name,) + nodes + (sub,) + params) + ("" if m == 1 else f" m={m:g}")
+            line = _instance_line(name, nodes, sub, params, m)
         out.append(line)
     return "\n".join(out) + "\n"
 
@@ -125,7 +129,7 @@ def nominal_cells(paths) -> str:
                     sub += NOM
                 elif sub.startswith("sg13_"):
                     params += ("mm_ok=0",)
-                line = " ".join((name,) + nodes + (sub,) + params) + ("" if m == 1 else f" m={m:g}")
+                line = _instance_line(name, nodes, sub, params, m)
             out.append(line)
     return merge_parallel("\n".join(out))
 
@@ -137,6 +141,6 @@ def retarget(text: str, prefixes: tuple[str, ...]) -> str:
     for line in _logical_lines(text):
         if line[:1] in ("x", "X") and line.split()[0].startswith(prefixes):
             name, nodes, sub, params, m = _split_instance(line)
-            line = " ".join((name,) + nodes + (sub + NOM,) + params) + ("" if m == 1 else f" m={m:g}")
+            line = _instance_line(name, nodes, sub + NOM, params, m)
         out.append(line)
     return merge_parallel("\n".join(out), only=lambda sub: sub.endswith(NOM))

@@ -17,7 +17,8 @@ lead-in the first seven codes are wider than the rest: a 0.15 LSB INL bow at typ
 (docs/tdc_vernier.md). `LEAD` stages before tap 0, each with the same flip-flop on its taps
 (outputs unused), give every transition the whole interaction, gaps 1..k+LEAD LSB: the same
 total delay for every code, an offset and not a bow. Measured at typical with racing edges
-(flop outputs read, bisected): max abs INL 0.154 LSB with no lead-in, 0.010 LSB with 8.
+(tdc_bench.racing_deck, bisected; `python -m tdc_vernier.bench --variants`): max abs INL
+0.156 LSB with no lead-in, 0.007 LSB with 8.
 Their mismatch moves every transition alike (offset only); they cost power and area.
 
 Variant `iso` (not the committed design): every flip-flop input driven through its own
