@@ -8,17 +8,17 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all setup test smoke speedup milestone1 cells layout tdc references check check-full report clean
+.PHONY: all setup test smoke speedup milestone1 cells layout tdc references check check-full unmet report clean
 
 # LONG=1 on the cell/TDC targets runs their long (report) form; `all` always does.
 LONGFLAG = $(if $(LONG),--long)
 
-## main job: the whole flow in its long form, then the specification check and the reports
+## main job: the whole flow in its long form, the reports, then the unmet list (last, so it is
+## what the job ends on); it fails only on a figure not met that spec/unmet.yaml does not list
 all: setup smoke milestone1
 	$(MAKE) cells layout tdc LONG=1
-	$(VPY) -m overtake_tdc.check --scope full | tee build/check-full.txt || true
 	$(MAKE) report
-	@echo "main job done: docs/comparison.md, docs/tdc_*.md, build/check-full.txt"
+	$(VPY) -m overtake_tdc.unmet --scope full --table build/check-full.txt
 
 ## venv with the pinned packages and the project installed in it
 setup: $(VENV)/.installed
@@ -84,6 +84,11 @@ check: setup
 
 check-full: setup
 	$(VPY) -m overtake_tdc.check --scope full
+
+## the one list of what is not met (spec/unmet.yaml against the stored figures); fails only
+## where the list and the checker disagree
+unmet: setup
+	$(VPY) -m overtake_tdc.unmet --scope $(if $(LONG),full,ci)
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 """Hold every measured figure against spec/tdc.yaml (``make check`` / ``tdc-check``).
 
 Prints one table: row, block, corner, measured, limit, the brief's figure, margin, status.
-Exits 1 on any FAIL or missing figure, 2 if the table itself is refused.
+Status is PASS, FAIL, MISSING (no finite figure) or REFUSED (a Monte Carlo set with fewer
+samples than the scope asks). Exits 1 on anything but PASS, 2 if the table itself is refused.
 """
 from __future__ import annotations
 
@@ -22,7 +23,7 @@ class Line:
     limit: str
     brief: str
     margin: float | None
-    status: str  # PASS / FAIL / MISSING
+    status: str  # PASS / FAIL / MISSING / REFUSED
     note: str = ""
 
 
@@ -57,6 +58,7 @@ def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
     if scope not in spec.scopes:
         raise spec_mod.SpecError(f"{spec.path}: unknown scope {scope!r}; use one of {list(spec.scopes)}")
     lines: list[Line] = []
+    need = spec.mc_samples(scope)
     for block in blocks or spec.blocks:
         for row in spec.rows:
             for c in spec.corners_for(row, scope):
@@ -74,9 +76,16 @@ def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
                 if not samples or any(not isinstance(v, (int, float)) for v in vals):
                     lines.append(_judge(row, block, label, None, "no Monte Carlo figures"))
                     continue
+                if not all(math.isfinite(v) for v in vals):
+                    lines.append(_judge(row, block, label, None, "a Monte Carlo sample is not finite"))
+                    continue
                 good = sum(row.limit.holds(v) for v in vals)
                 note = f"n={len(vals)}, yield {100 * good / len(vals):.0f}%, worst sample"
-                lines.append(_judge(row, block, label, _worst(row, vals), note))
+                line = _judge(row, block, label, _worst(row, vals), note)
+                if len(vals) < need:   # too few samples prove nothing about yield
+                    line.status = "REFUSED"
+                    line.note = f"n={len(vals)} samples, scope {scope} asks >= {need}"
+                lines.append(line)
     return lines
 
 
@@ -90,7 +99,8 @@ def render(lines: list[Line]) -> str:
     n_fail = sum(l.status != "PASS" for l in lines)
     out.append(f"\n{len(lines)} figures: {len(lines) - n_fail} PASS, "
                f"{sum(l.status == 'FAIL' for l in lines)} FAIL, "
-               f"{sum(l.status == 'MISSING' for l in lines)} MISSING")
+               f"{sum(l.status == 'MISSING' for l in lines)} MISSING, "
+               f"{sum(l.status == 'REFUSED' for l in lines)} REFUSED")
     return "\n".join(out)
 
 

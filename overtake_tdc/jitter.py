@@ -1,17 +1,27 @@
-"""The trnoise jitter method shared by both TDCs.
+"""The transient-noise jitter method shared by both TDCs.
 
-Transient noise in ngspice comes from `trnoise` sources only. Each delay stage gets a white
-noise current source at its output whose one-sided PSD equals the thermal drain-noise current
-of that stage, taken from `.noise` of the static stage at its trip point (its short-circuit
-output noise current in the white band). A trnoise source draws a new value every NT and
-interpolates linearly: its one-sided PSD is 2 NA^2 NT at low frequency, falling as
-sinc^2(f NT) (about -0.9 dB at f = 1/(4 NT)), so NT is chosen so that 1/(4 NT) is above the
-band a switching edge cares about. The simulator's step is forced down to NT: cost ~ 1/NT.
+Each delay stage gets a white noise current source at its output whose one-sided PSD equals
+the thermal drain-noise current of that stage, taken from `.noise` of the static stage at its
+trip point (its short-circuit output noise current in the white band). A source takes a new
+value every NT and interpolates linearly (ngspice's `trnoise` waveform): its one-sided PSD is
+2 NA^2 NT at low frequency, falling as sinc^2(f NT) (about -0.9 dB at f = 1/(4 NT)), so NT is
+chosen so that 1/(4 NT) is above the band a switching edge cares about. The benches hold the
+time step at NT or below: cost ~ 1/NT.
+
+Why not `trnoise` itself: in ngspice 45 its samples come from a generator that neither
+`setseed`, `.options seed` nor `set rndseed` (in .spiceinit or spinit) reaches, so every run
+draws a new sequence (measured: the same deck twice, different waveforms). The samples are
+drawn here instead, by numpy's generator from a fixed seed, written to a file named by its
+content hash (build/noise/), and played by one XSPICE `filesource` per deck (a PWL source
+would do the same, but ngspice scans a PWL's points on every evaluation: 4.6 min against
+0.5 s for 160k points). Same seed, same deck, same bits.
 
 Flicker noise is left out on purpose: over one 10 ns conversion it is a slow drift of the
 delays, which the loop sees as a slowly moving offset, not as TDC jitter.
 """
 from __future__ import annotations
+
+import os
 
 import numpy as np
 
@@ -21,9 +31,42 @@ def trnoise_na(s_i: float, nt: float) -> float:
     return float(np.sqrt(s_i / (2.0 * nt)))
 
 
-def trnoise_line(name: str, node: str, s_i: float, nt: float, ref: str = "0") -> str:
-    """A noise current source into `node` (from `ref`); zero mean, white up to ~1/(4 nt)."""
-    return f"I{name} {ref} {node} dc 0 trnoise({trnoise_na(s_i, nt):.6e} {nt:.4e} 0 0)"
+def noise_sources(name: str, nodes: list[tuple[str, float]], nt: float, tstop: float, seed: int,
+                  scale: float = 1.0) -> str:
+    """Netlist lines for white Gaussian noise currents between each (node, PSD s_i) and ground:
+    zero mean, a new sample every nt (linear in between), first sample 0, drawn from numpy's
+    generator seeded with `seed` (one column per node). `scale` multiplies every amplitude
+    (0 turns the noise off with the deck otherwise unchanged)."""
+    if not nodes:
+        raise ValueError(f"noise source {name}: no nodes")
+    if seed is None:
+        raise ValueError(f"noise source {name}: a fixed seed is needed (else runs are unrepeatable)")
+    n = int(np.ceil(tstop / nt)) + 2
+    amps = np.array([trnoise_na(s_i, nt) for _, s_i in nodes]) * scale
+    x = np.random.default_rng(int(seed)).standard_normal((n, len(nodes))) * amps
+    x[0, :] = 0.0
+    rows = np.column_stack([np.arange(n) * nt, x])
+    text = "\n".join(" ".join(f"{v:.8e}" for v in r) for r in rows) + "\n"
+    path = _content_file(text)
+    ports = " ".join(f"%i({node})" for node, _ in nodes)
+    k = len(nodes)
+    return (f"* white noise currents: seed {int(seed)}, step {nt:.4e} s, {k} nodes, x{scale:g}\n"
+            f"A{name} [{ports}] {name}_src\n"
+            f".model {name}_src filesource (file=\"{path}\" amploffset=[{' '.join(['0'] * k)}] "
+            f"amplscale=[{' '.join(['1'] * k)}] timeoffset=0 timescale=1 timerelative=false amplstep=false)")
+
+
+def _content_file(text: str):
+    import hashlib
+    from . import runner
+    h = hashlib.sha256(text.encode()).hexdigest()[:20]
+    path = runner.BUILD / "noise" / f"{h}.txt"
+    if not path.is_file():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(text)
+        tmp.replace(path)
+    return path.resolve()
 
 
 def welch_psd(x: np.ndarray, dt: float, segments: int = 8) -> tuple[np.ndarray, np.ndarray]:

@@ -24,8 +24,3 @@ def table(header: list[str], rows: list[list]) -> str:
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(cell(x) for x in r) + " |" for r in rows]
     return "\n".join(lines)
-
-
-def verdict(value: float, limit: float, below: bool = True) -> str:
-    ok = value < limit if below else value > limit
-    return "PASS" if ok else "FAIL"

@@ -14,10 +14,8 @@ import math
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -62,7 +60,6 @@ class Job:
     point: str = ""
     files: tuple[str, ...] = ()   # files the deck writes (wrdata) that must exist afterwards
     optional: tuple[str, ...] = ()  # measures that may legitimately fail (absent from values)
-    timeout_s: float = 3600.0
 
     @property
     def run_dir(self) -> Path:
@@ -172,21 +169,17 @@ def _check(job: Job, rc: int, log: str) -> dict[str, float]:
 
 
 def _execute(job: Job) -> tuple[int, float]:
-    """Run ngspice on the job's deck; return (exit code, CPU seconds of the child)."""
+    """Run ngspice on the job's deck; return (exit code, CPU seconds of the child). No time
+    limit: whether a run counts never depends on how fast the machine is."""
     with open(job.log_path, "w") as log:
         proc = subprocess.Popen(
             ["ngspice", "-b", job.deck_path.name], cwd=job.run_dir, stdout=log,
             stderr=subprocess.STDOUT, env=kit.tool_env(), start_new_session=True)
-        timer = threading.Timer(job.timeout_s, lambda: os.killpg(proc.pid, signal.SIGKILL))
-        timer.start()
-        try:
-            _, status, usage = os.wait4(proc.pid, 0)
-        finally:
-            timer.cancel()
+        _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     if proc.returncode < 0:
         with open(job.log_path, "a") as log:
-            log.write(f"\nerror: killed by signal {-proc.returncode} (timeout {job.timeout_s} s?)\n")
+            log.write(f"\nerror: killed by signal {-proc.returncode}\n")
     return proc.returncode, usage.ru_utime + usage.ru_stime
 
 

@@ -1,13 +1,17 @@
 """The specification table (spec/tdc.yaml): loading and guarding it.
 
 The brief's rows are written here once more, as the reference the table is held to: a table
-that drops a brief row, misquotes the brief's figure, or moves a limit without a reason is
-refused before anything is checked against it.
+that drops a brief row, misquotes the brief's figure, or holds a figure to a limit looser than
+the brief's (whatever reason it gives) is refused before anything is checked against it.
+Below the rows, `gates` holds the limits of the cells and methods (flip-flop, inverter noise
+fit, decoder delay, hand models, literal agreement): every check reads its limit from here.
 """
 from __future__ import annotations
 
+import math
 import operator
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import yaml
@@ -49,8 +53,14 @@ class Limit:
         return f"{SYMBOL[self.compare]} {v} {self.unit}"
 
     def holds(self, x: float) -> bool:
+        """A figure passes only if it is a finite number on the passing side: NaN and +-inf
+        never pass, whatever the comparison (+inf is not 'greater than' a limit, it is broken)."""
+        if isinstance(x, bool):
+            x = int(x)
+        if not isinstance(x, (int, float)) or not math.isfinite(x):
+            return False
         if self.compare == "report":
-            return x == x and abs(x) != float("inf")
+            return True
         return COMPARES[self.compare](x, self.value)
 
     def margin(self, x: float) -> float | None:
@@ -62,6 +72,54 @@ class Limit:
         if self.compare == "eq":
             return -abs(x - self.value)
         return None
+
+
+def at_least_as_strict(limit: Limit, brief: Limit) -> bool:
+    """True if every figure that passes `limit` also passes `brief` (same unit): the project's
+    limit may equal the brief's or be stricter, never looser."""
+    if limit.unit != brief.unit:
+        return False
+    if brief.compare == "report":
+        return True            # any limit asks more than 'reported' (a finite figure)
+    if limit.compare == "report":
+        return False
+    a, b = limit.value, brief.value
+    if limit.compare == "eq":
+        return COMPARES[brief.compare](a, b)
+    if brief.compare in ("lt", "le"):
+        if limit.compare == "lt":
+            return a <= b
+        if limit.compare == "le":
+            return a < b if brief.compare == "lt" else a <= b
+        return False
+    if brief.compare in ("gt", "ge"):
+        if limit.compare == "gt":
+            return a >= b
+        if limit.compare == "ge":
+            return a > b if brief.compare == "gt" else a >= b
+        return False
+    return False                # brief 'eq': only the same 'eq' (handled above) holds it
+
+
+@dataclass(frozen=True)
+class Gate:
+    """A limit below the specification (a cell's or a method's), read by that cell's checks."""
+    name: str
+    limit: Limit
+    use_abs: bool
+    reason: str
+
+    def holds(self, x: float) -> bool:
+        if isinstance(x, (int, float)) and self.use_abs:
+            x = abs(x)
+        return self.limit.holds(x)
+
+    @property
+    def value(self) -> float:
+        return self.limit.value
+
+    def text(self) -> str:
+        return ("|x| " if self.use_abs else "") + self.limit.text()
 
 
 @dataclass(frozen=True)
@@ -87,6 +145,17 @@ class Spec:
     blocks: tuple[str, ...]
     rows: tuple[Row, ...]
     scopes: dict
+    gates: dict = None   # name -> Gate
+
+    def gate(self, name: str) -> Gate:
+        try:
+            return self.gates[name]
+        except KeyError:
+            raise SpecError(f"{self.path}: no gate {name!r} in its 'gates' table; "
+                            f"gates are {sorted(self.gates)}") from None
+
+    def mc_samples(self, scope: str) -> int:
+        return int(self.scopes[scope]["mc_samples"])
 
     def corners_for(self, row: Row, scope: str) -> tuple[kit.Corner, ...]:
         if scope == "ci" and row.ci_corners:
@@ -146,8 +215,11 @@ def load(path: Path | str = SPEC_PATH) -> Spec:
                 raise SpecError(f"{where}: the brief's figure is {text!r} ({cmp_} {value} {unit}); "
                                 f"the table quotes {b!r}. Restore the brief's figure.")
             moved = (limit.compare, limit.value, limit.unit) != (cmp_, value, unit)
+            if moved and not at_least_as_strict(limit, Limit(cmp_, value, unit)):
+                raise SpecError(f"{where}: limit {limit.text()} is looser than the brief's {text!r}; "
+                                f"a limit may only equal the brief's or be stricter, no reason eases it")
             if moved and not (isinstance(row.reason, str) and len(row.reason.split()) >= 8):
-                raise SpecError(f"{where}: limit {limit.text()} differs from the brief's {text!r} "
+                raise SpecError(f"{where}: limit {limit.text()} is stricter than the brief's {text!r} "
                                 f"without a written engineering reason (field 'reason')")
         rows.append(row)
     ids = [r.id for r in rows]
@@ -161,4 +233,36 @@ def load(path: Path | str = SPEC_PATH) -> Spec:
     for name, m in scopes.items():
         for cls in CORNER_CLASSES + ("mc",):
             kit.corners(_need(m, cls, f"{path} scope {name}"))
-    return Spec(path, tuple(_need(raw, "blocks", str(path))), tuple(rows), scopes)
+        n = _need(m, "mc_samples", f"{path} scope {name}")
+        if not isinstance(n, int) or isinstance(n, bool) or n < 1:
+            raise SpecError(f"{path} scope {name}: mc_samples must be a positive whole number, not {n!r}")
+    return Spec(path, tuple(_need(raw, "blocks", str(path))), tuple(rows), scopes,
+                _gates(raw.get("gates"), path))
+
+
+def _gates(raw, path: Path) -> dict:
+    if not isinstance(raw, dict) or not raw:
+        raise SpecError(f"{path}: missing the 'gates' table (limits of the cells and methods)")
+    out = {}
+    for name, g in raw.items():
+        where = f"{path} gate {name}"
+        if not isinstance(g, dict):
+            raise SpecError(f"{where}: a gate must be a mapping")
+        lim = Limit(_need(g, "compare", where), _need(g, "value", where), _need(g, "unit", where))
+        if lim.compare not in COMPARES or not isinstance(lim.value, (int, float)):
+            raise SpecError(f"{where}: a gate needs compare in {sorted(COMPARES)} and a number")
+        reason = _need(g, "reason", where)
+        if not (isinstance(reason, str) and len(reason.split()) >= 8):
+            raise SpecError(f"{where}: a gate needs a written reason")
+        out[name] = Gate(name, lim, bool(g.get("abs", False)), reason)
+    return out
+
+
+@lru_cache(maxsize=1)
+def committed() -> Spec:
+    return load(SPEC_PATH)
+
+
+def gate(name: str) -> Gate:
+    """A gate of the committed table (cells and methods read their limits through this)."""
+    return committed().gate(name)

@@ -253,7 +253,8 @@ def literal_sweep(d: Design, c: kit.Corner, lo: float, hi: float, step: float,
 def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int = 1,
               noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
               period: float = PERIOD, noise_seed: int | None = None, decoder: bool = False,
-              window: tuple[float, float] | None = None, merged: bool = True) -> str:
+              window: tuple[float, float] | None = None, merged: bool = True,
+              noise_scale: float = 1.0) -> str:
     """START edges, then STOP edges late enough that the START edge has crossed every tap
     first; X_k and C_k measured in every period. A single period ends once the STOP edge has
     crossed its line, with both inputs still high: no falling edge is simulated for nothing.
@@ -269,9 +270,9 @@ def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int 
     h = c.vdd / 2
     extra = ""
     if noise_s_i is not None:
-        from .jitter import trnoise_line
-        extra = "\n".join(trnoise_line(f"n{i}", f"xdut.{n}", noise_s_i[cell], nt)
-                          for i, (n, cell) in enumerate(d.noisy_nodes))
+        from .jitter import noise_sources
+        extra = noise_sources("noise", [(f"xdut.{n}", noise_s_i[cell]) for n, cell in d.noisy_nodes],
+                              nt, stops[-1] + tail, noise_seed, noise_scale)
     m = []
     for p in range(periods):
         m += [f"meas tran tsta{p} when v(start)={h} rise={p + 1}",
@@ -283,7 +284,7 @@ def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int 
     step = f"tran {nt:.3e} {end:.6e} 0 {nt:.3e}" if noise_s_i else f"tran 5p {end:.6e} 0 {TMAX}"
     return deck.build(c, _body(d, c, starts, stops, extra, highs, decoder, merged=not mismatch and merged),
                       step + "\n" + "\n".join(m), title=f"{d.block} tap crossings",
-                      mismatch=mismatch, seed=seed if mismatch else noise_seed, stdcells=decoder)
+                      mismatch=mismatch, seed=seed if mismatch else None, stdcells=decoder)
 
 
 def taps_job(d: Design, c: kit.Corner, bench: str = "taps", seed=None, periods: int = 1,

@@ -1,8 +1,9 @@
 # The specification of both TDCs: one table, read by every check (overtake_tdc/spec.py).
 #
-# Each row keeps the brief's figure; `limit` is the project's limit. The limit may differ
-# from the brief's figure only with a written engineering `reason` (first milestone, once).
-# Rows the project added (`brief: null`) carry the reason they were added. `decision` says
+# Each row keeps the brief's figure; `limit` is the project's limit. A limit may only be equal
+# to the brief's figure or stricter (a stricter one carries its written `reason`); a looser
+# limit is refused whatever its reason. Rows the project added (`brief: null`) carry the reason
+# they were added. `decision` says
 # what the first milestone (docs/milestone1.md) did with the row. The limits are frozen in
 # spec/tdc.frozen.json: a test fails if one moves.
 # `compare`: lt/le/gt/ge/eq against `limit`, or `report` (the figure must be measured and
@@ -15,9 +16,11 @@
 blocks: [tdc_delayline, tdc_vernier]
 
 # Corner sets per scope. `extremes` rows are held at typical + the extreme corners.
+# `mc_samples`: the least number of Monte Carlo samples the checker accepts per MC corner
+# (the brief: >= 20 in CI, >= 200 in the long form); fewer are refused, not counted.
 scopes:
-  ci:   {all: ci, extremes: ci, typical: typical, mc: [tt_1p20_27]}
-  full: {all: full, extremes: ci, typical: typical, mc: [tt_1p20_27, ss_1p08_120]}
+  ci:   {all: ci, extremes: ci, typical: typical, mc: [tt_1p20_27], mc_samples: 20}
+  full: {all: full, extremes: ci, typical: typical, mc: [tt_1p20_27, ss_1p08_120], mc_samples: 200}
 
 rows:
   - id: resolution
@@ -150,3 +153,32 @@ rows:
     definition: STOP rising edge to the last output bit settled within 10 % of the rails, worst code
     corners: all
     mismatch: false
+
+# The gates below the specification: limits of the cells and of the methods every TDC figure
+# passes through. Each is `<name>: {compare, value, unit, abs, reason}`; `abs: true` holds
+# |figure| to the limit. Frozen with the rows (spec/tdc.frozen.json).
+gates:
+  srff.offset_sigma_ps:
+    {compare: lt, value: 0.30, unit: ps, abs: false,
+     reason: "the Vernier INL/DNL budget of the first milestone for one flip-flop's threshold sigma"}
+  srff.state_dependence_ps:
+    {compare: lt, value: 0.10, unit: ps, abs: true,
+     reason: "0.014 LSB of the smallest (7 ps) LSB: invisible in DNL"}
+  srff.clk_to_decision_ps:
+    {compare: lt, value: 500.0, unit: ps, abs: false,
+     reason: "clock to decision leaves the decoder and the code window inside the 5 ns conversion"}
+  srff.window_fs_3ns:
+    {compare: lt, value: 1.0e-6, unit: fs, abs: false,
+     reason: "inputs still undecided 3 ns after the edge: under 1e-10 of conversions per flop at a 7 ps LSB"}
+  inverter.psd_error_db:
+    {compare: lt, value: 1.0, unit: dB, abs: true,
+     reason: "the trnoise sources reproduce the .noise PSD of a stage within 1 dB over 1-10 GHz"}
+  decoder.delay_s:
+    {compare: lt, value: 2.5e-9, unit: s, abs: false,
+     reason: "a quarter of the 10 ns reference period (cells/decoder/README.md)"}
+  milestone1.delay_model_error:
+    {compare: lt, value: 0.25, unit: (relative), abs: true,
+     reason: "the first milestone's hand delay model within 25 % of simulation at its known points"}
+  tdc.literal_agreement_lsb:
+    {compare: lt, value: 0.02, unit: LSB, abs: false,
+     reason: "composite short form against the literal transfer curve, after the offset, in LSB"}

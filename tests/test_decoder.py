@@ -6,7 +6,7 @@ import re
 import pytest
 
 from cells.decoder import bench, coverage, gates, model, rule, stimulus
-from overtake_tdc import kit, runner
+from overtake_tdc import kit, runner, spec
 
 CLEAN = [w for w, _ in rule.clean_words()]
 
@@ -102,7 +102,7 @@ def test_transistor_level_matches_rule_at_ci_corners(spice):
         f = bench.figures(entry, kit.corner(name).vdd)
         assert f["errors"] == 0, (name, f["first_errors"])          # right code, no mid-rail
         assert f["patterns"] == len(stimulus.sequences("ci")["cover"])
-        assert 0 < f["delay_max_s"] < bench.DELAY_LIMIT, name
+        assert 0 < f["delay_max_s"] and spec.gate(bench.DELAY_GATE).holds(f["delay_max_s"]), name
         assert f["delay_max_s"] < bench.SLOT - 0.5e-9, name              # read after settling
         assert len(f["cin_f"]) == 16 and 1e-15 < f["cin_min_f"] <= f["cin_max_f"] < 20e-15
         assert 0 < f["i_quiescent_max_a"] < 1e-6

@@ -2,7 +2,7 @@
 import pytest
 
 from cells.inverter import bench, noise
-from overtake_tdc import kit
+from overtake_tdc import kit, spec
 
 
 def test_chain_delay_at_corners():
@@ -16,7 +16,7 @@ def test_chain_delay_at_corners():
 
 def test_trnoise_reproduces_noise_psd_at_typical():
     chk = noise.psd_check(kit.TYPICAL[0], "dinv6")
-    assert abs(chk["error_db"]) < 1.0, chk["error_db"]
+    assert spec.gate("inverter.psd_error_db").holds(chk["error_db"]), chk["error_db"]
     # the PSD the TDC jitter benches inject is the thermal noise of the stage, not a free knob
     assert 1e-23 < chk["s_i"] < 1e-22
 
@@ -25,3 +25,23 @@ def test_line_jitter_is_noise_not_numerics():
     lj = noise.line_jitter(kit.TYPICAL[0], "dinv6", edges=12)
     assert lj["sigma_line_ps"] > 10 * lj["floor_line_ps"]
     assert 5 < lj["sigma_stage_fs"] < 60
+
+
+def test_noise_runs_repeat_bit_for_bit(tmp_path, monkeypatch):
+    """The same noise deck run twice from scratch (two build folders, nothing cached) gives the
+    same waveform to the last bit; another seed gives another one. (ngspice 45's own trnoise
+    ignores every seed: overtake_tdc/jitter.py.)"""
+    import numpy as np
+    from overtake_tdc import jitter, runner
+    c = kit.TYPICAL[0]
+    runs = []
+    for k in range(2):
+        monkeypatch.setattr(runner, "BUILD", tmp_path / f"build{k}")
+        runs.append(noise.trnoise_psd(c, "dinv6", 0.6, 4e-23, tstop=12e-9))
+    (f0, p0), (f1, p1) = runs
+    assert np.array_equal(f0, f1) and np.array_equal(p0, p1)
+    a = jitter.noise_sources("n", [("x", 4e-23)], 1e-12, 1e-9, seed=1)
+    assert a == jitter.noise_sources("n", [("x", 4e-23)], 1e-12, 1e-9, seed=1)
+    assert a != jitter.noise_sources("n", [("x", 4e-23)], 1e-12, 1e-9, seed=2)
+    with pytest.raises(ValueError, match="fixed seed"):
+        jitter.noise_sources("n", [("x", 4e-23)], 1e-12, 1e-9, seed=None)

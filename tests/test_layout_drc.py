@@ -1,5 +1,6 @@
 """DRC with the kit's full deck: the inverter and the routing grids are clean; a Metal1 gap
-cut 10 nm below minimum is caught as M1.b at that gap and nowhere else."""
+cut 10 nm below minimum is caught as M1.b at that gap and nowhere else; Metal1 and Metal2
+bars one grid step under their minimum width fail M1.a/M2.a there, at the minimum they pass."""
 import laygo2.object as lo
 import pytest
 
@@ -41,6 +42,29 @@ def test_metal1_gap_below_minimum_fails_as_m1b_there():
     for box in res.markers["M1.b"]:
         assert strap_right / 1000 - 0.001 <= box.left and box.right <= bad_x0 / 1000 + 0.001, box
         assert box.bottom < y1 / 1000 and box.top > y0 / 1000, box  # beside the probe
+
+
+def test_width_one_grid_step_below_minimum_fails_there():
+    """A second rule kind: Metal1 and Metal2 bars beside the inverter, each once at its minimum
+    width (M1.a, M2.a: must pass) and once one grid step (5 nm) narrower (must fail, there)."""
+    dsn, _ = inverter.build()
+    step = rules.rule("grid")
+    x0 = 6 * COL                        # right of the cell, clear of its shapes
+    probes = {}
+    for k, (layer, name) in enumerate((("Metal1", "M1.a"), ("Metal2", "M2.a"))):
+        w = rules.rule(name)
+        for j, width in enumerate((w, w - step)):
+            x = x0 + (2 * k + j) * 1500
+            dsn.append(lo.Rect(xy=[[x, 0], [x + width, 2000]], layer=[layer, "drawing"]))
+            probes[(name, width)] = (x, x + width)
+    res = drc.run(_gds(dsn, "inv_width"), "inverter", cell="inv_width")
+    print(res.summary())
+    assert set(res.violations) == {"M1.a", "M2.a"}, res.summary()
+    for name in ("M1.a", "M2.a"):
+        bad_x0, bad_x1 = probes[(name, rules.rule(name) - step)]
+        assert res.markers[name], name
+        for box in res.markers[name]:       # on the narrow bar, none on the one at minimum
+            assert bad_x0 / 1000 - 0.001 <= box.left and box.right <= bad_x1 / 1000 + 0.001, (name, box)
 
 
 def test_routing_grids_are_correct_by_construction():

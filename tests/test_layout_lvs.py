@@ -1,5 +1,6 @@
-"""LVS with the kit's deck against a hand-written CDL: the inverter matches; a short, an open
-and a wrong transistor width each fail, and each for its own reason."""
+"""LVS with the kit's deck against a hand-written CDL: the inverter matches; a short, an open,
+a wrong transistor width and a width one grid step (5 nm) off each fail, each for its own
+reason."""
 from pathlib import Path
 
 import laygo2.object as lo
@@ -61,6 +62,17 @@ def test_wrong_nmos_width_fails_on_device_size():
     (s,) = res.size_mismatches
     assert (s.schematic_device, s.param) == ("N0", "W")
     assert s.layout_value == pytest.approx(1.2) and s.schematic_value == pytest.approx(1.0)
+
+
+def test_width_one_drawable_step_off_fails():
+    """W 5 nm over the schematic's (the grid step, the smallest drawable change) fails LVS on W;
+    the same layout at the schematic's W matches (test_inverter_matches_its_schematic)."""
+    dsn, _ = inverter.build(wn=1005)
+    res = _lvs(dsn, "inv_wn5")
+    assert not res.match and not res.log_says_match
+    (s,) = res.size_mismatches
+    assert (s.schematic_device, s.param) == ("N0", "W")
+    assert s.layout_value == pytest.approx(1.005) and s.schematic_value == pytest.approx(1.0)
 
 
 def test_missing_inputs_are_clear_errors(tmp_path):

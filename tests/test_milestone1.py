@@ -16,6 +16,10 @@ def test_limits_are_frozen():
     now = {r.id: {"compare": r.limit.compare, "value": r.limit.value, "unit": r.limit.unit}
            for r in spec.load().rows}
     assert now == frozen, "a limit moved after the first milestone froze the table"
+    frozen_gates = json.loads((spec.SPEC_PATH.parent / "tdc.frozen.json").read_text())["gates"]
+    gates = {n: {"compare": g.limit.compare, "value": g.limit.value, "unit": g.limit.unit, "abs": g.use_abs}
+             for n, g in spec.load().gates.items()}
+    assert gates == frozen_gates, "a cell or method gate moved"
 
 
 def test_delay_model_at_known_points():
@@ -27,7 +31,7 @@ def test_delay_model_at_known_points():
                                    delay_model.Inverter(float(r["wn_um"]), float(r["wp_um"])),
                                    float(r["cload_ff"]) * 1e-15)
         err = m.tp * 1e12 / float(r["sim_ps"]) - 1
-        assert abs(err) < 0.25, (r, err)
+        assert spec.gate("milestone1.delay_model_error").holds(err), (r, err)
 
 
 def test_device_cache_matches_the_kit(build_dir):

@@ -1,5 +1,8 @@
 """The nominal simulation view (parallel identical instances merged into one with m=N) gives
 the same tap times as the netlist with every unit drawn, and leaves anything else alone."""
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -72,7 +75,8 @@ def test_merged_view_keeps_the_tap_times(build_dir):
     """A whole delay-line TDC at the benches' own tolerances, one taps run each way at typical:
     the unit view drifts by its step control's charge tolerance (0.04 ps per stage, a uniform
     0.15 % of the delay that moves no DNL or INL; the merged view is the closer of the two to
-    a tight run, tests above), and the merged view is at least twice as fast."""
+    a tight run, tests above), and the merged view solves far fewer devices (counted in the
+    netlists each deck includes, not timed: no test depends on the machine's speed)."""
     from tdc_delayline import bench
     d, c = bench.design(), kit.TYPICAL[0]
     sep, mer = runner.run([tb.taps_job(d, c, bench="view_units", merged=False),
@@ -82,5 +86,8 @@ def test_merged_view_keeps_the_tap_times(build_dir):
     assert np.abs(dx).max() < 1.0 and np.abs(c1 - c0).max() < 0.3e-12
     steps = np.diff(dx)
     assert np.abs(steps - steps.mean()).max() < 0.05        # a uniform drift, no tap of its own
-    assert mer.cpu_s < 0.7 * sep.cpu_s
+    def devices(job):
+        paths = re.findall(r'^\.include "([^"]+)"', job.deck, re.M)
+        return sum(len(re.findall(r"^\s*X", Path(p).read_text(), re.M)) for p in paths)
+    assert 0 < devices(mer) < 0.7 * devices(sep)     # 30 instance lines against 48
     assert "netlists/merged/inverter_" in mer.job.deck and "merged" not in sep.job.deck

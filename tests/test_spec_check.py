@@ -12,7 +12,7 @@ BENCHES = {"transfer": ["lsb_ps", "inl_max_lsb", "inl_pp_lsb", "dnl_max_lsb", "d
            "jitter": ["jitter_rms_ps"], "power": ["power_uw"], "conversion": ["conversion_ns"]}
 
 
-def fill(block, figs=GOOD, mc_figs=GOOD, n_mc=5):
+def fill(block, figs=GOOD, mc_figs=GOOD, n_mc=20):
     for c in kit.corners("ci"):
         for bench, keys in BENCHES.items():
             results.write(block, bench, c.name, {k: figs[k] for k in keys})
@@ -54,12 +54,12 @@ def test_fail_and_missing(build_dir, capsys):
 
 def test_one_bad_monte_carlo_sample_fails(build_dir):
     fill("tdc_delayline")
-    samples = [{k: GOOD[k] for k in BENCHES["transfer"]} for _ in range(9)]
+    samples = [{k: GOOD[k] for k in BENCHES["transfer"]} for _ in range(19)]
     samples.append(dict(samples[0], codes_seen=15))
     results.write_mc("tdc_delayline", "transfer", "tt_1p20_27", samples, seed0=1)
     lines = check.evaluate(spec.load(), "ci", ["tdc_delayline"])
     mc = [l for l in lines if l.row == "codes" and l.corner.startswith("MC")][0]
-    assert mc.status == "FAIL" and mc.value == 15 and "yield 90%" in mc.note
+    assert mc.status == "FAIL" and mc.value == 15 and "yield 95%" in mc.note
 
 
 def _edited(tmp_path, edit):
@@ -81,17 +81,123 @@ def test_refuses_deleted_row(tmp_path):
     assert check.main(["--spec", str(p)]) == 2
 
 
-def test_refuses_moved_limit_without_reason(tmp_path):
+def test_no_reason_eases_a_limit(tmp_path):
     def loosen(raw):
         _row(raw, "inl")["limit"]["value"] = 0.5
-    with pytest.raises(spec.SpecError, match="without a written engineering reason"):
+    with pytest.raises(spec.SpecError, match="looser than the brief"):
         spec.load(_edited(tmp_path, loosen))
 
     def loosen_with_reason(raw):
         loosen(raw)
         _row(raw, "inl")["reason"] = "the loop filter averages 64 codes so an INL of 0.5 LSB is harmless"
-    loaded = spec.load(_edited(tmp_path, loosen_with_reason))
-    assert next(r for r in loaded.rows if r.id == "inl").limit.value == 0.5
+    with pytest.raises(spec.SpecError, match="no reason eases it"):
+        spec.load(_edited(tmp_path, loosen_with_reason))
+
+    # the same number with a weaker comparison is looser too: le 0.25 lets 0.25 pass
+    def le(raw):
+        _row(raw, "inl")["limit"]["compare"] = "le"
+        _row(raw, "inl")["reason"] = "a limit written as less-or-equal at the same value for a test"
+    with pytest.raises(spec.SpecError, match="looser"):
+        spec.load(_edited(tmp_path, le))
+
+    def other_unit(raw):
+        _row(raw, "resolution")["limit"]["unit"] = "ns"
+        _row(raw, "resolution")["reason"] = "a limit in another unit is not comparable with the brief's"
+    with pytest.raises(spec.SpecError, match="looser"):
+        spec.load(_edited(tmp_path, other_unit))
+
+    def fifteen_codes(raw):
+        _row(raw, "codes")["limit"]["value"] = 15
+        _row(raw, "codes")["reason"] = "fifteen codes would be enough for a loop that never leaves lock"
+    with pytest.raises(spec.SpecError, match="looser"):
+        spec.load(_edited(tmp_path, fifteen_codes))
+
+
+def test_a_stricter_limit_loads_with_its_reason(tmp_path):
+    def tighten(raw):
+        _row(raw, "inl")["limit"]["value"] = 0.2
+    with pytest.raises(spec.SpecError, match="stricter .* without a written engineering reason"):
+        spec.load(_edited(tmp_path, tighten))
+
+    def tighten_with_reason(raw):
+        tighten(raw)
+        _row(raw, "inl")["reason"] = "margin for the post-layout shift of the INL measured at typical"
+    loaded = spec.load(_edited(tmp_path, tighten_with_reason))
+    assert next(r for r in loaded.rows if r.id == "inl").limit.value == 0.2
+
+
+@pytest.mark.parametrize("limit, brief, stricter", [
+    (("lt", 20, "ps"), ("lt", 20, "ps"), True),
+    (("lt", 19.9, "ps"), ("lt", 20, "ps"), True),
+    (("lt", 20.0000001, "ps"), ("lt", 20, "ps"), False),
+    (("le", 20, "ps"), ("lt", 20, "ps"), False),
+    (("le", 19.99, "ps"), ("lt", 20, "ps"), True),
+    (("le", 20, "ps"), ("le", 20, "ps"), True),
+    (("gt", 5, "x"), ("ge", 5, "x"), True),
+    (("ge", 5, "x"), ("gt", 5, "x"), False),
+    (("ge", 5.01, "x"), ("gt", 5, "x"), True),
+    (("gt", 4.99, "x"), ("gt", 5, "x"), False),
+    (("eq", 16, "codes"), ("eq", 16, "codes"), True),
+    (("eq", 15, "codes"), ("eq", 16, "codes"), False),
+    (("ge", 16, "codes"), ("eq", 16, "codes"), False),
+    (("lt", 1.8, "ps"), ("report", None, "ps"), True),
+    (("report", None, "ps"), ("lt", 20, "ps"), False),
+    (("lt", 1.8, "ns"), ("lt", 20, "ps"), False),
+])
+def test_strictness_rule(limit, brief, stricter):
+    assert spec.at_least_as_strict(spec.Limit(*limit), spec.Limit(*brief)) is stricter
+
+
+def test_limits_are_the_briefs_own():
+    """The brief's figures written here, not read from the table: every limit equals them or is
+    stricter, over the brief's whole supply, temperature and process span."""
+    sp = spec.load()
+    rows = {r.id: r for r in sp.rows}
+    lim = lambda rid: (rows[rid].limit.compare, rows[rid].limit.value, rows[rid].limit.unit)
+    # resolution < 20 ps at typical
+    assert lim("resolution") in {("lt", 20, "ps")} and rows["resolution"].corners in ("typical", "all")
+    assert rows["resolution"].limit.holds(19.99) and not rows["resolution"].limit.holds(20.0)
+    # INL and DNL < 0.25 LSB at every corner and under mismatch
+    for rid in ("inl", "dnl"):
+        l = rows[rid].limit
+        assert l.compare == "lt" and l.unit == "LSB" and l.value <= 0.25
+        assert not l.holds(0.25) and rows[rid].corners == "all" and rows[rid].mismatch
+    # 16 codes, no missing code (and under mismatch)
+    assert lim("codes") == ("eq", 16, "codes") and rows["codes"].corners == "all" and rows["codes"].mismatch
+    # jitter and power reported: a finite figure at least
+    for rid in ("jitter", "power"):
+        assert not rows[rid].limit.holds(float("nan")) and not rows[rid].limit.holds(float("inf"))
+        assert rows[rid].limit.unit == {"jitter": "ps", "power": "uW"}[rid]
+    # the brief's span: 1.08 and 1.32 V, -40 and 120 C, five process corners
+    for scope in ("ci", "full"):
+        cs = sp.corners_for(rows["inl"], scope)
+        assert {c.vdd for c in cs} >= {1.08, 1.32} and {c.temp for c in cs} >= {-40, 120}
+        assert {c.process for c in cs} == {"tt", "ss", "ff", "sf", "fs"}
+    full = sp.corners_for(rows["resolution_pvt"], "full")
+    assert len(full) == 45 and {c.vdd for c in full} == {1.08, 1.2, 1.32} and {c.temp for c in full} == {-40, 27, 120}
+    # Monte Carlo counts: >= 20 in CI, >= 200 in the long form, at typical and the worst corner
+    assert sp.mc_samples("ci") >= 20 and sp.mc_samples("full") >= 200
+    assert [c.name for c in sp.mc_corners("ci")] == ["tt_1p20_27"]
+    assert {c.name for c in sp.mc_corners("full")} >= {"tt_1p20_27", "ss_1p08_120"}
+
+
+def test_flow_scopes_ask_what_the_table_asks():
+    from overtake_tdc import tdc_flow
+    sp = spec.load()
+    for name, sc in tdc_flow.SCOPES.items():
+        assert sc.mc_samples >= sp.mc_samples(name)
+        assert set(sc.mc_corners) >= set(sp.mc_corners(name))
+        assert set(sc.corners) >= {c for r in sp.rows for c in sp.corners_for(r, name)}
+
+
+def test_too_few_monte_carlo_samples_are_refused(build_dir):
+    fill("tdc_delayline", n_mc=19)
+    lines = check.evaluate(spec.load(), "ci", ["tdc_delayline"])
+    mc = [l for l in lines if l.corner.startswith("MC")]
+    assert mc and {l.status for l in mc} == {"REFUSED"}
+    assert ">= 20" in mc[0].note and check.main(["--block", "tdc_delayline"]) == 1
+    fill("tdc_delayline", n_mc=20)
+    assert statuses(check.evaluate(spec.load(), "ci", ["tdc_delayline"])) == {"PASS"}
 
 
 def test_refuses_misquoted_brief(tmp_path):

@@ -13,20 +13,20 @@ def char():
 def test_threshold_offset_is_systematic_and_small_in_mismatch(char):
     mc = char["mc"]
     assert mc["samples"] == 20
-    assert 0.05 < mc["offset_sigma_ps"] < bench.LIMITS["offset_sigma_ps"]   # mismatch is on, and small
+    assert 0.05 < mc["offset_sigma_ps"] and bench.gate("offset_sigma_ps").holds(mc["offset_sigma_ps"])  # on, and small
     tt = char["corners"]["tt_1p20_27"]["offset_ps"]
     assert abs(mc["offset_mean_ps"] - tt) < 3 * mc["offset_sigma_ps"]
 
 
 def test_no_state_dependence(char):
     for name, d in char["corners"].items():
-        assert abs(d["state_dependence_ps"]) < bench.LIMITS["state_dependence_ps"], name
+        assert bench.gate("state_dependence_ps").holds(d["state_dependence_ps"]), name
 
 
 def test_clock_to_decision_and_metastability(char):
     for name, d in char["corners"].items():
-        assert d["nominal_ps"] < bench.LIMITS["nominal_ps"], name
-        assert d["window_fs_3ns"] < bench.LIMITS["window_fs_3ns"], name
+        assert bench.gate("nominal_ps").holds(d["nominal_ps"]), name
+        assert bench.gate("window_fs_3ns").holds(d["window_fs_3ns"]), name
         # decisions slow down as the input approaches the threshold: regeneration is seen
         rows = sorted((r for r in d["clk_to_dec_rows"] if r["dlead_ps"] > 0), key=lambda r: r["dlead_ps"])
         assert rows[0]["clk_to_dec_ps"] > rows[-1]["clk_to_dec_ps"] + 50, name

@@ -1,27 +1,30 @@
 """Delay-line TDC, short form: every figure of the specification at typical and extremes plus
-20 Monte Carlo seeds, held against spec/tdc.yaml; the composite form against the committed
-literal reference; the planted oversized-inverter fault; the dummy input inverter variant."""
+20 Monte Carlo seeds, held against spec/tdc.yaml (what fails must stand on spec/unmet.yaml);
+the composite form against the committed literal reference; the planted oversized-inverter
+fault; the dummy input inverter variant."""
 import numpy as np
 import pytest
 
-from overtake_tdc import check, kit, spec, tdc_flow
+from overtake_tdc import check, kit, spec, unmet
 from tdc_delayline import bench
 
 BLOCK = "tdc_delayline"
-KNOWN_FAILS = {"resolution", "resolution_pvt"}   # docs/milestone1.md: the line's LSB is ~27 ps
 
 
-@pytest.fixture(scope="module")
-def data():
-    return tdc_flow.characterise(bench.design(), "ci", literal=False)
+@pytest.fixture
+def data(delayline_data):
+    return delayline_data
 
 
 def test_specification_verdicts(data):
     lines = check.evaluate(spec.load(), "ci", [BLOCK])
-    assert lines and not [l for l in lines if l.status == "MISSING"]
-    wrong = [(l.row, l.corner, l.value) for l in lines if l.status != "PASS" and l.row not in KNOWN_FAILS]
-    assert not wrong, wrong
-    # the delay line cannot reach 20 ps on SG13G2: it must fail the resolution rows, not pass by accident
+    assert lines and not [l for l in lines if l.status in ("MISSING", "REFUSED")]
+    # every figure that is not met stands on the unmet list, nowhere else is it excused
+    listed = {f.key for f in unmet.load().figures}
+    unlisted = [(l.row, l.corner, l.value) for l in lines if l.status != "PASS"
+                and (l.block, l.row, l.corner) not in listed]
+    assert not unlisted, unlisted
+    # one loaded inverter delay at typical: about 27 ps, a FAIL of the 20 ps row
     res = {l.corner: l for l in lines if l.row == "resolution"}
     assert res["tt_1p20_27"].status == "FAIL" and 22 < res["tt_1p20_27"].value < 33
 
@@ -40,7 +43,7 @@ def test_mismatch_is_seen(data):
 def test_composite_agrees_with_literal_reference(data):
     ref = data.get("reference")
     assert ref is not None, f"missing {bench.REFERENCE}: run python -m tdc_delayline.bench --reference"
-    assert ref["max_rel_diff_lsb"] < 0.02
+    assert spec.gate("tdc.literal_agreement_lsb").holds(ref["max_rel_diff_lsb"]), ref["max_rel_diff_lsb"]
     # the figures the check holds at typical are the literal curve's (the same rule as the Vernier's)
     typ = data["transfer"]["tt_1p20_27"]
     assert typ["interaction"] == "literal"

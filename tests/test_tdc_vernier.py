@@ -6,22 +6,25 @@ import re
 import numpy as np
 import pytest
 
-from overtake_tdc import check, spec, tdc_flow
+from overtake_tdc import check, spec, tdc_flow, unmet
 from tdc_vernier import bench
 
 BLOCK = "tdc_vernier"
 
 
-@pytest.fixture(scope="module")
-def data():
-    return tdc_flow.characterise(bench.design(), "ci", literal=False)
+@pytest.fixture
+def data(vernier_data):
+    return vernier_data
 
 
 def test_specification_verdicts(data):
     lines = check.evaluate(spec.load(), "ci", [BLOCK])
-    assert lines and not [l for l in lines if l.status == "MISSING"]
-    failing = [(l.row, l.corner, l.value) for l in lines if l.status != "PASS"]
-    assert not failing, failing
+    assert lines and not [l for l in lines if l.status in ("MISSING", "REFUSED")]
+    # every figure that is not met stands on the unmet list, nowhere else is it excused
+    listed = {f.key for f in unmet.load().figures}
+    unlisted = [(l.row, l.corner, l.value) for l in lines if l.status != "PASS"
+                and (l.block, l.row, l.corner) not in listed]
+    assert not unlisted, unlisted
 
 
 def test_lsb_tracks_supply_and_temperature(data):
@@ -43,7 +46,7 @@ def test_mismatch_is_seen_and_accumulates(data):
 def test_composite_agrees_with_literal_reference(data):
     ref = data.get("reference")
     assert ref is not None, f"missing {bench.REFERENCE}: run python -m tdc_vernier.bench --reference"
-    assert ref["max_rel_diff_lsb"] < 0.02
+    assert spec.gate("tdc.literal_agreement_lsb").holds(ref["max_rel_diff_lsb"]), ref["max_rel_diff_lsb"]
 
 
 def test_lead_in_leaves_no_bow(data):

@@ -27,7 +27,7 @@ BLOCK = "decoder"
 SLOT = 3e-9           # time each word is held; outputs read 5 ps before the next edge
 CHUNK = 70            # slots per deck: about a CPU minute each
 FREQ = 100e6          # reference rate: at most one code change per period
-DELAY_LIMIT = 2.5e-9  # derived in README.md: a quarter of the 10 ns period
+DELAY_GATE = "decoder.delay_s"  # spec/tdc.yaml; derived in README.md: a quarter of the 10 ns period
 WAVE, LEAK = "wave.txt", "leak.txt"
 PROBES = (" ".join(f"v(b{k})" for k in range(4)) + " i(vdd) "
           + " ".join(f"i(vt{k})" for k in range(16)))

@@ -12,12 +12,12 @@ import argparse
 import json
 import time
 
-from overtake_tdc import kit, report, results
+from overtake_tdc import kit, report, results, spec
 
 from . import bench, noise
 
 README = bench.HERE / "README.md"
-LIMITS = {"psd_error_db": 1.0}
+PSD_GATE = "inverter.psd_error_db"   # spec/tdc.yaml: the trnoise fit within +-1 dB
 
 
 def run(long: bool) -> dict:
@@ -57,8 +57,8 @@ def datasheet(data: dict, long: bool) -> str:
         report.table(["corner", "dinv6", "dinv14"], s_rows), "",
         f"- trnoise method check ({chk['cell']}, {chk['corner']}): mean PSD over 1-10 GHz "
         f".noise {chk['noise_db']:.2f} dB, trnoise transient {chk['trnoise_db']:.2f} dB, error "
-        f"**{chk['error_db']:+.2f} dB** (limit +-{LIMITS['psd_error_db']} dB: "
-        f"{report.verdict(abs(chk['error_db']), LIMITS['psd_error_db'])})",
+        f"**{chk['error_db']:+.2f} dB** (limit +-{spec.gate(PSD_GATE).value} dB: "
+        f"{'PASS' if spec.gate(PSD_GATE).holds(chk['error_db']) else 'FAIL'})",
         f"- Jitter of a switching dinv6 line ({lj['edges']} edges, tt): "
         f"{lj['sigma_line_ps'] * 1e3:.1f} fs over {lj['stages_measured']} stages, "
         f"{lj['sigma_stage_fs']:.1f} fs per stage; first milestone's hand estimate (eq. 2.4) "

@@ -1,4 +1,4 @@
-"""Noise of the delay inverters and the trnoise jitter method (overtake_tdc/jitter.py).
+"""Noise of the delay inverters and the transient-noise jitter method (overtake_tdc/jitter.py).
 
 1. `.noise` of the static inverter at its trip point with its real load (the next stage):
    the output-voltage PSD, and the short-circuit output noise current in the white band --
@@ -26,7 +26,8 @@ NETLIST = HERE / "inverter.sp"
 BLOCK = "inverter_noise"
 F_WHITE = 1e9
 BAND = (1e9, 10e9)
-NT = 1e-12           # trnoise step: 1/(4 NT) = 250 GHz, far above the band of an edge
+NT = 1e-12           # noise step: 1/(4 NT) = 250 GHz, far above the band of an edge
+SEED = 1             # numpy seed of every noise sequence here (overtake_tdc/jitter.py): runs repeat bit for bit
 
 
 def _static_body(cell: str, vm: float | str, merged: bool = False) -> str:
@@ -73,8 +74,7 @@ def trnoise_psd(c: kit.Corner, cell: str, vm: float, s_i: float, tstop: float = 
     # both stages carry their noise, as in .noise: the load stage, also biased at its trip
     # point, couples its own output noise back through its gate-drain capacitance
     body = (_static_body(cell, f"{vm:.5f}", merged=True).replace(" ac 1", "")
-            + jitter.trnoise_line("n1", "out", s_i, nt) + "\n"
-            + jitter.trnoise_line("n2", "load", s_i, nt) + "\n")
+            + jitter.noise_sources("noise", [("out", s_i), ("load", s_i)], nt, tstop, SEED) + "\n")
     cmds = (f"tran {nt:.3e} {tstop:.3e} 0 {nt:.3e}\n"
             "linearize v(out)\nwrdata vout.txt v(out)")
     r = runner.run([runner.Job(BLOCK, "trnoise_static", c.name,
@@ -115,8 +115,8 @@ def line_jitter(c: kit.Corner, cell: str = "dinv6", stages: int = 15, edges: int
         s_i = noise_psd(c, cell)["s_i"]
     n = stages + 2                                   # + load stages at the end
     lines = [f"X{i} n{i} n{i + 1} vdd 0 {cell}" for i in range(n)]
-    noisy = lines + [jitter.trnoise_line(f"n{i + 1}", f"n{i + 1}", s_i, nt) for i in range(n)]
     tstop = 0.4e-9 + edges * period
+    noisy = lines + [jitter.noise_sources("noise", [(f"n{i + 1}", s_i) for i in range(n)], nt, tstop, SEED)]
     cmds = (f"tran {nt:.3e} {tstop:.3e} 0 {nt:.3e}\n"
             f"set wr_singlescale\nwrdata taps.txt v(n0) v(n2) v(n{2 * (stages // 2)})")
     res = {}

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from overtake_tdc import deck, kit, runner, staircase
+from overtake_tdc import deck, kit, runner, spec, staircase
 
 HERE = Path(__file__).resolve().parent
 CELLS = HERE.parent
@@ -200,15 +200,16 @@ def metastability(rows: list[dict], budget_s: float = 3e-9) -> dict:
 
 
 # ----------------------------------------------------------------------------- characterisation
-# The flip-flop's own limits, derived from the TDC specification (see README.md):
-LIMITS = {
-    "offset_sigma_ps": 0.30,        # Vernier INL/DNL budget of the first milestone
-    "state_dependence_ps": 0.10,    # 0.014 LSB of the smallest (7 ps) LSB: invisible in DNL
-    "nominal_ps": 500.0,            # clock to decision: leaves decoder and code window in 5 ns
-    "window_fs_3ns": 1e-6,          # inputs still undecided 3 ns after the edge (5 ns code
-                                    # window minus Vernier line and decoder): with an LSB of
-                                    # 7 ps or more, under 1e-10 of conversions per flop
-}
+# The flip-flop's own limits are gates of spec/tdc.yaml (derived in README.md), by figure:
+GATES = {"offset_sigma_ps": "srff.offset_sigma_ps", "state_dependence_ps": "srff.state_dependence_ps",
+         "nominal_ps": "srff.clk_to_decision_ps", "window_fs_3ns": "srff.window_fs_3ns"}
+
+
+def gate(figure: str) -> spec.Gate:
+    return spec.gate(GATES[figure])
+
+
+LIMITS = {k: gate(k).value for k in GATES}
 TOL = 0.01e-12                      # bisection of thresholds: about the simulator's own noise
 
 

@@ -74,7 +74,7 @@ def read_report(path: Path) -> tuple[dict[str, int], set[str], dict[str, list[kd
 
 
 def run(gds: Path, top: str | None = None, *, antenna: bool = False, density: bool = False,
-        cell: str | None = None, timeout: float = 1200) -> DrcResult:
+        cell: str | None = None) -> DrcResult:
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise tools.ToolError(f"DRC: no layout at {gds}; export the design first (export.write_gds)")
@@ -89,7 +89,7 @@ def run(gds: Path, top: str | None = None, *, antenna: bool = False, density: bo
         cmd.append("--no_density")
     if antenna:
         cmd.append("--antenna")
-    r = tools.run(cmd, d, "drc.log", timeout=timeout)
+    r = tools.run(cmd, d, "drc.log")
     reports = sorted(d.glob("*_full.lyrdb"))
     if not reports:
         tail = "\n".join(r.text().splitlines()[-15:])

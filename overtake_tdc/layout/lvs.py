@@ -142,7 +142,7 @@ _NOMATCH = re.compile(r"Netlists don't match")
 
 
 def run(gds: Path, cdl: Path, top: str | None = None, *, cell: str | None = None,
-        timeout: float = 1200, options: tuple[str, ...] = ()) -> LvsResult:
+        options: tuple[str, ...] = ()) -> LvsResult:
     """options: extra run_lvs.py switches, e.g. ("--no_simplify",) to compare every
     device on its own instead of after the deck's merging of parallel devices."""
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
@@ -158,7 +158,7 @@ def run(gds: Path, cdl: Path, top: str | None = None, *, cell: str | None = None
     if top:
         cmd.append(f"--topcell={top}")
     cmd += list(options)
-    r = tools.run(cmd, d, "lvs.log", timeout=timeout)
+    r = tools.run(cmd, d, "lvs.log")
     text = r.text()
     dbs = sorted(d.glob("*.lvsdb"))
     said_match, said_nomatch = bool(_MATCH.search(text)), bool(_NOMATCH.search(text))

@@ -127,8 +127,7 @@ def extract(gds: Path, top: str | None = None, *, cell: str | None = None) -> Pe
     top = flatten(gds, top, flat)
     out = d / f"{top}_pex.spice"
     (d / "extract.tcl").write_text(_MAGIC_SCRIPT.format(gds=flat.name, top=top, out=out.name))
-    r = tools.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"], d, "magic.log",
-                  timeout=600)
+    r = tools.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"], d, "magic.log")
     if r.returncode != 0 or not out.is_file():
         raise tools.ToolError(f"Magic extraction of {gds} failed (exit {r.returncode}, netlist "
                               f"{'written' if out.is_file() else 'missing'}); read {r.log}")
@@ -152,7 +151,7 @@ def with_ports(text: str, top: str, ports: list[str]) -> str:
     return text[:a] + " ".join(ports) + text[b:]
 
 
-def simulate(run_dir: Path, deck_text: str, measures: tuple[str, ...], timeout: float = 300) -> dict[str, float]:
+def simulate(run_dir: Path, deck_text: str, measures: tuple[str, ...]) -> dict[str, float]:
     """Run one ngspice deck in run_dir (beside the kit .spiceinit); its measured values.
 
     The project runner's log reader decides whether the run is to be trusted."""
@@ -160,7 +159,7 @@ def simulate(run_dir: Path, deck_text: str, measures: tuple[str, ...], timeout: 
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.spiceinit(), run_dir / ".spiceinit")
     (run_dir / "deck.cir").write_text(deck_text)
-    r = tools.run(["ngspice", "-b", "deck.cir"], run_dir, "deck.log", timeout=timeout)
+    r = tools.run(["ngspice", "-b", "deck.cir"], run_dir, "deck.log")
     values, problems = runner.parse_log(r.text())
     missing = [m for m in measures if m.lower() not in values]
     if r.returncode != 0 or problems or missing:

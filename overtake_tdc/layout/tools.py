@@ -15,7 +15,7 @@ from pathlib import Path
 from .. import kit, runner
 
 # The machine's EDA Python, which the kit's run_drc.py / run_lvs.py are meant to run under.
-EDA_PYTHON = Path(os.environ.get("TDC_EDA_PYTHON", "/opt/eda/bin/python"))
+EDA_PYTHON = Path(os.environ.get("TDC_EDA_PYTHON") or os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python")
 
 
 class ToolError(RuntimeError):
@@ -52,16 +52,15 @@ class Run:
         return self.log.read_text(errors="replace")
 
 
-def run(cmd: list[str], cwd: Path, log_name: str, timeout: float = 900, stdin: str | None = None) -> Run:
-    """Run cmd in cwd with the kit environment; stdout+stderr go to cwd/log_name."""
+def run(cmd: list[str], cwd: Path, log_name: str, stdin: str | None = None) -> Run:
+    """Run cmd in cwd with the kit environment; stdout+stderr go to cwd/log_name. No time
+    limit: a result never depends on how fast the machine is (the tool ends or fails)."""
     log = cwd / log_name
     t0 = time.monotonic()
     try:
         with open(log, "w") as fh:
             proc = subprocess.run(cmd, cwd=cwd, env=kit.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
-                                  input=stdin, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"{cmd[0]} ran over {timeout:.0f} s; its output so far is in {log}") from None
+                                  input=stdin, text=True)
     except OSError as e:
         raise ToolError(f"could not start {cmd[0]}: {e}") from e
     return Run(proc.returncode, log, time.monotonic() - t0)

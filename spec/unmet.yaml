@@ -1,0 +1,177 @@
+# The one list of what is not met (overtake_tdc/unmet.py; `make unmet`; printed at the end of
+# every CI run). It must say exactly what is true: tests/test_unmet.py fails when a figure is
+# not met but missing here, and when a row here is met (a figure that passes, an unbuilt part
+# whose `built_when` file exists). A row leaves this list only when it is met. A row that
+# analysis and three recorded attempts show out of reach stays, with its best figure and
+# `attempts` pointing at the record. No release is cut while this list holds a row.
+#
+# figures: {block, row, corner, best, attempts}; `corner` is a corner name or `MC <corner>`.
+# unbuilt: {id, block, what, issue, built_when, best}; `built_when` is the repository path
+# that exists once the part is built.
+
+figures:
+  # The delay line's LSB is one loaded inverter delay (docs/milestone1.md): 27.5 ps at typical.
+  - {block: tdc_delayline, row: resolution, corner: tt_1p20_27,
+     best: "27.5 ps (composite, literal reference agrees)",
+     attempts: "analysis docs/milestone1.md; three recorded attempts not made yet (issue 15)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: tt_1p20_27,
+     best: "27.5 ps", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ss_1p08_120,
+     best: "43.4 ps", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: sf_1p08_m40,
+     best: "34.2 ps", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: fs_1p08_m40,
+     best: "35.5 ps", attempts: "issue 15 (attempts not made yet)"}
+  # The long form (scope full) holds the row at all 45 corners: the composite taps of the
+  # netlist as it is now pass it only at ff_1p32_m40 (18.2 ps), ff_1p32_27 (18.8 ps) and
+  # ff_1p32_120 (19.9 ps, 0.1 ps of margin).
+  - {block: tdc_delayline, row: resolution_pvt, corner: tt_1p08_m40, scope: full,
+     best: "34.8 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: tt_1p08_27, scope: full,
+     best: "34.6 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: tt_1p08_120, scope: full,
+     best: "34.5 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: tt_1p20_m40, scope: full,
+     best: "27.0 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: tt_1p20_120, scope: full,
+     best: "28.3 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: tt_1p32_m40, scope: full,
+     best: "22.1 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: tt_1p32_27, scope: full,
+     best: "22.9 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: tt_1p32_120, scope: full,
+     best: "24.1 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ss_1p08_m40, scope: full,
+     best: "43.6 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ss_1p08_27, scope: full,
+     best: "43.7 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ss_1p20_m40, scope: full,
+     best: "32.7 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ss_1p20_27, scope: full,
+     best: "33.7 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ss_1p20_120, scope: full,
+     best: "34.8 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ss_1p32_m40, scope: full,
+     best: "26.3 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ss_1p32_27, scope: full,
+     best: "27.6 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ss_1p32_120, scope: full,
+     best: "29.2 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ff_1p08_m40, scope: full,
+     best: "27.5 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ff_1p08_27, scope: full,
+     best: "27.3 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ff_1p08_120, scope: full,
+     best: "27.5 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ff_1p20_m40, scope: full,
+     best: "21.8 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ff_1p20_27, scope: full,
+     best: "22.2 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: ff_1p20_120, scope: full,
+     best: "23.0 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: sf_1p08_27, scope: full,
+     best: "33.9 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: sf_1p08_120, scope: full,
+     best: "33.8 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: sf_1p20_m40, scope: full,
+     best: "26.5 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: sf_1p20_27, scope: full,
+     best: "27.0 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: sf_1p20_120, scope: full,
+     best: "27.8 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: sf_1p32_m40, scope: full,
+     best: "21.7 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: sf_1p32_27, scope: full,
+     best: "22.5 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: sf_1p32_120, scope: full,
+     best: "23.7 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: fs_1p08_27, scope: full,
+     best: "35.4 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: fs_1p08_120, scope: full,
+     best: "35.3 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: fs_1p20_m40, scope: full,
+     best: "27.4 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: fs_1p20_27, scope: full,
+     best: "28.1 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: fs_1p20_120, scope: full,
+     best: "28.9 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: fs_1p32_m40, scope: full,
+     best: "22.4 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: fs_1p32_27, scope: full,
+     best: "23.3 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline, row: resolution_pvt, corner: fs_1p32_120, scope: full,
+     best: "24.6 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  # The Vernier's INL under mismatch: its 20 CI seeds pass (worst 0.203 LSB), but an
+  # independent re-measurement with the project's own Monte Carlo functions on other seeds
+  # (issue 12) found 1 of 40 samples over at typical and 2 of 30 at ss_1p08_120 (three-sigma
+  # max |INL| 0.28-0.34 LSB). The long form's 200 samples are expected to show it.
+  - {block: tdc_vernier, row: inl, corner: MC tt_1p20_27, scope: full,
+     best: "0.261 LSB worst of 40 seeds outside the CI range (issue 12; not re-measured here)",
+     attempts: "issue 12 (redesign for mismatch margin)"}
+  - {block: tdc_vernier, row: inl, corner: MC ss_1p08_120, scope: full,
+     best: "0.278 LSB worst of 30 seeds (issue 12; not re-measured here)",
+     attempts: "issue 12 (redesign for mismatch margin)"}
+
+unbuilt:
+  - id: looped_line
+    block: tdc_looped
+    what: "looped delay line with integer wrap-around (the brief's later phase; ../shared/reference/)"
+    issue: "16"
+    built_when: tdc_looped/netlist.py
+  - {id: lef_delayline, block: tdc_delayline, what: "hand-over view: LEF abstract", issue: "brief",
+     built_when: tdc_delayline/views/tdc_delayline.lef}
+  - {id: liberty_delayline, block: tdc_delayline, what: "hand-over view: Liberty timing/power model", issue: "brief",
+     built_when: tdc_delayline/views/tdc_delayline.lib}
+  - {id: verilog_delayline, block: tdc_delayline, what: "hand-over view: Verilog behavioural model", issue: "brief",
+     built_when: tdc_delayline/views/tdc_delayline.v}
+  - {id: cdl_delayline, block: tdc_delayline, what: "hand-over view: CDL netlist for integration (today built for LVS under build/ only)",
+     issue: "brief", built_when: tdc_delayline/views/tdc_delayline.cdl}
+  - {id: lef_vernier, block: tdc_vernier, what: "hand-over view: LEF abstract", issue: "brief",
+     built_when: tdc_vernier/views/tdc_vernier.lef}
+  - {id: liberty_vernier, block: tdc_vernier, what: "hand-over view: Liberty timing/power model", issue: "brief",
+     built_when: tdc_vernier/views/tdc_vernier.lib}
+  - {id: verilog_vernier, block: tdc_vernier, what: "hand-over view: Verilog behavioural model", issue: "brief",
+     built_when: tdc_vernier/views/tdc_vernier.v}
+  - {id: cdl_vernier, block: tdc_vernier, what: "hand-over view: CDL netlist for integration (today built for LVS under build/ only)",
+     issue: "brief", built_when: tdc_vernier/views/tdc_vernier.cdl}
+  - id: longform_delayline
+    block: tdc_delayline
+    what: "long form on the netlist as it is now: all 45 corners, >= 200 Monte Carlo samples at typical and ss_1p08_120, results committed"
+    issue: "11"
+    built_when: docs/longform/tdc_delayline.json
+  - id: longform_vernier
+    block: tdc_vernier
+    what: "long form on the netlist as it is now (not run since the lead-in): all 45 corners, >= 200 Monte Carlo samples at typical and ss_1p08_120, results committed"
+    issue: "11, 12"
+    built_when: docs/longform/tdc_vernier.json
+  - id: postlayout_corners_delayline
+    block: tdc_delayline
+    what: "post-layout figures at every corner (today tt_1p20_27, ss_1p08_120, ff_1p32_m40 only)"
+    issue: "11"
+    built_when: docs/postlayout/tdc_delayline_full.json
+  - id: postlayout_corners_vernier
+    block: tdc_vernier
+    what: "post-layout figures at every corner (today tt_1p20_27, ss_1p08_120, ff_1p32_m40 only)"
+    issue: "11"
+    built_when: docs/postlayout/tdc_vernier_full.json
+  - id: layout_faults_delayline
+    block: tdc_delayline
+    what: "planted DRC/LVS faults in the TDC layout itself (today planted in a test inverter cell)"
+    issue: "11"
+    built_when: tests/test_tdc_layout_faults.py
+  - id: layout_faults_vernier
+    block: tdc_vernier
+    what: "planted DRC/LVS faults in the TDC layout itself (today planted in a test inverter cell)"
+    issue: "11"
+    built_when: tests/test_tdc_layout_faults.py
+  - id: edge_rate_row
+    block: tdc_delayline
+    what: "START/STOP transition-time condition: with a weak single-inverter driver the delay line's DNL alternates +-0.3 LSB (independent literal re-measurement); no edge-rate row or bench yet"
+    issue: "13"
+    best: "max |DNL| 0.32 LSB, max |INL| 0.33 LSB with a weak driver"
+    built_when: tdc_delayline/edge_rate.py
+  - id: figure_cross_checks
+    block: both
+    what: "independent cross-check of every reported figure (offset, worst-corner column, power two ways, conversion time, jitter against the hand model, flip-flop, inverter, decoder)"
+    issue: "14"
+    built_when: docs/cross-checks.md

@@ -1,0 +1,101 @@
+"""The one list of what is unmet (spec/unmet.yaml) against what the checker computes: the
+committed list on the short form of both TDCs, and the rules on figures the test writes."""
+import pytest
+import yaml
+
+from overtake_tdc import check, kit, results, spec, unmet
+
+from test_spec_check import BENCHES, GOOD, fill
+
+
+def test_committed_list_agrees_with_the_checker(delayline_data, vernier_data):
+    """Both TDCs' short form measured: every figure not met is on the list, every figure on the
+    list (at this scope) is not met, and no unbuilt part exists yet."""
+    v = unmet.verdict("ci")
+    assert not [l for l in v.lines if l.status in ("MISSING", "REFUSED")]
+    assert v.agrees, unmet.render(v)
+    # what the brief asks for and is not built yet stands on the list, one row each
+    ids = {u.id for u in v.entries.unbuilt}
+    assert {"looped_line", "longform_delayline", "longform_vernier", "postlayout_corners_delayline",
+            "postlayout_corners_vernier", "layout_faults_delayline", "layout_faults_vernier"} <= ids
+    for b in ("delayline", "vernier"):
+        assert {f"{view}_{b}" for view in ("lef", "liberty", "verilog", "cdl")} <= ids
+    # the delay line's LSB rows are on it, with their measured figures
+    text = unmet.render(v)
+    assert "tdc_delayline  resolution " in text and "FAIL" in text
+    assert main_exit(["--scope", "ci"]) == 0
+
+
+def main_exit(argv):
+    return unmet.main(argv)
+
+
+def _list(tmp_path, figures=(), unbuilt=()):
+    p = tmp_path / "unmet.yaml"
+    p.write_text(yaml.safe_dump({"figures": list(figures), "unbuilt": list(unbuilt)}))
+    return p
+
+
+def _fig(row="dnl", corner="tt_1p20_27", block="tdc_delayline"):
+    return {"block": block, "row": row, "corner": corner, "best": "0.3 LSB", "attempts": "none yet"}
+
+
+def test_a_failing_figure_off_the_list_disagrees(build_dir, tmp_path):
+    fill("tdc_delayline", figs=dict(GOOD, dnl_max_lsb=0.3))
+    fill("tdc_vernier")
+    v = unmet.verdict("ci", _list(tmp_path))
+    assert not v.agrees
+    assert {(l.row, l.corner) for l in v.unlisted} == {("dnl", c.name) for c in kit.corners("ci")}
+    assert "DISAGREES: tdc_delayline dnl tt_1p20_27 is FAIL" in unmet.render(v)
+    assert unmet.main(["--list", str(_list(tmp_path))]) == 1
+    # listed at every ci corner: the list agrees, and the rows are printed with their figures
+    listed = _list(tmp_path, [_fig(corner=c.name) for c in kit.corners("ci")])
+    v = unmet.verdict("ci", listed)
+    assert v.agrees and len(v.unmet) == 5
+    assert unmet.main(["--list", str(listed)]) == 0
+
+
+def test_a_listed_row_that_passes_must_come_off(build_dir, tmp_path):
+    fill("tdc_delayline")
+    fill("tdc_vernier")
+    v = unmet.verdict("ci", _list(tmp_path, [_fig()]))
+    assert not v.agrees and [f.key for f in v.stale_figures] == [("tdc_delayline", "dnl", "tt_1p20_27")]
+    assert "now PASSES: take it off" in unmet.render(v)
+    # a row listed for a corner outside this scope is not judged here, and is still printed
+    v = unmet.verdict("ci", _list(tmp_path, [_fig(corner="tt_1p08_27")]))
+    assert v.agrees and "LISTED" in unmet.render(v)
+
+
+def test_missing_and_refused_figures_are_unmet(build_dir, tmp_path):
+    fill("tdc_delayline", n_mc=19)          # too few Monte Carlo samples: refused
+    fill("tdc_vernier")
+    (results.path("tdc_vernier", "power", "tt_1p20_27")).unlink()   # a figure never measured
+    v = unmet.verdict("ci", _list(tmp_path))
+    kinds = {(l.block, l.status) for l in v.unlisted}
+    assert ("tdc_delayline", "REFUSED") in kinds and ("tdc_vernier", "MISSING") in kinds
+
+
+def test_a_built_part_must_come_off(build_dir, tmp_path):
+    fill("tdc_delayline")
+    fill("tdc_vernier")
+    part = {"id": "x", "block": "tdc_vernier", "what": "a part", "issue": "0", "built_when": "README.md"}
+    v = unmet.verdict("ci", _list(tmp_path, unbuilt=[part]))
+    assert not v.agrees and [u.id for u in v.built] == ["x"]
+    part["built_when"] = "tdc_vernier/views/does_not_exist.lib"
+    assert unmet.verdict("ci", _list(tmp_path, unbuilt=[part])).agrees
+
+
+def test_malformed_list_is_a_clear_error(tmp_path):
+    bad = tmp_path / "unmet.yaml"
+    bad.write_text("figures: [\n")
+    with pytest.raises(unmet.UnmetError, match="unmet.yaml: not valid YAML"):
+        unmet.load(bad)
+    with pytest.raises(unmet.UnmetError, match="unknown row 'lsb'"):
+        unmet.load(_list(tmp_path, [_fig(row="lsb")]))
+    with pytest.raises(unmet.UnmetError, match="unknown block 'nokit_tdc'"):
+        unmet.load(_list(tmp_path, [_fig(block="nokit_tdc")]))
+    with pytest.raises(unmet.UnmetError, match="missing field 'attempts'"):
+        unmet.load(_list(tmp_path, [{k: v for k, v in _fig().items() if k != "attempts"}]))
+    with pytest.raises(unmet.UnmetError, match="missing"):
+        unmet.load(tmp_path / "none.yaml")
+    assert unmet.main(["--list", str(bad)]) == 2

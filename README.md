@@ -17,7 +17,18 @@ five process corners and mismatch. The comparison of the two is
 [docs/comparison.md](docs/comparison.md); the datasheets are
 [docs/tdc_delayline.md](docs/tdc_delayline.md) and [docs/tdc_vernier.md](docs/tdc_vernier.md).
 
-## Status (first release)
+## Status (first release not cut: the unmet list holds rows)
+
+Everything that is not yet true stands in one list, `spec/unmet.yaml`, printed at the end of
+every CI run and by `make unmet` (`overtake_tdc/unmet.py`): every specification figure that
+fails, is missing or is refused (too few Monte Carlo samples), with its measured or best
+figure, limit, the brief's figure and where its attempts are recorded; and every part of the
+brief not built yet (the looped line, the hand-over views LEF/Liberty/Verilog/CDL of each TDC,
+the long form on the current netlists, post-layout figures at every corner, planted faults in
+the TDC layouts) and every open finding (issues 12-14). A test holds the list against the
+checker: a figure not met and not listed fails CI, and so does a listed row that is now met.
+No release is cut while the list holds a row. Today it holds the delay line's LSB rows
+(42 of 45 corners, 27.5 ps at typical) and the unbuilt parts above.
 
 The Vernier meets every row of the specification in the CI scope (typical, the four
 extremes, 20 Monte Carlo seeds at typical); the delay line meets every row but the LSB
@@ -40,9 +51,18 @@ tight tolerance and 2-4x faster); Monte Carlo runs keep every unit device.
 ## Two commands (fresh machine of this kind: Debian, ngspice 45, KLayout 0.30, Magic, kit at `/opt/pdk`)
 
 ```sh
-make all     # main job: set-up, the whole flow in its long form, spec check, datasheets and comparison
+make all     # main job: set-up, the whole flow in its long form, datasheets and comparison, then the unmet list
 make test    # the tests CI runs: the short form of every bench (.ci/run calls exactly this)
 ```
+
+`make all` ends by printing the unmet list at the long form's scope and fails only on a figure
+that is not met and not on the list (or a listed row that is now met). `make test` ends with
+the unmet list at the CI scope, just above pytest's closing line. `.ci/run` first installs the
+Debian packages the project runs (`make`, `python3`, `python3-venv`; `apt-get update` first),
+then `.ci/check-tools` checks what the machine image provides and no registry serves (ngspice
+45, KLayout 0.30, Magic, Netgen, a Python with `klayout` for the kit's DRC/LVS scripts
+(`PYTHON_EXE`), the kit under `PDK_ROOT`), naming whatever is missing; then `make test`. It
+passes with `HOME` set to an empty folder.
 
 Both create `.venv/` (Python 3.11, packages pinned in `requirements.txt`) on first use.
 `PDK_ROOT` defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` (this machine's default
@@ -62,7 +82,8 @@ not been run since its lead-in was added. It writes:
 | `build/sim/<block>/<bench>/<corner>/[<point>/]` | deck, `.spiceinit`, ngspice log, `result.json` of every run (reused only if the deck and every file it includes are unchanged) |
 | `build/results/<block>/<bench>/<corner>.json` | measured figures (Monte Carlo: `mc_<corner>.json`) |
 | `build/layout/<cell>/` | GDS, DRC/LVS reports, extracted netlists |
-| `build/check-full.txt` | the specification table: measured vs limit vs the brief's figure |
+| `build/check-full.txt` | the specification table: measured vs limit vs the brief's figure (written by the unmet step) |
+| `build/noise/` | the noise samples of every transient-noise run, named by their content hash |
 | `docs/*.md`, `cells/*/README.md` | datasheets and reports (committed, regenerated) |
 
 Steps of the main job, each a target: `make milestone1` (hand analysis), `make cells`
@@ -70,6 +91,7 @@ Steps of the main job, each a target: `make milestone1` (hand analysis), `make c
 `make tdc` (both TDCs; `LONG=1` for the long form), `make references` (the literal transfer
 curves at typical that CI holds the short form against; committed), `make report`,
 `make check` (short scope, fails on any FAIL or missing figure), `make check-full`,
+`make unmet` (the unmet list against the stored figures; `LONG=1` for the long form's scope),
 `make speedup` (runner speed-up, `docs/runner-speedup.md`), `make clean`.
 
 ## Where things are
@@ -81,9 +103,10 @@ curves at typical that CI holds the short form against; committed), `make report
 | `overtake_tdc/deck.py`, `runner.py` | decks for a corner; the parallel ngspice runner |
 | `overtake_tdc/simview.py` | the nominal simulation view (identical parallel unit devices merged into one with m=N; Monte Carlo keeps every unit) |
 | `overtake_tdc/measure.py`, `staircase.py` | TDC figures from a transfer curve; parallel bisection of transitions |
-| `overtake_tdc/spec.py`, `check.py`, `results.py` | the table's guards; `make check`; stored figures |
+| `overtake_tdc/spec.py`, `check.py`, `results.py` | the table's guards (a limit may only equal the brief's or be stricter; the gates of cells and methods); `make check`; stored figures |
+| `spec/unmet.yaml`, `overtake_tdc/unmet.py` | the one list of what is not met; `make unmet` |
 | `overtake_tdc/tdc.py`, `tdc_bench.py`, `tdc_flow.py` | what both TDCs share: interface, flip-flop bank, decoder; benches; the characterisation flow |
-| `overtake_tdc/jitter.py` | the trnoise method (source sizing, PSD, edge times) |
+| `overtake_tdc/jitter.py` | the transient-noise method (source sizing, seeded noise sources, PSD, edge times) |
 | `overtake_tdc/tdc_report.py`, `comparison.py`, `report.py` | datasheet pages and the comparison |
 | `overtake_tdc/layout/` | the layout flow: laygo2 technology for SG13G2, klayout.db export, DRC/LVS/extraction wrappers ([docs/layout-flow.md](docs/layout-flow.md)) |
 | `sizing/` | first milestone: device probe, delay/mismatch/noise hand models, ADPLL budget |
@@ -106,3 +129,10 @@ All packages the brief names are served by PyPI and used as named: numpy, matplo
 PyYAML, pytest, klayout, laygo2 (versions in `requirements.txt`). laygo2 ships nothing for
 SG13G2 and its own GDS export drops rotations, paths and labels: the technology and the
 export to klayout.db are the project's own (`overtake_tdc/layout/`).
+
+Transient noise: ngspice 45's `trnoise` sources draw from a generator that no seed reaches
+(`setseed`, `.options seed`, `set rndseed` in `.spiceinit` or `spinit`: the same deck twice
+gave two waveforms), so no noise run could repeat. The noise benches draw the same white,
+linearly interpolated samples with numpy from a fixed seed and play them through one XSPICE
+`filesource` per deck (`overtake_tdc/jitter.py`); a test runs one deck twice and compares
+the bits. The PSD check against `.noise` still agrees within 0.07 dB at typical.
