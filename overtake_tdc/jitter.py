@@ -31,6 +31,11 @@ def trnoise_na(s_i: float, nt: float) -> float:
     return float(np.sqrt(s_i / (2.0 * nt)))
 
 
+# filesource reads a line into a short buffer: 32 columns (495 characters) fail to load
+# ("error ... reading the data values"), 16 (255 characters) load; one instance per 16 nodes
+COLUMNS = 16
+
+
 def noise_sources(name: str, nodes: list[tuple[str, float]], nt: float, tstop: float, seed: int,
                   scale: float = 1.0) -> str:
     """Netlist lines for white Gaussian noise currents between each (node, PSD s_i) and ground:
@@ -45,15 +50,19 @@ def noise_sources(name: str, nodes: list[tuple[str, float]], nt: float, tstop: f
     amps = np.array([trnoise_na(s_i, nt) for _, s_i in nodes]) * scale
     x = np.random.default_rng(int(seed)).standard_normal((n, len(nodes))) * amps
     x[0, :] = 0.0
-    rows = np.column_stack([np.arange(n) * nt, x])
-    text = "\n".join(" ".join(f"{v:.8e}" for v in r) for r in rows) + "\n"
-    path = _content_file(text)
-    ports = " ".join(f"%i({node})" for node, _ in nodes)
-    k = len(nodes)
-    return (f"* white noise currents: seed {int(seed)}, step {nt:.4e} s, {k} nodes, x{scale:g}\n"
-            f"A{name} [{ports}] {name}_src\n"
-            f".model {name}_src filesource (file=\"{path}\" amploffset=[{' '.join(['0'] * k)}] "
-            f"amplscale=[{' '.join(['1'] * k)}] timeoffset=0 timescale=1 timerelative=false amplstep=false)")
+    t = np.arange(n) * nt
+    lines = [f"* white noise currents: seed {int(seed)}, step {nt:.4e} s, {len(nodes)} nodes, x{scale:g}"]
+    for g in range(0, len(nodes), COLUMNS):
+        cols = slice(g, g + COLUMNS)
+        rows = np.column_stack([t, x[:, cols]])
+        path = _content_file("\n".join(" ".join(f"{v:.8e}" for v in r) for r in rows) + "\n")
+        group = nodes[cols]
+        k = len(group)
+        ports = " ".join(f"%i({node})" for node, _ in group)
+        lines += [f"A{name}{g} [{ports}] {name}{g}_src",
+                  f".model {name}{g}_src filesource (file=\"{path}\" amploffset=[{' '.join(['0'] * k)}] "
+                  f"amplscale=[{' '.join(['1'] * k)}] timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
+    return "\n".join(lines)
 
 
 def _content_file(text: str):

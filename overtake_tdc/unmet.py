@@ -17,6 +17,7 @@ out of reach stays on the list with its best figure and `attempts` pointing at t
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -174,10 +175,21 @@ def render(v: Verdict) -> str:
     evaluated = {(l.block, l.row, l.corner) for l in v.lines}
     def elsewhere(f):   # acknowledged at another scope, not judged at this one
         return f.key not in evaluated or f.scope not in ("", v.scope)
+    groups: dict = {}
     for f in v.entries.figures:
         if elsewhere(f):
-            rows.append((f.block, f.row, f.corner, "LISTED", "-", "-", "-",
-                         f"{f.best}; {f.attempts} (scope {f.scope or 'full'}, not {v.scope})"))
+            groups.setdefault((f.block, f.row, f.scope or "full"), []).append(f)
+    for (block, row, scope), fs in groups.items():
+        if len(fs) <= 3:
+            for f in fs:
+                rows.append((block, row, f.corner, "LISTED", "-", "-", "-",
+                             f"{f.best}; {f.attempts} (scope {scope}, not {v.scope})"))
+            continue
+        # many corners of a wider scope: one line, the range of their best figures
+        nums = [float(m.group()) for f in fs if (m := re.match(r"[-+]?\d+(\.\d*)?", f.best))]
+        span = f"best {min(nums):g} to {max(nums):g}, " if nums else ""
+        rows.append((block, row, f"{len(fs)} more corners", "LISTED", "-", "-", "-",
+                     f"{span}each in {v.entries.path.name}; {fs[0].attempts} (scope {scope}, not {v.scope})"))
     out.append("Specification figures not met:")
     out += _table(rows) if len(rows) > 1 else ["  (none)"]
     out.append("")

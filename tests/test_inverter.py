@@ -43,5 +43,8 @@ def test_noise_runs_repeat_bit_for_bit(tmp_path, monkeypatch):
     a = jitter.noise_sources("n", [("x", 4e-23)], 1e-12, 1e-9, seed=1)
     assert a == jitter.noise_sources("n", [("x", 4e-23)], 1e-12, 1e-9, seed=1)
     assert a != jitter.noise_sources("n", [("x", 4e-23)], 1e-12, 1e-9, seed=2)
+    # filesource reads short lines: more than jitter.COLUMNS nodes take more than one instance
+    many = jitter.noise_sources("n", [(f"x{i}", 4e-23) for i in range(2 * jitter.COLUMNS + 1)], 1e-12, 1e-9, seed=1)
+    assert many.count(" filesource ") == 3
     with pytest.raises(ValueError, match="fixed seed"):
         jitter.noise_sources("n", [("x", 4e-23)], 1e-12, 1e-9, seed=None)
