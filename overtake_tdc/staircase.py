@@ -53,13 +53,16 @@ def _check_ends(s: Staircase):
                          f"bracket levels {min(s.levels)}..{max(s.levels)}: widen the search range")
 
 
-def solve(stairs: list[Staircase], tol: float, coarse: int = 0, workers: int | None = None,
+def solve(stairs: list[Staircase], tol: float, coarse: int = 0, splits: int = 1,
           max_rounds: int = 40, progress: bool = True) -> list[Staircase]:
     """Bisect every level of every staircase to a bracket narrower than `tol` (s).
 
     coarse: number of evenly spaced points evaluated first (with the two ends) -- the short
-    form's "coarse sweep" before bisection."""
-    workers = workers or runner.workers_default()
+    form's "coarse sweep" before bisection. splits: points per open bracket and round (1 =
+    bisection). It is fixed, never taken from the number of workers: the points simulated, and
+    so every threshold and transition, are the same on 2 cores and on 8, and whichever
+    staircases are solved together (they used to split brackets by `nproc // brackets`, which
+    moved a flip-flop threshold by 0.006 ps between a one-corner and a five-corner solve)."""
     first = []
     for s in stairs:
         for x in np.linspace(s.lo, s.hi, max(coarse, 0) + 2):
@@ -77,11 +80,10 @@ def solve(stairs: list[Staircase], tol: float, coarse: int = 0, workers: int | N
         for s, k, a, b in open_:
             uniq.setdefault((s.key, a, b), (s, a, b))
         brackets = sorted(uniq.values(), key=lambda t: t[1] - t[2])
-        per = max(1, workers // len(brackets)) if len(brackets) < workers else 1
         batch = []
         for s, a, b in brackets:
-            for i in range(1, per + 1):
-                batch.append((s, a + (b - a) * i / (per + 1)))
+            for i in range(1, splits + 1):
+                batch.append((s, a + (b - a) * i / (splits + 1)))
         _evaluate(batch, progress)
     raise RuntimeError(f"staircase search did not converge to {tol:g} s in {max_rounds} rounds")
 
