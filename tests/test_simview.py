@@ -86,8 +86,8 @@ def test_merged_view_keeps_the_tap_times(build_dir):
     assert np.abs(dx).max() < 1.0 and np.abs(c1 - c0).max() < 0.3e-12
     steps = np.diff(dx)
     assert np.abs(steps - steps.mean()).max() < 0.05        # a uniform drift, no tap of its own
-    def devices(job):
-        paths = re.findall(r'^\.include "([^"]+)"', job.deck, re.M)
+    def devices(result):
+        paths = re.findall(r'^\.include "([^"]+)"', result.job.deck, re.M)
         return sum(len(re.findall(r"^\s*X", Path(p).read_text(), re.M)) for p in paths)
     assert 0 < devices(mer) < 0.7 * devices(sep)     # 30 instance lines against 48
     assert "netlists/merged/inverter_" in mer.job.deck and "merged" not in sep.job.deck
