@@ -27,7 +27,7 @@ class Line:
     note: str = ""
 
 
-def _fmt(x: float | None) -> str:
+def fmt(x: float | None) -> str:
     if x is None:
         return "-"
     return f"{x:.4g}"
@@ -64,7 +64,7 @@ def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
             for c in spec.corners_for(row, scope):
                 fig = results.read(block, row.bench, c.name)
                 value = None if fig is None else fig.get(row.metric)
-                extra = ", ".join(f"{k}={_fmt(fig.get(k))}" for k in row.also_report) if fig else ""
+                extra = ", ".join(f"{k}={fmt(fig.get(k))}" for k in row.also_report) if fig else ""
                 lines.append(_judge(row, block, c.name, value, extra))
             if not row.mismatch:
                 continue
@@ -91,7 +91,7 @@ def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
 
 def render(lines: list[Line]) -> str:
     head = ("row", "block", "corner", "measured", "limit", "brief", "margin", "status", "note")
-    rows = [head] + [(l.row, l.block, l.corner, _fmt(l.value), l.limit, l.brief, _fmt(l.margin),
+    rows = [head] + [(l.row, l.block, l.corner, fmt(l.value), l.limit, l.brief, fmt(l.margin),
                       l.status, l.note) for l in lines]
     widths = [max(len(r[i]) for r in rows) for i in range(len(head))]
     out = ["  ".join(c.ljust(w) for c, w in zip(r, widths)).rstrip() for r in rows]

@@ -172,14 +172,19 @@ def _need(d: dict, key: str, where: str):
     return d[key]
 
 
+def read_yaml(path: Path, error: type[Exception], what: str):
+    """A committed YAML table, or `error` naming the file: missing, or not valid YAML."""
+    try:
+        return yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: {what} not found (restore it from git)") from None
+    except yaml.YAMLError as exc:
+        raise error(f"{path}: not valid YAML: {exc}") from None
+
+
 def load(path: Path | str = SPEC_PATH) -> Spec:
     path = Path(path)
-    try:
-        raw = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{path}: specification table not found") from None
-    except yaml.YAMLError as exc:
-        raise SpecError(f"{path}: not valid YAML: {exc}") from None
+    raw = read_yaml(path, SpecError, "specification table")
     if not isinstance(raw, dict) or not isinstance(raw.get("rows"), list):
         raise SpecError(f"{path}: expected a mapping with a list 'rows'")
     rows = []

@@ -22,8 +22,6 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
 from . import check, spec as spec_mod
 
 REPO = spec_mod.REPO
@@ -92,12 +90,7 @@ def _need(d: dict, key: str, where: str) -> str:
 
 def load(path: Path | str = LIST_PATH, sp: spec_mod.Spec | None = None) -> UnmetList:
     path = Path(path)
-    try:
-        raw = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise UnmetError(f"{path}: the unmet list is missing (restore it from git)") from None
-    except yaml.YAMLError as exc:
-        raise UnmetError(f"{path}: not valid YAML: {exc}") from None
+    raw = spec_mod.read_yaml(path, UnmetError, "the unmet list")
     if not isinstance(raw, dict) or not isinstance(raw.get("figures"), list) \
             or not isinstance(raw.get("unbuilt"), list):
         raise UnmetError(f"{path}: expected a mapping with lists 'figures' and 'unbuilt'")
@@ -171,7 +164,7 @@ def render(v: Verdict) -> str:
             continue
         e = v.by_key.get((l.block, l.row, l.corner))
         note = f"{e.best}; {e.attempts}" if e else f"NOT ON THE LIST ({l.note})"
-        rows.append((l.block, l.row, l.corner, l.status, check._fmt(l.value), l.limit, l.brief, note))
+        rows.append((l.block, l.row, l.corner, l.status, check.fmt(l.value), l.limit, l.brief, note))
     evaluated = {(l.block, l.row, l.corner) for l in v.lines}
     def elsewhere(f):   # acknowledged at another scope, not judged at this one
         return f.key not in evaluated or f.scope not in ("", v.scope)

@@ -96,6 +96,6 @@ def test_malformed_list_is_a_clear_error(tmp_path):
         unmet.load(_list(tmp_path, [_fig(block="nokit_tdc")]))
     with pytest.raises(unmet.UnmetError, match="missing field 'attempts'"):
         unmet.load(_list(tmp_path, [{k: v for k, v in _fig().items() if k != "attempts"}]))
-    with pytest.raises(unmet.UnmetError, match="missing"):
+    with pytest.raises(unmet.UnmetError, match=r"none\.yaml: the unmet list not found"):
         unmet.load(tmp_path / "none.yaml")
     assert unmet.main(["--list", str(bad)]) == 2

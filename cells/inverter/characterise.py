@@ -2,7 +2,7 @@
 
     python -m cells.inverter.characterise [--long]
 
-Chain delay of dinv6 and dinv14 at the `ci` corners (all 45 with --long), the trnoise
+Chain delay of dinv6 and dinv14 at the `ci` corners (all 45 with --long), the transient-noise
 method check at typical, the white noise current per corner (what the TDC jitter benches
 inject), and the jitter of a 14-stage dinv6 line (20 edges; 100 with --long).
 """
@@ -53,10 +53,11 @@ def datasheet(data: dict, long: bool) -> str:
         "Stage delay in a chain of the same cell (fan-out 1, no wire), ps:\n",
         report.table(["corner", "dinv6 tpHL", "dinv6 tpLH", "dinv14 tpHL", "dinv14 tpLH"], rows), "",
         "White short-circuit output noise current at the trip point (1 GHz), A^2/Hz -- the PSD of "
-        "each stage's trnoise source in the TDC jitter benches:\n",
+        "each stage's noise source in the TDC jitter benches:\n",
         report.table(["corner", "dinv6", "dinv14"], s_rows), "",
-        f"- trnoise method check ({chk['cell']}, {chk['corner']}): mean PSD over 1-10 GHz "
-        f".noise {chk['noise_db']:.2f} dB, trnoise transient {chk['trnoise_db']:.2f} dB, error "
+        f"- Transient-noise method check ({chk['cell']}, {chk['corner']}; seeded trnoise-shaped sources, "
+        f"overtake_tdc/jitter.py): mean PSD over 1-10 GHz "
+        f".noise {chk['noise_db']:.2f} dB, transient {chk['trnoise_db']:.2f} dB, error "
         f"**{chk['error_db']:+.2f} dB** (limit +-{spec.gate(PSD_GATE).value} dB: "
         f"{'PASS' if spec.gate(PSD_GATE).holds(chk['error_db']) else 'FAIL'})",
         f"- Jitter of a switching dinv6 line ({lj['edges']} edges, tt): "

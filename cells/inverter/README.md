@@ -21,16 +21,17 @@ area-scaled and averages only over separately drawn gates.
 
 - **chain delay** (`bench.py`): nine cells in a chain, stage 4->5 both edges.
 - **noise** (`noise.py`): `.noise` of the loaded static inverter at its trip point; the white
-  short-circuit output noise current per corner (the PSD each trnoise source carries in the TDC
-  jitter benches); the method check -- a transient with trnoise sources must give the
+  short-circuit output noise current per corner (the PSD each noise source carries in the TDC
+  jitter benches); the method check -- a transient with the noise sources must give the
   `.noise` PSD within 1 dB over 1-10 GHz (the band of a 30 ps edge, where flicker is 13 dB
   down); and the jitter of a switching 14-stage line, with the same run without noise as the
-  simulator's timing floor. NT = 1 ps (trnoise's PSD, 2 NA^2 NT, checked flat to 200 GHz).
+  simulator's timing floor. NT = 1 ps (the sources' PSD, 2 NA^2 NT as trnoise's, checked flat to 200 GHz). The sources play
+  samples drawn by numpy from a fixed seed (ngspice 45's own trnoise ignores every seed).
 
 ## Measured
 
 <!-- begin measured (generated, do not edit) -->
-Measured by `python -m cells.inverter.characterise` (455 s wall).
+Measured by `python -m cells.inverter.characterise` (0 s wall).
 
 Stage delay in a chain of the same cell (fan-out 1, no wire), ps:
 
@@ -42,7 +43,7 @@ Stage delay in a chain of the same cell (fan-out 1, no wire), ps:
 | sf_1p08_m40 | 34.28 | 30.48 | 34.28 | 30.48 |
 | fs_1p08_m40 | 32.23 | 34.99 | 32.23 | 34.99 |
 
-White short-circuit output noise current at the trip point (1 GHz), A^2/Hz -- the PSD of each stage's trnoise source in the TDC jitter benches:
+White short-circuit output noise current at the trip point (1 GHz), A^2/Hz -- the PSD of each stage's noise source in the TDC jitter benches:
 
 | corner | dinv6 | dinv14 |
 |---|---|---|
@@ -52,8 +53,8 @@ White short-circuit output noise current at the trip point (1 GHz), A^2/Hz -- th
 | sf_1p08_m40 | 1.473e-23 | 3.438e-23 |
 | fs_1p08_m40 | 1.401e-23 | 3.27e-23 |
 
-- trnoise method check (dinv6, tt_1p20_27): mean PSD over 1-10 GHz .noise -167.82 dB, trnoise transient -167.86 dB, error **-0.04 dB** (limit +-1.0 dB: PASS)
-- Jitter of a switching dinv6 line (19 edges, tt): 40.3 fs over 14 stages, 10.8 fs per stage; first milestone's hand estimate (eq. 2.4) 79 fs (+96 %); the same run without noise sources: 0.00 fs (the simulator's timing floor).
+- Transient-noise method check (dinv6, tt_1p20_27; seeded trnoise-shaped sources, overtake_tdc/jitter.py): mean PSD over 1-10 GHz .noise -167.82 dB, transient -167.75 dB, error **+0.07 dB** (limit +-1.0 dB: PASS)
+- Jitter of a switching dinv6 line (19 edges, tt): 66.3 fs over 14 stages, 17.7 fs per stage; first milestone's hand estimate (eq. 2.4) 79 fs (+19 %); the same run without noise sources: 1.74 fs (the simulator's timing floor).
 <!-- end measured -->
 
 ## Layout
