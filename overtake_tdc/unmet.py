@@ -88,6 +88,14 @@ def _need(d: dict, key: str, where: str) -> str:
     return str(v)
 
 
+def _judged(sp: spec_mod.Spec, row: spec_mod.Row, scope: str) -> set[str]:
+    """The corner labels the checker gives this row at this scope (check.evaluate)."""
+    out = {c.name for c in sp.corners_for(row, scope)}
+    if row.mismatch:
+        out |= {f"MC {c.name}" for c in sp.mc_corners(scope)}
+    return out
+
+
 def load(path: Path | str = LIST_PATH, sp: spec_mod.Spec | None = None) -> UnmetList:
     path = Path(path)
     raw = spec_mod.read_yaml(path, UnmetError, "the unmet list")
@@ -95,7 +103,7 @@ def load(path: Path | str = LIST_PATH, sp: spec_mod.Spec | None = None) -> Unmet
             or not isinstance(raw.get("unbuilt"), list):
         raise UnmetError(f"{path}: expected a mapping with lists 'figures' and 'unbuilt'")
     sp = sp or spec_mod.load()
-    rows = {r.id for r in sp.rows}
+    rows = {r.id: r for r in sp.rows}
     figs = []
     for i, e in enumerate(raw["figures"]):
         where = f"{path} figures[{i}]"
@@ -107,6 +115,9 @@ def load(path: Path | str = LIST_PATH, sp: spec_mod.Spec | None = None) -> Unmet
             raise UnmetError(f"{where}: unknown block {f.block!r}; the table has {list(sp.blocks)}")
         if f.row not in rows:
             raise UnmetError(f"{where}: unknown row {f.row!r}; the table has {sorted(rows)}")
+        if not any(f.corner in _judged(sp, rows[f.row], sc) for sc in ([f.scope] if f.scope else sp.scopes)):
+            raise UnmetError(f"{where}: row {f.row} is never judged at {f.corner!r} "
+                             f"(scope {f.scope or 'any'}): a corner name, or 'MC <corner>' of a Monte Carlo set")
         figs.append(f)
     keys = [(f.key, f.scope) for f in figs]
     if len(set(keys)) != len(keys):

@@ -94,6 +94,10 @@ def test_malformed_list_is_a_clear_error(tmp_path):
         unmet.load(_list(tmp_path, [_fig(row="lsb")]))
     with pytest.raises(unmet.UnmetError, match="unknown block 'nokit_tdc'"):
         unmet.load(_list(tmp_path, [_fig(block="nokit_tdc")]))
+    with pytest.raises(unmet.UnmetError, match="never judged at 'tt_1p2_27'"):
+        unmet.load(_list(tmp_path, [_fig(corner="tt_1p2_27")]))
+    with pytest.raises(unmet.UnmetError, match="never judged at 'MC ss_1p08_120'"):
+        unmet.load(_list(tmp_path, [dict(_fig(corner="MC ss_1p08_120"), scope="ci")]))
     with pytest.raises(unmet.UnmetError, match="missing field 'attempts'"):
         unmet.load(_list(tmp_path, [{k: v for k, v in _fig().items() if k != "attempts"}]))
     with pytest.raises(unmet.UnmetError, match=r"none\.yaml: the unmet list not found"):
