@@ -133,12 +133,16 @@ def windows(d: tb.Design, corners) -> dict[str, tuple[float, float]]:
     return win
 
 
+def _mc_jobs(d: tb.Design, c, samples: int) -> list[runner.Job]:
+    win = windows(d, [c])[c.name]
+    return [tb.taps_job(d, c, bench="taps_mc", seed=s, window=win) for s in range(MC_SEED0, MC_SEED0 + samples)]
+
+
 def monte_carlo(d: tb.Design, c, samples: int, shape_lsb=None, source: str = "") -> list[dict]:
     phi = _flop_offsets([c])[c.name]
     sig = _flop_sigma(c, min(samples, 200))
     seeds = range(MC_SEED0, MC_SEED0 + samples)
-    win = windows(d, [c])[c.name]
-    res = runner.run([tb.taps_job(d, c, bench="taps_mc", seed=s, window=win) for s in seeds])
+    res = runner.run(_mc_jobs(d, c, samples))
     out = []
     for s, r in zip(seeds, res):
         x, ck = tb.tap_times(r)
@@ -150,15 +154,19 @@ def monte_carlo(d: tb.Design, c, samples: int, shape_lsb=None, source: str = "")
     return out
 
 
-def power_and_conversion(d: tb.Design, corners) -> dict:
+def _conversion_jobs(d: tb.Design, corners) -> list[tuple]:
     """From code 0 (input before the range) to code 15 (after it): every output bit moves,
-    through the decoder's longest carry chain. Long form adds the way back (15 -> 0)."""
+    through the decoder's longest carry chain. Long form adds the way back (15 -> 0).
+    Power: one 10 ns conversion in which every output bit toggles, the worst case (delay line
+    at typical: 439 uW; a second period at the same code draws 399 uW)."""
     lo, hi = d.span
     long = len(corners) > len(kit.corners("ci"))
     pairs = [(lo, hi)] + ([(hi, lo)] if long else [])
-    # power: one 10 ns conversion in which every output bit toggles, the worst case (delay line
-    # at typical: 439 uW; a second period at the same code draws 399 uW)
-    jobs = [(c, tb.conversion_job(d, c, a, b, full=1)) for c in corners for a, b in pairs]
+    return [(c, tb.conversion_job(d, c, a, b, full=1)) for c in corners for a, b in pairs]
+
+
+def power_and_conversion(d: tb.Design, corners) -> dict:
+    jobs = _conversion_jobs(d, corners)
     out: dict = {}
     for (c, _), r in zip(jobs, runner.run([j for _, j in jobs])):
         o = out.setdefault(c.name, {"conversion_ns": 0.0, "power_uw": 0.0})
@@ -167,16 +175,27 @@ def power_and_conversion(d: tb.Design, corners) -> dict:
     return out
 
 
+def _jitter_jobs(d: tb.Design, corners, seeds: int, nt: float) -> list[tuple]:
+    psd = _noise_psd(corners)
+    # the noise forces the step down to nt everywhere, idle time included
+    win = windows(d, corners)
+    return [(c, tb.taps_job(d, c, bench="jitter", noise_s_i=psd[c.name], nt=nt, noise_seed=s,
+                            window=win[c.name]))
+            for c in corners for s in range(1, seeds + 1)]
+
+
+def _prefetch(jobs: list[runner.Job]) -> None:
+    """Run jobs that need nothing from each other as one batch, in the order given (longest
+    kind first), so the cores stay full: five 2-minute conversions alone on two cores leave
+    one idle for a round. The benches then take these runs from the cache (same decks)."""
+    runner.run(jobs)
+
+
 def jitter(d: tb.Design, corners, seeds: int, nt: float) -> dict:
     """One conversion per run with a trnoise source on every delay-stage output, `seeds` runs
     that differ only in the noise sequence: everything deterministic is identical from run to
     run, so the spread of a transition time over the runs is its noise jitter alone."""
-    psd = _noise_psd(corners)
-    # the noise forces the step down to nt everywhere, idle time included
-    win = windows(d, corners)
-    jobs = [(c, tb.taps_job(d, c, bench="jitter", noise_s_i=psd[c.name], nt=nt, noise_seed=s,
-                            window=win[c.name]))
-            for c in corners for s in range(1, seeds + 1)]
+    jobs = _jitter_jobs(d, corners, seeds, nt)
     out: dict = {}
     by_corner: dict = {}
     for (c, _), r in zip(jobs, runner.run([j for _, j in jobs])):
@@ -206,6 +225,11 @@ def literal_check(d: tb.Design, c, composite: dict, lit: dict | None = None) -> 
 def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
     sc = SCOPES[scope]
     t0 = time.monotonic()
+    _flop_offsets(sc.corners)
+    _prefetch([j for _, j in _conversion_jobs(d, sc.corners)]
+              + [tb.taps_job(d, c, periods=NOMINAL_PERIODS) for c in sc.corners])
+    _prefetch([j for c in sc.mc_corners for j in _mc_jobs(d, c, sc.mc_samples)]
+              + [j for _, j in _jitter_jobs(d, sc.jitter_corners, sc.jitter_seeds, sc.jitter_nt)])
     data = {"scope": scope, "transfer": transfer(d, sc.corners)}
     typ = kit.TYPICAL[0].name
     if literal and scope == "full":

@@ -3,9 +3,9 @@
 # Each row keeps the brief's figure; `limit` is the project's limit. A limit may only be equal
 # to the brief's figure or stricter (a stricter one carries its written `reason`); a looser
 # limit is refused whatever its reason. Rows the project added (`brief: null`) carry the reason
-# they were added. `decision` says
-# what the first milestone (docs/milestone1.md) did with the row. The limits are frozen in
-# spec/tdc.frozen.json: a test fails if one moves.
+# they were added. `decision` says what the first milestone (docs/milestone1.md) did with the
+# row. The limits are frozen in spec/tdc.frozen.json: a test fails if one moves. What is not
+# met stands in spec/unmet.yaml.
 # `compare`: lt/le/gt/ge/eq against `limit`, or `report` (the figure must be measured and
 # finite; there is no limit). `corners`: typical | extremes | all, mapped to corner sets by
 # `scopes` below. `mismatch`: every Monte Carlo sample is held to the row too.
