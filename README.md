@@ -72,9 +72,10 @@ is sky130A). ngspice runs one single-threaded process per job, `nproc` at a time
 
 `make all` is long: on 8 cores the long forms take hours (all 45 corners, 200 Monte Carlo
 seeds per corner studied, literal bisection of the transfer curves). Measured CPU time per
-run (8 runs side by side): delay line about 12 s (taps), 72 s (conversion), 24 s (jitter,
-8 ps noise step), 23 s (Monte Carlo seed); Vernier about 56 s, 200 s, 63 s and 135 s, and
-180 s per literal point. The delay line's long form is about 2.5 hours on 6 cores; the
+run (6 runs side by side, December 2026): delay line about 20 s (taps, two periods), 42 s
+(conversion), 6 s (jitter, 8 ps noise step), 16 s (Monte Carlo seed); Vernier about 74 s,
+124 s, 23 s and 100 s, and 180 s per literal point. (The seeded noise sources cost a third of
+ngspice's trnoise, which forced a breakpoint at every noise step.) The delay line's long form is about 2.5 hours on 6 cores; the
 Vernier's is estimated at 30 CPU-hours (about 4 hours on 8 cores) from these times, and has
 not been run since its lead-in was added. It writes:
 
