@@ -75,7 +75,8 @@ seeds per corner studied, literal bisection of the transfer curves). Measured CP
 run (6 runs side by side, December 2026): delay line about 20 s (taps, two periods), 42 s
 (conversion), 6 s (jitter, 8 ps noise step), 16 s (Monte Carlo seed); Vernier about 74 s,
 124 s, 23 s and 100 s, and 180 s per literal point. (A jitter run with the seeded noise sources
-costs about a third of what it cost with ngspice's trnoise at the same noise step.) The delay line's long form is about 2.5 hours on 6 cores; the
+costs about a third of what it cost with ngspice's trnoise at the same noise step.) The delay
+line's long form is about 2.5 hours on 6 cores; the
 Vernier's is estimated at 30 CPU-hours (about 4 hours on 8 cores) from these times, and has
 not been run since its lead-in was added. It writes:
 
