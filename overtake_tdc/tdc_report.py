@@ -115,7 +115,7 @@ def write(block: str, title: str, intro: str, data: dict, scope: str, extra: str
     figs = [plot_transfer(block, data), plot_linearity(block, data), plot_mc(block, data)]
     lines = check.evaluate(spec.load(), scope, [block])
     text = [f"# {title}\n", intro.strip(), "",
-            f"Figures from `python -m {block}.bench --scope {scope}` ({data['wall_s'] / 60:.0f} min wall); "
+            f"Figures from `python -m {block}.bench --scope {scope}` (CPU per bench in the table below); "
             "composite short form per corner, literal bisection where stated.\n",
             "## Specification check\n", "```", check.render(lines), "```\n",
             "## Corners\n", corner_table(data), "",

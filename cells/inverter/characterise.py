@@ -48,8 +48,7 @@ def datasheet(data: dict, long: bool) -> str:
     hand = noise_model.line_jitter(kit.TYPICAL[0], tdc_sizing.unit_inverter(6), lj["stages_measured"]) * 1e15
     s_rows = [[c, data["s_i"]["dinv6"][c], data["s_i"]["dinv14"][c]] for c in data["s_i"]["dinv6"]]
     return "\n".join([
-        f"Measured by `python -m cells.inverter.characterise{' --long' if long else ''}` "
-        f"({data['wall_s']:.0f} s wall).\n",
+        f"Measured by `python -m cells.inverter.characterise{' --long' if long else ''}`.\n",
         "Stage delay in a chain of the same cell (fan-out 1, no wire), ps:\n",
         report.table(["corner", "dinv6 tpHL", "dinv6 tpLH", "dinv14 tpHL", "dinv14 tpLH"], rows), "",
         "White short-circuit output noise current at the trip point (1 GHz), A^2/Hz -- the PSD of "

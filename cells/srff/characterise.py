@@ -63,8 +63,7 @@ def datasheet(data: dict, png: str) -> str:
     for name, d in data["corners"].items():
         rows.append([name, d["offset_ps"], d["state_dependence_ps"], d["nominal_ps"], d["tau_ps"],
                      f"{d['window_fs_3ns']:.2e}"])
-    text = [f"Measured by `python -m cells.srff.characterise{' --long' if 'mc_slow' in data else ''}` "
-            f"({data['wall_s']:.0f} s wall on {__import__('os').cpu_count()} cores).\n",
+    text = [f"Measured by `python -m cells.srff.characterise{' --long' if 'mc_slow' in data else ''}`.\n",
             report.table(["corner", "threshold offset (ps)", "state dependence (ps)",
                           "clock to decision (ps)", "tau (ps)", "window undecided at 3 ns (fs)"], rows),
             ""]

@@ -31,7 +31,7 @@ area-scaled and averages only over separately drawn gates.
 ## Measured
 
 <!-- begin measured (generated, do not edit) -->
-Measured by `python -m cells.inverter.characterise` (0 s wall).
+Measured by `python -m cells.inverter.characterise`.
 
 Stage delay in a chain of the same cell (fan-out 1, no wire), ps:
 

@@ -56,7 +56,7 @@ edge before it regenerates): it is common to all 16 flops and only shifts the TD
 ## Measured
 
 <!-- begin measured (generated, do not edit) -->
-Measured by `python -m cells.srff.characterise` (80 s wall on 8 cores).
+Measured by `python -m cells.srff.characterise`.
 
 | corner | threshold offset (ps) | state dependence (ps) | clock to decision (ps) | tau (ps) | window undecided at 3 ns (fs) |
 |---|---|---|---|---|---|
