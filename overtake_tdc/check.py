@@ -89,6 +89,21 @@ def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
     return lines
 
 
+def worst(lines: list[Line]) -> Line | None:
+    """The worst line of a row: a missing figure first, else the smallest margin (the largest
+    violation, or the least room), else -- a 'reported' row, no limit -- the largest |figure|.
+    Never simply the first failing line."""
+    if not lines:
+        return None
+    missing = [l for l in lines if l.value is None]
+    if missing:
+        return missing[0]
+    judged = [l for l in lines if l.margin is not None]
+    if judged:
+        return min(judged, key=lambda l: l.margin)
+    return max(lines, key=lambda l: abs(l.value))
+
+
 def render(lines: list[Line]) -> str:
     head = ("row", "block", "corner", "measured", "limit", "brief", "margin", "status", "note")
     rows = [head] + [(l.row, l.block, l.corner, fmt(l.value), l.limit, l.brief, fmt(l.margin),

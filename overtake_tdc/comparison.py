@@ -51,7 +51,7 @@ def load(block: str) -> tuple[dict, str]:
 def _worst(lines, row):
     sel = [l for l in lines if l.row == row]
     bad = [l for l in sel if l.status != "PASS"]
-    pick = bad[0] if bad else (max(sel, key=lambda l: abs(l.value or 0)) if sel else None)
+    pick = check.worst(sel)
     if pick is None:
         return "-", "-"
     status = "PASS" if not bad else f"{pick.status} ({len(bad)} of {len(sel)})"

@@ -221,3 +221,32 @@ def test_project_row_needs_a_reason(tmp_path):
         _row(raw, "conversion_time")["reason"] = None
     with pytest.raises(spec.SpecError, match="project added needs a written reason"):
         spec.load(_edited(tmp_path, strip))
+
+
+def test_worst_is_the_smallest_margin_not_the_first_failure(build_dir):
+    """The delay line's LSB rows: the first failing line (typical, 27.5 ps) is not the worst
+    (ss_1p08_120, 43.4 ps); a missing figure is worse than any; a reported row's worst is its
+    largest figure."""
+    lsb = {"tt_1p20_27": 27.49, "ss_1p08_120": 43.39, "ff_1p32_m40": 18.19,
+           "sf_1p08_m40": 34.14, "fs_1p08_m40": 35.43}
+    for c in kit.corners("ci"):
+        fill_one = dict(GOOD, lsb_ps=lsb[c.name], power_uw={"ff_1p32_m40": 549.0}.get(c.name, 400.0))
+        for bench, keys in BENCHES.items():
+            results.write("tdc_delayline", bench, c.name, {k: fill_one[k] for k in keys})
+    results.write_mc("tdc_delayline", "transfer", "tt_1p20_27",
+                     [{k: GOOD[k] for k in BENCHES["transfer"]} for _ in range(20)], seed0=1)
+    lines = check.evaluate(spec.load(), "ci", ["tdc_delayline"])
+    pvt = [l for l in lines if l.row == "resolution_pvt"]
+    assert pvt[0].corner == "tt_1p20_27" and pvt[0].status == "FAIL"
+    w = check.worst(pvt)
+    assert (w.corner, w.value) == ("ss_1p08_120", 43.39)
+    assert check.worst([l for l in lines if l.row == "power"]).corner == "ff_1p32_m40"
+    # a passing row: the least room, not the largest figure (DNL all 0.12 but one at 0.2)
+    results.write("tdc_delayline", "transfer", "sf_1p08_m40",
+                  dict({k: GOOD[k] for k in BENCHES["transfer"]}, dnl_max_lsb=0.2))
+    dnl = [l for l in check.evaluate(spec.load(), "ci", ["tdc_delayline"]) if l.row == "dnl"]
+    assert check.worst(dnl).corner == "sf_1p08_m40"
+    results.path("tdc_delayline", "transfer", "fs_1p08_m40").unlink()
+    dnl = [l for l in check.evaluate(spec.load(), "ci", ["tdc_delayline"]) if l.row == "dnl"]
+    assert check.worst(dnl).status == "MISSING"
+    assert check.worst([]) is None
