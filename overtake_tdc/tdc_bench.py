@@ -356,11 +356,15 @@ def conversion_job(d: Design, c: kit.Corner, delay_from: float, delay_to: float,
 
 
 def conversion_time(r: runner.Result, vdd: float) -> float:
-    """Seconds from the second STOP pin edge to the last bit settling (0 if none moved)."""
-    last = 0.0
+    """Seconds from the second STOP pin edge to the last bit settling. A conversion in which no
+    bit moved after that edge measures nothing: an error naming the deck, never 0."""
+    last = None
     for b in ("q0", "q1", "q2", "q3"):
         key = f"{b}_hi" if r[f"{b}_end"] > vdd / 2 else f"{b}_lo"
         t = r.values.get(key)
         if t is not None and t > r["tsto"]:
-            last = max(last, t - r["tsto"])
+            last = max(last or 0.0, t - r["tsto"])
+    if last is None:
+        raise TdcError(f"{r.job.deck_path}: no output bit settled after the STOP edge at "
+                       f"{r['tsto']:.4e} s: the conversion bench measured no conversion")
     return last

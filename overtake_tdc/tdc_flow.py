@@ -162,16 +162,26 @@ def _conversion_jobs(d: tb.Design, corners) -> list[tuple]:
     lo, hi = d.span
     long = len(corners) > len(kit.corners("ci"))
     pairs = [(lo, hi)] + ([(hi, lo)] if long else [])
-    return [(c, tb.conversion_job(d, c, a, b, full=1)) for c in corners for a, b in pairs]
+    # (corner, job, the code the input after the range must read: 15, or 0 on the way back)
+    return [(c, tb.conversion_job(d, c, a, b, full=1), tb.N_CODES - 1 if b == hi else 0)
+            for c in corners for a, b in pairs]
 
 
 def power_and_conversion(d: tb.Design, corners) -> dict:
     jobs = _conversion_jobs(d, corners)
     out: dict = {}
-    for (c, _), r in zip(jobs, runner.run([j for _, j in jobs])):
+    for (c, _, want), r in zip(jobs, runner.run([j for _, j, _ in jobs])):
+        code = sum(int(r[f"q{k}_end"] > c.vdd / 2) << k for k in range(4))
+        if code != want:
+            raise tb.TdcError(f"{r.job.deck_path}: the conversion ends at code {code}, the input "
+                              f"after the range must read {want}")
+        power = -r["idut"] * c.vdd * 1e6
+        if not power > 0:
+            raise tb.TdcError(f"{r.job.deck_path}: the block drew {power:.4g} uW: a supply current "
+                              f"of the wrong sign or none is a broken bench, not a figure")
         o = out.setdefault(c.name, {"conversion_ns": 0.0, "power_uw": 0.0})
         o["conversion_ns"] = max(o["conversion_ns"], tb.conversion_time(r, c.vdd) * 1e9)
-        o["power_uw"] = max(o["power_uw"], -r["idut"] * c.vdd * 1e6)
+        o["power_uw"] = max(o["power_uw"], power)
     return out
 
 
@@ -226,7 +236,7 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
     sc = SCOPES[scope]
     t0 = time.monotonic()
     _flop_offsets(sc.corners)
-    _prefetch([j for _, j in _conversion_jobs(d, sc.corners)]
+    _prefetch([j for _, j, _ in _conversion_jobs(d, sc.corners)]
               + [tb.taps_job(d, c, periods=NOMINAL_PERIODS) for c in sc.corners])
     _prefetch([j for c in sc.mc_corners for j in _mc_jobs(d, c, sc.mc_samples)]
               + [j for _, j in _jitter_jobs(d, sc.jitter_corners, sc.jitter_seeds, sc.jitter_nt)])

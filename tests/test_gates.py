@@ -141,3 +141,16 @@ def test_reference_fingerprint_refusal(tmp_path):
     bad.write_text(json.dumps(ref))
     with pytest.raises(RuntimeError, match="made from another netlist.*--reference"):
         tdc_flow.compare_reference(d, bad, comp)
+
+
+def test_conversion_time_with_no_bit_moved_is_an_error_not_zero():
+    from overtake_tdc import runner
+    from overtake_tdc import tdc_bench as tb
+    from tdc_delayline import bench
+    job = tb.conversion_job(bench.design(), kit.TYPICAL[0], -60e-12, 500e-12, full=1)
+    still = {"tsto": 5e-9, "idut": -3e-4, **{f"q{k}_end": 1.2 for k in range(4)},
+             **{f"q{k}_hi": 2e-9 for k in range(4)}}        # every bit settled before STOP
+    with pytest.raises(tb.TdcError, match="no output bit settled after the STOP edge"):
+        tb.conversion_time(runner.Result(job, still, 0.0, True), 1.2)
+    moved = dict(still, q3_hi=5.8e-9)                      # one bit 0.8 ns after STOP
+    assert tb.conversion_time(runner.Result(job, moved, 0.0, True), 1.2) == pytest.approx(0.8e-9)
