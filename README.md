@@ -66,9 +66,10 @@ then `.ci/check-tools` checks what the machine image provides and no registry se
 passes with `HOME` set to an empty folder.
 
 Measured CI time: `bash .ci/run` in a fresh clone on 2 cores (`taskset -c 0,1`, empty `HOME`,
-commit a956b4e, December 2026): 46.6 min wall, 232 tests (pytest 46.3 min; the Vernier's short
-form 30 min of it, the delay line's 6, the flip-flop's 4, the decoder's 2.5). The brief allows
-60 min. Before the unmet-list issue the same measurement gave 52.5 min (169 tests).
+commit a956b4e, December 2026): 46.6 min wall, 232 tests. Where the time goes (the same
+measurement one commit set earlier, 50.0 min, with pytest's durations): the Vernier's short
+form 31 min, the delay line's 6, the flip-flop's 4, the decoder's 2.5, the TDC layouts' DRC
+1.5. The brief allows 60 min. Before the unmet-list issue it took 52.5 min (169 tests).
 
 Both create `.venv/` (Python 3.11, packages pinned in `requirements.txt`) on first use.
 `PDK_ROOT` defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` (this machine's default
