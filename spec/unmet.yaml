@@ -172,6 +172,6 @@ unbuilt:
     built_when: tdc_delayline/edge_rate.py
   - id: figure_cross_checks
     block: both
-    what: "independent cross-check of every reported figure (offset, worst-corner column, power two ways, conversion time, jitter against the hand model, flip-flop, inverter, decoder)"
+    what: "independent cross-check of every reported figure and its table in docs/: literal offset, power two ways and by hand, conversion time against a literal read, jitter (seeds for +-15 %, hand model, noise off and doubled), flip-flop, inverter edges, decoder delay, composite threshold at skewed corners (done: the worst-corner column, conversion-time and power guards, bit-reproducible noise)"
     issue: "14"
     built_when: docs/cross-checks.md
