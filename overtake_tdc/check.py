@@ -33,7 +33,7 @@ def fmt(x: float | None) -> str:
     return f"{x:.4g}"
 
 
-def _worst(row: spec_mod.Row, values: list[float]) -> float:
+def _worst_sample(row: spec_mod.Row, values: list[float]) -> float:
     lim = row.limit
     if lim.compare in ("lt", "le"):
         return max(values)
@@ -81,7 +81,7 @@ def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
                     continue
                 good = sum(row.limit.holds(v) for v in vals)
                 note = f"n={len(vals)}, yield {100 * good / len(vals):.0f}%, worst sample"
-                line = _judge(row, block, label, _worst(row, vals), note)
+                line = _judge(row, block, label, _worst_sample(row, vals), note)
                 if len(vals) < need:   # too few samples prove nothing about yield
                     line.status = "REFUSED"
                     line.note = f"n={len(vals)} samples, scope {scope} asks >= {need}"

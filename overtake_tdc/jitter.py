@@ -21,9 +21,12 @@ delays, which the loop sees as a slowly moving offset, not as TDC jitter.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 
 import numpy as np
+
+from . import runner
 
 
 def trnoise_na(s_i: float, nt: float) -> float:
@@ -66,8 +69,6 @@ def noise_sources(name: str, nodes: list[tuple[str, float]], nt: float, tstop: f
 
 
 def _content_file(text: str):
-    import hashlib
-    from . import runner
     h = hashlib.sha256(text.encode()).hexdigest()[:20]
     path = runner.BUILD / "noise" / f"{h}.txt"
     if not path.is_file():

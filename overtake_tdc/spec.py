@@ -118,8 +118,8 @@ class Gate:
     def value(self) -> float:
         return self.limit.value
 
-    def text(self) -> str:
-        return ("|x| " if self.use_abs else "") + self.limit.text()
+    def verdict(self, x: float) -> str:
+        return "PASS" if self.holds(x) else "FAIL"
 
 
 @dataclass(frozen=True)

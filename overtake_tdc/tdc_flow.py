@@ -29,7 +29,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit, results, runner
+from . import kit, results, runner, spec
 from . import tdc_bench as tb
 
 MC_SEED0 = 1
@@ -44,16 +44,19 @@ class Scope:
     literal_corners: tuple
     jitter_corners: tuple
     jitter_seeds: int     # runs that differ only in their noise sequence
-    jitter_nt: float      # trnoise step: 1/(4 NT) stays above an edge's band (31 GHz at 8 ps)
+    jitter_nt: float      # noise step: 1/(4 NT) stays above an edge's band (31 GHz at 8 ps)
 
 
+# Monte Carlo corners and sample counts are the specification's (spec/tdc.yaml `scopes`), so
+# the flow runs exactly what the checker asks for.
+_SPEC = spec.committed()
 SCOPES = {
-    "ci": Scope("ci", kit.corners("ci"), kit.corners("typical"), 20, kit.corners("typical"),
-                kit.corners("tt_1p20_27,ss_1p08_120"), 4, 8e-12),
-    # long form jitter: 2 ps trnoise step (delay line at typical, 4 seeds each: last transition
+    "ci": Scope("ci", kit.corners("ci"), _SPEC.mc_corners("ci"), _SPEC.mc_samples("ci"),
+                kit.corners("typical"), kit.corners("tt_1p20_27,ss_1p08_120"), 4, 8e-12),
+    # long form jitter: 2 ps noise step (delay line at typical, 4 seeds each: last transition
     # 0.062 ps at 2 ps against 0.059 ps at 8 ps, but the first one 0.009 against 0.030 ps), 10
     # seeds (sigma to +-24 %, the limit is 20x above the figure)
-    "full": Scope("full", kit.corners("full"), kit.corners("tt_1p20_27,ss_1p08_120"), 200,
+    "full": Scope("full", kit.corners("full"), _SPEC.mc_corners("full"), _SPEC.mc_samples("full"),
                   kit.corners("ci"), kit.corners("ci"), 10, 2e-12),
 }
 

@@ -154,3 +154,39 @@ def test_conversion_time_with_no_bit_moved_is_an_error_not_zero():
         tb.conversion_time(runner.Result(job, still, 0.0, True), 1.2)
     moved = dict(still, q3_hi=5.8e-9)                      # one bit 0.8 ns after STOP
     assert tb.conversion_time(runner.Result(job, moved, 0.0, True), 1.2) == pytest.approx(0.8e-9)
+
+
+@pytest.mark.parametrize("power_w, code_bits, error", [
+    (np.nextafter(0.0, 1.0), 1.2, None),                 # the least power above zero: a figure
+    (0.0, 1.2, "drew 0 uW"),                             # none: a broken bench
+    (-1e-4, 1.2, "drew -"),                              # current of the wrong sign
+    (4e-4, 0.0, "ends at code 0, the input after the range must read 15"),
+])
+def test_conversion_bench_guards_at_their_edges(monkeypatch, power_w, code_bits, error):
+    """power_and_conversion on results the test writes: a power just above zero passes, zero or
+    below fails; a final code other than the one after the range fails."""
+    from overtake_tdc import runner, tdc_flow
+    from overtake_tdc import tdc_bench as tb
+    from tdc_delayline import bench
+    c = kit.TYPICAL[0]
+
+    def fake(jobs, *a, **k):
+        vals = {"tsto": 5e-9, "idut": -power_w / c.vdd, **{f"q{i}_end": code_bits for i in range(4)},
+                **{f"q{i}_hi": 5.8e-9 for i in range(4)}, **{f"q{i}_lo": 5.8e-9 for i in range(4)}}
+        return [runner.Result(j, vals, 0.0, True) for j in jobs]
+    monkeypatch.setattr(runner, "run", fake)
+    if error is None:
+        out = tdc_flow.power_and_conversion(bench.design(), [c])[c.name]
+        assert out["power_uw"] > 0 and out["conversion_ns"] == pytest.approx(0.8)
+    else:
+        with pytest.raises(tb.TdcError, match=error):
+            tdc_flow.power_and_conversion(bench.design(), [c])
+
+
+def test_noise_columns_at_the_edge():
+    """filesource reads at most jitter.COLUMNS nodes a line: that many take one instance, one
+    more takes two."""
+    from overtake_tdc import jitter
+    def instances(n):
+        return jitter.noise_sources("n", [(f"x{i}", 4e-23) for i in range(n)], 1e-12, 1e-10, seed=1).count(" filesource ")
+    assert (instances(jitter.COLUMNS), instances(jitter.COLUMNS + 1)) == (1, 2)

@@ -81,36 +81,21 @@ def test_refuses_deleted_row(tmp_path):
     assert check.main(["--spec", str(p)]) == 2
 
 
-def test_no_reason_eases_a_limit(tmp_path):
+LOOSER = [   # (row, limit fields changed): each looser than the brief's, each with a reason
+    ("inl", {"value": 0.5}),            # the old test loaded this one because it had a reason
+    ("inl", {"compare": "le"}),         # the same number, weaker comparison: le 0.25 lets 0.25 pass
+    ("resolution", {"unit": "ns"}),     # another unit is not comparable with the brief's
+    ("codes", {"value": 15}),
+]
+
+
+@pytest.mark.parametrize("rid, change", LOOSER)
+def test_no_reason_eases_a_limit(tmp_path, rid, change):
     def loosen(raw):
-        _row(raw, "inl")["limit"]["value"] = 0.5
-    with pytest.raises(spec.SpecError, match="looser than the brief"):
+        _row(raw, rid)["limit"].update(change)
+        _row(raw, rid)["reason"] = "a reason written to ease the limit: the loop filter averages 64 codes"
+    with pytest.raises(spec.SpecError, match="looser than the brief.*no reason eases it"):
         spec.load(_edited(tmp_path, loosen))
-
-    def loosen_with_reason(raw):
-        loosen(raw)
-        _row(raw, "inl")["reason"] = "the loop filter averages 64 codes so an INL of 0.5 LSB is harmless"
-    with pytest.raises(spec.SpecError, match="no reason eases it"):
-        spec.load(_edited(tmp_path, loosen_with_reason))
-
-    # the same number with a weaker comparison is looser too: le 0.25 lets 0.25 pass
-    def le(raw):
-        _row(raw, "inl")["limit"]["compare"] = "le"
-        _row(raw, "inl")["reason"] = "a limit written as less-or-equal at the same value for a test"
-    with pytest.raises(spec.SpecError, match="looser"):
-        spec.load(_edited(tmp_path, le))
-
-    def other_unit(raw):
-        _row(raw, "resolution")["limit"]["unit"] = "ns"
-        _row(raw, "resolution")["reason"] = "a limit in another unit is not comparable with the brief's"
-    with pytest.raises(spec.SpecError, match="looser"):
-        spec.load(_edited(tmp_path, other_unit))
-
-    def fifteen_codes(raw):
-        _row(raw, "codes")["limit"]["value"] = 15
-        _row(raw, "codes")["reason"] = "fifteen codes would be enough for a loop that never leaves lock"
-    with pytest.raises(spec.SpecError, match="looser"):
-        spec.load(_edited(tmp_path, fifteen_codes))
 
 
 def test_a_stricter_limit_loads_with_its_reason(tmp_path):
@@ -184,9 +169,7 @@ def test_limits_are_the_briefs_own():
 def test_flow_scopes_ask_what_the_table_asks():
     from overtake_tdc import tdc_flow
     sp = spec.load()
-    for name, sc in tdc_flow.SCOPES.items():
-        assert sc.mc_samples >= sp.mc_samples(name)
-        assert set(sc.mc_corners) >= set(sp.mc_corners(name))
+    for name, sc in tdc_flow.SCOPES.items():   # (Monte Carlo corners and counts are read from the table)
         assert set(sc.corners) >= {c for r in sp.rows for c in sp.corners_for(r, name)}
 
 

@@ -21,9 +21,7 @@ def test_specification_verdicts(data):
     lines = check.evaluate(spec.load(), "ci", [BLOCK])
     assert lines and not [l for l in lines if l.status in ("MISSING", "REFUSED")]
     # every figure that is not met stands on the unmet list, nowhere else is it excused
-    listed = {f.key for f in unmet.load().figures}
-    unlisted = [(l.row, l.corner, l.value) for l in lines if l.status != "PASS"
-                and (l.block, l.row, l.corner) not in listed]
+    unlisted = [(l.row, l.corner, l.value) for l in unmet.verdict("ci").unlisted if l.block == BLOCK]
     assert not unlisted, unlisted
 
 

@@ -58,7 +58,7 @@ def datasheet(data: dict, long: bool) -> str:
         f"overtake_tdc/jitter.py): mean PSD over 1-10 GHz "
         f".noise {chk['noise_db']:.2f} dB, transient {chk['trnoise_db']:.2f} dB, error "
         f"**{chk['error_db']:+.2f} dB** (limit +-{spec.gate(PSD_GATE).value} dB: "
-        f"{'PASS' if spec.gate(PSD_GATE).holds(chk['error_db']) else 'FAIL'})",
+        f"{spec.gate(PSD_GATE).verdict(chk['error_db'])})",
         f"- Jitter of a switching dinv6 line ({lj['edges']} edges, tt): "
         f"{lj['sigma_line_ps'] * 1e3:.1f} fs over {lj['stages_measured']} stages, "
         f"{lj['sigma_stage_fs']:.1f} fs per stage; first milestone's hand estimate (eq. 2.4) "

@@ -53,10 +53,6 @@ def plot(data: dict) -> str:
     return out.name
 
 
-def _verdict(figure: str, value: float) -> str:
-    return "PASS" if bench.gate(figure).holds(value) else "FAIL"
-
-
 def datasheet(data: dict, png: str) -> str:
     lim = bench.LIMITS
     rows = []
@@ -71,16 +67,16 @@ def datasheet(data: dict, png: str) -> str:
     for mc in mcs:
         text.append(f"- Monte Carlo at {mc['corner']} ({mc['samples']} seeds): offset mean "
                     f"{mc['offset_mean_ps']:.3f} ps, sigma **{mc['offset_sigma_ps']:.3f} ps** "
-                    f"(limit {lim['offset_sigma_ps']} ps: {_verdict('offset_sigma_ps', mc['offset_sigma_ps'])})")
+                    f"(limit {lim['offset_sigma_ps']} ps: {bench.gate('offset_sigma_ps').verdict(mc['offset_sigma_ps'])})")
     worst = max(abs(d["state_dependence_ps"]) for d in data["corners"].values())
     text.append(f"- State dependence, worst corner: {worst:.3f} ps (limit {lim['state_dependence_ps']} ps: "
-                f"{_verdict('state_dependence_ps', worst)})")
+                f"{bench.gate('state_dependence_ps').verdict(worst)})")
     slow = max(d["nominal_ps"] for d in data["corners"].values())
     text.append(f"- Clock to decision, slowest corner: {slow:.0f} ps (limit {lim['nominal_ps']:.0f} ps: "
-                f"{_verdict('nominal_ps', slow)})")
+                f"{bench.gate('nominal_ps').verdict(slow)})")
     win = max(d["window_fs_3ns"] for d in data["corners"].values())
     text.append(f"- Undecided 3 ns after the edge: window {win:.1e} fs (limit {lim['window_fs_3ns']:.0e} fs: "
-                f"{_verdict('window_fs_3ns', win)})\n")
+                f"{bench.gate('window_fs_3ns').verdict(win)})\n")
     text.append(f"![clock to decision]({png})")
     return "\n".join(text)
 
