@@ -211,23 +211,93 @@ def literal_transitions_at(d: Design, corners, tol: float, lo: float, hi: float,
     return out
 
 
-def racing_deck(d: Design, c: kit.Corner, delay: float) -> str:
+@dataclass
+class LevelSearch:
+    """Some transitions of one corner, bisected inside a guessed bracket (source delays, s).
+    A guess that does not bracket its levels is widened by `widen` on the failing side."""
+    corner: kit.Corner
+    levels: tuple[int, ...]
+    lo: float
+    hi: float
+    widen: float
+
+    @property
+    def key(self) -> str:
+        return f"{self.corner.name}:T{'-'.join(map(str, self.levels))}"
+
+
+def literal_levels(d: Design, searches: list[LevelSearch], tol: float, racing: bool = True,
+                   bench: str = "levels", widenings: int = 4, warm: bool = True) -> dict[str, dict]:
+    """Chosen transitions by parallel bisection, literally (racing_deck, or the two-period
+    point_deck with racing=False), each within its own narrow bracket: the few transitions a
+    cross-check needs for a fraction of a whole curve's runs. Returns per search key the
+    transitions at the pins {level: s}, the points and the runs."""
+    def job(c, x):
+        return racing_job(d, c, x, bench, warm) if racing else point_job(d, c, x, bench)
+
+    def read(c, r):
+        return racing_code(r, c.vdd) if racing else read_code(r, c.vdd)
+    todo = list(searches)
+    for _ in range(widenings + 1):
+        stairs = [staircase.Staircase(key=s.key, levels=s.levels, lo=s.lo, hi=s.hi,
+                                      make_job=lambda x, c=s.corner: job(c, x),
+                                      read=lambda r, c=s.corner: read(c, r)) for s in todo]
+        staircase._evaluate([(st, x) for st in stairs for x in (st.lo, st.hi)], progress=False)
+        bad = []
+        for s, st in zip(todo, stairs):
+            if st.points[s.lo] >= min(s.levels):
+                bad.append(LevelSearch(s.corner, s.levels, s.lo - s.widen, s.hi, s.widen))
+            elif st.points[s.hi] < max(s.levels):
+                bad.append(LevelSearch(s.corner, s.levels, s.lo, s.hi + s.widen, s.widen))
+        if not bad:
+            break
+        todo = [s for s in todo if s.key not in {b.key for b in bad}] + bad
+    else:
+        raise TdcError(f"{d.block}: {[b.key for b in bad]} still not bracketed after {widenings} "
+                       f"widenings: the guessed transitions are far off, check the composite figures")
+    staircase.solve(stairs, tol, progress=False)
+    out = {}
+    for s, st in zip(todo, stairs):
+        xs = np.array(sorted(st.points))
+        res = runner.run([job(s.corner, x) for x in xs], progress=False)
+        pin = np.array([r["tsto"] - r["tsta"] for r in res])
+        slope, icpt = np.polyfit(xs, pin, 1)
+        out[s.key] = {"corner": s.corner.name, "levels": list(s.levels),
+                      "transitions_s": {k: float(slope * v + icpt) for k, v in st.transitions().items()},
+                      "bracket_s": {k: [float(slope * x + icpt) for x in st.bracket(k)] for k in s.levels},
+                      "source_to_pin": [float(slope), float(icpt)],
+                      "reversals": st.reversals(), "runs": len(xs), "racing": racing, "warm": warm}
+    return out
+
+
+RACING_DECIDE = 2e-9   # racing deck: time left after both lines settle for a flip-flop whose
+                       # inputs cross right at its threshold to decide (tau 91 ps at ss_1p08_120:
+                       # 1 ns left a delay-line flip-flop at 0.14 V there)
+
+
+def racing_deck(d: Design, c: kit.Corner, delay: float, warm: bool = False) -> str:
     """One period, both edges launched `delay` apart and left to race down the lines; every
     flip-flop's output read once both lines have settled. The flip-flops decide as in a
     conversion (racing edges, kickback and all), without the decoder and the second period of
-    the literal form: a fifth of its cost, the same decisions (docs/tdc_vernier.md)."""
-    end = T0 + delay + d.settle
+    the literal form: a fifth of its cost, the same decisions (docs/tdc_vernier.md).
+    `warm`: a warm-up period at the same input first (the point deck's), so the period read is
+    not the power-up one. Measured at typical on the delay line: from power-up both T1 and T15
+    come 3 ps (0.11 LSB) earlier than in the two-period literal reference, the LSB the same."""
+    starts = [T0, T0 + WARMUP] if warm else [T0]
+    end = starts[-1] + delay + d.settle + RACING_DECIDE
     h = c.vdd / 2
-    m = [f"meas tran tsta when v(start)={h} rise=1", f"meas tran tsto when v(stop)={h} rise=1"]
+    n = len(starts)
+    m = [f"meas tran tsta when v(start)={h} rise={n}", f"meas tran tsto when v(stop)={h} rise={n}"]
     m += [f"meas tran q{k} find v({'ofs' if k == 0 else f'xdut.t{k}'}) at={end - 20e-12:.6e}"
           for k in range(N_CODES)]
-    body = _body(d, c, [T0], [T0 + delay], highs=[delay + d.settle + 0.1e-9], decoder=False, merged=True)
+    highs = [WARMUP / 2] * (n - 1) + [delay + d.settle + RACING_DECIDE + 0.1e-9]
+    body = _body(d, c, starts, [t + delay for t in starts], highs=highs, decoder=False, merged=True)
     return deck.build(c, body, f"tran 5p {end:.6e} 0 {TMAX}\n" + "\n".join(m),
-                      title=f"{d.block} racing edges delay={delay * 1e12:.3f}ps")
+                      title=f"{d.block} racing edges delay={delay * 1e12:.3f}ps" + (" warm" if warm else ""))
 
 
-def racing_job(d: Design, c: kit.Corner, delay: float, bench: str = "racing") -> runner.Job:
-    return runner.Job(d.block, bench, c.name, racing_deck(d, c, delay),
+def racing_job(d: Design, c: kit.Corner, delay: float, bench: str = "racing", warm: bool = False) -> runner.Job:
+    return runner.Job(d.block, bench, c.name, racing_deck(d, c, delay, warm),
                       ("tsta", "tsto") + tuple(f"q{k}" for k in range(N_CODES)), point=f"d{delay * 1e12:+09.4f}ps")
 
 
@@ -325,22 +395,34 @@ def figures(transitions_s, ofs_transition_s: float | None = None) -> dict:
 
 
 # ---------------------------------------------------------------------------- other benches
-def conversion_deck(d: Design, c: kit.Corner, delay_from: float, delay_to: float, full: int = 2) -> str:
-    """A warm-up period at one code, then two full periods at another: every bit that differs
-    must settle after the second STOP edge -- the conversion time is that edge (at the pin) to
-    the last bit within 10 % of its final rail -- and the DUT's supply current averaged over
-    the two full periods gives the power at a 100 MHz conversion rate."""
+READ_STEP = 50e-12     # the conversion deck's literal reads of the output bits, every 50 ps
+READ_SPAN = 5e-9       # ... from the STOP edge to the end of the conversion-time limit
+
+
+def conversion_deck(d: Design, c: kit.Corner, delay_from: float, delay_to: float, full: int = 2,
+                    delays: list[float] | None = None) -> str:
+    """A warm-up period at one code, then full periods at another (or at `delays`, one per
+    period): every bit that differs must settle after the second STOP edge -- the conversion
+    time is that edge (at the pin) to the last bit within 10 % of its final rail -- and the
+    DUT's supply current averaged over the full periods gives the power at a 100 MHz
+    conversion rate (`qlast`: the charge of the last period alone). The output bits are also
+    read every READ_STEP after the second STOP edge: the literal code against which the
+    conversion time is checked (overtake_tdc/tdc_crosscheck.py)."""
+    delays = list(delays) if delays is not None else [delay_to] * full
+    full = len(delays)
     starts = [T0] + [T0 + WARMUP + i * PERIOD for i in range(full)]
-    stops = [starts[0] + delay_from] + [t + delay_to for t in starts[1:]]
+    stops = [starts[0] + delay_from] + [t + dl for t, dl in zip(starts[1:], delays)]
     highs = [WARMUP / 2] + [PERIOD / 2] * full
     h, lo, hi = c.vdd / 2, 0.1 * c.vdd, 0.9 * c.vdd
     t_read = stops[1] + READ_LATE
     m = [f"meas tran tsto when v(stop)={h} rise=2",
-         f"meas tran idut avg i(vdut) from={starts[1]:.6e} to={starts[1] + full * PERIOD:.6e}"]
+         f"meas tran idut avg i(vdut) from={starts[1]:.6e} to={starts[1] + full * PERIOD:.6e}",
+         f"meas tran qlast integ i(vdut) from={starts[-1]:.6e} to={starts[-1] + PERIOD:.6e}"]
     for b in ("q0", "q1", "q2", "q3"):
         m += [f"meas tran {b}_hi when v({b})={hi} cross=LAST to={t_read:.6e}",
               f"meas tran {b}_lo when v({b})={lo} cross=LAST to={t_read:.6e}",
               f"meas tran {b}_end find v({b}) at={t_read:.6e}"]
+        m += [f"meas tran {b}_r{i} find v({b}) at={stops[1] + i * READ_STEP:.6e}" for i in range(_N_READS)]
     end = max(starts[1] + full * PERIOD, t_read + 0.05e-9)
     cmds = f"tran 5p {end:.6e} 0 {TMAX}\n" + "\n".join(m)
     return deck.build(c, _body(d, c, starts, stops, highs=highs, merged=True), cmds,
@@ -348,11 +430,32 @@ def conversion_deck(d: Design, c: kit.Corner, delay_from: float, delay_to: float
                       stdcells=True)
 
 
-def conversion_job(d: Design, c: kit.Corner, delay_from: float, delay_to: float, full: int = 2) -> runner.Job:
+_N_READS = int(round(READ_SPAN / READ_STEP)) + 1
+
+
+def conversion_job(d: Design, c: kit.Corner, delay_from: float, delay_to: float, full: int = 2,
+                   delays: list[float] | None = None, bench: str = "conversion") -> runner.Job:
     opt = tuple(f"{b}_{s}" for b in ("q0", "q1", "q2", "q3") for s in ("hi", "lo"))
-    return runner.Job(d.block, "conversion", c.name, conversion_deck(d, c, delay_from, delay_to, full),
-                      ("tsto", "idut") + tuple(f"{b}_end" for b in ("q0", "q1", "q2", "q3")),
-                      point=f"{delay_from * 1e12:+.0f}_{delay_to * 1e12:+.0f}ps_{full}", optional=opt)
+    reads = tuple(f"{b}_r{i}" for b in ("q0", "q1", "q2", "q3") for i in range(_N_READS))
+    tag = (f"{delay_from * 1e12:+.0f}_{delay_to * 1e12:+.0f}ps_{full}" if delays is None else
+           f"{delay_from * 1e12:+.0f}_" + "_".join(f"{x * 1e12:+.0f}" for x in delays) + "ps")
+    return runner.Job(d.block, bench, c.name, conversion_deck(d, c, delay_from, delay_to, full, delays),
+                      ("tsto", "idut", "qlast") + tuple(f"{b}_end" for b in ("q0", "q1", "q2", "q3")) + reads,
+                      point=tag, optional=opt)
+
+
+def literal_reads(r: runner.Result, vdd: float, delay_to: float) -> list[tuple[float, int | None]]:
+    """The code read every READ_STEP after the second STOP source edge (at T0 + WARMUP +
+    `delay_to`), as (seconds after the STOP pin edge, code); None where a bit is not within
+    10 % of a rail."""
+    t0 = T0 + WARMUP + delay_to - r["tsto"]
+    out = []
+    for i in range(_N_READS):
+        v = [r[f"{b}_r{i}"] for b in ("q0", "q1", "q2", "q3")]
+        clean = all(x < 0.1 * vdd or x > 0.9 * vdd for x in v)
+        code = sum(int(x > vdd / 2) << k for k, x in enumerate(v)) if clean else None
+        out.append((t0 + i * READ_STEP, code))
+    return out
 
 
 def conversion_time(r: runner.Result, vdd: float) -> float:
@@ -368,3 +471,20 @@ def conversion_time(r: runner.Result, vdd: float) -> float:
         raise TdcError(f"{r.job.deck_path}: no output bit settled after the STOP edge at "
                        f"{r['tsto']:.4e} s: the conversion bench measured no conversion")
     return last
+
+
+def read_check(reads: list[tuple[float, int | None]], t: float, want: int) -> dict:
+    """A conversion time `t` (s after the STOP pin edge) against the literal reads of the code
+    (literal_reads): the reads from one step after it on must all be the final code `want`,
+    the last read one step before it must not be (a late or early time, a factor of two, a
+    time taken from the wrong STOP edge all fail)."""
+    after = [c for s, c in reads if s >= t + READ_STEP]
+    before = [c for s, c in reads if s <= t - READ_STEP]
+    return {"conversion_ns": t * 1e9, "want": want,
+            "after_final": bool(after) and all(c == want for c in after),
+            "before_not_final": bool(before) and before[-1] != want}
+
+
+def conversion_check(r: runner.Result, vdd: float, delay_to: float, want: int) -> dict:
+    """read_check of the conversion time this run reports."""
+    return read_check(literal_reads(r, vdd, delay_to), conversion_time(r, vdd), want)

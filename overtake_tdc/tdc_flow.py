@@ -119,6 +119,40 @@ def corrected(figs: dict, shape_lsb, source: str) -> dict:
     return out
 
 
+def on_literal_ends(figs: dict, t1_ps: float, t15_ps: float, source: str) -> dict:
+    """The figures mapped onto literal T1 and T15 (t -> a + b t): offset and LSB become the
+    literal ones, DNL and INL (endpoint-fitted, in LSB) are unchanged by such a map. The
+    composite form's offset rests on the flip-flop threshold of the cell bench, whose edges
+    are not the TDC's (18 ps off on the delay line at typical, 24 ps on the Vernier)."""
+    t = np.asarray(figs["transitions_ps"], float)
+    mapped = t1_ps + (t - t[0]) * (t15_ps - t1_ps) / (t[-1] - t[0])
+    new = tb.figures(mapped * 1e-12)
+    out = {**figs, **{k: new[k] for k in ("transitions_ps", "lsb_ps", "offset_ps", "full_scale_ps")}}
+    out.update(offset_source=source, offset_shift_ps=float(mapped[0] - t[0]))
+    return out
+
+
+def literal_offsets(d: tb.Design, transfer: dict) -> dict:
+    """Every corner's figures on the literal ends of the committed long-form cross-check
+    (overtake_tdc/tdc_crosscheck.py): measured at that corner where it has them (the CI
+    corners), else shifted by typical's literal shift scaled to the corner's LSB (marked)."""
+    from . import tdc_crosscheck   # it builds on this module
+    ends = tdc_crosscheck.load_long(d)["ends"]
+    typ = kit.TYPICAL[0].name
+    out = {}
+    for name, f in transfer.items():
+        e = ends.get(name)
+        if e is not None:
+            out[name] = on_literal_ends(f, e["t1_ps"], e["t15_ps"], "literal ends at this corner")
+        else:
+            t = transfer[typ]["transitions_ps"]
+            shift_lsb = 0.5 * ((ends[typ]["t1_ps"] - t[0]) + (ends[typ]["t15_ps"] - t[-1])) / transfer[typ]["lsb_ps"]
+            g = np.asarray(f["transitions_ps"])
+            out[name] = on_literal_ends(f, g[0] + shift_lsb * f["lsb_ps"], g[-1] + shift_lsb * f["lsb_ps"],
+                                        "typical's literal shift, scaled (estimate)")
+    return out
+
+
 def windows(d: tb.Design, corners) -> dict[str, tuple[float, float]]:
     """Per corner, START-to-STOP and STOP-to-end times for runs that repeat the nominal taps
     run (noise, mismatch): its own last crossings plus 0.3 ns, against the worst-corner
@@ -171,9 +205,12 @@ def _conversion_jobs(d: tb.Design, corners) -> list[tuple]:
 
 
 def power_and_conversion(d: tb.Design, corners) -> dict:
+    """Per corner the largest conversion time and power over the conversions run, each run's
+    final code held against the code the input must give, and the literal reads of the code
+    behind the reported conversion time (tb.read_check holds them together in the tests)."""
     jobs = _conversion_jobs(d, corners)
     out: dict = {}
-    for (c, _, want), r in zip(jobs, runner.run([j for _, j, _ in jobs])):
+    for (c, job, want), r in zip(jobs, runner.run([j for _, j, _ in jobs])):
         code = sum(int(r[f"q{k}_end"] > c.vdd / 2) << k for k in range(4))
         if code != want:
             raise tb.TdcError(f"{r.job.deck_path}: the conversion ends at code {code}, the input "
@@ -183,7 +220,10 @@ def power_and_conversion(d: tb.Design, corners) -> dict:
             raise tb.TdcError(f"{r.job.deck_path}: the block drew {power:.4g} uW: a supply current "
                               f"of the wrong sign or none is a broken bench, not a figure")
         o = out.setdefault(c.name, {"conversion_ns": 0.0, "power_uw": 0.0})
-        o["conversion_ns"] = max(o["conversion_ns"], tb.conversion_time(r, c.vdd) * 1e9)
+        t = tb.conversion_time(r, c.vdd)
+        if t * 1e9 >= o["conversion_ns"]:
+            delay_to = d.span[1] if want else d.span[0]
+            o.update(conversion_ns=t * 1e9, want=want, reads=tb.literal_reads(r, c.vdd, delay_to))
         o["power_uw"] = max(o["power_uw"], power)
     return out
 
@@ -258,6 +298,8 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
     if typ in shapes:
         data["transfer"] = {n: corrected(f, *(shapes.get(n) or (shapes[typ][0], "typical")))
                             for n, f in data["transfer"].items()}
+    if d.reference is not None:
+        data["transfer"] = literal_offsets(d, data["transfer"])
     pc = power_and_conversion(d, sc.corners)
     jit = jitter(d, sc.jitter_corners, sc.jitter_seeds, sc.jitter_nt)
     for name, f in data["transfer"].items():
@@ -267,6 +309,9 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
     for name, j in jit.items():
         results.write(d.block, "jitter", name, j)
     data["power_conversion"], data["jitter"] = pc, jit
+    if d.reference is not None:
+        from . import tdc_crosscheck
+        data["crosscheck"] = tdc_crosscheck.summary(d, data)
     data["mc"] = {}
     for c in sc.mc_corners:
         shape, source = shapes.get(c.name) or ((shapes[typ][0], "typical") if typ in shapes else (None, ""))
@@ -329,8 +374,15 @@ def cli(design, argv=None, doc: str = "", variants=None) -> None:
         ap.add_argument("--variants", action="store_true", help="also run the block's variants")
     ap.add_argument("--reference", action="store_true",
                     help="rewrite the committed literal reference at typical and stop")
+    ap.add_argument("--crosscheck", action="store_true",
+                    help="rewrite the committed long-form cross-checks (overtake_tdc/tdc_crosscheck.py) and stop")
     a = ap.parse_args(argv)
     d = design()
+    if a.crosscheck:
+        from . import tdc_crosscheck   # it builds on this module
+        tdc_crosscheck.long_form(d)
+        print(f"wrote {tdc_crosscheck.long_path(d)}")
+        return
     if a.reference:
         ref = write_reference(d, d.reference)
         print(f"wrote {d.reference} ({ref['runs']} literal runs)")

@@ -97,6 +97,42 @@ def mc_summary(data: dict) -> str:
     return "\n".join(lines)
 
 
+def crosscheck_section(data: dict) -> str:
+    """What each figure of the corner table was held against (tests/test_tdc_crosschecks.py
+    holds them; docs/cross-checks.md lists every figure of the project)."""
+    x = data.get("crosscheck")
+    if not x:
+        return ""
+    rows = []
+    for name, r in x["corners"].items():
+        w = r["worst_conversion"]
+        rows.append([name, r["offset_ps"], r["composite_offset_ps"], "NO" if r["reads_contradict"] else "yes",
+                     r["literal_lsb_ps"], r["composite_lsb_ps"], r["power_uw"], r["power_several_uw"],
+                     r["power_hand_uw"], r["conversion_ns"],
+                     f"{w['conversion_ns']:.4g} (to code {w['want']})"])
+    first = ", ".join(f"{n} {v:.3f} LSB" for n, v in x["first_lsb"].items())
+    return "\n".join([
+        "## Cross-checks\n",
+        f"Each figure of the corner table against a second way of getting it (`overtake_tdc/tdc_crosscheck.py`; "
+        f"the long form is committed in `{x['file']}`; every figure of the project: [cross-checks.md](cross-checks.md)). "
+        "**Offset and LSB** are the literal ones at every CI corner: T1 and T15 bisected on warm racing runs "
+        "(a warm-up period, then both edges racing, every flip-flop read), the composite curve mapped onto them "
+        f"(DNL and INL unchanged); two-period conversions through the decoder {x['read_delta_lsb']:g} LSB either "
+        "side of T1 and T15 read the codes they imply. The composite form's own offset (beside it) rests on the "
+        "flip-flop threshold of the cell bench, measured with other edges than the TDC's: it is what this page "
+        "printed before. **Power**: the conversion the table reports (every output bit toggles) against the "
+        f"average over {x['power_periods']} such conversions and against C V^2 f of the netlist's device "
+        "capacitances (`sizing/power_model.py`, every net switching once: no wires, no short-circuit current). "
+        "**Conversion time**: the reported 0->15 conversion against the worst of 0->15, 15->0, 7->8 and 8->7 "
+        "(each final code held against the transfer curve), and against the code read every 50 ps after STOP.\n",
+        report.table(["corner", "offset (ps)", "composite offset (ps)", "point reads agree", "literal LSB (ps)",
+                      "composite LSB (ps)", "power (uW)", f"power, {x['power_periods']} conversions (uW)",
+                      "power by hand (uW)", "conversion (ns)", "worst conversion over codes (ns)"], rows),
+        "",
+        "First four transitions at the skewed corners, literal (cold racing runs) against the figures above, "
+        f"largest difference after the mean: {first}.\n"])
+
+
 def cpu_table(block: str) -> str:
     """CPU seconds per bench, summed over the runs stored for this block (cached runs count
     once: the figure is what the bench costs from scratch)."""
@@ -136,7 +172,7 @@ def write(block: str, title: str, intro: str, data: dict, scope: str, extra: str
                         f"{lit['mean_shift_ps']:+.2f} ps on average (offset) and by at most "
                         f"**{lit['max_rel_diff_lsb']:.3f} LSB** after it (the short form's target: 0.02 LSB)")
         text.append("")
-    text += [extra, "## CPU time of the benches\n", cpu_table(block), "",
+    text += [crosscheck_section(data), extra, "## CPU time of the benches\n", cpu_table(block), "",
              "## Plots\n"] + [f"![{f}]({f})" for f in figs]
     out = DOCS / f"{block}.md"
     out.write_text("\n".join(text) + "\n")

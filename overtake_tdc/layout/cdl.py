@@ -157,6 +157,26 @@ def ports(netlist: Path | str, top: str) -> list[str]:
     return parse(Path(netlist).read_text())[top].ports
 
 
+def flat_devices(texts: list[str], top: str) -> list[tuple[str, list[str], str, dict[str, str]]]:
+    """Every kit device of `top` with the subcircuits of all `texts` (e.g. a block, its cells
+    and the kit's standard cells) flattened: (name, [d, g, s, b] nets, model, parameters)."""
+    subs: dict[str, Subckt] = {}
+    for t in texts:
+        subs.update(parse(t))
+    if top not in subs:
+        raise CdlError(f"no .subckt {top} in the netlists given")
+    lines: list[str] = []
+    _flatten(subs, top, {p: p for p in subs[top].ports}, "", lines)
+    out = []
+    for line in lines:
+        f = line.split()
+        if not f[0].startswith("M"):
+            raise CdlError(f"{top}: {f[-1] if f else line} is defined in none of the netlists given")
+        kv = {k.lower(): v for k, v in (p.split("=", 1) for p in f[6:])}
+        out.append((f[0][1:], f[1:5], f[5], kv))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("netlist", type=Path)
