@@ -24,3 +24,20 @@ def table(header: list[str], rows: list[list]) -> str:
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(cell(x) for x in r) + " |" for r in rows]
     return "\n".join(lines)
+
+
+def read_table(path: Path, first_header: str) -> list[dict[str, str]]:
+    """The rows of the Markdown table in `path` whose header row starts with `first_header`,
+    as {column header: cell text}: how a cross-check reads the figures a datasheet prints."""
+    lines = Path(path).read_text().splitlines()
+    for i, line in enumerate(lines):
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.lstrip().startswith("|") and cells[0] == first_header:
+            rows = []
+            for row in lines[i + 2:]:
+                if not row.lstrip().startswith("|"):
+                    break
+                rows.append(dict(zip(cells, (c.strip() for c in row.strip().strip("|").split("|")))))
+            return rows
+    raise ValueError(f"{path}: no table whose first column is '{first_header}': regenerate the "
+                     f"datasheet (its characterise module) or fix the heading")

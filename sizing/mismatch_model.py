@@ -83,22 +83,22 @@ def stage_sigma(c: kit.Corner, wn: float, wp: float, units: int = 1, c_ext: floa
     faster output slope it hands to the next stage, and the random gate capacitance of the
     next stage it drives. A delay measured node to node sees its own effects and the slope
     handed over by the previous stage (independent: rms)."""
-    inv = Inverter(wn * units, wp * units)
+    inv = Inverter(wn, wp, units=units)
     nom = line_stage(c, inv, c_ext)
     parts: dict = {}
     for dev in ("n", "p"):
-        w_tot = inv.wn if dev == "n" else inv.wp
+        w_unit = wn if dev == "n" else wp
         other = Device(c.name, "p" if dev == "n" else "n")
         k_slope = 0.5 - (1 - other.param("vth") / c.vdd) / (1 + other.param("alpha"))
         sig = device_sigmas(c, dev, wn if dev == "n" else wp, units=units)
-        base, base_out = _edge(c, dev, w_tot, nom.cload, nom.t_out)
+        base, base_out = _edge(c, dev, w_unit, nom.cload, nom.t_out, units=units)
         parts[dev] = {}
         for key, shift in (("dvt", Shift(dvt=1e-3)), ("dbeta", Shift(di=1e-3)),
                            ("dw", Shift(di=1e-3)), ("dl", Shift(di=1e-3))):
-            t, t_out = _edge(c, dev, w_tot, nom.cload, nom.t_out, shift)
+            t, t_out = _edge(c, dev, w_unit, nom.cload, nom.t_out, shift, units)
             parts[dev][key] = ((t - base) / 1e-3 * sig[key], k_slope * (t_out - base_out) / 1e-3 * sig[key])
     # next stage's gate area spread loads both edges alike
-    cg = {d: Device(c.name, d).at("cgg_avg", w) for d, w in (("n", inv.wn), ("p", inv.wp))}
+    cg = {d: inv.at(c, d, "cgg_avg") for d in ("n", "p")}
     sig_c = float(np.hypot(cg["n"] * gate_cap_sigma(c, "n", wn, units=units),
                            cg["p"] * gate_cap_sigma(c, "p", wp, units=units)))
     cl_hl, cl_lh = nom.tphl / nom.cload * sig_c, nom.tplh / nom.cload * sig_c

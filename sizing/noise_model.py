@@ -39,9 +39,9 @@ def stage_jitter(c: kit.Corner, inv: Inverter, c_ext: float = 0.0) -> StageJitte
     st = line_stage(c, inv, c_ext)
     kt = K_B * _kelvin(c)
     out = {}
-    for dev, w, td in (("n", inv.wn, st.tphl), ("p", inv.wp, st.tplh)):
+    for dev, td in (("n", st.tphl), ("p", st.tplh)):
         d = Device(c.name, dev)
-        i_d = 0.5 * (d.at("ion", w) + d.at("ihalf", w))
+        i_d = 0.5 * (inv.at(c, dev, "ion") + inv.at(c, dev, "ihalf"))
         therm = 4 * kt * d.param("gamma") * td / (i_d * (c.vdd - d.param("vth")))
         ktc = kt * st.cload / i_d ** 2
         out[dev] = (therm, ktc)
@@ -60,8 +60,8 @@ def trip_point_psd(c: kit.Corner, inv: Inverter) -> dict[str, float]:
     voltage PSD it makes across the output conductance (below the output pole)."""
     kt = K_B * _kelvin(c)
     n, p = Device(c.name, "n"), Device(c.name, "p")
-    s_i = 4 * kt * (n.param("gamma") * n.at("gm_trip", inv.wn) + p.param("gamma") * p.at("gm_trip", inv.wp))
-    g_out = n.at("gds_trip", inv.wn) + p.at("gds_trip", inv.wp)
+    s_i = 4 * kt * (n.param("gamma") * inv.at(c, "n", "gm_trip") + p.param("gamma") * inv.at(c, "p", "gm_trip"))
+    g_out = inv.at(c, "n", "gds_trip") + inv.at(c, "p", "gds_trip")
     return {"s_i": s_i, "g_out": g_out, "s_v": s_i / g_out ** 2}
 
 

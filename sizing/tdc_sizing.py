@@ -32,7 +32,7 @@ def flop_and_wire(c: kit.Corner) -> float:
 
 
 def unit_inverter(units: int) -> Inverter:
-    return Inverter(UNIT_WN * units, UNIT_WP * units)
+    return Inverter(UNIT_WN, UNIT_WP, units=units)
 
 
 @dataclass

@@ -1,8 +1,9 @@
 """Delay inverters: chain delay at typical and extremes, and the trnoise jitter method."""
 import pytest
 
-from cells.inverter import bench, noise
+from cells.inverter import bench, crosscheck, noise
 from overtake_tdc import kit, spec
+from sizing import delay_model
 
 
 def test_chain_delay_at_corners():
@@ -48,3 +49,44 @@ def test_noise_runs_repeat_bit_for_bit(tmp_path, monkeypatch):
     assert many.count(" filesource ") == 3
     with pytest.raises(ValueError, match="fixed seed"):
         jitter.noise_sources("n", [("x", 4e-23)], 1e-12, 1e-9, seed=None)
+
+
+# ----------------------------------------------------------------------------- cross-checks
+@pytest.fixture(scope="module")
+def measured():
+    """Both cells' chain delays at the ci corners (dinv6: the same decks as above, cached)."""
+    return {cell: bench.delays(kit.corners("ci"), cell) for cell in ("dinv6", "dinv14")}
+
+
+def test_stage_delays_printed_are_measured_and_agree_with_the_hand_model(measured):
+    printed = crosscheck.table_from_readme()
+    for cell in ("dinv6", "dinv14"):
+        assert set(printed[cell]) == set(measured[cell])
+        for corner, m in measured[cell].items():
+            for edge in ("tphl", "tplh"):
+                assert printed[cell][corner][edge] == pytest.approx(m[edge], rel=5e-4), (cell, corner, edge)
+        res = crosscheck.check(printed[cell], cell)
+        assert res["edge_errors"] == [] and res["skew_errors"] == [], res
+    # the asymmetry the skewed corners add is the physical one: slow NMOS, slow falling edge
+    sf, fs = measured["dinv6"]["sf_1p08_m40"], measured["dinv6"]["fs_1p08_m40"]
+    assert sf["tphl"] > 1.05 * sf["tplh"] and fs["tplh"] > 1.05 * fs["tphl"]
+
+
+def test_inverter_crosscheck_fails_a_factor_of_two_and_a_swapped_edge():
+    printed = crosscheck.table_from_readme()["dinv6"]
+    hand = crosscheck.hand_delays([kit.corner(c) for c in printed], "dinv6")
+    for corner in printed:
+        for edge in ("tphl", "tplh"):
+            for f in (2.0, 0.5):
+                bad = {c: dict(d) for c, d in printed.items()}
+                bad[corner][edge] *= f
+                assert crosscheck.edge_errors(bad, hand), (corner, edge, f)
+    for corner in ("sf_1p08_m40", "fs_1p08_m40"):   # where the two edges differ (8-12 %)
+        bad = {c: dict(d) for c, d in printed.items()}
+        bad[corner] = {"tphl": printed[corner]["tplh"], "tplh": printed[corner]["tphl"]}
+        assert crosscheck.skew_errors(bad, hand), corner
+        assert not crosscheck.edge_errors(bad, hand)   # the edge tolerance alone would not see it
+    # the hand model before issue 14 (six units taken as one 6-um device) fails the same check
+    old = {c: {"tphl": s.tphl * 1e12, "tplh": s.tplh * 1e12} for c, s in
+           ((c, delay_model.line_stage(kit.corner(c), delay_model.Inverter(6.0, 8.4))) for c in printed)}
+    assert any("sf_1p08_m40" in e for e in crosscheck.skew_errors(printed, old))

@@ -57,6 +57,47 @@ White short-circuit output noise current at the trip point (1 GHz), A^2/Hz -- th
 - Jitter of a switching dinv6 line (19 edges, tt): 66.3 fs over 14 stages, 17.7 fs per stage; first milestone's hand estimate (eq. 2.4) 79 fs (+19 %); the same run without noise sources: 1.74 fs (the simulator's timing floor).
 <!-- end measured -->
 
+## Cross-check: stage delays against the hand model (issue 14)
+
+`crosscheck.py`, run by `tests/test_inverter.py` on the printed table above and on a fresh
+simulation of both cells at the `ci` corners: each edge against the first milestone's hand
+model (`sizing.delay_model.line_stage`, the same cell of `units` unit devices, fan-out 1, no
+wire) within 25 % (`TOL_EDGE`, the milestone's own gate for the model); which edge is the
+longer must have the hand model's sign where the two differ by more than 3 % (`SKEW_FLOOR`);
+and the asymmetry each corner adds to typical, ln(tpHL/tpLH) at the corner minus at tt, must
+agree within a factor of 2 (`SKEW_FACTOR`). The test also feeds the check a doubled or halved
+edge at every corner and the two edges swapped at sf and at fs: each fails.
+
+| corner | tpHL measured / hand (ps) | tpLH measured / hand (ps) | ln(tpHL/tpLH) measured / hand |
+|---|---|---|---|
+| tt_1p20_27 | 25.93 / 26.72 (+3.1 %) | 26.26 / 30.22 (+15.1 %) | -0.013 / -0.123 |
+| ss_1p08_120 | 40.94 / 42.82 (+4.6 %) | 41.39 / 47.81 (+15.5 %) | -0.011 / -0.110 |
+| ff_1p32_m40 | 17.22 / 17.68 (+2.7 %) | 17.32 / 19.57 (+13.0 %) | -0.006 / -0.102 |
+| sf_1p08_m40 | 34.28 / 36.23 (+5.7 %) | 30.48 / 34.44 (+13.0 %) | +0.117 / +0.051 |
+| fs_1p08_m40 | 32.23 / 33.21 (+3.0 %) | 34.99 / 41.07 (+17.4 %) | -0.082 / -0.212 |
+
+dinv14 measures the same to the last digit (a chain of N units in parallel is N chains), and
+the hand model now says so too.
+
+**What was wrong: the hand model, not the table.** At sf (slow NMOS, fast PMOS) simulation
+gives tpHL = 34.28 > tpLH = 30.48 ps, as it must; the hand model gave 32.51 < 33.23 ps. It took
+an inverter of 6 unit devices as one device 6 um (NMOS) / 8.4 um (PMOS) wide, extrapolating
+linearly from the device probe's 1 and 4 um points. The probe shows a narrow-width effect (at
+tt a 1 um NMOS carries 0.40 mA, the 1-to-4 um slope is 0.46 mA/um), so that overstated the
+6-unit NMOS current by 13 % (the PMOS by -2 %) and shortened tpHL at every corner by 6-11 %.
+The model now takes `units` times one unit device (`Inverter(wn, wp, units=...)`,
+`tdc_sizing.unit_inverter`); the tpHL errors went from -3..-5 % to +3..+6 %, and the sign at sf
+is right. What remains: tpLH is 13-17 % long at every corner (the model hands both edges the
+mean of the two output transitions, and its transition estimate is about 1.6 x the simulated
+one), so the hand model still has tpLH > tpHL at tt, ss and ff, where simulation has them equal
+within 1.3 %: the sign check is held only at sf and fs.
+
+The first milestone's hand figures that use the unit inverter move with this (docs/milestone1.md
+is the record of the decision as taken and was not regenerated): delay line at 6 units, hand LSB
+at tt 29.43 -> 30.56 ps (simulated 27.5 ps); Vernier, hand Monte Carlo yield within 0.25 LSB at
+14 units 99.7 -> 99.6 %, so the milestone's rule (smallest size reaching 99.7 %) would now pick
+15 units instead of 14; the hand jitter of a 14-stage dinv6 line 79 -> 81 fs (measured 66 fs).
+
 ## Layout
 
 ![the four cells abutted in a row, the right three mirrored](layout.png)
