@@ -69,6 +69,10 @@ meas tran tdec_r when v(xff.r)={half} rise=1 from={t_from}
 """
 MEASURES = ("tclk", "tx", "q_early", "q_late", "qb_late")
 OPTIONAL = ("tdec", "tdec_r")
+# The clock-to-decision runs also time the held output q itself (a second measurement of the
+# same decision, one latch later; cells/srff/crosscheck.py). Absent when q does not move.
+Q_CONTROL = "meas tran tq when v(q)={half} cross=1 from={t_from}\n"
+Q_OPTIONAL = ("tq",)
 
 
 def _pwl(points) -> str:
@@ -76,9 +80,9 @@ def _pwl(points) -> str:
 
 
 def deck_text(c: kit.Corner, lead: float, prev: int, mismatch: bool = False, seed: int | None = None,
-              netlist: Path = NETLIST) -> str:
+              netlist: Path = NETLIST, read_q: bool = False) -> str:
     """d rises (db falls) at the source `lead` s before the second clock edge; in the first
-    cycle d is steady at `prev` so the flop starts from that decision."""
+    cycle d is steady at `prev` so the flop starts from that decision. read_q: also time q."""
     v = c.vdd
     t_event = T_CLK - lead
     r = 20e-12
@@ -93,15 +97,26 @@ def deck_text(c: kit.Corner, lead: float, prev: int, mismatch: bool = False, see
             + BODY.format(pwl_ck=_pwl(ck), pwl_d=_pwl(d), pwl_db=_pwl(db)))
     cmds = CONTROL.format(tstep=TSTEP, tmax=TMAX, tstop=T_CLK + T_LATE + 0.05e-9, half=v / 2, t_early=T_CLK + T_EARLY,
                           t_late=T_CLK + T_LATE, t_from=T_CLK - 0.2e-9)
+    if read_q:
+        cmds += Q_CONTROL.format(half=v / 2, t_from=T_CLK - 0.2e-9)
     return deck.build(c, body, cmds, title=f"srff lead={lead * 1e12:.3f}ps prev={prev}",
                       mismatch=mismatch, seed=seed)
 
 
 def job(c: kit.Corner, lead: float, prev: int, bench: str, seed: int | None = None,
-        netlist: Path = NETLIST) -> runner.Job:
+        netlist: Path = NETLIST, read_q: bool = False) -> runner.Job:
     tag = f"prev{prev}_lead{lead * 1e12:+.4f}ps" + (f"_s{seed}" if seed is not None else "")
-    return runner.Job(BLOCK, bench, c.name, deck_text(c, lead, prev, seed is not None, seed, netlist),
-                      MEASURES, point=tag, optional=OPTIONAL)
+    return runner.Job(BLOCK, bench, c.name, deck_text(c, lead, prev, seed is not None, seed, netlist, read_q),
+                      MEASURES, point=tag, optional=OPTIONAL + (Q_OPTIONAL if read_q else ()))
+
+
+def _row(r: runner.Result, lead: float, centre: float, vdd: float) -> dict:
+    """One clock-to-decision point: the amplifier's decision time and, where q moved, q's."""
+    row = {"dlead_ps": (lead - centre) * 1e12, "code": decision(r, vdd),
+           "clk_to_dec_ps": (amplifier_decision(r)[1] - r["tclk"]) * 1e12}
+    if "tq" in r.values:
+        row["clk_to_q_ps"] = (r["tq"] - r["tclk"]) * 1e12
+    return row
 
 
 def decision(r: runner.Result, vdd: float) -> int:
@@ -175,28 +190,147 @@ def clk_to_decision(c: kit.Corner, thr_lead: float, offsets_ps=(0.01, 0.03, 0.1,
                     bench: str = "clk_to_q", netlist: Path = NETLIST) -> list[dict]:
     """Clock-to-decision delay for leads above and below the threshold (both signs)."""
     leads = [thr_lead + s * o * 1e-12 for o in offsets_ps for s in (+1, -1)]
-    res = runner.run([job(c, x, 0 if x > thr_lead else 1, bench, netlist=netlist) for x in leads],
+    res = runner.run([job(c, x, 0 if x > thr_lead else 1, bench, netlist=netlist, read_q=True) for x in leads],
                      progress=False)
-    rows = []
-    for x, r in zip(leads, res):
-        code = decision(r, c.vdd)
-        t = amplifier_decision(r)[1]
-        rows.append({"dlead_ps": (x - thr_lead) * 1e12, "code": code,
-                     "clk_to_dec_ps": (t - r["tclk"]) * 1e12})
-    return rows
+    return [_row(r, x, thr_lead, c.vdd) for x, r in zip(leads, res)]
 
 
 def metastability(rows: list[dict], budget_s: float = 3e-9) -> dict:
     """tau from the log-linear part of delay vs |input lead - threshold|, and the window of
-    leads whose decision would take longer than `budget_s`."""
+    leads whose decision would take longer than `budget_s`. The clock to decision (nominal)
+    is the slower of the two decisions (0 and 1) at the largest overdrive: the figure held
+    to a maximum. (Until issue 14 it was the faster one, 7-21 % below the slower.)"""
     d = np.array([abs(r["dlead_ps"]) for r in rows]) * 1e-12
     t = np.array([r["clk_to_dec_ps"] for r in rows]) * 1e-12
     small = d <= 1.01e-12      # regeneration-dominated region
     slope, icpt = np.polyfit(np.log(d[small]), t[small], 1)
     tau = -slope
     window = 2 * float(np.exp((budget_s - icpt) / slope))
+    big = d >= d.max() * (1 - 1e-9)
     return {"tau_ps": float(tau * 1e12), "window_fs_3ns": window * 1e15,
-            "nominal_ps": float(t[~small].min() * 1e12)}
+            "nominal_ps": float(t[big].max() * 1e12), "overdrive_ps": float(d.max() * 1e12)}
+
+
+# ----------------------------------------------------------------------------- swept bench
+# A second bench of the decision threshold, different from the bisection above in every way
+# that could hide a wrong figure (cells/srff/crosscheck.py): one transient with a train of
+# clock edges; before each edge d toggles at its own lead, rising before one edge and falling
+# before the next, so every lead is played with both input polarities (a flop or bench with a
+# swapped polarity decides the mirrored case the other way); q is read before the next edge;
+# the threshold is read off the literal list of decisions, with no bisection and no staircase.
+SWEEP_PERIOD = 3e-9     # 1.5 ns high: the slowest decision near the threshold takes ~0.9 ns;
+                        # 1.5 ns low: the precharge time the threshold bench's first cycle gives
+SWEEP_T0 = 3e-9         # first sampling edge (source time)
+SWEEP_COARSE_PS = tuple(float(x) for x in range(-100, 101, 10))   # the threshold bench's range
+SWEEP_FINE_STEP_PS = 1.0
+
+
+class SweepError(RuntimeError):
+    """The swept bench did not give one clean threshold per polarity."""
+
+
+def sweep_deck(c: kit.Corner, leads_ps, netlist: Path = NETLIST) -> tuple[str, tuple[str, ...], tuple[str, ...]]:
+    """Deck, measures and optional measures: each source lead (ps) twice in a row, d rising
+    then d falling."""
+    v, r, per = c.vdd, 20e-12, SWEEP_PERIOD
+    seq = [x * 1e-12 for x in leads_ps for _ in (0, 1)]
+    ck, d = [(0, 0)], [(0, 0)]
+    for k, lead in enumerate(seq):
+        t = SWEEP_T0 + k * per
+        ck += [(t, 0), (t + r, v), (t + per / 2, v), (t + per / 2 + r, 0)]
+        before, after = (0, v) if k % 2 == 0 else (v, 0)
+        d += [(t - lead, before), (t - lead + r, after)]
+    db = [(t, v - x) for t, x in d]
+    body = (deck.include(CELLS / "inverter" / "inverter.sp") + deck.include(netlist)
+            + BODY.format(pwl_ck=_pwl(ck), pwl_d=_pwl(d), pwl_db=_pwl(db)))
+    meas, names, optional = [f"tran {TSTEP} {SWEEP_T0 + len(seq) * per:.6e} 0 {TMAX}"], [], []
+    for k in range(len(seq)):
+        t_edge = SWEEP_T0 + k * per
+        t_read = t_edge + per - 0.1e-9
+        meas += [f"meas tran tclk{k} when v(clk)={v / 2} rise={k + 1}",
+                 f"meas tran tx{k} when v(d)=v(db) cross={k + 1}",
+                 f"meas tran q{k} find v(q) at={t_read:.6e}",
+                 f"meas tran qb{k} find v(qb) at={t_read:.6e}",
+                 # the amplifier's buffered outputs, as the clock-to-decision bench times them
+                 f"meas tran ts{k} when v(xff.s)={v / 2} rise=1 from={t_edge - 0.2e-9:.6e} to={t_read:.6e}",
+                 f"meas tran tr{k} when v(xff.r)={v / 2} rise=1 from={t_edge - 0.2e-9:.6e} to={t_read:.6e}"]
+        names += [f"tclk{k}", f"tx{k}", f"q{k}", f"qb{k}"]
+        optional += [f"ts{k}", f"tr{k}"]
+    text = deck.build(c, body, "\n".join(meas), title=f"srff swept threshold, {len(seq)} edges")
+    return text, tuple(names), tuple(optional)
+
+
+def sweep_job(c: kit.Corner, leads_ps, point: str, netlist: Path = NETLIST) -> runner.Job:
+    text, names, optional = sweep_deck(c, leads_ps, netlist)
+    return runner.Job(BLOCK, "sweep", c.name, text, names, point=point, optional=optional)
+
+
+def sweep_decisions(r: runner.Result, leads_ps, vdd: float) -> list[dict]:
+    """Per edge: polarity (+1: d rose), source lead, lead of the d/db crossing before the clock
+    at the pins, and whether q took the new value of d. A mid-rail or q = qb read is an error."""
+    out = []
+    for k in range(2 * len(leads_ps)):
+        q, qb = r[f"q{k}"], r[f"qb{k}"]
+        for name, x in ((f"q before edge {k + 1}", q), (f"qb before edge {k + 1}", qb)):
+            if 0.2 * vdd < x < 0.8 * vdd:
+                raise FlopError(f"{r.job.deck_path}: {name} at mid-rail ({x:.3f} V)")
+        if (q > vdd / 2) == (qb > vdd / 2):
+            raise FlopError(f"{r.job.deck_path}: q and qb equal before edge {k + 1}")
+        new = 1 if k % 2 == 0 else 0
+        code = int(q > vdd / 2)
+        # the amplifier output that rose first this cycle, if any (both may pulse when it
+        # hesitates next to the threshold; then the held q is the decision)
+        ts, tr = r.values.get(f"ts{k}"), r.values.get(f"tr{k}")
+        t_dec = min(x for x in (ts, tr, float("inf")) if x is not None)
+        out.append({"polarity": +1 if new else -1, "source_lead_ps": leads_ps[k // 2],
+                    "pin_lead_ps": (r[f"tclk{k}"] - r[f"tx{k}"]) * 1e12, "caught": code == new,
+                    "code": code, "clk_to_dec_ps": (t_dec - r[f"tclk{k}"]) * 1e12 if t_dec < float("inf") else None})
+    return out
+
+
+def sweep_bracket(points: list[dict], polarity: int, key: str = "pin_lead_ps") -> tuple[float, float]:
+    """(largest lead that missed, smallest that caught) for one polarity; the decisions must
+    be a clean step (every caught lead above every missed one) with both kinds present."""
+    pts = [p for p in points if p["polarity"] == polarity]
+    missed = [p[key] for p in pts if not p["caught"]]
+    caught = [p[key] for p in pts if p["caught"]]
+    what = "d rising" if polarity > 0 else "d falling"
+    if not missed or not caught:
+        raise SweepError(f"swept threshold, {what}: {len(caught)} of {len(pts)} edges caught the new "
+                         f"value; the sweep does not cross the threshold (widen SWEEP_COARSE_PS)")
+    if max(missed) >= min(caught):
+        raise SweepError(f"swept threshold, {what}: a lead of {max(missed):.2f} ps missed but "
+                         f"{min(caught):.2f} ps caught: the decisions are not a clean step")
+    return max(missed), min(caught)
+
+
+def swept_threshold(cs, netlist: Path = NETLIST) -> dict[str, dict]:
+    """Per corner: a coarse deck over the threshold bench's whole range (10 ps steps), then a
+    fine deck (1 ps steps) across the bracket the coarse one found for either polarity. Both
+    decks of all corners go to the runner together, round by round."""
+    cs = list(cs)
+    coarse = runner.run([sweep_job(c, SWEEP_COARSE_PS, "coarse", netlist) for c in cs], progress=False)
+    fine_leads = {}
+    for c, r in zip(cs, coarse):
+        pts = sweep_decisions(r, SWEEP_COARSE_PS, c.vdd)
+        br = [sweep_bracket(pts, s, "source_lead_ps") for s in (+1, -1)]
+        lo, hi = min(b[0] for b in br), max(b[1] for b in br)
+        n = int(round((hi - lo) / SWEEP_FINE_STEP_PS))
+        fine_leads[c.name] = [lo + i * SWEEP_FINE_STEP_PS for i in range(n + 1)]
+    fine = runner.run([sweep_job(c, fine_leads[c.name], "fine", netlist) for c in cs], progress=False)
+    out = {}
+    for c, r, rc in zip(cs, fine, coarse):
+        pts = sweep_decisions(r, fine_leads[c.name], c.vdd)
+        rising, falling = sweep_bracket(pts, +1), sweep_bracket(pts, -1)
+        thr = 0.25 * (sum(rising) + sum(falling))
+        every = pts + sweep_decisions(rc, SWEEP_COARSE_PS, c.vdd)
+        out[c.name] = {"rising_ps": list(rising), "falling_ps": list(falling), "threshold_ps": thr,
+                       "edges": len(every), "cpu_s": float(r.cpu_s + rc.cpu_s),
+                       # clock to decision against the overdrive beyond the swept threshold
+                       "points": [{"polarity": p["polarity"], "caught": p["caught"], "code": p["code"],
+                                   "overdrive_ps": p["pin_lead_ps"] - thr, "clk_to_dec_ps": p["clk_to_dec_ps"]}
+                                  for p in sorted(every, key=lambda p: p["pin_lead_ps"])]}
+    return out
 
 
 # ----------------------------------------------------------------------------- characterisation
@@ -231,9 +365,10 @@ def _offset(c, st, prev, seed, bench, netlist) -> Threshold:
 
 
 def characterise(corners, mc_corner: kit.Corner, mc_samples: int, netlist: Path = NETLIST,
-                 meta_offsets=(0.01, 0.1, 1.0, 30.0)) -> dict:
+                 meta_offsets=(0.01, 0.1, 1.0, 30.0), mc_seed0: int = 1) -> dict:
     """Every bench, each stage run for all corners at once (one parallel batch per round):
-    threshold, state dependence, clock to decision, metastability; Monte Carlo at mc_corner."""
+    threshold, state dependence, clock to decision, metastability; Monte Carlo at mc_corner
+    over seeds mc_seed0 .. mc_seed0 + mc_samples - 1."""
     cs = list(corners)
     out = {"corners": {}, "limits": LIMITS}
     zero = {c.name: 0.0 for c in cs}
@@ -244,14 +379,10 @@ def characterise(corners, mc_corner: kit.Corner, mc_samples: int, netlist: Path 
     stairs1 = _threshold_stairs(cs, 1, centre, 1e-12, netlist=netlist, bench="state")
     staircase.solve(stairs1, TOL)
     leads = [(c, centre[c.name] + sgn * o * 1e-12) for c in cs for o in meta_offsets for sgn in (1, -1)]
-    res = runner.run([job(c, x, 0 if x > centre[c.name] else 1, "clk_to_q", netlist=netlist)
+    res = runner.run([job(c, x, 0 if x > centre[c.name] else 1, "clk_to_q", netlist=netlist, read_q=True)
                       for c, x in leads])
     for c, st in zip(cs, stairs1):
-        rows = []
-        for (cc, x), r in zip(leads, res):
-            if cc is c:
-                rows.append({"dlead_ps": (x - centre[c.name]) * 1e12, "code": decision(r, c.vdd),
-                             "clk_to_dec_ps": (amplifier_decision(r)[1] - r["tclk"]) * 1e12})
+        rows = [_row(r, x, centre[c.name], c.vdd) for (cc, x), r in zip(leads, res) if cc is c]
         out["corners"][c.name] = {
             "offset_ps": thr[c.name].offset_ps, "threshold_lead_ps": thr[c.name].lead_ps,
             "state_dependence_ps": float(np.mean(st.bracket(1)) * 1e12 - thr[c.name].lead_ps),
@@ -261,12 +392,13 @@ def characterise(corners, mc_corner: kit.Corner, mc_samples: int, netlist: Path 
             st = _threshold_stairs([mc_corner], 0, {mc_corner.name: 0.0}, LEAD_RANGE, netlist=netlist)
             staircase.solve(st, TOL, coarse=8)
             centre[mc_corner.name] = st[0].transitions()[1]
-        seeds = tuple(range(1, mc_samples + 1))
+        seeds = tuple(range(mc_seed0, mc_seed0 + mc_samples))
         # +-3 ps around the nominal threshold is about 12 offset sigmas
         mc = _threshold_stairs([mc_corner], 0, centre, 3e-12, seeds, netlist, bench="mc")
         staircase.solve(mc, 0.05e-12)
         offs = np.array([_offset(mc_corner, st, 0, sd, "mc", netlist).offset_ps for st, sd in zip(mc, seeds)])
-        out["mc"] = {"corner": mc_corner.name, "samples": mc_samples, "offset_mean_ps": float(offs.mean()),
+        out["mc"] = {"corner": mc_corner.name, "samples": mc_samples, "seeds": [seeds[0], seeds[-1]],
+                     "offset_mean_ps": float(offs.mean()),
                      "offset_sigma_ps": float(offs.std(ddof=1)), "offsets_ps": offs.tolist()}
     return out
 

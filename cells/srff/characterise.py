@@ -72,8 +72,9 @@ def datasheet(data: dict, png: str) -> str:
     text.append(f"- State dependence, worst corner: {worst:.3f} ps (limit {lim['state_dependence_ps']} ps: "
                 f"{bench.gate('state_dependence_ps').verdict(worst)})")
     slow = max(d["nominal_ps"] for d in data["corners"].values())
-    text.append(f"- Clock to decision, slowest corner: {slow:.0f} ps (limit {lim['nominal_ps']:.0f} ps: "
-                f"{bench.gate('nominal_ps').verdict(slow)})")
+    od = max(d["overdrive_ps"] for d in data["corners"].values())
+    text.append(f"- Clock to decision (the slower of the 0 and 1 decisions at {od:g} ps overdrive), slowest "
+                f"corner: {slow:.0f} ps (limit {lim['nominal_ps']:.0f} ps: {bench.gate('nominal_ps').verdict(slow)})")
     win = max(d["window_fs_3ns"] for d in data["corners"].values())
     text.append(f"- Undecided 3 ns after the edge: window {win:.1e} fs (limit {lim['window_fs_3ns']:.0e} fs: "
                 f"{bench.gate('window_fs_3ns').verdict(win)})\n")

@@ -40,6 +40,12 @@ mid-rail level, is an error (kit-notes), never a code.
 - **clock to decision** vs input lead (10 fs ... 30 ps either side of the threshold), and the
   metastability fit: log-linear delay growth near the threshold extrapolated to 3 ns.
 - **Monte Carlo** (`mos_tt_mismatch`, seeds 1..N, `setseed` + `reset`): threshold per seed.
+- **swept** (the second bench of the cross-checks below): one transient, a train of clock
+  edges 3 ns apart; before each edge d toggles at its own lead, rising before one edge and
+  falling before the next, so every lead is played with both input polarities; q is read
+  before the next edge and the amplifier's outputs are timed at every edge. A coarse deck
+  over the threshold bench's whole range (10 ps steps), then a fine one (1 ps) across the
+  step the coarse one found.
 
 ## Limits (derived from the TDC specification)
 
@@ -60,19 +66,58 @@ Measured by `python -m cells.srff.characterise`.
 
 | corner | threshold offset (ps) | state dependence (ps) | clock to decision (ps) | tau (ps) | window undecided at 3 ns (fs) |
 |---|---|---|---|---|---|
-| tt_1p20_27 | -25.42 | -0.01953 | 109.4 | 42.73 | 1.54e-25 |
-| ss_1p08_120 | -41.3 | -0.01172 | 179.3 | 91.39 | 1.49e-09 |
-| ff_1p32_m40 | -17.37 | -0.01953 | 71.26 | 33.49 | 1.13e-34 |
-| sf_1p08_m40 | -32.88 | -0.05859 | 163.2 | 77.25 | 3.71e-12 |
-| fs_1p08_m40 | -29.27 | -0.05859 | 159.3 | 59.12 | 1.49e-16 |
+| tt_1p20_27 | -25.42 | -0.01953 | 118 | 42.73 | 1.54e-25 |
+| ss_1p08_120 | -41.3 | -0.01172 | 212.8 | 91.39 | 1.49e-09 |
+| ff_1p32_m40 | -17.37 | -0.01953 | 71.75 | 33.49 | 1.13e-34 |
+| sf_1p08_m40 | -32.88 | -0.05859 | 190.3 | 77.25 | 3.71e-12 |
+| fs_1p08_m40 | -29.27 | -0.05859 | 192.9 | 59.12 | 1.49e-16 |
 
 - Monte Carlo at tt_1p20_27 (20 seeds): offset mean -25.464 ps, sigma **0.252 ps** (limit 0.3 ps: PASS)
 - State dependence, worst corner: 0.059 ps (limit 0.1 ps: PASS)
-- Clock to decision, slowest corner: 179 ps (limit 500 ps: PASS)
+- Clock to decision (the slower of the 0 and 1 decisions at 30 ps overdrive), slowest corner: 213 ps (limit 500 ps: PASS)
 - Undecided 3 ns after the edge: window 1.5e-09 fs (limit 1e-06 fs: PASS)
 
 ![clock to decision](clk_to_decision.png)
 <!-- end measured -->
+
+## Cross-checks (issue 14)
+
+`crosscheck.py`; the short form runs in `tests/test_srff.py` (the swept bench at the `ci`
+corners, about 22 CPU-seconds per corner), the long form is `python -m cells.srff.crosscheck
+--long` (60 Monte Carlo seeds, about 14 CPU-minutes), committed as `crosscheck_long.json` and
+read by the same tests (refused if the netlists changed since).
+
+| figure | second measurement | tolerance |
+|---|---|---|
+| threshold offset (bisection) | the swept bench's literal decisions, d rising and d falling: the figure must lie in both brackets | +-0.25 ps beyond the 1 ps bracket |
+| clock to decision (slower decision at 30 ps overdrive) | the swept bench's amplifier timing of the four cases (d rising/falling, caught/missed), interpolated at 30 ps overdrive; the slowest | +-5 % |
+| offset sigma (seeds 1..20) | Monte Carlo over seeds 2001..2060 | ratio within 1/1.6..1.6 (the 99 % scatter of two such samples is 0.58..1.55) |
+
+| corner | offset (ps) | swept, d rising / d falling (ps) | clock to decision (ps) | swept slowest case (ps) |
+|---|---|---|---|---|
+| tt_1p20_27 | -25.42 | [-25.56, -24.56] / [-25.54, -24.52] | 118.0 | 118.9 |
+| ss_1p08_120 | -41.30 | [-41.56, -40.46] / [-41.48, -40.59] | 212.8 | 214.8 |
+| ff_1p32_m40 | -17.37 | [-17.83, -16.82] / [-17.84, -16.83] | 71.8 | 71.8 |
+| sf_1p08_m40 | -32.88 | [-33.43, -32.44] / [-33.42, -32.41] | 190.3 | 191.5 |
+| fs_1p08_m40 | -29.27 | [-30.12, -29.03] / [-30.03, -29.04] | 192.9 | 194.5 |
+
+Offset sigma at tt_1p20_27: 0.252 ps over seeds 1..20 (the datasheet), **0.299 ps** over seeds
+2001..2060 (mean -25.43 ps): ratio 0.84. Both are under the 0.30 ps limit, the larger sample by
+only 0.001 ps: the 20-seed figure above flatters the margin.
+
+The tests also feed each comparison a doubled, a halved and a sign-flipped threshold, a
+doubled and a halved clock to decision, the faster of the two decisions, a doubled and a halved
+sigma, and a sweep whose falling-input decisions are inverted (a swapped polarity leaves no
+clean step): each fails.
+
+**What was wrong.** The clock to decision was the *faster* of the two decisions at the largest
+overdrive (`bench.metastability` took the minimum): a minimum printed where the limit (< 500 ps)
+and the slowest-corner line want the maximum. The decision against a late input (the input
+still moving the wrong way while the amplifier integrates) is the slower one, by 8 % at tt and
+16-21 % at ss, sf and fs; the swept bench's slowest case disagreed with the old figures by the
+same amounts. The figure is now the slower decision: the slowest corner is ss_1p08_120 at 213 ps
+(it was printed as 179 ps); still inside the 500 ps limit. The threshold offsets and the
+sigma agreed with their checks as printed.
 
 ## Layout
 
