@@ -65,6 +65,22 @@ def stdcell_spice() -> Path:
     return _must_exist(kit_dir() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
 
 
+# The kit's Liberty views of the standard cells and the PVT corner each stands for (process,
+# supply; the views are characterised at 25 / 125 / -40 C against the grid's 27 / 120 / -40 C).
+# The skewed process corners (sf, fs) have no view.
+STDCELL_LIBERTY = {"tt_1p20_27": "typ_1p20V_25C", "ss_1p08_120": "slow_1p08V_125C",
+                   "ff_1p32_m40": "fast_1p32V_m40C"}
+
+
+def stdcell_liberty(corner_name: str) -> Path:
+    """The Liberty file of the kit's standard cells that stands for `corner_name`."""
+    if corner_name not in STDCELL_LIBERTY:
+        raise KitError(f"no Liberty view of the standard cells stands for {corner_name}: the kit has "
+                       f"{', '.join(f'{v} ({k})' for k, v in STDCELL_LIBERTY.items())}")
+    return _must_exist(kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib"
+                       / f"sg13g2_stdcell_{STDCELL_LIBERTY[corner_name]}.lib")
+
+
 def stdcell_cdl() -> Path:
     return _must_exist(kit_dir() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl")
 

@@ -5,8 +5,8 @@ import re
 
 import pytest
 
-from cells.decoder import bench, coverage, gates, model, rule, stimulus
-from overtake_tdc import kit, runner, spec
+from cells.decoder import bench, coverage, crosscheck, gates, model, rule, stimulus
+from overtake_tdc import kit, report, runner, spec
 
 CLEAN = [w for w, _ in rule.clean_words()]
 
@@ -113,3 +113,38 @@ def test_planted_fault_fails_the_transistor_check(spice):
     _, per = spice
     f = bench.figures(per[kit.TYPICAL[0].name], kit.TYPICAL[0].vdd)
     assert f["errors"] > 0
+
+
+# ----------------------------------------------------------------------------- cross-check
+def _printed_ps(cell: str) -> float:
+    return float(cell.split()[0]) * 1e-12    # "884 ps"
+
+
+def test_delay_against_the_kit_liberty_sum_along_the_worst_path(spice):
+    per, _ = spice
+    rows = {r["corner"]: r for r in report.read_table(model.NETLIST.parent / "README.md", "corner")}
+    for name in kit.STDCELL_LIBERTY:      # the corners the kit has a Liberty view for
+        f = bench.figures(per[name], kit.corner(name).vdd)
+        t = crosscheck.static_timing(name)
+        assert t.levels == 9 and t.path[0].startswith("t") and t.path[-1].split()[0] in model.OUTPUTS
+        crosscheck.check_delay(name, f["delay_max_s"], t.worst_s)                     # simulated now
+        assert _printed_ps(rows[name]["delay max (ci)"]) == pytest.approx(f["delay_max_s"], abs=0.6e-12)
+        crosscheck.check_delay(name, _printed_ps(rows[name]["delay max (long)"]), t.worst_s)  # long form
+
+
+def test_decoder_crosscheck_fails_a_factor_of_two_a_minimum_and_another_corner(spice):
+    per, _ = spice
+    sums = {name: crosscheck.static_timing(name).worst_s for name in kit.STDCELL_LIBERTY}
+    for name, t in sums.items():
+        f = bench.figures(per[name], kit.corner(name).vdd)
+        for k in (2.0, 0.5):
+            with pytest.raises(crosscheck.CrossCheckError):
+                crosscheck.check_delay(name, f["delay_max_s"] * k, t)
+        # the fastest step of the same run reported as the worst
+        fastest = min(s.delay for s in per[name]["slots"] if s.prev is not None and s.prev != s.word)
+        with pytest.raises(crosscheck.CrossCheckError):
+            crosscheck.check_delay(name, fastest, t)
+        for other in sums:                 # a figure printed in another corner's row
+            if other != name:
+                with pytest.raises(crosscheck.CrossCheckError):
+                    crosscheck.check_delay(name, bench.figures(per[other], kit.corner(other).vdd)["delay_max_s"], t)

@@ -199,7 +199,7 @@ def metastability(rows: list[dict], budget_s: float = 3e-9) -> dict:
     """tau from the log-linear part of delay vs |input lead - threshold|, and the window of
     leads whose decision would take longer than `budget_s`. The clock to decision (nominal)
     is the slower of the two decisions (0 and 1) at the largest overdrive: the figure held
-    to a maximum. (Until issue 14 it was the faster one, 7-21 % below the slower.)"""
+    to a maximum. (Until issue 14 it was the faster one, up to 17 % below the slower.)"""
     d = np.array([abs(r["dlead_ps"]) for r in rows]) * 1e-12
     t = np.array([r["clk_to_dec_ps"] for r in rows]) * 1e-12
     small = d <= 1.01e-12      # regeneration-dominated region

@@ -38,7 +38,7 @@ LONG_RESULT = bench.HERE / "crosscheck_long.json"
 TOL_THRESHOLD_PS = 0.25
 # Measured agreement 0.1-1.2 %: the swept bench times the amplifier at overdrives 10 ps apart
 # and interpolates. The faster of the two decisions (what the datasheet printed until issue 14)
-# is 8 % below the slower at tt and 16-21 % at ss, sf, fs; a factor of 2 is 50-100 % off.
+# is 8 % below the check at tt and 15-18 % at ss, sf, fs; a factor of 2 is 50-100 % off.
 TOL_CLK_TO_DEC = 0.05
 # Two Monte Carlo sigmas of 20 and 60 samples of one normal distribution differ by more than
 # 1.6x in 1.6 % of draws (numpy, 400 000 draws; F distribution, 19 and 59 degrees of

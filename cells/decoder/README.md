@@ -63,7 +63,8 @@ two-level majority has no such hazard for a single-input change: worst 1.38 ns.
 
 **Cells:** 56 (22 `sg13g2_xor2_1`, 22 `sg13g2_nand2_1`, 11 `sg13g2_o21ai_1`, 1 `sg13g2_and2_1`),
 380 transistors, cell area 22 x 14.5 + 22 x 7.3 + 11 x 9.1 + 9.1 = 588 um^2 (LEF sizes,
-before routing). Logic depth: 5 xor2 to b0; 8 cell levels to b2/b3.
+before routing). Logic depth: 5 xor2 to b0; 9 cell levels to b2, 10 to b3 (counted by the
+Liberty cross-check below; this line said 8 until issue 14).
 
 ## Benches (`bench.py`, `stimulus.py`, `waves.py`)
 
@@ -125,6 +126,32 @@ CPU time (ngspice, one thread per deck, measured here):
 About 1 s CPU per slot (PSP models, ~100 time points per step at reltol 1e-4). A DC operating
 point per word is no cheaper: with the OSDI PSP models nearly every op needs gmin stepping,
 about 190 iterations (0.4-0.7 s) each.
+
+## Cross-check: delay against the kit's Liberty timing (issue 14)
+
+`crosscheck.py` sums the kit's own Liberty NLDM delays (`libs.ref/sg13g2_stdcell/lib/*.lib`,
+read by `overtake_tdc/liberty.py`) along the longest path of `therm2bin.sp`: each cell looked
+up at the slew its driver hands it and the load of its net (the input pins it drives, one
+`sg13g2_inv_1` on each output, no wire: the bench's loads), from a 40 ps input edge, with the
+worst `when` condition of every arc and the later of the rising and falling arrival carried
+per net; then the output's last 40 % of swing (50 % -> 90 %, from its Liberty slew) is added,
+because the bench's delay ends when the output enters its final 10 % band. Worst path at all
+three views: t5 -> fa2_p -> s2 -> fa6_p -> s6 -> fa7_k -> c7 -> fa10_k -> c10 -> b2 (9 cells:
+xor2, xor2, xor2, xor2, o21ai, nand2, o21ai, nand2, xor2). The sum is an upper bound of one
+step (every cell on the path switching the slow way), and glitches settle by the latest
+arrival, so the measured worst step must lie just under it: within 0.8-1.1 of the sum
+(`RATIO_MIN`, `RATIO_MAX`).
+
+| corner (Liberty view) | Liberty sum, b0 / b1 / b2 / b3 (ps) | measured worst ci / long (ps) | ratio ci / long |
+|---|---|---|---|
+| tt_1p20_27 (typ_1p20V_25C) | 707 / 854 / **913** / 886 | 874 / 884 | 0.957 / 0.968 |
+| ss_1p08_120 (slow_1p08V_125C) | 1097 / 1333 / **1428** / 1389 | 1369 / 1384 | 0.959 / 0.969 |
+| ff_1p32_m40 (fast_1p32V_m40C) | 462 / 560 / **601** / 584 | 574 / 580 | 0.956 / 0.965 |
+
+`tests/test_decoder.py` holds the simulated and both printed figures to it and shows that a
+doubled or halved figure, the fastest step of the same run reported as the worst, and another
+corner's figure each fail. sf_1p08_m40 and fs_1p08_m40 have no Liberty view in the kit and are
+not cross-checked.
 
 ## Limits derived
 

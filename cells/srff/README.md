@@ -113,9 +113,9 @@ clean step): each fails.
 **What was wrong.** The clock to decision was the *faster* of the two decisions at the largest
 overdrive (`bench.metastability` took the minimum): a minimum printed where the limit (< 500 ps)
 and the slowest-corner line want the maximum. The decision against a late input (the input
-still moving the wrong way while the amplifier integrates) is the slower one, by 8 % at tt and
-16-21 % at ss, sf and fs; the swept bench's slowest case disagreed with the old figures by the
-same amounts. The figure is now the slower decision: the slowest corner is ss_1p08_120 at 213 ps
+still moving the wrong way while the amplifier integrates) is the slower one: the old figure
+was 7 % below it at tt and 14-17 % at ss, sf and fs, and 8-18 % below the swept bench's slowest
+case (ff: 1 %, the two decisions take the same time there). The figure is now the slower decision: the slowest corner is ss_1p08_120 at 213 ps
 (it was printed as 179 ps); still inside the 500 ps limit. The threshold offsets and the
 sigma agreed with their checks as printed.
 
