@@ -69,10 +69,6 @@ meas tran tdec_r when v(xff.r)={half} rise=1 from={t_from}
 """
 MEASURES = ("tclk", "tx", "q_early", "q_late", "qb_late")
 OPTIONAL = ("tdec", "tdec_r")
-# The clock-to-decision runs also time the held output q itself (a second measurement of the
-# same decision, one latch later; cells/srff/crosscheck.py). Absent when q does not move.
-Q_CONTROL = "meas tran tq when v(q)={half} cross=1 from={t_from}\n"
-Q_OPTIONAL = ("tq",)
 
 
 def _pwl(points) -> str:
@@ -80,9 +76,9 @@ def _pwl(points) -> str:
 
 
 def deck_text(c: kit.Corner, lead: float, prev: int, mismatch: bool = False, seed: int | None = None,
-              netlist: Path = NETLIST, read_q: bool = False) -> str:
+              netlist: Path = NETLIST) -> str:
     """d rises (db falls) at the source `lead` s before the second clock edge; in the first
-    cycle d is steady at `prev` so the flop starts from that decision. read_q: also time q."""
+    cycle d is steady at `prev` so the flop starts from that decision."""
     v = c.vdd
     t_event = T_CLK - lead
     r = 20e-12
@@ -97,26 +93,21 @@ def deck_text(c: kit.Corner, lead: float, prev: int, mismatch: bool = False, see
             + BODY.format(pwl_ck=_pwl(ck), pwl_d=_pwl(d), pwl_db=_pwl(db)))
     cmds = CONTROL.format(tstep=TSTEP, tmax=TMAX, tstop=T_CLK + T_LATE + 0.05e-9, half=v / 2, t_early=T_CLK + T_EARLY,
                           t_late=T_CLK + T_LATE, t_from=T_CLK - 0.2e-9)
-    if read_q:
-        cmds += Q_CONTROL.format(half=v / 2, t_from=T_CLK - 0.2e-9)
     return deck.build(c, body, cmds, title=f"srff lead={lead * 1e12:.3f}ps prev={prev}",
                       mismatch=mismatch, seed=seed)
 
 
 def job(c: kit.Corner, lead: float, prev: int, bench: str, seed: int | None = None,
-        netlist: Path = NETLIST, read_q: bool = False) -> runner.Job:
+        netlist: Path = NETLIST) -> runner.Job:
     tag = f"prev{prev}_lead{lead * 1e12:+.4f}ps" + (f"_s{seed}" if seed is not None else "")
-    return runner.Job(BLOCK, bench, c.name, deck_text(c, lead, prev, seed is not None, seed, netlist, read_q),
-                      MEASURES, point=tag, optional=OPTIONAL + (Q_OPTIONAL if read_q else ()))
+    return runner.Job(BLOCK, bench, c.name, deck_text(c, lead, prev, seed is not None, seed, netlist),
+                      MEASURES, point=tag, optional=OPTIONAL)
 
 
 def _row(r: runner.Result, lead: float, centre: float, vdd: float) -> dict:
-    """One clock-to-decision point: the amplifier's decision time and, where q moved, q's."""
-    row = {"dlead_ps": (lead - centre) * 1e12, "code": decision(r, vdd),
-           "clk_to_dec_ps": (amplifier_decision(r)[1] - r["tclk"]) * 1e12}
-    if "tq" in r.values:
-        row["clk_to_q_ps"] = (r["tq"] - r["tclk"]) * 1e12
-    return row
+    """One clock-to-decision point: input lead beyond the threshold, code, decision time."""
+    return {"dlead_ps": (lead - centre) * 1e12, "code": decision(r, vdd),
+            "clk_to_dec_ps": (amplifier_decision(r)[1] - r["tclk"]) * 1e12}
 
 
 def decision(r: runner.Result, vdd: float) -> int:
@@ -190,7 +181,7 @@ def clk_to_decision(c: kit.Corner, thr_lead: float, offsets_ps=(0.01, 0.03, 0.1,
                     bench: str = "clk_to_q", netlist: Path = NETLIST) -> list[dict]:
     """Clock-to-decision delay for leads above and below the threshold (both signs)."""
     leads = [thr_lead + s * o * 1e-12 for o in offsets_ps for s in (+1, -1)]
-    res = runner.run([job(c, x, 0 if x > thr_lead else 1, bench, netlist=netlist, read_q=True) for x in leads],
+    res = runner.run([job(c, x, 0 if x > thr_lead else 1, bench, netlist=netlist) for x in leads],
                      progress=False)
     return [_row(r, x, thr_lead, c.vdd) for x, r in zip(leads, res)]
 
@@ -379,7 +370,7 @@ def characterise(corners, mc_corner: kit.Corner, mc_samples: int, netlist: Path 
     stairs1 = _threshold_stairs(cs, 1, centre, 1e-12, netlist=netlist, bench="state")
     staircase.solve(stairs1, TOL)
     leads = [(c, centre[c.name] + sgn * o * 1e-12) for c in cs for o in meta_offsets for sgn in (1, -1)]
-    res = runner.run([job(c, x, 0 if x > centre[c.name] else 1, "clk_to_q", netlist=netlist, read_q=True)
+    res = runner.run([job(c, x, 0 if x > centre[c.name] else 1, "clk_to_q", netlist=netlist)
                       for c, x in leads])
     for c, st in zip(cs, stairs1):
         rows = [_row(r, x, centre[c.name], c.vdd) for (cc, x), r in zip(leads, res) if cc is c]
