@@ -102,3 +102,17 @@ def test_srff_crosschecks_fail_a_factor_of_two_a_swapped_polarity_and_a_minimum(
     long = crosscheck.load_long()["offset_sigma_ps"]
     for f in (2.0, 0.5):
         assert crosscheck.sigma_errors(sig * f, long)
+
+
+def test_long_result_made_on_other_netlists_is_refused(tmp_path, monkeypatch):
+    import json
+    stale = json.loads(crosscheck.LONG_RESULT.read_text())
+    stale["netlists_sha256"] = "0" * 64
+    p = tmp_path / "crosscheck_long.json"
+    p.write_text(json.dumps(stale))
+    monkeypatch.setattr(crosscheck, "LONG_RESULT", p)
+    with pytest.raises(crosscheck.CrossCheckError, match="crosscheck --long"):
+        crosscheck.load_long()
+    p.unlink()
+    with pytest.raises(FileNotFoundError, match="crosscheck --long"):
+        crosscheck.load_long()
