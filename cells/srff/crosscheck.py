@@ -13,7 +13,7 @@
   of the four cases (d rising or falling, caught or missed) the time is interpolated at the
   figure's overdrive, and the slowest is the check, within TOL_CLK_TO_DEC.
 * **offset sigma** (Monte Carlo, seeds 1..20) against a disjoint seed range (2001..2060), the
-  long form: its result is committed (`crosscheck_long.json`, written by `--long`, about 14
+  long form: its result is committed (`crosscheck_long.json`, written by `--long`, about 12
   CPU-minutes) and read by the CI test; the two sigmas within SIGMA_RATIO of each other.
 
 Each comparison returns the list of what disagrees (empty: agrees). The short form (CI)

@@ -84,7 +84,7 @@ Measured by `python -m cells.srff.characterise`.
 
 `crosscheck.py`; the short form runs in `tests/test_srff.py` (the swept bench at the `ci`
 corners, about 22 CPU-seconds per corner), the long form is `python -m cells.srff.crosscheck
---long` (60 Monte Carlo seeds, about 14 CPU-minutes), committed as `crosscheck_long.json` and
+--long` (60 Monte Carlo seeds, about 12 CPU-minutes), committed as `crosscheck_long.json` and
 read by the same tests (refused if the netlists changed since).
 
 | figure | second measurement | tolerance |
