@@ -203,9 +203,10 @@ def metastability(rows: list[dict], budget_s: float = 3e-9) -> dict:
 
 
 # ----------------------------------------------------------------------------- swept bench
-# A second bench of the decision threshold, different from the bisection above in every way
-# that could hide a wrong figure (cells/srff/crosscheck.py): one transient with a train of
-# clock edges; before each edge d toggles at its own lead, rising before one edge and falling
+# A second bench of the decision threshold, different from the bisection above in how the
+# threshold is found and in the input's polarity and history (cells/srff/crosscheck.py; it
+# shares the drivers, loads and measured nodes, so it cannot fault those): one transient with
+# a train of clock edges; before each edge d toggles at its own lead, rising before one edge and falling
 # before the next, so every lead is played with both input polarities (a flop or bench with a
 # swapped polarity decides the mirrored case the other way); q is read before the next edge;
 # the threshold is read off the literal list of decisions, with no bisection and no staircase.
