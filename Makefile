@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all setup test smoke speedup milestone1 cells layout tdc references check check-full unmet report clean
+.PHONY: all setup test smoke speedup milestone1 cells layout tdc references crosschecks check check-full unmet report clean
 
 # LONG=1 on the cell/TDC targets runs their long (report) form; `all` always does.
 LONGFLAG = $(if $(LONG),--long)
@@ -73,6 +73,13 @@ tdc: setup
 references: setup
 	$(VPY) -m tdc_delayline.bench --reference
 	$(VPY) -m tdc_vernier.bench --reference
+
+## the long-form cross-checks CI reads (committed; docs/cross-checks.md): literal ends, curves,
+## point reads, power over several conversions, conversion over codes; the flip-flop's sigma
+crosschecks: setup
+	$(VPY) -m tdc_delayline.bench --crosscheck
+	$(VPY) -m tdc_vernier.bench --crosscheck
+	$(VPY) -m cells.srff.crosscheck --long
 
 ## datasheets of the TDCs and the comparison report, from the stored figures
 report: setup

@@ -104,6 +104,27 @@ def literal_ends(d: tb.Design, corners, guesses=None) -> dict[str, dict]:
     return out
 
 
+def literal_curves(d: tb.Design, corners, guesses=None) -> dict[str, dict]:
+    """All 15 transitions per corner on warm racing runs (the literal ends' method): the shape
+    the composite figures are corrected with at that corner (tdc_flow.characterise)."""
+    levels = tuple(range(1, tb.N_CODES))
+    res = tb.literal_levels(d, level_searches(d, corners, {c.name: (levels,) for c in corners}, guesses),
+                            ENDS_TOL, racing=True, warm=True, bench="literal_curves")
+    key = "-".join(map(str, levels))
+    return {c.name: {"transitions_ps": [res[f"{c.name}:T{key}"]["transitions_s"][k] * 1e12 for k in levels],
+                     "runs": res[f"{c.name}:T{key}"]["runs"], "reversals": res[f"{c.name}:T{key}"]["reversals"],
+                     "tol_ps": ENDS_TOL * 1e12} for c in corners}
+
+
+def curve_corners(d: tb.Design) -> tuple:
+    """Where the long form takes whole literal curves: the block's literal corners but typical
+    (which has the committed two-period reference). The Vernier's warm racing run costs 70 s,
+    a curve about 100 of them: it keeps typical's shape (its lead-in makes the interaction an
+    offset) and is checked on its first four transitions at the skewed corners."""
+    typ = kit.TYPICAL[0].name
+    return tuple(c for c in kit.corners(d.literal_corners or "ci") if c.name != typ)
+
+
 def first_transitions(d: tb.Design, corners, tol: float, guesses=None, bench: str = "first_levels") -> dict:
     """T1..T4 per corner, cold racing runs (the power-up period shifts every transition alike,
     by 0.11 LSB on the delay line at typical: a shape check needs no warm-up)."""
@@ -115,9 +136,14 @@ def first_transitions(d: tb.Design, corners, tol: float, guesses=None, bench: st
 
 
 def shape_difference_lsb(literal_ps, composite_ps, lsb_ps: float) -> list[float]:
-    """Literal minus composite transitions, mean removed, in LSB."""
+    """Literal minus composite transitions in LSB, less the straight line fitted to them: what
+    a flip-flop threshold that differs from flip-flop to flip-flop moves (one transition, or
+    odd against even). A common offset, or an LSB scaled by a percent (the power-up period of
+    the cold racing runs is 1-2 % short on the Vernier), are the literal ends' to hold."""
     diff = np.asarray(literal_ps, float) - np.asarray(composite_ps, float)
-    return ((diff - diff.mean()) / lsb_ps).tolist()
+    x = np.arange(len(diff))
+    fit = np.polyval(np.polyfit(x, diff, 1), x)
+    return ((diff - fit) / lsb_ps).tolist()
 
 
 # ------------------------------------------------------------------------------ point reads
@@ -196,8 +222,9 @@ def long_form(d: tb.Design, corners=None) -> dict:
     cs = list(corners or kit.corners("ci"))
     guesses = _guesses(d, cs)
     ends = literal_ends(d, cs, guesses)
+    curves = literal_curves(d, curve_corners(d), guesses) if curve_corners(d) else {}
     data = {"fingerprint": tdc_flow.fingerprint(d), "block": d.block, "corners": [c.name for c in cs],
-            "ends": ends, "reads": point_reads(d, cs, ends),
+            "ends": ends, "curves": curves, "reads": point_reads(d, cs, ends),
             "first": first_transitions(d, kit.corners(SKEWED), ENDS_TOL, guesses),
             "power": power_several(d, cs), "conversion": conversion_pairs(d, cs, ends),
             "note": "overtake_tdc.tdc_crosscheck.long_form: literal ends (warm racing), point reads, "
@@ -230,7 +257,7 @@ def summary(d: tb.Design, data: dict) -> dict:
                                                         f["transitions_ps"][-1]),
                       "literal_lsb_ps": long["ends"][name]["lsb_ps"], "composite_lsb_ps": f["composite"]["lsb_ps"],
                       "power_uw": pc["power_uw"], "power_several_uw": long["power"][name]["power_avg_uw"],
-                      "power_hand_uw": hand_power_uw(d, kit.corner(name)), "conversion_ns": pc["conversion_ns"],
+                      "power_hand_uw": hand_power_uw(d, kit.corner(name)), "conversion_ns": pc["conversion_0to15_ns"],
                       "worst_conversion": worst}
     first = {}
     for name, v in long["first"].items():

@@ -115,7 +115,7 @@ def corrected(figs: dict, shape_lsb, source: str) -> dict:
     out = {**tb.figures(t * 1e-12), **keep}
     out["interaction"] = source
     out["interaction_lsb"] = [float(x) for x in shape_lsb]
-    out["composite"] = {k: figs[k] for k in ("transitions_ps", "lsb_ps", "dnl_max_lsb", "inl_max_lsb")}
+    out["composite"] = {k: figs[k] for k in ("transitions_ps", "lsb_ps", "offset_ps", "dnl_max_lsb", "inl_max_lsb")}
     return out
 
 
@@ -228,6 +228,19 @@ def power_and_conversion(d: tb.Design, corners) -> dict:
     return out
 
 
+def worst_over_codes(pc: dict, pairs: dict) -> None:
+    """The reported conversion time is the worst over codes: the long form's code pairs
+    (0->15, 15->0, 7->8, 8->7, tdc_crosscheck.conversion_pairs) where they are slower than
+    the 0->15 conversion run here, whose own time and reads stay as `conversion_0to15_ns`."""
+    for name, o in pc.items():
+        o["conversion_0to15_ns"] = o["conversion_ns"]
+        o["conversion_pair"] = "0->15"
+        for p in pairs.get(name, []):
+            if p["conversion_ns"] > o["conversion_ns"]:
+                o["conversion_ns"] = p["conversion_ns"]
+                o["conversion_pair"] = f"{p['from_ps']:.0f}->{p['to_ps']:.0f} ps, code {p['want']} (long form)"
+
+
 def _jitter_jobs(d: tb.Design, corners, seeds: int, nt: float) -> list[tuple]:
     psd = _noise_psd(corners)
     # the noise forces the step down to nt everywhere, idle time included
@@ -295,12 +308,21 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
     shapes = {n: (np.array(v["shape_lsb"]), "literal") for n, v in (data.get("literal") or {}).items()}
     if typ not in shapes and "reference" in data:
         shapes[typ] = (np.array(data["reference"]["shape_lsb"]), "literal")
+    if d.reference is not None:
+        from . import tdc_crosscheck   # it builds on this module
+        long = tdc_crosscheck.load_long(d)
+        for name, cur in long.get("curves", {}).items():
+            if name in data["transfer"] and name not in shapes:
+                shapes[name] = (interaction_shape(cur["transitions_ps"], data["transfer"][name]["transitions_ps"]),
+                                "literal")
     if typ in shapes:
         data["transfer"] = {n: corrected(f, *(shapes.get(n) or (shapes[typ][0], "typical")))
                             for n, f in data["transfer"].items()}
     if d.reference is not None:
         data["transfer"] = literal_offsets(d, data["transfer"])
     pc = power_and_conversion(d, sc.corners)
+    if d.reference is not None:
+        worst_over_codes(pc, long["conversion"])
     jit = jitter(d, sc.jitter_corners, sc.jitter_seeds, sc.jitter_nt)
     for name, f in data["transfer"].items():
         results.write(d.block, "transfer", name, f)
@@ -361,7 +383,7 @@ def compare_reference(d: tb.Design, path, composite: dict) -> dict:
             "shape_lsb": shape.tolist(), "tol_ps": ref["tol_ps"], "runs": ref["runs"]}
 
 
-def cli(design, argv=None, doc: str = "", variants=None) -> None:
+def cli(design, argv=None, doc: str = "", variants=None, datasheet: tuple[str, str] | None = None) -> None:
     """Command line shared by the TDC bench modules: characterise at a scope (optionally with
     the block's own variants, a callable adding entries to the data), or rewrite the literal
     reference at typical."""
@@ -388,6 +410,8 @@ def cli(design, argv=None, doc: str = "", variants=None) -> None:
         print(f"wrote {d.reference} ({ref['runs']} literal runs)")
         return
     data = characterise(d, a.scope, literal=not a.no_literal)
+    if datasheet:
+        data["datasheet"] = {"title": datasheet[0], "intro": datasheet[1]}
     if variants and a.variants:
         variants(data)
     out = results.path(d.block, "characterise", a.scope)

@@ -76,7 +76,7 @@ def corner_table(data: dict) -> str:
                      pc.get("power_uw", float("nan")), pc.get("conversion_ns", float("nan")),
                      j.get("jitter_rms_ps", "-"), (f.get("composite") or {}).get("inl_max_lsb", "-")])
     return report.table(["corner", "LSB (ps)", "offset (ps)", "full scale (ps)", "max abs DNL", "DNL p-p",
-                         "max abs INL", "INL p-p", "codes", "monotonic", "power (uW)", "conversion (ns)",
+                         "max abs INL", "INL p-p", "codes", "monotonic", "power (uW)", "conversion, worst over codes (ns)",
                          "jitter (ps)", "max abs INL, composite"], rows)
 
 
@@ -127,7 +127,7 @@ def crosscheck_section(data: dict) -> str:
         "(each final code held against the transfer curve), and against the code read every 50 ps after STOP.\n",
         report.table(["corner", "offset (ps)", "composite offset (ps)", "point reads agree", "literal LSB (ps)",
                       "composite LSB (ps)", "power (uW)", f"power, {x['power_periods']} conversions (uW)",
-                      "power by hand (uW)", "conversion (ns)", "worst conversion over codes (ns)"], rows),
+                      "power by hand (uW)", "conversion 0->15 (ns)", "worst conversion over codes (ns)"], rows),
         "",
         "First four transitions at the skewed corners, literal (cold racing runs) against the figures above, "
         f"largest difference after the mean: {first}.\n"])

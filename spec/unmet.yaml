@@ -170,8 +170,3 @@ unbuilt:
     issue: "13"
     best: "max |DNL| 0.32 LSB, max |INL| 0.33 LSB with a weak driver"
     built_when: tdc_delayline/edge_rate.py
-  - id: figure_cross_checks
-    block: both
-    what: "independent cross-check of every reported figure and its table in docs/: literal offset, power two ways and by hand, conversion time against a literal read, jitter (seeds for +-15 %, hand model, noise off and doubled), flip-flop, inverter edges, decoder delay, composite threshold at skewed corners (done: the worst-corner column, conversion-time and power guards, bit-reproducible noise)"
-    issue: "14"
-    built_when: docs/cross-checks.md

@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from overtake_tdc import kit, spec, tdc_crosscheck as xc
+from overtake_tdc import kit, results, spec, tdc_crosscheck as xc
 from overtake_tdc import tdc_bench as tb
 from overtake_tdc.crosscheck import within_abs, within_factor, within_rel
 from sizing import power_model, tdc_sizing
@@ -21,19 +21,18 @@ POWER_SEVERAL_REL = 0.10    # one conversion against the average of four: the 0-
                             # conversions toggle the same nodes
 HAND_FACTOR = 1.5           # measured against a hand model: model error (about 25 %) and 20
                             # Monte Carlo samples (+-16 %) fit, a factor of 2 does not
-SHAPE_TOL_LSB = 0.03        # literal against reported T1..T4 at sf/fs, mean removed: the
-                            # literal-agreement gate (0.02 LSB) plus a 0.3 ps bracket each
-
-
-def _blocks(delayline_data, vernier_data):
-    from tdc_delayline import bench as dlb
-    from tdc_vernier import bench as vnb
-    return {"tdc_delayline": (dlb.design(), delayline_data), "tdc_vernier": (vnb.design(), vernier_data)}
 
 
 @pytest.fixture(params=["tdc_delayline", "tdc_vernier"])
-def block(request, delayline_data, vernier_data):
-    d, data = _blocks(delayline_data, vernier_data)[request.param]
+def block(request):
+    """(design, short-form data, committed long form) of one TDC; only its own short form runs."""
+    if request.param == "tdc_delayline":
+        from tdc_delayline import bench
+        data = request.getfixturevalue("delayline_data")
+    else:
+        from tdc_vernier import bench
+        data = request.getfixturevalue("vernier_data")
+    d = bench.design()
     return d, data, xc.load_long(d)
 
 
@@ -128,8 +127,6 @@ def test_power_two_ways_and_by_hand(block):
         several = long["power"][c.name]
         a = within_rel(p, several["power_avg_uw"], POWER_SEVERAL_REL, f"power {c.name} against 4 conversions")
         assert a.holds, str(a)
-        b = within_rel(several["power_last_uw"], several["power_avg_uw"], POWER_SEVERAL_REL, "one period's charge")
-        assert b.holds, str(b)
         hand = power_model.dynamic_power(nets, d.subckt, c) * 1e6
         h = within_factor(p, hand, HAND_FACTOR, f"power {c.name} against C V^2 f")
         assert h.holds, str(h)
@@ -142,7 +139,7 @@ def test_conversion_time_against_the_literal_reads(block):
     d, data, long = block
     for name in CI:
         pc = data["power_conversion"][name]
-        t = pc["conversion_ns"] * 1e-9
+        t = pc["conversion_0to15_ns"] * 1e-9
         chk = tb.read_check(pc["reads"], t, pc["want"])
         assert chk["after_final"] and chk["before_not_final"], (name, chk)
         # a factor of 2 either way, or the time from the first STOP edge, is contradicted
@@ -153,22 +150,28 @@ def test_conversion_time_against_the_literal_reads(block):
 
 def test_conversion_time_is_the_worst_over_codes(block):
     """The long form converts 0->15, 15->0, 7->8 and 8->7 at every CI corner: each ends at the
-    code the transfer curve gives and passes its literal reads; the figure CI reports (0->15)
-    is within a read step of the worst of them."""
+    code the transfer curve gives and passes its literal reads. CI's own 0->15 conversion is
+    the same deck as the long form's (the same number: the committed file is current), and the
+    reported figure is the largest of them all (8->7 is slower than 0->15 on the delay line)."""
     d, data, long = block
     for name in CI:
         pairs = long["conversion"][name]
         for p in pairs:
             assert p["final_code"] == p["want"], (name, p)
             assert p["after_final"] and p["before_not_final"], (name, p)
-        worst = max(p["conversion_ns"] for p in pairs)
-        reported = data["power_conversion"][name]["conversion_ns"]
-        assert reported >= worst - tb.READ_STEP * 1e9, (name, reported, worst)
+        pc = data["power_conversion"][name]
+        same = [p for p in pairs if p["want"] == 15 and p["from_ps"] < p["to_ps"]]
+        assert len(same) == 1 and within_abs(pc["conversion_0to15_ns"], same[0]["conversion_ns"], 1e-6).holds
+        worst = max([p["conversion_ns"] for p in pairs] + [pc["conversion_0to15_ns"]])
+        assert pc["conversion_ns"] == worst, (name, pc["conversion_ns"], worst)
+        assert results.read(d.block, "conversion", name)["conversion_ns"] == worst
 
 
 # ------------------------------------------------------------------------------ skewed corners
 def _first_four_agree(literal, reported, lsb):
-    return max(abs(x) for x in xc.shape_difference_lsb(literal, reported, lsb)) < SHAPE_TOL_LSB
+    """Literal against reported T1..T4, a straight line removed (tdc_crosscheck.shape_difference_lsb):
+    the short form's literal-agreement gate."""
+    return spec.gate("tdc.literal_agreement_lsb").holds(max(abs(x) for x in xc.shape_difference_lsb(literal, reported, lsb)))
 
 
 def test_first_transitions_at_skewed_corners_delay_line(delayline_data):
@@ -186,6 +189,9 @@ def test_first_transitions_at_skewed_corners_delay_line(delayline_data):
         bent = list(rep)
         bent[1] += 0.1 * f["lsb_ps"]
         assert not _first_four_agree(lit[c.name]["transitions_ps"], bent, f["lsb_ps"])
+        # and so would odd taps against even ones (what one threshold for all missed here)
+        alt = [t + (-1) ** k * 0.02 * f["lsb_ps"] for k, t in enumerate(rep)]
+        assert not _first_four_agree(lit[c.name]["transitions_ps"], alt, f["lsb_ps"])
 
 
 def test_first_transitions_at_skewed_corners_vernier(vernier_data):

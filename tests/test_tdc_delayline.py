@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from overtake_tdc import check, kit, spec, unmet
+from overtake_tdc.crosscheck import within_factor
 from tdc_delayline import bench
 
 BLOCK = "tdc_delayline"
@@ -59,8 +60,10 @@ def test_planted_oversized_inverter_fails_dnl(data):
 def test_dummy_input_inverter_comparison():
     cmp_ = bench.dummy_comparison(kit.corners("typical"))["tt_1p20_27"]
     plain, dummy = cmp_["plain"], cmp_["dummy"]
-    # the dummy adds one stage before both lines: later offset, more power ...
-    assert dummy["offset_ps"] > plain["offset_ps"] + 10
+    # the dummy adds one stage before both lines: the offset moves by one stage delay (hand:
+    # an LSB; both composite, so the flip-flop threshold cancels), more power ...
+    shift = within_factor(dummy["offset_ps"] - plain["offset_ps"], plain["lsb_ps"], 1.5, "dummy's offset shift")
+    assert shift.holds, str(shift)
     assert dummy["power_uw"] > plain["power_uw"]
     # ... and the datasheet keeps the plain line because the dummy buys no linearity
     assert plain["dnl_max_lsb"] < 0.25 and dummy["dnl_max_lsb"] > plain["dnl_max_lsb"] - 0.02

@@ -44,7 +44,12 @@ the 200-seed long form has not been run since the lead-in), and its power (about
 How the figures are made: one transient per corner gives every tap and clock time (the
 composite form); the literal two-period conversion, bisected, is the truth it is held
 against at typical (committed references). Both TDCs' composite curves agree with their
-literal ones to under 0.02 LSB after the offset. Nominal runs use the merged simulation view
+literal ones to under 0.02 LSB after the offset. The offset and LSB at every CI corner are
+the literal ones (T1 and T15 bisected on racing runs after a warm-up period, committed as the
+long-form cross-check `tdc_*/crosscheck_long.json`): the composite form's offset rested on the
+flip-flop threshold of the cell bench and was 11-29 ps off. Every printed figure has a named
+cross-check against a second bench, a literal run or a hand model, listed with its tolerance
+and test in [docs/cross-checks.md](docs/cross-checks.md). Nominal runs use the merged simulation view
 (`overtake_tdc/simview.py`: identical parallel unit devices as one device with m=N, exact at
 tight tolerance and 2-4x faster); Monte Carlo runs keep every unit device.
 
@@ -98,7 +103,9 @@ not been run since its lead-in was added. It writes:
 Steps of the main job, each a target: `make milestone1` (hand analysis), `make cells`
 (cell benches and datasheets), `make layout` (cell layouts and post-layout benches),
 `make tdc` (both TDCs; `LONG=1` for the long form), `make references` (the literal transfer
-curves at typical that CI holds the short form against; committed), `make report`,
+curves at typical that CI holds the short form against; committed), `make crosschecks` (the
+long-form cross-checks CI reads, committed beside each netlist; about 4 CPU-hours, most of it
+the Vernier's), `make report`,
 `make check` (short scope, fails on any FAIL or missing figure), `make check-full`,
 `make unmet` (the unmet list against the stored figures; `LONG=1` for the long form's scope),
 `make speedup` (runner speed-up, `docs/runner-speedup.md`), `make clean`.

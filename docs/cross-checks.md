@@ -1,0 +1,51 @@
+# Cross-checks: every printed figure against a second way of getting it
+
+A designer builds on the numbers of the datasheets ([tdc_delayline.md](tdc_delayline.md),
+[tdc_vernier.md](tdc_vernier.md), `cells/*/README.md`, the layout pages) and of the
+[comparison](comparison.md). Each kind of figure is held by a test against an independent
+bench, a literal run, or a hand calculation from the first milestone's models, tightly enough
+to catch a factor of 2, a swapped edge or polarity, and a minimum reported as a maximum; each
+comparison is also fed the wrong number (doubled, halved, swapped, another corner's) in a test
+and must fail it. The agreement rules (`overtake_tdc/crosscheck.py`: absolute, relative, factor)
+are themselves held at their edges (`tests/test_crosscheck.py`).
+
+"Long form" means a committed result, made by the command named and keyed by the netlist's
+fingerprint, that a CI test reads against what CI measures; a stale one is refused with the
+command that remakes it.
+
+## TDCs (both blocks unless said)
+
+| figure (where printed) | bench that makes it | cross-check | tolerance | test |
+|---|---|---|---|---|
+| offset (datasheets: corner table, spec table; comparison) | composite taps transient mapped onto the literal T1, T15 of warm racing runs (`tdc_crosscheck.literal_ends`, long form `tdc_*/crosscheck_long.json`, `python -m tdc_delayline.bench --crosscheck`) | (1) two-period literal conversions through the decoder 0.05 LSB below and above T1 and T15 read 0/1 and 14/15; (2) at typical, the committed two-period literal reference (`reference_tt.json`) | (1) the reads bracket the reported T1, T15; (2) +-0.5 ps | `tests/test_tdc_crosschecks.py::test_offset_is_the_literal_one`, `::test_point_reads_catch_a_wrong_offset` |
+| LSB, full scale (corner table, spec table, comparison, LSB plot) | as the offset (the literal ends' LSB at every CI corner) | (1) the point reads above; (2) the composite transient's own LSB; (3) the first milestone's loaded-stage hand model (`sizing/tdc_sizing.py`) | (2) 1 %; (3) the `milestone1.delay_model_error` gate, 25 % | `::test_lsb_against_the_literal_ends_at_every_ci_corner`, `::test_lsb_against_the_hand_model`; `tests/test_tdc_vernier.py::test_lsb_tracks_supply_and_temperature` |
+| DNL, INL (max abs, p-p), codes, monotonic | composite transitions, corrected by the literal shape: typical's reference (Vernier everywhere), the delay line's own literal curve at each CI corner (`tdc_crosscheck.literal_curves`, long form) | (1) at typical the two-period literal reference; (2) T1..T4 bisected literally on cold racing runs at sf_1p08_m40 and fs_1p08_m40 (delay line in CI, Vernier long form); (3) the Monte Carlo sigmas against the Pelgrom model | (1), (2) the `tdc.literal_agreement_lsb` gate, 0.02 LSB after the mean | `tests/test_tdc_delayline.py::test_composite_agrees_with_literal_reference`, `tests/test_tdc_vernier.py::test_composite_agrees_with_literal_reference`, `test_tdc_crosschecks.py::test_first_transitions_at_skewed_corners_*` |
+| Monte Carlo: sigma of a code, worst max abs DNL/INL, yield | composite mismatch transients, 20 seeds (CI) | sigma of DNL per code and of mid-scale INL against the first milestone's Pelgrom model (`sizing/mismatch_model.py`) with the committed sizes | factor 1.5 | `::test_mismatch_sigma_against_the_hand_model` |
+| power (corner table, spec table, comparison) | supply current averaged over one conversion in which every output bit toggles (`tdc_bench.conversion_deck`) | (1) the average over four such conversions (long form); (2) C V^2 f of every net's device capacitance in the flattened netlist (`sizing/power_model.py`) | (1) 10 %; (2) factor 1.5 | `::test_power_two_ways_and_by_hand`; the flow refuses a power of zero or the wrong sign (`tests/test_gates.py`) |
+| conversion time (corner table, spec table, comparison) | worst over 0->15 (CI) and 15->0, 7->8, 8->7 (long form, each final code held against the transfer curve) of STOP pin edge to the last bit within 10 % of its rail | (1) the code read literally every 50 ps after STOP: final from one step after the time on, not final one step before; (2) CI's 0->15 equals the long form's (same deck) | (1) one read step, 50 ps; (2) 1 fs | `::test_conversion_time_against_the_literal_reads`, `::test_conversion_time_is_the_worst_over_codes` |
+| composite against literal (datasheets' section) | literal bisection (two-period runs) at typical, committed | it is itself a cross-check | 0.02 LSB | as above |
+| dummy input inverter table (delay line) | composite taps of the variant | the offset moves by one stage delay (hand: one LSB); both composite, the flip-flop threshold cancels | factor 1.5 | `tests/test_tdc_delayline.py::test_dummy_input_inverter_comparison` |
+| planted fault, max abs DNL (delay line) | composite taps of the netlist with stage 8 drawn 4x wide | the checker fails it and passes the committed netlist; hand: the load-linear stage model predicts DNL 1.2 LSB at code 7 (measured 0.72: see below) | verdict only | `tests/test_tdc_delayline.py::test_planted_oversized_inverter_fails_dnl` |
+| lead-in and iso variants (Vernier datasheet, comparison) | racing runs and composite taps of the variants | the racing deck on the committed design against the two-period literal reference (INL 0.007 against 0.009 LSB) | 0.02 LSB | `tests/test_tdc_vernier.py::test_lead_in_leaves_no_bow` |
+| worst corner of each row (comparison) | `check.worst`: smallest margin | a table whose first failing line is not the worst | exact | `tests/test_spec_check.py::test_worst_is_the_smallest_margin_not_the_first_failure` |
+
+## Findings the cross-checks made (and what was fixed)
+
+- **Offset.** The datasheets printed the composite form's offset, which rests on the flip-flop
+  threshold measured in the cell bench with other edges than the TDC's. The literal offset is
+  lower by 18.0 ps at typical on the delay line (-61.6 ps, not -43.6), by 29 ps at ss_1p08_120,
+  11 ps at ff_1p32_m40 and 26 ps at the skewed corners. The datasheets now print the literal
+  one; the composite one stands beside it in their cross-check section.
+- **Conversion time.** The short form converted 0->15 only; 8->7 (q3 falls, the other bits rise
+  through the decoder's longest carry chain) is slower by 5-10 % on the delay line (1.37 against
+  1.25 ns at sf_1p08_m40). The reported figure is now the worst over the four code pairs.
+- **Skewed corners.** With the one flip-flop threshold of the composite form and typical's
+  literal shape, the delay line's first four transitions at sf_1p08_m40 and fs_1p08_m40 were off
+  the literal ones by up to 0.030 LSB (alternating from code to code: at a skewed corner the two
+  lines' crossings sit off mid-rail, differently for even and odd taps). The delay line's
+  figures now carry the literal shape measured at every CI corner.
+- **Flip-flop clock to decision** was the faster of the two decisions (a minimum printed against
+  a maximum limit): now the slower, 213 ps at ss_1p08_120 (was 179 ps).
+- **Inverter hand model** treated six separately drawn unit devices as one 6 um device and got
+  the sign of tpHL - tpLH wrong at sf_1p08_m40; it now scales one unit.
+- **Decoder** logic depth: 9 levels to b2, 10 to b3 (the README said 8).
