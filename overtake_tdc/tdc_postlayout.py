@@ -85,6 +85,9 @@ def cli(block_bench, block_layout, clock_caps, argv=None, doc: str = "", common_
     res = compare(block_bench.design(), cell.netlist, a.corners)
     res["pex"] = {"devices": cell.pex.devices, "caps": len(cell.pex.caps), "total_fF": cell.pex.total_cap_f * 1e15,
                   **clock_caps(cell.pex, plan)}
-    (cell.gds.parent / "postlayout.json").write_text(json.dumps(res, indent=1))
+    text = json.dumps(res, indent=1) + "\n"
+    (cell.gds.parent / "postlayout.json").write_text(text)
+    # the committed copy beside the block: the cross-check tests read it (not in CI: minutes)
+    (Path(block_layout.__file__).parent / "postlayout.json").write_text(text)
     print(table(res, common_clock=common_clock))
     print(f"{res['seconds']:.0f} s")

@@ -104,3 +104,177 @@ def test_pictures_are_small(blocks):
     for res, _ in blocks.values():
         topflow.run_png(res)
         assert 5_000 < res.png.stat().st_size < 100_000
+
+
+# ---------------------------------------------------------------- cross-checks (issue 14)
+# Each figure the layout pages print: the page says what the bench above produced, and the
+# bench agrees with a second way (hand count, hand model, another tool). Post-layout tables:
+# tests/test_layout_crosscheck.py (they read the committed postlayout.json).
+import time  # noqa: E402
+
+from overtake_tdc import kit  # noqa: E402
+from overtake_tdc.layout import crosscheck as xc  # noqa: E402
+from overtake_tdc.layout import handcap  # noqa: E402
+from overtake_tdc.layout.grids import COL, ROW  # noqa: E402
+
+PAGES = {"tdc_delayline": "docs/tdc_delayline_layout.md", "tdc_vernier": "docs/tdc_vernier_layout.md"}
+CELL_ROWS, FLOP_ROWS = 13, 43          # inverter row and flip-flop heights in rows (cell pages)
+STRAP_COLS = 3                         # the Metal4 supply strap at the right end
+
+
+def _hand_size(name, top):
+    """Width and height by hand from the floorplan on the page: cells' sizes, gaps, straps."""
+    dec_w, dec_h = top.size("therm2bin")
+    dec_rows = -(-(ROW + dec_h) // ROW)     # the decoder sits one row up (its vss rail)
+    channel = 1 + 5 + 1                     # a free row, 5 Metal3 tracks, a free row
+    if name == "tdc_delayline":
+        # 4 columns for the vss strap, then the decoder row (the widest), a free column, the strap
+        cols = 4 + -(-dec_w // COL) + 1 + STRAP_COLS
+        rows = dec_rows + channel + CELL_ROWS + 6 + FLOP_ROWS + 2 * CELL_ROWS + 1 + 2  # clock row, tree,
+        # flip-flops, line B, line A, START bus row and margin
+    else:
+        # 4 columns, position 0 (input buffers) and 24 stages of 30 columns, the last load
+        # cell (2 columns), a free column, the strap
+        cols = 4 + 30 * 25 + 2 + 1 + STRAP_COLS
+        rows = dec_rows + channel + CELL_ROWS + FLOP_ROWS + 2 * CELL_ROWS   # STOP, flip-flops, START, loads
+    return cols * COL / 1000, rows * ROW / 1000
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_size_printed_and_by_hand(blocks, name):
+    res = blocks[name][0]
+    w, h, a = xc.numbers(xc.page(PAGES[name]), r"\*\*Size\*\* {n} x {n} um = {n} um2", PAGES[name])
+    w.check(f"{name} width", res.size_um[0])
+    h.check(f"{name} height", res.size_um[1])
+    a.check(f"{name} area", res.area_um2)
+    lay = BLOCKS[name][0]
+    top, _ = lay.build()
+    hw, hh = _hand_size(name, top)
+    assert (round(hw, 3), round(hh, 3)) == (round(res.size_um[0], 3), round(res.size_um[1], 3)), (hw, hh)
+    box, drawn = xc.outline(res.gds, name)
+    assert box.contains(drawn.p1) and box.contains(drawn.p2), f"drawn {drawn} leaves the outline {box}"
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_check_table_counts_by_hand(blocks, name):
+    """LVS and extraction counts: as printed, and as counted from the netlists by hand."""
+    res = blocks[name][0]
+    text = xc.page(PAGES[name])
+    rules, = xc.numbers(text, r"clean, {n} rules", PAGES[name])
+    nl, ns, dl, ds, cl, cs, pins = xc.numbers(
+        text, r"match: {n}/{n} nets, {n}/{n} devices \(W and L each\), {n}/{n} kit cells, {n} pins", PAGES[name])
+    pd, pc, pf = xc.numbers(text, r"\| {n} devices, {n} capacitances, {n} fF \|", PAGES[name])
+    lvs, pex = res.lvs, res.pex
+    rules.check("DRC rules", len(res.drc.rules))
+    # the block's deck is the cells' deck (862 rules, cells/*/README.md) plus the antenna rules
+    assert len({r for r in res.drc.rules if not r.startswith("Ant.")}) == 862
+    for n, v in ((nl, lvs.layout_nets), (ns, lvs.schematic_nets), (dl, lvs.layout_devices),
+                 (ds, lvs.schematic_devices), (cl, lvs.layout_subcircuits), (cs, lvs.schematic_subcircuits),
+                 (pd, pex.devices), (pc, len(pex.caps))):
+        n.check(f"{name} count", v)
+    pf.check(f"{name} extracted total (fF)", pex.total_cap_f * 1e15)
+    hand = xc.count([*kit_cell_netlists(), BLOCKS[name][0].NETLIST], name, kit.stdcell_cdl())
+    assert (hand.lvs_nets, hand.lvs_devices, sum(hand.kit_cells.values()), hand.extracted_devices) == \
+        (lvs.layout_nets, lvs.layout_devices, lvs.layout_subcircuits, pex.devices)
+    pins.check("pins", len(hand.ports))
+    assert sorted(xc.pins(res.gds, name)) == sorted(hand.ports)
+
+
+def kit_cell_netlists():
+    from overtake_tdc import tdc
+    return list(tdc.CELL_NETLISTS)
+
+
+# nets whose extracted capacitance the pages print, and how they print it
+PRINTED_NETS = {
+    "tdc_delayline": {"taps": [f"{l}{k}" for l in "ab" for k in range(1, 16)], "single": ["sa", "sb", "clk"]},
+    "tdc_vernier": {"s": [f"s{k}" for k in range(1, 15)], "sb": [f"sb{k}" for k in range(1, 15)],
+                    "ls": [f"ls{k}" for k in range(1, 8)], "p": [f"p{k}" for k in range(0, 15)],
+                    "lp": [f"lp{k}" for k in range(0, 8)]},
+}
+
+
+def _hand_caps(res, nets):
+    t0 = time.process_time()
+    h = handcap.estimate(res.pex.flat, res.cell, nets)
+    print(f"hand capacitance of {len(nets)} nets: {time.process_time() - t0:.1f} s CPU")
+    return h
+
+
+def test_delay_line_caps_printed_and_by_hand(blocks):
+    res, _ = blocks["tdc_delayline"]
+    text = xc.page(PAGES["tdc_delayline"])
+    lo, hi, spread = xc.numbers(text, r"a1 \.\.\. b15: {n} \.\.\. {n} fF \(spread {n} %\)", "delay-line page")
+    sa, sb = xc.numbers(text, r"sa {n} fF, sb {n} fF", "delay-line page")
+    clk, = xc.numbers(text, r"Clock net: {n} fF extracted", "delay-line page")
+    wire, = xc.numbers(text, r"every stage output carries about {n} fF of wire", "delay-line page")
+    taps = PRINTED_NETS["tdc_delayline"]["taps"]
+    ext = {n: res.pex.cap_on(n) * 1e15 for n in taps + ["sa", "sb", "clk"]}
+    lo.check("smallest tap", min(ext[n] for n in taps))
+    hi.check("largest tap", max(ext[n] for n in taps))
+    spread.check("tap spread", 100 * (max(ext[n] for n in taps) - min(ext[n] for n in taps)) / max(ext[n] for n in taps))
+    for n, num in (("sa", sa), ("sb", sb), ("clk", clk)):
+        num.check(n, ext[n])
+    wire.check("tap wire", sum(ext[n] for n in taps) / len(taps))
+    hand = _hand_caps(res, taps + ["sa", "sb", "clk"])
+    for n in taps + ["sa", "sb", "clk"]:
+        xc.agree(f"delay line {n} (fF, Magic vs hand)", ext[n], hand.cap_on(n) * 1e15 / xc.CAP_BIAS)
+    h = [hand.cap_on(n) for n in taps]
+    assert (max(h) - min(h)) / max(h) < 0.01          # the hand count sees the taps alike too
+
+
+def test_vernier_caps_printed_and_by_hand(blocks):
+    res, _ = blocks["tdc_vernier"]
+    text = xc.page(PAGES["tdc_vernier"])
+    s, sb, ls = xc.numbers(text, r"s1 \.\.\. s14 {n} fF, sb1 \.\.\. sb14 {n} fF \(with the load bus\),\s+"
+                           r"the lead-in's ls1 \.\.\. ls7 {n} fF", "Vernier page")
+    p_lo, p_hi, lp_lo, lp_hi = xc.numbers(text, r"p0 \.\.\. p14 extracted\s+{n}-{n} fF, the lead-in's lp0 \.\.\. "
+                                          r"lp7 {n}-{n} fF", "Vernier page")
+    groups = PRINTED_NETS["tdc_vernier"]
+    ext = {n: res.pex.cap_on(n) * 1e15 for g in groups.values() for n in g}
+    for num, g in ((s, "s"), (sb, "sb"), (ls, "ls")):
+        vals = [ext[n] for n in groups[g]]
+        assert max(vals) - min(vals) < 0.01, (g, vals)             # one figure for the group
+        num.check(f"{g} taps", sum(vals) / len(vals))
+    for lo_, hi_, g in ((p_lo, p_hi, "p"), (lp_lo, lp_hi, "lp")):
+        lo_.check(f"smallest {g}", min(ext[n] for n in groups[g]))
+        hi_.check(f"largest {g}", max(ext[n] for n in groups[g]))
+    # the hand count on one net of each group (they are alike, checked above and by the tests
+    # of the matching): the Vernier's full hand count costs more CPU than CI can spare
+    one = [groups[g][len(groups[g]) // 2] for g in groups]
+    hand = _hand_caps(res, one)
+    for n in one:
+        xc.agree(f"Vernier {n} (fF, Magic vs hand)", ext[n], hand.cap_on(n) * 1e15 / xc.CAP_BIAS)
+
+
+def test_delay_line_clock_and_tap_wires_by_hand(blocks):
+    """67.3 um root to flip-flop, 13.5 um tap wires: the page, the generator's plan, a hand
+    count from the floorplan, and the tap wire measured in the traced layout."""
+    res, plan = blocks["tdc_delayline"]
+    text = xc.page(PAGES["tdc_delayline"])
+    clock, = xc.numbers(text, r"{n} um of wire from the root to every flip-flop", "delay-line page")
+    tap, = xc.numbers(text, r"up to line A's output row \({n} um\)", "delay-line page")
+    pos = 14 * COL / 1000                                          # one position, 7.14 um
+    ga = 14                                                        # the flip-flop's d/db row
+    # the H-tree levels span 8, 4, 2, 1 positions (a node feeds the middle of its level), three
+    # one-row Metal4 steps between levels, the riser from level 4 (two rows under the flip-flop
+    # row) to the clock bar on the flip-flop's row 43 - (ga + 1), half a column of the bar
+    riser_rows = 2 + (FLOP_ROWS - (ga + 1))
+    hand = (4 + 2 + 1 + 0.5) * pos + 3 * ROW / 1000 + riser_rows * ROW / 1000 + COL / 2000
+    clock.check("clock path (plan)", plan.clock_leaf_len[0] / 1000)
+    xc.agree("clock path, plan vs hand", plan.clock_leaf_len[0] / 1000, hand, tol=1.001)
+    (y0, y1), = set(plan.tap_span.values())
+    tap.check("tap wire (plan)", (y1 - y0) / 1000)
+    c = handcap.trace(res.pex.flat, res.cell)
+    m3 = c.nets["a5"]["Metal3"].bbox()
+    xc.agree("tap wire, plan vs the traced Metal3", (y1 - y0), m3.height() - 2 * 145, tol=1.001)  # less the end caps
+
+
+def test_delay_line_pins_as_printed(blocks):
+    res, _ = blocks["tdc_delayline"]
+    got = xc.pins(res.gds, "tdc_delayline")
+    want = {"start": "Metal4", "stop": "Metal2", "ofs": "Metal4", "vdd": "Metal4", "vss": "Metal4",
+            **{f"q{k}": "Metal3" for k in range(4)}}
+    assert "Pins: start (Metal4), stop (Metal2),\n  q0-q3 (Metal3, decoder outputs), ofs (Metal4), vdd/vss (Metal4 straps)" \
+        in xc.page(PAGES["tdc_delayline"])
+    assert got == want, got

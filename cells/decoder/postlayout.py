@@ -8,6 +8,7 @@ from __future__ import annotations
 import argparse
 import json
 import time
+from pathlib import Path
 
 from overtake_tdc import kit, runner
 from overtake_tdc.layout import cellflow
@@ -15,6 +16,7 @@ from overtake_tdc.layout import cellflow
 from . import bench, layout, model
 
 FIGS = ("errors", "delay_max_s", "cin_max_f", "e_step_mean_j")
+COMMITTED = Path(__file__).resolve().parent / "postlayout.json"
 
 
 def run(corners: str = "ci", form: str = "ci") -> dict:
@@ -30,7 +32,9 @@ def run(corners: str = "ci", form: str = "ci") -> dict:
         out["corners"][c.name] = {"pre": {k: fp[k] for k in FIGS}, "post": {k: fq[k] for k in FIGS},
                                   "patterns": fq["patterns"], "first_errors_post": fq["first_errors"]}
     out["seconds"] = time.monotonic() - t0
-    (runner.BUILD / "layout" / layout.CELL / "postlayout.json").write_text(json.dumps(out, indent=1))
+    text = json.dumps(out, indent=1) + "\n"
+    (runner.BUILD / "layout" / layout.CELL / "postlayout.json").write_text(text)
+    COMMITTED.write_text(text)   # read by the cross-check tests (this run is not in CI)
     return out
 
 

@@ -10,11 +10,14 @@ from __future__ import annotations
 
 import argparse
 import json
+from pathlib import Path
 
 from overtake_tdc import kit, runner
 from overtake_tdc.layout import cellflow
 
 from . import bench, layout
+
+COMMITTED = Path(__file__).resolve().parent / "postlayout.json"
 
 
 def run(cells=("dinv6", "dinv14"), corners: str = "ci") -> dict:
@@ -27,7 +30,9 @@ def run(cells=("dinv6", "dinv14"), corners: str = "ci") -> dict:
                      "post": bench.delays(cs, cell, res.netlist, bench="chain_post")}
     dest = runner.BUILD / "layout" / "inverter_postlayout.json"
     dest.parent.mkdir(parents=True, exist_ok=True)
-    dest.write_text(json.dumps(out, indent=1))
+    text = json.dumps(out, indent=1) + "\n"
+    dest.write_text(text)
+    COMMITTED.write_text(text)   # read by the cross-check tests (this run is not in CI)
     return out
 
 

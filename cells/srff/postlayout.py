@@ -14,6 +14,7 @@ from __future__ import annotations
 import argparse
 import json
 import time
+from pathlib import Path
 
 from overtake_tdc import kit, runner
 from overtake_tdc.layout import cellflow
@@ -23,6 +24,7 @@ from . import bench, layout
 CORNERS = "tt_1p20_27,ss_1p08_120,ff_1p32_m40"
 PAIRS = (("d", "db"), ("x", "y"), ("sm", "sp"), ("s", "r"), ("q", "qb"))
 OVERDRIVE_PS = (0.01, 0.1, 1, 10, 30)
+COMMITTED = Path(__file__).resolve().parent / "postlayout.json"
 
 
 def extract() -> cellflow.CellResult:
@@ -47,8 +49,9 @@ def run(corners: str = CORNERS, tol_ps: float = 0.05) -> dict:
         out["corners"][c.name] = {"pre": measure(c, bench.NETLIST, "pre", tol_ps * 1e-12),
                                   "post": measure(c, cell.netlist, "post", tol_ps * 1e-12)}
     out["seconds"] = time.monotonic() - t0
-    dest = runner.BUILD / "layout" / layout.CELL / "postlayout.json"
-    dest.write_text(json.dumps(out, indent=1))
+    text = json.dumps(out, indent=1) + "\n"
+    (runner.BUILD / "layout" / layout.CELL / "postlayout.json").write_text(text)
+    COMMITTED.write_text(text)   # read by the cross-check tests (this run is not in CI)
     return out
 
 

@@ -60,6 +60,7 @@ class PexResult:
     caps: list[tuple[str, str, float]] = field(default_factory=list)  # (a, b, farad)
     log: Path | None = None
     seconds: float = 0.0
+    flat: Path | None = None    # the flattened layout Magic read (handcap.py reads it too)
 
     @property
     def total_cap_f(self) -> float:
@@ -134,7 +135,7 @@ def extract(gds: Path, top: str | None = None, *, cell: str | None = None) -> Pe
     ports, devices, caps = parse_netlist(out, top)
     if devices == 0:
         raise tools.ToolError(f"{out} holds no transistor: check the layers Magic read ({r.log})")
-    return PexResult(cell or top, out, ports, devices, caps, r.log, r.seconds)
+    return PexResult(cell or top, out, ports, devices, caps, r.log, r.seconds, flat)
 
 
 def with_ports(text: str, top: str, ports: list[str]) -> str:

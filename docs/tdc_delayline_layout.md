@@ -83,22 +83,33 @@ threshold phi (-25.4 ps at typical, -41.3 ps at ss_1p08_120, -17.4 ps at ff_1p32
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) | clock skew post (ps) |
 |---|---|---|---|---|---|
-| tt_1p20_27 | 27.52 / 31.01 | 0.007 / 0.010 | 0.010 / 0.011 | -44.2 / -63.6 | 0.00 |
-| ss_1p08_120 | 43.43 / 48.81 | 0.005 / 0.009 | 0.007 / 0.010 | -70.1 / -100.1 | 0.00 |
-| ff_1p32_m40 | 18.20 / 20.53 | 0.014 / 0.016 | 0.014 / 0.017 | -30.8 / -43.3 | 0.00 |
+| tt_1p20_27 | 27.48 / 31.01 | 0.006 / 0.010 | 0.009 / 0.011 | -44.0 / -63.6 | 0.00 |
+| ss_1p08_120 | 43.38 / 48.81 | 0.004 / 0.009 | 0.008 / 0.010 | -70.1 / -100.1 | 0.00 |
+| ff_1p32_m40 | 18.17 / 20.53 | 0.013 / 0.016 | 0.014 / 0.017 | -30.6 / -43.3 | 0.00 |
 
-All codes present and monotonic at the three corners, pre and post. The LSB grows by 12.6 %
+All codes present and monotonic at the three corners, pre and post. The LSB grows by 12.8 %
 (tt): every stage output carries about 6.9 fF of wire (the tap wire, which has to cross the
 flip-flop's top band to reach d/db, and the inter-stage Metal2). DNL and INL stay at 0.01-0.02
-LSB: the wires are alike. The offset moves by -19 ps (tt): the 133 fF clock tree slows the
-STOP buffer (C_0 77.5 -> 103.7 ps after the STOP pin) more than the START split is slowed
+LSB: the wires are alike. The offset moves by -19.6 ps (tt): the 133 fF clock tree slows the
+STOP buffer (C_0 77.3 -> 103.7 ps after the STOP pin) more than the START split is slowed
 (X_0 56.2 -> 62.5 ps). The extracted flip-flop's own threshold is -33.0 ps at tt
 (cells/srff/README.md), not the -25.4 ps used here: that moves every transition by another
 -7.6 ps, and changes neither LSB, DNL nor INL. Clock skew 0.00 ps is what this extraction can
 show: it has no wire resistance, so the tree is one node and only the loads could differ.
+The literal reference at typical (`tdc_delayline/reference_tt.json`: literal runs, the code read
+from the decoder) gives the same pre-layout LSB, 27.49 ps, and puts every transition 17.9 ps
+earlier than this composite form with the cell bench's phi: an offset common to pre and post
+(docs/tdc_delayline.md, composite against literal), so the offset's move stands.
+
+Table and figures: the committed run `tdc_delayline/postlayout.json` (this section was
+rewritten from it: the pre-layout column before was an older run's, the LSB growth 12.6 % and
+C_0 77.5 ps with it). Cross-checks: `tests/test_layout_crosscheck.py` (the figures recomputed
+from the run's tap times, the literal reference, the hand model's LSB growth and C_0/X_0
+shifts from the extracted capacitances, `sizing/layout_model.py`), `tests/test_tdc_layouts.py`
+(size and counts by hand, capacitances by hand, `overtake_tdc/layout/handcap.py`).
 
 **Weak points.** Capacitance only (Magic, no R): the H-tree's balance and the supply's IR
 drop are geometric, not simulated. The decoder row takes its supply only at the two ends
 (0.3-0.5 um Metal1 rails, 155 um long). The tap wires have to cross the flip-flop's upper
-band (5.7 um of the 13.5 um) to reach d/db, which costs most of the 12.6 % LSB increase;
+band (5.7 um of the 13.5 um) to reach d/db, which costs most of the 12.8 % LSB increase;
 the line's LSB already misses the 20 ps limit before layout (docs/milestone1.md).
