@@ -140,6 +140,8 @@ def build() -> tuple[Top, Plan]:
             row.put("dinv14", col0(p))                # a: k-1 -> bk
             row.put("dinv14", col0(p) + 15)           # b: bk -> k
             jumper(top, row, col0(p) + 13, col0(p) + 15)
+            if row is stop:                           # name the STOP line's inner node (pb_k)
+                top.label(node("pn", p), "Metal2", xs(col0(p) + 14), row.y(GATE))
             if p < NPOS:
                 jumper(top, row, col0(p) + 28, col0(p + 1))
     stop.put("gload_unit", col0(NPOS + 1))            # XGEp on p16

@@ -9,6 +9,7 @@ import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 
+import klayout.db as kdb
 import numpy as np
 import pytest
 
@@ -158,3 +159,266 @@ def test_cdl_flattens_to_kit_devices_and_keeps_stdcells(tmp_path):
     assert cdl.devices(sp, "u") == {"P": ("sg13_lv_pmos", 1400, 130, 1), "N": ("sg13_lv_nmos", 1000, 130, 1)}
     with pytest.raises(cdl.CdlError, match="no .subckt nope"):
         cdl.to_cdl(sp, "nope")
+
+
+# ---------------------------------------------------------------- cross-checks (issue 14)
+# The figures of the cells' Layout sections: the page says what the runs above produced, and
+# each agrees with a second way (counts from the netlists, sizes from the grid and the kit's
+# LEF, capacitances by hand from the geometry: overtake_tdc/layout/handcap.py).
+from overtake_tdc.layout import crosscheck as xc  # noqa: E402
+from overtake_tdc.layout import handcap  # noqa: E402
+from overtake_tdc.layout import stdrow  # noqa: E402
+from overtake_tdc.layout.grids import ROW  # noqa: E402
+
+SRFF, INV, DEC = "cells/srff/README.md", "cells/inverter/README.md", "cells/decoder/README.md"
+
+
+def _layout(page):
+    return xc.page(page, "Layout")
+
+
+@pytest.fixture(scope="module")
+def hand(cells):
+    """Every net of every cell by hand (a few seconds of CPU, the decoder most)."""
+    return {c: handcap.estimate(cells[c].pex.flat, c) for c in INVERTERS + ("srff", "therm2bin")}
+
+
+def test_cell_sizes_printed_and_by_hand(cells):
+    w, h, a, cols, rows = xc.numbers(_layout(SRFF), r"\*\*Size\*\* {n} x {n} um \({n} um2\), {n} columns by {n} rows", SRFF)
+    size = cells["srff"].size_um
+    for num, v in ((w, size[0]), (h, size[1]), (a, size[0] * size[1]), (cols, size[0] / (COL / 1000)),
+                   (rows, size[1] / (ROW / 1000))):
+        num.check("srff size", v)
+    assert (round(cols.value * COL), round(rows.value * ROW)) == (round(size[0] * 1000), round(size[1] * 1000))
+    rows_ = {r[0].strip("`"): r for r in xc.table(_layout(INV), "cell")}
+    for cell, units in (("dinv_unit", 1), ("dinv6", 6), ("dinv14", 14), ("gload_unit", 1)):
+        w, h, a = xc.numbers(rows_[cell][1], r"{n} x {n} um \({n} um2\)", INV)
+        size = cells[cell].size_um
+        # by hand: a source/drain column per unit and one more, the 13-row cell height
+        assert (round((units + 1) * COL), 13 * ROW) == (round(size[0] * 1000), round(size[1] * 1000)), cell
+        for num, v in ((w, size[0]), (h, size[1]), (a, size[0] * size[1])):
+            num.check(f"{cell} size", v)
+        n_f, p_f = xc.numbers(rows_[cell][2], r"{n} n \+ {n} p finger", INV)
+        assert n_f.value == p_f.value == cells[cell].lvs.layout_devices / 2 == units, cell
+    w, h, a, a_cells = xc.numbers(_layout(DEC), r"\*\*Size\*\* {n} x {n} um \({n} um2; cells alone {n} um2\)", DEC)
+    size = cells["therm2bin"].size_um
+    lef = _kit_lef_sizes()
+    inst = xc.count([dec_layout.NETLIST], "therm2bin", kit.stdcell_cdl()).kit_cells
+    row_w = sum(n * lef[c][0] for c, n in inst.items())
+    cell_h = max(lef[c][1] for c in inst)
+    ntracks, = xc.numbers(_layout(DEC), r"under a routing channel of {n} Metal3 tracks", DEC)
+    # by hand: the cells abutted (kit LEF widths); their height, the rail's overhang, a gap, the
+    # tracks every other Metal3 pitch, a gap
+    hand_h = cell_h + (stdrow.ROW_TOP_M1 + 2 * stdrow.CHANNEL_GAP + (ntracks.value - 1) * stdrow.TRACK_PITCH
+                       + stdrow.M3W) / 1000
+    assert (round(row_w, 3), round(hand_h, 3)) == (round(size[0], 3), round(size[1], 3)), (row_w, hand_h)
+    for num, v in ((w, size[0]), (h, size[1]), (a, size[0] * size[1]), (a_cells, row_w * cell_h)):
+        num.check("decoder size", v)
+    n56, = xc.numbers(_layout(DEC), r"one row of the {n} kit cells", DEC)
+    n56.check("kit cells", sum(inst.values()))
+    tracks = _metal3_tracks(cells["therm2bin"])
+    assert len(tracks) == ntracks.value, tracks
+
+
+def _kit_lef_sizes():
+    import re
+    text = (kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef").read_text()
+    return {m.group(1): (float(m.group(2)), float(m.group(3)))
+            for m in re.finditer(r"^MACRO (\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S | re.M)}
+
+
+def _metal3_tracks(res):
+    """y of every horizontal Metal3 wire of the decoder's channel, and their total length (um)."""
+    c = handcap.trace(res.pex.flat, res.cell)
+    ys, length = set(), 0.0
+    for net in c.nets.values():
+        for p in net.get("Metal3", kdb.Region()).each():
+            b = p.bbox()
+            if b.width() > b.height():
+                ys.add(b.center().y)
+                length += b.width() * c.dbu
+    _metal3_tracks.length = length
+    return sorted(ys)
+
+
+def test_decoder_wire_length_printed_and_measured(cells):
+    ours, theirs = xc.numbers(_layout(DEC), r"{n} mm of Metal3 against {n} mm in netlist order", DEC)
+    # the horizontal Metal3 measured in the layout (each net's track span, drawn end to end)
+    _metal3_tracks(cells["therm2bin"])
+    ours.check("decoder Metal3 (mm)", _metal3_tracks.length / 1000)
+    # the router's own count for the cells in netlist order (no annealing)
+    _, plain = stdrow.build(dec_layout.NETLIST, "therm2bin", tries=0)
+    theirs.check("decoder Metal3 in netlist order (mm)", sum(b - a for a, b in plain.spans.values()) / 1e6)
+
+
+def test_cell_counts_printed_and_by_hand(cells):
+    nets = {"srff": 16}
+    text = _layout(SRFF)
+    rules, = xc.numbers(text, r"DRC clean on the full deck \({n} rules", SRFF)
+    d1, d2, n1, n2 = xc.numbers(text, r"{n}/{n} devices with W and L, {n}/{n} nets", SRFF)
+    pd, pc, pf = xc.numbers(text, r"Magic extraction: {n}\s+devices, {n} capacitances, {n} fF in all", SRFF)
+    r = cells["srff"]
+    hand = xc.count([ff_layout.NETLIST], "srff")
+    rules.check("srff DRC rules", len(r.drc.rules))
+    for num, v, h in ((d1, r.lvs.layout_devices, hand.lvs_devices), (d2, r.lvs.schematic_devices, hand.lvs_devices),
+                      (n1, r.lvs.layout_nets, hand.lvs_nets), (n2, r.lvs.schematic_nets, nets["srff"]),
+                      (pd, r.pex.devices, hand.extracted_devices)):
+        num.check("srff count", v)
+        assert v == h
+    pc.check("srff capacitances", len(r.pex.caps))
+    pf.check("srff total (fF)", r.pex.total_cap_f * 1e15)
+    text = _layout(INV)
+    for cell in ("dinv6", "dinv14"):
+        a, b = xc.numbers(text, rf"`{cell}` {{n}}/{{n}}", INV)
+        dev, tot = xc.numbers(text, rf"`{cell}` {{n}} devices and {{n}} fF", INV)
+        h = xc.count([inv_layout.NETLIST], cell)
+        for num in (a, b, dev):
+            num.check(f"{cell} devices", cells[cell].lvs.layout_devices)
+        assert cells[cell].lvs.layout_devices == cells[cell].pex.devices == h.lvs_devices
+        tot.check(f"{cell} total (fF)", cells[cell].pex.total_cap_f * 1e15)
+    rules, = xc.numbers(text, r"Clean on the full DRC deck\s+\({n} rules", INV)
+    rules.check("inverter row DRC rules", len(cells["inv_row"]["drc"].rules))
+    text = _layout(DEC)
+    rules, = xc.numbers(text, r"DRC clean on the full deck \({n} rules", DEC)
+    c1, c2, n1, n2 = xc.numbers(text, r"{n}/{n} cell instances,\s+{n}/{n} nets", DEC)
+    dev, tot = xc.numbers(text, r"flattened row: {n} transistors, {n} fF", DEC)
+    r = cells["therm2bin"]
+    hand = xc.count([dec_layout.NETLIST], "therm2bin", kit.stdcell_cdl())
+    rules.check("decoder DRC rules", len(r.drc.rules))
+    for num, v, h in ((c1, r.lvs.layout_subcircuits, sum(hand.kit_cells.values())),
+                      (c2, r.lvs.schematic_subcircuits, sum(hand.kit_cells.values())),
+                      (n1, r.lvs.layout_nets, hand.lvs_nets), (n2, r.lvs.schematic_nets, hand.lvs_nets),
+                      (dev, r.pex.devices, hand.extracted_devices)):
+        num.check("decoder count", v)
+        assert v == h
+    tot.check("decoder total (fF)", r.pex.total_cap_f * 1e15)
+
+
+def test_cell_capacitances_by_hand(cells, hand):
+    """Every extracted capacitance the cell pages print, against the hand count (Magic's
+    systematic excess divided out, crosscheck.CAP_BIAS)."""
+    b = xc.CAP_BIAS
+    for cell in INVERTERS[1:3] + ("srff", "therm2bin"):
+        xc.agree(f"{cell} total (fF)", cells[cell].pex.total_cap_f, hand[cell].total_cap_f / b)
+    rows = {r[0]: r for r in xc.table(_layout(SRFF), "net pair")}
+    ff = cells["srff"].pex
+    for a, c in (("d", "db"), ("x", "y"), ("sm", "sp"), ("s", "r"), ("q", "qb")):
+        ca, cb = xc.pair(rows[f"{a} / {c}"][1])
+        diff, = xc.numbers(rows[f"{a} / {c}"][2], r"{n}", SRFF)
+        ca.check(a, ff.cap_on(a) * 1e15)
+        cb.check(c, ff.cap_on(c) * 1e15)
+        diff.check(f"{a} - {c}", ff.cap_on(a) * 1e15 - ff.cap_on(c) * 1e15)
+        for n in (a, c):
+            xc.agree(f"srff {n} (fF)", ff.cap_on(n), hand["srff"].cap_on(n) / b)
+        # matched by hand too: within 0.1 fF, but the latch's q / qb, which the page says differ
+        hd = hand["srff"].cap_on(a) - hand["srff"].cap_on(c)
+        assert (abs(hd) < 0.1e-15) == (a != "q"), (a, c, hd)
+        assert (hd > 0) == (ff.cap_on(a) > ff.cap_on(c)) or abs(hd) < 0.1e-15
+    keep, = xc.numbers(_layout(SRFF), r"cut their coupling from {n} to", SRFF)
+    sm_sp = sum(c for x, y, c in ff.caps if {x, y} == {"sm", "sp"})
+    keep.check("sm-sp coupling as drawn", sm_sp * 1e15)
+    xc.agree("sm-sp coupling", sm_sp, hand["srff"].between("sm", "sp") / b)
+    ay, = xc.numbers(_layout(INV), r"raised the a-y \(Miller\) coupling from {n} to", INV)
+    inv6 = sum(c for x, y, c in cells["dinv6"].pex.caps if {x, y} == {"a", "y"})
+    ay.check("dinv6 a-y coupling", inv6 * 1e15)
+    xc.agree("dinv6 a-y coupling", inv6, hand["dinv6"].between("a", "y") / b)
+
+
+def test_postlayout_runs_are_todays_layout(cells):
+    """The committed post-layout results (read by tests/test_layout_crosscheck.py) were made
+    from the layout extracted here: their stored extraction figures are today's."""
+    import json
+    from pathlib import Path
+    here = Path(__file__).resolve().parent.parent
+    ff = json.loads((here / "cells/srff/postlayout.json").read_text())
+    assert ff["total_fF"] == pytest.approx(cells["srff"].pex.total_cap_f * 1e15, rel=1e-6), \
+        "cells/srff/postlayout.json is from another layout: rerun python -m cells.srff.postlayout"
+    for a, (ca, _) in ff["caps_fF"].items():
+        assert ca == pytest.approx(cells["srff"].pex.cap_on(a) * 1e15, rel=1e-6)
+    inv = json.loads((here / "cells/inverter/postlayout.json").read_text())
+    for cell in ("dinv6", "dinv14"):
+        assert inv[cell]["cap_fF"] == pytest.approx(cells[cell].pex.total_cap_f * 1e15, rel=1e-6), \
+            "cells/inverter/postlayout.json is from another layout: rerun python -m cells.inverter.postlayout"
+    dec = json.loads((here / "cells/decoder/postlayout.json").read_text())
+    assert dec["cap_fF"] == pytest.approx(cells["therm2bin"].pex.total_cap_f * 1e15, rel=1e-6), \
+        "cells/decoder/postlayout.json is from another layout: rerun python -m cells.decoder.postlayout"
+
+
+def test_inverter_chain_growth_by_hand(cells):
+    """The committed chain runs (cells/inverter/postlayout.json): post / pre as printed, and
+    against the first milestone's line model fed with what the extraction adds to a chain
+    node -- the cell's y and the next cell's a, their a-y coupling once more (Miller), less the
+    drains the drawn units share (sizing/layout_model.py)."""
+    import json
+    from pathlib import Path
+    from sizing import delay_model as dm
+    from sizing import layout_model as lm
+    from sizing import tdc_sizing as ts
+    res = json.loads((Path(__file__).resolve().parent.parent / "cells/inverter/postlayout.json").read_text())
+    rows = xc.table(_layout(INV), "cell")
+    rows = [r for r in rows if len(r) == 5]        # the chain table (the size table has 3 columns)
+    assert len(rows) == 10
+    growth = []
+    for cell, corner, hl, lh, ratio in rows:
+        pre, post = res[cell]["pre"][corner], res[cell]["post"][corner]
+        for cell_txt, key in ((hl, "tphl"), (lh, "tplh")):
+            a, b = xc.pair(cell_txt)
+            a.check(f"{cell} {corner} {key} pre", pre[key])
+            b.check(f"{cell} {corner} {key} post", post[key])
+        r = (post["tphl"] + post["tplh"]) / (pre["tphl"] + pre["tplh"])
+        xc.numbers(ratio, r"{n}")[0].check(f"{cell} {corner} post/pre", r)
+        growth.append(r - 1)
+        c = kit.corner(corner)
+        units = int(cell[4:])
+        pex = cells[cell].pex
+        ay = sum(v for x, y, v in pex.caps if {x, y} == {"a", "y"})
+        added = lm.node_added(c, pex.cap_on("y") + pex.cap_on("a"), 2 * ay, units)
+        inv = ts.unit_inverter(units)
+        xc.agree(f"{cell} {corner} chain growth", r - 1, lm.line_growth(c, inv, 0.0, added))
+        # the pre-layout stage delay itself against the model (about 10 % pessimistic)
+        xc.agree(f"{cell} {corner} stage delay pre", (pre["tphl"] + pre["tplh"]) / 2,
+                 dm.line_stage(c, inv, 0.0).tp * 1e12)
+    lo, hi = xc.numbers(_layout(INV), r"The extracted cell is {n}-{n} % slower at every corner", INV)
+    assert (round(100 * min(growth)), round(100 * max(growth))) == (lo.value, hi.value), growth
+
+
+def test_decoder_postlayout_as_printed_and_by_a_second_way(cells):
+    """The decoder page's pre/post table is the committed run (cells/decoder/postlayout.json);
+    each input's added capacitance, as its bench measures it (charge over V_DD), against the
+    capacitance Magic extracted on that input net; the worst delay against its gate."""
+    import json
+    from pathlib import Path
+    res = json.loads((Path(__file__).resolve().parent.parent / "cells/decoder/postlayout.json").read_text())
+    text = _layout(DEC)
+    rows = xc.table(text, "corner")
+    assert [r[0] for r in rows] == list(res["corners"])
+    pex = cells["therm2bin"].pex
+    for r in rows:
+        v = res["corners"][r[0]]
+        for cell, key, scale in ((r[1], "errors", 1), (r[2], "delay_max_s", 1e12), (r[3], "cin_max_f", 1e15),
+                                 (r[4], "e_step_mean_j", 1e15)):
+            a, b = xc.pair(cell)
+            a.check(f"decoder {r[0]} {key} pre", v["pre"][key] * scale)
+            b.check(f"decoder {r[0]} {key} post", v["post"][key] * scale)
+        assert v["patterns"] == 39 and v["post"]["errors"] == 0
+        for k in range(16):
+            added = v["post"]["cin_f"][f"t{k}"] - v["pre"]["cin_f"][f"t{k}"]
+            xc.agree(f"decoder t{k} added input C at {r[0]}, bench vs Magic", added, pex.cap_on(f"t{k}"))
+    words, = xc.numbers(text, r"the bench's ci form, {n} words\s+per corner", DEC)
+    words.check("words", 39)
+    lo, hi, ss_ns, limit = xc.numbers(text, r"the worst delay grows by {n}-{n} % \(ss: {n} ns against the {n} ns limit\)", DEC)
+    growth = [v["post"]["delay_max_s"] / v["pre"]["delay_max_s"] - 1 for v in res["corners"].values()]
+    assert (round(100 * min(growth)), round(100 * max(growth))) == (lo.value, hi.value), growth
+    ss_ns.check("decoder worst delay at ss (ns)", res["corners"]["ss_1p08_120"]["post"]["delay_max_s"] * 1e9)
+    assert limit.value * 1e-9 == spec_gate("decoder.delay_s").value > max(v["post"]["delay_max_s"] for v in res["corners"].values())
+    c_pre, c_post = xc.numbers(text, r"the load on a flop output from {n} to {n} fF", DEC)
+    tt = res["corners"]["tt_1p20_27"]
+    c_pre.check("decoder input C pre", tt["pre"]["cin_max_f"] * 1e15)
+    c_post.check("decoder input C post", tt["post"]["cin_max_f"] * 1e15)
+    added, = xc.numbers(text, r"Of the {n} ps added at tt", DEC)
+    added.check("delay added at tt", (tt["post"]["delay_max_s"] - tt["pre"]["delay_max_s"]) * 1e12)
+
+
+def spec_gate(name):
+    from overtake_tdc import spec
+    return spec.gate(name)

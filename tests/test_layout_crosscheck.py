@@ -117,16 +117,9 @@ def _flop_gate(c) -> float:
     return dm.Device(c.name, "n").at("cgg_avg", ts.FLOP_INPUT_WN)
 
 
-def test_delay_line_lsb_growth_by_hand(dl):
-    """LSB ~ stage delay ~ node capacitance: the hand model's growth with the extracted tap
-    capacitance on every node, against the simulated growth, at each corner."""
-    taps = dl["pex"]["taps_fF"]
-    c_tap = np.mean([v for k, v in taps.items() if k not in ("sa", "sb")]) * 1e-15
-    inv = ts.unit_inverter(6)
-    for c in kit.corners(",".join(CORNERS)):
-        v = dl["corners"][c.name]
-        growth = v["post"]["lsb_ps"] / v["pre"]["lsb_ps"] - 1
-        xc.agree(f"delay line LSB growth {c.name}", growth, lm.line_growth(c, inv, _flop_gate(c), c_tap))
+def test_delay_line_lsb_growth_printed(dl):
+    """The growth itself is held by the hand model in tests/test_tdc_layouts.py (it needs the
+    extraction's couplings); here the page against the run."""
     g, = xc.numbers(xc.page(DL_PAGE), r"The LSB grows by {n} %", DL_PAGE)
     tt = dl["corners"]["tt_1p20_27"]
     g.check("LSB growth at tt (%)", 100 * (tt["post"]["lsb_ps"] / tt["pre"]["lsb_ps"] - 1))
@@ -150,7 +143,8 @@ def test_delay_line_offset_shift_by_hand(dl):
         v = dl["corners"][c.name]
         dc0 = v["post"]["c_ps"][0] - v["pre"]["c_ps"][0]
         dx0 = v["post"]["x_ps"][0] - v["pre"]["x_ps"][0]
-        xc.agree(f"C_0 shift {c.name} (clock tree on the STOP buffer)", dc0, lm.load_shift(c, "p", big.wp, clk) * 1e12)
+        added = clk + lm.drains_change(c, 14)          # the tree, less XC2's shared drains
+        xc.agree(f"C_0 shift {c.name} (clock tree on the STOP buffer)", dc0, lm.load_shift(c, "p", big.wp, added) * 1e12)
         # the split's two stages carry about a tap's wire each: they slow down like the line's
         # stages do in the same run (no hand model of the split itself: weak, see the report)
         line = v["post"]["lsb_ps"] / v["pre"]["lsb_ps"] - 1
@@ -177,6 +171,93 @@ def test_delay_line_phi_and_skew(dl):
     assert "extresist" not in pex._MAGIC_SCRIPT
     for c in CORNERS:
         assert np.ptp(dl["corners"][c]["post"]["c_ps"]) < 0.005
+
+
+def test_vernier_text_figures(vn):
+    """The Vernier page's figures beside its table: the LSB's growth, the slow corner against
+    the specification's limit, the window of the bench against the extracted lines' latest
+    edges, the offset's sign (eight lead-in stages of td1 - td2 before flip-flop 0)."""
+    from overtake_tdc import spec
+    from tdc_vernier import bench as vb
+    text = xc.page(VN_PAGE)
+    tt, ss = vn["corners"]["tt_1p20_27"], vn["corners"]["ss_1p08_120"]
+    g, = xc.numbers(text, r"grows by only {n} %", VN_PAGE)
+    g.check("Vernier LSB growth (%)", 100 * (tt["post"]["lsb_ps"] / tt["pre"]["lsb_ps"] - 1))
+    limit, worst = xc.numbers(text, r"stays under the {n} ps limit at ss_1p08_120\s+\({n} ps\)", VN_PAGE)
+    worst.check("Vernier LSB at ss", ss["post"]["lsb_ps"])
+    assert max(v["post"]["lsb_ps"] for v in vn["corners"].values()) == ss["post"]["lsb_ps"] < limit.value
+    row = next(r for r in spec.committed().rows if r.id == "resolution_pvt")
+    assert (row.limit.value, row.limit.compare) == (limit.value, "lt")
+    settle, = xc.numbers(text, r"\(`settle` {n} ns in `tdc_vernier/bench.py`\)", VN_PAGE)
+    settle.check("settle (ns)", vb.design().settle * 1e9)
+    x15, c15, x15_pre, c15_pre = xc.numbers(
+        text, r"START tap 15 crosses {n} ns after the START pin and STOP tap 15 rises {n} ns after the\s+"
+              r"STOP pin at ss_1p08_120 \({n} and {n} ns before layout\)", VN_PAGE)
+    for num, val in ((x15, ss["post"]["x_ps"][15]), (c15, ss["post"]["c_ps"][15]),
+                     (x15_pre, ss["pre"]["x_ps"][15]), (c15_pre, ss["pre"]["c_ps"][15])):
+        num.check("tap 15 (ns)", val / 1000)
+    for v in vn["corners"].values():   # every edge inside the window, the offset positive
+        assert max(v["post"]["x_ps"] + v["post"]["c_ps"]) < vb.design().settle * 1e12
+        assert v["pre"]["offset_ps"] > 0 and v["post"]["offset_ps"] > 0
+    secs, = xc.numbers(text, r"the whole run {n} s with", VN_PAGE)
+    secs.check("run time (s)", vn["seconds"])
+    more, = xc.numbers(text, r"would move it by another\s+{n} ps", VN_PAGE)
+    ff = committed("cells/srff/postlayout.json")["corners"]["tt_1p20_27"]
+    more.check("extracted flip-flop threshold difference", ff["post"]["offset_ps"] - ff["pre"]["offset_ps"])
+
+
+SRFF_PAGE = "cells/srff/README.md"
+
+
+def _two_point_tau(c2d: dict) -> float:
+    """tau from the decision delay at 0.1 and 1 ps either side of the threshold (outside the
+    bisection's bracket and the simulator's noise): t(0.1) - t(1) = tau ln 10."""
+    return np.mean([(c2d[f"{s}0.1"] - c2d[f"{s}1"]) / np.log(10) for s in "+-"])
+
+
+def test_srff_postlayout_as_printed_and_by_a_second_way():
+    """The flip-flop page's pre/post table is the committed run (cells/srff/postlayout.json);
+    its tau agrees with a two-point estimate from the same delays and, before layout, with the
+    cell's own characterisation (README's measured section, a bench with more points); the
+    threshold with that section's; the limits are the specification's gates."""
+    from cells.srff import bench as fb
+    res = committed("cells/srff/postlayout.json")
+    text = xc.page(SRFF_PAGE, "Layout")
+    rows = xc.table(text, "corner")
+    assert [r[0] for r in rows] == [f"{c} {t}" for c in CORNERS for t in ("pre", "post")]
+    measured = {r[0]: r for r in xc.table(xc.page(SRFF_PAGE, "Measured"), "corner")}
+    growth = []
+    for r in rows:
+        corner, tag = r[0].split()
+        v = res["corners"][corner][tag]
+        xc.numbers(r[1], r"{n}")[0].check(f"{r[0]} offset", v["offset_ps"])
+        for cell, (a, b) in ((r[2], ("-10", "+10")), (r[3], ("-1", "+1"))):
+            na, nb = xc.pair(cell)
+            na.check(f"{r[0]} c2d {a}", v["c2d_ps"][a])
+            nb.check(f"{r[0]} c2d {b}", v["c2d_ps"][b])
+        xc.numbers(r[4], r"{n}")[0].check(f"{r[0]} tau", v["tau_ps"])
+        xc.numbers(r[5], r"{n}")[0].check(f"{r[0]} window", v["window_fs_3ns"])
+        xc.agree(f"{r[0]} tau, fit vs two points", v["tau_ps"], _two_point_tau(v["c2d_ps"]))
+        if tag == "pre":
+            m = measured[corner]
+            assert v["offset_ps"] == pytest.approx(float(m[1]), abs=0.1), corner
+            xc.agree(f"{corner} tau, layout bench vs characterisation", v["tau_ps"], float(m[4]))
+        else:
+            pre = res["corners"][corner]["pre"]["c2d_ps"]
+            growth += [v["c2d_ps"][k] / pre[k] - 1 for k in ("-10", "+10")]
+    lo, hi = xc.numbers(text, r"clock to\s+decision grows by {n}-{n} %", SRFF_PAGE)
+    assert (round(100 * min(growth)), round(100 * max(growth))) == (lo.value, hi.value), growth
+    c2d, lim, win, wlim = xc.numbers(text, r"slowest clock to decision at 10 ps overdrive {n} ps \(limit {n} ps\), "
+                                     r"window at\s+3 ns {n} fs \(limit {n} fs\)", SRFF_PAGE)
+    post = [res["corners"][c]["post"] for c in CORNERS]
+    c2d.check("slowest c2d at 10 ps", max(max(v["c2d_ps"]["-10"], v["c2d_ps"]["+10"]) for v in post))
+    win.check("largest window", max(v["window_fs_3ns"] for v in post))
+    assert (lim.value, wlim.value) == (fb.LIMITS["nominal_ps"], fb.LIMITS["window_fs_3ns"])
+    assert c2d.value < lim.value and win.value < wlim.value
+    a, b = xc.numbers(text, r"offset \(common to all flops, a TDC offset\) grows from {n} to {n} ps at tt", SRFF_PAGE)
+    tt = res["corners"]["tt_1p20_27"]
+    a.check("offset pre", tt["pre"]["offset_ps"])
+    b.check("offset post", tt["post"]["offset_ps"])
 
 
 def test_comparisons_catch_a_factor_2(dl):

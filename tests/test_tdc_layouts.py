@@ -122,9 +122,10 @@ CELL_ROWS, FLOP_ROWS = 13, 43          # inverter row and flip-flop heights in r
 STRAP_COLS = 3                         # the Metal4 supply strap at the right end
 
 
-def _hand_size(name, top):
+def _hand_size(name, gds):
     """Width and height by hand from the floorplan on the page: cells' sizes, gaps, straps."""
-    dec_w, dec_h = top.size("therm2bin")
+    from overtake_tdc.layout import cellflow as cf
+    dec_w, dec_h = (round(v * 1000) for v in cf.bbox_um(gds, "therm2bin"))
     dec_rows = -(-(ROW + dec_h) // ROW)     # the decoder sits one row up (its vss rail)
     channel = 1 + 5 + 1                     # a free row, 5 Metal3 tracks, a free row
     if name == "tdc_delayline":
@@ -147,9 +148,7 @@ def test_size_printed_and_by_hand(blocks, name):
     w.check(f"{name} width", res.size_um[0])
     h.check(f"{name} height", res.size_um[1])
     a.check(f"{name} area", res.area_um2)
-    lay = BLOCKS[name][0]
-    top, _ = lay.build()
-    hw, hh = _hand_size(name, top)
+    hw, hh = _hand_size(name, res.gds)
     assert (round(hw, 3), round(hh, 3)) == (round(res.size_um[0], 3), round(res.size_um[1], 3)), (hw, hh)
     box, drawn = xc.outline(res.gds, name)
     assert box.contains(drawn.p1) and box.contains(drawn.p2), f"drawn {drawn} leaves the outline {box}"
@@ -194,14 +193,25 @@ PRINTED_NETS = {
 }
 
 
-def _hand_caps(res, nets):
+@pytest.fixture(scope="module")
+def traced(blocks):
+    """Each block's conductors, net by net (KLayout's own connectivity, handcap.trace)."""
+    out = {}
+    for name, (res, _) in blocks.items():
+        t0 = time.process_time()
+        out[name] = handcap.trace(res.pex.flat, res.cell)
+        print(f"{name}: traced in {time.process_time() - t0:.1f} s CPU")
+    return out
+
+
+def _hand_caps(c, nets):
     t0 = time.process_time()
-    h = handcap.estimate(res.pex.flat, res.cell, nets)
+    h = handcap.estimate(c, nets=nets)
     print(f"hand capacitance of {len(nets)} nets: {time.process_time() - t0:.1f} s CPU")
     return h
 
 
-def test_delay_line_caps_printed_and_by_hand(blocks):
+def test_delay_line_caps_printed_and_by_hand(blocks, traced):
     res, _ = blocks["tdc_delayline"]
     text = xc.page(PAGES["tdc_delayline"])
     lo, hi, spread = xc.numbers(text, r"a1 \.\.\. b15: {n} \.\.\. {n} fF \(spread {n} %\)", "delay-line page")
@@ -216,14 +226,14 @@ def test_delay_line_caps_printed_and_by_hand(blocks):
     for n, num in (("sa", sa), ("sb", sb), ("clk", clk)):
         num.check(n, ext[n])
     wire.check("tap wire", sum(ext[n] for n in taps) / len(taps))
-    hand = _hand_caps(res, taps + ["sa", "sb", "clk"])
+    hand = _hand_caps(traced["tdc_delayline"], taps + ["sa", "sb", "clk"])
     for n in taps + ["sa", "sb", "clk"]:
         xc.agree(f"delay line {n} (fF, Magic vs hand)", ext[n], hand.cap_on(n) * 1e15 / xc.CAP_BIAS)
     h = [hand.cap_on(n) for n in taps]
     assert (max(h) - min(h)) / max(h) < 0.01          # the hand count sees the taps alike too
 
 
-def test_vernier_caps_printed_and_by_hand(blocks):
+def test_vernier_caps_printed_and_by_hand(blocks, traced):
     res, _ = blocks["tdc_vernier"]
     text = xc.page(PAGES["tdc_vernier"])
     s, sb, ls = xc.numbers(text, r"s1 \.\.\. s14 {n} fF, sb1 \.\.\. sb14 {n} fF \(with the load bus\),\s+"
@@ -242,12 +252,12 @@ def test_vernier_caps_printed_and_by_hand(blocks):
     # the hand count on one net of each group (they are alike, checked above and by the tests
     # of the matching): the Vernier's full hand count costs more CPU than CI can spare
     one = [groups[g][len(groups[g]) // 2] for g in groups]
-    hand = _hand_caps(res, one)
+    hand = _hand_caps(traced["tdc_vernier"], one)
     for n in one:
         xc.agree(f"Vernier {n} (fF, Magic vs hand)", ext[n], hand.cap_on(n) * 1e15 / xc.CAP_BIAS)
 
 
-def test_delay_line_clock_and_tap_wires_by_hand(blocks):
+def test_delay_line_clock_and_tap_wires_by_hand(blocks, traced):
     """67.3 um root to flip-flop, 13.5 um tap wires: the page, the generator's plan, a hand
     count from the floorplan, and the tap wire measured in the traced layout."""
     res, plan = blocks["tdc_delayline"]
@@ -265,8 +275,7 @@ def test_delay_line_clock_and_tap_wires_by_hand(blocks):
     xc.agree("clock path, plan vs hand", plan.clock_leaf_len[0] / 1000, hand, tol=1.001)
     (y0, y1), = set(plan.tap_span.values())
     tap.check("tap wire (plan)", (y1 - y0) / 1000)
-    c = handcap.trace(res.pex.flat, res.cell)
-    m3 = c.nets["a5"]["Metal3"].bbox()
+    m3 = traced["tdc_delayline"].nets["a5"]["Metal3"].bbox()
     xc.agree("tap wire, plan vs the traced Metal3", (y1 - y0), m3.height() - 2 * 145, tol=1.001)  # less the end caps
 
 
@@ -278,3 +287,77 @@ def test_delay_line_pins_as_printed(blocks):
     assert "Pins: start (Metal4), stop (Metal2),\n  q0-q3 (Metal3, decoder outputs), ofs (Metal4), vdd/vss (Metal4 straps)" \
         in xc.page(PAGES["tdc_delayline"])
     assert got == want, got
+
+
+def _committed_post(name):
+    import json
+    from pathlib import Path
+    p = Path(BLOCKS[name][0].__file__).parent / "postlayout.json"
+    return json.loads(p.read_text())
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_postlayout_run_is_todays_layout(blocks, name):
+    """The committed post-layout run (tests/test_layout_crosscheck.py reads it) was made from
+    the layout extracted here."""
+    pex = blocks[name][0].pex
+    stored = _committed_post(name)["pex"]
+    assert (stored["devices"], stored["caps"]) == (pex.devices, len(pex.caps)) and \
+        stored["total_fF"] == pytest.approx(pex.total_cap_f * 1e15, rel=1e-6), \
+        f"{name}/postlayout.json is from another layout: rerun python -m {name}.postlayout"
+
+
+def _coupling(pex, a, b):
+    return sum(c for x, y, c in pex.caps if {x, y} == {a, b})
+
+
+def _node_growth(c, pex, node, opposite, units, c_ext):
+    """The hand model's stage growth for one line node (sizing/layout_model.py)."""
+    from sizing import layout_model as lm
+    from sizing import tdc_sizing as ts
+    added = lm.node_added(c, pex.cap_on(node), sum(_coupling(pex, node, m) for m in opposite), units)
+    return lm.line_growth(c, ts.unit_inverter(units), c_ext, added)
+
+
+def test_line_growth_by_hand(blocks):
+    """Post-layout stage delays (the committed runs) against the first milestone's line model
+    fed with what the extraction adds to each node: the wire, once more its coupling to the
+    nodes swinging the other way (Miller), less the drains the drawn devices share."""
+    import numpy as np
+    from sizing import delay_model as dm
+    dl, vn = _committed_post("tdc_delayline"), _committed_post("tdc_vernier")
+    pex_dl, pex_vn = blocks["tdc_delayline"][0].pex, blocks["tdc_vernier"][0].pex
+    text = xc.page(PAGES["tdc_vernier"])
+    s_pre, s_post, p_pre, p_post = xc.numbers(text, r"START stage {n} -> {n} ps, STOP stage {n} -> {n} ps",
+                                              PAGES["tdc_vernier"])
+    k = np.arange(16)
+    for cname in dl["corners"]:
+        c = kit.corner(cname)
+        n, p = dm.Device(cname, "n"), dm.Device(cname, "p")
+        flop_d = n.at("cgg_avg", 2.0)                                     # srff M1/M2, 2 um
+        flop_clk = n.at("cgg_avg", 4.0) + 4 * p.at("cgg_avg", 0.3)        # MT and R1..R4
+        gload = n.at("cgg_avg", 1.0) + p.at("cgg_avg", 1.4)
+        # delay line: node a_k between a_(k-1), a_(k+1) and its complement b_k
+        hand = np.mean([_node_growth(c, pex_dl, f"{l}{j}", [f"{l}{j - 1}", f"{l}{j + 1}", f"{o}{j}"], 6, flop_d)
+                        for l, o in (("a", "b"), ("b", "a")) for j in range(2, 15)])
+        v = dl["corners"][cname]
+        xc.agree(f"delay line stage growth {cname}", v["post"]["lsb_ps"] / v["pre"]["lsb_ps"] - 1, hand)
+        # Vernier: START stage sb_k, s_k (7 gate loads and a flip-flop input each); STOP stage
+        # pb_k (nothing else) and p_k (a flip-flop's clock)
+        w = vn["corners"][cname]
+        td = {t: (np.polyfit(k, w[t]["x_ps"], 1)[0], np.polyfit(k, w[t]["c_ps"], 1)[0]) for t in ("pre", "post")}
+        start = np.mean([_node_growth(c, pex_vn, f"s{j}", [f"sb{j}", f"sb{j + 1}"], 14, 7 * gload + flop_d)
+                         + _node_growth(c, pex_vn, f"sb{j}", [f"s{j - 1}", f"s{j}"], 14, 7 * gload + flop_d)
+                         for j in range(2, 14)]) / 2
+        stop = np.mean([_node_growth(c, pex_vn, f"p{j}", [f"pb{j}", f"pb{j + 1}"], 14, flop_clk)
+                        + _node_growth(c, pex_vn, f"pb{j}", [f"p{j - 1}", f"p{j}"], 14, 0.0)
+                        for j in range(2, 14)]) / 2
+        xc.agree(f"Vernier START stage growth {cname}", td["post"][0] / td["pre"][0] - 1, start)
+        xc.agree(f"Vernier STOP stage growth {cname}", td["post"][1] / td["pre"][1] - 1, stop)
+        if cname == "tt_1p20_27":
+            for num, val in ((s_pre, td["pre"][0]), (s_post, td["post"][0]), (p_pre, td["pre"][1]),
+                             (p_post, td["post"][1])):
+                num.check("Vernier stage delay", val)
+            # LSB = td1 - td2: the slopes' difference against the transitions' endpoint line
+            for t in ("pre", "post"):
+                assert td[t][0] - td[t][1] == pytest.approx(w[t]["lsb_ps"], abs=0.01)

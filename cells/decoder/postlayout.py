@@ -15,7 +15,7 @@ from overtake_tdc.layout import cellflow
 
 from . import bench, layout, model
 
-FIGS = ("errors", "delay_max_s", "cin_max_f", "e_step_mean_j")
+FIGS = ("errors", "delay_max_s", "cin_max_f", "e_step_mean_j", "cin_f")
 COMMITTED = Path(__file__).resolve().parent / "postlayout.json"
 
 

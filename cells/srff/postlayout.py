@@ -2,12 +2,12 @@
 
 Extracts the layout (Magic, coupling capacitances), then runs the cell's own benches on the
 schematic and on the extracted netlist at the typical corner and the two extremes:
-decision threshold (offset) by bisection; clock-to-decision delay 0.01 ... 30 ps either side
+decision threshold (offset) by bisection; clock-to-decision delay 0.1 ... 30 ps either side
 of the threshold, and from it (bench.metastability) the regeneration time constant and the
 window of input leads still undecided 3 ns after the edge. Also the extracted capacitance
 of each net of a matched pair.
 
-    python -m cells.srff.postlayout [--corners tt_1p20_27,ss_1p08_120,ff_1p32_m40] [--tol 0.05]
+    python -m cells.srff.postlayout [--corners tt_1p20_27,ss_1p08_120,ff_1p32_m40] [--tol 0.01]
 """
 from __future__ import annotations
 
@@ -23,7 +23,11 @@ from . import bench, layout
 
 CORNERS = "tt_1p20_27,ss_1p08_120,ff_1p32_m40"
 PAIRS = (("d", "db"), ("x", "y"), ("sm", "sp"), ("s", "r"), ("q", "qb"))
-OVERDRIVE_PS = (0.01, 0.1, 1, 10, 30)
+# overdrives either side of the threshold: the smallest well outside the bisection's bracket
+# (TOL_PS) and the simulator's noise (bench.TOL, 0.01 ps); 0.01 ps points made tau a fit to
+# noise (54.5 ps at tt once, 39.4 ps in the next run)
+OVERDRIVE_PS = (0.1, 0.3, 1, 10, 30)
+TOL_PS = 0.01
 COMMITTED = Path(__file__).resolve().parent / "postlayout.json"
 
 
@@ -40,7 +44,7 @@ def measure(c: kit.Corner, netlist, tag: str, tol: float) -> dict:
             **bench.metastability(rows)}
 
 
-def run(corners: str = CORNERS, tol_ps: float = 0.05) -> dict:
+def run(corners: str = CORNERS, tol_ps: float = TOL_PS) -> dict:
     t0 = time.monotonic()
     cell = extract()
     out = {"caps_fF": {a: [cell.pex.cap_on(a) * 1e15, cell.pex.cap_on(b) * 1e15] for a, b in PAIRS},
@@ -78,7 +82,7 @@ def caps_table(res: dict) -> str:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default=CORNERS)
-    ap.add_argument("--tol", type=float, default=0.05, help="bisection tolerance, ps")
+    ap.add_argument("--tol", type=float, default=TOL_PS, help="bisection tolerance, ps")
     a = ap.parse_args(argv)
     res = run(a.corners, a.tol)
     print(table(res))

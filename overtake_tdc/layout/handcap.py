@@ -369,11 +369,12 @@ class NetCaps:
         return 0.5 * sum(self.cap_on(n) for n in self.pairs)
 
 
-def estimate(gds: Path, top: str | None = None, nets: list[str] | None = None,
+def estimate(gds: Path | Conductors, top: str | None = None, nets: list[str] | None = None,
              st: Stack | None = None) -> NetCaps:
-    """The given nets of `top`, or all of them: then vss and vdd also get the silicon's side
-    of every other net's plates and fringes, and the total is complete."""
-    c = trace(gds, top)
+    """The given nets of `top` (of a GDS, or already traced), or all of them: then vss and
+    vdd also get the silicon's side of every other net's plates and fringes, and the total
+    is complete."""
+    c = gds if isinstance(gds, Conductors) else trace(gds, top)
     st = st or stack()
     ground = {SUB_KEY: SUBSTRATE, WELL_KEY: NWELL}
     raw = {n: net_caps(c, n, st) for n in (nets or list(c.nets))}

@@ -9,7 +9,7 @@ is) drawn on IHP SG13G2 from the library cells, each placed by reference.
 
 Generator `tdc_vernier/layout.py` (`python -m tdc_vernier.layout`: draw, DRC, LVS,
 extraction, picture under `build/layout/tdc_vernier/`), post-layout bench
-`tdc_vernier/postlayout.py` (about 16 minutes with `TDC_JOBS=2`, not in CI), tests
+`tdc_vernier/postlayout.py` (about 9 minutes with `TDC_JOBS=2`, not in CI), tests
 `tests/test_tdc_layouts.py`; the same block helpers as the delay line
 (`docs/tdc_delayline_layout.md`).
 
@@ -72,10 +72,10 @@ phi = the flip-flop's schematic threshold, -25.4 ps at typical):
 |---|---|---|---|---|
 | tt_1p20_27 | 11.43 / 11.72 | 0.001 / 0.001 | 0.001 / 0.001 | 47.2 / 48.4 |
 | ss_1p08_120 | 17.45 / 17.96 | 0.002 / 0.001 | 0.002 / 0.002 | 69.6 / 72.0 |
-| ff_1p32_m40 | 7.87 / 8.10 | 0.001 / 0.002 | 0.001 / 0.002 | 33.3 / 34.4 |
+| ff_1p32_m40 | 7.87 / 8.10 | 0.001 / 0.003 | 0.001 / 0.004 | 33.3 / 34.4 |
 
 (schematic side on the merged simulation view, `overtake_tdc/simview.py`; the extracted
-netlist as extracted, 949 s with `TDC_JOBS=2`.) All codes present and monotonic. Both lines
+netlist as extracted; the whole run 541 s with `TDC_JOBS=2`.) All codes present and monotonic. Both lines
 slow down alike (tt: START stage 66.5 -> 71.9 ps, STOP stage 55.0 -> 60.1 ps), so the LSB,
 their difference, grows by only 2.5 % and stays under the 20 ps limit at ss_1p08_120
 (17.96 ps). DNL and INL stay below 0.01 LSB. The offset uses the schematic flip-flop's
@@ -86,6 +86,15 @@ td1 - td2 before flip-flop 0.
 The bench's window (`settle` 3.4 ns in `tdc_vernier/bench.py`) holds the extracted lines:
 START tap 15 crosses 2.67 ns after the START pin and STOP tap 15 rises 2.29 ns after the
 STOP pin at ss_1p08_120 (2.47 and 2.10 ns before layout).
+
+Table and figures: the committed run `tdc_vernier/postlayout.json` (rerun for the
+cross-checks: the same figures but the post-layout DNL/INL at ff_1p32_m40, 0.003/0.004 LSB,
+printed 0.002/0.002 before). Cross-checks: `tests/test_layout_crosscheck.py` (the figures
+recomputed from the run's tap times, the stage delays as the slopes of X_k and C_k, the
+window), `tests/test_tdc_layouts.py` (size and counts by hand; capacitances by hand,
+`overtake_tdc/layout/handcap.py`; both lines' slow-down by the first milestone's line model
+fed with the extracted node capacitances, `sizing/layout_model.py`). The STOP line's inner
+nodes pb_k carry labels now, for that model.
 
 **Weak points.** Capacitance only (no wire R): supply drop along the 388 um rails is not
 simulated; the decoder row takes its supply only at the block's ends. The flip-flop row has

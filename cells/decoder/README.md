@@ -195,13 +195,22 @@ per corner, each output loaded by one kit inverter):
 | corner | errors pre / post | worst delay pre / post (ps) | max input C pre / post (fF) | energy per step pre / post (fJ) |
 |---|---|---|---|---|
 | tt_1p20_27 | 0 / 0 | 874 / 1277 | 13.50 / 21.80 | 240 / 371 |
-| ss_1p08_120 | 0 / 0 | 1369 / 2029 | 12.77 / 21.24 | 189 / 295 |
+| ss_1p08_120 | 0 / 0 | 1369 / 2028 | 12.77 / 21.24 | 189 / 295 |
 | ff_1p32_m40 | 0 / 0 | 574 / 842 | 14.38 / 22.58 | 300 / 461 |
 | sf_1p08_m40 | 0 / 0 | 1061 / 1656 | 13.23 / 21.76 | 189 / 294 |
 | fs_1p08_m40 | 0 / 0 | 1134 / 1678 | 13.05 / 21.49 | 189 / 296 |
 
-Logic unchanged; the worst delay grows by about 50 % (ss: 2.03 ns against the 2.5 ns limit)
-and the load on a flop output from 14 to 22 fF. Of the 400 ps added at tt about 140 ps are the
-cells' own extracted parasitics (the kit's spice netlists have none: with only those kept the
-worst delay is 949 ps) and the rest the routing. A shorter row (two or three rows with the
+Logic unchanged; the worst delay grows by 46-56 % (ss: 2.03 ns against the 2.5 ns limit)
+and the load on a flop output from 14 to 22 fF. Of the 403 ps added at tt a part is the cells'
+own extracted parasitics (the kit's spice netlists have none: a run with only those kept gave
+a worst delay of 949 ps, 75 ps above the schematic's -- this page said "about 140 ps" before,
+which its own numbers do not give; that run is not repeated here) and the rest the routing. A shorter row (two or three rows with the
 channel between them) would roughly halve the wire; not done.
+
+Table and figures: the committed run `cells/decoder/postlayout.json` (rerun for the
+cross-checks: the same figures but ss post 2028 ps, printed 2029 before). Cross-checks
+(`tests/test_cell_layouts.py`): size from the kit's LEF widths and the channel's tracks, the
+Metal3 length measured in the layout, LVS and extraction counts from the netlists, total
+capacitance by hand from the geometry (`overtake_tdc/layout/handcap.py`), and each input's
+added capacitance as the bench measures it against Magic's on that net. Not cross-checked:
+the energy per step.
