@@ -168,7 +168,7 @@ def test_cdl_flattens_to_kit_devices_and_keeps_stdcells(tmp_path):
 from overtake_tdc.layout import crosscheck as xc  # noqa: E402
 from overtake_tdc.layout import handcap  # noqa: E402
 from overtake_tdc.layout import stdrow  # noqa: E402
-from overtake_tdc.layout.grids import ROW  # noqa: E402
+from overtake_tdc.layout.grids import ROW as ROW_NM  # noqa: E402
 
 SRFF, INV, DEC = "cells/srff/README.md", "cells/inverter/README.md", "cells/decoder/README.md"
 
@@ -187,15 +187,15 @@ def test_cell_sizes_printed_and_by_hand(cells):
     w, h, a, cols, rows = xc.numbers(_layout(SRFF), r"\*\*Size\*\* {n} x {n} um \({n} um2\), {n} columns by {n} rows", SRFF)
     size = cells["srff"].size_um
     for num, v in ((w, size[0]), (h, size[1]), (a, size[0] * size[1]), (cols, size[0] / (COL / 1000)),
-                   (rows, size[1] / (ROW / 1000))):
+                   (rows, size[1] / (ROW_NM / 1000))):
         num.check("srff size", v)
-    assert (round(cols.value * COL), round(rows.value * ROW)) == (round(size[0] * 1000), round(size[1] * 1000))
+    assert (round(cols.value * COL), round(rows.value * ROW_NM)) == (round(size[0] * 1000), round(size[1] * 1000))
     rows_ = {r[0].strip("`"): r for r in xc.table(_layout(INV), "cell")}
     for cell, units in (("dinv_unit", 1), ("dinv6", 6), ("dinv14", 14), ("gload_unit", 1)):
         w, h, a = xc.numbers(rows_[cell][1], r"{n} x {n} um \({n} um2\)", INV)
         size = cells[cell].size_um
         # by hand: a source/drain column per unit and one more, the 13-row cell height
-        assert (round((units + 1) * COL), 13 * ROW) == (round(size[0] * 1000), round(size[1] * 1000)), cell
+        assert (round((units + 1) * COL), 13 * ROW_NM) == (round(size[0] * 1000), round(size[1] * 1000)), cell
         for num, v in ((w, size[0]), (h, size[1]), (a, size[0] * size[1])):
             num.check(f"{cell} size", v)
         n_f, p_f = xc.numbers(rows_[cell][2], r"{n} n \+ {n} p finger", INV)
@@ -355,8 +355,7 @@ def test_inverter_chain_growth_by_hand(cells):
     from sizing import layout_model as lm
     from sizing import tdc_sizing as ts
     res = json.loads((Path(__file__).resolve().parent.parent / "cells/inverter/postlayout.json").read_text())
-    rows = xc.table(_layout(INV), "cell")
-    rows = [r for r in rows if len(r) == 5]        # the chain table (the size table has 3 columns)
+    rows = xc.table(_layout(INV), "cell", "corner")
     assert len(rows) == 10
     growth = []
     for cell, corner, hl, lh, ratio in rows:

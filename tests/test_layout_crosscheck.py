@@ -245,19 +245,54 @@ def test_srff_postlayout_as_printed_and_by_a_second_way():
         else:
             pre = res["corners"][corner]["pre"]["c2d_ps"]
             growth += [v["c2d_ps"][k] / pre[k] - 1 for k in ("-10", "+10")]
-    lo, hi = xc.numbers(text, r"clock to\s+decision grows by {n}-{n} %", SRFF_PAGE)
+    lo, hi = xc.numbers(text, r"clock to decision grows by {n}-{n} %", SRFF_PAGE)
     assert (round(100 * min(growth)), round(100 * max(growth))) == (lo.value, hi.value), growth
-    c2d, lim, win, wlim = xc.numbers(text, r"slowest clock to decision at 10 ps overdrive {n} ps \(limit {n} ps\), "
-                                     r"window at\s+3 ns {n} fs \(limit {n} fs\)", SRFF_PAGE)
+    t_lo, t_hi, wire, dev = xc.numbers(text, r"tau by {n}-{n} % \(sm/sp carry {n} fF of wire on about {n} fF of devices\)",
+                                       SRFF_PAGE)
+    taus = [res["corners"][c]["post"]["tau_ps"] / res["corners"][c]["pre"]["tau_ps"] - 1 for c in CORNERS]
+    assert (round(100 * min(taus)), round(100 * max(taus))) == (t_lo.value, t_hi.value), taus
+    c_wire = np.mean(res["caps_fF"]["sm"]) * 1e-15          # sm and sp, as extracted
+    wire.check("sm/sp wire (fF)", c_wire * 1e15)
+    for c in CORNERS:
+        c_dev = _sm_devices(c)
+        if c == "tt_1p20_27":
+            dev.check("sm/sp devices (fF)", c_dev * 1e15)
+        v = res["corners"][c]
+        # regeneration: tau = C / gm of the latch, C the sm/sp node: the wire scales it
+        xc.agree(f"{c} tau after layout, run vs tau before x node capacitance", v["post"]["tau_ps"],
+                 v["pre"]["tau_ps"] * (1 + c_wire / c_dev))
+        for tag in ("pre", "post"):    # the window from tau and the 1 ps delays, two ways
+            t1 = np.mean([v[tag]["c2d_ps"][f"{s_}1"] for s_ in "+-"])
+            w = 2 * 1e3 * np.exp(-(3000 - t1) / _two_point_tau(v[tag]["c2d_ps"]))
+            xc.agree(f"{c} {tag} window (fs), fit vs two points", v[tag]["window_fs_3ns"], w)
+    c2d, lim = xc.numbers(text, r"slowest clock to decision at 10 ps overdrive, {n} ps, stays inside its limit \({n} ps\)",
+                          SRFF_PAGE)
+    win, wlim, win_pre, tau_ss = xc.numbers(
+        text, r"The window undecided at 3 ns does not\*\*: {n} fs at ss_1p08_120 after layout against the {n} fs "
+              r"limit \({n} fs before layout\), from tau {n} ps", SRFF_PAGE)
     post = [res["corners"][c]["post"] for c in CORNERS]
+    ss = res["corners"]["ss_1p08_120"]
     c2d.check("slowest c2d at 10 ps", max(max(v["c2d_ps"]["-10"], v["c2d_ps"]["+10"]) for v in post))
     win.check("largest window", max(v["window_fs_3ns"] for v in post))
+    win_pre.check("ss window before layout", ss["pre"]["window_fs_3ns"])
+    tau_ss.check("ss tau after layout", ss["post"]["tau_ps"])
     assert (lim.value, wlim.value) == (fb.LIMITS["nominal_ps"], fb.LIMITS["window_fs_3ns"])
-    assert c2d.value < lim.value and win.value < wlim.value
-    a, b = xc.numbers(text, r"offset \(common to all flops, a TDC offset\) grows from {n} to {n} ps at tt", SRFF_PAGE)
+    assert c2d.value < lim.value and win.value > wlim.value      # as the page says: one in, one out
+    a, b = xc.numbers(text, r"offset\) grows from {n} to {n} ps at tt", SRFF_PAGE)
     tt = res["corners"]["tt_1p20_27"]
     a.check("offset pre", tt["pre"]["offset_ps"])
     b.check("offset post", tt["post"]["offset_ps"])
+
+
+def _sm_devices(corner: str) -> float:
+    """The sm (sp) node of srff.sp by the device table: drains of M3 (n 2 um), M5 (p 1.4 um),
+    R1 (p 0.3 um); gates of M4 (n 2 um), M6 (p 1.4 um) and the buffer BP1/BN1 (0.45 / 0.3 um)."""
+    n, p = dm.Device(corner, "n"), dm.Device(corner, "p")
+
+    def drain(d, w):
+        return 0.5 * (d.at("cdd_off", w) + d.at("cdd_on", w))
+    return (drain(n, 2.0) + drain(p, 1.4) + drain(p, 0.3) + n.at("cgg_avg", 2.0) + p.at("cgg_avg", 1.4)
+            + p.at("cgg_avg", 0.45) + n.at("cgg_avg", 0.3))
 
 
 def test_comparisons_catch_a_factor_2(dl):

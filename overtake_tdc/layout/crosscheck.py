@@ -108,19 +108,19 @@ def numbers(text: str, pattern: str, where: str = "the page") -> list[Number]:
     return out
 
 
-def table(text: str, first_header: str) -> list[list[str]]:
-    """Rows (cells stripped) of the markdown table whose header starts with `first_header`."""
+def table(text: str, *headers: str) -> list[list[str]]:
+    """Rows (cells stripped) of the first markdown table whose header starts with `headers`."""
     lines = text.splitlines()
     for i, line in enumerate(lines):
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if line.lstrip().startswith("|") and cells[0] == first_header:
+        if line.lstrip().startswith("|") and cells[:len(headers)] == list(headers):
             rows = []
             for row in lines[i + 2:]:
                 if not row.lstrip().startswith("|"):
                     break
                 rows.append([c.strip() for c in row.strip().strip("|").split("|")])
             return rows
-    raise CrossCheckError(f"no table with first header {first_header!r}")
+    raise CrossCheckError(f"no table with the headers {headers}")
 
 
 def pair(cell: str) -> tuple[Number, Number]:

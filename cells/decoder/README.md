@@ -201,7 +201,8 @@ per corner, each output loaded by one kit inverter):
 | fs_1p08_m40 | 0 / 0 | 1134 / 1678 | 13.05 / 21.49 | 189 / 296 |
 
 Logic unchanged; the worst delay grows by 46-56 % (ss: 2.03 ns against the 2.5 ns limit)
-and the load on a flop output from 14 to 22 fF. Of the 403 ps added at tt a part is the cells'
+and the load on a flop output from 13.5 to 21.8 fF (printed 14 to 22 before; the table's 13.50 is
+13.497). Of the 403 ps added at tt a part is the cells'
 own extracted parasitics (the kit's spice netlists have none: a run with only those kept gave
 a worst delay of 949 ps, 75 ps above the schematic's -- this page said "about 140 ps" before,
 which its own numbers do not give; that run is not repeated here) and the rest the routing. A shorter row (two or three rows with the

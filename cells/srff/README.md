@@ -120,23 +120,36 @@ names and `bench.py` reads `v(xff.s)`, `v(xff.r)` on it unchanged. Magic extract
 devices, 88 capacitances, 22.9 fF in all (0.3 s); the extracted subcircuit has the
 schematic's port order, so `netlist=build/layout/srff/srff_pex.sp` drops into every bench.
 
-**Pre- vs post-layout** (`python -m cells.srff.postlayout`, threshold bisected to 0.05 ps,
-clock to decision 0.01-30 ps either side of the threshold, tau and 3 ns window from
-`bench.metastability` over those points):
+**Pre- vs post-layout** (`python -m cells.srff.postlayout`, threshold bisected to 0.01 ps,
+clock to decision 0.1-30 ps either side of the threshold, tau and 3 ns window from
+`bench.metastability` over the points up to 1 ps):
 
 | corner | offset (ps) | clk->decision at -10 / +10 ps (ps) | at -1 / +1 ps (ps) | tau (ps) | window undecided at 3 ns (fs) |
 |---|---|---|---|---|---|
-| tt_1p20_27 pre | -25.42 | 151.4 / 115.0 | 253.8 / 205.8 | 54.5 | 1.57e-19 |
-| tt_1p20_27 post | -32.97 | 210.0 / 144.5 | 347.2 / 299.7 | 53.9 | 7.95e-19 |
-| ss_1p08_120 pre | -41.31 | 297.9 / 197.2 | 483.3 / 406.8 | 74.7 | 3.40e-12 |
-| ss_1p08_120 post | -53.56 | 423.7 / 276.4 | 676.6 / 597.9 | 76.0 | 1.40e-10 |
-| ff_1p32_m40 pre | -17.36 | 87.2 / 74.0 | 143.8 / 119.4 | 27.9 | 4.96e-42 |
-| ff_1p32_m40 post | -22.54 | 116.1 / 92.5 | 193.3 / 173.3 | 34.9 | 1.97e-32 |
+| tt_1p20_27 pre | -25.42 | 151.5 / 115.0 | 254.1 / 205.5 | 48.1 | 1.94e-22 |
+| tt_1p20_27 post | -32.97 | 210.0 / 144.5 | 346.9 / 300.1 | 78.4 | 2.82e-12 |
+| ss_1p08_120 pre | -41.30 | 297.9 / 197.1 | 484.5 / 405.8 | 94.8 | 3.76e-09 |
+| ss_1p08_120 post | -53.56 | 423.8 / 276.4 | 676.9 / 597.4 | 150.7 | 2.91e-04 |
+| ff_1p32_m40 pre | -17.37 | 87.2 / 74.0 | 143.5 / 119.8 | 28.3 | 1.72e-41 |
+| ff_1p32_m40 post | -22.54 | 116.3 / 92.5 | 193.2 / 173.4 | 37.4 | 3.77e-30 |
 
-The layout's capacitance on x/y and sm/sp slows the discharge before regeneration: clock to
-decision grows by 30-45 %, the regeneration time constant hardly at all, and the systematic
-offset (common to all flops, a TDC offset) grows from -25 to -33 ps at tt. Still inside the
-limits above: slowest clock to decision at 10 ps overdrive 424 ps (limit 500 ps), window at
-3 ns 1.4e-10 fs (limit 1e-6 fs). The tau here comes from fewer points than the measured
-section's, hence the different pre-layout value. Not measured after layout: Monte Carlo
-offset sigma and state dependence.
+The layout's capacitance on x/y and sm/sp slows the discharge before regeneration and the
+regeneration itself: clock to decision grows by 25-42 %, tau by 32-63 % (sm/sp carry 3.9 fF
+of wire on about 9.5 fF of devices), and the systematic offset (common to all flops, a TDC
+offset) grows from -25 to -33 ps at tt. The slowest clock to decision at 10 ps overdrive,
+424 ps, stays inside its limit (500 ps). **The window undecided at 3 ns does not**: 2.91e-04 fs
+at ss_1p08_120 after layout against the 1e-6 fs limit (3.76e-09 fs before layout), from tau
+151 ps. An earlier run of this table had 1.40e-10 fs there and tau hardly changed by the
+layout: its tau was fitted to points 0.01 ps from a threshold bisected to 0.05 ps, inside the
+bracket and the simulator's noise (tau 76.0 ps at ss in one run, 39.4 ps at tt in the next).
+The tau above agrees with a two-point estimate from the 0.1 and 1 ps delays, and before
+layout with the measured section's. Not measured after layout: Monte Carlo offset sigma and
+state dependence.
+
+Table and figures: the committed run `cells/srff/postlayout.json`. Cross-checks: size from the
+grid, LVS and extraction counts from `srff.sp`, the matched nets' and the total capacitance by
+hand from the geometry (`overtake_tdc/layout/handcap.py`), `tests/test_cell_layouts.py`; tau
+two ways, against the characterisation and, after layout, against tau before it scaled by
+the sm/sp node capacitance (device table plus the extracted wire), the threshold against the
+characterisation, the limits against the specification's gates,
+`tests/test_layout_crosscheck.py`.
