@@ -229,8 +229,31 @@ def test_delay_line_caps_printed_and_by_hand(blocks, traced):
     hand = _hand_caps(traced["tdc_delayline"], taps + ["sa", "sb", "clk"])
     for n in taps + ["sa", "sb", "clk"]:
         xc.agree(f"delay line {n} (fF, Magic vs hand)", ext[n], hand.cap_on(n) * 1e15 / xc.CAP_BIAS)
+    # alike by hand too, to the hand count's own resolution: its 1 um cut between side coupling
+    # and fringe tells the two flip-flop tracks' surroundings apart by a few per cent
     h = [hand.cap_on(n) for n in taps]
-    assert (max(h) - min(h)) / max(h) < 0.01          # the hand count sees the taps alike too
+    assert (max(h) - min(h)) / max(h) < HAND_SPREAD
+
+
+HAND_SPREAD = 0.10
+
+
+def test_block_totals_by_hand(blocks, traced):
+    """The extraction's total against the hand count over every net: live for the delay line
+    (13 s of CPU), for the Vernier (a minute) from the committed long-form count
+    tdc_vernier/handcap.json, made from the same extraction (its Magic total stored with it)."""
+    import json
+    from pathlib import Path
+    res = blocks["tdc_delayline"][0]
+    t0 = time.process_time()
+    hand = handcap.estimate(traced["tdc_delayline"])
+    print(f"delay line, every net by hand: {time.process_time() - t0:.1f} s CPU")
+    xc.agree("delay line total (fF)", res.pex.total_cap_f, hand.total_cap_f / xc.CAP_BIAS)
+    res = blocks["tdc_vernier"][0]
+    stored = json.loads((Path(vn_layout.__file__).parent / "handcap.json").read_text())
+    assert stored["magic_total_fF"] == pytest.approx(res.pex.total_cap_f * 1e15, rel=1e-6), \
+        "tdc_vernier/handcap.json is from another layout: run python -m tdc_vernier.layout, then the command in its made_by"
+    xc.agree("Vernier total (fF)", res.pex.total_cap_f * 1e15, stored["hand_total_fF"] / xc.CAP_BIAS)
 
 
 def test_vernier_caps_printed_and_by_hand(blocks, traced):

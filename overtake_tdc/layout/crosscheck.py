@@ -25,10 +25,12 @@ from . import layers
 
 RATIO = 1.4            # hand models against simulation or extraction: 1.4^2 = 1.96 < 2, so
                        # any figure inside the band leaves it when doubled or halved
-CAP_BIAS = 0.79        # the hand capacitance (handcap.py) reads below Magic on every net of the
-                       # five layouts, 0.69 ... 0.95 of it (median 0.79: it has no coupling beyond
-                       # 1 um, and no substrate fringe from an edge with a close neighbour); the
-                       # comparison divides it out, what is left is the model's scatter
+CAP_BIAS = 0.79        # the hand capacitance (handcap.py) reads below Magic: 0.69 ... 1.05 of it
+                       # over the 245 labelled nets above 0.3 fF of the six layouts (two TDCs,
+                       # srff, dinv6, dinv14, decoder), median 0.795 -- it has no coupling beyond
+                       # 1 um and no substrate fringe from an edge with a close neighbour, and
+                       # Magic's sidewall coupling at minimum space is twice the textbook's; the
+                       # comparison divides the median out, the scatter (0.87 ... 1.33) stays
 REPO = Path(__file__).resolve().parents[2]
 
 

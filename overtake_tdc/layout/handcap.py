@@ -394,15 +394,27 @@ def estimate(gds: Path | Conductors, top: str | None = None, nets: list[str] | N
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("gds", type=Path)
+    ap.add_argument("gds", type=Path, help="a flat layout (Magic's flat.gds of the extraction)")
     ap.add_argument("--top")
     ap.add_argument("--net", nargs="*", default=None)
+    ap.add_argument("--pex", type=Path, help="Magic's netlist of the same layout: its total is stored beside")
+    ap.add_argument("--json", type=Path, help="write the long-form count (total, labelled nets) here")
     a = ap.parse_args(argv)
     caps = estimate(a.gds, a.top, a.net)
     if a.net is None:
         print(f"total {caps.total_cap_f * 1e15:.2f} fF")
     for n in (a.net or []):
         print(f"{n}: {caps.cap_on(n) * 1e15:.3f} fF")
+    if a.json:
+        import json
+        from . import pex
+        out = {"made_by": "python -m overtake_tdc.layout.handcap " + " ".join(argv or sys.argv[1:]),
+               "hand_total_fF": caps.total_cap_f * 1e15,
+               "nets_fF": {n: caps.cap_on(n) * 1e15 for n in sorted(caps.pairs) if not n.startswith("$")}}
+        if a.pex:
+            _, _, c = pex.parse_netlist(a.pex, a.top)
+            out["magic_total_fF"] = sum(x for *_, x in c) * 1e15
+        a.json.write_text(json.dumps(out, indent=1) + "\n")
     return 0
 
 
