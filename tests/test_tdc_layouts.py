@@ -384,3 +384,66 @@ def test_line_growth_by_hand(blocks):
             # LSB = td1 - td2: the slopes' difference against the transitions' endpoint line
             for t in ("pre", "post"):
                 assert td[t][0] - td[t][1] == pytest.approx(w[t]["lsb_ps"], abs=0.01)
+
+
+ABOUT = 0.10      # a figure the page gives as "about": within 10 % of the hand count
+
+
+def _about(what, printed, hand):
+    if abs(printed - hand) > ABOUT * abs(hand):
+        raise xc.CrossCheckError(f"{what}: the page says about {printed:g}, the hand count gives {hand:.4g}")
+
+
+def test_floorplan_figures_by_hand(blocks):
+    """The floorplans' pitches, counts and the unused areas the pages name, from the cells'
+    own sizes and the generators' constants."""
+    from overtake_tdc.layout import cellflow as cf
+    from overtake_tdc.layout import flopbank
+    from tdc_delayline import netlist as dl_netlist
+    res_dl, plan_dl = blocks["tdc_delayline"]
+    res_vn, plan_vn = blocks["tdc_vernier"]
+    ff_w, ff_h = cf.bbox_um(res_dl.gds, "srff")
+    inv14_w = cf.bbox_um(res_dl.gds, "dinv14")[0]
+    text = xc.page(PAGES["tdc_delayline"])
+    cols, width = xc.numbers(text, r"one \*position\* is one flip-flop width, {n} columns = {n} um", "delay-line page")
+    cols.check("position (columns)", ff_w / (COL / 1000))
+    width.check("position (um)", ff_w)
+    tracks, = xc.numbers(text, r"\| channel \| {n} Metal3 tracks", "delay-line page")
+    tracks.check("channel tracks", plan_dl.channel_tracks)
+    cells56, = xc.numbers(text, r"`therm2bin`, {n} kit standard cells", "delay-line page")
+    cells56.check("decoder cells", res_dl.lvs.layout_subcircuits)
+    loads, = xc.numbers(text, r"\| line B \| {n} gate loads of the START split", "delay-line page")
+    loads.check("split loads", dl_netlist.SPLIT_LOAD)
+    t5, t8 = xc.numbers(text, r"the two landing tracks \({n} and {n}\)", "delay-line page")
+    assert (t5.value, t8.value) == (flopbank.D_TRACK, flopbank.DB_TRACK) and t5.value + t8.value == 13   # mirror images
+    band, total = xc.numbers(text, r"\({n} um of the {n} um\) to reach d/db", "delay-line page")
+    ga = flopbank.rows(dl_layout.ff_layout.build()).ga
+    band.check("tap over the flip-flop (um)", ga * ROW / 1000)          # d/db row, ga rows under its top
+    (y0, y1), = set(plan_dl.tap_span.values())
+    total.check("tap wire (um)", (y1 - y0) / 1000)
+    text = xc.page(PAGES["tdc_vernier"])
+    cols, width, stages = xc.numbers(text, r"two `dinv14` = {n} columns\s+= {n} um; {n} stages", "Vernier page")
+    cols.check("stage (columns)", 2 * inv14_w / (COL / 1000) + 0)     # two cells abutted
+    width.check("stage (um)", 2 * inv14_w)
+    stages.check("stages", vn_layout.NPOS)
+    lead_w, lead_h = xc.numbers(text, r"about {n} x {n} um unused", "Vernier page")
+    hand_w = vn_layout.col0(vn_layout.LEAD) * COL / 1000                # the lead-in's positions
+    dec_x = min(_instance_lefts(res_vn.gds, "tdc_vernier", "therm2bin")) / 1000
+    hand_h = (res_vn.size_um[1] - ff_h - 3 * CELL_ROWS * ROW / 1000)      # under the STOP row
+    assert dec_x >= hand_w                                               # no decoder cell there
+    _about("unused corner width", lead_w.value, hand_w)
+    _about("unused corner height", lead_h.value, hand_h)
+    gaps, corner = xc.numbers(text, r"about {n} um2\s+of the area holds only rail bridges, and the corner under the "
+                              r"lead-in \(about {n} um2", "Vernier page")
+    _about("flip-flop row gaps", gaps.value, vn_layout.NFF * (30 * COL / 1000 - ff_w) * ff_h)
+    gap_cols, = xc.numbers(text, r"The flip-flop row has\s+{n}-column gaps", "Vernier page")
+    gap_cols.check("gap (columns)", vn_layout.PITCH - ff_w / (COL / 1000))
+    _about("corner", corner.value, hand_w * hand_h)
+
+
+def _instance_lefts(gds, top, cell):
+    """Left edges (nm) of the instances of `cell` in `top` (read while the layout lives)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return [i.bbox().left for i in ly.cell(top).each_inst() if i.cell.name == cell]

@@ -46,7 +46,7 @@ the width.
 * **Lead-in.** Eight positions to the left of flip-flop 0, drawn exactly as a measuring
   position (stage pair, loads, flip-flop, tap wires, clock riser); the dummy flip-flops'
   outputs end on their own Q tracks. The decoder stays under the 16 measuring flip-flops, so
-  the area under the lead-in holds only the channel's supply: about 120 x 20 um unused.
+  the area under the lead-in holds only the channel's supply: about 124 x 18 um unused.
 * **Supply.** As in the delay line: Metal4 straps at both ends, every rail taken to them (the
   flip-flop rails bridged across the gaps between flip-flops); Metal4 stripes over the START
   line's and the loads' rails, stitched on the cells' Metal2 rails in every stage and on the
@@ -99,5 +99,6 @@ nodes pb_k carry labels now, for that model.
 **Weak points.** Capacitance only (no wire R): supply drop along the 388 um rails is not
 simulated; the decoder row takes its supply only at the block's ends. The flip-flop row has
 16-column gaps between flip-flops (a stage is twice as wide as a flip-flop): about 3500 um2
-of the area holds only rail bridges, and the corner under the lead-in (about 2400 um2) only
-the channel's supply.
+of the area holds only rail bridges, and the corner under the lead-in (about 2200 um2) only
+the channel's supply (this page said 120 x 20 um and 2400 um2 before: the hand count from
+the floorplan gives 124 x 18 um, 2190 um2).

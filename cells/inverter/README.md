@@ -115,3 +115,12 @@ LVS 3-4 s, extraction 0.3 s (quiet machine).
 The extracted cell is 4-5 % slower at every corner, rising and falling alike. Not included:
 the wire from one stage to the next and to the flip-flop taps, which the line's own layout
 will add.
+
+Table: the committed run `cells/inverter/postlayout.json`. Cross-checks
+(`tests/test_cell_layouts.py`): sizes from the grid (a column per unit and one more, 13
+rows), LVS and extraction counts from `inverter.sp`, the total and the a-y coupling by hand
+from the geometry (`overtake_tdc/layout/handcap.py`), and the chain's slow-down against the
+first milestone's line model fed with what the extraction adds to a chain node: the cells'
+y and a, their a-y coupling once more (Miller), less the drains the drawn units share with
+their neighbours (about 2.1 fF on a `dinv6` output, as much as its wiring adds;
+`sizing/layout_model.py`).
