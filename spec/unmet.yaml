@@ -170,3 +170,9 @@ unbuilt:
     issue: "13"
     best: "max |DNL| 0.32 LSB, max |INL| 0.33 LSB with a weak driver"
     built_when: tdc_delayline/edge_rate.py
+  - id: srff_postlayout_metastability
+    block: srff
+    what: "after extraction the flip-flop's window still undecided 3 ns after the clock edge is 2.91e-4 fs at ss_1p08_120 (tau 151 ps) against the srff.window_fs_3ns gate of 1e-6 fs (3.76e-9 fs before layout): the layout's capacitance on the regeneration nodes sm/sp (3.9 fF of wire on 9.5 fF of devices) slows regeneration by 32-63 %; found by the cross-check of tau two ways (cells/srff/README.md, post-layout); the flip-flop needs a faster regeneration or a shorter layout of sm/sp"
+    issue: "14 (finding)"
+    best: "2.91e-4 fs at ss_1p08_120 after layout (tau 151 ps)"
+    built_when: cells/srff/postlayout_redesign.md

@@ -49,3 +49,21 @@ def test_unknown_kind_and_message():
     with pytest.raises(ValueError, match="unknown agreement kind"):
         Agreement("x", 1.0, 1.0, "ratio", 1.0).holds
     assert "DISAGREES" in str(within_abs(2.0, 1.0, 0.5, "power")) and "power" in str(within_abs(2.0, 1.0, 0.5, "power"))
+
+
+def test_every_test_the_cross_check_table_names_exists():
+    """docs/cross-checks.md names the test holding each figure as `tests/file.py::name` (or
+    `::name`, in the file named last before it in the same cell): each must be a test there."""
+    import re
+    from pathlib import Path
+    repo = Path(__file__).resolve().parents[1]
+    rows = [l for l in (repo / "docs" / "cross-checks.md").read_text().splitlines() if l.startswith("| ")]
+    named = 0
+    for row in rows:
+        last = None
+        for path, name in re.findall(r"`(tests/[\w/]+\.py)?::(\w+)`", row):
+            last = path or last
+            assert last, f"docs/cross-checks.md names ::{name} before any test file: {row[:80]}"
+            assert re.search(rf"^def {name}\(", (repo / last).read_text(), re.M), f"{last}::{name} does not exist"
+            named += 1
+    assert named >= 30, named

@@ -18,16 +18,45 @@ command that remakes it.
 | figure (where printed) | bench that makes it | cross-check | tolerance | test |
 |---|---|---|---|---|
 | offset (datasheets: corner table, spec table; comparison) | composite taps transient mapped onto the literal T1, T15 of warm racing runs (`tdc_crosscheck.literal_ends`, long form `tdc_*/crosscheck_long.json`, `python -m tdc_delayline.bench --crosscheck`) | (1) two-period literal conversions through the decoder 0.05 LSB below and above T1 and T15 read 0/1 and 14/15; (2) at typical, the committed two-period literal reference (`reference_tt.json`) | (1) the reads bracket the reported T1, T15; (2) +-0.5 ps | `tests/test_tdc_crosschecks.py::test_offset_is_the_literal_one`, `::test_point_reads_catch_a_wrong_offset` |
-| LSB, full scale (corner table, spec table, comparison, LSB plot) | as the offset (the literal ends' LSB at every CI corner) | (1) the point reads above; (2) the composite transient's own LSB; (3) the first milestone's loaded-stage hand model (`sizing/tdc_sizing.py`) | (2) 1 %; (3) the `milestone1.delay_model_error` gate, 25 % | `::test_lsb_against_the_literal_ends_at_every_ci_corner`, `::test_lsb_against_the_hand_model`; `tests/test_tdc_vernier.py::test_lsb_tracks_supply_and_temperature` |
-| DNL, INL (max abs, p-p), codes, monotonic | composite transitions, corrected by the literal shape: typical's reference (Vernier everywhere), the delay line's own literal curve at each CI corner (`tdc_crosscheck.literal_curves`, long form) | (1) at typical the two-period literal reference; (2) T1..T4 bisected literally on cold racing runs at sf_1p08_m40 and fs_1p08_m40 (delay line in CI, Vernier long form); (3) the Monte Carlo sigmas against the Pelgrom model | (1), (2) the `tdc.literal_agreement_lsb` gate, 0.02 LSB after the mean | `tests/test_tdc_delayline.py::test_composite_agrees_with_literal_reference`, `tests/test_tdc_vernier.py::test_composite_agrees_with_literal_reference`, `test_tdc_crosschecks.py::test_first_transitions_at_skewed_corners_*` |
-| Monte Carlo: sigma of a code, worst max abs DNL/INL, yield | composite mismatch transients, 20 seeds (CI) | sigma of DNL per code and of mid-scale INL against the first milestone's Pelgrom model (`sizing/mismatch_model.py`) with the committed sizes | factor 1.5 | `::test_mismatch_sigma_against_the_hand_model` |
-| power (corner table, spec table, comparison) | supply current averaged over one conversion in which every output bit toggles (`tdc_bench.conversion_deck`) | (1) the average over four such conversions (long form); (2) C V^2 f of every net's device capacitance in the flattened netlist (`sizing/power_model.py`) | (1) 10 %; (2) factor 1.5 | `::test_power_two_ways_and_by_hand`; the flow refuses a power of zero or the wrong sign (`tests/test_gates.py`) |
-| conversion time (corner table, spec table, comparison) | worst over 0->15 (CI) and 15->0, 7->8, 8->7 (long form, each final code held against the transfer curve) of STOP pin edge to the last bit within 10 % of its rail | (1) the code read literally every 50 ps after STOP: final from one step after the time on, not final one step before; (2) CI's 0->15 equals the long form's (same deck) | (1) one read step, 50 ps; (2) 1 fs | `::test_conversion_time_against_the_literal_reads`, `::test_conversion_time_is_the_worst_over_codes` |
+| LSB, full scale (corner table, spec table, comparison, LSB plot) | as the offset (the literal ends' LSB at every CI corner) | (1) the point reads above; (2) the composite transient's own LSB; (3) the first milestone's loaded-stage hand model (`sizing/tdc_sizing.py`) | (2) 1 %; (3) the `milestone1.delay_model_error` gate, 25 % | `tests/test_tdc_crosschecks.py::test_lsb_against_the_literal_ends_at_every_ci_corner`, `::test_lsb_against_the_hand_model`; `tests/test_tdc_vernier.py::test_lsb_tracks_supply_and_temperature` |
+| DNL, INL (max abs, p-p), codes, monotonic | composite transitions, corrected by the literal shape: typical's reference (Vernier everywhere), the delay line's own literal curve at each CI corner (`tdc_crosscheck.literal_curves`, long form) | (1) at typical the two-period literal reference; (2) T1..T4 bisected literally on cold racing runs at sf_1p08_m40 and fs_1p08_m40 (delay line in CI, Vernier long form); (3) the Monte Carlo sigmas against the Pelgrom model | (1), (2) the `tdc.literal_agreement_lsb` gate, 0.02 LSB after the mean | `tests/test_tdc_delayline.py::test_composite_agrees_with_literal_reference`, `tests/test_tdc_vernier.py::test_composite_agrees_with_literal_reference`, `tests/test_tdc_crosschecks.py::test_first_transitions_at_skewed_corners_delay_line`, `::test_first_transitions_at_skewed_corners_vernier` |
+| Monte Carlo: sigma of a code, worst max abs DNL/INL, yield | composite mismatch transients, 20 seeds (CI) | sigma of DNL per code and of mid-scale INL against the first milestone's Pelgrom model (`sizing/mismatch_model.py`) with the committed sizes | factor 1.5 | `tests/test_tdc_crosschecks.py::test_mismatch_sigma_against_the_hand_model` |
+| power (corner table, spec table, comparison) | supply current averaged over one conversion in which every output bit toggles (`tdc_bench.conversion_deck`) | (1) the average over four such conversions (long form); (2) C V^2 f of every net's device capacitance in the flattened netlist (`sizing/power_model.py`) | (1) 10 %; (2) factor 1.5 | `tests/test_tdc_crosschecks.py::test_power_two_ways_and_by_hand`; the flow refuses a power of zero or the wrong sign (`tests/test_gates.py::test_conversion_bench_guards_at_their_edges`) |
+| conversion time (corner table, spec table, comparison) | worst over 0->15 (CI) and 15->0, 7->8, 8->7 (long form, each final code held against the transfer curve) of STOP pin edge to the last bit within 10 % of its rail | (1) the code read literally every 50 ps after STOP: final from one step after the time on, not final one step before; (2) CI's 0->15 equals the long form's (same deck) | (1) one read step, 50 ps; (2) 1 fs | `tests/test_tdc_crosschecks.py::test_conversion_time_against_the_literal_reads`, `::test_conversion_time_is_the_worst_over_codes` |
 | composite against literal (datasheets' section) | literal bisection (two-period runs) at typical, committed | it is itself a cross-check | 0.02 LSB | as above |
 | dummy input inverter table (delay line) | composite taps of the variant | the offset moves by one stage delay (hand: one LSB); both composite, the flip-flop threshold cancels | factor 1.5 | `tests/test_tdc_delayline.py::test_dummy_input_inverter_comparison` |
 | planted fault, max abs DNL (delay line) | composite taps of the netlist with stage 8 drawn 4x wide | the checker fails it and passes the committed netlist; hand: the load-linear stage model predicts DNL 1.2 LSB at code 7 (measured 0.72: see below) | verdict only | `tests/test_tdc_delayline.py::test_planted_oversized_inverter_fails_dnl` |
 | lead-in and iso variants (Vernier datasheet, comparison) | racing runs and composite taps of the variants | the racing deck on the committed design against the two-period literal reference (INL 0.007 against 0.009 LSB) | 0.02 LSB | `tests/test_tdc_vernier.py::test_lead_in_leaves_no_bow` |
 | worst corner of each row (comparison) | `check.worst`: smallest margin | a table whose first failing line is not the worst | exact | `tests/test_spec_check.py::test_worst_is_the_smallest_margin_not_the_first_failure` |
+
+## Cells
+
+| figure (where printed) | bench that makes it | cross-check | tolerance | test |
+|---|---|---|---|---|
+| flip-flop threshold offset (cells/srff/README.md) | bisection of the lead (`cells/srff/bench.py`) | swept bench (`bench.swept_threshold`): one transient, a clock train, d toggling before every edge, rising before one and falling before the next; the figure must lie in the bracket of both polarities | 1 ps bracket +-0.25 ps | `tests/test_srff.py::test_threshold_and_clock_to_decision_against_the_swept_bench` |
+| flip-flop clock to decision | `bench.metastability`, the slower decision at 30 ps overdrive | the swept transient times the amplifier at every edge; four cases interpolated at 30 ps, the slowest | 5 % | `tests/test_srff.py::test_threshold_and_clock_to_decision_against_the_swept_bench`, `::test_srff_crosschecks_fail_a_factor_of_two_a_swapped_polarity_and_a_minimum` |
+| flip-flop offset sigma (Monte Carlo) | seeds 1..20 (CI) | seeds 2001..2060 (long form `cells/srff/crosscheck_long.json`, `python -m cells.srff.crosscheck --long`) | ratio within 1.6 | `tests/test_srff.py::test_offset_sigma_against_disjoint_seeds` |
+| inverter tpHL, tpLH (cells/inverter/README.md, dinv6 and dinv14) | 9-stage chain (`cells/inverter/bench.py`) | the hand model `sizing/delay_model.line_stage` per edge, the sign of tpHL - tpLH where they differ by over 3 %, the corner skew | 25 % per edge; same sign; skew within 2x | `tests/test_inverter.py::test_stage_delays_printed_are_measured_and_agree_with_the_hand_model`, `::test_inverter_crosscheck_fails_a_factor_of_two_and_a_swapped_edge` |
+| decoder worst delay (cells/decoder/README.md) | transistor-level logic bench | sum of the kit's Liberty NLDM delays along the longest path of `therm2bin.sp` (`cells/decoder/crosscheck.py`, reader `overtake_tdc/liberty.py`) | measured / sum in 0.8..1.1 | `tests/test_decoder.py::test_delay_against_the_kit_liberty_sum_along_the_worst_path` |
+
+## Layouts (docs/tdc_*_layout.md, the cells' Layout sections)
+
+Agreement factor 1.4 either way unless said (1.4^2 < 2: a doubled or halved figure always
+fails; `tests/test_layout_crosscheck.py::test_comparisons_catch_a_factor_2`). Hand capacitance
+(`overtake_tdc/layout/handcap.py`: traced geometry, the kit's ITF stack, plate, fringe and side
+coupling) reads below Magic by a median factor 0.79 over 245 labelled nets, stated and applied.
+
+| figure (where printed) | bench that makes it | cross-check | tolerance | test |
+|---|---|---|---|---|
+| block and cell size, area | prBoundary of the GDS | hand count from the floorplan (cell sizes, rows, columns, gaps, straps; decoder width from the kit LEF) | 1 nm | `tests/test_tdc_layouts.py::test_size_printed_and_by_hand`, `tests/test_cell_layouts.py::test_cell_sizes_printed_and_by_hand` |
+| floorplan figures (columns, tracks, loads, gaps, unused area) | the generators' plans | cell sizes and the netlists' constants | exact; "about" within 10 % | `tests/test_tdc_layouts.py::test_floorplan_figures_by_hand` |
+| clock wire 67.3 um, tap wire 13.5 um | the plan | hand sum of the H-tree spans and risers; the traced Metal3 | 0.1 % | `tests/test_tdc_layouts.py::test_delay_line_clock_and_tap_wires_by_hand` |
+| LVS nets, devices, kit cells, pins; extracted devices; DRC rule count | KLayout LVS, Magic, the kit deck | counted from the simulation netlists and the kit CDL; pins from the GDS; the block's rules less `Ant.*` = the cells' | exact | `tests/test_tdc_layouts.py::test_check_table_counts_by_hand`, `tests/test_cell_layouts.py::test_cell_counts_printed_and_by_hand` |
+| extracted net and total capacitances, matched pairs | Magic | hand capacitance from the geometry | factor 1.4 | `tests/test_tdc_layouts.py::test_delay_line_caps_printed_and_by_hand`, `::test_vernier_caps_printed_and_by_hand`, `::test_block_totals_by_hand`, `tests/test_cell_layouts.py::test_cell_capacitances_by_hand` |
+| pre/post-layout tables (LSB, DNL, INL, offset, skew) | `overtake_tdc/tdc_postlayout.py`, committed `tdc_*/postlayout.json` | recomputed from X_k, C_k, phi by a second implementation; the pre LSB against the literal reference | 1e-6; 1 % | `tests/test_layout_crosscheck.py::test_postlayout_table_is_the_committed_run`, `::test_postlayout_figures_recomputed_from_tap_times`, `::test_delay_line_pre_layout_against_the_literal_reference` |
+| LSB growth, stage slow-down, offset move after layout | same | the first milestone's line model with the extracted node capacitance, Miller coupling and shared drains (`sizing/layout_model.py`) | factor 1.4 | `tests/test_tdc_layouts.py::test_line_growth_by_hand`, `tests/test_layout_crosscheck.py::test_delay_line_lsb_growth_printed`, `::test_delay_line_offset_shift_by_hand`, `::test_delay_line_phi_and_skew`, `::test_vernier_text_figures` |
+| flip-flop, inverter, decoder post-layout tables | `cells/*/postlayout.py`, committed `postlayout.json` | tau two ways (fit and two points) and against tau before layout scaled by the node capacitance; chain growth by the line model; decoder added capacitance against Magic | factor 1.4 | `tests/test_layout_crosscheck.py::test_srff_postlayout_as_printed_and_by_a_second_way`, `tests/test_cell_layouts.py::test_inverter_chain_growth_by_hand`, `::test_decoder_postlayout_as_printed_and_by_a_second_way`, `::test_decoder_wire_length_printed_and_measured` |
+| the committed post-layout runs are today's layout | — | their stored extraction figures against the CI extraction | 1e-6 | `tests/test_tdc_layouts.py::test_postlayout_run_is_todays_layout`, `tests/test_cell_layouts.py::test_postlayout_runs_are_todays_layout` |
 
 ## Findings the cross-checks made (and what was fixed)
 
@@ -49,3 +78,12 @@ command that remakes it.
 - **Inverter hand model** treated six separately drawn unit devices as one 6 um device and got
   the sign of tpHL - tpLH wrong at sf_1p08_m40; it now scales one unit.
 - **Decoder** logic depth: 9 levels to b2, 10 to b3 (the README said 8).
+- **Flip-flop after layout**: tau fitted two ways shows the extracted flip-flop's window still
+  undecided 3 ns after the edge at 2.91e-4 fs at ss_1p08_120 against the 1e-6 fs gate (the page
+  had 1.4e-10 fs, from a tau fitted to points inside the bisection's bracket). It stands on the
+  unmet list.
+- **Layout pages**: the delay line's pre-layout column was an older run's (LSB growth 12.8 %,
+  not 12.6 %; C_0 77.3 ps; offset move -19.6 ps); the Vernier's ff DNL/INL after layout and its
+  unused corner (2190 um2, not 2400); the decoder's ss delay (2028 ps) and its parasitic share.
+- **Flip-flop sigma**: 0.252 ps from seeds 1..20 but 0.299 ps from seeds 2001..2060, against a
+  0.30 ps gate: the margin the 20-seed figure shows is not there.
