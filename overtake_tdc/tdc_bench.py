@@ -475,11 +475,14 @@ def conversion_time(r: runner.Result, vdd: float) -> float:
 
 def read_check(reads: list[tuple[float, int | None]], t: float, want: int) -> dict:
     """A conversion time `t` (s after the STOP pin edge) against the literal reads of the code
-    (literal_reads): the reads from one step after it on must all be the final code `want`,
-    the last read one step before it must not be (a late or early time, a factor of two, a
-    time taken from the wrong STOP edge all fail)."""
-    after = [c for s, c in reads if s >= t + READ_STEP]
-    before = [c for s, c in reads if s <= t - READ_STEP]
+    (literal_reads): every read after it must be the final code `want`, and the read just
+    before it (the one within a step) must not be -- up to `t` the last bit is still on its
+    way (off its rail or at the other), so a time late by a step or more, early, off by a
+    factor of two or taken from the wrong STOP edge fails. (A read a whole step earlier may
+    already show the final code: a decoder output that glitches after settling, 30 ps wide
+    on the Vernier's 15->0 at sf_1p08_m40, ends between two reads.)"""
+    after = [c for s, c in reads if s > t]
+    before = [c for s, c in reads if t - READ_STEP < s <= t]
     return {"conversion_ns": t * 1e9, "want": want,
             "after_final": bool(after) and all(c == want for c in after),
             "before_not_final": bool(before) and before[-1] != want}

@@ -27,6 +27,8 @@ from __future__ import annotations
 import time
 from dataclasses import dataclass
 
+from pathlib import Path
+
 import numpy as np
 
 from . import kit, results, runner, spec
@@ -133,20 +135,24 @@ def on_literal_ends(figs: dict, t1_ps: float, t15_ps: float, source: str) -> dic
 
 
 def literal_offsets(d: tb.Design, transfer: dict) -> dict:
-    """Every corner's figures on the literal ends of the committed long-form cross-check
-    (overtake_tdc/tdc_crosscheck.py): measured at that corner where it has them (the CI
-    corners), else shifted by typical's literal shift scaled to the corner's LSB (marked)."""
+    """Every corner's figures on literal ends: at typical those of the committed two-period
+    reference, at the other CI corners those of the long-form cross-check (warm racing runs,
+    overtake_tdc/tdc_crosscheck.py), at any other corner typical's literal shift scaled to the
+    corner's LSB (marked as an estimate)."""
     from . import tdc_crosscheck   # it builds on this module
-    ends = tdc_crosscheck.load_long(d)["ends"]
+    import json
+    ends = {n: (e["t1_ps"], e["t15_ps"], "literal ends at this corner")
+            for n, e in tdc_crosscheck.load_long(d)["ends"].items()}
     typ = kit.TYPICAL[0].name
+    ref = json.loads(Path(d.reference).read_text())["transitions_ps"]
+    ends[typ] = (ref[0], ref[-1], "literal reference at this corner")
     out = {}
     for name, f in transfer.items():
-        e = ends.get(name)
-        if e is not None:
-            out[name] = on_literal_ends(f, e["t1_ps"], e["t15_ps"], "literal ends at this corner")
+        if name in ends:
+            out[name] = on_literal_ends(f, *ends[name])
         else:
             t = transfer[typ]["transitions_ps"]
-            shift_lsb = 0.5 * ((ends[typ]["t1_ps"] - t[0]) + (ends[typ]["t15_ps"] - t[-1])) / transfer[typ]["lsb_ps"]
+            shift_lsb = 0.5 * ((ends[typ][0] - t[0]) + (ends[typ][1] - t[-1])) / transfer[typ]["lsb_ps"]
             g = np.asarray(f["transitions_ps"])
             out[name] = on_literal_ends(f, g[0] + shift_lsb * f["lsb_ps"], g[-1] + shift_lsb * f["lsb_ps"],
                                         "typical's literal shift, scaled (estimate)")

@@ -115,7 +115,8 @@ def crosscheck_section(data: dict) -> str:
         "## Cross-checks\n",
         f"Each figure of the corner table against a second way of getting it (`overtake_tdc/tdc_crosscheck.py`; "
         f"the long form is committed in `{x['file']}`; every figure of the project: [cross-checks.md](cross-checks.md)). "
-        "**Offset and LSB** are the literal ones at every CI corner: T1 and T15 bisected on warm racing runs "
+        "**Offset and LSB** are the literal ones at every CI corner: T1 and T15 of the committed two-period "
+        "reference at typical, elsewhere bisected on warm racing runs "
         "(a warm-up period, then both edges racing, every flip-flop read), the composite curve mapped onto them "
         f"(DNL and INL unchanged); two-period conversions through the decoder {x['read_delta_lsb']:g} LSB either "
         "side of T1 and T15 read the codes they imply. The composite form's own offset (beside it) rests on the "

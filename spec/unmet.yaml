@@ -176,3 +176,9 @@ unbuilt:
     issue: "14 (finding)"
     best: "2.91e-4 fs at ss_1p08_120 after layout (tau 151 ps)"
     built_when: cells/srff/postlayout_redesign.md
+  - id: srff_offset_sigma
+    block: srff
+    what: "flip-flop threshold sigma over the long form's 200 seeds at typical is 0.330 ps against the srff.offset_sigma_ps gate of 0.30 ps (the first milestone's Vernier budget); 20 seeds (CI) say 0.252 ps, 60 disjoint seeds 0.299 ps (cells/srff/montecarlo_long.json, crosscheck_long.json). The Vernier's DNL budget rests on it (issue 12)"
+    issue: "14 (finding), 12"
+    best: "0.330 ps over 200 seeds"
+    built_when: cells/srff/offset_sigma_redesign.md

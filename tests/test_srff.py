@@ -116,3 +116,16 @@ def test_long_result_made_on_other_netlists_is_refused(tmp_path, monkeypatch):
     p.unlink()
     with pytest.raises(FileNotFoundError, match="crosscheck --long"):
         crosscheck.load_long()
+
+
+def test_long_form_sigma_is_judged_and_listed():
+    """The long form's 200 seeds (cells/srff/montecarlo_long.json) against the srff.offset_sigma_ps
+    gate: 0.33 ps there where 20 seeds said 0.25. A sigma over the gate stands on the unmet list
+    (spec/unmet.yaml, srff_offset_sigma) and only then."""
+    from overtake_tdc import spec, unmet
+    long = crosscheck.load_mc_long()
+    assert long["samples"] >= spec.committed().mc_samples("full") and long["seeds"] == [1, long["samples"]]
+    assert long["offset_sigma_ps"] == pytest.approx(float(__import__("numpy").std(long["offsets_ps"], ddof=1)))
+    holds = spec.gate("srff.offset_sigma_ps").holds(long["offset_sigma_ps"])
+    listed = "srff_offset_sigma" in {u.id for u in unmet.load().unbuilt}
+    assert holds != listed, (long["offset_sigma_ps"], holds, listed)

@@ -41,16 +41,18 @@ def test_offset_is_the_literal_one(block):
     d, data, long = block
     for name in CI:
         f = data["transfer"][name]
-        assert f["offset_source"] == "literal ends at this corner", name
+        assert f["offset_source"].startswith("literal"), name
         t = f["transitions_ps"]
         assert f["offset_ps"] == pytest.approx(t[0] - f["lsb_ps"], abs=1e-9)
         # the two-period literal conversion, through the decoder, just below and above the
         # reported T1 and T15 reads the codes they imply
         assert not xc.reads_confirm(long["reads"][name], t[0], t[-1]), (name, xc.reads_confirm(long["reads"][name], t[0], t[-1]))
-    # at typical against the committed literal reference (all 15 transitions, two periods)
+    # typical reports the committed two-period reference's ends; the warm racing runs that
+    # give every other corner's must find the same there
     ref = json.loads(d.reference.read_text())["transitions_ps"]
     ref_offset = ref[0] - (ref[-1] - ref[0]) / 14
-    a = within_abs(data["transfer"]["tt_1p20_27"]["offset_ps"], ref_offset, OFFSET_REF_TOL_PS, "offset at typical")
+    assert data["transfer"]["tt_1p20_27"]["offset_ps"] == pytest.approx(ref_offset, abs=1e-9)
+    a = within_abs(long["ends"]["tt_1p20_27"]["offset_ps"], ref_offset, OFFSET_REF_TOL_PS, "racing ends at typical")
     assert a.holds, str(a)
 
 
@@ -74,7 +76,8 @@ def test_lsb_against_the_literal_ends_at_every_ci_corner(block):
     d, data, long = block
     for name in CI:
         e, f = long["ends"][name], data["transfer"][name]
-        assert f["lsb_ps"] == pytest.approx(e["lsb_ps"], rel=1e-9)
+        # typical takes the two-period reference's ends, within 0.1 % of the racing ones
+        assert f["lsb_ps"] == pytest.approx(e["lsb_ps"], rel=1e-9 if name != "tt_1p20_27" else 1e-3)
         a = within_rel(f["composite"]["lsb_ps"], e["lsb_ps"], LSB_LITERAL_REL, f"composite LSB {name}")
         assert a.holds, str(a)
     assert not within_rel(2 * e["lsb_ps"], e["lsb_ps"], LSB_LITERAL_REL).holds

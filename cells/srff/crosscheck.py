@@ -125,6 +125,30 @@ def run_long() -> dict:
     return data
 
 
+MC_LONG = bench.HERE / "montecarlo_long.json"
+MC_LONG_SAMPLES = 200     # the long form's count (spec/tdc.yaml scopes: full)
+
+
+def run_mc_long() -> dict:
+    """The datasheet's own seeds 1..200 at typical: the sigma the srff.offset_sigma_ps gate is
+    judged on in the long form (20 seeds in CI say 0.25 ps; 200 say 0.33 ps)."""
+    mc = bench.characterise([], kit.TYPICAL[0], MC_LONG_SAMPLES)["mc"]
+    data = {"what": "flip-flop threshold offset, Monte Carlo over the datasheet's seeds, long form",
+            "written_by": "python -m cells.srff.crosscheck --long", "netlists_sha256": _fingerprint(), **mc}
+    MC_LONG.write_text(json.dumps(data, indent=1) + "\n")
+    return data
+
+
+def load_mc_long() -> dict:
+    fix = "run `python -m cells.srff.crosscheck --long` and commit the file"
+    if not MC_LONG.is_file():
+        raise FileNotFoundError(f"{MC_LONG} is missing: {fix}")
+    data = json.loads(MC_LONG.read_text())
+    if data.get("netlists_sha256") != _fingerprint():
+        raise CrossCheckError(f"{MC_LONG} was made on other netlists than srff.sp/inverter.sp now: {fix}")
+    return data
+
+
 def load_long() -> dict:
     """The committed long-form result, refused if missing or made on other netlists."""
     fix = "run `python -m cells.srff.crosscheck --long` and commit the file"
@@ -158,8 +182,8 @@ def main(argv=None):
     ap.add_argument("--long", action="store_true", help=f"also the disjoint seeds, written to {LONG_RESULT.name}")
     a = ap.parse_args(argv)
     if a.long:
-        d = run_long()
-        print(f"wrote {LONG_RESULT}: sigma {d['offset_sigma_ps']:.3f} ps over seeds {d['seeds']}")
+        for d, path in ((run_long(), LONG_RESULT), (run_mc_long(), MC_LONG)):
+            print(f"wrote {path}: sigma {d['offset_sigma_ps']:.3f} ps over seeds {d['seeds']}")
     char = bench.characterise(kit.corners("ci"), kit.TYPICAL[0], 20)
     sweep = bench.swept_threshold(kit.corners("ci"))
     res = check(char, sweep, load_long() if LONG_RESULT.is_file() else None)

@@ -17,7 +17,7 @@ command that remakes it.
 
 | figure (where printed) | bench that makes it | cross-check | tolerance | test |
 |---|---|---|---|---|
-| offset (datasheets: corner table, spec table; comparison) | composite taps transient mapped onto the literal T1, T15 of warm racing runs (`tdc_crosscheck.literal_ends`, long form `tdc_*/crosscheck_long.json`, `python -m tdc_delayline.bench --crosscheck`) | (1) two-period literal conversions through the decoder 0.05 LSB below and above T1 and T15 read 0/1 and 14/15; (2) at typical, the committed two-period literal reference (`reference_tt.json`) | (1) the reads bracket the reported T1, T15; (2) +-0.5 ps | `tests/test_tdc_crosschecks.py::test_offset_is_the_literal_one`, `::test_point_reads_catch_a_wrong_offset` |
+| offset (datasheets: corner table, spec table; comparison) | composite taps transient mapped onto literal T1, T15: the committed two-period reference's at typical, elsewhere those of warm racing runs (`tdc_crosscheck.literal_ends`, long form `tdc_*/crosscheck_long.json`, `python -m tdc_delayline.bench --crosscheck`) | (1) two-period literal conversions through the decoder 0.05 LSB below and above T1 and T15 read 0/1 and 14/15; (2) at typical, the warm racing ends against the reference | (1) the reads bracket the reported T1, T15; (2) +-0.5 ps | `tests/test_tdc_crosschecks.py::test_offset_is_the_literal_one`, `::test_point_reads_catch_a_wrong_offset` |
 | LSB, full scale (corner table, spec table, comparison, LSB plot) | as the offset (the literal ends' LSB at every CI corner) | (1) the point reads above; (2) the composite transient's own LSB; (3) the first milestone's loaded-stage hand model (`sizing/tdc_sizing.py`) | (2) 1 %; (3) the `milestone1.delay_model_error` gate, 25 % | `tests/test_tdc_crosschecks.py::test_lsb_against_the_literal_ends_at_every_ci_corner`, `::test_lsb_against_the_hand_model`; `tests/test_tdc_vernier.py::test_lsb_tracks_supply_and_temperature` |
 | DNL, INL (max abs, p-p), codes, monotonic | composite transitions, corrected by the literal shape: typical's reference (Vernier everywhere), the delay line's own literal curve at each CI corner (`tdc_crosscheck.literal_curves`, long form) | (1) at typical the two-period literal reference; (2) T1..T4 bisected literally on cold racing runs at sf_1p08_m40 and fs_1p08_m40 (delay line in CI, Vernier long form); (3) the Monte Carlo sigmas against the Pelgrom model | (1), (2) the `tdc.literal_agreement_lsb` gate, 0.02 LSB after the mean | `tests/test_tdc_delayline.py::test_composite_agrees_with_literal_reference`, `tests/test_tdc_vernier.py::test_composite_agrees_with_literal_reference`, `tests/test_tdc_crosschecks.py::test_first_transitions_at_skewed_corners_delay_line`, `::test_first_transitions_at_skewed_corners_vernier` |
 | Monte Carlo: sigma of a code, worst max abs DNL/INL, yield | composite mismatch transients, 20 seeds (CI) | sigma of DNL per code and of mid-scale INL against the first milestone's Pelgrom model (`sizing/mismatch_model.py`) with the committed sizes | factor 1.5 | `tests/test_tdc_crosschecks.py::test_mismatch_sigma_against_the_hand_model` |
