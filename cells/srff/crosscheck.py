@@ -139,24 +139,24 @@ def run_mc_long() -> dict:
     return data
 
 
-def load_mc_long() -> dict:
+def _load(path) -> dict:
+    """A committed long-form result, refused if missing or made on other netlists."""
     fix = "run `python -m cells.srff.crosscheck --long` and commit the file"
-    if not MC_LONG.is_file():
-        raise FileNotFoundError(f"{MC_LONG} is missing: {fix}")
-    data = json.loads(MC_LONG.read_text())
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: {fix}")
+    data = json.loads(path.read_text())
     if data.get("netlists_sha256") != _fingerprint():
-        raise CrossCheckError(f"{MC_LONG} was made on other netlists than srff.sp/inverter.sp now: {fix}")
+        raise CrossCheckError(f"{path} was made on other netlists than srff.sp/inverter.sp now: {fix}")
     return data
 
 
+def load_mc_long() -> dict:
+    return _load(MC_LONG)
+
+
 def load_long() -> dict:
-    """The committed long-form result, refused if missing or made on other netlists."""
-    fix = "run `python -m cells.srff.crosscheck --long` and commit the file"
-    if not LONG_RESULT.is_file():
-        raise FileNotFoundError(f"{LONG_RESULT} is missing: {fix}")
-    data = json.loads(LONG_RESULT.read_text())
-    if data.get("netlists_sha256") != _fingerprint():
-        raise CrossCheckError(f"{LONG_RESULT} was made on other netlists than srff.sp/inverter.sp now: {fix}")
+    """The disjoint seeds' result (never the datasheet's 1..200)."""
+    data = _load(LONG_RESULT)
     if data["seeds"][0] <= 200:
         raise CrossCheckError(f"{LONG_RESULT}: seeds {data['seeds']} overlap the datasheet's 1..200")
     return data
