@@ -131,7 +131,7 @@ def crosscheck_section(data: dict) -> str:
                       "power by hand (uW)", "conversion 0->15 (ns)", "worst conversion over codes (ns)"], rows),
         "",
         "First four transitions at the skewed corners, literal (cold racing runs) against the figures above, "
-        f"largest difference after the mean: {first}.\n"])
+        f"largest difference once a straight line (offset and LSB, the literal ends' to hold) is removed: {first}.\n"])
 
 
 def cpu_table(block: str) -> str:

@@ -25,7 +25,9 @@ fails, is missing or is refused (too few Monte Carlo samples), with its measured
 figure, limit, the brief's figure and where its attempts are recorded; and every part of the
 brief not built yet (the looped line, the hand-over views LEF/Liberty/Verilog/CDL of each TDC,
 the long form on the current netlists, post-layout figures at every corner, planted faults in
-the TDC layouts) and every open finding (issues 12-14). A test holds the list against the
+the TDC layouts) and every open finding (issues 12-13; the flip-flop's threshold sigma over
+200 seeds, 0.33 ps against its 0.30 ps gate; the extracted flip-flop's metastability window at
+ss_1p08_120). A test holds the list against the
 checker: a figure not met and not listed fails CI, and so does a listed row that is now met.
 No release is cut while the list holds a row. Today it holds the delay line's LSB rows
 (42 of 45 corners, 27.5 ps at typical) and the unbuilt parts above.
@@ -39,7 +41,8 @@ flip-flop that fires while the START edge is inside the next stage slows it. Wit
 lead-in that bent the first codes (0.15 LSB of INL at typical); eight lead-in stages with
 dummy flip-flops give every code the same interaction, an offset (literal INL 0.009 LSB).
 What is weakest: the Vernier's INL under mismatch (worst of 20 seeds 0.20 LSB against 0.25;
-the 200-seed long form has not been run since the lead-in), and its power (about 2 mW).
+the 200-seed long form has not been run since the lead-in), the flip-flop under it (sigma
+0.33 ps over 200 seeds, the budget assumed 0.30), and its power (about 2 mW).
 
 How the figures are made: one transient per corner gives every tap and clock time (the
 composite form); the literal two-period conversion, bisected, is the truth it is held

@@ -72,7 +72,11 @@ coupling) reads below Magic by a median factor 0.79 over 245 labelled nets, stat
   literal shape, the delay line's first four transitions at sf_1p08_m40 and fs_1p08_m40 were off
   the literal ones by up to 0.030 LSB (alternating from code to code: at a skewed corner the two
   lines' crossings sit off mid-rail, differently for even and odd taps). The delay line's
-  figures now carry the literal shape measured at every CI corner.
+  figures now carry the literal shape measured at every CI corner: its max abs DNL at
+  fs_1p08_m40 is 0.077 LSB (the composite form with typical's shape said 0.034), at ss_1p08_120
+  0.041 (0.024). The Vernier's first four there agree with its figures once the cold runs'
+  1-2 % shorter LSB is taken out (0.007 LSB); its whole literal curve at those corners (about
+  100 warm racing runs of 70 s each) is not run.
 - **Flip-flop clock to decision** was the faster of the two decisions (a minimum printed against
   a maximum limit): now the slower, 213 ps at ss_1p08_120 (was 179 ps).
 - **Inverter hand model** treated six separately drawn unit devices as one 6 um device and got

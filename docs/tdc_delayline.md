@@ -12,20 +12,20 @@ row              block          corner         measured  limit       brief      
 resolution       tdc_delayline  tt_1p20_27     27.49     < 20 ps     < 20 ps                                -7.488  FAIL
 resolution_pvt   tdc_delayline  tt_1p20_27     27.49     < 20 ps     none (project row)                     -7.488  FAIL
 resolution_pvt   tdc_delayline  ss_1p08_120    43.39     < 20 ps     none (project row)                     -23.39  FAIL
-resolution_pvt   tdc_delayline  ff_1p32_m40    18.18     < 20 ps     none (project row)                     1.822   PASS
+resolution_pvt   tdc_delayline  ff_1p32_m40    18.17     < 20 ps     none (project row)                     1.832   PASS
 resolution_pvt   tdc_delayline  sf_1p08_m40    34.14     < 20 ps     none (project row)                     -14.14  FAIL
-resolution_pvt   tdc_delayline  fs_1p08_m40    35.43     < 20 ps     none (project row)                     -15.43  FAIL
+resolution_pvt   tdc_delayline  fs_1p08_m40    35.45     < 20 ps     none (project row)                     -15.45  FAIL
 inl              tdc_delayline  tt_1p20_27     0.02203   < 0.25 LSB  < 0.25 LSB                             0.228   PASS    inl_pp_lsb=0.0274
-inl              tdc_delayline  ss_1p08_120    0.02265   < 0.25 LSB  < 0.25 LSB                             0.2273  PASS    inl_pp_lsb=0.0287
-inl              tdc_delayline  ff_1p32_m40    0.01495   < 0.25 LSB  < 0.25 LSB                             0.235   PASS    inl_pp_lsb=0.0214
-inl              tdc_delayline  sf_1p08_m40    0.0154    < 0.25 LSB  < 0.25 LSB                             0.2346  PASS    inl_pp_lsb=0.02453
-inl              tdc_delayline  fs_1p08_m40    0.03369   < 0.25 LSB  < 0.25 LSB                             0.2163  PASS    inl_pp_lsb=0.03958
+inl              tdc_delayline  ss_1p08_120    0.04004   < 0.25 LSB  < 0.25 LSB                             0.21    PASS    inl_pp_lsb=0.04318
+inl              tdc_delayline  ff_1p32_m40    0.03145   < 0.25 LSB  < 0.25 LSB                             0.2186  PASS    inl_pp_lsb=0.03983
+inl              tdc_delayline  sf_1p08_m40    0.03665   < 0.25 LSB  < 0.25 LSB                             0.2134  PASS    inl_pp_lsb=0.0377
+inl              tdc_delayline  fs_1p08_m40    0.07692   < 0.25 LSB  < 0.25 LSB                             0.1731  PASS    inl_pp_lsb=0.08425
 inl              tdc_delayline  MC tt_1p20_27  0.07212   < 0.25 LSB  < 0.25 LSB                             0.1779  PASS    n=20, yield 100%, worst sample
 dnl              tdc_delayline  tt_1p20_27     0.02311   < 0.25 LSB  < 0.25 LSB                             0.2269  PASS    dnl_pp_lsb=0.04514
-dnl              tdc_delayline  ss_1p08_120    0.02409   < 0.25 LSB  < 0.25 LSB                             0.2259  PASS    dnl_pp_lsb=0.04693
-dnl              tdc_delayline  ff_1p32_m40    0.02008   < 0.25 LSB  < 0.25 LSB                             0.2299  PASS    dnl_pp_lsb=0.03949
-dnl              tdc_delayline  sf_1p08_m40    0.02151   < 0.25 LSB  < 0.25 LSB                             0.2285  PASS    dnl_pp_lsb=0.04245
-dnl              tdc_delayline  fs_1p08_m40    0.03369   < 0.25 LSB  < 0.25 LSB                             0.2163  PASS    dnl_pp_lsb=0.06672
+dnl              tdc_delayline  ss_1p08_120    0.04057   < 0.25 LSB  < 0.25 LSB                             0.2094  PASS    dnl_pp_lsb=0.08061
+dnl              tdc_delayline  ff_1p32_m40    0.03145   < 0.25 LSB  < 0.25 LSB                             0.2186  PASS    dnl_pp_lsb=0.0587
+dnl              tdc_delayline  sf_1p08_m40    0.03351   < 0.25 LSB  < 0.25 LSB                             0.2165  PASS    dnl_pp_lsb=0.06597
+dnl              tdc_delayline  fs_1p08_m40    0.07692   < 0.25 LSB  < 0.25 LSB                             0.1731  PASS    dnl_pp_lsb=0.1538
 dnl              tdc_delayline  MC tt_1p20_27  0.07212   < 0.25 LSB  < 0.25 LSB                             0.1779  PASS    n=20, yield 100%, worst sample
 codes            tdc_delayline  tt_1p20_27     16        = 16 codes  16 codes, no missing code              0       PASS
 codes            tdc_delayline  ss_1p08_120    16        = 16 codes  16 codes, no missing code              0       PASS
@@ -46,24 +46,24 @@ power            tdc_delayline  ss_1p08_120    347.7     reported    reported (a
 power            tdc_delayline  ff_1p32_m40    549.3     reported    reported (at 100 MHz conversion rate)  -       PASS
 power            tdc_delayline  sf_1p08_m40    353.4     reported    reported (at 100 MHz conversion rate)  -       PASS
 power            tdc_delayline  fs_1p08_m40    354       reported    reported (at 100 MHz conversion rate)  -       PASS
-conversion_time  tdc_delayline  tt_1p20_27     1.006     < 5 ns      none (project row)                     3.994   PASS
-conversion_time  tdc_delayline  ss_1p08_120    1.585     < 5 ns      none (project row)                     3.415   PASS
-conversion_time  tdc_delayline  ff_1p32_m40    0.6643    < 5 ns      none (project row)                     4.336   PASS
-conversion_time  tdc_delayline  sf_1p08_m40    1.248     < 5 ns      none (project row)                     3.752   PASS
-conversion_time  tdc_delayline  fs_1p08_m40    1.322     < 5 ns      none (project row)                     3.678   PASS
+conversion_time  tdc_delayline  tt_1p20_27     1.058     < 5 ns      none (project row)                     3.942   PASS
+conversion_time  tdc_delayline  ss_1p08_120    1.699     < 5 ns      none (project row)                     3.301   PASS
+conversion_time  tdc_delayline  ff_1p32_m40    0.6845    < 5 ns      none (project row)                     4.315   PASS
+conversion_time  tdc_delayline  sf_1p08_m40    1.372     < 5 ns      none (project row)                     3.628   PASS
+conversion_time  tdc_delayline  fs_1p08_m40    1.442     < 5 ns      none (project row)                     3.558   PASS
 
 42 figures: 37 PASS, 5 FAIL, 0 MISSING, 0 REFUSED
 ```
 
 ## Corners
 
-| corner | LSB (ps) | offset (ps) | full scale (ps) | max abs DNL | DNL p-p | max abs INL | INL p-p | codes | monotonic | power (uW) | conversion (ns) | jitter (ps) | max abs INL, composite |
+| corner | LSB (ps) | offset (ps) | full scale (ps) | max abs DNL | DNL p-p | max abs INL | INL p-p | codes | monotonic | power (uW) | conversion, worst over codes (ns) | jitter (ps) | max abs INL, composite |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | 27.49 | -43.59 | 439.8 | 0.02311 | 0.04514 | 0.02203 | 0.0274 | 16 | yes | 439 | 1.006 | 0.03206 | 0.00883 |
-| ss_1p08_120 | 43.39 | -69.17 | 694.2 | 0.02409 | 0.04693 | 0.02265 | 0.0287 | 16 | yes | 347.7 | 1.585 | 0.1597 | 0.008523 |
-| ff_1p32_m40 | 18.18 | -30.28 | 290.8 | 0.02008 | 0.03949 | 0.01495 | 0.0214 | 16 | yes | 549.3 | 0.6643 | - | 0.01355 |
-| sf_1p08_m40 | 34.14 | -51.69 | 546.2 | 0.02151 | 0.04245 | 0.0154 | 0.02453 | 16 | yes | 353.4 | 1.248 | - | 0.01351 |
-| fs_1p08_m40 | 35.43 | -51.31 | 566.9 | 0.03369 | 0.06672 | 0.03369 | 0.03958 | 16 | yes | 354 | 1.322 | - | 0.007697 |
+| tt_1p20_27 | 27.49 | -61.66 | 439.8 | 0.02311 | 0.04514 | 0.02203 | 0.0274 | 16 | yes | 439 | 1.058 | 0.03206 | 0.00883 |
+| ss_1p08_120 | 43.39 | -98.06 | 694.2 | 0.04057 | 0.08061 | 0.04004 | 0.04318 | 16 | yes | 347.7 | 1.699 | 0.1597 | 0.008523 |
+| ff_1p32_m40 | 18.17 | -41.23 | 290.7 | 0.03145 | 0.0587 | 0.03145 | 0.03983 | 16 | yes | 549.3 | 0.6845 | - | 0.01355 |
+| sf_1p08_m40 | 34.14 | -77.29 | 546.3 | 0.03351 | 0.06597 | 0.03665 | 0.0377 | 16 | yes | 353.4 | 1.372 | - | 0.01351 |
+| fs_1p08_m40 | 35.45 | -77.57 | 567.2 | 0.07692 | 0.1538 | 0.07692 | 0.08425 | 16 | yes | 354 | 1.442 | - | 0.007697 |
 
 ## Monte Carlo
 
@@ -74,6 +74,20 @@ conversion_time  tdc_delayline  fs_1p08_m40    1.322     < 5 ns      none (proje
 The composite form measures each line with the other line's edge far away; the literal form is the real conversion. Where they differ in shape, the figures above carry the literal shape (`overtake_tdc/tdc_flow.py`): the corner table's INL is the corrected one, the composite's own INL is beside it.
 
 - tt_1p20_27: literal bisection (131 runs, brackets 0.30 ps): LSB 27.488 ps, max abs DNL 0.023, max abs INL 0.022 LSB; composite transitions differ by +18.07 ps on average (offset) and by at most **0.017 LSB** after it (the short form's target: 0.02 LSB)
+
+## Cross-checks
+
+Each figure of the corner table against a second way of getting it (`overtake_tdc/tdc_crosscheck.py`; the long form is committed in `tdc_delayline/crosscheck_long.json`; every figure of the project: [cross-checks.md](cross-checks.md)). **Offset and LSB** are the literal ones at every CI corner: T1 and T15 of the committed two-period reference at typical, elsewhere bisected on warm racing runs (a warm-up period, then both edges racing, every flip-flop read), the composite curve mapped onto them (DNL and INL unchanged); two-period conversions through the decoder 0.05 LSB either side of T1 and T15 read the codes they imply. The composite form's own offset (beside it) rests on the flip-flop threshold of the cell bench, measured with other edges than the TDC's: it is what this page printed before. **Power**: the conversion the table reports (every output bit toggles) against the average over 4 such conversions and against C V^2 f of the netlist's device capacitances (`sizing/power_model.py`, every net switching once: no wires, no short-circuit current). **Conversion time**: the reported 0->15 conversion against the worst of 0->15, 15->0, 7->8 and 8->7 (each final code held against the transfer curve), and against the code read every 50 ps after STOP.
+
+| corner | offset (ps) | composite offset (ps) | point reads agree | literal LSB (ps) | composite LSB (ps) | power (uW) | power, 4 conversions (uW) | power by hand (uW) | conversion 0->15 (ns) | worst conversion over codes (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20_27 | -61.66 | -44.06 | yes | 27.49 | 27.5 | 439 | 440.5 | 487.5 | 1.006 | 1.058 (to code 7) |
+| ss_1p08_120 | -98.06 | -69.92 | yes | 43.39 | 43.41 | 347.7 | 348.3 | 386.8 | 1.585 | 1.699 (to code 7) |
+| ff_1p32_m40 | -41.23 | -30.6 | yes | 18.17 | 18.19 | 549.3 | 551.4 | 607.2 | 0.6643 | 0.6845 (to code 7) |
+| sf_1p08_m40 | -77.29 | -52.28 | yes | 34.14 | 34.16 | 353.4 | 354.9 | 392.3 | 1.248 | 1.372 (to code 7) |
+| fs_1p08_m40 | -77.57 | -51.93 | yes | 35.45 | 35.45 | 354 | 354.6 | 392.2 | 1.322 | 1.442 (to code 7) |
+
+First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference after the mean: sf_1p08_m40 0.002 LSB, fs_1p08_m40 0.004 LSB.
 
 ## Dummy input inverter (thesis sec. 5.1.6)
 
@@ -101,10 +115,17 @@ Stage 8 drawn 4x wide (four `dinv6` in parallel): max abs DNL 0.718 LSB at typic
 
 | bench | runs | CPU total (s) | CPU per run (s) |
 |---|---|---|---|
-| conversion | 5 | 211.4 | 42.28 |
-| jitter | 8 | 49.15 | 6.144 |
-| taps | 45 | 895.9 | 19.91 |
-| taps_mc | 20 | 310.3 | 15.51 |
+| conversion | 5 | 204.2 | 40.84 |
+| conversion_pairs | 20 | 738 | 36.9 |
+| first_levels | 66 | 332.8 | 5.042 |
+| first_levels_ci | 66 | 353.4 | 5.354 |
+| jitter | 8 | 38.63 | 4.828 |
+| literal_curves | 488 | 5659 | 11.6 |
+| literal_ends | 90 | 956.4 | 10.63 |
+| point_reads | 20 | 661 | 33.05 |
+| power_several | 5 | 447.2 | 89.45 |
+| taps | 5 | 71.08 | 14.22 |
+| taps_mc | 20 | 219.8 | 10.99 |
 
 ## Plots
 

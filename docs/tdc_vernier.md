@@ -11,10 +11,10 @@ row              block        corner         measured  limit       brief        
 ---------------  -----------  -------------  --------  ----------  -------------------------------------  -------  ------  ------------------------------
 resolution       tdc_vernier  tt_1p20_27     11.51     < 20 ps     < 20 ps                                8.487    PASS
 resolution_pvt   tdc_vernier  tt_1p20_27     11.51     < 20 ps     none (project row)                     8.487    PASS
-resolution_pvt   tdc_vernier  ss_1p08_120    17.59     < 20 ps     none (project row)                     2.409    PASS
+resolution_pvt   tdc_vernier  ss_1p08_120    17.59     < 20 ps     none (project row)                     2.411    PASS
 resolution_pvt   tdc_vernier  ff_1p32_m40    7.919     < 20 ps     none (project row)                     12.08    PASS
-resolution_pvt   tdc_vernier  sf_1p08_m40    14.25     < 20 ps     none (project row)                     5.755    PASS
-resolution_pvt   tdc_vernier  fs_1p08_m40    14.24     < 20 ps     none (project row)                     5.764    PASS
+resolution_pvt   tdc_vernier  sf_1p08_m40    14.24     < 20 ps     none (project row)                     5.759    PASS
+resolution_pvt   tdc_vernier  fs_1p08_m40    14.24     < 20 ps     none (project row)                     5.765    PASS
 inl              tdc_vernier  tt_1p20_27     0.008525  < 0.25 LSB  < 0.25 LSB                             0.2415   PASS    inl_pp_lsb=0.01377
 inl              tdc_vernier  ss_1p08_120    0.01006   < 0.25 LSB  < 0.25 LSB                             0.2399   PASS    inl_pp_lsb=0.01293
 inl              tdc_vernier  ff_1p32_m40    0.009449  < 0.25 LSB  < 0.25 LSB                             0.2406   PASS    inl_pp_lsb=0.01653
@@ -49,7 +49,7 @@ power            tdc_vernier  fs_1p08_m40    1655      reported    reported (at 
 conversion_time  tdc_vernier  tt_1p20_27     2.072     < 5 ns      none (project row)                     2.928    PASS
 conversion_time  tdc_vernier  ss_1p08_120    3.268     < 5 ns      none (project row)                     1.732    PASS
 conversion_time  tdc_vernier  ff_1p32_m40    1.365     < 5 ns      none (project row)                     3.635    PASS
-conversion_time  tdc_vernier  sf_1p08_m40    2.463     < 5 ns      none (project row)                     2.537    PASS
+conversion_time  tdc_vernier  sf_1p08_m40    2.581     < 5 ns      none (project row)                     2.419    PASS
 conversion_time  tdc_vernier  fs_1p08_m40    2.728     < 5 ns      none (project row)                     2.272    PASS
 
 42 figures: 42 PASS, 0 FAIL, 0 MISSING, 0 REFUSED
@@ -57,13 +57,13 @@ conversion_time  tdc_vernier  fs_1p08_m40    2.728     < 5 ns      none (project
 
 ## Corners
 
-| corner | LSB (ps) | offset (ps) | full scale (ps) | max abs DNL | DNL p-p | max abs INL | INL p-p | codes | monotonic | power (uW) | conversion (ns) | jitter (ps) | max abs INL, composite |
+| corner | LSB (ps) | offset (ps) | full scale (ps) | max abs DNL | DNL p-p | max abs INL | INL p-p | codes | monotonic | power (uW) | conversion, worst over codes (ns) | jitter (ps) | max abs INL, composite |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | 11.51 | 47.92 | 184.2 | 0.009836 | 0.01836 | 0.008525 | 0.01377 | 16 | yes | 1997 | 2.072 | 0.1739 | 0.002482 |
-| ss_1p08_120 | 17.59 | 71.01 | 281.5 | 0.01087 | 0.02093 | 0.01006 | 0.01293 | 16 | yes | 1712 | 3.268 | 0.1407 | 0.005035 |
-| ff_1p32_m40 | 7.919 | 33.68 | 126.7 | 0.01231 | 0.02175 | 0.009449 | 0.01653 | 16 | yes | 2502 | 1.365 | - | 0.001533 |
-| sf_1p08_m40 | 14.25 | 61.03 | 227.9 | 0.0113 | 0.02063 | 0.009329 | 0.01359 | 16 | yes | 1642 | 2.463 | - | 0.003159 |
-| fs_1p08_m40 | 14.24 | 59.12 | 227.8 | 0.009799 | 0.01853 | 0.006621 | 0.01218 | 16 | yes | 1655 | 2.728 | - | 0.003663 |
+| tt_1p20_27 | 11.51 | 23.77 | 184.2 | 0.009836 | 0.01836 | 0.008525 | 0.01377 | 16 | yes | 1997 | 2.072 | 0.1739 | 0.002482 |
+| ss_1p08_120 | 17.59 | 32.37 | 281.4 | 0.01087 | 0.02093 | 0.01006 | 0.01293 | 16 | yes | 1712 | 3.268 | 0.1407 | 0.005035 |
+| ff_1p32_m40 | 7.919 | 17.7 | 126.7 | 0.01231 | 0.02175 | 0.009449 | 0.01653 | 16 | yes | 2502 | 1.365 | - | 0.001533 |
+| sf_1p08_m40 | 14.24 | 29.3 | 227.9 | 0.0113 | 0.02063 | 0.009329 | 0.01359 | 16 | yes | 1642 | 2.581 | - | 0.003159 |
+| fs_1p08_m40 | 14.24 | 27.62 | 227.8 | 0.009799 | 0.01853 | 0.006621 | 0.01218 | 16 | yes | 1655 | 2.728 | - | 0.003663 |
 
 ## Monte Carlo
 
@@ -74,6 +74,20 @@ conversion_time  tdc_vernier  fs_1p08_m40    2.728     < 5 ns      none (project
 The composite form measures each line with the other line's edge far away; the literal form is the real conversion. Where they differ in shape, the figures above carry the literal shape (`overtake_tdc/tdc_flow.py`): the corner table's INL is the corrected one, the composite's own INL is beside it.
 
 - tt_1p20_27: literal bisection (127 runs, brackets 0.15 ps): LSB 11.513 ps, max abs DNL 0.010, max abs INL 0.009 LSB; composite transitions differ by +24.15 ps on average (offset) and by at most **0.009 LSB** after it (the short form's target: 0.02 LSB)
+
+## Cross-checks
+
+Each figure of the corner table against a second way of getting it (`overtake_tdc/tdc_crosscheck.py`; the long form is committed in `tdc_vernier/crosscheck_long.json`; every figure of the project: [cross-checks.md](cross-checks.md)). **Offset and LSB** are the literal ones at every CI corner: T1 and T15 of the committed two-period reference at typical, elsewhere bisected on warm racing runs (a warm-up period, then both edges racing, every flip-flop read), the composite curve mapped onto them (DNL and INL unchanged); two-period conversions through the decoder 0.05 LSB either side of T1 and T15 read the codes they imply. The composite form's own offset (beside it) rests on the flip-flop threshold of the cell bench, measured with other edges than the TDC's: it is what this page printed before. **Power**: the conversion the table reports (every output bit toggles) against the average over 4 such conversions and against C V^2 f of the netlist's device capacitances (`sizing/power_model.py`, every net switching once: no wires, no short-circuit current). **Conversion time**: the reported 0->15 conversion against the worst of 0->15, 15->0, 7->8 and 8->7 (each final code held against the transfer curve), and against the code read every 50 ps after STOP.
+
+| corner | offset (ps) | composite offset (ps) | point reads agree | literal LSB (ps) | composite LSB (ps) | power (uW) | power, 4 conversions (uW) | power by hand (uW) | conversion 0->15 (ns) | worst conversion over codes (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20_27 | 23.77 | 47.93 | yes | 11.52 | 11.51 | 1997 | 1998 | 1668 | 2.072 | 2.072 (to code 15) |
+| ss_1p08_120 | 32.37 | 71.03 | yes | 17.59 | 17.59 | 1712 | 1607 | 1317 | 3.268 | 3.268 (to code 15) |
+| ff_1p32_m40 | 17.7 | 33.69 | yes | 7.919 | 7.919 | 2502 | 2506 | 2086 | 1.365 | 1.365 (to code 15) |
+| sf_1p08_m40 | 29.3 | 61.05 | yes | 14.24 | 14.25 | 1642 | 1625 | 1342 | 2.463 | 2.581 (to code 0) |
+| fs_1p08_m40 | 27.62 | 59.14 | yes | 14.24 | 14.24 | 1655 | 1625 | 1340 | 2.728 | 2.728 (to code 15) |
+
+First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference after the mean: sf_1p08_m40 0.007 LSB, fs_1p08_m40 0.006 LSB.
 
 ## Lead-in stages: the racing edges' interaction made an offset
 
@@ -104,11 +118,16 @@ Every flip-flop input (d, db, clock) through its own buffer of two unit inverter
 
 | bench | runs | CPU total (s) | CPU per run (s) |
 |---|---|---|---|
-| conversion | 5 | 622.4 | 124.5 |
-| jitter | 8 | 186.6 | 23.33 |
-| taps | 5 | 417.4 | 83.48 |
-| taps_mc | 20 | 2006 | 100.3 |
-| taps_window | 1 | 20.34 | 20.34 |
+| conversion | 5 | 842.6 | 168.5 |
+| conversion_pairs | 20 | 2907 | 145.3 |
+| first_levels | 58 | 1417 | 24.43 |
+| jitter | 8 | 148.3 | 18.54 |
+| literal_ends | 78 | 3894 | 49.92 |
+| point_reads | 20 | 2323 | 116.1 |
+| power_several | 5 | 1567 | 313.4 |
+| taps | 5 | 460.1 | 92.02 |
+| taps_mc | 20 | 1658 | 82.9 |
+| taps_window | 1 | 34.6 | 34.6 |
 
 ## Plots
 
