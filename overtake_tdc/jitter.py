@@ -23,6 +23,7 @@ from __future__ import annotations
 
 import hashlib
 import os
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -39,30 +40,83 @@ def trnoise_na(s_i: float, nt: float) -> float:
 COLUMNS = 16
 
 
-def noise_sources(name: str, nodes: list[tuple[str, float]], nt: float, tstop: float, seed: int,
-                  scale: float = 1.0) -> str:
-    """Netlist lines for white Gaussian noise currents between each (node, PSD s_i) and ground:
-    zero mean, a new sample every nt (linear in between), first sample 0, drawn from numpy's
-    generator seeded with `seed` (one column per node). `scale` multiplies every amplitude
-    (0 turns the noise off with the deck otherwise unchanged)."""
+# Every noise sequence is drawn on this grid; a coarser step NT = m NT0 plays the mean of each
+# block of m fine samples (centred on its own time point), so that the same seed at two steps
+# is the same noise below 1/NT: a change of step then changes each run only by what the step
+# really changes (paired comparison), not by a new draw. At NT0 the samples are the draws.
+NT0 = 1e-12
+
+
+def steps_of_nt0(nt: float) -> int:
+    """NT as a whole number of NT0 steps; another step is refused (its noise would not be the
+    coarsened fine noise)."""
+    m = int(round(nt / NT0))
+    if m < 1 or abs(m * NT0 - nt) > 1e-6 * NT0:
+        raise ValueError(f"noise step {nt:.4e} s is not a whole number of {NT0:.0e} s "
+                         f"(overtake_tdc/jitter.py NT0): give the step as k ps")
+    return m
+
+
+@dataclass(frozen=True)
+class Modulated:
+    """A stage's noise current whose PSD follows its input voltage: S(v(input)) (A^2/Hz),
+    linear in sqrt(S) between the table's points, flat beyond them."""
+    input: str          # the node whose voltage sets the PSD (the stage's input)
+    v: tuple            # volts, increasing
+    s: tuple            # A^2/Hz at each v
+
+    def __post_init__(self):
+        if len(self.v) != len(self.s) or len(self.v) < 2 or any(b <= a for a, b in zip(self.v, self.v[1:])):
+            raise ValueError(f"noise table of {self.input}: needs >= 2 increasing voltages, one PSD each")
+        if min(self.s) < 0:
+            raise ValueError(f"noise table of {self.input}: a negative PSD")
+
+    def pwl(self) -> str:
+        """pwl() arguments: the amplitude (A per volt of the unit sequence) at each voltage."""
+        v, a = list(self.v), [trnoise_na(x, NT0) for x in self.s]
+        pts = [(v[0] - 1.0, a[0])] + list(zip(v, a)) + [(v[-1] + 1.0, a[-1])]
+        return ", ".join(f"{x:.5g}, {y:.6e}" for x, y in pts)
+
+
+def noise_sources(name: str, nodes: list[tuple[str, float | Modulated]], nt: float, tstop: float,
+                  seed: int, scale: float = 1.0) -> str:
+    """Netlist lines for white Gaussian noise currents between each node and ground: zero
+    mean, a new sample every nt (linear in between), first sample 0, drawn from numpy's
+    generator seeded with `seed` (one column per node, in the order given) on the NT0 grid and
+    averaged over blocks of nt/NT0 samples. A node's PSD is a constant s_i (A^2/Hz) or
+    `Modulated`: then the file holds the standard normal draws themselves (volts, as a voltage
+    node) and a B source injects them times the amplitude of S(v(input)) -- the same draws
+    either way, so a stationary and a modulated run of one seed differ only by the modulation. `scale` multiplies every
+    amplitude (0 turns the noise off with the deck otherwise unchanged)."""
     if not nodes:
         raise ValueError(f"noise source {name}: no nodes")
     if seed is None:
         raise ValueError(f"noise source {name}: a fixed seed is needed (else runs are unrepeatable)")
+    m = steps_of_nt0(nt)
     n = int(np.ceil(tstop / nt)) + 2
-    amps = np.array([trnoise_na(s_i, nt) for _, s_i in nodes]) * scale
-    x = np.random.default_rng(int(seed)).standard_normal((n, len(nodes))) * amps
+    amps = np.array([1.0 if isinstance(p, Modulated) else trnoise_na(p, NT0) for _, p in nodes]) * scale
+    z = np.random.default_rng(int(seed)).standard_normal((n * m, len(nodes)))
+    if m > 1:   # block j: fine samples j m - m//2 .. j m - m//2 + m - 1
+        z = np.roll(z, m // 2, axis=0).reshape(n, m, len(nodes)).mean(axis=1)
+    x = z * amps + 0.0          # + 0.0: no '-0' in the file when scale is 0
     x[0, :] = 0.0
     t = np.arange(n) * nt
     lines = [f"* white noise currents: seed {int(seed)}, step {nt:.4e} s, {len(nodes)} nodes, x{scale:g}"]
+    ports = []
+    for i, (node, p) in enumerate(nodes):
+        if isinstance(p, Modulated):
+            w = f"{name}_w{i}"
+            ports.append(f"%v({w})")
+            # same direction as %i(node): current drawn out of the node
+            lines.append(f"B{name}{i} {node} 0 I = v({w}) * pwl(v({p.input}), {p.pwl()})")
+        else:
+            ports.append(f"%i({node})")
     for g in range(0, len(nodes), COLUMNS):
         cols = slice(g, g + COLUMNS)
         rows = np.column_stack([t, x[:, cols]])
         path = _content_file("\n".join(" ".join(f"{v:.8e}" for v in r) for r in rows) + "\n")
-        group = nodes[cols]
-        k = len(group)
-        ports = " ".join(f"%i({node})" for node, _ in group)
-        lines += [f"A{name}{g} [{ports}] {name}{g}_src",
+        k = len(ports[cols])
+        lines += [f"A{name}{g} [{' '.join(ports[cols])}] {name}{g}_src",
                   f".model {name}{g}_src filesource (file=\"{path}\" amploffset=[{' '.join(['0'] * k)}] "
                   f"amplscale=[{' '.join(['1'] * k)}] timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
     return "\n".join(lines)

@@ -251,10 +251,8 @@ def literal_sweep(d: Design, c: kit.Corner, lo: float, hi: float, step: float,
 
 # ---------------------------------------------------------------------------- composite form
 def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int = 1,
-              noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
-              period: float = PERIOD, noise_seed: int | None = None, decoder: bool = False,
-              window: tuple[float, float] | None = None, merged: bool = True,
-              noise_scale: float = 1.0) -> str:
+              period: float = PERIOD, decoder: bool = False,
+              window: tuple[float, float] | None = None, merged: bool = True) -> str:
     """START edges, then STOP edges late enough that the START edge has crossed every tap
     first; X_k and C_k measured in every period. A single period ends once the STOP edge has
     crossed its line, with both inputs still high: no falling edge is simulated for nothing.
@@ -268,11 +266,6 @@ def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int 
         stops = [t + period / 2 - 0.5e-9 for t in starts]
         highs = [period / 2] * periods
     h = c.vdd / 2
-    extra = ""
-    if noise_s_i is not None:
-        from .jitter import noise_sources
-        extra = noise_sources("noise", [(f"xdut.{n}", noise_s_i[cell]) for n, cell in d.noisy_nodes],
-                              nt, stops[-1] + tail, noise_seed, noise_scale)
     m = []
     for p in range(periods):
         m += [f"meas tran tsta{p} when v(start)={h} rise={p + 1}",
@@ -281,25 +274,107 @@ def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int 
             m += [f"meas tran x{k}_{p} when v(xdut.{a})=v(xdut.{b}) rise=1 from={starts[p]:.6e}",
                   f"meas tran c{k}_{p} when v(xdut.{ck})={h} rise=1 from={stops[p]:.6e}"]
     end = stops[-1] + tail
-    step = f"tran {nt:.3e} {end:.6e} 0 {nt:.3e}" if noise_s_i else f"tran 5p {end:.6e} 0 {TMAX}"
-    return deck.build(c, _body(d, c, starts, stops, extra, highs, decoder, merged=not mismatch and merged),
-                      step + "\n" + "\n".join(m), title=f"{d.block} tap crossings",
+    return deck.build(c, _body(d, c, starts, stops, "", highs, decoder, merged=not mismatch and merged),
+                      f"tran 5p {end:.6e} 0 {TMAX}\n" + "\n".join(m), title=f"{d.block} tap crossings",
                       mismatch=mismatch, seed=seed if mismatch else None, stdcells=decoder)
 
 
 def taps_job(d: Design, c: kit.Corner, bench: str = "taps", seed=None, periods: int = 1,
-             noise_s_i: dict[str, float] | None = None, nt: float = 1e-12,
-             period: float = PERIOD, noise_seed: int | None = None,
-             decoder: bool = False, window: tuple[float, float] | None = None,
+             period: float = PERIOD, decoder: bool = False, window: tuple[float, float] | None = None,
              merged: bool = True) -> runner.Job:
     ms = [f"tsta{p}" for p in range(periods)] + [f"tsto{p}" for p in range(periods)]
     ms += [f"{v}{k}_{p}" for p in range(periods) for k in range(N_CODES) for v in ("x", "c")]
     point = "" if seed is None else f"s{seed:04d}"
-    point += "" if noise_seed is None else f"n{noise_seed:04d}"
     return runner.Job(d.block, bench, c.name,
-                      taps_deck(d, c, seed is not None, seed, periods, noise_s_i, nt, period, noise_seed,
-                                decoder, window, merged),
+                      taps_deck(d, c, seed is not None, seed, periods, period, decoder, window, merged),
                       tuple(ms), point=point)
+
+
+# ---------------------------------------------------------------------------- noise
+def stage_inputs(netlist: Path, nodes) -> dict[str, str]:
+    """The input node of the inverter (any `dinv*` cell: a y vdd vss) driving each of `nodes`
+    in a block netlist; parallel copies must share their input."""
+    drives: dict[str, set] = {}
+    for line in Path(netlist).read_text().splitlines():
+        tok = line.split()
+        if len(tok) == 6 and tok[0].upper().startswith("X") and tok[-1].startswith("dinv"):
+            drives.setdefault(tok[2], set()).add(tok[1])
+    out = {}
+    for n in nodes:
+        ins = drives.get(n, set())
+        if len(ins) != 1:
+            raise ValueError(f"{netlist}: node {n} is driven by {len(ins)} inverter input(s) "
+                             f"({', '.join(sorted(ins)) or 'none'}), not one: its noise source "
+                             f"cannot follow its stage; fix Design.noisy_nodes or the netlist")
+        out[n] = ins.pop()
+    return out
+
+
+def latch_nodes(netlist: Path) -> list[tuple[str, str]]:
+    """(q, qb) of every flip-flop (`srff` instance: d db clk q qb vdd vss) in a block netlist."""
+    out = []
+    for line in Path(netlist).read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].upper().startswith("X") and tok[-1] == "srff":
+            if len(tok) != 9:
+                raise ValueError(f"{netlist}: flip-flop line '{line}' does not have the srff pins "
+                                 f"d db clk q qb vdd vss; regenerate the netlist from its netlist.py")
+            out.append((tok[4], tok[5]))
+    if not out:
+        raise ValueError(f"{netlist}: no srff instance found; regenerate it from its netlist.py")
+    return out
+
+
+def noise_deck(d: Design, c: kit.Corner, window: tuple[float, float], nt: float,
+               noise_s_i: dict, noise_seed: int, noise_scale: float = 1.0,
+               t0: float = T0, options: str = deck.TIMING_OPTIONS) -> str:
+    """One conversion (the composite taps run, one period) with a white noise current on every
+    delay-stage output (overtake_tdc/jitter.py), time step nt: X_k and C_k of that conversion.
+
+    Each stage's source follows its input voltage (jitter.Modulated with the cell's noise
+    table, cells/inverter/noise.py) when `noise_s_i` gives tables, else carries a constant PSD.
+
+    Every flip-flop's SR latch starts in the state a conversion leaves it in (q = 1: START
+    passed every tap before STOP), held by `.ic` in the operating point. Without it the
+    operating point leaves every latch balanced at mid-rail (0.63 V at typical; `.nodeset`
+    lands there too), a state no conversion leaves, which the noise then tips over at a random
+    moment. It moves no figure measurably (without noise 0.1 fs at X15; with noise, the same 23
+    seeds gave the same T15 spread to 0.1 fs): it is there so that the runs start from a
+    defined state."""
+    from dataclasses import replace
+
+    from .jitter import Modulated, noise_sources
+    gap, tail = window
+    starts, stops = [t0], [t0 + gap]
+    end = stops[0] + tail
+    # a pin of the block is the bench's net of the same name (XDUT in _body), anything else is inside
+    pins = set(tdc.PINS.split())
+    node = lambda n: n if n in pins else f"xdut.{n}"
+    inputs = stage_inputs(d.netlist, [n for n, _ in d.noisy_nodes])
+    srcs = []
+    for n, cell in d.noisy_nodes:
+        p = noise_s_i[cell]
+        srcs.append((node(n), replace(p, input=node(inputs[n])) if isinstance(p, Modulated) else p))
+    extra = noise_sources("noise", srcs, nt, end, noise_seed, noise_scale)
+    h = c.vdd / 2
+    m = [f"meas tran tsta0 when v(start)={h} rise=1", f"meas tran tsto0 when v(stop)={h} rise=1"]
+    for k, ((a, b), ck) in enumerate(zip(d.flop_inputs, d.flop_clocks)):
+        m += [f"meas tran x{k}_0 when v(xdut.{a})=v(xdut.{b}) rise=1 from={starts[0]:.6e}",
+              f"meas tran c{k}_0 when v(xdut.{ck})={h} rise=1 from={stops[0]:.6e}"]
+    extra += "\n" + "\n".join(f".ic v({node(q)})={c.vdd} v({node(qb)})=0" for q, qb in latch_nodes(d.netlist))
+    body = _body(d, c, starts, stops, extra, [gap + tail + 0.1e-9], decoder=False, merged=True)
+    return deck.build(c, body, f"tran {nt:.3e} {end:.6e} 0 {nt:.3e}\n" + "\n".join(m),
+                      title=f"{d.block} tap crossings with noise", options=options)
+
+
+def noise_job(d: Design, c: kit.Corner, window: tuple[float, float], nt: float,
+              noise_s_i: dict, noise_seed: int, noise_scale: float = 1.0,
+              t0: float = T0, options: str = deck.TIMING_OPTIONS, bench: str = "jitter") -> runner.Job:
+    ms = ("tsta0", "tsto0") + tuple(f"{v}{k}_0" for k in range(N_CODES) for v in ("x", "c"))
+    point = f"n{noise_seed:04d}" + ("" if noise_scale == 1 else f"_x{noise_scale:g}")
+    return runner.Job(d.block, bench, c.name,
+                      noise_deck(d, c, window, nt, noise_s_i, noise_seed, noise_scale, t0, options),
+                      ms, point=point)
 
 
 def tap_times(r: runner.Result, period: int = 0) -> tuple[np.ndarray, np.ndarray]:

@@ -43,21 +43,23 @@ class Scope:
     mc_samples: int
     literal_corners: tuple
     jitter_corners: tuple
-    jitter_seeds: int     # runs that differ only in their noise sequence
-    jitter_nt: float      # noise step: 1/(4 NT) stays above an edge's band (31 GHz at 8 ps)
+    jitter_seeds: object  # noise runs per (block, corner), tdc_jitter.Runs: differ only in their noise
+    jitter_nt: float      # noise step (tdc_jitter docstring: 2 ps is within 2 % of 1 ps)
 
 
 # Monte Carlo corners and sample counts are the specification's (spec/tdc.yaml `scopes`), so
 # the flow runs exactly what the checker asks for.
 _SPEC = spec.committed()
+from . import tdc_jitter  # noqa: E402  (the jitter parts: run counts, jobs, figures)
 SCOPES = {
+    # jitter: 23 runs (sigma to +-15 %) at both corners, but the Vernier at ss_1p08_120 (30 s
+    # a run) with 8 in CI: its +-15 % figure is the committed long form's (tdc_vernier/jitter_long.json)
     "ci": Scope("ci", kit.corners("ci"), _SPEC.mc_corners("ci"), _SPEC.mc_samples("ci"),
-                kit.corners("typical"), kit.corners("tt_1p20_27,ss_1p08_120"), 4, 8e-12),
-    # long form jitter: 2 ps noise step (delay line at typical, 4 seeds each: last transition
-    # 0.062 ps at 2 ps against 0.059 ps at 8 ps, but the first one 0.009 against 0.030 ps), 10
-    # seeds (sigma to +-24 %, the limit is 20x above the figure)
+                kit.corners("typical"), kit.corners("tt_1p20_27,ss_1p08_120"),
+                tdc_jitter.Runs(23, ((("tdc_vernier", "ss_1p08_120"), 8),)), 2e-12),
+    # long form jitter: 23 runs at every extreme corner (committed digests: tdc_*/jitter_long.json)
     "full": Scope("full", kit.corners("full"), _SPEC.mc_corners("full"), _SPEC.mc_samples("full"),
-                  kit.corners("ci"), kit.corners("ci"), 10, 2e-12),
+                  kit.corners("ci"), kit.corners("ci"), tdc_jitter.Runs(23), 2e-12),
 }
 
 
@@ -69,11 +71,6 @@ def _flop_offsets(corners):
 def _flop_sigma(c, samples):
     from cells.srff import bench as srff
     return srff.offset_sigma(c, samples)
-
-
-def _noise_psd(corners):
-    from cells.inverter import noise
-    return {c.name: {cell: noise.noise_psd(c, cell)["s_i"] for cell in ("dinv6", "dinv14")} for c in corners}
 
 
 # The nominal taps run measures the second of two periods: the first leaves the lines and
@@ -188,13 +185,12 @@ def power_and_conversion(d: tb.Design, corners) -> dict:
     return out
 
 
-def _jitter_jobs(d: tb.Design, corners, seeds: int, nt: float) -> list[tuple]:
-    psd = _noise_psd(corners)
-    # the noise forces the step down to nt everywhere, idle time included
-    win = windows(d, corners)
-    return [(c, tb.taps_job(d, c, bench="jitter", noise_s_i=psd[c.name], nt=nt, noise_seed=s,
-                            window=win[c.name]))
-            for c in corners for s in range(1, seeds + 1)]
+def _jitter_jobs(d: tb.Design, corners, seeds, nt: float) -> list[tuple]:
+    """(corner, job) of every noise run: `seeds` runs per corner (a number or tdc_jitter.Runs),
+    each stage's source following its input by its cell's noise table."""
+    from cells.inverter import noise
+    tables = {c.name: {cell: noise.noise_table(c, cell) for cell in ("dinv6", "dinv14")} for c in corners}
+    return tdc_jitter.jobs(d, corners, seeds, nt, tables, windows(d, corners))
 
 
 def _prefetch(jobs: list[runner.Job]) -> None:
@@ -204,20 +200,13 @@ def _prefetch(jobs: list[runner.Job]) -> None:
     runner.run(jobs)
 
 
-def jitter(d: tb.Design, corners, seeds: int, nt: float) -> dict:
-    """One conversion per run with a trnoise source on every delay-stage output, `seeds` runs
-    that differ only in the noise sequence: everything deterministic is identical from run to
-    run, so the spread of a transition time over the runs is its noise jitter alone."""
+def jitter(d: tb.Design, corners, seeds, nt: float) -> dict:
+    """One conversion per run with a noise source on every delay-stage output, runs that differ
+    only in the noise sequence: everything deterministic is identical from run to run, so the
+    spread of a transition time over the runs is its noise jitter alone (overtake_tdc/tdc_jitter.py)."""
     jobs = _jitter_jobs(d, corners, seeds, nt)
-    out: dict = {}
-    by_corner: dict = {}
-    for (c, _), r in zip(jobs, runner.run([j for _, j in jobs])):
-        by_corner.setdefault(c.name, []).append(tb.composite_transitions(*tb.tap_times(r), 0.0))
-    for name, ts in by_corner.items():
-        sig = np.array(ts).std(axis=0, ddof=1)
-        out[name] = {"jitter_rms_ps": float(sig[-1] * 1e12), "jitter_first_ps": float(sig[0] * 1e12),
-                     "jitter_all_ps": (sig * 1e12).tolist(), "runs": len(ts)}
-    return out
+    samples = tdc_jitter.collect(jobs, runner.run([j for _, j in jobs]), nt)
+    return {name: tdc_jitter.figures(s) for name, s in samples.items()}
 
 
 def literal_check(d: tb.Design, c, composite: dict, lit: dict | None = None) -> dict:

@@ -24,6 +24,9 @@ UNIT_WN, UNIT_WP = 1.0, 1.4          # um: trip point near V_DD/2 (kit-notes, co
 FLOP_INPUT_WN = 1.0                  # um: the flip-flop's input device (cell library, issue 4)
 SIGMA_FLOP_S = 0.3e-12               # flip-flop decision offset in time, first estimate
 MC_SAMPLES = 4000
+DELAYLINE_UNITS = 6                  # the first milestone's sizes (docs/milestone1.md, milestone1.choose_*)
+VERNIER_UNITS = 14
+VERNIER_LSB = 11e-12                 # the Vernier's LSB target at typical (sets dC)
 
 
 def flop_and_wire(c: kit.Corner) -> float:
@@ -63,7 +66,7 @@ def delayline(units: int = 4, samples: int = MC_SAMPLES, seed: int = 1) -> Desig
                                      SIGMA_FLOP_S, samples)
     # two lines of 15 stages plus a load stage each
     power = _power(tt, inv, st.cload, 2 * 16)
-    jit = nm.line_jitter(tt, inv, 15, flop_and_wire(tt))
+    jit = delayline_jitter(tt, units)
     return Design("delay line", units, st.tp, lsb, mm.linearity(trans), jit, power,
                   {"sigma_hl": sig.sigma_hl, "sigma_lh": sig.sigma_lh, "cload": st.cload})
 
@@ -82,7 +85,26 @@ def vernier_dc(c: kit.Corner, inv: Inverter, lsb_target: float) -> float:
     return 0.5 * (lo + hi)
 
 
-def vernier(units: int, lsb_target: float = 11e-12, samples: int = MC_SAMPLES, seed: int = 2) -> Design:
+def delayline_jitter(c: kit.Corner, units: int = DELAYLINE_UNITS) -> float:
+    """RMS jitter (s) of the delay line's last transition by hand at corner c: one line of 15
+    stages, each loaded by the next stage, a flip-flop input and a tap wire (eq. 2.4)."""
+    return nm.line_jitter(c, unit_inverter(units), 15, flop_and_wire(c))
+
+
+def _vernier_jitter(c: kit.Corner, inv: Inverter, dc: float) -> float:
+    # both edges travel up to 15 stages of two inverters; the START line's carry dC more
+    return float(np.hypot(nm.line_jitter(c, inv, 30, flop_and_wire(c) + dc),
+                          nm.line_jitter(c, inv, 30, flop_and_wire(c))))
+
+
+def vernier_jitter(c: kit.Corner, units: int = VERNIER_UNITS, lsb_target: float = VERNIER_LSB) -> float:
+    """RMS jitter (s) of the Vernier's last transition by hand at corner c, with the extra
+    START-line load dC sized at typical (a drawn capacitance: the same at every corner)."""
+    inv = unit_inverter(units)
+    return _vernier_jitter(c, inv, vernier_dc(kit.TYPICAL[0], inv, lsb_target))
+
+
+def vernier(units: int, lsb_target: float = VERNIER_LSB, samples: int = MC_SAMPLES, seed: int = 2) -> Design:
     inv = unit_inverter(units)
     tt = kit.TYPICAL[0]
     dc = vernier_dc(tt, inv, lsb_target)
@@ -101,9 +123,7 @@ def vernier(units: int, lsb_target: float = 11e-12, samples: int = MC_SAMPLES, s
     st2 = line_stage(tt, inv, flop_and_wire(tt))
     # both lines: 15 stages of two inverters each (+ load stage)
     power = _power(tt, inv, st1.cload, 2 * 16) + _power(tt, inv, st2.cload, 2 * 16)
-    # jitter: both edges travel up to 15 stages of two inverters
-    jit = np.hypot(nm.line_jitter(tt, inv, 30, flop_and_wire(tt) + dc),
-                   nm.line_jitter(tt, inv, 30, flop_and_wire(tt)))
+    jit = _vernier_jitter(tt, inv, dc)
     slowest = max(kit.FULL, key=lambda c: td2[c.name])
     return Design("Vernier", units, lsb[tt.name], lsb, mm.linearity(trans), float(jit), power,
                   {"dC": dc, "td2_tt": td2[tt.name], "sigma_stage_start": s1.sigma_line(2),

@@ -2,16 +2,19 @@
 tdc_flow.py) on this netlist.
 
     python -m tdc_vernier.bench [--scope ci|full] [--no-literal] [--variants] [--reference]
+    python -m tdc_vernier.bench --jitter-long     # rewrites jitter_long.json (23 noise runs per extreme corner)
 """
 from __future__ import annotations
 
+import sys
 from pathlib import Path
 
-from overtake_tdc import kit, runner, tdc_bench, tdc_flow
+from overtake_tdc import kit, runner, tdc_bench, tdc_flow, tdc_jitter
 
 from . import netlist
 
 REFERENCE = Path(__file__).resolve().parent / "reference_tt.json"
+JITTER_LONG = Path(__file__).resolve().parent / "jitter_long.json"   # committed long-form jitter
 BLOCK = "tdc_vernier"
 REFERENCE_TOL = 0.15e-12   # midpoint within 0.007 LSB
 # A literal point of this block costs about 180 s CPU at typical (4046 devices, merged view, two periods),
@@ -86,7 +89,21 @@ def variants(data: dict) -> None:
     lead_variant(data)
 
 
+def jitter_long() -> dict:
+    """The long form's jitter (23 runs at every extreme corner), written to JITTER_LONG: the
+    figures CI holds its own runs against (tests/test_tdc_jitter.py)."""
+    d = design()
+    sc = tdc_flow.SCOPES["full"]
+    figs = tdc_flow.jitter(d, sc.jitter_corners, sc.jitter_seeds, sc.jitter_nt)
+    return tdc_jitter.write_long(JITTER_LONG, figs, tdc_flow.fingerprint(d), sc.jitter_nt)
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if "--jitter-long" in argv:   # before the shared command line, which does not know it
+        data = jitter_long()
+        print(f"wrote {JITTER_LONG} ({', '.join(data['corners'])})")
+        return
     tdc_flow.cli(design, argv, __doc__, variants)
 
 

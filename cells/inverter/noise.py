@@ -15,6 +15,7 @@
 from __future__ import annotations
 
 import argparse
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -69,12 +70,45 @@ def noise_psd(c: kit.Corner, cell: str) -> dict:
     return {"vm": vm, "f": data[:, 0], "psd": data[:, 1] ** 2, "s_i": sc["sid"]}
 
 
-def trnoise_psd(c: kit.Corner, cell: str, vm: float, s_i: float, tstop: float = 160e-9,
+TABLE_POINTS = 25    # input voltages 0..VDD of the switching-noise table
+
+
+def noise_table(c: kit.Corner, cell: str, points: int = TABLE_POINTS) -> jitter.Modulated:
+    """Short-circuit output noise current (white band, F_WHITE) of the inverter with its output
+    held at VDD/2 -- where an edge is timed -- against its input voltage 0..VDD: the PSD a
+    switching stage's noise source follows (jitter.Modulated; the input node is filled in by
+    the bench). At the trip point it is the static PSD of noise_psd (the curve's minimum: both
+    devices at Vgs = Vm); with the input at a rail the conducting device alone gives 2.7x
+    (NMOS) and 3.7x (PMOS) of it at typical, 3.3x and 4.4x at ss_1p08_120."""
+    body = (deck.include(NETLIST) + "Vdd vdd 0 {vdd}\n"
+            f"Vin in 0 dc 0 ac 1\nVo out 0 dc {c.vdd / 2:.5f}\nX1 in out vdd 0 {cell}\n"
+            "* short-circuit output noise current, read as a voltage (bench-only CCVS)\n"
+            "Hn ni 0 Vo 1\n")
+    vs = [c.vdd * k / (points - 1) for k in range(points)]
+    cmds = []
+    for k, v in enumerate(vs):
+        cmds += [f"alter vin dc = {v:.6f}", f"noise v(ni) vin lin 1 {F_WHITE:g} {F_WHITE:g}",
+                 f"let sid{k} = onoise_spectrum^2", f"print sid{k}", "setplot const"]
+    r = runner.run([runner.Job(BLOCK, "noise_table", c.name,
+                               deck.build(c, body, "\n".join(cmds), title=f"{cell} switching noise table"),
+                               tuple(f"sid{k}" for k in range(points)), point=cell)], progress=False)[0]
+    return jitter.Modulated("", tuple(vs), tuple(r[f"sid{k}"] for k in range(points)))
+
+
+def _follows(s_i, node: str, input_node: str):
+    """(node, PSD) of a stage's noise source: a constant PSD, or a table following its input."""
+    return (node, replace(s_i, input=input_node) if isinstance(s_i, jitter.Modulated) else s_i)
+
+
+def trnoise_psd(c: kit.Corner, cell: str, vm: float, s_i, tstop: float = 160e-9,
                 nt: float = NT) -> tuple[np.ndarray, np.ndarray]:
+    """Output PSD of the static stage pair at vm with a noise source on both outputs: `s_i` a
+    constant PSD or a noise_table (each source following its own stage's input)."""
     # both stages carry their noise, as in .noise: the load stage, also biased at its trip
     # point, couples its own output noise back through its gate-drain capacitance
+    srcs = [_follows(s_i, "out", "in"), _follows(s_i, "load", "out")]
     body = (_static_body(cell, f"{vm:.5f}", merged=True).replace(" ac 1", "")
-            + jitter.noise_sources("noise", [("out", s_i), ("load", s_i)], nt, tstop, SEED) + "\n")
+            + jitter.noise_sources("noise", srcs, nt, tstop, SEED) + "\n")
     cmds = (f"tran {nt:.3e} {tstop:.3e} 0 {nt:.3e}\n"
             "linearize v(out)\nwrdata vout.txt v(out)")
     r = runner.run([runner.Job(BLOCK, "trnoise_static", c.name,
@@ -87,8 +121,10 @@ def trnoise_psd(c: kit.Corner, cell: str, vm: float, s_i: float, tstop: float = 
 
 
 def psd_check(c: kit.Corner, cell: str = "dinv6", tstop: float = 60e-9) -> dict:
+    """The noise sources as the TDC benches use them (following their stage's input by
+    noise_table) on the static pair at its trip point, against `.noise` of the same pair."""
     ref = noise_psd(c, cell)
-    f, p = trnoise_psd(c, cell, ref["vm"], ref["s_i"], tstop)
+    f, p = trnoise_psd(c, cell, ref["vm"], noise_table(c, cell), tstop)
     # .noise on the Welch bins (log-log interpolation), so both means weigh the same bins
     ref_on_f = np.exp(np.interp(np.log(np.maximum(f, 1.0)), np.log(ref["f"]), np.log(ref["psd"])))
     noise_db = jitter.band_mean_db(f, ref_on_f, *BAND)
@@ -108,15 +144,18 @@ Xd2 in1 n0 vdd 0 {cell}
 
 
 def line_jitter(c: kit.Corner, cell: str = "dinv6", stages: int = 15, edges: int = 40,
-                s_i: float | None = None, nt: float = NT, period: float = 400e-12) -> dict:
+                s_i=None, nt: float = NT, period: float = 400e-12) -> dict:
     """Sigma of the rising-edge time after 1 and after `stages` stages (relative to stage 0),
-    with trnoise sources of PSD s_i on every stage output, and without (numerical floor)."""
+    with a noise source on every stage output -- `s_i` a constant PSD, or (default) the
+    cell's noise_table, each source following its stage's input as in the TDC benches -- and
+    without (numerical floor)."""
     if s_i is None:
-        s_i = noise_psd(c, cell)["s_i"]
+        s_i = noise_table(c, cell)
     n = stages + 2                                   # + load stages at the end
     lines = [f"X{i} n{i} n{i + 1} vdd 0 {cell}" for i in range(n)]
     tstop = 0.4e-9 + edges * period
-    noisy = lines + [jitter.noise_sources("noise", [(f"n{i + 1}", s_i) for i in range(n)], nt, tstop, SEED)]
+    srcs = [_follows(s_i, f"n{i + 1}", f"n{i}") for i in range(n)]
+    noisy = lines + [jitter.noise_sources("noise", srcs, nt, tstop, SEED)]
     cmds = (f"tran {nt:.3e} {tstop:.3e} 0 {nt:.3e}\n"
             f"set wr_singlescale\nwrdata taps.txt v(n0) v(n2) v(n{2 * (stages // 2)})")
     res = {}
@@ -134,7 +173,8 @@ def line_jitter(c: kit.Corner, cell: str = "dinv6", stages: int = 15, edges: int
         res[tag] = {"sigma_2": float(np.std(ts[1] - ts[0], ddof=1)),
                     "sigma_n": float(np.std(ts[2] - ts[0], ddof=1)), "edges": m - 1}
     span = 2 * (stages // 2)
-    return {"corner": c.name, "cell": cell, "stages_measured": span, "s_i": s_i,
+    return {"corner": c.name, "cell": cell, "stages_measured": span,
+            "s_i": s_i if not isinstance(s_i, jitter.Modulated) else {"v": list(s_i.v), "s": list(s_i.s)},
             "sigma_line_ps": res["noise"]["sigma_n"] * 1e12,
             "sigma_stage_fs": res["noise"]["sigma_n"] / np.sqrt(span) * 1e15,
             "floor_line_ps": res["quiet"]["sigma_n"] * 1e12, "edges": res["noise"]["edges"]}
