@@ -1,20 +1,29 @@
 """The transient-noise jitter method shared by both TDCs.
 
-Each delay stage gets a white noise current source at its output whose one-sided PSD equals
-the thermal drain-noise current of that stage, taken from `.noise` of the static stage at its
-trip point (its short-circuit output noise current in the white band). A source takes a new
-value every NT and interpolates linearly (ngspice's `trnoise` waveform): its one-sided PSD is
-2 NA^2 NT at low frequency, falling as sinc^2(f NT) (about -0.9 dB at f = 1/(4 NT)), so NT is
-chosen so that 1/(4 NT) is above the band a switching edge cares about. The benches hold the
-time step at NT or below: cost ~ 1/NT.
+Each delay stage gets a white noise current source at its output. Its PSD follows the stage's
+input voltage (`Modulated`): the short-circuit output noise current of the stage with its
+output held at VDD/2 -- where an edge is timed -- at that input voltage, from `.noise` of the
+cell (cells/inverter/noise.py noise_table). At the trip point that is the static stage's PSD,
+the curve's minimum (both devices at Vgs = Vm); with the input at a rail the conducting device
+alone gives 2.7-4.4x it. A constant trip-point PSD (what the benches used before) therefore
+understated a switching stage's noise: the same seeds gave 1.4-1.8x less jitter (delay line at
+ff, tt and ss), and the cell's line jitter 0.6-1.0x the first milestone's hand model instead
+of 1.1-1.4x. A constant PSD (a float) is still accepted, for the static PSD check.
+
+A source takes a new value every NT and interpolates linearly (ngspice's `trnoise` waveform):
+its one-sided PSD is 2 NA^2 NT at low frequency, falling as sinc^4(f NT) (-1.8 dB at
+f = 1/(4 NT)). Every sequence is drawn on the NT0 = 1 ps grid; a step of m NT0 plays the means
+of blocks of m draws, so one seed is the same noise below 1/NT at every step and a change of
+step can be compared run by run (tdc_jitter docstring).
 
 Why not `trnoise` itself: in ngspice 45 its samples come from a generator that neither
 `setseed`, `.options seed` nor `set rndseed` (in .spiceinit or spinit) reaches, so every run
 draws a new sequence (measured: the same deck twice, different waveforms). The samples are
 drawn here instead, by numpy's generator from a fixed seed, written to a file named by its
-content hash (build/noise/), and played by one XSPICE `filesource` per deck (a PWL source
-would do the same, but ngspice scans a PWL's points on every evaluation: 4.6 min against
-0.5 s for 160k points). Same seed, same deck, same bits.
+content hash (build/noise/), and played by XSPICE `filesource`s (a PWL source would do the
+same, but ngspice scans a PWL's points on every evaluation: 4.6 min against 0.5 s for 160k
+points); a modulated source plays its draws as a voltage and a B source multiplies them by
+the amplitude of the PSD at its stage's input voltage. Same seed, same deck, same bits.
 
 Flicker noise is left out on purpose: over one 10 ns conversion it is a slow drift of the
 delays, which the loop sees as a slowly moving offset, not as TDC jitter.

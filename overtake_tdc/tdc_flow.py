@@ -52,14 +52,17 @@ class Scope:
 _SPEC = spec.committed()
 from . import tdc_jitter  # noqa: E402  (the jitter parts: run counts, jobs, figures)
 SCOPES = {
-    # jitter: 23 runs (sigma to +-15 %) at both corners, but the Vernier at ss_1p08_120 (30 s
-    # a run) with 8 in CI: its +-15 % figure is the committed long form's (tdc_vernier/jitter_long.json)
+    # jitter to +-15 % at both corners: 24 runs, but 14 for the Vernier (20-26 s a run), whose
+    # START and STOP paths spread alike, so that their two spreads give the error of 27 runs
+    # (tdc_jitter.figures). CI repeats the first runs of the committed long form.
     "ci": Scope("ci", kit.corners("ci"), _SPEC.mc_corners("ci"), _SPEC.mc_samples("ci"),
                 kit.corners("typical"), kit.corners("tt_1p20_27,ss_1p08_120"),
-                tdc_jitter.Runs(23, ((("tdc_vernier", "ss_1p08_120"), 8),)), 2e-12),
-    # long form jitter: 23 runs at every extreme corner (committed digests: tdc_*/jitter_long.json)
+                tdc_jitter.Runs(tdc_jitter.runs_for(tdc_jitter.TARGET),
+                                ((("tdc_vernier", "tt_1p20_27"), 14), (("tdc_vernier", "ss_1p08_120"), 14))),
+                2e-12),
+    # long form jitter: 24 runs at every extreme corner (committed digests: tdc_*/jitter_long.json)
     "full": Scope("full", kit.corners("full"), _SPEC.mc_corners("full"), _SPEC.mc_samples("full"),
-                  kit.corners("ci"), kit.corners("ci"), tdc_jitter.Runs(23), 2e-12),
+                  kit.corners("ci"), kit.corners("ci"), tdc_jitter.Runs(tdc_jitter.runs_for(tdc_jitter.TARGET)), 2e-12),
 }
 
 
@@ -185,12 +188,12 @@ def power_and_conversion(d: tb.Design, corners) -> dict:
     return out
 
 
-def _jitter_jobs(d: tb.Design, corners, seeds, nt: float) -> list[tuple]:
+def _jitter_jobs(d: tb.Design, corners, seeds, nt: float, scale: float = 1.0) -> list[tuple]:
     """(corner, job) of every noise run: `seeds` runs per corner (a number or tdc_jitter.Runs),
-    each stage's source following its input by its cell's noise table."""
+    each stage's source following its input by its cell's noise table, amplitude x scale."""
     from cells.inverter import noise
     tables = {c.name: {cell: noise.noise_table(c, cell) for cell in ("dinv6", "dinv14")} for c in corners}
-    return tdc_jitter.jobs(d, corners, seeds, nt, tables, windows(d, corners))
+    return tdc_jitter.jobs(d, corners, seeds, nt, tables, windows(d, corners), scale)
 
 
 def _prefetch(jobs: list[runner.Job]) -> None:

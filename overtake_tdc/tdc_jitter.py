@@ -1,39 +1,80 @@
-"""Noise jitter of a TDC (both designs): runs, the estimator, its statistical error, and the
-comparisons its tests make.
+"""Noise jitter of a TDC (both designs): runs, the estimator, its statistical error, the
+comparisons its tests make, and the committed long form.
 
 The figure. One conversion per run (the composite taps run, one period, tdc_bench.noise_deck)
 with a white noise current on every delay-stage output of the block (Design.noisy_nodes: the
-START split or input buffers, both lines, the STOP buffer or line, each with the thermal PSD of
-its own cell at the corner, cells/inverter/noise.py); `seeds` runs differ only in the noise
-sequence, so the spread of a transition over them is its noise jitter alone. The figure is
-the sample standard deviation of the last transition T15 = X15 - C15 over the runs; its
-relative standard error is 1/sqrt(2(n-1)) (Gaussian samples: T15 is linear in the noise,
-tests/test_tdc_jitter.py), +-15 % at 23 runs. The spread of X15 (the START path) and of C15
-(the STOP path) are stored beside it: their noise sources are disjoint, so their squares add
-to the figure's.
+START split or input buffers, both lines, the STOP buffer or line), each following its stage's
+input voltage with its cell's PSD at the corner (overtake_tdc/jitter.py, cells/inverter/noise.py
+noise_table); runs differ only in the noise sequence (seeds 1..n), so the spread of a
+transition over them is its noise jitter alone. The figure is that of the last transition
+T15 = X15 - C15: sqrt(s^2(X15) + s^2(C15)), the START path's spread (X15 after the START pin)
+and the STOP path's (C15 after the STOP pin) added as independent (figures()); its relative
+standard error is split_error() (one spread of n runs: 1/sqrt(2(n - 1)), +-15 % at 24 runs;
+two equal spreads: as 2n - 1 runs). Not in it: the flip-flop's own decision noise (its nodes
+carry no source; the bench reads line crossings, not decisions) and flicker noise (a drift
+over a 10 ns conversion: an offset to the loop).
 
-What is not in it: the flip-flop's own decision noise (its internal nodes carry no source;
-the bench reads line crossings, not decisions) and flicker noise (a drift over one 10 ns
-conversion, an offset to the loop).
+Measured (long form, tdc_*/jitter_long.json, 24 runs at 2 ps, +-10-14 %), fs:
 
-Noise step and time origin. Runs start 0.2 ns after power-up (a node forgets its start in
-tens of ps). The step NT is held against NT = 1 ps with the same seeds (jitter.NT0: the same
-noise below 1/NT): delay line at typical, 12 runs, sigma(NT)/sigma(1 ps) = 0.99 at 2 ps,
-1.09 at 4 ps, 0.98 at 8 ps; Vernier at typical, 8 runs: 0.99 at 2 ps, 0.99 at 4 ps, 1.06 at
-8 ps (the runs' paired differences 3-15 fs against figures of 50 and 130 fs). CI and the long
-form run at 2 ps: within 2 % of 1 ps for both designs, and for the Vernier no dearer than 8 ps
-(its steps are set by the racing edges, not by NT).
+    corner        delay line  hand  ratio   Vernier  hand  ratio
+    ff_1p32_m40      47.5      43   1.09      86      72   1.20
+    tt_1p20_27       74.6      85   0.88     187     141   1.33
+    ss_1p08_120     115.8     174   0.67     329     289   1.14
+    sf_1p08_m40      83.4      98   0.86     235     162   1.46
+    fs_1p08_m40      83.3     109   0.77     262     180   1.45
 
-More samples per CPU second, measured and not taken: (a) a train of START/STOP pairs in one
-transient (every pair a sample): the falling edges that reset the lines cost as much as the
-rising ones, so a pair cost 7.3 s against 4.9 s for a one-conversion run (delay line, 8 ps),
-19.5 s against 20.8 s (Vernier), and the Vernier's pairs, with the previous pair's edges still
-in the lines, moved T15 by 1.1 ps against the one-pair run: not the same quantity. (b)
-Summing the variances of the stage increments (15 samples per run): the delay line's
-increments are correlated at every lag with alternating sign (-0.19, +0.12, -0.18 at lags 1-3,
-40 runs: the crossing of two complementary lines weighs their difference with the tap's
-polarity), so no banded sum is unbiased. (c) A looser tolerance (reltol 1e-3) halves the
-Vernier's cost and triples the delay line's figure (150 against 50 fs): numerical, not noise.
+Hand: the first milestone's model (sizing/tdc_sizing.py, eq. 2.4, its sizes) at each corner,
+with the lines as built: 15 stages, the Vernier's plus its 8 lead-in stages (added after the
+milestone; with 15 its ratios are 1.41-1.80). CI runs the first 24 runs (delay line) and 14
+(Vernier) at typical and ss_1p08_120: delay line 74.6 and 115.8 fs, Vernier 220 and 357 fs.
+
+Corner trend (for the datasheets). Both TDCs' jitter is smallest at ff_1p32_m40 and largest at
+ss_1p08_120, as the specification's reasoning for its slowest corner expects. A stage's jitter
+is the noise charge its output collects while the edge crosses it, turned into time by the
+current that moves the edge: at ss_1p08_120 the devices drive about 0.55x the current of
+typical into the same load, so the edge takes 1.6x longer to collect noise and turns it into
+time at a 0.55x slope, while the slow devices' noise current is only 0.8x typical's (kT is
+1.3x higher at 120 C); at ff_1p32_m40 the opposite. The delay line's jitter thus follows its
+stage delay, which is its LSB: 0.26, 0.27 and 0.27 % of the LSB at ff, tt and ss (18.2, 27.5
+and 43.4 ps). The Vernier's follows its stage delay too (two inverters), not its LSB
+td1 - td2: 1.1, 1.6 and 1.9 % of the LSB; its edges cross 2 x 23 inverters to the last
+flip-flop against the delay line's 15, and the delay line's transition, the crossing of two
+complementary lines, averages their independent noise (x0.7). The hand model has the same order
+and a steeper trend (delay line 43 / 85 / 174 fs, x2.05 from tt to ss against x1.55): it grows
+as the stage delay times sqrt(kT / (VDD (VDD - VT))), 1.3x from tt to ss, where the simulated
+jitter per stage delay stays the same at all three corners. The difference is in the model's
+noise-to-time step, not in the noise: its noise current 4kT gamma 2I / (VDD - VT) and the kit's
+(.noise, input at the rail) fall alike from tt to ss (0.85x and 0.81x).
+
+Why the figures moved (issue 14). The CI figures of 4 runs (+-35 %) were 0.4x the hand model
+at typical and below typical at ss for the delay line: (1) 4 runs; (2) every source carried the
+static stage's PSD at its trip point, the minimum of the stage's noise over its input voltage
+-- a switching stage's conducting device gives 2.7-4.4x that, and with sources that follow
+their stage's input the same seeds give 1.4-1.8x the jitter (delay line 1.77 / 1.78 / 1.44 at
+tt / ss / ff, Vernier 1.84 at tt); (3) in the delay line the STOP buffer (cb, clk: it carries
+its sources) adds the same noise to every transition (19.5 of 74.6 fs at typical) and the two
+lines' noise averages, which with 4 runs made the profile along the taps look flat. The noise
+step was not the cause.
+
+Noise step and time origin. Runs start 0.2 ns after power-up (a node forgets its start in tens
+of ps). The step NT is held against NT = 1 ps with the same seeds (jitter.NT0: the same noise
+below 1/NT), sigma(NT) / sigma(1 ps): delay line at typical, 12 runs, 1.07 at 2 ps, 1.02 at 4
+ps, 0.98 at 8 ps (paired differences 8-17 fs against 68 fs); Vernier, 6 runs, 1.000 at 2 ps,
+0.99 at 4 ps, 1.08 at 8 ps (paired differences 5-23 fs against 216 fs). NT = 2 ps: the
+Vernier's steps are set by its racing edges, so it costs no more than 8 ps there.
+
+More samples per CPU second, measured. Taken: each run's START and STOP paths are two
+independent samples (figures()); the Vernier's spreads are alike (132 / 133 fs at typical), so
+14 runs give its +-15 %. Their correlation over the long forms' runs is 0.07 on average
+(10 corners of 24 runs, +-0.07): the delay line's +0.50 at typical in runs 1-24 was chance,
+runs 25-72 there give +0.004 (and 81.6 fs, +-9 %, against 74.6 fs from runs 1-24). Not taken: (a) a train of START/STOP pairs in one transient, each pair
+a sample: the falling edges that reset the lines cost as much as the rising ones, so a pair
+cost 7.3 s against 4.9 s for a one-conversion run (delay line, 8 ps) and 19.5 s against 20.8 s
+(Vernier), and the Vernier's pairs, with the previous pair's edges still in the lines, moved
+T15 by 1.1 ps against the one-pair run: not the same quantity. (b) Summing the variances of the
+stage increments (15 per run): the delay line's increments are correlated at every lag with
+alternating sign (-0.19, +0.12, -0.18 at lags 1-3, 40 runs), so no banded sum is unbiased. (c) A
+looser tolerance (reltol 1e-3): the delay line's figure tripled (150 against 50 fs), numerical.
 """
 from __future__ import annotations
 
@@ -67,8 +108,18 @@ def stat_error(n: int) -> float:
     return float(1.0 / np.sqrt(2.0 * (n - 1)))
 
 
+def split_error(var_x: float, var_c: float, n: int) -> float:
+    """Relative standard error of sqrt(s_x^2 + s_c^2), two independent sample variances of n
+    Gaussian samples each: sqrt((var_x^2 + var_c^2) / (2 (n - 1))) / (var_x + var_c). Equal
+    parts halve it against one spread of n (twice the degrees of freedom); one part alone gives
+    stat_error(n)."""
+    if n < 2:
+        raise ValueError(f"a spread needs at least 2 runs, not {n}")
+    return float(np.sqrt((var_x ** 2 + var_c ** 2) / (2.0 * (n - 1))) / (var_x + var_c))
+
+
 def runs_for(rel_error: float) -> int:
-    """The fewest runs whose sigma has at most this relative standard error."""
+    """The fewest runs whose sigma has at most this relative standard error (one spread)."""
     return int(np.ceil(1.0 + 1.0 / (2.0 * rel_error ** 2)))
 
 
@@ -133,15 +184,28 @@ def sigma(values) -> float:
 
 
 def figures(s: Samples) -> dict:
-    """The stored jitter figures of one corner (ps)."""
-    t = s.t
-    sig = t.std(axis=0, ddof=1)
-    n = len(t)
-    return {"jitter_rms_ps": float(sig[-1] * 1e12), "jitter_stat_rel": stat_error(n),
+    """The stored jitter figures of one corner (ps).
+
+    The figure is sqrt(s^2(X15) + s^2(C15)): the START path's spread (X15, after the START pin)
+    and the STOP path's (C15, after the STOP pin) added as independent. They are: their noise
+    sources are disjoint, and no path couples them before C15 (the STOP edge reaches a flop
+    after the START edge has settled its inputs; in the Vernier 10 LSB behind, beyond the 7
+    LSB over which a firing flop moves the START edge). Each run is then two samples: with the
+    two spreads alike (the Vernier) this halves the statistical error's square against the
+    spread of T15 = X15 - C15 itself, which is kept beside it (`jitter_direct_ps`) with the
+    correlation of X15 and C15 over the runs (`xc_corr`; tests hold both)."""
+    x, c = s.x, s.c
+    n = len(x)
+    vx, vc = x.var(axis=0, ddof=1), c.var(axis=0, ddof=1)
+    sig = np.sqrt(vx + vc)[1:]                       # transitions 1..15
+    t15 = s.t[:, -1]
+    return {"jitter_rms_ps": float(sig[-1] * 1e12), "jitter_stat_rel": split_error(vx[-1], vc[-1], n),
             "jitter_first_ps": float(sig[0] * 1e12), "jitter_all_ps": (sig * 1e12).tolist(),
-            "jitter_start_ps": sigma(s.x[:, -1]) * 1e12, "jitter_stop_ps": sigma(s.c[:, -1]) * 1e12,
+            "jitter_start_ps": float(np.sqrt(vx[-1]) * 1e12), "jitter_stop_ps": float(np.sqrt(vc[-1]) * 1e12),
+            "jitter_direct_ps": sigma(t15) * 1e12, "xc_corr": float(np.corrcoef(x[:, -1], c[:, -1])[0, 1]),
             "runs": n, "noise_step_ps": s.nt * 1e12, "seed0": s.seeds[0], "cpu_s": s.cpu_s,
-            "t15_ps": (t[:, -1] * 1e12).tolist()}
+            "t15_ps": (t15 * 1e12).tolist(), "x15_ps": (x[:, -1] * 1e12).tolist(),
+            "c15_ps": (c[:, -1] * 1e12).tolist()}
 
 
 # ------------------------------------------------------------------ comparisons (tests feed them)
@@ -183,7 +247,8 @@ METHOD = ("bias-following white sources (cells/inverter/noise.py noise_table), o
 def long_form(figures: dict, fingerprint: str, nt: float, seed0: int = SEED0) -> dict:
     """The committed digest of the long form's jitter: per corner the figure, its statistical
     error, the START and STOP path spreads and every run's T15 (ps)."""
-    keep = ("jitter_rms_ps", "jitter_stat_rel", "jitter_start_ps", "jitter_stop_ps", "runs", "t15_ps")
+    keep = ("jitter_rms_ps", "jitter_stat_rel", "jitter_start_ps", "jitter_stop_ps", "jitter_direct_ps",
+            "xc_corr", "runs", "x15_ps", "c15_ps")
     return {"note": "long-form jitter (python -m <block>.bench --jitter-long); CI holds its runs against these",
             "fingerprint": fingerprint, "method": METHOD, "noise_step_ps": nt * 1e12, "seed0": seed0,
             "t0_ns": NOISE_T0 * 1e9,
@@ -205,7 +270,7 @@ def read_long(path, fingerprint: str, nt: float, block: str) -> dict:
     """The committed long form, refused (with the command that rewrites it) if it was not made
     from these netlists by this method."""
     import json
-    fix = (f"rewrite it with `python -m {block}.bench --jitter-long` (long form: 23 runs at each "
+    fix = (f"rewrite it with `python -m {block}.bench --jitter-long` (long form: 24 runs at each "
            f"extreme corner; about 1 CPU-hour for the Vernier)")
     if not path.is_file():
         raise StaleLongForm(f"{path} is missing: {fix}")

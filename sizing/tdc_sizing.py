@@ -91,17 +91,20 @@ def delayline_jitter(c: kit.Corner, units: int = DELAYLINE_UNITS) -> float:
     return nm.line_jitter(c, unit_inverter(units), 15, flop_and_wire(c))
 
 
-def _vernier_jitter(c: kit.Corner, inv: Inverter, dc: float) -> float:
-    # both edges travel up to 15 stages of two inverters; the START line's carry dC more
-    return float(np.hypot(nm.line_jitter(c, inv, 30, flop_and_wire(c) + dc),
-                          nm.line_jitter(c, inv, 30, flop_and_wire(c))))
+def _vernier_jitter(c: kit.Corner, inv: Inverter, dc: float, stages: int = 15) -> float:
+    # both edges travel `stages` stages of two inverters; the START line's carry dC more
+    return float(np.hypot(nm.line_jitter(c, inv, 2 * stages, flop_and_wire(c) + dc),
+                          nm.line_jitter(c, inv, 2 * stages, flop_and_wire(c))))
 
 
-def vernier_jitter(c: kit.Corner, units: int = VERNIER_UNITS, lsb_target: float = VERNIER_LSB) -> float:
+def vernier_jitter(c: kit.Corner, units: int = VERNIER_UNITS, lsb_target: float = VERNIER_LSB,
+                   stages: int = 15) -> float:
     """RMS jitter (s) of the Vernier's last transition by hand at corner c, with the extra
-    START-line load dC sized at typical (a drawn capacitance: the same at every corner)."""
+    START-line load dC sized at typical (a drawn capacitance: the same at every corner).
+    `stages`: line stages an edge crosses to the last flip-flop (15 at the first milestone;
+    the built lines add their lead-in, tdc_vernier/netlist.py LEAD)."""
     inv = unit_inverter(units)
-    return _vernier_jitter(c, inv, vernier_dc(kit.TYPICAL[0], inv, lsb_target))
+    return _vernier_jitter(c, inv, vernier_dc(kit.TYPICAL[0], inv, lsb_target), stages)
 
 
 def vernier(units: int, lsb_target: float = VERNIER_LSB, samples: int = MC_SAMPLES, seed: int = 2) -> Design:

@@ -119,11 +119,14 @@ rows:
     decision: revised (a limit derived from the phase-noise budget)
     metric: jitter_rms_ps
     bench: jitter
-    definition: RMS over noise seeds of the last code-transition time (trnoise method)
+    definition: >-
+      RMS jitter of the last code-transition time over runs that differ only in their noise
+      (seeded noise sources on every delay stage, following its input; the START and STOP
+      paths' spreads added as independent; overtake_tdc/tdc_jitter.py)
     corners: extremes
-    # The trnoise runs force a few-ps time step and cost minutes each; the CI short form holds
-    # the row at typical and at the slowest corner (where jitter is largest), the long form at
-    # typical and all extremes.
+    # The noise runs force a 2 ps time step; the CI short form holds the row at typical and at
+    # the slowest corner (where jitter is largest), the long form at typical and all extremes
+    # (committed digests tdc_*/jitter_long.json, which CI repeats in part).
     ci_corners: [tt_1p20_27, ss_1p08_120]
     mismatch: false
 

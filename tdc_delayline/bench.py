@@ -3,7 +3,7 @@ tdc_flow.py) on this netlist, plus its two variants -- the planted oversized-inv
 and the dummy input inverter.
 
     python -m tdc_delayline.bench [--scope ci|full] [--no-literal]
-    python -m tdc_delayline.bench --jitter-long     # rewrites jitter_long.json (23 noise runs per extreme corner)
+    python -m tdc_delayline.bench --jitter-long     # rewrites jitter_long.json (24 noise runs per extreme corner)
 """
 from __future__ import annotations
 
@@ -71,7 +71,7 @@ def variants(data: dict) -> None:
 
 
 def jitter_long() -> dict:
-    """The long form's jitter (23 runs at every extreme corner), written to JITTER_LONG: the
+    """The long form's jitter (24 runs at every extreme corner), written to JITTER_LONG: the
     figures CI holds its own runs against (tests/test_tdc_jitter.py)."""
     d = design()
     sc = tdc_flow.SCOPES["full"]

@@ -2,7 +2,7 @@
 tdc_flow.py) on this netlist.
 
     python -m tdc_vernier.bench [--scope ci|full] [--no-literal] [--variants] [--reference]
-    python -m tdc_vernier.bench --jitter-long     # rewrites jitter_long.json (23 noise runs per extreme corner)
+    python -m tdc_vernier.bench --jitter-long     # rewrites jitter_long.json (24 noise runs per extreme corner)
 """
 from __future__ import annotations
 
@@ -90,7 +90,7 @@ def variants(data: dict) -> None:
 
 
 def jitter_long() -> dict:
-    """The long form's jitter (23 runs at every extreme corner), written to JITTER_LONG: the
+    """The long form's jitter (24 runs at every extreme corner), written to JITTER_LONG: the
     figures CI holds its own runs against (tests/test_tdc_jitter.py)."""
     d = design()
     sc = tdc_flow.SCOPES["full"]

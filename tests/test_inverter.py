@@ -21,6 +21,18 @@ def test_trnoise_reproduces_noise_psd_at_typical():
     assert 1e-23 < chk["s_i"] < 1e-22
 
 
+def test_noise_table_follows_the_switching_device():
+    """The PSD a stage's noise source follows: at the trip point the static PSD (its minimum,
+    both devices at Vgs = Vm), with the input at either rail the conducting device's, over
+    twice that (the stationary trip-point PSD understated a switching stage's noise)."""
+    c = kit.TYPICAL[0]
+    t = noise.noise_table(c, "dinv6")
+    s_trip = noise.noise_psd(c, "dinv6")["s_i"]
+    assert min(t.s) == pytest.approx(s_trip, rel=0.05)
+    assert t.s[0] > 2 * s_trip and t.s[-1] > 2 * s_trip
+    assert t.v[0] == 0 and t.v[-1] == pytest.approx(c.vdd)
+
+
 def test_line_jitter_is_noise_not_numerics():
     lj = noise.line_jitter(kit.TYPICAL[0], "dinv6", edges=12)
     assert lj["sigma_line_ps"] > 10 * lj["floor_line_ps"]

@@ -3,8 +3,9 @@
     python -m cells.inverter.characterise [--long]
 
 Chain delay of dinv6 and dinv14 at the `ci` corners (all 45 with --long), the transient-noise
-method check at typical, the white noise current per corner (what the TDC jitter benches
-inject), and the jitter of a 14-stage dinv6 line (20 edges; 100 with --long).
+method check at typical, the white noise current per corner and its curve against the input
+voltage (what the TDC jitter benches inject), and the jitter of a 14-stage dinv6 line (20
+edges; 100 with --long).
 """
 from __future__ import annotations
 
@@ -28,8 +29,11 @@ def run(long: bool) -> dict:
     data["psd_check"] = {k: chk[k] for k in ("corner", "cell", "s_i", "noise_db", "trnoise_db", "error_db")}
     data["s_i"] = {cell: {c.name: noise.noise_psd(c, cell)["s_i"] for c in kit.corners("ci")}
                    for cell in ("dinv6", "dinv14")}
+    tables = {cell: {c.name: noise.noise_table(c, cell) for c in kit.corners("ci")} for cell in ("dinv6", "dinv14")}
+    data["table"] = {cell: {n: {"min": min(t.s), "vin0": t.s[0], "vdd": t.s[-1]} for n, t in ts.items()}
+                     for cell, ts in tables.items()}
     data["line_jitter"] = noise.line_jitter(kit.TYPICAL[0], "dinv6", edges=100 if long else 20,
-                                            s_i=data["s_i"]["dinv6"]["tt_1p20_27"])
+                                            s_i=tables["dinv6"]["tt_1p20_27"])
     data["wall_s"] = time.monotonic() - t0
     out = results.path("inverter", "characterise", "long" if long else "short")
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -46,16 +50,20 @@ def datasheet(data: dict, long: bool) -> str:
     chk = data["psd_check"]
     lj = data["line_jitter"]
     hand = noise_model.line_jitter(kit.TYPICAL[0], tdc_sizing.unit_inverter(6), lj["stages_measured"]) * 1e15
-    s_rows = [[c, data["s_i"]["dinv6"][c], data["s_i"]["dinv14"][c]] for c in data["s_i"]["dinv6"]]
+    s_rows = [[c, data["s_i"]["dinv6"][c], data["s_i"]["dinv14"][c],
+               data["table"]["dinv6"][c]["vin0"] / data["s_i"]["dinv6"][c],
+               data["table"]["dinv6"][c]["vdd"] / data["s_i"]["dinv6"][c]] for c in data["s_i"]["dinv6"]]
     return "\n".join([
         f"Measured by `python -m cells.inverter.characterise{' --long' if long else ''}`.\n",
         "Stage delay in a chain of the same cell (fan-out 1, no wire), ps:\n",
         report.table(["corner", "dinv6 tpHL", "dinv6 tpLH", "dinv14 tpHL", "dinv14 tpLH"], rows), "",
-        "White short-circuit output noise current at the trip point (1 GHz), A^2/Hz -- the PSD of "
-        "each stage's noise source in the TDC jitter benches:\n",
-        report.table(["corner", "dinv6", "dinv14"], s_rows), "",
-        f"- Transient-noise method check ({chk['cell']}, {chk['corner']}; seeded trnoise-shaped sources, "
-        f"overtake_tdc/jitter.py): mean PSD over 1-10 GHz "
+        "White short-circuit output noise current at the trip point (1 GHz), A^2/Hz, and the same with "
+        "the output held at VDD/2 and the input at 0 and at VDD, against it (dinv6): each stage's noise "
+        "source in the TDC jitter benches follows this curve with its input voltage "
+        "(`noise.noise_table`, 25 points):\n",
+        report.table(["corner", "dinv6", "dinv14", "dinv6 input 0 / trip", "dinv6 input VDD / trip"], s_rows), "",
+        f"- Transient-noise method check ({chk['cell']}, {chk['corner']}; seeded trnoise-shaped sources "
+        f"following their stage's input, overtake_tdc/jitter.py): mean PSD over 1-10 GHz "
         f".noise {chk['noise_db']:.2f} dB, transient {chk['trnoise_db']:.2f} dB, error "
         f"**{chk['error_db']:+.2f} dB** (limit +-{spec.gate(PSD_GATE).value} dB: "
         f"{spec.gate(PSD_GATE).verdict(chk['error_db'])})",

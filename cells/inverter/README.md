@@ -21,12 +21,14 @@ area-scaled and averages only over separately drawn gates.
 
 - **chain delay** (`bench.py`): nine cells in a chain, stage 4->5 both edges.
 - **noise** (`noise.py`): `.noise` of the loaded static inverter at its trip point; the white
-  short-circuit output noise current per corner (the PSD each noise source carries in the TDC
-  jitter benches); the method check -- a transient with the noise sources must give the
-  `.noise` PSD within 1 dB over 1-10 GHz (the band of a 30 ps edge, where flicker is 13 dB
-  down); and the jitter of a switching 14-stage line, with the same run without noise as the
-  simulator's timing floor. NT = 1 ps (the sources' PSD, 2 NA^2 NT as trnoise's, checked flat to 200 GHz). The sources play
-  samples drawn by numpy from a fixed seed (ngspice 45's own trnoise ignores every seed).
+  short-circuit output noise current per corner, and its curve against the input voltage with
+  the output held at VDD/2 (`noise_table`: the PSD each noise source follows in the TDC jitter
+  benches, from its stage's input voltage; at the trip point it is the curve's minimum); the
+  method check -- a transient with the noise sources must give the `.noise` PSD within 1 dB
+  over 1-10 GHz (the band of a 30 ps edge, where flicker is 13 dB down); and the jitter of a
+  switching 14-stage line, with the same run without noise as the simulator's timing floor.
+  NT = 1 ps (the sources' PSD, 2 NA^2 NT as trnoise's, checked flat to 200 GHz). The sources
+  play samples drawn by numpy from a fixed seed (ngspice 45's own trnoise ignores every seed).
 
 ## Measured
 
