@@ -3,6 +3,7 @@ tdc_flow.py) on this netlist, plus its two variants -- the planted oversized-inv
 and the dummy input inverter.
 
     python -m tdc_delayline.bench [--scope ci|full] [--no-literal]
+    python -m tdc_delayline.bench --jitter-long     # rewrites jitter_long.json (24 noise runs per extreme corner, tdc_flow.cli)
 """
 from __future__ import annotations
 
@@ -13,6 +14,7 @@ from overtake_tdc import kit, results, runner, tdc_bench, tdc_flow
 from . import netlist
 
 REFERENCE = Path(__file__).resolve().parent / "reference_tt.json"
+JITTER_LONG = Path(__file__).resolve().parent / "jitter_long.json"   # committed long-form jitter
 BLOCK = "tdc_delayline"
 REFERENCE_TOL = 0.3e-12    # midpoint within 0.006 LSB
 

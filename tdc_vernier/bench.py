@@ -2,6 +2,7 @@
 tdc_flow.py) on this netlist.
 
     python -m tdc_vernier.bench [--scope ci|full] [--no-literal] [--variants] [--reference]
+    python -m tdc_vernier.bench --jitter-long     # rewrites jitter_long.json (24 noise runs per extreme corner, tdc_flow.cli)
 """
 from __future__ import annotations
 
@@ -12,6 +13,7 @@ from overtake_tdc import kit, runner, tdc_bench, tdc_flow
 from . import netlist
 
 REFERENCE = Path(__file__).resolve().parent / "reference_tt.json"
+JITTER_LONG = Path(__file__).resolve().parent / "jitter_long.json"   # committed long-form jitter
 BLOCK = "tdc_vernier"
 REFERENCE_TOL = 0.15e-12   # midpoint within 0.007 LSB
 # A literal point of this block costs about 180 s CPU at typical (4046 devices, merged view, two periods),
