@@ -5,10 +5,11 @@ input voltage (`Modulated`): the short-circuit output noise current of the stage
 output held at VDD/2 -- where an edge is timed -- at that input voltage, from `.noise` of the
 cell (cells/inverter/noise.py noise_table). At the trip point that is the static stage's PSD,
 the curve's minimum (both devices at Vgs = Vm); with the input at a rail the conducting device
-alone gives 2.7-4.4x it. A constant trip-point PSD (what the benches used before) therefore
-understated a switching stage's noise: the same seeds gave 1.4-1.8x less jitter (delay line at
-ff, tt and ss), and the cell's line jitter 0.6-1.0x the first milestone's hand model instead
-of 1.1-1.4x. A constant PSD (a float) is still accepted, for the static PSD check.
+alone gives 2.0-7.6x it over the extreme corners (dinv6: 2.7x and 3.7x at typical, up to 7.6x
+at sf_1p08_m40, where the trip point sits near threshold). A constant trip-point PSD (what the
+benches used before) therefore understated a switching stage's noise: the same seeds gave
+1.4-1.8x less jitter (delay line at ff, tt and ss), and the cell's line jitter 0.6-1.0x the
+first milestone's hand model instead of 1.1-1.4x. A constant PSD (a float) is still accepted.
 
 A source takes a new value every NT and interpolates linearly (ngspice's `trnoise` waveform):
 its one-sided PSD is 2 NA^2 NT at low frequency, falling as sinc^4(f NT) (-1.8 dB at

@@ -49,7 +49,7 @@ noise-to-time step, not in the noise: its noise current 4kT gamma 2I / (VDD - VT
 Why the figures moved (issue 14). The CI figures of 4 runs (+-35 %) were 0.4x the hand model
 at typical and below typical at ss for the delay line: (1) 4 runs; (2) every source carried the
 static stage's PSD at its trip point, the minimum of the stage's noise over its input voltage
--- a switching stage's conducting device gives 2.7-4.4x that, and with sources that follow
+-- a switching stage's conducting device gives 2.0-7.6x that, and with sources that follow
 their stage's input the same seeds give 1.4-1.8x the jitter (delay line 1.77 / 1.78 / 1.44 at
 tt / ss / ff, Vernier 1.84 at tt); (3) in the delay line the STOP buffer (cb, clk: it carries
 its sources) adds the same noise to every transition (19.5 of 74.6 fs at typical) and the two
@@ -115,6 +115,8 @@ def split_error(var_x: float, var_c: float, n: int) -> float:
     stat_error(n)."""
     if n < 2:
         raise ValueError(f"a spread needs at least 2 runs, not {n}")
+    if var_x + var_c <= 0:
+        return float("inf")          # no spread at all (noise off): no relative error to speak of
     return float(np.sqrt((var_x ** 2 + var_c ** 2) / (2.0 * (n - 1))) / (var_x + var_c))
 
 
@@ -202,7 +204,8 @@ def figures(s: Samples) -> dict:
     return {"jitter_rms_ps": float(sig[-1] * 1e12), "jitter_stat_rel": split_error(vx[-1], vc[-1], n),
             "jitter_first_ps": float(sig[0] * 1e12), "jitter_all_ps": (sig * 1e12).tolist(),
             "jitter_start_ps": float(np.sqrt(vx[-1]) * 1e12), "jitter_stop_ps": float(np.sqrt(vc[-1]) * 1e12),
-            "jitter_direct_ps": sigma(t15) * 1e12, "xc_corr": float(np.corrcoef(x[:, -1], c[:, -1])[0, 1]),
+            "jitter_direct_ps": sigma(t15) * 1e12,
+            "xc_corr": float(np.corrcoef(x[:, -1], c[:, -1])[0, 1]) if vx[-1] * vc[-1] > 0 else None,
             "runs": n, "noise_step_ps": s.nt * 1e12, "seed0": s.seeds[0], "cpu_s": s.cpu_s,
             "t15_ps": (t15 * 1e12).tolist(), "x15_ps": (x[:, -1] * 1e12).tolist(),
             "c15_ps": (c[:, -1] * 1e12).tolist()}

@@ -79,7 +79,8 @@ def noise_table(c: kit.Corner, cell: str, points: int = TABLE_POINTS) -> jitter.
     switching stage's noise source follows (jitter.Modulated; the input node is filled in by
     the bench). At the trip point it is the static PSD of noise_psd (the curve's minimum: both
     devices at Vgs = Vm); with the input at a rail the conducting device alone gives 2.7x
-    (NMOS) and 3.7x (PMOS) of it at typical, 3.3x and 4.4x at ss_1p08_120."""
+    (NMOS) and 3.7x (PMOS) of it at typical, 3.3x and 4.4x at ss_1p08_120, up to 7.6x at
+    sf_1p08_m40 (dinv6; README.md)."""
     body = (deck.include(NETLIST) + "Vdd vdd 0 {vdd}\n"
             f"Vin in 0 dc 0 ac 1\nVo out 0 dc {c.vdd / 2:.5f}\nX1 in out vdd 0 {cell}\n"
             "* short-circuit output noise current, read as a voltage (bench-only CCVS)\n"

@@ -45,18 +45,18 @@ Stage delay in a chain of the same cell (fan-out 1, no wire), ps:
 | sf_1p08_m40 | 34.28 | 30.48 | 34.28 | 30.48 |
 | fs_1p08_m40 | 32.23 | 34.99 | 32.23 | 34.99 |
 
-White short-circuit output noise current at the trip point (1 GHz), A^2/Hz -- the PSD of each stage's noise source in the TDC jitter benches:
+White short-circuit output noise current at the trip point (1 GHz), A^2/Hz, and the same with the output held at VDD/2 and the input at 0 and at VDD, against it (dinv6): each stage's noise source in the TDC jitter benches follows this curve with its input voltage (`noise.noise_table`, 25 points):
 
-| corner | dinv6 | dinv14 |
-|---|---|---|
-| tt_1p20_27 | 3.98e-23 | 9.286e-23 |
-| ss_1p08_120 | 2.604e-23 | 6.076e-23 |
-| ff_1p32_m40 | 5.884e-23 | 1.373e-22 |
-| sf_1p08_m40 | 1.473e-23 | 3.438e-23 |
-| fs_1p08_m40 | 1.401e-23 | 3.27e-23 |
+| corner | dinv6 | dinv14 | dinv6 input 0 / trip | dinv6 input VDD / trip |
+|---|---|---|---|---|
+| tt_1p20_27 | 3.98e-23 | 9.286e-23 | 3.725 | 2.668 |
+| ss_1p08_120 | 2.604e-23 | 6.076e-23 | 4.423 | 3.317 |
+| ff_1p32_m40 | 5.884e-23 | 1.373e-22 | 3.583 | 1.973 |
+| sf_1p08_m40 | 1.473e-23 | 3.438e-23 | 7.639 | 4.485 |
+| fs_1p08_m40 | 1.401e-23 | 3.27e-23 | 6.419 | 5.575 |
 
-- Transient-noise method check (dinv6, tt_1p20_27; seeded trnoise-shaped sources, overtake_tdc/jitter.py): mean PSD over 1-10 GHz .noise -167.82 dB, transient -167.75 dB, error **+0.07 dB** (limit +-1.0 dB: PASS)
-- Jitter of a switching dinv6 line (19 edges, tt): 66.3 fs over 14 stages, 17.7 fs per stage; first milestone's hand estimate (eq. 2.4) 79 fs (+19 %); the same run without noise sources: 1.74 fs (the simulator's timing floor).
+- Transient-noise method check (dinv6, tt_1p20_27; seeded trnoise-shaped sources following their stage's input, overtake_tdc/jitter.py): mean PSD over 1-10 GHz .noise -167.82 dB, transient -167.75 dB, error **+0.07 dB** (limit +-1.0 dB: PASS)
+- Jitter of a switching dinv6 line (19 edges, tt): 104.9 fs over 14 stages, 28.0 fs per stage; first milestone's hand estimate (eq. 2.4) 79 fs (-25 %); the same run without noise sources: 1.74 fs (the simulator's timing floor).
 <!-- end measured -->
 
 ## Layout
