@@ -44,7 +44,7 @@ class Scope:
     literal_corners: tuple
     jitter_corners: tuple
     jitter_seeds: object  # noise runs per (block, corner), tdc_jitter.Runs: differ only in their noise
-    jitter_nt: float      # noise step (tdc_jitter docstring: 2 ps is within 2 % of 1 ps)
+    jitter_nt: float      # noise step (tdc_jitter docstring: 2 ps within 7 % of 1 ps, same seeds)
 
 
 # Monte Carlo corners and sample counts are the specification's (spec/tdc.yaml `scopes`), so
@@ -52,13 +52,15 @@ class Scope:
 _SPEC = spec.committed()
 from . import tdc_jitter  # noqa: E402  (the jitter parts: run counts, jobs, figures)
 SCOPES = {
-    # jitter to +-15 % at both corners: 24 runs, but 14 for the Vernier (20-26 s a run), whose
-    # START and STOP paths spread alike, so that their two spreads give the error of 27 runs
-    # (tdc_jitter.figures). CI repeats the first runs of the committed long form.
+    # jitter to +-15 % at both corners (tdc_jitter.figures: the START and STOP paths' spreads
+    # are two samples per run): 24 runs, fewer where the two spread alike -- the delay line at
+    # ss_1p08_120 (18: +-12.8 %) and the Vernier (13, 24-32 s a run: +-14.5 %). CI repeats the
+    # first runs of the committed long form.
     "ci": Scope("ci", kit.corners("ci"), _SPEC.mc_corners("ci"), _SPEC.mc_samples("ci"),
                 kit.corners("typical"), kit.corners("tt_1p20_27,ss_1p08_120"),
                 tdc_jitter.Runs(tdc_jitter.runs_for(tdc_jitter.TARGET),
-                                ((("tdc_vernier", "tt_1p20_27"), 14), (("tdc_vernier", "ss_1p08_120"), 14))),
+                                ((("tdc_delayline", "ss_1p08_120"), 18), (("tdc_vernier", "tt_1p20_27"), 13),
+                                 (("tdc_vernier", "ss_1p08_120"), 13))),
                 2e-12),
     # long form jitter: 24 runs at every extreme corner (committed digests: tdc_*/jitter_long.json)
     "full": Scope("full", kit.corners("full"), _SPEC.mc_corners("full"), _SPEC.mc_samples("full"),

@@ -25,8 +25,9 @@ Measured (long form, tdc_*/jitter_long.json, 24 runs at 2 ps, +-10-14 %), fs:
 
 Hand: the first milestone's model (sizing/tdc_sizing.py, eq. 2.4, its sizes) at each corner,
 with the lines as built: 15 stages, the Vernier's plus its 8 lead-in stages (added after the
-milestone; with 15 its ratios are 1.41-1.80). CI runs the first 24 runs (delay line) and 14
-(Vernier) at typical and ss_1p08_120: delay line 74.6 and 115.8 fs, Vernier 220 and 357 fs.
+milestone; with 15 its ratios are 1.41-1.80). CI repeats the first runs at typical and
+ss_1p08_120: delay line 24 and 18 runs, 74.6 fs (+-13.8 %) and 120.0 fs (+-12.8 %); Vernier 13
+runs each, 225 fs (+-14.4 %) and 359 fs (+-14.5 %).
 
 Corner trend (for the datasheets). Both TDCs' jitter is smallest at ff_1p32_m40 and largest at
 ss_1p08_120, as the specification's reasoning for its slowest corner expects. A stage's jitter
@@ -65,7 +66,7 @@ Vernier's steps are set by its racing edges, so it costs no more than 8 ps there
 
 More samples per CPU second, measured. Taken: each run's START and STOP paths are two
 independent samples (figures()); the Vernier's spreads are alike (132 / 133 fs at typical), so
-14 runs give its +-15 %. Their correlation over the long forms' runs is 0.07 on average
+13 runs give its +-15 %. Their correlation over the long forms' runs is 0.07 on average
 (10 corners of 24 runs, +-0.07): the delay line's +0.50 at typical in runs 1-24 was chance,
 runs 25-72 there give +0.004 (and 81.6 fs, +-9 %, against 74.6 fs from runs 1-24). Not taken: (a) a train of START/STOP pairs in one transient, each pair
 a sample: the falling edges that reset the lines cost as much as the rising ones, so a pair

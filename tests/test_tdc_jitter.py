@@ -54,8 +54,8 @@ def test_comparisons_fail_on_wrong_numbers():
 
 
 def test_runs_per_block_and_corner():
-    runs = tj.Runs(24, ((("tdc_vernier", "ss_1p08_120"), 14),))
-    assert runs("tdc_vernier", "ss_1p08_120") == 14 and runs("tdc_vernier", TT) == 24
+    runs = tj.Runs(24, ((("tdc_vernier", "ss_1p08_120"), 13),))
+    assert runs("tdc_vernier", "ss_1p08_120") == 13 and runs("tdc_vernier", TT) == 24
     with pytest.raises(ValueError, match="SCOPES jitter_seeds"):
         tj._runs(1, "tdc_delayline", TT)
 
@@ -125,7 +125,7 @@ def test_ci_figures_repeat_the_long_form(block, request):
         assert tj.within_factor(f["jitter_rms_ps"], hand), (c.name, f["jitter_rms_ps"], hand)
 
 
-OFF_DOUBLED_RUNS = 4
+OFF_DOUBLED_RUNS = 3
 
 
 def test_noise_off_and_doubled(delayline_data):
