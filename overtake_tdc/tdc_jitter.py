@@ -25,8 +25,9 @@ Measured (long form, tdc_*/jitter_long.json, 24 runs at 2 ps, +-10-14 %), fs:
 
 Hand: the first milestone's model (sizing/tdc_sizing.py, eq. 2.4, its sizes) at each corner,
 with the lines as built: 15 stages, the Vernier's plus its 8 lead-in stages (added after the
-milestone; with 15 its ratios are 1.41-1.80). CI runs the first 24 runs (delay line) and 14
-(Vernier) at typical and ss_1p08_120: delay line 74.6 and 115.8 fs, Vernier 220 and 357 fs.
+milestone; with 15 its ratios are 1.41-1.80). CI repeats the first runs at typical and
+ss_1p08_120: delay line 24 and 18 runs, 74.6 fs (+-13.8 %) and 120.0 fs (+-12.8 %); Vernier 13
+runs each, 225 fs (+-14.4 %) and 359 fs (+-14.5 %).
 
 Corner trend (for the datasheets). Both TDCs' jitter is smallest at ff_1p32_m40 and largest at
 ss_1p08_120, as the specification's reasoning for its slowest corner expects. A stage's jitter
@@ -49,7 +50,7 @@ noise-to-time step, not in the noise: its noise current 4kT gamma 2I / (VDD - VT
 Why the figures moved (issue 14). The CI figures of 4 runs (+-35 %) were 0.4x the hand model
 at typical and below typical at ss for the delay line: (1) 4 runs; (2) every source carried the
 static stage's PSD at its trip point, the minimum of the stage's noise over its input voltage
--- a switching stage's conducting device gives 2.7-4.4x that, and with sources that follow
+-- a switching stage's conducting device gives 2.0-7.6x that, and with sources that follow
 their stage's input the same seeds give 1.4-1.8x the jitter (delay line 1.77 / 1.78 / 1.44 at
 tt / ss / ff, Vernier 1.84 at tt); (3) in the delay line the STOP buffer (cb, clk: it carries
 its sources) adds the same noise to every transition (19.5 of 74.6 fs at typical) and the two
@@ -65,7 +66,7 @@ Vernier's steps are set by its racing edges, so it costs no more than 8 ps there
 
 More samples per CPU second, measured. Taken: each run's START and STOP paths are two
 independent samples (figures()); the Vernier's spreads are alike (132 / 133 fs at typical), so
-14 runs give its +-15 %. Their correlation over the long forms' runs is 0.07 on average
+13 runs give its +-15 %. Their correlation over the long forms' runs is 0.07 on average
 (10 corners of 24 runs, +-0.07): the delay line's +0.50 at typical in runs 1-24 was chance,
 runs 25-72 there give +0.004 (and 81.6 fs, +-9 %, against 74.6 fs from runs 1-24). Not taken: (a) a train of START/STOP pairs in one transient, each pair
 a sample: the falling edges that reset the lines cost as much as the rising ones, so a pair
@@ -115,6 +116,8 @@ def split_error(var_x: float, var_c: float, n: int) -> float:
     stat_error(n)."""
     if n < 2:
         raise ValueError(f"a spread needs at least 2 runs, not {n}")
+    if var_x + var_c <= 0:
+        return float("inf")          # no spread at all (noise off): no relative error to speak of
     return float(np.sqrt((var_x ** 2 + var_c ** 2) / (2.0 * (n - 1))) / (var_x + var_c))
 
 
@@ -202,7 +205,8 @@ def figures(s: Samples) -> dict:
     return {"jitter_rms_ps": float(sig[-1] * 1e12), "jitter_stat_rel": split_error(vx[-1], vc[-1], n),
             "jitter_first_ps": float(sig[0] * 1e12), "jitter_all_ps": (sig * 1e12).tolist(),
             "jitter_start_ps": float(np.sqrt(vx[-1]) * 1e12), "jitter_stop_ps": float(np.sqrt(vc[-1]) * 1e12),
-            "jitter_direct_ps": sigma(t15) * 1e12, "xc_corr": float(np.corrcoef(x[:, -1], c[:, -1])[0, 1]),
+            "jitter_direct_ps": sigma(t15) * 1e12,
+            "xc_corr": float(np.corrcoef(x[:, -1], c[:, -1])[0, 1]) if vx[-1] * vc[-1] > 0 else None,
             "runs": n, "noise_step_ps": s.nt * 1e12, "seed0": s.seeds[0], "cpu_s": s.cpu_s,
             "t15_ps": (t15 * 1e12).tolist(), "x15_ps": (x[:, -1] * 1e12).tolist(),
             "c15_ps": (c[:, -1] * 1e12).tolist()}
