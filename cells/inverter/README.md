@@ -56,7 +56,7 @@ White short-circuit output noise current at the trip point (1 GHz), A^2/Hz, and 
 | fs_1p08_m40 | 1.401e-23 | 3.27e-23 | 6.419 | 5.575 |
 
 - Transient-noise method check (dinv6, tt_1p20_27; seeded trnoise-shaped sources following their stage's input, overtake_tdc/jitter.py): mean PSD over 1-10 GHz .noise -167.82 dB, transient -167.75 dB, error **+0.07 dB** (limit +-1.0 dB: PASS)
-- Jitter of a switching dinv6 line (19 edges, tt): 104.9 fs over 14 stages, 28.0 fs per stage; first milestone's hand estimate (eq. 2.4) 79 fs (-25 %); the same run without noise sources: 1.74 fs (the simulator's timing floor).
+- Jitter of a switching dinv6 line (19 edges, tt): 104.9 fs over 14 stages, 28.0 fs per stage; first milestone's hand estimate (eq. 2.4) 81 fs (-23 %); the same run without noise sources: 1.74 fs (the simulator's timing floor).
 <!-- end measured -->
 
 ## Cross-check: stage delays against the hand model (issue 14)
