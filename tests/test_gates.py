@@ -172,7 +172,9 @@ def test_conversion_bench_guards_at_their_edges(monkeypatch, power_w, code_bits,
 
     def fake(jobs, *a, **k):
         vals = {"tsto": 5e-9, "idut": -power_w / c.vdd, **{f"q{i}_end": code_bits for i in range(4)},
-                **{f"q{i}_hi": 5.8e-9 for i in range(4)}, **{f"q{i}_lo": 5.8e-9 for i in range(4)}}
+                **{f"q{i}_hi": 5.8e-9 for i in range(4)}, **{f"q{i}_lo": 5.8e-9 for i in range(4)},
+                # the literal reads after STOP: the final level throughout
+                **{f"q{i}_r{k}": code_bits for i in range(4) for k in range(tb._N_READS)}}
         return [runner.Result(j, vals, 0.0, True) for j in jobs]
     monkeypatch.setattr(runner, "run", fake)
     if error is None:

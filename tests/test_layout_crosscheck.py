@@ -144,7 +144,9 @@ def test_delay_line_offset_shift_by_hand(dl):
         dc0 = v["post"]["c_ps"][0] - v["pre"]["c_ps"][0]
         dx0 = v["post"]["x_ps"][0] - v["pre"]["x_ps"][0]
         added = clk + lm.drains_change(c, 14)          # the tree, less XC2's shared drains
-        xc.agree(f"C_0 shift {c.name} (clock tree on the STOP buffer)", dc0, lm.load_shift(c, "p", big.wp, added) * 1e12)
+        # 14 unit pmos pull the tree up: the charge of one fourteenth on one unit
+        xc.agree(f"C_0 shift {c.name} (clock tree on the STOP buffer)", dc0,
+                 lm.load_shift(c, "p", big.wp, added / big.units) * 1e12)
         # the split's two stages carry about a tap's wire each: they slow down like the line's
         # stages do in the same run (no hand model of the split itself: weak, see the report)
         line = v["post"]["lsb_ps"] / v["pre"]["lsb_ps"] - 1

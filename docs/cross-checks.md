@@ -23,6 +23,8 @@ command that remakes it.
 | Monte Carlo: sigma of a code, worst max abs DNL/INL, yield | composite mismatch transients, 20 seeds (CI) | sigma of DNL per code and of mid-scale INL against the first milestone's Pelgrom model (`sizing/mismatch_model.py`) with the committed sizes | factor 1.5 | `tests/test_tdc_crosschecks.py::test_mismatch_sigma_against_the_hand_model` |
 | power (corner table, spec table, comparison) | supply current averaged over one conversion in which every output bit toggles (`tdc_bench.conversion_deck`) | (1) the average over four such conversions (long form); (2) C V^2 f of every net's device capacitance in the flattened netlist (`sizing/power_model.py`) | (1) 10 %; (2) factor 1.5 | `tests/test_tdc_crosschecks.py::test_power_two_ways_and_by_hand`; the flow refuses a power of zero or the wrong sign (`tests/test_gates.py::test_conversion_bench_guards_at_their_edges`) |
 | conversion time (corner table, spec table, comparison) | worst over 0->15 (CI) and 15->0, 7->8, 8->7 (long form, each final code held against the transfer curve) of STOP pin edge to the last bit within 10 % of its rail | (1) the code read literally every 50 ps after STOP: final from one step after the time on, not final one step before; (2) CI's 0->15 equals the long form's (same deck) | (1) one read step, 50 ps; (2) 1 fs | `tests/test_tdc_crosschecks.py::test_conversion_time_against_the_literal_reads`, `::test_conversion_time_is_the_worst_over_codes` |
+| RMS jitter of T15 (corner table, spec table, comparison) | one conversion per run with a white noise current on every delay-stage output, following its stage's input (`overtake_tdc/tdc_jitter.py`, `tdc_bench.noise_deck`, 2 ps step); CI: delay line 24 / 18 runs at tt / ss_1p08_120, Vernier 13 / 13 (START and STOP spreads as two samples a run) | (1) the first milestone's hand model per corner (`sizing/tdc_sizing.py`); (2) the committed long form, 24 runs at every extreme corner (`tdc_*/jitter_long.json`, `python -m tdc_*.bench --jitter-long`), whose first runs CI repeats run by run; (3) statistical error of every figure | (1) factor 2; (2) 0.1 sigma per run; (3) at most 15 % | `tests/test_tdc_jitter.py::test_ci_figures_repeat_the_long_form`, `::test_long_form_holds_the_hand_model_at_every_corner`, `::test_comparisons_fail_on_wrong_numbers` |
+| jitter bench itself | the same runs | noise off gives exactly 0, amplitude x0.1 gives 0.05-0.15 and x2 gives 1.8-2.2 of the figure (delay line, tt, same seeds); START and STOP paths independent (pooled correlation); a TDC noise run repeats bit for bit | as stated; \|r\| < 3/sqrt(N) | `tests/test_tdc_jitter.py::test_noise_off_and_doubled`, `::test_start_and_stop_paths_are_independent`, `::test_tdc_noise_run_repeats_bit_for_bit` |
 | composite against literal (datasheets' section) | literal bisection (two-period runs) at typical, committed | it is itself a cross-check | 0.02 LSB | as above |
 | dummy input inverter table (delay line) | composite taps of the variant | the offset moves by one stage delay (hand: one LSB); both composite, the flip-flop threshold cancels | factor 1.5 | `tests/test_tdc_delayline.py::test_dummy_input_inverter_comparison` |
 | planted fault, max abs DNL (delay line) | composite taps of the netlist with stage 8 drawn 4x wide | the checker fails it and passes the committed netlist; hand: the load-linear stage model predicts DNL 1.2 LSB at code 7 (measured 0.72: see below) | verdict only | `tests/test_tdc_delayline.py::test_planted_oversized_inverter_fails_dnl` |
@@ -37,6 +39,7 @@ command that remakes it.
 | flip-flop clock to decision | `bench.metastability`, the slower decision at 30 ps overdrive | the swept transient times the amplifier at every edge; four cases interpolated at 30 ps, the slowest | 5 % | `tests/test_srff.py::test_threshold_and_clock_to_decision_against_the_swept_bench`, `::test_srff_crosschecks_fail_a_factor_of_two_a_swapped_polarity_and_a_minimum` |
 | flip-flop offset sigma (Monte Carlo) | seeds 1..20 (CI) | seeds 2001..2060 (long form `cells/srff/crosscheck_long.json`, `python -m cells.srff.crosscheck --long`) | ratio within 1.6 | `tests/test_srff.py::test_offset_sigma_against_disjoint_seeds` |
 | inverter tpHL, tpLH (cells/inverter/README.md, dinv6 and dinv14) | 9-stage chain (`cells/inverter/bench.py`) | the hand model `sizing/delay_model.line_stage` per edge, the sign of tpHL - tpLH where they differ by over 3 %, the corner skew | 25 % per edge; same sign; skew within 2x | `tests/test_inverter.py::test_stage_delays_printed_are_measured_and_agree_with_the_hand_model`, `::test_inverter_crosscheck_fails_a_factor_of_two_and_a_swapped_edge` |
+| inverter noise PSD against input voltage (cells/inverter/README.md) | `.noise` table, 25 points (`noise.noise_table`) | the static `.noise` at the trip point; the transient sources against `.noise` over 1-10 GHz | minimum within 5 %, rails over 2x; +-1 dB | `tests/test_inverter.py::test_noise_table_follows_the_switching_device`, `::test_trnoise_reproduces_noise_psd_at_typical` |
 | decoder worst delay (cells/decoder/README.md) | transistor-level logic bench | sum of the kit's Liberty NLDM delays along the longest path of `therm2bin.sp` (`cells/decoder/crosscheck.py`, reader `overtake_tdc/liberty.py`) | measured / sum in 0.8..1.1 | `tests/test_decoder.py::test_delay_against_the_kit_liberty_sum_along_the_worst_path` |
 
 ## Layouts (docs/tdc_*_layout.md, the cells' Layout sections)
@@ -77,6 +80,13 @@ coupling) reads below Magic by a median factor 0.79 over 245 labelled nets, stat
   0.041 (0.024). The Vernier's first four there agree with its figures once the cold runs'
   1-2 % shorter LSB is taken out (0.007 LSB); its whole literal curve at those corners (about
   100 warm racing runs of 70 s each) is not run.
+- **Jitter.** Every noise source carried the stage's PSD at its trip point, the minimum of its
+  noise over the input voltage; a switching stage's conducting device gives 2-8x that. The
+  sources now follow their stage's input: 1.4-1.8x more jitter, and the delay line within
+  0.67-1.09x of the hand model at every corner (it was 0.4x). Four runs gave +-35 % (which made
+  ss_1p08_120 look quieter than typical); CI now runs 13-24 per figure (+-15 %) and repeats the
+  committed 24-run long form run by run. Trend: smallest at ff_1p32_m40, largest at ss_1p08_120,
+  following the stage delay (`overtake_tdc/tdc_jitter.py`).
 - **Flip-flop clock to decision** was the faster of the two decisions (a minimum printed against
   a maximum limit): now the slower, 213 ps at ss_1p08_120 (was 179 ps).
 - **Inverter hand model** treated six separately drawn unit devices as one 6 um device and got
