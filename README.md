@@ -87,9 +87,9 @@ is sky130A). ngspice runs one single-threaded process per job, `nproc` at a time
 `make all` is long: on 8 cores the long forms take hours (all 45 corners, 200 Monte Carlo
 seeds per corner studied, literal bisection of the transfer curves). Measured CPU time per
 run (6 runs side by side, December 2026): delay line about 20 s (taps, two periods), 42 s
-(conversion), 6 s (jitter, 8 ps noise step), 16 s (Monte Carlo seed); Vernier about 74 s,
-124 s, 23 s and 100 s, and 180 s per literal point. (A jitter run with the seeded noise sources
-costs about a third of what it cost with ngspice's trnoise at the same noise step.) The delay
+(conversion), 10 s (jitter, 2 ps noise step), 16 s (Monte Carlo seed); Vernier about 74 s,
+124 s, 25-40 s and 100 s, and 180 s per literal point; a warm racing run (the literal ends of
+the cross-checks) 11 s and 50-70 s. The delay
 line's long form is about 2.5 hours on 6 cores; the
 Vernier's is estimated at 30 CPU-hours (about 4 hours on 8 cores) from these times, and has
 not been run since its lead-in was added. It writes:
@@ -154,4 +154,8 @@ Transient noise: ngspice 45's `trnoise` sources draw from a generator that no se
 gave two waveforms), so no noise run could repeat. The noise benches draw the same white,
 linearly interpolated samples with numpy from a fixed seed and play them through one XSPICE
 `filesource` per deck (`overtake_tdc/jitter.py`); a test runs one deck twice and compares
-the bits. The PSD check against `.noise` still agrees within 0.07 dB at typical.
+the bits. The PSD check against `.noise` still agrees within 0.07 dB at typical. Each stage's
+source follows its input voltage (a 25-point `.noise` table per cell and corner): the trip
+point is the minimum of a stage's noise, and a switching stage's conducting device gives
+2-8x that (`overtake_tdc/tdc_jitter.py` says how the figure, its +-15 % and its corner trend
+are made).

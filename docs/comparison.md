@@ -21,7 +21,7 @@ The Vernier survives the supply and temperature range; the delay line does not, 
 | DNL | < 0.25 LSB | < 0.25 LSB | 0.07692 @ fs_1p08_m40 | PASS | 0.1861 @ MC tt_1p20_27 | PASS |
 | codes | 16 codes, no missing code | = 16 codes | 16 @ tt_1p20_27 | PASS | 16 @ tt_1p20_27 | PASS |
 | monotonic transfer (project row) | none (project row) | = 1 (yes) | 1 @ tt_1p20_27 | PASS | 1 @ tt_1p20_27 | PASS |
-| RMS jitter | reported | < 1.8 ps | 0.1597 @ ss_1p08_120 | PASS | 0.1739 @ tt_1p20_27 | PASS |
+| RMS jitter | reported | < 1.8 ps | 0.12 @ ss_1p08_120 | PASS | 0.3593 @ ss_1p08_120 | PASS |
 | power | reported (at 100 MHz conversion rate) | reported | 549.3 @ ff_1p32_m40 | PASS | 2502 @ ff_1p32_m40 | PASS |
 | conversion time (project row) | none (project row) | < 5 ns | 1.699 @ ss_1p08_120 | PASS | 3.268 @ ss_1p08_120 | PASS |
 

@@ -39,8 +39,8 @@ monotonic        tdc_delayline  ff_1p32_m40    1         = 1 (yes)   none (proje
 monotonic        tdc_delayline  sf_1p08_m40    1         = 1 (yes)   none (project row)                     0       PASS
 monotonic        tdc_delayline  fs_1p08_m40    1         = 1 (yes)   none (project row)                     0       PASS
 monotonic        tdc_delayline  MC tt_1p20_27  1         = 1 (yes)   none (project row)                     0       PASS    n=20, yield 100%, worst sample
-jitter           tdc_delayline  tt_1p20_27     0.03206   < 1.8 ps    reported                               1.768   PASS
-jitter           tdc_delayline  ss_1p08_120    0.1597    < 1.8 ps    reported                               1.64    PASS
+jitter           tdc_delayline  tt_1p20_27     0.07463   < 1.8 ps    reported                               1.725   PASS
+jitter           tdc_delayline  ss_1p08_120    0.12      < 1.8 ps    reported                               1.68    PASS
 power            tdc_delayline  tt_1p20_27     439       reported    reported (at 100 MHz conversion rate)  -       PASS
 power            tdc_delayline  ss_1p08_120    347.7     reported    reported (at 100 MHz conversion rate)  -       PASS
 power            tdc_delayline  ff_1p32_m40    549.3     reported    reported (at 100 MHz conversion rate)  -       PASS
@@ -59,8 +59,8 @@ conversion_time  tdc_delayline  fs_1p08_m40    1.442     < 5 ns      none (proje
 
 | corner | LSB (ps) | offset (ps) | full scale (ps) | max abs DNL | DNL p-p | max abs INL | INL p-p | codes | monotonic | power (uW) | conversion, worst over codes (ns) | jitter (ps) | max abs INL, composite |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | 27.49 | -61.66 | 439.8 | 0.02311 | 0.04514 | 0.02203 | 0.0274 | 16 | yes | 439 | 1.058 | 0.03206 | 0.00883 |
-| ss_1p08_120 | 43.39 | -98.06 | 694.2 | 0.04057 | 0.08061 | 0.04004 | 0.04318 | 16 | yes | 347.7 | 1.699 | 0.1597 | 0.008523 |
+| tt_1p20_27 | 27.49 | -61.66 | 439.8 | 0.02311 | 0.04514 | 0.02203 | 0.0274 | 16 | yes | 439 | 1.058 | 0.07463 | 0.00883 |
+| ss_1p08_120 | 43.39 | -98.06 | 694.2 | 0.04057 | 0.08061 | 0.04004 | 0.04318 | 16 | yes | 347.7 | 1.699 | 0.12 | 0.008523 |
 | ff_1p32_m40 | 18.17 | -41.23 | 290.7 | 0.03145 | 0.0587 | 0.03145 | 0.03983 | 16 | yes | 549.3 | 0.6845 | - | 0.01355 |
 | sf_1p08_m40 | 34.14 | -77.29 | 546.3 | 0.03351 | 0.06597 | 0.03665 | 0.0377 | 16 | yes | 353.4 | 1.372 | - | 0.01351 |
 | fs_1p08_m40 | 35.45 | -77.57 | 567.2 | 0.07692 | 0.1538 | 0.07692 | 0.08425 | 16 | yes | 354 | 1.442 | - | 0.007697 |
@@ -87,7 +87,7 @@ Each figure of the corner table against a second way of getting it (`overtake_td
 | sf_1p08_m40 | -77.29 | -52.28 | yes | 34.14 | 34.16 | 353.4 | 354.9 | 392.3 | 1.248 | 1.372 (to code 7) |
 | fs_1p08_m40 | -77.57 | -51.93 | yes | 35.45 | 35.45 | 354 | 354.6 | 392.2 | 1.322 | 1.442 (to code 7) |
 
-First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference after the mean: sf_1p08_m40 0.002 LSB, fs_1p08_m40 0.004 LSB.
+First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference once a straight line (offset and LSB, the literal ends' to hold) is removed: sf_1p08_m40 0.002 LSB, fs_1p08_m40 0.004 LSB.
 
 ## Dummy input inverter (thesis sec. 5.1.6)
 
@@ -119,7 +119,7 @@ Stage 8 drawn 4x wide (four `dinv6` in parallel): max abs DNL 0.718 LSB at typic
 | conversion_pairs | 20 | 738 | 36.9 |
 | first_levels | 66 | 332.8 | 5.042 |
 | first_levels_ci | 66 | 353.4 | 5.354 |
-| jitter | 8 | 38.63 | 4.828 |
+| jitter | 50 | 499.5 | 9.989 |
 | literal_curves | 488 | 5659 | 11.6 |
 | literal_ends | 90 | 956.4 | 10.63 |
 | point_reads | 20 | 661 | 33.05 |

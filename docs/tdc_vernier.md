@@ -39,8 +39,8 @@ monotonic        tdc_vernier  ff_1p32_m40    1         = 1 (yes)   none (project
 monotonic        tdc_vernier  sf_1p08_m40    1         = 1 (yes)   none (project row)                     0        PASS
 monotonic        tdc_vernier  fs_1p08_m40    1         = 1 (yes)   none (project row)                     0        PASS
 monotonic        tdc_vernier  MC tt_1p20_27  1         = 1 (yes)   none (project row)                     0        PASS    n=20, yield 100%, worst sample
-jitter           tdc_vernier  tt_1p20_27     0.1739    < 1.8 ps    reported                               1.626    PASS
-jitter           tdc_vernier  ss_1p08_120    0.1407    < 1.8 ps    reported                               1.659    PASS
+jitter           tdc_vernier  tt_1p20_27     0.2252    < 1.8 ps    reported                               1.575    PASS
+jitter           tdc_vernier  ss_1p08_120    0.3593    < 1.8 ps    reported                               1.441    PASS
 power            tdc_vernier  tt_1p20_27     1997      reported    reported (at 100 MHz conversion rate)  -        PASS
 power            tdc_vernier  ss_1p08_120    1712      reported    reported (at 100 MHz conversion rate)  -        PASS
 power            tdc_vernier  ff_1p32_m40    2502      reported    reported (at 100 MHz conversion rate)  -        PASS
@@ -59,8 +59,8 @@ conversion_time  tdc_vernier  fs_1p08_m40    2.728     < 5 ns      none (project
 
 | corner | LSB (ps) | offset (ps) | full scale (ps) | max abs DNL | DNL p-p | max abs INL | INL p-p | codes | monotonic | power (uW) | conversion, worst over codes (ns) | jitter (ps) | max abs INL, composite |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | 11.51 | 23.77 | 184.2 | 0.009836 | 0.01836 | 0.008525 | 0.01377 | 16 | yes | 1997 | 2.072 | 0.1739 | 0.002482 |
-| ss_1p08_120 | 17.59 | 32.37 | 281.4 | 0.01087 | 0.02093 | 0.01006 | 0.01293 | 16 | yes | 1712 | 3.268 | 0.1407 | 0.005035 |
+| tt_1p20_27 | 11.51 | 23.77 | 184.2 | 0.009836 | 0.01836 | 0.008525 | 0.01377 | 16 | yes | 1997 | 2.072 | 0.2252 | 0.002482 |
+| ss_1p08_120 | 17.59 | 32.37 | 281.4 | 0.01087 | 0.02093 | 0.01006 | 0.01293 | 16 | yes | 1712 | 3.268 | 0.3593 | 0.005035 |
 | ff_1p32_m40 | 7.919 | 17.7 | 126.7 | 0.01231 | 0.02175 | 0.009449 | 0.01653 | 16 | yes | 2502 | 1.365 | - | 0.001533 |
 | sf_1p08_m40 | 14.24 | 29.3 | 227.9 | 0.0113 | 0.02063 | 0.009329 | 0.01359 | 16 | yes | 1642 | 2.581 | - | 0.003159 |
 | fs_1p08_m40 | 14.24 | 27.62 | 227.8 | 0.009799 | 0.01853 | 0.006621 | 0.01218 | 16 | yes | 1655 | 2.728 | - | 0.003663 |
@@ -87,7 +87,7 @@ Each figure of the corner table against a second way of getting it (`overtake_td
 | sf_1p08_m40 | 29.3 | 61.05 | yes | 14.24 | 14.25 | 1642 | 1625 | 1342 | 2.463 | 2.581 (to code 0) |
 | fs_1p08_m40 | 27.62 | 59.14 | yes | 14.24 | 14.24 | 1655 | 1625 | 1340 | 2.728 | 2.728 (to code 15) |
 
-First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference after the mean: sf_1p08_m40 0.007 LSB, fs_1p08_m40 0.006 LSB.
+First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference once a straight line (offset and LSB, the literal ends' to hold) is removed: sf_1p08_m40 0.007 LSB, fs_1p08_m40 0.006 LSB.
 
 ## Lead-in stages: the racing edges' interaction made an offset
 
@@ -121,11 +121,11 @@ Every flip-flop input (d, db, clock) through its own buffer of two unit inverter
 | conversion | 5 | 842.6 | 168.5 |
 | conversion_pairs | 20 | 2907 | 145.3 |
 | first_levels | 58 | 1417 | 24.43 |
-| jitter | 8 | 148.3 | 18.54 |
+| jitter | 26 | 1012 | 38.94 |
 | literal_ends | 78 | 3894 | 49.92 |
 | point_reads | 20 | 2323 | 116.1 |
 | power_several | 5 | 1567 | 313.4 |
-| taps | 5 | 460.1 | 92.02 |
+| taps | 5 | 486.8 | 97.36 |
 | taps_mc | 20 | 1658 | 82.9 |
 | taps_window | 1 | 34.6 | 34.6 |
 
