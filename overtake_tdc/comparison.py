@@ -199,7 +199,10 @@ def main(argv=None) -> int:
             return ("The Vernier survives the supply and temperature range; the delay line does not, "
                     "and no sizing brings it there: its LSB is a loaded inverter delay. What remains "
                     "weak in the Vernier: its INL margin under mismatch (the Monte Carlo above), its "
-                    "power (two 24-stage lines of 14-unit inverters) and the lead-in's area.")
+                    "power (two 24-stage lines of 14-unit inverters) and the lead-in's area; and, under both, "
+                    "the flip-flop: its threshold sigma over 200 seeds is above the 0.30 ps the Vernier's DNL "
+                    "budget assumed, and after layout it misses its metastability window at ss_1p08_120 "
+                    "(spec/unmet.yaml).")
         if not passes["tdc_vernier"]:
             return ("The Vernier fails a row (table below): its linearity under mismatch is where it is "
                     "closest to its limit; larger line inverters or a larger LSB (ss_1p08_120 leaves "
