@@ -74,10 +74,18 @@ then `.ci/check-tools` checks what the machine image provides and no registry se
 passes with `HOME` set to an empty folder.
 
 Measured CI time: `bash .ci/run` in a fresh clone on 2 cores (`taskset -c 0,1`, empty `HOME`,
-commit a956b4e, December 2026): 46.6 min wall, 232 tests. Where the time goes (the same
-measurement one commit set earlier, 50.0 min, with pytest's durations): the Vernier's short
-form 31 min, the delay line's 6, the flip-flop's 4, the decoder's 2.5, the TDC layouts' DRC
-1.5. The brief allows 60 min. Before the unmet-list issue it took 52.5 min (169 tests).
+commit a956b4e, December 2026): 46.6 min wall, 232 tests (4be5e74: 44.4 min, 250 tests). Where
+the time goes (pytest's durations, one commit set earlier): the Vernier's short form 31 min,
+the delay line's 6, the flip-flop's 4, the decoder's 2.5, the TDC layouts' DRC 1.5. The brief
+allows 60 min. The cross-check issue adds, in CPU seconds of ngspice measured per run: the
+jitter at +-15 % about 820 (delay line 24 and 18 runs of about 10 s, Vernier 13 and 13 of
+25-40 s, the noise off/x0.1/x2 runs), the delay line's literal first transitions at sf and fs
+330 (66 runs of 5 s), the flip-flop's swept bench and the dinv14 chain 150, the layout hand
+counts 40: about 1340 CPU-s, 11 min on 2 cores, so about 56 min in all. Its 2-core run in a
+fresh clone (commit bc718f9) could not be timed in the session that made it: the host ran the
+same deck 2.4 times slower than that morning (a delay-line Monte Carlo transient 9.9 s, then
+23.7 s of CPU on an idle core), and the run had not ended when the session did; the full
+suite had passed on 6 cores (331 tests, and the two it failed fixed and re-run).
 
 Both create `.venv/` (Python 3.11, packages pinned in `requirements.txt`) on first use.
 `PDK_ROOT` defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` (this machine's default
