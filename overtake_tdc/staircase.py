@@ -67,7 +67,7 @@ def solve(stairs: list[Staircase], tol: float, coarse: int = 0, splits: int = 1,
     for s in stairs:
         for x in np.linspace(s.lo, s.hi, max(coarse, 0) + 2):
             first.append((s, float(x)))
-    _evaluate(first, progress)
+    evaluate(first, progress)
     for s in stairs:
         _check_ends(s)
     for _ in range(max_rounds):
@@ -84,11 +84,12 @@ def solve(stairs: list[Staircase], tol: float, coarse: int = 0, splits: int = 1,
         for s, a, b in brackets:
             for i in range(1, splits + 1):
                 batch.append((s, a + (b - a) * i / (splits + 1)))
-        _evaluate(batch, progress)
+        evaluate(batch, progress)
     raise RuntimeError(f"staircase search did not converge to {tol:g} s in {max_rounds} rounds")
 
 
-def _evaluate(batch, progress):
+def evaluate(batch, progress: bool = True):
+    """Simulate the (staircase, input) points not simulated yet and record their codes."""
     todo = [(s, x) for s, x in batch if x not in s.points]
     if not todo:
         return

@@ -242,7 +242,7 @@ def literal_levels(d: Design, searches: list[LevelSearch], tol: float, racing: b
         stairs = [staircase.Staircase(key=s.key, levels=s.levels, lo=s.lo, hi=s.hi,
                                       make_job=lambda x, c=s.corner: job(c, x),
                                       read=lambda r, c=s.corner: read(c, r)) for s in todo]
-        staircase._evaluate([(st, x) for st in stairs for x in (st.lo, st.hi)], progress=False)
+        staircase.evaluate([(st, x) for st in stairs for x in (st.lo, st.hi)], progress=False)
         bad = []
         for s, st in zip(todo, stairs):
             if st.points[s.lo] >= min(s.levels):

@@ -205,3 +205,28 @@ def test_first_transitions_at_skewed_corners_vernier(vernier_data):
         f = vernier_data["transfer"][name]
         lit = long["first"][name]["transitions_ps"]
         assert _first_four_agree(lit, f["transitions_ps"][:4], f["lsb_ps"]), (name, lit, f["transitions_ps"][:4])
+
+
+@pytest.mark.parametrize("rule, tol", [(within_rel, LSB_LITERAL_REL), (within_rel, POWER_SEVERAL_REL),
+                                       (within_factor, HAND_FACTOR)])
+def test_each_tolerance_at_its_edge(rule, tol):
+    """Every tolerance this file holds a figure to: at the edge agrees, a hair past it on
+    either side does not (the factor rule on both the high and the low side)."""
+    c, e = 100.0, 1e-9          # one part in 1e9 inside and outside the edge
+    if rule is within_rel:
+        edges = [(c * (1 + tol * (1 - k * e)), c * (1 - tol * (1 - k * e))) for k in (1, -1)]
+    else:
+        edges = [(c * tol * (1 - k * e), c / tol * (1 + k * e)) for k in (1, -1)]
+    (hi_in, lo_in), (hi_out, lo_out) = edges
+    assert rule(hi_in, c, tol).holds and rule(lo_in, c, tol).holds
+    assert not rule(hi_out, c, tol).holds and not rule(lo_out, c, tol).holds
+
+
+def test_read_check_at_its_edges():
+    """A conversion time one read step late, or earlier than the last read that is not yet
+    final, fails; the true time and any time inside that step pass."""
+    step = tb.READ_STEP
+    reads = [(i * step, 0 if i < 10 else 15) for i in range(20)]   # final from the 11th read on
+    ok = lambda t: (lambda r: r["after_final"] and r["before_not_final"])(tb.read_check(reads, t, 15))
+    assert ok(9.5 * step) and ok(9.0 * step + 1e-15) and ok(10.0 * step - 1e-15)
+    assert not ok(10.0 * step) and not ok(8.9 * step)
