@@ -54,6 +54,24 @@ def _judge(row, block, corner, value, note=""):
                 "PASS" if ok else "FAIL", note)
 
 
+def _judge_bound(row, block, corner, fig, scope):
+    """A row judged on its upper confidence bound (row.bound), the estimate beside it in the
+    note; a figure made from fewer runs than the scope asks is refused, not judged."""
+    b = row.bound
+    if fig is None:
+        return _judge(row, block, corner, None)
+    runs, est = fig.get("runs"), fig.get(row.metric)
+    line = _judge(row, block, corner, fig.get(b.metric),
+                  f"{100 * b.confidence:g} % upper bound of {row.metric}={fmt(est)}, n={runs} runs")
+    if not isinstance(runs, int) or runs < b.runs_for(scope):
+        line.status = "REFUSED"
+        line.note = f"n={runs} runs, scope {scope} asks >= {b.runs_for(scope)}"
+    elif line.status == "PASS" and not (isinstance(est, (int, float)) and 0 <= est <= line.value):
+        line.status = "MISSING"   # an estimate above its own bound (or none) is a broken figure
+        line.note = f"estimate {row.metric}={est!r} is not under its bound {fmt(line.value)}"
+    return line
+
+
 def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
     if scope not in spec.scopes:
         raise spec_mod.SpecError(f"{spec.path}: unknown scope {scope!r}; use one of {list(spec.scopes)}")
@@ -63,6 +81,9 @@ def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
         for row in spec.rows:
             for c in spec.corners_for(row, scope):
                 fig = results.read(block, row.bench, c.name)
+                if row.bound is not None:
+                    lines.append(_judge_bound(row, block, c.name, fig, scope))
+                    continue
                 value = None if fig is None else fig.get(row.metric)
                 extra = ", ".join(f"{k}={fmt(fig.get(k))}" for k in row.also_report) if fig else ""
                 lines.append(_judge(row, block, c.name, value, extra))

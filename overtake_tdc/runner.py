@@ -60,6 +60,8 @@ class Job:
     point: str = ""
     files: tuple[str, ...] = ()   # files the deck writes (wrdata) that must exist afterwards
     optional: tuple[str, ...] = ()  # measures that may legitimately fail (absent from values)
+    parse_once: bool = True    # a seeded deck's circuit sourced after the seed (deck_files);
+                               # False runs it as written (setseed + reset: parsed twice)
 
     @property
     def run_dir(self) -> Path:
@@ -80,6 +82,8 @@ class Job:
                      ",".join(self.measures), ",".join(self.files), ",".join(self.optional)):
             h.update(part.encode())
             h.update(b"\0")
+        if not self.parse_once:
+            h.update(b"parsed twice\0")
         return h.hexdigest()
 
 
@@ -93,6 +97,29 @@ class Result:
 
     def __getitem__(self, name: str) -> float:
         return self.values[name]
+
+
+# A seeded deck (deck.control with a seed): `setseed N` then `reset`, which re-parses the circuit
+# so that the mismatch draws follow the seed (the kit notes).
+_SEEDED = re.compile(r"^setseed (\d+)\nreset\n", re.M)
+CIRCUIT_FILE = "circuit.cir"
+
+
+def deck_files(deck: str) -> dict[str, str]:
+    """The files a deck is run as. A seeded deck is split in two: the circuit alone in
+    circuit.cir, and deck.cir its control block, which sets the seed and then sources the
+    circuit. ngspice then parses the circuit once, after the seed, where `setseed` + `reset`
+    parsed it twice (the first time with unseeded draws, thrown away): the same draws and the
+    same measurements to the last digit (docs/ci-speed.md), one parse less (4-5 s of CPU on a
+    Vernier Monte Carlo deck). Any other deck is written as it is."""
+    head, sep, ctl = deck.partition("\n.control\n")
+    m = _SEEDED.search(ctl) if sep else None
+    if m is None:
+        return {"deck.cir": deck}
+    title = head.splitlines()[0] if head else "*"
+    control = ctl[:m.start()] + f"setseed {m.group(1)}\nsource {CIRCUIT_FILE}\n" + ctl[m.end():]
+    return {"deck.cir": f"{title} (control block; the circuit is {CIRCUIT_FILE})\n.control\n" + control,
+            CIRCUIT_FILE: head + "\n.end\n"}
 
 
 _INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', re.I | re.M)
@@ -198,7 +225,9 @@ def run_one(job: Job) -> Result:
     res_path.unlink(missing_ok=True)
     for f in job.files:
         (job.run_dir / f).unlink(missing_ok=True)
-    job.deck_path.write_text(job.deck)
+    (job.run_dir / CIRCUIT_FILE).unlink(missing_ok=True)
+    for name, text in (deck_files(job.deck) if job.parse_once else {"deck.cir": job.deck}).items():
+        (job.run_dir / name).write_text(text)
     shutil.copy(kit.spiceinit(), job.run_dir / ".spiceinit")
     rc, cpu = _execute(job)
     values = _check(job, rc, job.log_path.read_text(errors="replace"))

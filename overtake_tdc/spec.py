@@ -123,6 +123,18 @@ class Gate:
 
 
 @dataclass(frozen=True)
+class Bound:
+    """A row judged on an upper confidence bound of its figure (`metric`), made from at least
+    `runs[scope]` runs at `confidence`, instead of on the estimate itself."""
+    metric: str
+    confidence: float
+    runs: dict   # scope -> least number of runs
+
+    def runs_for(self, scope: str) -> int:
+        return int(self.runs[scope])
+
+
+@dataclass(frozen=True)
 class Row:
     id: str
     title: str
@@ -137,6 +149,7 @@ class Row:
     also_report: tuple[str, ...]
     decision: str = ""
     ci_corners: tuple[str, ...] = ()   # a narrower corner set for the CI scope (with a reason)
+    bound: Bound | None = None          # judged on an upper confidence bound (jitter)
 
 
 @dataclass(frozen=True)
@@ -153,6 +166,12 @@ class Spec:
         except KeyError:
             raise SpecError(f"{self.path}: no gate {name!r} in its 'gates' table; "
                             f"gates are {sorted(self.gates)}") from None
+
+    def row(self, rid: str) -> Row:
+        for r in self.rows:
+            if r.id == rid:
+                return r
+        raise SpecError(f"{self.path}: no row {rid!r}; rows are {[r.id for r in self.rows]}")
 
     def mc_samples(self, scope: str) -> int:
         return int(self.scopes[scope]["mc_samples"])
@@ -211,7 +230,8 @@ def load(path: Path | str = SPEC_PATH) -> Spec:
         row = Row(rid, _need(r, "title", where), _need(b, "text", where), limit, r.get("reason"),
                   _need(r, "metric", where), _need(r, "bench", where), _need(r, "definition", where),
                   corners, bool(r.get("mismatch", False)), tuple(r.get("also_report") or ()),
-                  str(r.get("decision") or ""), tuple(r.get("ci_corners") or ()))
+                  str(r.get("decision") or ""), tuple(r.get("ci_corners") or ()),
+                  _bound(r.get("bound"), raw.get("scopes"), where))
         if rid not in BRIEF and not (isinstance(row.reason, str) and len(row.reason.split()) >= 8):
             raise SpecError(f"{where}: a row the project added needs a written reason")
         if rid in BRIEF:
@@ -243,6 +263,25 @@ def load(path: Path | str = SPEC_PATH) -> Spec:
             raise SpecError(f"{path} scope {name}: mc_samples must be a positive whole number, not {n!r}")
     return Spec(path, tuple(_need(raw, "blocks", str(path))), tuple(rows), scopes,
                 _gates(raw.get("gates"), path))
+
+
+def _bound(raw, scopes, where: str) -> Bound | None:
+    """A row's `bound`: metric, confidence in (0.5, 1), a whole number of runs (>= 2) for
+    every scope of the table."""
+    if raw is None:
+        return None
+    if not isinstance(raw, dict):
+        raise SpecError(f"{where}: 'bound' must be a mapping (metric, confidence, runs)")
+    metric, conf, runs = (_need(raw, k, f"{where} bound") for k in ("metric", "confidence", "runs"))
+    if not isinstance(conf, float) or not 0.5 < conf < 1:
+        raise SpecError(f"{where} bound: confidence must be a number between 0.5 and 1, not {conf!r}")
+    if not isinstance(runs, dict) or set(runs) != set(scopes or {}):
+        raise SpecError(f"{where} bound: runs must give a number for every scope "
+                        f"({', '.join(scopes or {})}), not {runs!r}")
+    for scope, n in runs.items():
+        if not isinstance(n, int) or isinstance(n, bool) or n < 2:
+            raise SpecError(f"{where} bound: runs in scope {scope} must be a whole number >= 2, not {n!r}")
+    return Bound(str(metric), float(conf), dict(runs))
 
 
 def _gates(raw, path: Path) -> dict:

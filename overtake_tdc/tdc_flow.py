@@ -54,19 +54,16 @@ class Scope:
 _SPEC = spec.committed()
 from . import tdc_jitter  # noqa: E402  (the jitter parts: run counts, jobs, figures)
 SCOPES = {
-    # jitter to +-15 % at both corners (tdc_jitter.figures: the START and STOP paths' spreads
-    # are two samples per run): 24 runs, fewer where the two spread alike -- the delay line at
-    # ss_1p08_120 (18: +-12.8 %) and the Vernier (13, 24-32 s a run: +-14.5 %). CI repeats the
-    # first runs of the committed long form.
+    # jitter: the specification's runs per scope (its jitter row's `bound`), the row judged on
+    # their upper confidence bound. CI's runs are the first runs of the committed long form.
     "ci": Scope("ci", kit.corners("ci"), _SPEC.mc_corners("ci"), _SPEC.mc_samples("ci"),
                 kit.corners("typical"), kit.corners("tt_1p20_27,ss_1p08_120"),
-                tdc_jitter.Runs(tdc_jitter.runs_for(tdc_jitter.TARGET),
-                                ((("tdc_delayline", "ss_1p08_120"), 18), (("tdc_vernier", "tt_1p20_27"), 13),
-                                 (("tdc_vernier", "ss_1p08_120"), 13))),
-                2e-12),
-    # long form jitter: 24 runs at every extreme corner (committed digests: tdc_*/jitter_long.json)
+                tdc_jitter.Runs(_SPEC.row("jitter").bound.runs_for("ci")), 2e-12),
+    # long form jitter: 24 runs at every extreme corner, the figure to +-15 % (committed
+    # digests: tdc_*/jitter_long.json)
     "full": Scope("full", kit.corners("full"), _SPEC.mc_corners("full"), _SPEC.mc_samples("full"),
-                  kit.corners("ci"), kit.corners("ci"), tdc_jitter.Runs(tdc_jitter.runs_for(tdc_jitter.TARGET)), 2e-12),
+                  kit.corners("ci"), kit.corners("ci"), tdc_jitter.Runs(_SPEC.row("jitter").bound.runs_for("full")),
+                  2e-12),
 }
 
 
@@ -161,20 +158,28 @@ def literal_offsets(d: tb.Design, transfer: dict) -> dict:
     return out
 
 
+# After the last crossing a window-run simulates this much more, then ends: nothing after the
+# last crossing is measured, and a run that ends earlier is the same run up to its end (the
+# same steps, every measured time to the last digit: docs/ci-speed.md). Mismatch and noise move
+# a crossing by picoseconds; 0.1 ns is 20 times the largest such move. (0.3 ns until issue 20.)
+TAIL_AFTER_LAST = 0.1e-9
+
+
 def windows(d: tb.Design, corners) -> dict[str, tuple[float, float]]:
     """Per corner, START-to-STOP and STOP-to-end times for runs that repeat the nominal taps
-    run (noise, mismatch): its own last crossings plus 0.3 ns, against the worst-corner
-    `settle` (twice what typical needs; mismatch moves a crossing by picoseconds). With a
-    `race_guard_lsb`, STOP follows START that many LSB behind the last transition instead of
-    after the whole START line: the edges overlap in time, never closer than the guard."""
+    run (noise, mismatch): STOP 0.3 ns after the START edge's last crossing, the end
+    TAIL_AFTER_LAST after the STOP edge's own, against the worst-corner `settle` (twice what
+    typical needs). With a `race_guard_lsb`, STOP follows START that many LSB behind the last
+    transition instead of after the whole START line: the edges overlap in time, never closer
+    than the guard."""
     win = {}
     for c, (x, ck) in zip(corners, nominal_taps(d, corners)):
         if d.race_guard_lsb:
             t = x - ck
             gap = float(t.max() + d.race_guard_lsb * (t[-1] - t[1]) / (len(t) - 2))
-            win[c.name] = (gap, max(float(ck.max()), float(x.max()) - gap) + 0.3e-9)
+            win[c.name] = (gap, max(float(ck.max()), float(x.max()) - gap) + TAIL_AFTER_LAST)
         else:
-            win[c.name] = (float(x.max()) + 0.3e-9, float(ck.max()) + 0.3e-9)
+            win[c.name] = (float(x.max()) + 0.3e-9, float(ck.max()) + TAIL_AFTER_LAST)
     return win
 
 

@@ -25,9 +25,10 @@ Measured (long form, tdc_*/jitter_long.json, 24 runs at 2 ps, +-10-14 %), fs:
 
 Hand: the first milestone's model (sizing/tdc_sizing.py, eq. 2.4, its sizes) at each corner,
 with the lines as built: 15 stages, the Vernier's plus its 8 lead-in stages (added after the
-milestone; with 15 its ratios are 1.41-1.80). CI repeats the first runs at typical and
-ss_1p08_120: delay line 24 and 18 runs, 74.6 fs (+-13.8 %) and 120.0 fs (+-12.8 %); Vernier 13
-runs each, 225 fs (+-14.4 %) and 359 fs (+-14.5 %).
+milestone; with 15 its ratios are 1.41-1.80). CI repeats the first 5 runs at typical and
+ss_1p08_120 (spec/tdc.yaml, the jitter row's `bound`) and holds the row on their 99 % upper
+confidence bound (upper_bound), not on the estimate: 5 runs prove the 1.8 ps limit with the
+figures 5-20 times under it, and the long form's 24 runs give the datasheet figure to +-15 %.
 
 Corner trend (for the datasheets). Both TDCs' jitter is smallest at ff_1p32_m40 and largest at
 ss_1p08_120, as the specification's reasoning for its slowest corner expects. A stage's jitter
@@ -79,11 +80,12 @@ looser tolerance (reltol 1e-3): the delay line's figure tripled (150 against 50 
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit, runner
+from . import kit, runner, spec
 from . import tdc_bench as tb
 
 NOISE_T0 = 0.2e-9       # first START edge of a noise run (source)
@@ -119,6 +121,59 @@ def split_error(var_x: float, var_c: float, n: int) -> float:
     if var_x + var_c <= 0:
         return float("inf")          # no spread at all (noise off): no relative error to speak of
     return float(np.sqrt((var_x ** 2 + var_c ** 2) / (2.0 * (n - 1))) / (var_x + var_c))
+
+
+def chi2_cdf(x: float, dof: int) -> float:
+    """P(chi^2 with `dof` degrees of freedom <= x): the regularised lower incomplete gamma
+    function P(dof/2, x/2), summed as its power series (converges for every x >= 0)."""
+    if dof < 1:
+        raise ValueError(f"chi-square needs at least 1 degree of freedom, not {dof}")
+    if x <= 0:
+        return 0.0
+    a, z = dof / 2.0, x / 2.0
+    term = total = 1.0 / a
+    k = 0
+    while term > 1e-17 * total:
+        k += 1
+        term *= z / (a + k)
+        total += term
+        if k > 100000:
+            raise ArithmeticError(f"chi2_cdf({x}, {dof}): the series did not converge")
+    return float(min(1.0, total * math.exp(-z + a * math.log(z) - math.lgamma(a))))
+
+
+def chi2_quantile(p: float, dof: int) -> float:
+    """x with chi2_cdf(x, dof) = p, by bisection to a relative 1e-12."""
+    if not 0 < p < 1:
+        raise ValueError(f"a quantile needs 0 < p < 1, not {p}")
+    lo, hi = 0.0, float(dof)
+    while chi2_cdf(hi, dof) < p:
+        hi *= 2.0
+    while hi - lo > 1e-12 * hi:
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if chi2_cdf(mid, dof) < p else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+def upper_bound(var_x: float, var_c: float, n: int, confidence: float) -> float:
+    """Upper confidence bound on sqrt(sigma_x^2 + sigma_c^2) from two independent sample
+    variances of n Gaussian runs each (the START and STOP path spreads): each variance bounded
+    by (n - 1) s^2 / chi2_quantile(alpha / 2, n - 1), alpha = 1 - confidence, so that both
+    bounds hold together with at least `confidence` (Bonferroni; no assumption that the two
+    spreads are alike), then summed. Same units as the square roots of the variances."""
+    if n < 2:
+        raise ValueError(f"a spread needs at least 2 runs, not {n}")
+    if not 0 < confidence < 1:
+        raise ValueError(f"confidence must be between 0 and 1, not {confidence}")
+    if var_x < 0 or var_c < 0 or not (math.isfinite(var_x) and math.isfinite(var_c)):
+        raise ValueError(f"variances must be finite and >= 0, not {var_x}, {var_c}")
+    q = chi2_quantile((1.0 - confidence) / 2.0, n - 1)
+    return float(math.sqrt((n - 1) * (var_x + var_c) / q))
+
+
+def bound_confidence() -> float:
+    """The confidence of the jitter row's upper bound (spec/tdc.yaml)."""
+    return spec.committed().row("jitter").bound.confidence
 
 
 def runs_for(rel_error: float) -> int:
@@ -202,7 +257,9 @@ def figures(s: Samples) -> dict:
     vx, vc = x.var(axis=0, ddof=1), c.var(axis=0, ddof=1)
     sig = np.sqrt(vx + vc)[1:]                       # transitions 1..15
     t15 = s.t[:, -1]
+    conf = bound_confidence()
     return {"jitter_rms_ps": float(sig[-1] * 1e12), "jitter_stat_rel": split_error(vx[-1], vc[-1], n),
+            "jitter_ucb_ps": upper_bound(vx[-1] * 1e24, vc[-1] * 1e24, n, conf), "jitter_confidence": conf,
             "jitter_first_ps": float(sig[0] * 1e12), "jitter_all_ps": (sig * 1e12).tolist(),
             "jitter_start_ps": float(np.sqrt(vx[-1]) * 1e12), "jitter_stop_ps": float(np.sqrt(vc[-1]) * 1e12),
             "jitter_direct_ps": sigma(t15) * 1e12,

@@ -128,6 +128,12 @@ rows:
     # the slowest corner (where jitter is largest), the long form at typical and all extremes
     # (committed digests tdc_*/jitter_long.json, which CI repeats in part).
     ci_corners: [tt_1p20_27, ss_1p08_120]
+    # The verdict is the upper confidence bound on the jitter from the runs of the scope, not
+    # the estimate (which is reported beside it): the START and STOP path variances each
+    # bounded by chi-square at (1 + confidence) / 2, summed (overtake_tdc/tdc_jitter.py
+    # upper_bound). Fewer runs than the scope's are refused. The long form's 24 runs give the
+    # datasheet's figure to +-15 %; CI's 5 prove the limit with 99 % confidence.
+    bound: {metric: jitter_ucb_ps, confidence: 0.99, runs: {ci: 5, full: 24}}
     mismatch: false
 
   - id: power

@@ -20,6 +20,10 @@ def test_limits_are_frozen():
     gates = {n: {"compare": g.limit.compare, "value": g.limit.value, "unit": g.limit.unit, "abs": g.use_abs}
              for n, g in spec.load().gates.items()}
     assert gates == frozen_gates, "a cell or method gate moved"
+    frozen_bounds = json.loads((spec.SPEC_PATH.parent / "tdc.frozen.json").read_text())["bounds"]
+    bounds = {r.id: {"metric": r.bound.metric, "confidence": r.bound.confidence, "runs": r.bound.runs}
+              for r in spec.load().rows if r.bound is not None}
+    assert bounds == frozen_bounds, "a row's confidence bound or its runs moved"
 
 
 def test_delay_model_at_known_points():

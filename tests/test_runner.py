@@ -73,6 +73,25 @@ def test_monte_carlo_seed_is_fixed_and_matters(build_dir):
         smoke.chain_deck(c, mismatch=True)
 
 
+def test_seeded_deck_is_parsed_once_with_the_same_draws(build_dir):
+    """A seeded deck runs as its control block sourcing the circuit after the seed: the same
+    sample to the last digit as the deck run as written (setseed + reset), another seed
+    another sample, and an unseeded deck is written as it is."""
+    c = kit.TYPICAL[0]
+    def mc(seed, point, once=True):
+        d = smoke.chain_deck(c, mismatch=True, seed=seed)
+        return runner.Job("smoke", "mc_once", c.name, d, smoke.MEASURES, point=point, parse_once=once)
+    once, twice, other = runner.run([mc(11, "once"), mc(11, "twice", False), mc(12, "other")], progress=False)
+    assert once.values == twice.values and once["tpd_fall"] != other["tpd_fall"]
+    assert (once.job.run_dir / runner.CIRCUIT_FILE).is_file()
+    assert not (twice.job.run_dir / runner.CIRCUIT_FILE).exists()
+    ctl = (once.job.run_dir / "deck.cir").read_text()
+    assert "setseed 11\nsource circuit.cir\n" in ctl and "reset" not in ctl and ".lib" not in ctl
+    assert once.job.key() != twice.job.key()            # the two ways never share a result
+    plain = smoke.chain_deck(c)
+    assert runner.deck_files(plain) == {"deck.cir": plain}
+
+
 def test_optional_measure_may_fail_but_others_may_not(build_dir):
     c = kit.TYPICAL[0]
     d = smoke.chain_deck(c).replace("tran 1p 4n", "tran 1p 4n\nmeas tran never when v(n1)=5")

@@ -6,10 +6,11 @@ from overtake_tdc import check, kit, results, spec
 
 GOOD = {"lsb_ps": 15.0, "inl_max_lsb": 0.1, "inl_pp_lsb": 0.15, "dnl_max_lsb": 0.12,
         "dnl_pp_lsb": 0.2, "codes_seen": 16, "monotonic": True, "jitter_rms_ps": 0.8,
-        "power_uw": 120.0, "conversion_ns": 1.5}
+        "jitter_ucb_ps": 1.2, "runs": 5, "power_uw": 120.0, "conversion_ns": 1.5}
 BENCHES = {"transfer": ["lsb_ps", "inl_max_lsb", "inl_pp_lsb", "dnl_max_lsb", "dnl_pp_lsb",
                         "codes_seen", "monotonic"],
-           "jitter": ["jitter_rms_ps"], "power": ["power_uw"], "conversion": ["conversion_ns"]}
+           "jitter": ["jitter_rms_ps", "jitter_ucb_ps", "runs"], "power": ["power_uw"],
+           "conversion": ["conversion_ns"]}
 
 
 def fill(block, figs=GOOD, mc_figs=GOOD, n_mc=20):
@@ -164,6 +165,9 @@ def test_limits_are_the_briefs_own():
     assert sp.mc_samples("ci") >= 20 and sp.mc_samples("full") >= 200
     assert [c.name for c in sp.mc_corners("ci")] == ["tt_1p20_27"]
     assert {c.name for c in sp.mc_corners("full")} >= {"tt_1p20_27", "ss_1p08_120"}
+    # jitter: judged on its 99 % upper bound from 5 runs in CI, 24 in the long form (+-15 %)
+    b = rows["jitter"].bound
+    assert (b.metric, b.confidence, b.runs) == ("jitter_ucb_ps", 0.99, {"ci": 5, "full": 24})
 
 
 def test_flow_scopes_ask_what_the_table_asks():
@@ -233,3 +237,64 @@ def test_worst_is_the_smallest_margin_not_the_first_failure(build_dir):
     dnl = [l for l in check.evaluate(spec.load(), "ci", ["tdc_delayline"]) if l.row == "dnl"]
     assert check.worst(dnl).status == "MISSING"
     assert check.worst([]) is None
+
+
+# ------------------------------------------------------------------ a row judged on its bound
+def _jitter(block, corner, **fig):
+    results.write(block, "jitter", corner, dict({k: GOOD[k] for k in BENCHES["jitter"]}, **fig))
+
+
+def _jitter_lines(block="tdc_delayline"):
+    return {l.corner: l for l in check.evaluate(spec.load(), "ci", [block]) if l.row == "jitter"}
+
+
+def test_jitter_is_judged_on_its_upper_bound_at_its_edges(build_dir):
+    """The jitter row holds the upper confidence bound, not the estimate, to 1.8 ps: one corner
+    just past the limit fails while the other passes, in either corner, and an estimate far
+    under the limit does not rescue a bound over it."""
+    fill("tdc_delayline")
+    limit = spec.load().row("jitter").limit.value
+    for bad, good in (("tt_1p20_27", "ss_1p08_120"), ("ss_1p08_120", "tt_1p20_27")):
+        _jitter("tdc_delayline", bad, jitter_ucb_ps=limit * (1 + 1e-9), jitter_rms_ps=0.2)
+        _jitter("tdc_delayline", good, jitter_ucb_ps=limit * (1 - 1e-9), jitter_rms_ps=0.2)
+        lines = _jitter_lines()
+        assert lines[bad].status == "FAIL" and lines[good].status == "PASS", lines
+        assert lines[bad].value == pytest.approx(limit) and "upper bound" in lines[good].note
+    # at the limit itself: 'lt' fails it
+    _jitter("tdc_delayline", "tt_1p20_27", jitter_ucb_ps=limit)
+    assert _jitter_lines()["tt_1p20_27"].status == "FAIL"
+
+
+def test_jitter_bound_refuses_too_few_runs_and_broken_figures(build_dir):
+    fill("tdc_delayline")
+    need = spec.load().row("jitter").bound.runs_for("ci")
+    _jitter("tdc_delayline", "tt_1p20_27", runs=need - 1)
+    lines = _jitter_lines()
+    assert lines["tt_1p20_27"].status == "REFUSED" and f">= {need}" in lines["tt_1p20_27"].note
+    assert lines["ss_1p08_120"].status == "PASS"
+    _jitter("tdc_delayline", "tt_1p20_27", runs=need)
+    assert _jitter_lines()["tt_1p20_27"].status == "PASS"
+    # the bound missing (only the estimate written), garbled, or under its own estimate
+    results.write("tdc_delayline", "jitter", "tt_1p20_27", {"jitter_rms_ps": 0.8, "runs": need})
+    assert _jitter_lines()["tt_1p20_27"].status == "MISSING"
+    _jitter("tdc_delayline", "tt_1p20_27", jitter_ucb_ps="1.2 ps")
+    assert _jitter_lines()["tt_1p20_27"].status == "MISSING"
+    _jitter("tdc_delayline", "tt_1p20_27", jitter_ucb_ps=0.5, jitter_rms_ps=0.6)
+    assert _jitter_lines()["tt_1p20_27"].status == "MISSING"
+    _jitter("tdc_delayline", "tt_1p20_27", runs="5")
+    assert _jitter_lines()["tt_1p20_27"].status == "REFUSED"
+
+
+def test_bound_of_the_table_is_guarded(tmp_path):
+    def no_scope(raw):
+        del _row(raw, "jitter")["bound"]["runs"]["full"]
+    with pytest.raises(spec.SpecError, match="runs must give a number for every scope"):
+        spec.load(_edited(tmp_path, no_scope))
+    def one_run(raw):
+        _row(raw, "jitter")["bound"]["runs"]["ci"] = 1
+    with pytest.raises(spec.SpecError, match="whole number >= 2"):
+        spec.load(_edited(tmp_path, one_run))
+    def sure(raw):
+        _row(raw, "jitter")["bound"]["confidence"] = 1.0
+    with pytest.raises(spec.SpecError, match="confidence must be"):
+        spec.load(_edited(tmp_path, sure))

@@ -4,7 +4,7 @@ off and doubled, and a noise run repeated bit for bit. overtake_tdc/tdc_jitter.p
 import numpy as np
 import pytest
 
-from overtake_tdc import kit, runner, tdc_flow
+from overtake_tdc import kit, runner, spec, tdc_flow
 from overtake_tdc import tdc_bench as tb
 from overtake_tdc import tdc_jitter as tj
 from sizing import tdc_sizing
@@ -51,6 +51,52 @@ def test_comparisons_fail_on_wrong_numbers():
     assert tj.stat_error(24) <= tj.TARGET < tj.stat_error(23)
     assert tj.split_error(1.0, 1.0, 12) == pytest.approx(tj.stat_error(23))
     assert tj.split_error(1.0, 0.0, 24) == pytest.approx(tj.stat_error(24))
+
+
+def test_chi_square_quantiles_against_the_table():
+    """Lower and upper quantiles as printed in statistics tables (4 digits)."""
+    for p, dof, want in ((0.005, 5, 0.4117), (0.025, 3, 0.2158), (0.005, 4, 0.2070), (0.995, 10, 25.19),
+                         (0.5, 1, 0.4549), (0.05, 23, 13.09)):
+        assert tj.chi2_quantile(p, dof) == pytest.approx(want, rel=2e-4), (p, dof)
+    assert tj.chi2_cdf(tj.chi2_quantile(0.01, 7), 7) == pytest.approx(0.01, rel=1e-9)
+    assert tj.chi2_cdf(0.0, 3) == 0.0 and tj.chi2_cdf(1e4, 3) == pytest.approx(1.0)
+    for bad in ((0.0, 3), (1.0, 3)):
+        with pytest.raises(ValueError):
+            tj.chi2_quantile(*bad)
+    with pytest.raises(ValueError):
+        tj.chi2_cdf(1.0, 0)
+
+
+def test_upper_bound_by_hand_and_in_both_orders():
+    """5 runs at 99 %: each variance x 4 / chi2(0.005, 4) = x 19.32, summed. Unequal START and
+    STOP spreads give the same bound in either order; a lower quantile taken for the upper
+    (alpha for 1 - alpha) would put the bound under the estimate, which the last lines refuse."""
+    vx, vc = 0.04, 0.01                       # ps^2: spreads 0.2 and 0.1 ps
+    hand = np.sqrt(4 * (vx + vc) / 0.2070)
+    assert tj.upper_bound(vx, vc, 5, 0.99) == pytest.approx(hand, rel=2e-4)
+    assert tj.upper_bound(vx, vc, 5, 0.99) == tj.upper_bound(vc, vx, 5, 0.99)
+    est = np.sqrt(vx + vc)
+    assert tj.upper_bound(vx, vc, 5, 0.99) > 3 * est
+    assert tj.upper_bound(vx, vc, 24, 0.99) < tj.upper_bound(vx, vc, 5, 0.99)    # more runs: tighter
+    assert tj.upper_bound(vx, vc, 5, 0.90) < tj.upper_bound(vx, vc, 5, 0.99)     # less sure: tighter
+    assert tj.upper_bound(vx, 0.0, 5, 0.99) == pytest.approx(np.sqrt(4 * vx / 0.2070), rel=2e-4)
+    for args in ((vx, vc, 1, 0.99), (vx, vc, 5, 1.0), (vx, vc, 5, 0.0), (-vx, vc, 5, 0.99),
+                 (float("nan"), vc, 5, 0.99)):
+        with pytest.raises(ValueError):
+            tj.upper_bound(*args)
+
+
+def test_upper_bound_holds_its_confidence():
+    """Drawn Gaussian runs (fixed seed, 4000 sets of 5 runs, spreads 3:1): the true jitter is
+    under the 99 % bound in at least 98.5 % of the sets and under a 90 % bound in at least 90 %
+    (the split of alpha over the two spreads makes the bound conservative, never optimistic)."""
+    rng = np.random.default_rng(20)
+    sx, sc, n, sets = 0.3, 0.1, 5, 4000
+    x, c = rng.normal(0, sx, (sets, n)), rng.normal(0, sc, (sets, n))
+    true = np.hypot(sx, sc)
+    for conf, lo in ((0.99, 0.985), (0.90, 0.90)):
+        cover = np.mean([tj.upper_bound(a.var(ddof=1), b.var(ddof=1), n, conf) > true for a, b in zip(x, c)])
+        assert lo <= cover <= 1.0, (conf, cover)
 
 
 def test_runs_per_block_and_corner():
@@ -116,11 +162,16 @@ def test_ci_figures_repeat_the_long_form(block, request):
     for c in sc.jitter_corners:
         f, ref = data["jitter"][c.name], lf[c.name]
         n = sc.jitter_seeds(block, c.name)
-        assert f["runs"] == n
+        assert f["runs"] == n == spec.committed().row("jitter").bound.runs_for("ci")
         tol = 0.1 * ref["jitter_rms_ps"]
         assert np.allclose(f["x15_ps"], ref["x15_ps"][:n], rtol=0, atol=tol), c.name
         assert np.allclose(f["c15_ps"], ref["c15_ps"][:n], rtol=0, atol=tol), c.name
-        assert f["jitter_stat_rel"] <= tj.TARGET, (c.name, f["jitter_stat_rel"])
+        # the verdict's bound is the runs' own, above the estimate, and no looser than the
+        # long form's estimate warrants (x3 at 5 runs and 99 %: x3.0-3.9 on these runs)
+        x, cc = np.array(f["x15_ps"]), np.array(f["c15_ps"])
+        ucb = tj.upper_bound(x.var(ddof=1), cc.var(ddof=1), n, 0.99)
+        assert f["jitter_ucb_ps"] == pytest.approx(ucb, rel=1e-9), c.name
+        assert f["jitter_rms_ps"] < f["jitter_ucb_ps"] < 6 * ref["jitter_rms_ps"], (c.name, f, ref)
         hand = hand_ps(block, c.name)
         assert tj.within_factor(f["jitter_rms_ps"], hand), (c.name, f["jitter_rms_ps"], hand)
 
