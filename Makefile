@@ -30,9 +30,14 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 	@mkdir -p build
 	touch $@
 
-## the tests CI runs (short form of every bench)
+## the tests CI runs (short form of every bench), in two test workers: the TDC benches in one
+## (group "tdc"), the layouts, the flip-flop and every other test in the other, so that the
+## single-threaded steps (layout tools, Python) run beside the simulations instead of leaving a
+## core idle. Each worker runs its simulations `nproc` at a time; a deck both workers ask for
+## runs once (the run folder's lock, overtake_tdc/runner.py run_one), the other worker waits
+TEST_WORKERS ?= 2
 test: setup
-	$(VPY) -m pytest -q -rfE tests
+	$(VPY) -m pytest -q -rfE -n $(TEST_WORKERS) --dist loadgroup tests
 
 smoke: setup
 	$(VPY) -m overtake_tdc.smoke --corners ci

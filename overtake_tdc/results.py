@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import json
 import math
+import os
 from pathlib import Path
 
 from . import runner
@@ -27,18 +28,22 @@ def _clean(d: dict) -> dict:
     return d
 
 
-def write(block: str, bench: str, corner: str, figures: dict) -> Path:
-    p = path(block, bench, corner)
+def _write(p: Path, data) -> Path:
+    """Whole or not at all: test workers may write and read the same figures at once."""
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps(_clean(dict(figures)), indent=1))
+    tmp = p.with_name(f".{p.name}.{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    os.replace(tmp, p)
     return p
+
+
+def write(block: str, bench: str, corner: str, figures: dict) -> Path:
+    return _write(path(block, bench, corner), _clean(dict(figures)))
 
 
 def write_mc(block: str, bench: str, corner: str, samples: list[dict], seed0: int) -> Path:
-    p = path(block, bench, corner, mc=True)
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps({"seed0": seed0, "samples": [_clean(dict(s)) for s in samples]}, indent=1))
-    return p
+    return _write(path(block, bench, corner, mc=True),
+                  {"seed0": seed0, "samples": [_clean(dict(s)) for s in samples]})
 
 
 def read(block: str, bench: str, corner: str, mc: bool = False) -> dict | None:

@@ -8,6 +8,7 @@ the deck and its log; it never yields a number.
 """
 from __future__ import annotations
 
+import fcntl
 import hashlib
 import json
 import math
@@ -211,6 +212,16 @@ def _execute(job: Job) -> tuple[int, float]:
 
 
 def run_one(job: Job) -> Result:
+    """The job's result: from its folder if the same deck ran there, else from a new run.
+    Several processes may ask for the same job at once (test workers): the folder's lock lets
+    one run it while the others wait, then take its result."""
+    job.run_dir.mkdir(parents=True, exist_ok=True)
+    with open(job.run_dir / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _run_locked(job)
+
+
+def _run_locked(job: Job) -> Result:
     key = job.key()
     res_path = job.run_dir / "result.json"
     if res_path.is_file():
@@ -231,7 +242,9 @@ def run_one(job: Job) -> Result:
     shutil.copy(kit.spiceinit(), job.run_dir / ".spiceinit")
     rc, cpu = _execute(job)
     values = _check(job, rc, job.log_path.read_text(errors="replace"))
-    res_path.write_text(json.dumps({"key": key, "values": values, "cpu_s": cpu}, indent=1))
+    tmp = res_path.with_suffix(".tmp")
+    tmp.write_text(json.dumps({"key": key, "values": values, "cpu_s": cpu}, indent=1))
+    os.replace(tmp, res_path)    # a reader sees the whole result or none
     return Result(job, values, cpu, False, {f: job.run_dir / f for f in job.files})
 
 

@@ -170,6 +170,9 @@ from overtake_tdc.layout import handcap  # noqa: E402
 from overtake_tdc.layout import stdrow  # noqa: E402
 from overtake_tdc.layout.grids import ROW as ROW_NM  # noqa: E402
 
+# test workers (make test): the layout flow: one worker writes build/layout/ (cells and TDCs)
+pytestmark = pytest.mark.xdist_group("layout")
+
 SRFF, INV, DEC = "cells/srff/README.md", "cells/inverter/README.md", "cells/decoder/README.md"
 
 

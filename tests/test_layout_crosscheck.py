@@ -24,6 +24,9 @@ from sizing import delay_model as dm
 from sizing import layout_model as lm
 from sizing import tdc_sizing as ts
 
+# test workers (make test): the layout flow: one worker writes build/layout/ (cells and TDCs)
+pytestmark = pytest.mark.xdist_group("layout")
+
 REPO = Path(__file__).resolve().parent.parent
 CORNERS = ("tt_1p20_27", "ss_1p08_120", "ff_1p32_m40")
 DL_PAGE, VN_PAGE = "docs/tdc_delayline_layout.md", "docs/tdc_vernier_layout.md"

@@ -8,6 +8,9 @@ from overtake_tdc import runner
 from overtake_tdc.layout import drc, export, inverter, rules, technology
 from overtake_tdc.layout.grids import COL, ROW, TRACK0
 
+# test workers (make test): the layout flow: one worker writes build/layout/ (cells and TDCs)
+pytestmark = pytest.mark.xdist_group("layout")
+
 
 def _gds(dsn, tag):
     return export.write_gds(dsn, runner.BUILD / "layout" / tag / f"{dsn.cellname}.gds")

@@ -7,6 +7,9 @@ import pytest
 from overtake_tdc.layout import edit, export, layers, technology
 from overtake_tdc.layout.grids import COL, ROW
 
+# test workers (make test): the layout flow: one worker writes build/layout/ (cells and TDCs)
+pytestmark = pytest.mark.xdist_group("layout")
+
 TRANSFORMS = ["R0", "R90", "R180", "R270", "MX", "MY", "MXY"]
 
 

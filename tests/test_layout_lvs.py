@@ -10,6 +10,9 @@ from overtake_tdc import runner
 from overtake_tdc.layout import edit, export, inverter, lvs, technology
 from overtake_tdc.layout.grids import COL, ROW, TRACK0
 
+# test workers (make test): the layout flow: one worker writes build/layout/ (cells and TDCs)
+pytestmark = pytest.mark.xdist_group("layout")
+
 CDL = Path(__file__).parent / "cases" / "layout" / "inverter.cdl"
 
 

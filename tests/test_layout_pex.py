@@ -7,6 +7,9 @@ import pytest
 from overtake_tdc import kit, runner
 from overtake_tdc.layout import export, inverter, pex, tools
 
+# test workers (make test): the layout flow: one worker writes build/layout/ (cells and TDCs)
+pytestmark = pytest.mark.xdist_group("layout")
+
 CDL = Path(__file__).parent / "cases" / "layout" / "inverter.cdl"
 
 

@@ -8,6 +8,9 @@ import pytest
 from overtake_tdc import kit
 from overtake_tdc.layout import grids, rules, templates
 
+# test workers (make test): the layout flow: one worker writes build/layout/ (cells and TDCs)
+pytestmark = pytest.mark.xdist_group("layout")
+
 RULES_PY = Path(rules.__file__).read_text()
 _LINE = re.compile(r'^\s*"([\w.]+)":\s*([\d_]+),\s*#\s*(\w+):', re.M)
 

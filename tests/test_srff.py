@@ -4,6 +4,9 @@ import pytest
 from cells.srff import bench, crosscheck
 from overtake_tdc import kit, report
 
+# test workers (make test): the flip-flop's benches
+pytestmark = pytest.mark.xdist_group("srff")
+
 
 @pytest.fixture(scope="module")
 def char():

@@ -12,6 +12,9 @@ from overtake_tdc import tdc_bench as tb
 from overtake_tdc.crosscheck import within_abs, within_factor, within_rel
 from sizing import power_model, tdc_sizing
 
+# test workers (make test): the TDC benches: one worker characterises both TDCs (tests/conftest.py)
+pytestmark = pytest.mark.xdist_group("tdc")
+
 CI = [c.name for c in kit.corners("ci")]
 OFFSET_REF_TOL_PS = 0.5     # warm racing ends against the two-period literal reference at
                             # typical: both bisected to 0.3 ps or finer

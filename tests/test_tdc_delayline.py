@@ -9,6 +9,9 @@ from overtake_tdc import check, kit, spec, unmet
 from overtake_tdc.crosscheck import within_factor
 from tdc_delayline import bench
 
+# test workers (make test): the TDC benches: one worker characterises both TDCs (tests/conftest.py)
+pytestmark = pytest.mark.xdist_group("tdc")
+
 BLOCK = "tdc_delayline"
 
 

@@ -12,6 +12,9 @@ from tdc_delayline import bench as dl
 from tdc_vernier import bench as vn
 from tdc_vernier import netlist as vn_netlist
 
+# test workers (make test): the TDC benches: one worker characterises both TDCs (tests/conftest.py)
+pytestmark = pytest.mark.xdist_group("tdc")
+
 BLOCKS = {"tdc_delayline": dl, "tdc_vernier": vn}
 FIXTURES = {"tdc_delayline": "delayline_data", "tdc_vernier": "vernier_data"}
 TT = "tt_1p20_27"

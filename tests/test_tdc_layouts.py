@@ -117,6 +117,9 @@ from overtake_tdc.layout import crosscheck as xc  # noqa: E402
 from overtake_tdc.layout import handcap  # noqa: E402
 from overtake_tdc.layout.grids import COL, ROW  # noqa: E402
 
+# test workers (make test): the layout flow: one worker writes build/layout/ (cells and TDCs)
+pytestmark = pytest.mark.xdist_group("layout")
+
 PAGES = {"tdc_delayline": "docs/tdc_delayline_layout.md", "tdc_vernier": "docs/tdc_vernier_layout.md"}
 CELL_ROWS, FLOP_ROWS = 13, 43          # inverter row and flip-flop heights in rows (cell pages)
 STRAP_COLS = 3                         # the Metal4 supply strap at the right end

@@ -9,6 +9,9 @@ import pytest
 from overtake_tdc import check, spec, tdc_flow, unmet
 from tdc_vernier import bench
 
+# test workers (make test): the TDC benches: one worker characterises both TDCs (tests/conftest.py)
+pytestmark = pytest.mark.xdist_group("tdc")
+
 BLOCK = "tdc_vernier"
 
 

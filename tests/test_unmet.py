@@ -7,6 +7,9 @@ from overtake_tdc import check, kit, results, spec, unmet
 
 from test_spec_check import BENCHES, GOOD, fill
 
+# test workers (make test): the TDC benches: one worker characterises both TDCs (tests/conftest.py)
+pytestmark = pytest.mark.xdist_group("tdc")
+
 
 def test_committed_list_agrees_with_the_checker(delayline_data, vernier_data):
     """Both TDCs' short form measured: every figure not met is on the list, every figure on the

@@ -1,0 +1,96 @@
+"""The cheaper CI short forms (issue 20) against the forms they replaced: the committed report
+(docs/ci_speed.json, `python -m shortforms`) agrees in every case and was made from today's
+decks; its rules fail at their edges and on a garbled report."""
+import copy
+import json
+import math
+
+import pytest
+
+import shortforms
+from overtake_tdc import equal_forms as ef
+from overtake_tdc import spec
+
+# test workers (make test): the TDC benches: one worker characterises both TDCs (tests/conftest.py)
+pytestmark = pytest.mark.xdist_group("tdc")
+
+TOL = ef.TIME_TOL_S
+
+
+@pytest.fixture(scope="module")
+def report():
+    assert ef.REPORT_JSON.is_file(), f"missing {ef.REPORT_JSON}: run python -m shortforms"
+    return json.loads(ef.REPORT_JSON.read_text())
+
+
+def test_every_replaced_form_agrees(report):
+    assert ef.verdict(report) == []
+    cases = {r["case"] for r in report["pairs"]}
+    assert cases == {"parse_once", "window_tail"}
+    # both TDCs' Monte Carlo decks and noise runs at both CI jitter corners, and the flip-flop
+    labels = " ".join(r["label"] for r in report["pairs"])
+    for what in ("tdc_delayline Monte Carlo", "tdc_vernier Monte Carlo", "srff Monte Carlo",
+                 "tdc_delayline noise run 1 at tt_1p20_27", "tdc_vernier noise run 1 at ss_1p08_120"):
+        assert what in labels, what
+    assert report["time_tol_s"] == TOL == 0.05e-12 and report["figure_margin_share"] == 0.1
+
+
+def test_report_is_made_from_todays_decks(report, delayline_data, vernier_data):
+    """The new decks of the report are the decks CI runs today (same deck text and included
+    files, wherever the clone lies): a changed bench or netlist makes the report stale."""
+    pairs = ef.plan(shortforms.designs())
+    assert len(pairs) == len(report["pairs"])
+    for p, r in zip(pairs, report["pairs"]):
+        assert (p.case, p.label) == (r["case"], r["label"])
+        assert ef.deck_fingerprint(p.new) == r["new_deck"], (r["label"], "stale: run python -m shortforms")
+        assert ef.deck_fingerprint(p.old) == r["old_deck"], r["label"]
+
+
+def test_time_rule_at_its_edges():
+    assert ef.compare({"t": 1e-9}, {"t": 1e-9 + TOL * 0.999}, True)["agree"]
+    assert not ef.compare({"t": 1e-9}, {"t": 1e-9 + TOL * 1.001}, True)["agree"]
+    assert not ef.compare({"t": 1e-9 + TOL * 1.001}, {"t": 1e-9}, True)["agree"]     # either sign
+    assert not ef.compare({"t": 1e-9, "u": 2e-9}, {"t": 1e-9}, True)["agree"]           # a measure lost
+    assert not ef.compare({"t": 1e-9}, {"t": float("nan")}, True)["agree"]
+    assert not ef.compare({}, {}, True)["agree"]                                          # nothing compared
+    # measures that are not times (the flip-flop's voltages) must be equal
+    assert ef.compare({"v": 0.6}, {"v": 0.6}, False)["agree"]
+    assert not ef.compare({"v": 0.6}, {"v": 0.6 + 1e-15}, False)["agree"]
+
+
+def test_figure_rule_at_its_edges():
+    ok = {"old": 0.20, "new": 0.20 + 0.1 * 0.05 * 0.999, "margin": 0.05}
+    assert ef._figure_holds(ok)
+    assert not ef._figure_holds(dict(ok, new=0.20 + 0.1 * 0.05 * 1.001))
+    assert not ef._figure_holds(dict(ok, new=0.20 - 0.1 * 0.05 * 1.001))
+    assert not ef._figure_holds(dict(ok, margin=-0.01, new=0.26))      # a failing figure is no reference
+    assert not ef._figure_holds(dict(ok, new=None))
+
+
+def test_verdict_reads_the_numbers_not_the_flags(report):
+    """Garbled reports: a pair past the tolerance whose flag still says it agrees, a case
+    dropped, a figure removed, a jitter corner dropped or judged on the estimate of too few runs."""
+    def bad(edit):
+        r = copy.deepcopy(report)
+        edit(r)
+        return ef.verdict(r)
+    first_time = next(i for i, p in enumerate(report["pairs"]) if p["times"])
+    assert bad(lambda r: r["pairs"][first_time].update(max_abs_diff=TOL * 1.001, agree=True))
+    assert bad(lambda r: r["pairs"][first_time].update(max_abs_diff=math.nan))
+    assert bad(lambda r: r["pairs"][first_time].update(missing=["x15_0"]))
+    srff_pair = next(i for i, p in enumerate(report["pairs"]) if not p["times"])
+    assert bad(lambda r: r["pairs"][srff_pair].update(max_abs_diff=1e-18))
+    assert bad(lambda r: r.update(pairs=[p for p in r["pairs"] if p["case"] != "parse_once"]))
+    mc = next(i for i, p in enumerate(report["pairs"]) if "figures" in p)
+    assert bad(lambda r: r["pairs"][mc].pop("figures"))
+    assert bad(lambda r: r["jitter_bound"].pop())
+    limit = spec.committed().row("jitter").limit.value
+    assert bad(lambda r: r["jitter_bound"][0].update(new_bound_ps=limit))
+    assert bad(lambda r: r["jitter_bound"][0].update(new_estimate_ps=r["jitter_bound"][0]["new_bound_ps"] * 1.01))
+    assert "DOES NOT HOLD" in ef.markdown(dict(report, pairs=report["pairs"][:1]))
+
+
+def test_jitter_bound_keeps_every_verdict(report):
+    for j in report["jitter_bound"]:
+        assert j["new_runs"] == spec.committed().row("jitter").bound.runs_for("ci") < j["old_runs"]
+        assert j["new_estimate_ps"] < j["new_bound_ps"] < j["limit_ps"], j

@@ -23,7 +23,7 @@ command that remakes it.
 | Monte Carlo: sigma of a code, worst max abs DNL/INL, yield | composite mismatch transients, 20 seeds (CI) | sigma of DNL per code and of mid-scale INL against the first milestone's Pelgrom model (`sizing/mismatch_model.py`) with the committed sizes | factor 1.5 | `tests/test_tdc_crosschecks.py::test_mismatch_sigma_against_the_hand_model` |
 | power (corner table, spec table, comparison) | supply current averaged over one conversion in which every output bit toggles (`tdc_bench.conversion_deck`) | (1) the average over four such conversions (long form); (2) C V^2 f of every net's device capacitance in the flattened netlist (`sizing/power_model.py`) | (1) 10 %; (2) factor 1.5 | `tests/test_tdc_crosschecks.py::test_power_two_ways_and_by_hand`; the flow refuses a power of zero or the wrong sign (`tests/test_gates.py::test_conversion_bench_guards_at_their_edges`) |
 | conversion time (corner table, spec table, comparison) | worst over 0->15 (CI) and 15->0, 7->8, 8->7 (long form, each final code held against the transfer curve) of STOP pin edge to the last bit within 10 % of its rail | (1) the code read literally every 50 ps after STOP: final from one step after the time on, not final one step before; (2) CI's 0->15 equals the long form's (same deck) | (1) one read step, 50 ps; (2) 1 fs | `tests/test_tdc_crosschecks.py::test_conversion_time_against_the_literal_reads`, `::test_conversion_time_is_the_worst_over_codes` |
-| RMS jitter of T15 (corner table, spec table, comparison) | one conversion per run with a white noise current on every delay-stage output, following its stage's input (`overtake_tdc/tdc_jitter.py`, `tdc_bench.noise_deck`, 2 ps step); CI: delay line 24 / 18 runs at tt / ss_1p08_120, Vernier 13 / 13 (START and STOP spreads as two samples a run) | (1) the first milestone's hand model per corner (`sizing/tdc_sizing.py`); (2) the committed long form, 24 runs at every extreme corner (`tdc_*/jitter_long.json`, `python -m tdc_*.bench --jitter-long`), whose first runs CI repeats run by run; (3) statistical error of every figure | (1) factor 2; (2) 0.1 sigma per run; (3) at most 15 % | `tests/test_tdc_jitter.py::test_ci_figures_repeat_the_long_form`, `::test_long_form_holds_the_hand_model_at_every_corner`, `::test_comparisons_fail_on_wrong_numbers` |
+| RMS jitter of T15 (corner table, spec table, comparison) | one conversion per run with a white noise current on every delay-stage output, following its stage's input (`overtake_tdc/tdc_jitter.py`, `tdc_bench.noise_deck`, 2 ps step); CI: the first 5 runs of the long form at tt and ss_1p08_120 for both TDCs (START and STOP spreads as two samples a run), the row judged on their 99 % upper confidence bound (`tdc_jitter.upper_bound`, spec/tdc.yaml `bound`) | (1) the first milestone's hand model per corner (`sizing/tdc_sizing.py`); (2) the committed long form, 24 runs at every extreme corner (`tdc_*/jitter_long.json`, `python -m tdc_*.bench --jitter-long`), whose first runs CI repeats run by run; (3) statistical error of every long-form figure; (4) the CI bound recomputed from the runs, and its method against chi-square table values, by hand and over drawn Gaussian runs | (1) factor 2; (2) 0.1 sigma per run; (3) at most 15 %; (4) 1e-9 relative, 2e-4 against the table, coverage at least its confidence less 0.5 % | `tests/test_tdc_jitter.py::test_ci_figures_repeat_the_long_form`, `::test_long_form_holds_the_hand_model_at_every_corner`, `::test_comparisons_fail_on_wrong_numbers`, `::test_chi_square_quantiles_against_the_table`, `::test_upper_bound_by_hand_and_in_both_orders`, `::test_upper_bound_holds_its_confidence` |
 | jitter bench itself | the same runs | noise off gives exactly 0, amplitude x0.1 gives 0.05-0.15 and x2 gives 1.8-2.2 of the figure (delay line, tt, same seeds); START and STOP paths independent (pooled correlation); a TDC noise run repeats bit for bit | as stated; \|r\| < 3/sqrt(N) | `tests/test_tdc_jitter.py::test_noise_off_and_doubled`, `::test_start_and_stop_paths_are_independent`, `::test_tdc_noise_run_repeats_bit_for_bit` |
 | composite against literal (datasheets' section) | literal bisection (two-period runs) at typical, committed | it is itself a cross-check | 0.02 LSB | as above |
 | dummy input inverter table (delay line) | composite taps of the variant | the offset moves by one stage delay (hand: one LSB); both composite, the flip-flop threshold cancels | factor 1.5 | `tests/test_tdc_delayline.py::test_dummy_input_inverter_comparison` |
