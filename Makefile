@@ -37,7 +37,7 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 ## runs once (the run folder's lock, overtake_tdc/runner.py run_one), the other worker waits
 TEST_WORKERS ?= 2
 test: setup
-	$(VPY) -m pytest -q -rfE -n $(TEST_WORKERS) --dist loadgroup tests
+	$(VPY) -m pytest -q -rfE -n $(TEST_WORKERS) --dist loadgroup --junitxml=build/test-times.xml tests
 
 smoke: setup
 	$(VPY) -m overtake_tdc.smoke --corners ci

@@ -5,6 +5,7 @@ the bench's netlist body, and a ``.control`` block with its analyses and measure
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from . import kit
@@ -44,6 +45,27 @@ def control(commands: str, *, seed: int | None = None) -> str:
     return ".control\n" + body + ".endc\n.end\n"
 
 
+_VECTOR = re.compile(r"\b([vi])\(([^()]+)\)", re.I)
+# control commands of a deck whose vectors `saves` may restrict: one transient and its measures
+_SAVE_SAFE = {"tran", "meas", "set", "setseed", "reset", "echo", "rusage"}
+
+
+def saves(commands: str) -> str:
+    """A `.save` line naming every node voltage and source current the control block reads,
+    for a deck that runs one transient and measures it: ngspice then keeps those vectors only,
+    not every node of the circuit, and takes the same steps (the same measurements to the last
+    digit, 6.7 % less CPU on a Vernier Monte Carlo deck: docs/ci-speed.md). Empty for any
+    other deck (another analysis, or commands that may read any vector)."""
+    lines = [l.strip() for l in commands.strip().splitlines() if l.strip() and not l.strip().startswith("*")]
+    words = {l.split()[0].lower() for l in lines}
+    if "tran" not in words or not words <= _SAVE_SAFE:
+        return ""
+    vecs = []
+    for kind, args in _VECTOR.findall("\n".join(l for l in lines if l.split()[0].lower() == "meas")):
+        vecs += [f"{kind.lower()}({a.strip()})" for a in args.split(",")]
+    return (".save " + " ".join(dict.fromkeys(vecs)) + "\n") if vecs else ""
+
+
 def build(corner: kit.Corner, body: str, commands: str, *, title: str,
           mismatch: bool = False, seed: int | None = None, stdcells: bool = False,
           options: str = TIMING_OPTIONS) -> str:
@@ -51,4 +73,4 @@ def build(corner: kit.Corner, body: str, commands: str, *, title: str,
     if mismatch and seed is None:
         raise ValueError(f"{title}: a mismatch deck needs a fixed seed (else runs are unrepeatable)")
     return (header(corner, title=title, mismatch=mismatch, stdcells=stdcells, options=options)
-            + body.strip() + "\n" + control(commands, seed=seed))
+            + body.strip() + "\n" + saves(commands) + control(commands, seed=seed))

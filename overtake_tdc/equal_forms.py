@@ -14,6 +14,8 @@ specification's limit. The cases:
   (Job.parse_once=False).
 * window_tail -- Monte Carlo and noise runs end tdc_flow.TAIL_AFTER_LAST (0.1 ns) after their
   last crossing, where they ran 0.3 ns on (OLD_TAIL_AFTER_LAST).
+* save_measured -- a transient deck saves only the vectors its measures read (deck.saves),
+  where ngspice kept every node of the circuit. Old: the same deck without its `.save` line.
 * jitter_bound -- the jitter row is judged on the 99 % upper confidence bound of the first 5
   runs (spec/tdc.yaml) where it was judged on the estimate of 13-24 runs. No simulation: the
   runs are those of the committed long forms (CI's runs are their first runs, held there by
@@ -90,6 +92,20 @@ def plan(designs: dict, mc_seeds: int = 2, noise_seeds: int = 2) -> list[Pair]:
                 old = tb.noise_job(d, c, _old_window(wins[c.name]), ci.jitter_nt, tables, s,
                                    t0=tdc_jitter.NOISE_T0, bench="eq_jitter_tail_0p3")
                 pairs.append(Pair("window_tail", f"{block} noise run {s} at {c.name}", old, new))
+    for block, d in designs.items():     # save_measured: one deck of every kind at typical
+        win = tdc_flow.windows(d, [typ])[typ.name]
+        news = [("nominal taps", tb.taps_job(d, typ, periods=tdc_flow.NOMINAL_PERIODS)),
+                ("conversion", tdc_flow._conversion_jobs(d, [typ])[0][1]),
+                ("Monte Carlo seed 1", tb.taps_job(d, typ, bench="taps_mc", seed=tdc_flow.MC_SEED0, window=win)),
+                ("noise run 1", tb.noise_job(d, typ, win, ci.jitter_nt, _noise_tables(typ), tdc_jitter.SEED0,
+                                             t0=tdc_jitter.NOISE_T0)),
+                ("two-period literal point", tb.point_job(d, typ, 0.5 * sum(d.span))),
+                ("racing point", tb.racing_job(d, typ, 0.5 * sum(d.span)))]
+        for what, new in news:   # times (s) compared to TIME_TOL_S; codes, currents, charges exactly
+            pairs.append(Pair("save_measured", f"{block} {what}", _unsaved(new), new,
+                              times=what.startswith(("nominal", "Monte", "noise"))))
+    pairs.append(Pair("save_measured", "srff threshold point", _unsaved(srff.job(typ, 5e-12, 0, "threshold")),
+                      srff.job(typ, 5e-12, 0, "threshold"), times=False))
     for s in range(1, 1 + mc_seeds):
         new = srff.job(typ, 5e-12, 0, "mc", s)     # d 5 ps before the clock: a clean decision
         old = runner.Job(**{**new.__dict__, "bench": "eq_mc_parsed_twice", "parse_once": False})
@@ -123,6 +139,14 @@ def deck_fingerprint(job: runner.Job) -> str:
     add(h, job.deck)
     h.update(f"parse_once={job.parse_once}".encode())
     return h.hexdigest()[:20]
+
+
+def _unsaved(job: runner.Job) -> runner.Job:
+    """The job's deck as it was before deck.saves: without its `.save` line."""
+    if "\n.save " not in job.deck:
+        raise ValueError(f"{job.block}/{job.bench}: the deck has no .save line to take out")
+    deck = "\n".join(l for l in job.deck.splitlines() if not l.startswith(".save ")) + "\n"
+    return runner.Job(**{**job.__dict__, "bench": f"eq_unsaved_{job.bench}", "deck": deck})
 
 
 def compare(old: dict, new: dict, times: bool) -> dict:
@@ -203,7 +227,8 @@ def run(designs: dict, long_forms: dict, mc_seeds: int = 2, noise_seeds: int = 2
 
 def _pair_holds(r: dict) -> bool:
     """A pair's own numbers, not its stored flag: every measure in both runs, and the largest
-    difference within TIME_TOL_S (times) or none at all."""
+    difference within TIME_TOL_S (decks that measure times only) or none at all (decks that
+    also measure voltages, currents or charges)."""
     d, n = r.get("max_abs_diff"), r.get("measures")
     if not isinstance(d, (int, float)) or not math.isfinite(d) or not isinstance(n, int) or n < 1:
         return False
@@ -223,7 +248,7 @@ def verdict(data: dict) -> list[str]:
     jitter corner missing, does not hold either."""
     bad = []
     pairs = data.get("pairs") or []
-    for need in ("parse_once", "window_tail"):
+    for need in ("parse_once", "window_tail", "save_measured"):
         if not [r for r in pairs if r.get("case") == need]:
             bad.append(f"no pairs of case {need}")
     for r in pairs:
@@ -254,14 +279,15 @@ def markdown(data: dict) -> str:
          "Made by `python -m shortforms` (data: `docs/ci_speed.json`, which "
          "`tests/test_ci_speed.py` holds: every case agrees, and its new decks are CI's decks of today). "
          f"Bar: every measured time within {TIME_TOL_S * 1e12:g} ps, Monte Carlo DNL and INL within "
-         f"{FIGURE_MARGIN_SHARE:g} of their margin; a flip-flop deck's measures (times and voltages) equal.", "",
+         f"{FIGURE_MARGIN_SHARE:g} of their margin; a deck that also measures voltages, currents or charges "
+         "(flip-flop, conversion, literal points) equal in every measure.", "",
          "| case | run | measures | largest difference | old CPU (s) | new CPU (s) | agrees |",
          "|---|---|---|---|---|---|---|"]
     for r in data["pairs"]:
         d = r["max_abs_diff"]
-        L.append(f"| {r['case']} | {r['label']} | {r['measures']} | {d * 1e12 if 'srff' not in r['label'] else d:.3g}"
-                 f"{' ps' if 'srff' not in r['label'] else ''} | {r['old_cpu_s']:.1f} | {r['new_cpu_s']:.1f} | "
-                 f"{'yes' if r['agree'] else 'NO'} |")
+        diff = f"{d * 1e12:.3g} ps" if r.get("times", True) else f"{d:.3g} (any unit)"
+        L.append(f"| {r['case']} | {r['label']} | {r['measures']} | {diff} | {r['old_cpu_s']:.1f} | "
+                 f"{r['new_cpu_s']:.1f} | {'yes' if _pair_holds(r) else 'NO'} |")
     L += ["", "Monte Carlo figures, old against new:", "",
           "| case | run | max abs DNL old / new (LSB) | max abs INL old / new (LSB) |", "|---|---|---|---|"]
     for r in data["pairs"]:

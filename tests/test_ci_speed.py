@@ -26,11 +26,13 @@ def report():
 def test_every_replaced_form_agrees(report):
     assert ef.verdict(report) == []
     cases = {r["case"] for r in report["pairs"]}
-    assert cases == {"parse_once", "window_tail"}
+    assert cases == {"parse_once", "window_tail", "save_measured"}
     # both TDCs' Monte Carlo decks and noise runs at both CI jitter corners, and the flip-flop
     labels = " ".join(r["label"] for r in report["pairs"])
     for what in ("tdc_delayline Monte Carlo", "tdc_vernier Monte Carlo", "srff Monte Carlo",
-                 "tdc_delayline noise run 1 at tt_1p20_27", "tdc_vernier noise run 1 at ss_1p08_120"):
+                 "tdc_delayline noise run 1 at tt_1p20_27", "tdc_vernier noise run 1 at ss_1p08_120",
+                 "tdc_vernier nominal taps", "tdc_vernier conversion", "tdc_delayline racing point",
+                 "tdc_vernier two-period literal point", "srff threshold point"):
         assert what in labels, what
     assert report["time_tol_s"] == TOL == 0.05e-12 and report["figure_margin_share"] == 0.1
 
@@ -94,3 +96,26 @@ def test_jitter_bound_keeps_every_verdict(report):
     for j in report["jitter_bound"]:
         assert j["new_runs"] == spec.committed().row("jitter").bound.runs_for("ci") < j["old_runs"]
         assert j["new_estimate_ps"] < j["new_bound_ps"] < j["limit_ps"], j
+
+
+# ------------------------------------------------------------------ where CI's time goes
+def test_ci_times_per_file_longest_first(tmp_path):
+    from overtake_tdc import ci_times
+    cases = __import__("pathlib").Path(__file__).parent / "cases" / "ci_times"
+    t = ci_times.per_file(cases / "two_files.xml")
+    assert t == {"tests/test_long.py": (2, 120.25), "tests/test_short.py": (1, 1.5)}
+    rows = ci_times.table(t).splitlines()
+    assert "test_long" in rows[2] and "test_short" in rows[3] and "| all | 3 | 122 |" in rows[4]
+    # the same files given in the other order: the same table
+    assert ci_times.table(dict(reversed(list(t.items())))) == ci_times.table(t)
+    for bad, why in ((tmp_path / "none.xml", "no test times"), (cases / "no_time.xml", "has no time")):
+        with pytest.raises(ci_times.TimesError, match=why):
+            ci_times.per_file(bad)
+    junk = tmp_path / "junk.xml"
+    junk.write_text("not xml <")
+    with pytest.raises(ci_times.TimesError, match="not a JUnit XML"):
+        ci_times.per_file(junk)
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites/>")
+    with pytest.raises(ci_times.TimesError, match="no test case"):
+        ci_times.per_file(empty)

@@ -45,11 +45,17 @@ def test_missing_measurement_is_an_error_not_a_number(build_dir):
     assert not (job.run_dir / "result.json").exists()
 
 
+def _never_crossing(d: str) -> str:
+    """The chain deck with a measure of a level v(n1) never reaches (v(n1) saved with the rest)."""
+    assert ".save " in d
+    return d.replace("tran 1p 4n", "tran 1p 4n\nmeas tran never when v(n1)=5").replace(".save ", ".save v(n1) ")
+
+
 def test_failed_measure_is_an_error(build_dir):
     c = kit.TYPICAL[0]
-    d = smoke.chain_deck(c).replace("tran 1p 4n", "tran 1p 4n\nmeas tran never when v(n1)=5")
+    d = _never_crossing(smoke.chain_deck(c))
     job = runner.Job("smoke", "failed_meas", c.name, d, smoke.MEASURES)
-    with pytest.raises(runner.SimError, match="failed"):
+    with pytest.raises(runner.SimError, match="never.*failed|failed.*never"):
         runner.run([job], progress=False)
 
 
@@ -94,7 +100,7 @@ def test_seeded_deck_is_parsed_once_with_the_same_draws(build_dir):
 
 def test_optional_measure_may_fail_but_others_may_not(build_dir):
     c = kit.TYPICAL[0]
-    d = smoke.chain_deck(c).replace("tran 1p 4n", "tran 1p 4n\nmeas tran never when v(n1)=5")
+    d = _never_crossing(smoke.chain_deck(c))
     r = runner.run([runner.Job("smoke", "optional", c.name, d, smoke.MEASURES, optional=("never",))],
                    progress=False)[0]
     assert "never" not in r.values and r["tpd_fall"] > 0
@@ -113,3 +119,18 @@ def test_changed_included_netlist_is_not_reused(build_dir, tmp_path):
     sub.write_text(sub.read_text().replace("w=1u", "w=2u"))
     again = runner.run([job()], progress=False)[0]
     assert not again.reused and again["t"] < first["t"]
+
+
+def test_save_names_every_vector_the_measures_read():
+    """A transient deck saves the vectors its measures read (differential ones too, currents of
+    sources), each once; a deck with another analysis, or commands that may read any vector,
+    saves everything as before."""
+    cmds = ("tran 5p 3n 0 20p\nmeas tran x when v(xdut.s0)=v(xdut.sb0) rise=1\n"
+            "meas tran p avg i(vdut)\nmeas tran d find v(a,b) at=1n\nmeas tran y when v(xdut.s0)=0.6")
+    assert deck.saves(cmds) == ".save v(xdut.s0) v(xdut.sb0) i(vdut) v(a) v(b)\n"
+    assert deck.saves("op\nmeas tran x find v(a) at=1n") == ""
+    assert deck.saves(cmds + "\nwrdata out.txt v(c)") == ""
+    assert deck.saves("noise v(out) vin dec 10 1 1e9") == ""
+    assert deck.saves("tran 1p 1n") == ""
+    built = deck.build(kit.TYPICAL[0], "R1 a 0 1k", cmds, title="t")
+    assert built.index(".save") < built.index(".control")
