@@ -280,7 +280,9 @@ def markdown(data: dict) -> str:
          "`tests/test_ci_speed.py` holds: every case agrees, and its new decks are CI's decks of today). "
          f"Bar: every measured time within {TIME_TOL_S * 1e12:g} ps, Monte Carlo DNL and INL within "
          f"{FIGURE_MARGIN_SHARE:g} of their margin; a deck that also measures voltages, currents or charges "
-         "(flip-flop, conversion, literal points) equal in every measure.", "",
+         "(flip-flop, conversion, literal points) equal in every measure. CPU seconds are each run's own, "
+         "taken with up to eight runs side by side on the machine: a rough guide, not the gain "
+         "(the gain is the CI run's, README).", "",
          "| case | run | measures | largest difference | old CPU (s) | new CPU (s) | agrees |",
          "|---|---|---|---|---|---|---|"]
     for r in data["pairs"]:

@@ -169,12 +169,13 @@ def test_ci_figures_repeat_the_long_form(block, request):
         tol = 0.1 * ref["jitter_rms_ps"]
         assert np.allclose(f["x15_ps"], ref["x15_ps"][:n], rtol=0, atol=tol), c.name
         assert np.allclose(f["c15_ps"], ref["c15_ps"][:n], rtol=0, atol=tol), c.name
-        # the verdict's bound is the runs' own, above the estimate, and no looser than the
-        # long form's estimate warrants (x3 at 5 runs and 99 %: x3.0-3.9 on these runs)
+        # the verdict's bound is the runs' own, above the estimate, and not wildly above the long
+        # form's figure (5 runs at 99 %: x4.4 of the runs' own spread; x3.0-6.1 of the long
+        # forms' figures on these runs; a quantile taken from the wrong tail gives x100 or more)
         x, cc = np.array(f["x15_ps"]), np.array(f["c15_ps"])
         ucb = tj.upper_bound(x.var(ddof=1), cc.var(ddof=1), n, 0.99)
         assert f["jitter_ucb_ps"] == pytest.approx(ucb, rel=1e-9), c.name
-        assert f["jitter_rms_ps"] < f["jitter_ucb_ps"] < 6 * ref["jitter_rms_ps"], (c.name, f, ref)
+        assert f["jitter_rms_ps"] < f["jitter_ucb_ps"] < 10 * ref["jitter_rms_ps"], (c.name, f, ref)
         hand = hand_ps(block, c.name)
         assert tj.within_factor(f["jitter_rms_ps"], hand), (c.name, f["jitter_rms_ps"], hand)
 

@@ -116,7 +116,7 @@ def test_monte_carlo_window_keeps_the_edges_apart_enough(data):
     d, c = bench.design(), kit.TYPICAL[0]
     win = tdc_flow.windows(d, [c])[c.name]
     assert win[0] < 0.5 * d.settle                      # the window is overlapped indeed
-    far, near = runner.run([tb.taps_job(d, c), tb.taps_job(d, c, bench="taps_window", window=win)],
+    far, near = runner.run([tb.taps_job(d, c, bench="taps_far"), tb.taps_job(d, c, bench="taps_window", window=win)],
                            progress=False)
     t0 = np.subtract(*tb.tap_times(far))
     t1 = np.subtract(*tb.tap_times(near))

@@ -90,7 +90,10 @@ suite had passed on 6 cores (331 tests, and the two it failed fixed and re-run).
 Both create `.venv/` (Python 3.11, packages pinned in `requirements.txt`) on first use.
 `PDK_ROOT` defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` (this machine's default
 is sky130A). ngspice runs one single-threaded process per job, `nproc` at a time
-(`TDC_JOBS=N` to change it).
+(`TDC_JOBS=N` to change it). `make test` runs the tests in two workers (`TEST_WORKERS`):
+the TDC benches in one, the layouts, the flip-flop and the rest in the other, so that the
+layout tools and Python run beside the simulations; a deck that both workers ask for runs
+once (its run folder is locked while it runs).
 
 `make all` is long: on 8 cores the long forms take hours (all 45 corners, 200 Monte Carlo
 seeds per corner studied, literal bisection of the transfer curves). Measured CPU time per
@@ -153,7 +156,8 @@ Process {tt, ss, ff, sf, fs} x VDD {1.08, 1.20, 1.32} V x T {-40, 27, 120} C, na
 ## Packages
 
 All packages the brief names are served by PyPI and used as named: numpy, matplotlib,
-PyYAML, pytest, klayout, laygo2 (versions in `requirements.txt`). laygo2 ships nothing for
+PyYAML, pytest, klayout, laygo2 (versions in `requirements.txt`); `make test` also runs
+pytest-xdist (with its execnet), for its two test workers. laygo2 ships nothing for
 SG13G2 and its own GDS export drops rotations, paths and labels: the technology and the
 export to klayout.db are the project's own (`overtake_tdc/layout/`).
 

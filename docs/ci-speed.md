@@ -1,27 +1,40 @@
 # CI short forms made cheaper, each against the form it replaced (issue 20)
 
-Made by `python -m shortforms` (data: `docs/ci_speed.json`, which `tests/test_ci_speed.py` holds: every case agrees, and its new decks are CI's decks of today). Bar: every measured time within 0.05 ps, Monte Carlo DNL and INL within 0.1 of their margin; a flip-flop deck's measures (times and voltages) equal.
+Made by `python -m shortforms` (data: `docs/ci_speed.json`, which `tests/test_ci_speed.py` holds: every case agrees, and its new decks are CI's decks of today). Bar: every measured time within 0.05 ps, Monte Carlo DNL and INL within 0.1 of their margin; a deck that also measures voltages, currents or charges (flip-flop, conversion, literal points) equal in every measure. CPU seconds are each run's own, taken with up to eight runs side by side on the machine: a rough guide, not the gain (the gain is the CI run's, README).
 
 | case | run | measures | largest difference | old CPU (s) | new CPU (s) | agrees |
 |---|---|---|---|---|---|---|
-| parse_once | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 30.0 | 23.4 | yes |
-| window_tail | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 23.0 | 23.4 | yes |
-| parse_once | tdc_delayline Monte Carlo seed 2 | 34 | 0 ps | 28.6 | 24.0 | yes |
-| window_tail | tdc_delayline Monte Carlo seed 2 | 34 | 0 ps | 25.5 | 24.0 | yes |
-| window_tail | tdc_delayline noise run 1 at tt_1p20_27 | 34 | 0 ps | 17.3 | 15.9 | yes |
-| window_tail | tdc_delayline noise run 2 at tt_1p20_27 | 34 | 0 ps | 16.5 | 16.9 | yes |
-| window_tail | tdc_delayline noise run 1 at ss_1p08_120 | 34 | 0 ps | 20.2 | 17.2 | yes |
-| window_tail | tdc_delayline noise run 2 at ss_1p08_120 | 34 | 0 ps | 19.9 | 20.1 | yes |
-| parse_once | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 192.3 | 179.7 | yes |
-| window_tail | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 202.2 | 179.7 | yes |
-| parse_once | tdc_vernier Monte Carlo seed 2 | 34 | 0 ps | 195.0 | 181.4 | yes |
-| window_tail | tdc_vernier Monte Carlo seed 2 | 34 | 0 ps | 170.2 | 181.4 | yes |
-| window_tail | tdc_vernier noise run 1 at tt_1p20_27 | 34 | 0 ps | 61.6 | 53.7 | yes |
-| window_tail | tdc_vernier noise run 2 at tt_1p20_27 | 34 | 0 ps | 58.8 | 54.7 | yes |
-| window_tail | tdc_vernier noise run 1 at ss_1p08_120 | 34 | 0 ps | 63.7 | 58.8 | yes |
-| window_tail | tdc_vernier noise run 2 at ss_1p08_120 | 34 | 0 ps | 67.7 | 60.9 | yes |
-| parse_once | srff Monte Carlo seed 1 | 6 | 0 | 3.0 | 2.8 | yes |
-| parse_once | srff Monte Carlo seed 2 | 6 | 0 | 1.9 | 2.6 | yes |
+| parse_once | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 26.1 | 22.3 | yes |
+| window_tail | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 23.2 | 22.3 | yes |
+| parse_once | tdc_delayline Monte Carlo seed 2 | 34 | 0 ps | 28.5 | 21.4 | yes |
+| window_tail | tdc_delayline Monte Carlo seed 2 | 34 | 0 ps | 24.8 | 21.4 | yes |
+| window_tail | tdc_delayline noise run 1 at tt_1p20_27 | 34 | 0 ps | 15.6 | 15.7 | yes |
+| window_tail | tdc_delayline noise run 2 at tt_1p20_27 | 34 | 0 ps | 14.5 | 13.0 | yes |
+| window_tail | tdc_delayline noise run 1 at ss_1p08_120 | 34 | 0 ps | 20.8 | 19.3 | yes |
+| window_tail | tdc_delayline noise run 2 at ss_1p08_120 | 34 | 0 ps | 15.5 | 15.9 | yes |
+| parse_once | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 191.3 | 169.5 | yes |
+| window_tail | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 186.3 | 169.5 | yes |
+| parse_once | tdc_vernier Monte Carlo seed 2 | 34 | 0 ps | 217.0 | 196.9 | yes |
+| window_tail | tdc_vernier Monte Carlo seed 2 | 34 | 0 ps | 185.6 | 196.9 | yes |
+| window_tail | tdc_vernier noise run 1 at tt_1p20_27 | 34 | 0 ps | 56.3 | 59.2 | yes |
+| window_tail | tdc_vernier noise run 2 at tt_1p20_27 | 34 | 0 ps | 60.3 | 53.0 | yes |
+| window_tail | tdc_vernier noise run 1 at ss_1p08_120 | 34 | 0 ps | 80.4 | 65.9 | yes |
+| window_tail | tdc_vernier noise run 2 at ss_1p08_120 | 34 | 0 ps | 81.1 | 68.9 | yes |
+| save_measured | tdc_delayline nominal taps | 68 | 0 ps | 44.3 | 38.3 | yes |
+| save_measured | tdc_delayline conversion | 419 | 0 (any unit) | 88.5 | 83.6 | yes |
+| save_measured | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 24.4 | 22.3 | yes |
+| save_measured | tdc_delayline noise run 1 | 34 | 0 ps | 18.5 | 15.7 | yes |
+| save_measured | tdc_delayline two-period literal point | 12 | 0 (any unit) | 82.9 | 74.0 | yes |
+| save_measured | tdc_delayline racing point | 18 | 0 (any unit) | 13.0 | 15.0 | yes |
+| save_measured | tdc_vernier nominal taps | 68 | 0 ps | 187.4 | 163.9 | yes |
+| save_measured | tdc_vernier conversion | 419 | 0 (any unit) | 265.8 | 263.0 | yes |
+| save_measured | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 184.3 | 169.5 | yes |
+| save_measured | tdc_vernier noise run 1 | 34 | 0 ps | 54.2 | 59.2 | yes |
+| save_measured | tdc_vernier two-period literal point | 12 | 0 (any unit) | 226.4 | 241.2 | yes |
+| save_measured | tdc_vernier racing point | 18 | 0 (any unit) | 56.9 | 53.3 | yes |
+| save_measured | srff threshold point | 6 | 0 (any unit) | 2.7 | 2.7 | yes |
+| parse_once | srff Monte Carlo seed 1 | 6 | 0 (any unit) | 3.2 | 2.7 | yes |
+| parse_once | srff Monte Carlo seed 2 | 6 | 0 (any unit) | 3.1 | 2.6 | yes |
 
 Monte Carlo figures, old against new:
 
@@ -35,6 +48,8 @@ Monte Carlo figures, old against new:
 | window_tail | tdc_vernier Monte Carlo seed 1 | 0.06395 / 0.06395 | 0.08263 / 0.08263 |
 | parse_once | tdc_vernier Monte Carlo seed 2 | 0.08188 / 0.08188 | 0.17050 / 0.17050 |
 | window_tail | tdc_vernier Monte Carlo seed 2 | 0.08188 / 0.08188 | 0.17050 / 0.17050 |
+| save_measured | tdc_delayline Monte Carlo seed 1 | 0.03390 / 0.03390 | 0.05498 / 0.05498 |
+| save_measured | tdc_vernier Monte Carlo seed 1 | 0.06395 / 0.06395 | 0.08263 / 0.08263 |
 
 Jitter verdict (the runs of the committed long forms; limit 1.8 ps):
 
