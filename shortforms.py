@@ -27,6 +27,7 @@ def main(argv=None) -> int:
     ap.add_argument("--noise-seeds", type=int, default=2)
     a = ap.parse_args(argv)
     data = equal_forms.run(designs(), LONG_FORMS, a.mc_seeds, a.noise_seeds)
+    data["not_taken"] = equal_forms.not_taken(designs())
     equal_forms.REPORT_JSON.write_text(json.dumps(data, indent=1) + "\n")
     equal_forms.REPORT_MD.write_text(equal_forms.markdown(data))
     print(f"wrote {equal_forms.REPORT_JSON} and {equal_forms.REPORT_MD}")

@@ -218,11 +218,50 @@ def run(designs: dict, long_forms: dict, mc_seeds: int = 2, noise_seeds: int = 2
         if p.times and "x0_0" in n.values and "Monte Carlo" in p.label:
             row["figures"] = figure_check(o.values, n.values)
         rows.append(row)
-    data = {"note": "python -m overtake_tdc.ci_speed: every replaced CI short form against its replacement",
+    data = {"note": "python -m shortforms: every replaced CI short form against its replacement",
             "time_tol_s": TIME_TOL_S, "figure_margin_share": FIGURE_MARGIN_SHARE,
             "tail_after_last_s": {"old": OLD_TAIL_AFTER_LAST, "new": tdc_flow.TAIL_AFTER_LAST},
             "pairs": rows, "jitter_bound": jitter_bound_case(designs, long_forms)}
     return data
+
+
+# Levers that change the steps a transient takes, measured and not taken: each moves a
+# measured time by more than TIME_TOL_S (the report holds that, tests/test_ci_speed.py).
+NOT_TAKEN = {
+    "noopiter": ("operating point by gmin stepping at once, without the direct Newton attempt", "noopiter"),
+    "gear": ("Gear integration instead of the trapezoidal rule", "method=gear"),
+    "klu": ("KLU instead of the default sparse solver", "klu"),
+    "trtol3": ("truncation-error tolerance trtol=3 instead of 1", None),
+}
+
+
+def _with_options(job: runner.Job, key: str) -> runner.Job:
+    from . import deck
+    extra = NOT_TAKEN[key][1]
+    new_opts = deck.TIMING_OPTIONS.replace("trtol=1", "trtol=3") if extra is None else f"{deck.TIMING_OPTIONS} {extra}"
+    if deck.TIMING_OPTIONS not in job.deck:
+        raise ValueError(f"{job.block}/{job.bench}: no '{deck.TIMING_OPTIONS}' line to change")
+    return runner.Job(**{**job.__dict__, "bench": f"eq_not_taken_{key}", "deck": job.deck.replace(deck.TIMING_OPTIONS, new_opts)})
+
+
+def not_taken(designs: dict) -> list[dict]:
+    """Each lever of NOT_TAKEN on the first Monte Carlo deck of each TDC at typical: the
+    largest change of a measured time against the deck CI runs, and both runs' CPU."""
+    typ = kit.TYPICAL[0]
+    plan_ = []
+    for block, d in designs.items():
+        win = tdc_flow.windows(d, [typ])[typ.name]
+        base = tb.taps_job(d, typ, bench="taps_mc", seed=tdc_flow.MC_SEED0, window=win)
+        plan_ += [(block, key, base, _with_options(base, key)) for key in NOT_TAKEN]
+    unique = {j.run_dir: j for _, _, a, b in plan_ for j in (a, b)}
+    done = dict(zip(unique, runner.run(list(unique.values()))))
+    out = []
+    for block, key, a, b in plan_:
+        ra, rb = done[a.run_dir], done[b.run_dir]
+        c = compare(ra.values, rb.values, True)
+        out.append({"block": block, "lever": key, "what": NOT_TAKEN[key][0], "max_abs_diff": c["max_abs_diff"],
+                    "measures": c["measures"], "ci_cpu_s": ra.cpu_s, "lever_cpu_s": rb.cpu_s})
+    return out
 
 
 def _pair_holds(r: dict) -> bool:
@@ -297,6 +336,16 @@ def markdown(data: dict) -> str:
         if f:
             L.append(f"| {r['case']} | {r['label']} | {f['dnl_max_lsb']['old']:.5f} / {f['dnl_max_lsb']['new']:.5f} "
                      f"| {f['inl_max_lsb']['old']:.5f} / {f['inl_max_lsb']['new']:.5f} |")
+    if data.get("not_taken"):
+        L += ["", "Levers measured and not taken (the first Monte Carlo deck of each TDC at typical, "
+              "against the deck CI runs): each changes the steps of the transient and moves a measured "
+              f"time by more than {TIME_TOL_S * 1e12:g} ps on at least one TDC. The two CPU columns were "
+              "taken at different times under different loads: they do not give the lever's gain.", "",
+              "| block | lever | largest time difference (ps) | CI deck CPU (s) | with the lever (s) |",
+              "|---|---|---|---|---|"]
+        for r in data["not_taken"]:
+            L.append(f"| {r['block']} | {r['what']} | {r['max_abs_diff'] * 1e12:.3f} | {r['ci_cpu_s']:.1f} | "
+                     f"{r['lever_cpu_s']:.1f} |")
     L += ["", "Jitter verdict (the runs of the committed long forms; limit "
           f"{data['jitter_bound'][0]['limit_ps']:g} ps):", "",
           "| block | corner | old: runs, estimate (ps), verdict | new: runs, estimate, 99 % bound (ps), verdict |",

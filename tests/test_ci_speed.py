@@ -119,3 +119,15 @@ def test_ci_times_per_file_longest_first(tmp_path):
     empty.write_text("<testsuites/>")
     with pytest.raises(ci_times.TimesError, match="no test case"):
         ci_times.per_file(empty)
+
+
+def test_levers_not_taken_fail_the_bar(report):
+    """Every lever that changes a transient's steps and was measured (equal_forms.NOT_TAKEN)
+    stands in the report, and each moves a time by more than the bar on at least one TDC:
+    that is why it was not taken (a lever within the bar on both would have to be taken)."""
+    rows = report["not_taken"]
+    assert {r["lever"] for r in rows} == set(ef.NOT_TAKEN)
+    for lever in ef.NOT_TAKEN:
+        worst = max(r["max_abs_diff"] for r in rows if r["lever"] == lever)
+        assert worst > TOL, (lever, worst)
+        assert {r["block"] for r in rows if r["lever"] == lever} == {"tdc_delayline", "tdc_vernier"}

@@ -51,6 +51,19 @@ Monte Carlo figures, old against new:
 | save_measured | tdc_delayline Monte Carlo seed 1 | 0.03390 / 0.03390 | 0.05498 / 0.05498 |
 | save_measured | tdc_vernier Monte Carlo seed 1 | 0.06395 / 0.06395 | 0.08263 / 0.08263 |
 
+Levers measured and not taken (the first Monte Carlo deck of each TDC at typical, against the deck CI runs): each changes the steps of the transient and moves a measured time by more than 0.05 ps on at least one TDC. The two CPU columns were taken at different times under different loads: they do not give the lever's gain.
+
+| block | lever | largest time difference (ps) | CI deck CPU (s) | with the lever (s) |
+|---|---|---|---|---|
+| tdc_delayline | operating point by gmin stepping at once, without the direct Newton attempt | 0.162 | 22.3 | 30.5 |
+| tdc_delayline | Gear integration instead of the trapezoidal rule | 0.883 | 22.3 | 27.0 |
+| tdc_delayline | KLU instead of the default sparse solver | 0.144 | 22.3 | 25.6 |
+| tdc_delayline | truncation-error tolerance trtol=3 instead of 1 | 1.337 | 22.3 | 22.1 |
+| tdc_vernier | operating point by gmin stepping at once, without the direct Newton attempt | 0.060 | 169.5 | 145.3 |
+| tdc_vernier | Gear integration instead of the trapezoidal rule | 1.152 | 169.5 | 178.3 |
+| tdc_vernier | KLU instead of the default sparse solver | 0.046 | 169.5 | 139.8 |
+| tdc_vernier | truncation-error tolerance trtol=3 instead of 1 | 1.076 | 169.5 | 119.3 |
+
 Jitter verdict (the runs of the committed long forms; limit 1.8 ps):
 
 | block | corner | old: runs, estimate (ps), verdict | new: runs, estimate, 99 % bound (ps), verdict |
