@@ -73,19 +73,35 @@ then `.ci/check-tools` checks what the machine image provides and no registry se
 (`PYTHON_EXE`), the kit under `PDK_ROOT`), naming whatever is missing; then `make test`. It
 passes with `HOME` set to an empty folder.
 
-Measured CI time: `bash .ci/run` in a fresh clone on 2 cores (`taskset -c 0,1`, empty `HOME`,
-commit a956b4e, December 2026): 46.6 min wall, 232 tests (4be5e74: 44.4 min, 250 tests). Where
-the time goes (pytest's durations, one commit set earlier): the Vernier's short form 31 min,
-the delay line's 6, the flip-flop's 4, the decoder's 2.5, the TDC layouts' DRC 1.5. The brief
-allows 60 min. The cross-check issue adds, in CPU seconds of ngspice measured per run: the
-jitter at +-15 % about 820 (delay line 24 and 18 runs of about 10 s, Vernier 13 and 13 of
-25-40 s, the noise off/x0.1/x2 runs), the delay line's literal first transitions at sf and fs
-330 (66 runs of 5 s), the flip-flop's swept bench and the dinv14 chain 150, the layout hand
-counts 40: about 1340 CPU-s, 11 min on 2 cores, so about 56 min in all. Its 2-core run in a
-fresh clone (commit bc718f9) could not be timed in the session that made it: the host ran the
-same deck 2.4 times slower than that morning (a delay-line Monte Carlo transient 9.9 s, then
-23.7 s of CPU on an idle core), and the run had not ended when the session did; the full
-suite had passed on 6 cores (331 tests, and the two it failed fixed and re-run).
+Measured CI time (issue 20, [docs/ci-time.md](docs/ci-time.md)): `d=$(mktemp -d); git clone .
+$d/ci && cd $d/ci && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit 83667e0,
+nothing else running on the machine: **73.0 minutes, 352 passed** (pytest 72.5 min). The brief
+allows 60 minutes and issue 20 asks for 45: **CI on two cores is over both.** Before issue 20 it
+was 83.3 minutes (337 tests, commit cf92aa6). The Vernier's 20 Monte Carlo decks alone are 41.5
+CPU-minutes; every lever that would make a deck cheaper by changing the steps of its transient
+moves a tap time by more than the 0.05 ps the issue allows (docs/ci-speed.md), and the levers
+that would reach the limits drop or replace a check (docs/ci-time.md says which). ngspice CPU
+in that run (`../shared/tools/sim-cpu build/sim`), CPU-minutes: Vernier Monte Carlo 41.5,
+Vernier conversion 15.2, delay line literal T1..T4 at sf and fs 10.8, Vernier nominal taps 10.7,
+Vernier jitter 7.3, delay line Monte Carlo 6.1, flip-flop Monte Carlo 4.9, delay line
+conversion 4.9, delay line jitter 3.5, the flip-flop's other benches 8.6; 121.0 in all (the
+decoder's decks run in a private folder and are not in it). Time per test file
+(`python -m overtake_tdc.ci_times`, from the JUnit times `make test` writes to
+build/test-times.xml; a file's time includes the fixtures its first test set up, and the two
+workers run side by side):
+
+| test file | tests | seconds |
+|---|---|---|
+| `tests/test_ci_speed.py` (its first test sets up both TDCs' characterisation) | 7 | 3762 |
+| `tests/test_srff.py` | 10 | 495 |
+| `tests/test_decoder.py` | 10 | 491 |
+| `tests/test_tdc_layouts.py` | 22 | 342 |
+| `tests/test_tdc_crosschecks.py` | 22 | 330 |
+| `tests/test_cell_layouts.py` | 22 | 212 |
+| `tests/test_layout_drc.py` | 5 | 157 |
+| `tests/test_inverter.py` | 7 | 122 |
+| `tests/test_tdc_delayline.py` | 5 | 119 |
+| the other 19 files | 242 | 286 |
 
 Both create `.venv/` (Python 3.11, packages pinned in `requirements.txt`) on first use.
 `PDK_ROOT` defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` (this machine's default
