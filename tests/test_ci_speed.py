@@ -55,6 +55,13 @@ def test_time_rule_at_its_edges():
     assert not ef.compare({"t": 1e-9, "u": 2e-9}, {"t": 1e-9}, True)["agree"]           # a measure lost
     assert not ef.compare({"t": 1e-9}, {"t": float("nan")}, True)["agree"]
     assert not ef.compare({}, {}, True)["agree"]                                          # nothing compared
+    # the largest difference decides, whichever measure carries it (a smallest-difference rule
+    # would pass both of these)
+    for a, b in (("t", "u"), ("u", "t")):
+        far = ef.compare({a: 1e-9, b: 2e-9}, {a: 1e-9, b: 2e-9 + TOL * 1.001}, True)
+        assert not far["agree"] and far["max_abs_diff"] == pytest.approx(TOL * 1.001)
+        near = ef.compare({a: 1e-9, b: 2e-9}, {a: 1e-9 + TOL * 0.5, b: 2e-9 + TOL * 0.999}, True)
+        assert near["agree"] and near["max_abs_diff"] == pytest.approx(TOL * 0.999)
     # measures that are not times (the flip-flop's voltages) must be equal
     assert ef.compare({"v": 0.6}, {"v": 0.6}, False)["agree"]
     assert not ef.compare({"v": 0.6}, {"v": 0.6 + 1e-15}, False)["agree"]
