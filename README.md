@@ -152,6 +152,8 @@ the Vernier's), `make report`,
 | `overtake_tdc/spec.py`, `check.py`, `results.py` | the table's guards (a limit may only equal the brief's or be stricter; the gates of cells and methods); `make check`; stored figures |
 | `spec/unmet.yaml`, `overtake_tdc/unmet.py` | the one list of what is not met; `make unmet` |
 | `overtake_tdc/tdc.py`, `tdc_bench.py`, `tdc_flow.py` | what both TDCs share: interface, flip-flop bank, decoder; benches; the characterisation flow |
+| `overtake_tdc/equal_forms.py`, `shortforms.py` | each cheaper CI short form against the form it replaced (`python -m shortforms` writes `docs/ci_speed.json` and `docs/ci-speed.md`; `tests/test_ci_speed.py` holds them) |
+| `overtake_tdc/ci_times.py` | where CI's time goes per test file, from the JUnit times `make test` writes (`docs/ci-time.md`) |
 | `overtake_tdc/jitter.py` | the transient-noise method (source sizing, seeded noise sources, PSD, edge times) |
 | `overtake_tdc/tdc_report.py`, `comparison.py`, `report.py` | datasheet pages and the comparison |
 | `overtake_tdc/layout/` | the layout flow: laygo2 technology for SG13G2, klayout.db export, DRC/LVS/extraction wrappers ([docs/layout-flow.md](docs/layout-flow.md)) |
