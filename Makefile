@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all setup test smoke speedup milestone1 cells layout tdc references crosschecks check check-full unmet report clean
+.PHONY: all setup test smoke speedup milestone1 cells layout tdc references crosschecks shortforms check check-full unmet report clean
 
 # LONG=1 on the cell/TDC targets runs their long (report) form; `all` always does.
 LONGFLAG = $(if $(LONG),--long)
@@ -85,6 +85,11 @@ crosschecks: setup
 	$(VPY) -m tdc_delayline.bench --crosscheck
 	$(VPY) -m tdc_vernier.bench --crosscheck
 	$(VPY) -m cells.srff.crosscheck --long
+
+## every cheaper CI short form against the form it replaced (docs/ci_speed.json, committed;
+## tests/test_ci_speed.py holds it and fails when CI's decks have changed since)
+shortforms: setup
+	$(VPY) -m shortforms
 
 ## datasheets of the TDCs and the comparison report, from the stored figures
 report: setup

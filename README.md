@@ -135,7 +135,7 @@ Steps of the main job, each a target: `make milestone1` (hand analysis), `make c
 `make tdc` (both TDCs; `LONG=1` for the long form), `make references` (the literal transfer
 curves at typical that CI holds the short form against; committed), `make crosschecks` (the
 long-form cross-checks CI reads, committed beside each netlist; about 4 CPU-hours, most of it
-the Vernier's), `make report`,
+the Vernier's), `make shortforms` (each cheaper CI short form against the form it replaced, committed in `docs/ci_speed.json`), `make report`,
 `make check` (short scope, fails on any FAIL or missing figure), `make check-full`,
 `make unmet` (the unmet list against the stored figures; `LONG=1` for the long form's scope),
 `make speedup` (runner speed-up, `docs/runner-speedup.md`), `make clean`.
