@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import kit
 
-# Default tolerances are too loose for sub-ps timing (kit-notes.md: 3 ps error at a 740 ps
+# Default tolerances are too loose for sub-ps timing (the kit notes: 3 ps error at a 740 ps
 # tap with defaults); reltol=1e-4 with trtol=1 came within 0.6 ps of a 1 ps-step reference.
 TIMING_OPTIONS = ".options reltol=1e-4 trtol=1"
 
@@ -36,7 +36,7 @@ def include(path: Path | str) -> str:
 
 
 def control(commands: str, *, seed: int | None = None) -> str:
-    """Control block. With mismatch, ``setseed`` then ``reset`` before the analysis (kit-notes:
+    """Control block. With mismatch, ``setseed`` then ``reset`` before the analysis (the kit notes:
     without the reset the first run is unseeded; ``.options seed`` re-seeds every reset)."""
     pre = ["set num_threads=1"]
     if seed is not None:

@@ -20,7 +20,7 @@ from . import noise_model as nm
 from .delay_model import WIRE_FF_PER_UM, TAP_WIRE_UM, Device, Inverter, line_stage
 
 N_CODES = 16
-UNIT_WN, UNIT_WP = 1.0, 1.4          # um: trip point near V_DD/2 (kit-notes, confirmed by probe)
+UNIT_WN, UNIT_WP = 1.0, 1.4          # um: trip point near V_DD/2 (the kit notes, confirmed by probe)
 FLOP_INPUT_WN = 1.0                  # um: the flip-flop's input device (cell library, issue 4)
 SIGMA_FLOP_S = 0.3e-12               # flip-flop decision offset in time, first estimate
 MC_SAMPLES = 4000

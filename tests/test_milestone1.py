@@ -46,7 +46,7 @@ def test_device_cache_matches_the_kit(build_dir):
         for key in ("ion", "vth", "cgg_avg", "gamma"):
             assert fresh[k][key] == pytest.approx(cached[k][key], rel=1e-3), (k, key)
     n = cached[("n", 1.0)]
-    assert 350e-6 < n["ion"] < 450e-6 and 0.4 < n["vth"] < 0.65   # kit-notes: ~400 uA/um
+    assert 350e-6 < n["ion"] < 450e-6 and 0.4 < n["vth"] < 0.65   # the kit notes: ~400 uA/um
 
 
 def test_phase_noise_budget_by_hand():

@@ -9,7 +9,7 @@ def test_chain_at_typical_and_extremes(build_dir):
     res = {r.job.corner: r for r in runner.run(smoke.chain_jobs(corners), progress=False)}
     assert set(res) == {c.name for c in corners}
     tt, ss, ff = (res[n]["tpd_fall"] * 1e12 for n in ("tt_1p20_27", "ss_1p08_120", "ff_1p32_m40"))
-    # kit-notes: ~26 ps tt, ~41 ps ss/1.08/120, ~17 ps ff/1.32/-40 for this inverter
+    # the kit notes: ~26 ps tt, ~41 ps ss/1.08/120, ~17 ps ff/1.32/-40 for this inverter
     assert 20 < tt < 32 and 33 < ss < 50 and 13 < ff < 22
     assert ff < tt < ss
     for r in res.values():

@@ -5,7 +5,7 @@ Each deck runs two clock cycles (2 ns period): the first leaves a known previous
 clock edge (negative: after it). Inputs and clock reach the flop through two delay-line
 inverters each, so the edges have the slopes of the TDC. The decision is read twice -- just
 after the edge and just before the next one -- and a mid-rail level or a late change is an
-error, never a code (kit-notes).
+error, never a code (the kit notes).
 
 Benches: decision threshold and offset (bisection), its Monte Carlo sigma, state dependence
 (threshold after a 0 vs after a 1), clock-to-decision delay against input lead and the
@@ -115,7 +115,7 @@ def decision(r: runner.Result, vdd: float) -> int:
     the sense amplifier may still be undecided at the early read (both of its buffered outputs
     low): slow, but legitimate. Errors: a mid-rail level at the late read; an amplifier
     decision that the held output contradicts (a decision lost, or the late change the
-    kit-notes warn of)."""
+    the kit notes warn of)."""
     l, lb = r["q_late"], r["qb_late"]
     for name, x in (("q before the next edge", l), ("qb before the next edge", lb)):
         if 0.2 * vdd < x < 0.8 * vdd:

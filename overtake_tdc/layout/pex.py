@@ -42,7 +42,7 @@ ext2spice cthresh 0
 ext2spice -o {out}
 quit -noprompt
 """
-# ext2spice lvs resets cthresh to infinity, so cthresh must come after it (kit-notes.md).
+# ext2spice lvs resets cthresh to infinity, so cthresh must come after it (the kit notes).
 
 # a .subckt header with its '+' continuation lines (Magic wraps long port lists)
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*(?:\n\+.*)*)$", re.I | re.M)

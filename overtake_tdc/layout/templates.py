@@ -35,7 +35,7 @@ from .rules import rule as R
 L_SUPPORTED = (130,)  # column pitch = PCell S/D pitch only at L = 0.13 um (see grids.COL)
 # Longer gates: one finger only, the device centred between two tracks a whole number of
 # columns apart, each S/D strip joined to its track by a Metal1 landing (see _mos_layout).
-L_LONG_MAX = 10_000  # model validity (kit-notes)
+L_LONG_MAX = 10_000  # model validity (the kit notes)
 
 # Gate contact: Cont in a poly pad (Cnt.d each side) under a Metal1 pad big enough for a
 # Via1 with end cap on every side and for the Metal1 minimum area.

@@ -23,7 +23,7 @@ after STOP rises, so every later flop would be overwritten. The sense amplifier 
 the edge, keeps no memory of the previous decision (it precharges every cycle), draws no
 static current, and compares two complementary taps differentially -- what the twisted
 complementary lines deliver. The buffers between amplifier and latch are there because a
-latch driven directly showed a state-dependent offset (kit-notes).
+latch driven directly showed a state-dependent offset (the kit notes).
 
 ## Benches (`bench.py`)
 
@@ -32,7 +32,7 @@ samples d/db crossing `lead` before the clock (negative: after). Inputs and cloc
 through two `dinv6` delay-line inverters each (the TDC's edge slopes); q and qb drive a unit
 inverter each (decoder input). The decision is read just before the next edge and must be
 clean; an amplifier decision at the early read that the latch later contradicts, or any
-mid-rail level, is an error (kit-notes), never a code.
+mid-rail level, is an error (the kit notes), never a code.
 
 - **threshold**: parallel bisection (overtake_tdc/staircase.py) of the lead where q flips,
   to 0.02 ps; the offset is the d/db crossing time before the clock edge at the flop's pins.
