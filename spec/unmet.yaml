@@ -115,7 +115,7 @@ figures:
 unbuilt:
   - id: looped_line
     block: tdc_looped
-    what: "looped delay line with integer wrap-around (the brief's later phase; ../shared/reference/)"
+    what: "looped delay line with integer wrap-around (the project's later phase; ../shared/reference/)"
     issue: "16"
     built_when: tdc_looped/netlist.py
   - {id: lef_delayline, block: tdc_delayline, what: "hand-over view: LEF abstract", issue: "brief",
@@ -182,10 +182,10 @@ unbuilt:
     issue: "14 (finding), 12"
     best: "0.330 ps over 200 seeds"
     built_when: cells/srff/offset_sigma_redesign.md
-  # The brief: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
+  # The project's CI limit: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
   - id: ci_time_2_cores
     block: ci
-    what: "CI on two cores (a fresh clone, empty HOME, CI=true taskset -c 0,1 bash .ci/run) took 73.0 min at commit 83667e0 against the brief's 60 min (issue 20 asks for 45); the simulations alone are 121 CPU-min, every lever within issue 20's equality bar is taken, the ones that remain drop or replace a check (docs/ci-time.md)"
+    what: "CI on two cores (a fresh clone, empty HOME, CI=true taskset -c 0,1 bash .ci/run) took 73.0 min at commit 83667e0 against the project's 60-minute CI limit (issue 20 asks for 45); the simulations alone are 121 CPU-min, every lever within issue 20's equality bar is taken, the ones that remain drop or replace a check (docs/ci-time.md)"
     issue: "20"
     best: "73.0 min, 352 tests (83667e0)"
     built_when: docs/ci-time-within-limit.md

@@ -22,12 +22,12 @@ five process corners and mismatch. The comparison of the two is
 Everything that is not yet true stands in one list, `spec/unmet.yaml`, printed at the end of
 every CI run and by `make unmet` (`overtake_tdc/unmet.py`): every specification figure that
 fails, is missing or is refused (too few Monte Carlo samples), with its measured or best
-figure, limit, the brief's figure and where its attempts are recorded; and every part of the
-brief not built yet (the looped line, the hand-over views LEF/Liberty/Verilog/CDL of each TDC,
+figure, limit, the row's reference figure and where its attempts are recorded; and every part of the
+mission not built yet (the looped line, the hand-over views LEF/Liberty/Verilog/CDL of each TDC,
 the long form on the current netlists, post-layout figures at every corner, planted faults in
 the TDC layouts) and every open finding (issues 12-13; the flip-flop's threshold sigma over
 200 seeds, 0.33 ps against its 0.30 ps gate; the extracted flip-flop's metastability window at
-ss_1p08_120; CI on two cores, 73.0 min against the brief's 60, issue 20). A test holds the list against the
+ss_1p08_120; CI on two cores, 73.0 min against the project's 60-minute CI limit, issue 20). A test holds the list against the
 checker: a figure not met and not listed fails CI, and so does a listed row that is now met.
 No release is cut while the list holds a row. Today it holds the delay line's LSB rows
 (42 of 45 corners, 27.5 ps at typical) and the unbuilt parts above.
@@ -75,8 +75,8 @@ passes with `HOME` set to an empty folder.
 
 Measured CI time (issue 20, [docs/ci-time.md](docs/ci-time.md)): `d=$(mktemp -d); git clone .
 $d/ci && cd $d/ci && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit 83667e0,
-nothing else running on the machine: **73.0 minutes, 352 passed** (pytest 72.5 min). The brief
-allows 60 minutes and issue 20 asks for 45: **CI on two cores is over both.** Before issue 20 it
+nothing else running on the machine: **73.0 minutes, 352 passed** (pytest 72.5 min). The project's
+CI limit is 60 minutes and issue 20 asks for 45: **CI on two cores is over both.** Before issue 20 it
 was 83.3 minutes (337 tests, commit cf92aa6). The Vernier's 20 Monte Carlo decks alone are 41.5
 CPU-minutes; every lever that would make a deck cheaper by changing the steps of its transient
 moves a tap time by more than the 0.05 ps the issue allows (docs/ci-speed.md), and the levers
@@ -126,7 +126,7 @@ not been run since its lead-in was added. It writes:
 | `build/sim/<block>/<bench>/<corner>/[<point>/]` | deck, `.spiceinit`, ngspice log, `result.json` of every run (reused only if the deck and every file it includes are unchanged) |
 | `build/results/<block>/<bench>/<corner>.json` | measured figures (Monte Carlo: `mc_<corner>.json`) |
 | `build/layout/<cell>/` | GDS, DRC/LVS reports, extracted netlists |
-| `build/check-full.txt` | the specification table: measured vs limit vs the brief's figure (written by the unmet step) |
+| `build/check-full.txt` | the specification table: measured vs limit vs the row's reference figure (written by the unmet step) |
 | `build/noise/` | the noise samples of every transient-noise run, named by their content hash |
 | `docs/*.md`, `cells/*/README.md` | datasheets and reports (committed, regenerated) |
 
@@ -144,12 +144,12 @@ the Vernier's), `make shortforms` (each cheaper CI short form against the form i
 
 | path | what |
 |---|---|
-| `spec/tdc.yaml`, `spec/tdc.frozen.json` | the specification (brief's figure beside each limit, reasons) and its frozen limits |
+| `spec/tdc.yaml`, `spec/tdc.frozen.json` | the specification (each limit with its reference figure and reasons) and its frozen limits |
 | `overtake_tdc/kit.py` | kit paths, model corner sections, the PVT grid (45 corners) and its subsets |
 | `overtake_tdc/deck.py`, `runner.py` | decks for a corner; the parallel ngspice runner |
 | `overtake_tdc/simview.py` | the nominal simulation view (identical parallel unit devices merged into one with m=N; Monte Carlo keeps every unit) |
 | `overtake_tdc/measure.py`, `staircase.py` | TDC figures from a transfer curve; parallel bisection of transitions |
-| `overtake_tdc/spec.py`, `check.py`, `results.py` | the table's guards (a limit may only equal the brief's or be stricter; the gates of cells and methods); `make check`; stored figures |
+| `overtake_tdc/spec.py`, `check.py`, `results.py` | the table's guards (a limit may only equal its reference figure or be stricter; the gates of cells and methods); `make check`; stored figures |
 | `spec/unmet.yaml`, `overtake_tdc/unmet.py` | the one list of what is not met; `make unmet` |
 | `overtake_tdc/tdc.py`, `tdc_bench.py`, `tdc_flow.py` | what both TDCs share: interface, flip-flop bank, decoder; benches; the characterisation flow |
 | `overtake_tdc/equal_forms.py`, `shortforms.py` | each cheaper CI short form against the form it replaced (`python -m shortforms` writes `docs/ci_speed.json` and `docs/ci-speed.md`; `tests/test_ci_speed.py` holds them) |
@@ -173,7 +173,7 @@ Process {tt, ss, ff, sf, fs} x VDD {1.08, 1.20, 1.32} V x T {-40, 27, 120} C, na
 
 ## Packages
 
-All packages the brief names are served by PyPI and used as named: numpy, matplotlib,
+All packages the project was set to use are served by PyPI and used as named: numpy, matplotlib,
 PyYAML, pytest, klayout, laygo2 (versions in `requirements.txt`); `make test` also runs
 pytest-xdist (with its execnet), for its two test workers. laygo2 ships nothing for
 SG13G2 and its own GDS export drops rotations, paths and labels: the technology and the

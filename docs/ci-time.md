@@ -6,7 +6,7 @@
 at commit 83667e0, on this machine with nothing else running, December 17 2026:
 **352 passed in 72.5 minutes of pytest, 73.0 minutes for the whole `.ci/run`** (4380 s,
 set-up and tool checks included). Before this issue: 337 passed in 83.3 minutes (commit
-cf92aa6, the issue's own measurement). The limit of the brief is 60 minutes; the issue asks
+cf92aa6, the issue's own measurement). The project's CI limit is 60 minutes; the issue asks
 for 45. **Neither is met.**
 
 ngspice CPU of that run (`../shared/tools/sim-cpu build/sim`, 571 runs): 121.0 CPU-minutes,
@@ -64,7 +64,7 @@ steps of a transient misses it, measured:
   operating point by gmin stepping at once moves a time by 0.162 ps (delay line), KLU by 0.144
   ps (delay line; 0.046 ps on the Vernier), Gear integration by 0.88-1.15 ps, trtol=3 by
   1.08-1.34 ps;
-- by hand on copies of the Vernier's Monte Carlo deck of seed 19 at typical (not repeatable by
+- on edited copies of the Vernier's Monte Carlo deck of seed 19 at typical (not repeatable by
   a committed command): the first START edge at 0.2 ns instead of 1 ns (a shorter quiet start)
   moved a time by 0.044 ps and a transition X_k - C_k by 0.076 ps; a transient started with
   `uic` from the operating point as ngspice prints it (no operating point solved) moved the
