@@ -203,11 +203,15 @@ def jitter_bound_case(designs: dict, long_forms: dict) -> list[dict]:
     return out
 
 
+def _run_once(jobs: list[runner.Job]) -> dict:
+    """{run folder: result}, each folder run once: one new deck serves several cases."""
+    unique = {j.run_dir: j for j in jobs}
+    return dict(zip(unique, runner.run(list(unique.values()))))
+
+
 def run(designs: dict, long_forms: dict, mc_seeds: int = 2, noise_seeds: int = 2) -> dict:
     pairs = plan(designs, mc_seeds, noise_seeds)
-    # one run per run folder: a new deck serves both cases (parse_once and window_tail)
-    unique = {j.run_dir: j for p in pairs for j in (p.old, p.new)}
-    done = dict(zip(unique, runner.run(list(unique.values()))))
+    done = _run_once([j for p in pairs for j in (p.old, p.new)])
     olds, news = [done[p.old.run_dir] for p in pairs], [done[p.new.run_dir] for p in pairs]
     rows = []
     for p, o, n in zip(pairs, olds, news):
@@ -253,8 +257,7 @@ def not_taken(designs: dict) -> list[dict]:
         win = tdc_flow.windows(d, [typ])[typ.name]
         base = tb.taps_job(d, typ, bench="taps_mc", seed=tdc_flow.MC_SEED0, window=win)
         plan_ += [(block, key, base, _with_options(base, key)) for key in NOT_TAKEN]
-    unique = {j.run_dir: j for _, _, a, b in plan_ for j in (a, b)}
-    done = dict(zip(unique, runner.run(list(unique.values()))))
+    done = _run_once([j for _, _, a, b in plan_ for j in (a, b)])
     out = []
     for block, key, a, b in plan_:
         ra, rb = done[a.run_dir], done[b.run_dir]

@@ -32,7 +32,6 @@ delays, which the loop sees as a slowly moving offset, not as TDC jitter.
 from __future__ import annotations
 
 import hashlib
-import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -136,10 +135,7 @@ def _content_file(text: str):
     h = hashlib.sha256(text.encode()).hexdigest()[:20]
     path = runner.BUILD / "noise" / f"{h}.txt"
     if not path.is_file():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(f".{os.getpid()}.tmp")
-        tmp.write_text(text)
-        tmp.replace(path)
+        runner.write_whole(path, text)
     return path.resolve()
 
 

@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 from pathlib import Path
 
 from . import runner
@@ -30,11 +29,7 @@ def _clean(d: dict) -> dict:
 
 def _write(p: Path, data) -> Path:
     """Whole or not at all: test workers may write and read the same figures at once."""
-    p.parent.mkdir(parents=True, exist_ok=True)
-    tmp = p.with_name(f".{p.name}.{os.getpid()}.tmp")
-    tmp.write_text(json.dumps(data, indent=1))
-    os.replace(tmp, p)
-    return p
+    return runner.write_whole(p, json.dumps(data, indent=1))
 
 
 def write(block: str, bench: str, corner: str, figures: dict) -> Path:

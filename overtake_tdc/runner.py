@@ -17,6 +17,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -211,6 +212,17 @@ def _execute(job: Job) -> tuple[int, float]:
     return proc.returncode, usage.ru_utime + usage.ru_stime
 
 
+def write_whole(path: Path, text: str) -> Path:
+    """Write a file whole or not at all (a temporary file renamed over it): another process --
+    a test worker, ngspice -- never reads it half written."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+    return path
+
+
 def run_one(job: Job) -> Result:
     """The job's result: from its folder if the same deck ran there, else from a new run.
     Several processes may ask for the same job at once (test workers): the folder's lock lets
@@ -242,9 +254,7 @@ def _run_locked(job: Job) -> Result:
     shutil.copy(kit.spiceinit(), job.run_dir / ".spiceinit")
     rc, cpu = _execute(job)
     values = _check(job, rc, job.log_path.read_text(errors="replace"))
-    tmp = res_path.with_suffix(".tmp")
-    tmp.write_text(json.dumps({"key": key, "values": values, "cpu_s": cpu}, indent=1))
-    os.replace(tmp, res_path)    # a reader sees the whole result or none
+    write_whole(res_path, json.dumps({"key": key, "values": values, "cpu_s": cpu}, indent=1))
     return Result(job, values, cpu, False, {f: job.run_dir / f for f in job.files})
 
 

@@ -98,10 +98,7 @@ def merged_file(path: Path | str, text: str | None = None) -> Path:
     tag = hashlib.sha256(body.encode()).hexdigest()[:10]
     out = runner.BUILD / "netlists" / "merged" / f"{path.stem}_{tag}.sp"
     if not out.is_file():
-        out.parent.mkdir(parents=True, exist_ok=True)
-        tmp = out.with_suffix(f".tmp{id(body)}")
-        tmp.write_text(body)
-        tmp.replace(out)
+        runner.write_whole(out, body)
     return out
 
 

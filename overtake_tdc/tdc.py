@@ -8,8 +8,9 @@ edge of start to the rising edge of stop; q0 is the LSB; ofs is the offset flop'
 """
 from __future__ import annotations
 
-import os
 from pathlib import Path
+
+from . import runner
 
 REPO = Path(__file__).resolve().parent.parent
 CELLS = REPO / "cells"
@@ -39,13 +40,9 @@ def header(what: str, generator: str) -> str:
 def write(path: Path, text: str) -> Path:
     """Whole or not at all (test workers may read a netlist while another writes it); a file
     that already holds the text is left as it is."""
-    path.parent.mkdir(parents=True, exist_ok=True)
     if path.is_file() and path.read_text() == text:
         return path
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
-    return path
+    return runner.write_whole(path, text)
 
 
 def subckt(name: str, comment: str, lines: list[str]) -> str:
