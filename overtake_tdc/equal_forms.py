@@ -21,9 +21,9 @@ specification's limit. The cases:
   runs are those of the committed long forms (CI's runs are their first runs, held there by
   tests/test_tdc_jitter.py), so both verdicts are computed from the same runs.
 
-Each case records the keys of its new jobs (runner.Job.key: deck text, included files, kit,
-ngspice version), so a test can tell a report made from other decks than CI's (stale) from one
-made from these.
+Each case records the fingerprints of its two decks (deck_fingerprint: deck text and the project
+files it includes, wherever clone and kit lie), so a test can tell a report made from other decks
+than CI's (stale) from one made from these.
 """
 from __future__ import annotations
 
@@ -114,21 +114,25 @@ def plan(designs: dict, mc_seeds: int = 2, noise_seeds: int = 2) -> list[Pair]:
 
 
 def deck_fingerprint(job: runner.Job) -> str:
-    """The content of a job's deck and of every file it includes, wherever the repository and
-    build folder lie (a clone elsewhere gives the same fingerprint), and how it is run."""
+    """The content of a job's deck and of every project file it includes, wherever the
+    repository, build folder and kit lie (a clone elsewhere, or a machine whose PDK_ROOT is
+    elsewhere, gives the same fingerprint), and how it is run. Kit files count by their place
+    in the kit, not their bytes: the report is about the project's decks, as CI runs them."""
     import hashlib
     import re
+    kit_root = str(kit.pdk_root())
 
     def norm(text: str) -> str:
-        return text.replace(str(runner.BUILD), "<build>").replace(str(runner.REPO), "<repo>")
+        return (text.replace(str(runner.BUILD), "<build>").replace(str(runner.REPO), "<repo>")
+                .replace(kit_root, "<kit>"))
 
     def add(h, text: str, depth: int = 0) -> None:
         h.update(norm(text).encode())
         names = re.findall(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', text, re.I | re.M)
         for name in sorted(set(names + re.findall(r'file="([^"]+)"', text))):
             p = Path(name)
-            if not p.is_absolute() or depth > 8:
-                continue          # kit files: found on ngspice's search path, the kit's own
+            if not p.is_absolute() or depth > 8 or p.is_relative_to(kit_root):
+                continue          # kit files (on ngspice's search path or under PDK_ROOT)
             if not p.is_file():
                 h.update(f"{norm(name)}:missing".encode())
             elif p.suffix in (".sp", ".cir", ".spice", ".lib"):
@@ -225,6 +229,7 @@ def run(designs: dict, long_forms: dict, mc_seeds: int = 2, noise_seeds: int = 2
     data = {"note": "python -m shortforms: every replaced CI short form against its replacement",
             "time_tol_s": TIME_TOL_S, "figure_margin_share": FIGURE_MARGIN_SHARE,
             "tail_after_last_s": {"old": OLD_TAIL_AFTER_LAST, "new": tdc_flow.TAIL_AFTER_LAST},
+            "workers": runner.workers_default(),
             "pairs": rows, "jitter_bound": jitter_bound_case(designs, long_forms)}
     return data
 
@@ -323,7 +328,8 @@ def markdown(data: dict) -> str:
          f"Bar: every measured time within {TIME_TOL_S * 1e12:g} ps, Monte Carlo DNL and INL within "
          f"{FIGURE_MARGIN_SHARE:g} of their margin; a deck that also measures voltages, currents or charges "
          "(flip-flop, conversion, literal points) equal in every measure. CPU seconds are each run's own, "
-         "taken with up to eight runs side by side on the machine: a rough guide, not the gain "
+         f"taken with up to {data.get('workers', '?')} runs side by side on the machine: a rough guide, "
+         "not the gain "
          "(the gain is the CI run's, README).", "",
          "| case | run | measures | largest difference | old CPU (s) | new CPU (s) | agrees |",
          "|---|---|---|---|---|---|---|"]

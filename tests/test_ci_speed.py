@@ -48,6 +48,29 @@ def test_report_is_made_from_todays_decks(report, delayline_data, vernier_data):
         assert ef.deck_fingerprint(p.old) == r["old_deck"], r["label"]
 
 
+def test_fingerprint_moves_with_project_files_not_with_the_kit(tmp_path, monkeypatch):
+    """A kit elsewhere (another PDK_ROOT, other bytes in its files) leaves the fingerprint as it
+    is; one changed byte of a project file the deck includes, or a changed deck line, moves it."""
+    from overtake_tdc import kit, runner
+
+    def fp(pdk: str, proj: str, deck_extra: str = "") -> str:
+        root = tmp_path / pdk
+        (root / "ihp-sg13g2").mkdir(parents=True, exist_ok=True)
+        (root / "ihp-sg13g2" / "cells.spice").write_text(f"* kit cells of {pdk}\n")
+        net = tmp_path / "proj" / "netlist.sp"
+        net.parent.mkdir(exist_ok=True)
+        net.write_text(proj)
+        monkeypatch.setattr(kit, "pdk_root", lambda: root)
+        deck = (f'.lib cornerMOSlv.lib mos_tt\n.include "{root}/ihp-sg13g2/cells.spice"\n'
+                f'.include "{net}"\n{deck_extra}')
+        return ef.deck_fingerprint(runner.Job("b", "bench", "tt", deck))
+
+    base = fp("pdk_a", ".subckt x a b\n.ends\n")
+    assert fp("pdk_b", ".subckt x a b\n.ends\n") == base              # kit moved, its bytes differ
+    assert fp("pdk_a", ".subckt x a c\n.ends\n") != base              # a project netlist changed
+    assert fp("pdk_a", ".subckt x a b\n.ends\n", "Vx a 0 1\n") != base  # the deck changed
+
+
 def test_time_rule_at_its_edges():
     assert ef.compare({"t": 1e-9}, {"t": 1e-9 + TOL * 0.999}, True)["agree"]
     assert not ef.compare({"t": 1e-9}, {"t": 1e-9 + TOL * 1.001}, True)["agree"]
