@@ -77,9 +77,9 @@ def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
         raise spec_mod.SpecError(f"{spec.path}: unknown scope {scope!r}; use one of {list(spec.scopes)}")
     lines: list[Line] = []
     need = spec.mc_samples(scope)
-    for block in blocks or spec.blocks:
+    for block in blocks or spec.all_blocks:
         for row in spec.rows:
-            for c in spec.corners_for(row, scope):
+            for c in spec.corners_for(row, scope, block):
                 fig = results.read(block, row.bench, c.name)
                 if row.bound is not None:
                     lines.append(_judge_bound(row, block, c.name, fig, scope))
@@ -87,7 +87,7 @@ def evaluate(spec: spec_mod.Spec, scope: str = "ci", blocks=None) -> list[Line]:
                 value = None if fig is None else fig.get(row.metric)
                 extra = ", ".join(f"{k}={fmt(fig.get(k))}" for k in row.also_report) if fig else ""
                 lines.append(_judge(row, block, c.name, value, extra))
-            if not row.mismatch:
+            if not row.mismatch or spec.is_pex(block):   # Monte Carlo: on the schematic
                 continue
             for c in spec.mc_corners(scope):
                 mc = results.read(block, row.bench, c.name, mc=True)
@@ -148,9 +148,9 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         sp = spec_mod.load(a.spec)
-        unknown = [b for b in a.block or [] if b not in sp.blocks]
+        unknown = [b for b in a.block or [] if b not in sp.all_blocks]
         if unknown:
-            raise spec_mod.SpecError(f"{sp.path}: unknown block(s) {unknown}; table has {list(sp.blocks)}")
+            raise spec_mod.SpecError(f"{sp.path}: unknown block(s) {unknown}; table has {list(sp.all_blocks)}")
         lines = evaluate(sp, a.scope, a.block)
     except spec_mod.SpecError as exc:
         print(f"check refused: {exc}", file=sys.stderr)

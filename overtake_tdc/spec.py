@@ -152,6 +152,16 @@ class Row:
     bound: Bound | None = None          # judged on an upper confidence bound (jitter)
 
 
+PEX = "_pex"   # the extracted view of a block is judged as block + PEX
+
+
+@dataclass(frozen=True)
+class PostLayout:
+    """Which rows the extracted view of each block is held to, at which corners per scope."""
+    rows: tuple[str, ...]
+    corners: dict        # scope -> corner set (a name of kit.corners, or a list)
+
+
 @dataclass(frozen=True)
 class Spec:
     path: Path
@@ -159,6 +169,18 @@ class Spec:
     rows: tuple[Row, ...]
     scopes: dict
     gates: dict = None   # name -> Gate
+    postlayout: PostLayout | None = None
+
+    @property
+    def pex_blocks(self) -> tuple[str, ...]:
+        return tuple(b + PEX for b in self.blocks) if self.postlayout else ()
+
+    @property
+    def all_blocks(self) -> tuple[str, ...]:
+        return self.blocks + self.pex_blocks
+
+    def is_pex(self, block: str) -> bool:
+        return block in self.pex_blocks
 
     def gate(self, name: str) -> Gate:
         try:
@@ -176,10 +198,19 @@ class Spec:
     def mc_samples(self, scope: str) -> int:
         return int(self.scopes[scope]["mc_samples"])
 
-    def corners_for(self, row: Row, scope: str) -> tuple[kit.Corner, ...]:
+    def corners_for(self, row: Row, scope: str, block: str = "") -> tuple[kit.Corner, ...]:
+        """The corners `row` is judged at in `scope`; for an extracted view, those of them the
+        post-layout corner set of the scope holds (none for a row it is not held to)."""
         if scope == "ci" and row.ci_corners:
-            return kit.corners(list(row.ci_corners))
-        return kit.corners(self.scopes[scope][row.corners])
+            out = kit.corners(list(row.ci_corners))
+        else:
+            out = kit.corners(self.scopes[scope][row.corners])
+        if not self.is_pex(block):
+            return out
+        if row.id not in self.postlayout.rows:
+            return ()
+        post = {c.name for c in kit.corners(self.postlayout.corners[scope])}
+        return tuple(c for c in out if c.name in post)
 
     def mc_corners(self, scope: str) -> tuple[kit.Corner, ...]:
         return kit.corners(self.scopes[scope]["mc"])
@@ -262,7 +293,23 @@ def load(path: Path | str = SPEC_PATH) -> Spec:
         if not isinstance(n, int) or isinstance(n, bool) or n < 1:
             raise SpecError(f"{path} scope {name}: mc_samples must be a positive whole number, not {n!r}")
     return Spec(path, tuple(_need(raw, "blocks", str(path))), tuple(rows), scopes,
-                _gates(raw.get("gates"), path))
+                _gates(raw.get("gates"), path), _postlayout(raw.get("postlayout"), ids, scopes, path))
+
+
+def _postlayout(raw, ids, scopes, path: Path) -> PostLayout:
+    where = f"{path} postlayout"
+    if not isinstance(raw, dict):
+        raise SpecError(f"{where}: missing (the rows and corners the extracted views are held to)")
+    rows = _need(raw, "rows", where)
+    if not isinstance(rows, list) or not rows or any(r not in ids for r in rows):
+        raise SpecError(f"{where}: rows must be a list of the table's row ids, not {rows!r}")
+    corners = _need(raw, "corners", where)
+    if not isinstance(corners, dict) or set(corners) != set(scopes):
+        raise SpecError(f"{where}: corners must name a corner set for each scope {sorted(scopes)}")
+    for name, cs in corners.items():
+        if not kit.corners(cs):
+            raise SpecError(f"{where}: scope {name} holds no corner")
+    return PostLayout(tuple(rows), dict(corners))
 
 
 def _bound(raw, scopes, where: str) -> Bound | None:

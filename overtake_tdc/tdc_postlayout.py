@@ -13,11 +13,21 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from . import kit, runner
-from . import tdc_bench as tb
+import hashlib
 
-CORNERS = "tt_1p20_27,ss_1p08_120,ff_1p32_m40"
+from . import kit, results, runner, spec
+from . import tdc_bench as tb
+from .layout import tools
+
 FIGS = ("lsb_ps", "dnl_max_lsb", "inl_max_lsb", "offset_ps", "ofs_transition_ps", "monotonic")
+
+
+def corners_of(scope: str) -> str:
+    """The post-layout corners of a scope (spec/tdc.yaml `postlayout`), as a corner list."""
+    return ",".join(c.name for c in kit.corners(spec.committed().postlayout.corners[scope]))
+
+
+CORNERS = corners_of("full")     # the long form (committed <block>/postlayout.json)
 
 
 def phis(corners) -> dict[str, float]:
@@ -54,6 +64,42 @@ def compare(pre: tb.Design, extracted: Path, corners: str = CORNERS) -> dict:
     return out
 
 
+def _extracted_key(extracted: Path, block: str) -> str:
+    """The extracted netlist's content key; refuses a file that holds no `.subckt <block>`
+    with transistors (a garbled or empty extraction fails here, not as odd figures)."""
+    if not extracted.is_file():
+        raise tools.ToolError(f"no extracted netlist at {extracted}: run the block's layout flow "
+                              f"(python -m {block}.layout) first")
+    text = extracted.read_text(errors="replace")
+    from .layout import pex
+    ports, devices, _ = pex.parse_netlist(extracted, block)
+    if devices == 0 or not ports:
+        raise tools.ToolError(f"{extracted}: .subckt {block} holds no transistor or no port; "
+                              f"extract the layout again")
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def judge(pre: tb.Design, extracted: Path, scope: str) -> dict:
+    """The extracted view at the scope's post-layout corners, by the composite taps bench: its
+    transfer figures written as results of block <block>_pex (bench `transfer`), which the
+    checker holds to the rows spec/tdc.yaml `postlayout` names. Returns {corner: figures}."""
+    extracted = Path(extracted)
+    key = _extracted_key(extracted, pre.subckt)
+    cs = list(kit.corners(corners_of(scope)))
+    post = post_design(pre, extracted)
+    phi = phis(cs)
+    res = runner.run([tb.taps_job(post, c, decoder=True, merged=False) for c in cs])
+    out = {}
+    for c, r in zip(cs, res):
+        x, ck = tb.tap_times(r)
+        figs = tb.figures(tb.composite_transitions(x, ck, phi[c.name]), ofs_transition_s=(x - ck + phi[c.name])[0])
+        figs.update(phi_ps=phi[c.name] * 1e12, x_ps=[v * 1e12 for v in x], c_ps=[v * 1e12 for v in ck],
+                    extracted=key, form="composite taps on the extracted view")
+        results.write(post.block, "transfer", c.name, figs)
+        out[c.name] = figs
+    return out
+
+
 def table(res: dict, common_clock: bool = True) -> str:
     """Markdown table; with a common clock (delay line) also the spread of the clock edges
     over the 16 flip-flops after extraction (a Vernier's clocks are the STOP taps)."""
@@ -83,11 +129,15 @@ def cli(block_bench, block_layout, clock_caps, argv=None, doc: str = "", common_
     top, plan = block_layout.build()
     cell = topflow.check(top, block_layout.NETLIST, block_layout.CELL, do_drc=False, do_lvs=False, do_png=False)
     res = compare(block_bench.design(), cell.netlist, a.corners)
+    # the checker's results of the extracted view (block <block>_pex) at the long form's
+    # corners: the same decks as compare's post runs, taken from their run folders
+    judge(block_bench.design(), cell.netlist, "full")
     res["pex"] = {"devices": cell.pex.devices, "caps": len(cell.pex.caps), "total_fF": cell.pex.total_cap_f * 1e15,
                   **clock_caps(cell.pex, plan)}
     text = json.dumps(res, indent=1) + "\n"
     (cell.gds.parent / "postlayout.json").write_text(text)
-    # the committed copy beside the block: the cross-check tests read it (not in CI: minutes)
+    # the committed copy beside the block: the datasheet table and the cross-check tests read
+    # it; CI holds its own corners equal to it (tests/test_postlayout_spec.py)
     (Path(block_layout.__file__).parent / "postlayout.json").write_text(text)
     print(table(res, common_clock=common_clock))
     print(f"{res['seconds']:.0f} s")

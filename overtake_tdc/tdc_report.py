@@ -148,6 +148,30 @@ def cpu_table(block: str) -> str:
     return report.table(["bench", "runs", "CPU total (s)", "CPU per run (s)"], rows)
 
 
+def postlayout_section(block: str, scope: str) -> str:
+    """The extracted view: the checker's verdicts on block <block>_pex at the scope's post-layout
+    corners (spec/tdc.yaml `postlayout`), and the pre/post table of the committed long form."""
+    import json
+    from . import tdc_postlayout
+    sp = spec.load()
+    lines = check.evaluate(sp, scope, [block + spec.PEX])
+    out = ["## After extraction\n",
+           f"The Magic-extracted layout (coupling capacitances, no wire resistance) in the composite taps "
+           f"bench, held to the rows {', '.join(sp.postlayout.rows)} at the {scope} scope's post-layout corners "
+           f"(block `{block}{spec.PEX}`; CI: `tests/test_postlayout_spec.py`; long form: "
+           f"`TDC_JOBS=4 python -m {block}.postlayout`).\n",
+           "```", check.render(lines), "```\n"]
+    long = REPO / block / "postlayout.json"
+    if long.is_file():
+        res = json.loads(long.read_text())
+        out += [f"Pre- against post-layout, the committed long form `{block}/postlayout.json` "
+                f"({len(res['corners'])} corners; made by `TDC_JOBS=4 python -m {block}.postlayout`):\n",
+                tdc_postlayout.table(res, common_clock=block == "tdc_delayline"), ""]
+    else:
+        out += [f"No committed long form `{block}/postlayout.json`: run `python -m {block}.postlayout`.\n"]
+    return "\n".join(out)
+
+
 def write(block: str, title: str, intro: str, data: dict, scope: str, extra: str = "") -> Path:
     figs = [plot_transfer(block, data), plot_linearity(block, data), plot_mc(block, data)]
     lines = check.evaluate(spec.load(), scope, [block])
@@ -173,7 +197,8 @@ def write(block: str, title: str, intro: str, data: dict, scope: str, extra: str
                         f"{lit['mean_shift_ps']:+.2f} ps on average (offset) and by at most "
                         f"**{lit['max_rel_diff_lsb']:.3f} LSB** after it (the short form's target: 0.02 LSB)")
         text.append("")
-    text += [crosscheck_section(data), extra, "## CPU time of the benches\n", cpu_table(block), "",
+    text += [postlayout_section(block, scope), crosscheck_section(data), extra,
+             "## CPU time of the benches\n", cpu_table(block), "",
              "## Plots\n"] + [f"![{f}]({f})" for f in figs]
     out = DOCS / f"{block}.md"
     out.write_text("\n".join(text) + "\n")

@@ -4,12 +4,16 @@ Two kinds of row:
 
 * figures -- every specification figure the checker finds not PASS (FAIL, MISSING, REFUSED)
   at a scope, with its measured or best figure, limit and the brief's figure;
-* unbuilt -- every part of the brief (and every open finding) that does not exist yet.
+* unbuilt -- every part of the mission (and every open finding) not built or not met yet.
+  Each names the check that proves it met (`met_by`: a test's node id); it leaves the list only
+  when that test ran and passed, never because a file appeared.
 
 Both are acknowledged in the committed list ``spec/unmet.yaml``. The list must say exactly
 what is true: a figure that is not met but not on the list, or a row on the list that is now
-met (a figure that passes, an unbuilt part whose `built_when` file now exists), is a
-disagreement, and ``main`` exits 1 on it. A row that analysis and three recorded attempts show
+met (a figure that passes, an unbuilt part whose `met_by` test passed in this run), is a
+disagreement, and ``main`` exits 1 on it. Test outcomes come from the pytest run (tests/conftest.py
+passes them at the end of every run); without them (``make unmet`` alone) no unbuilt row can be
+proven met, so each stays. A row that analysis and three recorded attempts show
 out of reach stays on the list with its best figure and `attempts` pointing at the record.
 
     python -m overtake_tdc.unmet [--scope ci|full] [--list spec/unmet.yaml] [--table FILE]
@@ -53,7 +57,7 @@ class UnbuiltEntry:
     block: str
     what: str
     issue: str
-    built_when: str    # repository path that exists once the part is built
+    met_by: str        # node id of the test that proves the part built and met
     best: str = ""
 
 
@@ -72,7 +76,7 @@ class Verdict:
     unmet: list            # the lines that are not PASS
     unlisted: list         # not met, not on the list
     stale_figures: list    # on the list, evaluated at this scope, and now PASS
-    built: list            # unbuilt rows whose `built_when` now exists
+    built: list            # unbuilt rows whose `met_by` test passed in this run
     entries: UnmetList = None
     by_key: dict = field(default_factory=dict)
 
@@ -88,10 +92,10 @@ def _need(d: dict, key: str, where: str) -> str:
     return str(v)
 
 
-def _judged(sp: spec_mod.Spec, row: spec_mod.Row, scope: str) -> set[str]:
-    """The corner labels the checker gives this row at this scope (check.evaluate)."""
-    out = {c.name for c in sp.corners_for(row, scope)}
-    if row.mismatch:
+def _judged(sp: spec_mod.Spec, row: spec_mod.Row, scope: str, block: str) -> set[str]:
+    """The corner labels the checker gives this row of this block at this scope (check.evaluate)."""
+    out = {c.name for c in sp.corners_for(row, scope, block)}
+    if row.mismatch and not sp.is_pex(block):
         out |= {f"MC {c.name}" for c in sp.mc_corners(scope)}
     return out
 
@@ -111,11 +115,11 @@ def load(path: Path | str = LIST_PATH, sp: spec_mod.Spec | None = None) -> Unmet
                         _need(e, "best", where), _need(e, "attempts", where), str(e.get("scope") or ""))
         if f.scope and f.scope not in sp.scopes:
             raise UnmetError(f"{where}: unknown scope {f.scope!r}; the table has {list(sp.scopes)}")
-        if f.block not in sp.blocks:
-            raise UnmetError(f"{where}: unknown block {f.block!r}; the table has {list(sp.blocks)}")
+        if f.block not in sp.all_blocks:
+            raise UnmetError(f"{where}: unknown block {f.block!r}; the table has {list(sp.all_blocks)}")
         if f.row not in rows:
             raise UnmetError(f"{where}: unknown row {f.row!r}; the table has {sorted(rows)}")
-        if not any(f.corner in _judged(sp, rows[f.row], sc) for sc in ([f.scope] if f.scope else sp.scopes)):
+        if not any(f.corner in _judged(sp, rows[f.row], sc, f.block) for sc in ([f.scope] if f.scope else sp.scopes)):
             raise UnmetError(f"{where}: row {f.row} is never judged at {f.corner!r} "
                              f"(scope {f.scope or 'any'}): a corner name, or 'MC <corner>' of a Monte Carlo set")
         figs.append(f)
@@ -125,16 +129,36 @@ def load(path: Path | str = LIST_PATH, sp: spec_mod.Spec | None = None) -> Unmet
     unbuilt = []
     for i, e in enumerate(raw["unbuilt"]):
         where = f"{path} unbuilt[{i}]"
+        if isinstance(e, dict) and "built_when" in e:
+            raise UnmetError(f"{where}: 'built_when' (a file) proves nothing; name the test that "
+                             f"proves the part met in 'met_by' (tests/<file>.py::<test>)")
+        met_by = _need(e, "met_by", where)
+        if not MET_BY.fullmatch(met_by):
+            raise UnmetError(f"{where}: met_by {met_by!r} is not a test's node id "
+                             f"(tests/<file>.py::<test>, optionally [<parameter>])")
         unbuilt.append(UnbuiltEntry(_need(e, "id", where), _need(e, "block", where), _need(e, "what", where),
-                                    _need(e, "issue", where), _need(e, "built_when", where),
-                                    str(e.get("best") or "")))
+                                    _need(e, "issue", where), met_by, str(e.get("best") or "")))
     ids = [u.id for u in unbuilt]
     if len(set(ids)) != len(ids):
         raise UnmetError(f"{path}: an unbuilt row id is listed twice")
     return UnmetList(path, tuple(figs), tuple(unbuilt))
 
 
-def verdict(scope: str = "ci", path: Path | str = LIST_PATH, sp: spec_mod.Spec | None = None) -> Verdict:
+MET_BY = re.compile(r"tests/[\w/]+\.py::\w+(\[[^\]]+\])?")
+
+
+def proven(met_by: str, outcomes: dict[str, str] | None) -> bool:
+    """The test `met_by` (every parametrisation of it, when it names none) ran in this run and
+    passed, each phase. No outcomes, no such test, a failure or a skip: not proven."""
+    if not outcomes:
+        return False
+    ran = [o for n, o in outcomes.items() if n == met_by or ("[" not in met_by and n.startswith(met_by + "["))]
+    return bool(ran) and all(o == "passed" for o in ran)
+
+
+def verdict(scope: str = "ci", path: Path | str = LIST_PATH, sp: spec_mod.Spec | None = None,
+            outcomes: dict[str, str] | None = None) -> Verdict:
+    """`outcomes`: {test node id: passed/failed/skipped} of this run (tests/conftest.py)."""
     sp = sp or spec_mod.load()
     lst = load(path, sp)
     lines = check.evaluate(sp, scope)
@@ -144,8 +168,19 @@ def verdict(scope: str = "ci", path: Path | str = LIST_PATH, sp: spec_mod.Spec |
     status = {(l.block, l.row, l.corner): l.status for l in lines}
     unlisted = [l for l in unmet if (l.block, l.row, l.corner) not in listed]
     stale = [f for f in here if status.get(f.key) == "PASS"]
-    built = [u for u in lst.unbuilt if (REPO / u.built_when).exists()]
+    built = [u for u in lst.unbuilt if proven(u.met_by, outcomes)]
     return Verdict(scope, lines, unmet, unlisted, stale, built, lst, listed)
+
+
+WHOLE_LIST_TEST = "tests/test_unmet.py::test_committed_list_agrees_with_the_checker"
+
+
+def run_agrees(v: Verdict, outcomes: dict[str, str]) -> bool:
+    """The verdict of a pytest run on the list: a row met by a test of the run must come off;
+    the figures are judged when the run measured them all (it ran WHOLE_LIST_TEST, which asks
+    for every figure), not in a run of a few test files."""
+    whole = any(n == WHOLE_LIST_TEST for n in outcomes)
+    return not v.built and (v.agrees or not whole)
 
 
 def _table(rows: list[tuple]) -> list[str]:
@@ -198,10 +233,10 @@ def render(v: Verdict) -> str:
     out += _table(rows) if len(rows) > 1 else ["  (none)"]
     out.append("")
     out.append("Parts of the brief not built, and open findings:")
-    parts = [("id", "block", "issue", "status", "best so far", "what")]
+    parts = [("id", "block", "issue", "status", "best so far", "met when this passes", "what")]
     for u in v.entries.unbuilt:
-        status = "BUILT: take it off" if u in v.built else ("OPEN" if u.best else "UNBUILT")
-        parts.append((u.id, u.block, u.issue, status, u.best or "-", u.what))
+        status = "MET: take it off" if u in v.built else ("OPEN" if u.best else "UNBUILT")
+        parts.append((u.id, u.block, u.issue, status, u.best or "-", u.met_by, u.what))
     out += _table(parts) if len(parts) > 1 else ["  (none)"]
     out.append("")
     n_fig = len(v.unmet) + sum(elsewhere(f) for f in v.entries.figures)
@@ -215,7 +250,7 @@ def render(v: Verdict) -> str:
     for f in v.stale_figures:
         out.append(f"DISAGREES: {f.block} {f.row} {f.corner} is on the list but now PASSES: take it off")
     for u in v.built:
-        out.append(f"DISAGREES: unbuilt row {u.id} is built ({u.built_when} exists): take it off")
+        out.append(f"DISAGREES: unbuilt row {u.id} is met ({u.met_by} passed): take it off")
     if v.agrees:
         out.append("The list agrees with the checker: every row above is known and written in spec/unmet.yaml.")
     return "\n".join(out)

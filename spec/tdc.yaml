@@ -22,6 +22,15 @@ scopes:
   ci:   {all: ci, extremes: ci, typical: typical, mc: [tt_1p20_27], mc_samples: 20}
   full: {all: full, extremes: ci, typical: typical, mc: [tt_1p20_27, ss_1p08_120], mc_samples: 200}
 
+# The extracted view of each block (`<block>_pex`: the Magic-extracted layout in the composite
+# "taps" bench, overtake_tdc/tdc_postlayout.py) is held to the rows of its transfer curve, at
+# the scope's post-layout corners among each row's own. Monte Carlo is held on the schematic
+# (the extracted view carries no mismatch); jitter, power and conversion time are measured on
+# the schematic only.
+postlayout:
+  rows: [resolution, resolution_pvt, inl, dnl, codes, monotonic]
+  corners: {ci: [tt_1p20_27, ss_1p08_120], full: ci}
+
 rows:
   - id: resolution
     title: resolution (LSB)

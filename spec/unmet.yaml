@@ -1,13 +1,14 @@
 # The one list of what is not met (overtake_tdc/unmet.py; `make unmet`; printed at the end of
-# every CI run). It must say exactly what is true: tests/test_unmet.py fails when a figure is
-# not met but missing here, and when a row here is met (a figure that passes, an unbuilt part
-# whose `built_when` file exists). A row leaves this list only when it is met. A row that
-# analysis and three recorded attempts show out of reach stays, with its best figure and
-# `attempts` pointing at the record. No release is cut while this list holds a row.
+# every CI run). It must say exactly what is true: the run fails when a figure is not met but
+# missing here, and when a row here is met (a figure that passes; an unbuilt part whose `met_by`
+# test passed in the run: tests/conftest.py). A row leaves this list only when a check proves it
+# met, never because a file appeared. A row that analysis and three recorded attempts show out
+# of reach stays, with its best figure and `attempts` pointing at the record. No release is cut
+# while this list holds a row.
 #
 # figures: {block, row, corner, best, attempts}; `corner` is a corner name or `MC <corner>`.
-# unbuilt: {id, block, what, issue, built_when, best}; `built_when` is the repository path
-# that exists once the part is built.
+# unbuilt: {id, block, what, issue, met_by, best}; `met_by` is the node id of the test that
+# proves the part built and met (tests/<file>.py::<test>[<parameter>]).
 
 figures:
   # The delay line's LSB is one loaded inverter delay (docs/milestone1.md): 27.5 ps at typical.
@@ -101,6 +102,15 @@ figures:
      best: "23.3 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
   - {block: tdc_delayline, row: resolution_pvt, corner: fs_1p32_120, scope: full,
      best: "24.6 ps (composite taps, 2026-12-17)", attempts: "issue 15 (attempts not made yet)"}
+  # The delay line's extracted view (tdc_delayline_pex): the wire on every stage output makes
+  # the LSB 12.8 % longer than the schematic's (docs/tdc_delayline_layout.md). Same cause as
+  # the schematic's rows above (issue 15).
+  - {block: tdc_delayline_pex, row: resolution, corner: tt_1p20_27,
+     best: "31.0 ps after extraction (tdc_delayline/postlayout.json)", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline_pex, row: resolution_pvt, corner: tt_1p20_27,
+     best: "31.0 ps after extraction", attempts: "issue 15 (attempts not made yet)"}
+  - {block: tdc_delayline_pex, row: resolution_pvt, corner: ss_1p08_120,
+     best: "48.8 ps after extraction", attempts: "issue 15 (attempts not made yet)"}
   # The Vernier's INL under mismatch: its 20 CI seeds pass (worst 0.203 LSB), but an
   # independent re-measurement with the project's own Monte Carlo functions on other seeds
   # (issue 12) found 1 of 40 samples over at typical and 2 of 30 at ss_1p08_120 (three-sigma
@@ -117,75 +127,75 @@ unbuilt:
     block: tdc_looped
     what: "looped delay line with integer wrap-around (the project's later phase; ../shared/reference/)"
     issue: "16"
-    built_when: tdc_looped/netlist.py
+    met_by: "tests/test_tdc_looped.py::test_looped_line_meets_the_specification"
   - {id: lef_delayline, block: tdc_delayline, what: "hand-over view: LEF abstract", issue: "brief",
-     built_when: tdc_delayline/views/tdc_delayline.lef}
+     met_by: "tests/test_views.py::test_lef_matches_the_layout[tdc_delayline]"}
   - {id: liberty_delayline, block: tdc_delayline, what: "hand-over view: Liberty timing/power model", issue: "brief",
-     built_when: tdc_delayline/views/tdc_delayline.lib}
+     met_by: "tests/test_views.py::test_liberty_agrees_with_simulation[tdc_delayline]"}
   - {id: verilog_delayline, block: tdc_delayline, what: "hand-over view: Verilog behavioural model", issue: "brief",
-     built_when: tdc_delayline/views/tdc_delayline.v}
+     met_by: "tests/test_views.py::test_verilog_agrees_with_the_netlist[tdc_delayline]"}
   - {id: cdl_delayline, block: tdc_delayline, what: "hand-over view: CDL netlist for integration (today built for LVS under build/ only)",
-     issue: "brief", built_when: tdc_delayline/views/tdc_delayline.cdl}
+     issue: "brief", met_by: "tests/test_views.py::test_cdl_passes_lvs[tdc_delayline]"}
   - {id: lef_vernier, block: tdc_vernier, what: "hand-over view: LEF abstract", issue: "brief",
-     built_when: tdc_vernier/views/tdc_vernier.lef}
+     met_by: "tests/test_views.py::test_lef_matches_the_layout[tdc_vernier]"}
   - {id: liberty_vernier, block: tdc_vernier, what: "hand-over view: Liberty timing/power model", issue: "brief",
-     built_when: tdc_vernier/views/tdc_vernier.lib}
+     met_by: "tests/test_views.py::test_liberty_agrees_with_simulation[tdc_vernier]"}
   - {id: verilog_vernier, block: tdc_vernier, what: "hand-over view: Verilog behavioural model", issue: "brief",
-     built_when: tdc_vernier/views/tdc_vernier.v}
+     met_by: "tests/test_views.py::test_verilog_agrees_with_the_netlist[tdc_vernier]"}
   - {id: cdl_vernier, block: tdc_vernier, what: "hand-over view: CDL netlist for integration (today built for LVS under build/ only)",
-     issue: "brief", built_when: tdc_vernier/views/tdc_vernier.cdl}
+     issue: "brief", met_by: "tests/test_views.py::test_cdl_passes_lvs[tdc_vernier]"}
   - id: longform_delayline
     block: tdc_delayline
     what: "long form on the netlist as it is now: all 45 corners, >= 200 Monte Carlo samples at typical and ss_1p08_120, results committed"
     issue: "11"
-    built_when: docs/longform/tdc_delayline.json
+    met_by: "tests/test_longform.py::test_long_form_is_todays_and_met[tdc_delayline]"
   - id: longform_vernier
     block: tdc_vernier
     what: "long form on the netlist as it is now (not run since the lead-in): all 45 corners, >= 200 Monte Carlo samples at typical and ss_1p08_120, results committed"
     issue: "11, 12"
-    built_when: docs/longform/tdc_vernier.json
+    met_by: "tests/test_longform.py::test_long_form_is_todays_and_met[tdc_vernier]"
   - id: postlayout_corners_delayline
     block: tdc_delayline
     what: "post-layout figures at every corner (today tt_1p20_27, ss_1p08_120, ff_1p32_m40 only)"
     issue: "11"
-    built_when: docs/postlayout/tdc_delayline_full.json
+    met_by: "tests/test_postlayout_spec.py::test_every_corner_after_extraction[tdc_delayline]"
   - id: postlayout_corners_vernier
     block: tdc_vernier
     what: "post-layout figures at every corner (today tt_1p20_27, ss_1p08_120, ff_1p32_m40 only)"
     issue: "11"
-    built_when: docs/postlayout/tdc_vernier_full.json
+    met_by: "tests/test_postlayout_spec.py::test_every_corner_after_extraction[tdc_vernier]"
   - id: layout_faults_delayline
     block: tdc_delayline
     what: "planted DRC/LVS faults in the TDC layout itself (today planted in a test inverter cell)"
     issue: "11"
-    built_when: tests/test_tdc_layout_faults.py
+    met_by: "tests/test_layout_faults.py::test_fault_fails_its_check"
   - id: layout_faults_vernier
     block: tdc_vernier
     what: "planted DRC/LVS faults in the TDC layout itself (today planted in a test inverter cell)"
     issue: "11"
-    built_when: tests/test_tdc_layout_faults.py
+    met_by: "tests/test_layout_faults.py::test_fault_fails_its_check"
   - id: edge_rate_row
     block: tdc_delayline
     what: "START/STOP transition-time condition: with a weak single-inverter driver the delay line's DNL alternates +-0.3 LSB (independent literal re-measurement); no edge-rate row or bench yet"
     issue: "13"
     best: "max |DNL| 0.32 LSB, max |INL| 0.33 LSB with a weak driver"
-    built_when: tdc_delayline/edge_rate.py
+    met_by: "tests/test_edge_rate.py::test_edge_rate_row_is_met"
   - id: srff_postlayout_metastability
     block: srff
     what: "after extraction the flip-flop's window still undecided 3 ns after the clock edge is 2.91e-4 fs at ss_1p08_120 (tau 151 ps) against the srff.window_fs_3ns gate of 1e-6 fs (3.76e-9 fs before layout): the layout's capacitance on the regeneration nodes sm/sp (3.9 fF of wire on 9.5 fF of devices) slows regeneration by 32-63 %; found by the cross-check of tau two ways (cells/srff/README.md, post-layout); the flip-flop needs a faster regeneration or a shorter layout of sm/sp"
     issue: "14 (finding)"
     best: "2.91e-4 fs at ss_1p08_120 after layout (tau 151 ps)"
-    built_when: cells/srff/postlayout_redesign.md
+    met_by: "tests/test_srff.py::test_window_after_extraction_within_gate"
   - id: srff_offset_sigma
     block: srff
     what: "flip-flop threshold sigma over the long form's 200 seeds at typical is 0.330 ps against the srff.offset_sigma_ps gate of 0.30 ps (the first milestone's Vernier budget); 20 seeds (CI) say 0.252 ps, 60 disjoint seeds 0.299 ps (cells/srff/montecarlo_long.json, crosscheck_long.json). The Vernier's DNL budget rests on it (issue 12)"
     issue: "14 (finding), 12"
     best: "0.330 ps over 200 seeds"
-    built_when: cells/srff/offset_sigma_redesign.md
+    met_by: "tests/test_srff.py::test_offset_sigma_long_form_within_gate"
   # The project's CI limit: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
   - id: ci_time_2_cores
     block: ci
     what: "CI on two cores (a fresh clone, empty HOME, CI=true taskset -c 0,1 bash .ci/run) took 73.0 min at commit 83667e0 against the project's 60-minute CI limit (issue 20 asks for 45); the simulations alone are 121 CPU-min, every lever within issue 20's equality bar is taken, the ones that remain drop or replace a check (docs/ci-time.md)"
     issue: "20"
     best: "73.0 min, 352 tests (83667e0)"
-    built_when: docs/ci-time-within-limit.md
+    met_by: "tests/test_ci_time.py::test_measured_ci_time_within_limit"

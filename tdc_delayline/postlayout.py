@@ -1,9 +1,12 @@
-"""Post-layout check of the delay-line TDC (not run in CI: minutes).
+"""Post-layout check of the delay-line TDC, long form (minutes): the datasheet's post-layout table.
 
 Draws the layout, extracts it with Magic (coupling capacitances), then runs the composite
-"taps" bench on the schematic and on the extracted netlist at typical, ss_1p08_120 and
-ff_1p32_m40 and compares LSB, DNL, INL and offset (overtake_tdc/tdc_postlayout.py). Results
-go to build/layout/tdc_delayline/postlayout.json.
+"taps" bench on the schematic and on the extracted netlist at the long form's post-layout
+corners (spec/tdc.yaml `postlayout`: the five CI corners) and compares LSB, DNL, INL and offset
+(overtake_tdc/tdc_postlayout.py); the extracted view's figures go to the checker as block
+tdc_delayline_pex. Results: build/layout/tdc_delayline/postlayout.json and the committed
+tdc_delayline/postlayout.json. CI runs the extracted view at its own two corners
+(tests/test_postlayout_spec.py), which must equal this run's there.
 
     TDC_JOBS=4 python -m tdc_delayline.postlayout [--corners ...]
 """

@@ -24,6 +24,10 @@ def test_limits_are_frozen():
     bounds = {r.id: {"metric": r.bound.metric, "confidence": r.bound.confidence, "runs": r.bound.runs}
               for r in spec.load().rows if r.bound is not None}
     assert bounds == frozen_bounds, "a row's confidence bound or its runs moved"
+    frozen_post = json.loads((spec.SPEC_PATH.parent / "tdc.frozen.json").read_text())["postlayout"]
+    post = spec.load().postlayout
+    assert {"rows": list(post.rows), "corners": post.corners} == frozen_post, \
+        "the rows or corners the extracted views are held to moved"
 
 
 def test_delay_model_at_known_points():

@@ -13,10 +13,15 @@ pytestmark = pytest.mark.xdist_group("tdc")
 
 def test_committed_list_agrees_with_the_checker(delayline_data, vernier_data):
     """Both TDCs' short form measured: every figure not met is on the list, every figure on the
-    list (at this scope) is not met, and no unbuilt part exists yet."""
+    list (at this scope) is not met. The extracted views are judged by the layout worker
+    (tests/test_postlayout_spec.py), and the whole list once more at the end of the run
+    (tests/conftest.py), when every figure and every test's outcome is in."""
     v = unmet.verdict("ci")
-    assert not [l for l in v.lines if l.status in ("MISSING", "REFUSED")]
-    assert v.agrees, unmet.render(v)
+    sp = spec.load()
+    assert not [l for l in v.lines if l.status in ("MISSING", "REFUSED") and not sp.is_pex(l.block)]
+    assert not [l for l in v.unlisted if not sp.is_pex(l.block)], unmet.render(v)
+    assert not [f for f in v.stale_figures if not sp.is_pex(f.block)], unmet.render(v)
+    assert not v.built, unmet.render(v)
     # what the brief asks for and is not built yet stands on the list, one row each
     ids = {u.id for u in v.entries.unbuilt}
     assert {"looped_line", "longform_delayline", "longform_vernier", "postlayout_corners_delayline",
@@ -26,11 +31,12 @@ def test_committed_list_agrees_with_the_checker(delayline_data, vernier_data):
     # the delay line's LSB rows are on it, with their measured figures
     text = unmet.render(v)
     assert "tdc_delayline  resolution " in text and "FAIL" in text
-    assert main_exit(["--scope", "ci"]) == 0
 
 
-def main_exit(argv):
-    return unmet.main(argv)
+def fill_pex():
+    """Good figures for the extracted views too (the list judges every block)."""
+    for b in spec.load().pex_blocks:
+        fill(b)
 
 
 def _list(tmp_path, figures=(), unbuilt=()):
@@ -46,6 +52,7 @@ def _fig(row="dnl", corner="tt_1p20_27", block="tdc_delayline"):
 def test_a_failing_figure_off_the_list_disagrees(build_dir, tmp_path):
     fill("tdc_delayline", figs=dict(GOOD, dnl_max_lsb=0.3))
     fill("tdc_vernier")
+    fill_pex()
     v = unmet.verdict("ci", _list(tmp_path))
     assert not v.agrees
     assert {(l.row, l.corner) for l in v.unlisted} == {("dnl", c.name) for c in kit.corners("ci")}
@@ -61,6 +68,7 @@ def test_a_failing_figure_off_the_list_disagrees(build_dir, tmp_path):
 def test_a_listed_row_that_passes_must_come_off(build_dir, tmp_path):
     fill("tdc_delayline")
     fill("tdc_vernier")
+    fill_pex()
     v = unmet.verdict("ci", _list(tmp_path, [_fig()]))
     assert not v.agrees and [f.key for f in v.stale_figures] == [("tdc_delayline", "dnl", "tt_1p20_27")]
     assert "now PASSES: take it off" in unmet.render(v)
@@ -72,20 +80,57 @@ def test_a_listed_row_that_passes_must_come_off(build_dir, tmp_path):
 def test_missing_and_refused_figures_are_unmet(build_dir, tmp_path):
     fill("tdc_delayline", n_mc=19)          # too few Monte Carlo samples: refused
     fill("tdc_vernier")
+    fill_pex()
     (results.path("tdc_vernier", "power", "tt_1p20_27")).unlink()   # a figure never measured
     v = unmet.verdict("ci", _list(tmp_path))
     kinds = {(l.block, l.status) for l in v.unlisted}
     assert ("tdc_delayline", "REFUSED") in kinds and ("tdc_vernier", "MISSING") in kinds
 
 
-def test_a_built_part_must_come_off(build_dir, tmp_path):
+def test_a_part_leaves_only_when_its_test_passed(build_dir, tmp_path):
     fill("tdc_delayline")
     fill("tdc_vernier")
-    part = {"id": "x", "block": "tdc_vernier", "what": "a part", "issue": "0", "built_when": "README.md"}
-    v = unmet.verdict("ci", _list(tmp_path, unbuilt=[part]))
+    fill_pex()
+    node = "tests/test_views.py::test_lef_matches_the_layout"
+    part = {"id": "x", "block": "tdc_vernier", "what": "a part", "issue": "0", "met_by": node}
+    lst = _list(tmp_path, unbuilt=[part])
+    # no run, no such test, a failure, a skip: the row stays and the list agrees
+    for outcomes in (None, {}, {node: "failed"}, {node: "skipped"}, {node + "_other": "passed"}):
+        v = unmet.verdict("ci", lst, outcomes=outcomes)
+        assert v.agrees and not v.built, outcomes
+    # the test passed: the row is met and must come off
+    v = unmet.verdict("ci", lst, outcomes={node: "passed"})
     assert not v.agrees and [u.id for u in v.built] == ["x"]
-    part["built_when"] = "tdc_vernier/views/does_not_exist.lib"
-    assert unmet.verdict("ci", _list(tmp_path, unbuilt=[part])).agrees
+    assert f"DISAGREES: unbuilt row x is met ({node} passed)" in unmet.render(v)
+    assert not unmet.run_agrees(v, {node: "passed"})
+    # parametrised: every parameter must pass; one named parameter stands for itself alone
+    both = {node + "[tdc_delayline]": "passed", node + "[tdc_vernier]": "failed"}
+    assert unmet.verdict("ci", lst, outcomes=both).agrees
+    assert not unmet.verdict("ci", lst, outcomes=dict(both, **{node + "[tdc_vernier]": "passed"})).agrees
+    part["met_by"] = node + "[tdc_delayline]"
+    assert not unmet.verdict("ci", _list(tmp_path, unbuilt=[part]), outcomes=both).agrees
+    # a file that appears proves nothing: the old `built_when` is refused
+    bad = dict(part, built_when="README.md")
+    bad.pop("met_by")
+    with pytest.raises(unmet.UnmetError, match="'built_when' \\(a file\\) proves nothing"):
+        unmet.load(_list(tmp_path, unbuilt=[bad]))
+    with pytest.raises(unmet.UnmetError, match="not a test's node id"):
+        unmet.load(_list(tmp_path, unbuilt=[dict(part, met_by="README.md")]))
+
+
+def test_a_run_of_a_few_files_judges_only_met_rows(build_dir, tmp_path):
+    """Figures are judged by the run that measured them all (it ran the list's own test); a
+    row met by a test fails any run."""
+    fill("tdc_delayline", figs=dict(GOOD, dnl_max_lsb=0.3))      # off the list: disagrees
+    fill("tdc_vernier")
+    fill_pex()
+    v = unmet.verdict("ci", _list(tmp_path))
+    assert not v.agrees
+    assert not unmet.run_agrees(v, {unmet.WHOLE_LIST_TEST: "passed"})
+    assert not unmet.run_agrees(v, {unmet.WHOLE_LIST_TEST: "failed"})
+    assert unmet.run_agrees(v, {"tests/test_kit.py::test_x": "passed"})
+    fill("tdc_delayline")
+    assert unmet.run_agrees(unmet.verdict("ci", _list(tmp_path)), {unmet.WHOLE_LIST_TEST: "passed"})
 
 
 def test_malformed_list_is_a_clear_error(tmp_path):
