@@ -156,12 +156,12 @@ unbuilt:
     met_by: "tests/test_longform.py::test_long_form_is_todays_and_met[tdc_vernier]"
   - id: postlayout_corners_delayline
     block: tdc_delayline
-    what: "post-layout figures at every corner (today tt_1p20_27, ss_1p08_120, ff_1p32_m40 only)"
+    what: "post-layout figures at every corner: the extracted view is held to the specification at typical and ss_1p08_120 in CI and at the five CI corners in the long form (<block>/postlayout.json), not yet at all 45"
     issue: "11"
     met_by: "tests/test_postlayout_spec.py::test_every_corner_after_extraction[tdc_delayline]"
   - id: postlayout_corners_vernier
     block: tdc_vernier
-    what: "post-layout figures at every corner (today tt_1p20_27, ss_1p08_120, ff_1p32_m40 only)"
+    what: "post-layout figures at every corner: the extracted view is held to the specification at typical and ss_1p08_120 in CI and at the five CI corners in the long form (<block>/postlayout.json), not yet at all 45"
     issue: "11"
     met_by: "tests/test_postlayout_spec.py::test_every_corner_after_extraction[tdc_vernier]"
   - id: layout_faults_delayline

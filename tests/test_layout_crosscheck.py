@@ -28,7 +28,8 @@ from sizing import tdc_sizing as ts
 pytestmark = pytest.mark.xdist_group("layout")
 
 REPO = Path(__file__).resolve().parent.parent
-CORNERS = ("tt_1p20_27", "ss_1p08_120", "ff_1p32_m40")
+CORNERS = ("tt_1p20_27", "ss_1p08_120", "ff_1p32_m40")     # the flip-flop's post-layout run
+TDC_CORNERS = CORNERS + ("sf_1p08_m40", "fs_1p08_m40")    # the TDCs' long form: the five CI corners
 DL_PAGE, VN_PAGE = "docs/tdc_delayline_layout.md", "docs/tdc_vernier_layout.md"
 
 
@@ -67,7 +68,7 @@ def figures_by_hand(t: np.ndarray) -> dict:
 
 def _table_checks(page: str, res: dict, skew: bool):
     rows = xc.table(xc.page(page), "corner")
-    assert [r[0] for r in rows] == list(CORNERS), rows
+    assert [r[0] for r in rows] == list(TDC_CORNERS), rows
     for r in rows:
         v = res["corners"][r[0]]
         for cell, key in zip(r[1:5], ("lsb_ps", "dnl_max_lsb", "inl_max_lsb", "offset_ps")):
@@ -90,7 +91,8 @@ def test_postlayout_figures_recomputed_from_tap_times(block, request):
     """The figures from X_k, C_k and phi by a second implementation: a bench's bookkeeping
     that swapped pre and post, a sign, or min and max shows here."""
     res = request.getfixturevalue(block)
-    for c in CORNERS:
+    assert list(res["corners"]) == list(TDC_CORNERS)
+    for c in TDC_CORNERS:
         for tag in ("pre", "post"):
             v = res["corners"][c][tag]
             t = transitions(v, res["phi_ps"][c])
@@ -142,7 +144,7 @@ def test_delay_line_offset_shift_by_hand(dl):
         num.check("C_0 / X_0", v)
     clk = dl["pex"]["clk_fF"] * 1e-15
     big = ts.unit_inverter(14)
-    for c in kit.corners(",".join(CORNERS)):
+    for c in kit.corners(",".join(TDC_CORNERS)):
         v = dl["corners"][c.name]
         dc0 = v["post"]["c_ps"][0] - v["pre"]["c_ps"][0]
         dx0 = v["post"]["x_ps"][0] - v["pre"]["x_ps"][0]
@@ -165,16 +167,18 @@ def test_delay_line_phi_and_skew(dl):
     from overtake_tdc.layout import pex
     text = xc.page(DL_PAGE)
     ff = committed("cells/srff/postlayout.json")
-    tt, ss, ff_ = xc.numbers(text, r"phi \({n} ps at typical, {n} ps at ss_1p08_120, {n} ps at ff_1p32_m40\)", DL_PAGE)
-    for num, c in ((tt, "tt_1p20_27"), (ss, "ss_1p08_120"), (ff_, "ff_1p32_m40")):
+    tt, ss, ff_, sf, fs = xc.numbers(text, r"phi \({n} ps at typical, {n} ps at ss_1p08_120, {n} ps at ff_1p32_m40, "
+                                     r"{n} ps at\s+sf_1p08_m40, {n} ps at fs_1p08_m40\)", DL_PAGE)
+    for num, c in zip((tt, ss, ff_, sf, fs), TDC_CORNERS):
         num.check(f"phi {c}", dl["phi_ps"][c])
-        assert dl["phi_ps"][c] == pytest.approx(ff["corners"][c]["pre"]["offset_ps"], abs=0.1), c
+        if c in ff["corners"]:       # the flip-flop's post-layout run holds three of them
+            assert dl["phi_ps"][c] == pytest.approx(ff["corners"][c]["pre"]["offset_ps"], abs=0.1), c
     post, = xc.numbers(text, r"The extracted flip-flop's own threshold is {n} ps at tt", DL_PAGE)
     post.check("extracted flip-flop threshold", ff["corners"]["tt_1p20_27"]["post"]["offset_ps"])
     more, = xc.numbers(text, r"that moves every transition by another\s+{n} ps", DL_PAGE)
     more.check("threshold difference", ff["corners"]["tt_1p20_27"]["post"]["offset_ps"] - dl["phi_ps"]["tt_1p20_27"])
     assert "extresist" not in pex._MAGIC_SCRIPT
-    for c in CORNERS:
+    for c in TDC_CORNERS:
         assert np.ptp(dl["corners"][c]["post"]["c_ps"]) < 0.005
 
 

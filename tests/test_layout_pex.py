@@ -52,3 +52,18 @@ def test_magic_missing_is_a_clear_error(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(tools.ToolError, match="needs magic"):
         pex.extract(gds)
+
+
+def test_capacitors_in_one_order_whatever_magic_wrote():
+    """Magic writes its capacitors in another order on every run: the canonical netlist is the
+    same for any order of the same set, and keeps every capacitor and every other line."""
+    from overtake_tdc.layout import pex
+    head = ".subckt x a y vdd vss\nX0 y a vss vss sg13_lv_nmos w=1u l=0.13u\n"
+    caps = ["C0 a y 0.1f", "C1 y vss 0.25f", "C2 a vdd 0.3f"]
+    one = pex.canonical(head + "\n".join(caps) + "\n.ends\n")
+    other = pex.canonical(head + "\n".join(caps[::-1]).replace("C2", "Cz") + "\n.ends\n")
+    assert one == other
+    assert one.startswith(head) and one.endswith(".ends\n")
+    assert sorted(l.split(None, 1)[1] for l in one.splitlines() if l.startswith("C")) == \
+        sorted(c.split(None, 1)[1] for c in caps)
+    assert [l.split()[0] for l in one.splitlines() if l.startswith("C")] == ["C0", "C1", "C2"]

@@ -87,6 +87,22 @@ def parse_netlist(path: Path, top: str) -> tuple[list[str], int, list[tuple[str,
     return ports, len(_MOS.findall(text)), caps
 
 
+_CAP_LINE = re.compile(r"^C\S*\s+(\S+\s+\S+\s+\S+)\s*$")
+
+
+def canonical(text: str) -> str:
+    """The netlist with its capacitors in one order (sorted by nodes and value, renumbered):
+    Magic writes the same set of capacitors in a different order on every run, and ngspice's
+    result moves in its last digits with the order of the elements. Devices and node names
+    come out the same on every run and stay as written."""
+    lines = text.split("\n")
+    idx = [i for i, l in enumerate(lines) if _CAP_LINE.match(l)]
+    body = sorted(_CAP_LINE.match(lines[i]).group(1) for i in idx)
+    for n, (i, b) in enumerate(zip(idx, body)):
+        lines[i] = f"C{n} {b}"
+    return "\n".join(lines)
+
+
 # Reading a GDS with kit PCell variants re-runs the kit's PCell code, which is not safe
 # in two threads at once (seen: "Impl not set!"): extractions may run in a thread pool.
 _READ_LOCK = threading.Lock()
@@ -132,6 +148,7 @@ def extract(gds: Path, top: str | None = None, *, cell: str | None = None) -> Pe
     if r.returncode != 0 or not out.is_file():
         raise tools.ToolError(f"Magic extraction of {gds} failed (exit {r.returncode}, netlist "
                               f"{'written' if out.is_file() else 'missing'}); read {r.log}")
+    out.write_text(canonical(out.read_text()))
     ports, devices, caps = parse_netlist(out, top)
     if devices == 0:
         raise tools.ToolError(f"{out} holds no transistor: check the layers Magic read ({r.log})")

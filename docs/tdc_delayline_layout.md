@@ -9,7 +9,8 @@ as it is) drawn on IHP SG13G2 from the library cells, each placed by reference.
 
 Generator `tdc_delayline/layout.py` (`python -m tdc_delayline.layout`: draw, DRC, LVS,
 extraction, picture; everything under `build/layout/tdc_delayline/`), post-layout bench
-`tdc_delayline/postlayout.py` (about 2 minutes with `TDC_JOBS=4`, not in CI), tests
+`tdc_delayline/postlayout.py` (about 2 minutes with `TDC_JOBS=2`; CI runs its extracted view at
+typical and ss_1p08_120), tests
 `tests/test_tdc_layouts.py`. Block assembly helpers: `overtake_tdc/layout/top.py` (cells by
 reference, wires and vias up to Metal4), `cellrow.py` (rows of inverter cells with fillers),
 `channel.py` (flip-flop outputs to the decoder), `flopbank.py` (where the block lands on the
@@ -79,15 +80,22 @@ keeps their names and the composite bench reads `v(xdut.a1)` ... on it unchanged
 
 **Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_delayline.postlayout`): the composite
 "taps" bench (`tdc_bench.taps_job`) on the schematic and on the extracted netlist, transitions T_k = X_k - C_k + phi with the flip-flop's schematic
-threshold phi (-25.4 ps at typical, -41.3 ps at ss_1p08_120, -17.4 ps at ff_1p32_m40):
+threshold phi (-25.4 ps at typical, -41.3 ps at ss_1p08_120, -17.4 ps at ff_1p32_m40, -32.9 ps at
+sf_1p08_m40, -29.3 ps at fs_1p08_m40), at the five CI corners (the long form of the post-layout
+rows, spec/tdc.yaml `postlayout`; CI holds typical and ss_1p08_120 to the specification, equal to
+this run there, `tests/test_postlayout_spec.py`):
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) | clock skew post (ps) |
 |---|---|---|---|---|---|
 | tt_1p20_27 | 27.48 / 31.01 | 0.006 / 0.010 | 0.009 / 0.011 | -44.0 / -63.6 | 0.00 |
 | ss_1p08_120 | 43.38 / 48.81 | 0.004 / 0.009 | 0.008 / 0.010 | -70.1 / -100.1 | 0.00 |
 | ff_1p32_m40 | 18.17 / 20.53 | 0.013 / 0.016 | 0.014 / 0.017 | -30.6 / -43.3 | 0.00 |
+| sf_1p08_m40 | 34.13 / 38.50 | 0.012 / 0.015 | 0.013 / 0.016 | -52.2 / -71.8 | 0.00 |
+| fs_1p08_m40 | 35.42 / 39.97 | 0.012 / 0.007 | 0.008 / 0.006 | -51.9 / -77.5 | 0.00 |
 
-All codes present and monotonic at the three corners, pre and post. The LSB grows by 12.8 %
+All codes present and monotonic at the five corners, pre and post. After extraction the LSB
+is over the specification's 20 ps at all five corners (ff_1p32_m40: 20.53 ps, 18.17 ps before);
+the unmet list holds the rows CI judges (issue 15). The LSB grows by 12.8 %
 (tt): every stage output carries about 6.9 fF of wire (the tap wire, which has to cross the
 flip-flop's top band to reach d/db, and the inter-stage Metal2). DNL and INL stay at 0.01-0.02
 LSB: the wires are alike. The offset moves by -19.6 ps (tt): the 133 fF clock tree slows the
