@@ -208,7 +208,7 @@ def test_vernier_text_figures(vn):
     for v in vn["corners"].values():   # every edge inside the window, the offset positive
         assert max(v["post"]["x_ps"] + v["post"]["c_ps"]) < vb.design().settle * 1e12
         assert v["pre"]["offset_ps"] > 0 and v["post"]["offset_ps"] > 0
-    secs, = xc.numbers(text, r"the whole run {n} s with", VN_PAGE)
+    secs, = xc.numbers(text, r"the extracted view's five runs {n} s with", VN_PAGE)
     secs.check("run time (s)", vn["seconds"])
     more, = xc.numbers(text, r"would move it by another\s+{n} ps", VN_PAGE)
     ff = committed("cells/srff/postlayout.json")["corners"]["tt_1p20_27"]

@@ -9,7 +9,8 @@ is) drawn on IHP SG13G2 from the library cells, each placed by reference.
 
 Generator `tdc_vernier/layout.py` (`python -m tdc_vernier.layout`: draw, DRC, LVS,
 extraction, picture under `build/layout/tdc_vernier/`), post-layout bench
-`tdc_vernier/postlayout.py` (about 9 minutes with `TDC_JOBS=2`, not in CI), tests
+`tdc_vernier/postlayout.py` (about 10 minutes with `TDC_JOBS=4`; CI runs its extracted view at
+typical and ss_1p08_120), tests
 `tests/test_tdc_layouts.py`; the same block helpers as the delay line
 (`docs/tdc_delayline_layout.md`).
 
@@ -66,16 +67,21 @@ The nets the composite bench probes (s0, sb0, s1 ... s15, sb1 ... sb15, p0 ... p
 labels and keep their names in the extracted netlist.
 
 **Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_vernier.postlayout`; composite "taps" bench,
-phi = the flip-flop's schematic threshold, -25.4 ps at typical):
+phi = the flip-flop's schematic threshold, -25.4 ps at typical), at the five CI corners (the long
+form of the post-layout rows, spec/tdc.yaml `postlayout`; CI holds typical and ss_1p08_120 to
+the specification, equal to this run there, `tests/test_postlayout_spec.py`):
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) |
 |---|---|---|---|---|
 | tt_1p20_27 | 11.43 / 11.72 | 0.001 / 0.001 | 0.001 / 0.001 | 47.2 / 48.4 |
 | ss_1p08_120 | 17.45 / 17.96 | 0.002 / 0.001 | 0.002 / 0.002 | 69.6 / 72.0 |
-| ff_1p32_m40 | 7.87 / 8.10 | 0.001 / 0.003 | 0.001 / 0.004 | 33.3 / 34.4 |
+| ff_1p32_m40 | 7.87 / 8.10 | 0.001 / 0.002 | 0.001 / 0.002 | 33.3 / 34.4 |
+| sf_1p08_m40 | 14.07 / 14.58 | 0.001 / 0.001 | 0.001 / 0.001 | 59.7 / 62.9 |
+| fs_1p08_m40 | 14.06 / 14.23 | 0.001 / 0.001 | 0.001 / 0.002 | 57.7 / 57.4 |
 
 (schematic side on the merged simulation view, `overtake_tdc/simview.py`; the extracted
-netlist as extracted; the whole run 541 s with `TDC_JOBS=2`.) All codes present and monotonic. Both lines
+netlist as extracted, its capacitors in one order; the extracted view's five runs 582 s with
+`TDC_JOBS=4`, the schematic's taken from their run folders.) All codes present and monotonic. Both lines
 slow down alike (tt: START stage 66.5 -> 71.9 ps, STOP stage 55.0 -> 60.1 ps), so the LSB,
 their difference, grows by only 2.5 % and stays under the 20 ps limit at ss_1p08_120
 (17.96 ps). DNL and INL stay below 0.01 LSB. The offset uses the schematic flip-flop's
@@ -87,9 +93,11 @@ The bench's window (`settle` 3.4 ns in `tdc_vernier/bench.py`) holds the extract
 START tap 15 crosses 2.67 ns after the START pin and STOP tap 15 rises 2.29 ns after the
 STOP pin at ss_1p08_120 (2.47 and 2.10 ns before layout).
 
-Table and figures: the committed run `tdc_vernier/postlayout.json` (rerun for the
-cross-checks: the same figures but the post-layout DNL/INL at ff_1p32_m40, 0.003/0.004 LSB,
-printed 0.002/0.002 before). Cross-checks: `tests/test_layout_crosscheck.py` (the figures
+Table and figures: the committed run `tdc_vernier/postlayout.json`. The post-layout DNL/INL at
+ff_1p32_m40 read 0.002/0.002, 0.003/0.004 and 0.003/0.005 LSB on earlier runs of the same layout:
+Magic wrote the same capacitors in another order each time, and ngspice's tap times moved in
+their last digits with it; the extraction now sorts them (`overtake_tdc/layout/pex.py`
+canonical), so a rerun gives the same file and the same figures. Cross-checks: `tests/test_layout_crosscheck.py` (the figures
 recomputed from the run's tap times, the stage delays as the slopes of X_k and C_k, the
 window), `tests/test_tdc_layouts.py` (size and counts by hand; capacitances by hand,
 `overtake_tdc/layout/handcap.py`; both lines' slow-down by the first milestone's line model
