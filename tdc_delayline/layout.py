@@ -50,6 +50,7 @@ from . import netlist
 HERE = Path(__file__).resolve().parent
 NETLIST = netlist.NETLIST
 CELL = "tdc_delayline"
+PORTS = ("start", "stop", "q0", "q1", "q2", "q3", "ofs", "vdd", "vss")  # .subckt order, checked by LVS
 PITCH = 14                 # columns per position = flip-flop width
 C0 = 4                     # first column of position -2 (room for the vss strap)
 FIRST, LAST = -2, 16       # positions: -2, -1 START split loads, 0 split outputs, 16 load stage
@@ -85,7 +86,7 @@ def cells(top: Top) -> None:
 
 
 def build() -> tuple[Top, Plan]:
-    top = Top(CELL)
+    top = Top(CELL, PORTS)
     cells(top)
     plan = Plan()
     ffr = flopbank.rows(ff_layout.build())

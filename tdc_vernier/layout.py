@@ -48,6 +48,7 @@ from . import netlist
 HERE = Path(__file__).resolve().parent
 NETLIST = netlist.NETLIST
 CELL = "tdc_vernier"
+PORTS = ("start", "stop", "q0", "q1", "q2", "q3", "ofs", "vdd", "vss")  # .subckt order, checked by LVS
 PITCH = 30                 # columns per stage: two dinv14
 C0 = 4                     # first column of position 0 (room for the vss strap)
 STAGES = netlist.STAGES + 1  # 15 stages and the load stage
@@ -93,7 +94,7 @@ def jumper(top: Top, row: CellRow, from_col: int, to_col: int) -> None:
 
 
 def build() -> tuple[Top, Plan]:
-    top = Top(CELL)
+    top = Top(CELL, PORTS)
     for c in ("dinv6", "dinv14", "gload_unit"):
         top.add(c, inv_layout.build(c))
     top.add("srff", ff_layout.build())

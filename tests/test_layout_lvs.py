@@ -30,6 +30,8 @@ def test_inverter_matches_its_schematic():
     assert (res.layout_nets, res.schematic_nets) == (4, 4)
     assert (res.layout_devices, res.schematic_devices) == (2, 2)
     assert not (res.bad_nets or res.bad_devices or res.bad_pins or res.size_mismatches)
+    # the order the layout declares (inverter.PORTS) is the .SUBCKT line's
+    assert res.layout_ports == res.schematic_ports == ["a", "y", "vdd", "vss"]
 
 
 def test_short_between_input_and_output_fails():
@@ -84,7 +86,7 @@ def test_missing_inputs_are_clear_errors(tmp_path):
         lvs.run(CDL, tmp_path / "none.cdl")
     junk = tmp_path / "junk.gds"
     junk.write_bytes(b"not a gds file")
-    with pytest.raises(tools.ToolError, match=r"did not finish with a verdict.*read .*lvs\.log"):
+    with pytest.raises(tools.ToolError, match=r"junk\.gds does not read as a layout"):
         lvs.run(junk, CDL, cell="junk_lvs")
 
 

@@ -16,16 +16,18 @@ from pathlib import Path
 
 import laygo2.object as lo
 
-from overtake_tdc.layout import stdrow
+from overtake_tdc.layout import export, stdrow
 
 HERE = Path(__file__).resolve().parent
 NETLIST = HERE / "therm2bin.sp"
 CELL = "therm2bin"
+# order of the .subckt line, carried in the GDS and checked by LVS
+PORTS = (*(f"t{k}" for k in range(16)), "b0", "b1", "b2", "b3", "vdd", "vss")
 
 
 def build() -> lo.Design:
     dsn, _ = stdrow.build(NETLIST, CELL)
-    return dsn
+    return export.declare_ports(dsn, PORTS)
 
 
 def main(argv=None) -> int:

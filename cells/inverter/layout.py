@@ -26,12 +26,15 @@ from pathlib import Path
 import laygo2.object as lo
 import numpy as np
 
-from overtake_tdc.layout import cdl, draw, technology
+from overtake_tdc.layout import cdl, draw, export, technology
 from overtake_tdc.layout.templates import TAP_ROWS
 
 HERE = Path(__file__).resolve().parent
 NETLIST = HERE / "inverter.sp"
 UNITS = {"dinv_unit": 1, "dinv6": 6, "dinv14": 14, "gload_unit": 1}
+# port order of each cell, carried in the GDS and checked by LVS against the .subckt line
+PORTS = {"dinv_unit": ("a", "y", "vdd", "vss"), "dinv6": ("a", "y", "vdd", "vss"),
+         "dinv14": ("a", "y", "vdd", "vss"), "gload_unit": ("a", "vdd", "vss")}
 
 
 def unit_sizes() -> tuple[int, int, int]:
@@ -50,7 +53,7 @@ def build(cell: str) -> lo.Design:
     wn, wp, l = unit_sizes()
     tech = technology.load()
     t, pg, r12 = tech.templates, tech.grids["placement"], tech.grids["r12"]
-    dsn = lo.Design(name=cell, libname="overtake_tdc")
+    dsn = export.declare_ports(lo.Design(name=cell, libname="overtake_tdc"), PORTS[cell])
     cols = units + 1
     last = cols - 1
 

@@ -27,13 +27,14 @@ from pathlib import Path
 
 import laygo2.object as lo
 
-from overtake_tdc.layout import cdl, draw, rules, technology
+from overtake_tdc.layout import cdl, draw, export, rules, technology
 from overtake_tdc.layout.grids import COL, M1_V1_SIDE, ROW
 from overtake_tdc.layout.templates import GATE_LINE, TAP_ROWS
 
 HERE = Path(__file__).resolve().parent
 NETLIST = HERE / "srff.sp"
 CELL = "srff"
+PORTS = ("d", "db", "clk", "q", "qb", "vdd", "vss")  # order of the .subckt line (checked by LVS)
 COLS = 14
 WIRE = 2 * M1_V1_SIDE  # Metal1 wire width of the r12 grid
 
@@ -165,7 +166,7 @@ def _transform(kind: str, up: bool, mirrored: bool) -> str:
 def build() -> lo.Design:
     tech = technology.load()
     t, pg, r12, r23 = tech.templates, tech.grids["placement"], tech.grids["r12"], tech.grids["r23"]
-    dsn = lo.Design(name=CELL, libname="overtake_tdc")
+    dsn = export.declare_ports(lo.Design(name=CELL, libname="overtake_tdc"), PORTS)
 
     size = sizes()
     devs = {}

@@ -117,8 +117,9 @@ def _flatten(subs: dict[str, Subckt], name: str, nets: dict[str, str], prefix: s
             out.append(f"X{tag} {' '.join(mapped)} {ref}" + (" " + " ".join(params) if params else ""))
 
 
-def to_cdl(netlist: Path | str, top: str, *, stdcells: bool = False) -> str:
-    """The CDL of `top` from the spice file `netlist`, flattened to kit devices."""
+def to_cdl(netlist: Path | str, top: str, *, stdcells: bool = False, stdcell_cdl: Path | None = None) -> str:
+    """The CDL of `top` from the spice file `netlist`, flattened to kit devices; stdcells:
+    include the kit's standard-cell CDL (or the file `stdcell_cdl`, e.g. a patched copy)."""
     text = Path(netlist).read_text()
     subs = parse(text)
     if top not in subs:
@@ -127,7 +128,7 @@ def to_cdl(netlist: Path | str, top: str, *, stdcells: bool = False) -> str:
     _flatten(subs, top, {p: p for p in subs[top].ports}, "", body)
     head = [f"* {top} from {Path(netlist).name}, flattened to kit devices (overtake_tdc.layout.cdl)"]
     if stdcells:
-        head.append(lvs.stdcell_include())
+        head.append(lvs.stdcell_include(stdcell_cdl))
     return "\n".join(head + [f".SUBCKT {top} {' '.join(subs[top].ports)}", *body, ".ENDS", ""])
 
 

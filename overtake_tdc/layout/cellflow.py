@@ -1,13 +1,15 @@
 """One cell of the library through the layout checks: GDS, CDL from its simulation
-netlist, DRC (full deck, no density), LVS, Magic extraction with the ports in the
-schematic's order, and a PNG. Everything goes to build/layout/<cell>/.
+netlist, DRC (full deck, no density), LVS (port order included), Magic extraction with the
+ports in the layout's declared order, and a PNG. Everything goes to build/layout/<cell>/.
 
 The extracted netlist (<cell>_pex.sp) defines the cell under its own name and with the
-schematic's port order, so a bench that includes it instead of the schematic file runs
-on the extracted view unchanged.
+port order the layout declares in its GDS (ports.py); run_pex refuses a layout whose order
+is not the schematic's, so a bench that includes the extracted view instead of the
+schematic file runs on it unchanged, and no reordering can hide a port mismatch.
 """
 from __future__ import annotations
 
+import hashlib
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,7 +17,7 @@ from pathlib import Path
 import laygo2.object as lo
 
 from .. import runner
-from . import cdl, drc, export, lvs, pex, picture
+from . import cdl, drc, export, lvs, pex, picture, ports, tools
 
 
 @dataclass
@@ -23,7 +25,7 @@ class CellResult:
     cell: str
     gds: Path
     cdl: Path
-    netlist: Path | None = None  # extracted, ports in schematic order
+    netlist: Path | None = None  # extracted, ports in the layout's declared order
     png: Path | None = None
     size_um: tuple[float, float] = (0.0, 0.0)
     drc: drc.DrcResult | None = None
@@ -31,6 +33,7 @@ class CellResult:
     pex: pex.PexResult | None = None
     schematic: Path | None = None  # the simulation netlist the CDL was written from
     seconds: dict[str, float] = field(default_factory=dict)
+    drc_gds_sha256: str = ""  # the GDS file DRC read (a later check can show it is the same)
 
     @property
     def area_um2(self) -> float:
@@ -83,7 +86,12 @@ def prepare(dsn: lo.Design, netlist: Path, cell: str, *, stdcells: bool = False)
     return res
 
 
+def sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def run_drc(res: CellResult) -> None:
+    res.drc_gds_sha256 = sha256(res.gds)
     res.drc = drc.run(res.gds, res.cell, cell=res.cell)
     res.seconds["drc"] = res.drc.seconds
 
@@ -96,11 +104,19 @@ def run_lvs(res: CellResult) -> None:
 
 
 def run_pex(res: CellResult) -> None:
-    """Magic extraction; <cell>_pex.sp has the schematic's port order (see module doc)."""
+    """Magic extraction; <cell>_pex.sp has the layout's declared port order, which must be
+    the schematic's (ToolError otherwise; see module doc)."""
+    _, order = ports.read(res.gds, res.cell)
+    schematic = cdl.ports(res.schematic, res.cell)
+    if order != schematic:
+        raise tools.ToolError(
+            f"{res.gds} declares the ports of {res.cell} as ({' '.join(order)}), {res.schematic} "
+            f"as ({' '.join(schematic)}): the extracted view would not drop in for the schematic; "
+            f"make the layout's port list and the .subckt line agree")
     res.pex = pex.extract(res.gds, res.cell, cell=res.cell)
     res.seconds["pex"] = res.pex.seconds
     res.netlist = res.gds.parent / f"{res.cell}_pex.sp"
-    res.netlist.write_text(pex.with_ports(res.pex.netlist.read_text(), res.cell, cdl.ports(res.schematic, res.cell)))
+    res.netlist.write_text(pex.with_ports(res.pex.netlist.read_text(), res.cell, order))
 
 
 def run_png(res: CellResult) -> None:

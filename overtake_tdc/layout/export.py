@@ -10,7 +10,9 @@ texts, so this writer is our own. It keeps the hierarchy:
   read from the kit GDS at build time;
 * rectangles (with laygo2's extensions), paths and texts are drawn as they are;
 * a pin becomes a shape on the layer's ``pin`` purpose and a label with its net name on
-  the layer's ``text`` purpose, where the kit LVS deck reads net names.
+  the layer's ``text`` purpose, where the kit LVS deck reads net names; a pin label of the
+  top cell carries its index in the port list the layout declares (declare_ports; the
+  GDS property of ports.PORT_ATTR), which LVS compares with the schematic's port order.
 
 All coordinates are nm; the layout's database unit is 1 nm.
 """
@@ -24,7 +26,7 @@ import laygo2.object as lo
 import numpy as np
 
 from .. import kit
-from . import layers, pcells
+from . import layers, pcells, ports
 
 STDCELL_LIB = "sg13g2_stdcell"
 
@@ -39,6 +41,16 @@ _TRANSFORMS = {
 
 class ExportError(ValueError):
     pass
+
+
+def declare_ports(dsn: lo.Design, names) -> lo.Design:
+    """The cell's ports in the order of its subcircuit line; the export writes it into the GDS
+    (each pin label of the top cell: its index). Every pin must be in it, and every port a pin."""
+    try:
+        dsn.port_order = ports.checked(names)
+    except ValueError as e:
+        raise ExportError(f"{dsn.cellname}: {e}") from None
+    return dsn
 
 
 def trans(transform: str, xy) -> kdb.Trans:
@@ -57,8 +69,10 @@ def _stdcell_layout() -> kdb.Layout:
 
 
 class _Writer:
-    def __init__(self, layout: kdb.Layout):
+    def __init__(self, layout: kdb.Layout, top: kdb.Cell | None = None, order: tuple[str, ...] = ()):
         self.ly = layout
+        self.top, self.order = top, order  # the declared port order labels the top cell's pins
+        self.pinned: set[str] = set()
         self.cells: dict[str, tuple[object, kdb.Cell]] = {}  # template cell name -> (key, cell)
 
     def layer(self, layer) -> int:
@@ -96,7 +110,16 @@ class _Writer:
         cell.shapes(self.layer(layer)).insert(box)
         ln, dt = layers.text_of(layer)
         c = box.center()
-        cell.shapes(self.ly.layer(ln, dt)).insert(kdb.Text(str(net), c.x, c.y))
+        label = kdb.Text(str(net), c.x, c.y)
+        if cell is not self.top or not self.order:
+            cell.shapes(self.ly.layer(ln, dt)).insert(label)
+            return
+        try:
+            prop = ports.properties(self.ly, self.order, str(net))
+        except ValueError as e:
+            raise ExportError(f"{cell.name}: {e}: declare it (declare_ports)") from None
+        cell.shapes(self.ly.layer(ln, dt)).insert(label, prop)
+        self.pinned.add(str(net))
 
     # ---- cells
     def instance_cell(self, inst: lo.Instance) -> kdb.Cell:
@@ -181,9 +204,12 @@ def to_layout(dsn: lo.Design) -> tuple[kdb.Layout, kdb.Cell]:
     ly.dbu = 0.001
     ly.technology_name = pcells.TECHNOLOGY
     top = ly.create_cell(dsn.cellname)
-    w = _Writer(ly)
+    order = getattr(dsn, "port_order", ())
+    w = _Writer(ly, top, order)
     for el in dsn.elements.values():
         w.element(top, el)
+    if set(order) - w.pinned:
+        raise ExportError(f"{dsn.cellname}: declared port(s) {sorted(set(order) - w.pinned)} have no pin")
     return ly, top
 
 

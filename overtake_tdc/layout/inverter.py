@@ -8,7 +8,7 @@ Column 0 holds the sources and the shared gate contact, column 1 the drains:
             nmos (R0)                                             | track 1, pin y
     row  0  ---- ptap, Metal1 rail, Via1, Metal2 pin vss ----
 
-Pins: a, y (Metal1), vdd, vss (Metal2). Sizes in nm.
+Pins: a, y (Metal1), vdd, vss (Metal2), declared in that order (PORTS). Sizes in nm.
 """
 from __future__ import annotations
 
@@ -24,6 +24,7 @@ from . import drc, export, lvs, pex, technology
 from .templates import TAP_ROWS
 
 CELL = "inverter"
+PORTS = ("a", "y", "vdd", "vss")
 
 
 def build(wn: int = 1000, wp: int = 1400, l: int = 130, name: str = CELL) -> tuple[lo.Design, dict]:
@@ -31,7 +32,7 @@ def build(wn: int = 1000, wp: int = 1400, l: int = 130, name: str = CELL) -> tup
     tech = technology.load()
     t, g = tech.templates, tech.grids
     pg, r12 = g["placement"], g["r12"]
-    dsn = lo.Design(name=name, libname="overtake_tdc")
+    dsn = export.declare_ports(lo.Design(name=name, libname="overtake_tdc"), PORTS)
     cols = 2
 
     ptap = t["ptap"].generate(name="PTAP", shape=[cols, 1])

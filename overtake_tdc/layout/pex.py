@@ -21,7 +21,6 @@ import argparse
 import re
 import shutil
 import sys
-import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -87,13 +86,9 @@ def parse_netlist(path: Path, top: str) -> tuple[list[str], int, list[tuple[str,
     return ports, len(_MOS.findall(text)), caps
 
 
-# Reading a GDS with kit PCell variants re-runs the kit's PCell code, which is not safe
-# in two threads at once (seen: "Impl not set!"): extractions may run in a thread pool.
-_READ_LOCK = threading.Lock()
-
-
 def flatten(gds: Path, top: str | None, out: Path) -> str:
-    with _READ_LOCK:
+    # reading rebuilds kit PCells, not thread-safe (tools.GDS_READ_LOCK)
+    with tools.GDS_READ_LOCK:
         return _flatten(gds, top, out)
 
 
@@ -139,14 +134,15 @@ def extract(gds: Path, top: str | None = None, *, cell: str | None = None) -> Pe
 
 
 def with_ports(text: str, top: str, ports: list[str]) -> str:
-    """The extracted netlist with `top`'s ports in the schematic's order (Magic orders them
-    its own way), so it drops in wherever the schematic subcircuit is instantiated."""
+    """The extracted netlist with `top`'s ports in the order the layout declares (ports.py;
+    Magic orders them its own way). cellflow.run_pex checks first that the order is the
+    schematic's, so the view drops in wherever the schematic subcircuit is instantiated."""
     m = [x for x in _SUBCKT.finditer(text) if x.group(1) == top]
     if len(m) != 1:
         raise tools.ToolError(f"extracted netlist: {len(m)} .subckt {top} (expected one)")
     have = m[0].group(2).replace("\n+", " ").split()
     if sorted(have) != sorted(ports):
-        raise tools.ToolError(f"extracted {top} has ports {have}, the schematic {ports}: "
+        raise tools.ToolError(f"extracted {top} has ports {have}, the layout declares {ports}: "
                               f"a pin label is missing or extra in the layout")
     a, b = m[0].span(2)
     return text[:a] + " ".join(ports) + text[b:]

@@ -8,6 +8,7 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +17,11 @@ from .. import kit, runner
 
 # The machine's EDA Python, which the kit's run_drc.py / run_lvs.py are meant to run under.
 EDA_PYTHON = Path(os.environ.get("TDC_EDA_PYTHON") or os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python")
+
+
+# Reading a GDS with kit PCell variants re-runs the kit's PCell code, which is not safe in
+# two threads at once (seen: "Impl not set!"): every reader in the flows holds this lock.
+GDS_READ_LOCK = threading.Lock()
 
 
 class ToolError(RuntimeError):

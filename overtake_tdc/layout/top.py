@@ -7,7 +7,7 @@ rectangle on the centre line with its end caps, a via gets pads that are long al
 they sit on (the end-cap enclosure, 50 nm) and narrow across it (5/10 nm), so a via lands on a
 minimum-width wire without widening it. Lone via stacks get pads of minimum area.
 
-    top = Top("blk")
+    top = Top("blk", ports=("a", "y", "vdd", "vss"))   # the block's port order (ports.py)
     top.add("dinv6", inv_layout.build("dinv6"))
     top.place("dinv6", x, y, mirror_x=True)
     top.wire("Metal3", (x, y0), (x, y1))
@@ -21,7 +21,7 @@ from pathlib import Path
 import klayout.db as kdb
 import laygo2.object as lo
 
-from . import export, layers, pcells
+from . import export, layers, pcells, ports
 from .rules import AREAS
 from .rules import rule as R
 
@@ -37,12 +37,23 @@ MIN_LEN = -(-AREAS["M2.d"] // 200)  # 720: shortest 200 nm wide Metal2..5 piece 
 MIN_LEN += -MIN_LEN % (2 * R("grid"))
 
 
+def _checked(name: str, names) -> tuple[str, ...]:
+    try:
+        return ports.checked(names)
+    except ValueError as e:
+        raise ValueError(f"Top {name}: {e}") from None
+
+
 class Top:
-    def __init__(self, name: str):
+    def __init__(self, name: str, ports: tuple[str, ...] | list[str]):
+        """ports: the block's ports in the order of its subcircuit line, declared once by the
+        block's layout module; each pin label carries its index into the GDS (ports.py)."""
         self.ly = kdb.Layout()
         self.ly.dbu = 0.001
         self.ly.technology_name = pcells.TECHNOLOGY
         self.name = name
+        self.ports = _checked(name, ports)
+        self.pinned: set[str] = set()
         self.cell = self.ly.create_cell(name)
         self.cells: dict[str, kdb.Cell] = {}
 
@@ -135,12 +146,22 @@ class Top:
         self.cell.shapes(self.ly.layer(*layers.text_of([layer, "text"]))).insert(kdb.Text(net, x, y))
 
     def pin(self, net: str, layer: str, x0: int, y0: int, x1: int, y1: int) -> None:
-        """A port: shape on the pin purpose over drawn metal, and its label."""
+        """A port: shape on the pin purpose over drawn metal, and its label with its index in
+        the declared port list."""
+        try:
+            prop = ports.properties(self.ly, self.ports, net)
+        except ValueError as e:
+            raise ValueError(f"{self.name}: {e}: add it to the ports of Top({self.name!r}, ...)") from None
         self.rect(layer, x0, y0, x1, y1)
         self.rect(layer, x0, y0, x1, y1, purpose="pin")
-        self.label(net, layer, (x0 + x1) // 2, (y0 + y1) // 2)
+        text = kdb.Text(net, (x0 + x1) // 2, (y0 + y1) // 2)
+        self.cell.shapes(self.ly.layer(*layers.text_of([layer, "text"]))).insert(text, prop)
+        self.pinned.add(net)
 
     def write(self, path: Path) -> Path:
+        missing = [p for p in self.ports if p not in self.pinned]
+        if missing:
+            raise ValueError(f"{self.name}: declared port(s) {missing} have no pin")
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.ly.write(str(path))

@@ -4,8 +4,10 @@ density), LVS, Magic extraction, PNG -- like cellflow, for a block assembled in 
 The block netlist (tdc_*.sp) calls the library cells (inverter.sp, srff.sp, therm2bin.sp)
 without defining them, so the CDL is written from the cell netlists and the block netlist
 read as one file: the cells flattened to kit devices, the decoder's kit standard cells kept
-as cell instances. The extracted netlist defines the block under its own name, ports in the
-schematic's order, so a bench that includes it instead of the schematic runs unchanged.
+as cell instances. The block's port order is declared by its layout module (Top(name, ports))
+and checked by LVS against the CDL; the extracted netlist defines the block under its own
+name, ports in that order (cellflow.run_pex), so a bench that includes it instead of the
+schematic runs unchanged.
 """
 from __future__ import annotations
 
@@ -18,12 +20,13 @@ from . import cdl, cellflow, drc, picture
 from .top import Top
 
 
-def schematic(netlist: Path, cell: str) -> Path:
-    """One file holding the cell netlists and the block netlist (input of the CDL writer)."""
-    d = runner.BUILD / "layout" / cell
-    d.mkdir(parents=True, exist_ok=True)
-    out = d / f"{cell}_schematic.sp"
-    out.write_text("\n".join(Path(p).read_text() for p in (*tdc.CELL_NETLISTS, netlist)))
+def schematic(netlist: Path, cell: str, cells=tdc.CELL_NETLISTS, out: Path | None = None) -> Path:
+    """One file holding the cell netlists and the block netlist (input of the CDL writer);
+    `cells` and `out` default to the committed cell netlists and build/layout/<cell>/."""
+    if out is None:
+        out = runner.BUILD / "layout" / cell / f"{cell}_schematic.sp"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(Path(p).read_text() for p in (*cells, netlist)))
     return out
 
 
@@ -40,6 +43,7 @@ def prepare(top: Top, netlist: Path, cell: str) -> cellflow.CellResult:
 
 
 def run_drc(res: cellflow.CellResult) -> None:
+    res.drc_gds_sha256 = cellflow.sha256(res.gds)
     res.drc = drc.run(res.gds, res.cell, cell=res.cell, antenna=True)
     res.seconds["drc"] = res.drc.seconds
 
