@@ -26,6 +26,61 @@ def vernier_data():
     return tdc_flow.characterise(bench.design(), "ci", literal=False)
 
 
+# The layouts of the cells and of both TDCs through DRC, LVS and extraction, built once per
+# session: the layout tests and the LVS fault tests (test_lvs_faults.py) read the same GDS
+# files. The tools run side by side, at most one process per core, to keep within the CI budget.
+INVERTERS = ("dinv_unit", "dinv6", "dinv14", "gload_unit")
+INV_ROW = ("gload_unit", "dinv_unit", "dinv6", "dinv14", "dinv6", "dinv_unit", "gload_unit")
+INV_ROW_MIRRORED = (False, False, False, False, True, True, True)
+
+
+def _side_by_side(tasks) -> None:
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as pool:
+        for f in [pool.submit(t) for t in tasks]:
+            f.result()
+
+
+@pytest.fixture(scope="session")
+def cell_layouts():
+    """{cell: CellResult} of the inverter cells, srff and therm2bin, and "inv_row": the inverter
+    cells abutted in a row, DRC-checked together ({"drc": DrcResult, "gds", "gds_sha256", "cells"})."""
+    from cells.decoder import layout as dec_layout
+    from cells.inverter import layout as inv_layout
+    from cells.srff import layout as ff_layout
+    from overtake_tdc.layout import assemble, cellflow, drc
+    res = {c: cellflow.prepare(inv_layout.build(c), inv_layout.NETLIST, c) for c in INVERTERS}
+    res["srff"] = cellflow.prepare(ff_layout.build(), ff_layout.NETLIST, "srff")
+    res["therm2bin"] = cellflow.prepare(dec_layout.build(), dec_layout.NETLIST, "therm2bin", stdcells=True)
+    row_gds = assemble.row([inv_layout.build(c) for c in INV_ROW], "inv_row",
+                           runner.BUILD / "layout" / "inv_row" / "inv_row.gds", INV_ROW_MIRRORED)
+    row = {"gds": row_gds, "gds_sha256": cellflow.sha256(row_gds), "cells": INV_ROW}
+    tasks = [lambda: row.setdefault("drc", drc.run(row_gds, "inv_row", cell="inv_row")),
+             lambda: cellflow.run_drc(res["srff"]), lambda: cellflow.run_drc(res["therm2bin"])]
+    for r in res.values():
+        tasks += [lambda r=r: cellflow.run_lvs(r), lambda r=r: cellflow.run_pex(r)]
+    _side_by_side(tasks)
+    res["inv_row"] = row
+    return res
+
+
+@pytest.fixture(scope="session")
+def tdc_layouts():
+    """{block: (CellResult, floorplan)} of both TDCs."""
+    from overtake_tdc.layout import cellflow, topflow
+    from tdc_delayline import layout as dl_layout
+    from tdc_vernier import layout as vn_layout
+    out = {}
+    for lay in (dl_layout, vn_layout):
+        top, plan = lay.build()
+        out[lay.CELL] = (topflow.prepare(top, lay.NETLIST, lay.CELL), plan)
+    _side_by_side([s for r, _ in out.values() for s in (lambda r=r: topflow.run_drc(r),
+                                                       lambda r=r: cellflow.run_lvs(r),
+                                                       lambda r=r: cellflow.run_pex(r))])
+    return out
+
+
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
     """The unmet list at the end of every run, whatever the tests did. pytest prints its own
     closing line ('N passed ...') after this hook, so that line stays the last one."""

@@ -5,7 +5,9 @@ product code. Its first line says so ("DELIBERATE TEST BUG: ...", what it breaks
 `target: <check>` in its first lines names the one check it must fail:
 
 * ``.patch`` -- a unified diff against committed files (paths from the repository root),
-  applied with `patch -p1` to copies of exactly the files it names (apply_patch);
+  applied with `patch -p1` to copies of exactly the files it names (apply_patch); a path
+  ``kit/<path>`` names a file of the kit (under $PDK_ROOT/$PDK), copied the same way (the
+  kit itself is never changed);
 * ``.py`` -- a layout edit script defining ``apply(layout, top) -> str`` (klayout.db objects),
   run on a copy of the design's GDS; it returns what it changed.
 
@@ -24,6 +26,7 @@ REPO = Path(__file__).resolve().parents[1]
 FAULTS_DIR = Path(__file__).resolve().parent / "cases" / "faults"
 DESIGNS = ("inverter", "srff", "decoder", "tdc_delayline", "tdc_vernier")
 HEAD = "DELIBERATE TEST BUG"
+KIT = "kit/"  # patched paths under the kit, not the repository (see source())
 
 
 class FaultFileError(ValueError):
@@ -77,6 +80,14 @@ def patched_files(fault: Fault) -> list[str]:
     return names
 
 
+def source(rel: str) -> Path:
+    """The file a patched path names: the repository's, or the kit's for kit/<path>."""
+    if rel.startswith(KIT):
+        from overtake_tdc import kit
+        return kit.kit_dir() / rel[len(KIT):]
+    return REPO / rel
+
+
 def apply_patch(fault: Fault, dest: Path) -> dict[str, Path]:
     """Copies of the files the patch names, under dest (same relative paths), patched.
     Returns {repo-relative path: patched copy}."""
@@ -85,9 +96,9 @@ def apply_patch(fault: Fault, dest: Path) -> dict[str, Path]:
         raise FaultFileError("the program `patch` is missing: install the Debian package `patch`")
     out = {}
     for rel in patched_files(fault):
-        src = REPO / rel
+        src = source(rel)
         if not src.is_file():
-            raise FaultFileError(f"{fault.path} patches {rel}, which is not in the repository")
+            raise FaultFileError(f"{fault.path} patches {rel}, which is not at {src}")
         (dest / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(src, dest / rel)
         out[rel] = dest / rel
@@ -97,6 +108,6 @@ def apply_patch(fault: Fault, dest: Path) -> dict[str, Path]:
         raise FaultFileError(f"{fault.path} does not apply to today's files: {r.stdout}{r.stderr}"
                              "-- remake the patch against the committed file")
     for rel, p in out.items():
-        if p.read_bytes() == (REPO / rel).read_bytes():
+        if p.read_bytes() == source(rel).read_bytes():
             raise FaultFileError(f"{fault.path} left {rel} unchanged")
     return out

@@ -2,12 +2,10 @@
 simulation netlist, Magic extraction, a post-layout smoke simulation.
 
 The inverter cells are DRC-checked together, abutted in one row (some mirrored), which also
-checks that they abut. The external tools run concurrently (one process per core), so the
-whole module fits the CI budget on two cores.
+checks that they abut. The layouts and their checks are built once per session (conftest.py
+cell_layouts, shared with test_lvs_faults.py), the tools side by side, one process per core.
 """
-import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as kdb
 import numpy as np
@@ -17,32 +15,17 @@ from cells.decoder import layout as dec_layout
 from cells.inverter import bench as inv_bench
 from cells.inverter import layout as inv_layout
 from cells.srff import layout as ff_layout
-from overtake_tdc import kit, runner
-from overtake_tdc.layout import assemble, cdl, cellflow, drc
+from overtake_tdc import kit
+from overtake_tdc.layout import cdl, cellflow
 from overtake_tdc.layout.grids import COL
 
 INVERTERS = ("dinv_unit", "dinv6", "dinv14", "gload_unit")
-ROW = ("gload_unit", "dinv_unit", "dinv6", "dinv14", "dinv6", "dinv_unit", "gload_unit")
-ROW_MIRRORED = (False, False, False, False, True, True, True)
 
 
 @pytest.fixture(scope="module")
-def cells():
-    res = {c: cellflow.prepare(inv_layout.build(c), inv_layout.NETLIST, c) for c in INVERTERS}
-    res["srff"] = cellflow.prepare(ff_layout.build(), ff_layout.NETLIST, "srff")
-    res["therm2bin"] = cellflow.prepare(dec_layout.build(), dec_layout.NETLIST, "therm2bin", stdcells=True)
-    row_gds = assemble.row([inv_layout.build(c) for c in ROW], "inv_row",
-                           runner.BUILD / "layout" / "inv_row" / "inv_row.gds", ROW_MIRRORED)
-    row = {}
-    tasks = [lambda: row.setdefault("drc", drc.run(row_gds, "inv_row", cell="inv_row")),
-             lambda: cellflow.run_drc(res["srff"]), lambda: cellflow.run_drc(res["therm2bin"])]
-    for r in res.values():
-        tasks += [lambda r=r: cellflow.run_lvs(r), lambda r=r: cellflow.run_pex(r)]
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        for f in [pool.submit(t) for t in tasks]:
-            f.result()
-    res["inv_row"] = row
-    return res
+def cells(cell_layouts):
+    """The cells' layouts with DRC, LVS and extraction, built once per session (conftest.py)."""
+    return cell_layouts
 
 
 def test_inverter_cells_abut_drc_clean(cells):

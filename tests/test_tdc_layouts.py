@@ -3,15 +3,14 @@ the CDL written from the committed netlists (every kit device paired, W and L in
 standard cells by reference), Magic extraction keeping the nets the post-layout bench probes,
 and the matching the floorplans promise (tap wires alike, every clock path alike).
 
-The tools run side by side, at most one process per core, to keep within the CI budget.
+The layouts and their checks are built once per session (conftest.py tdc_layouts, shared with
+test_lvs_faults.py), the tools side by side, at most one process per core.
 """
-import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from overtake_tdc.layout import cdl, cellflow, topflow
+from overtake_tdc.layout import cdl, topflow
 from tdc_delayline import bench as dl_bench
 from tdc_delayline import layout as dl_layout
 from tdc_vernier import bench as vn_bench
@@ -21,17 +20,9 @@ BLOCKS = {"tdc_delayline": (dl_layout, dl_bench), "tdc_vernier": (vn_layout, vn_
 
 
 @pytest.fixture(scope="module")
-def blocks():
-    out = {}
-    for name, (lay, _) in BLOCKS.items():
-        top, plan = lay.build()
-        out[name] = (topflow.prepare(top, lay.NETLIST, lay.CELL), plan)
-    steps = [s for r, _ in out.values() for s in (lambda r=r: topflow.run_drc(r), lambda r=r: cellflow.run_lvs(r),
-                                                  lambda r=r: cellflow.run_pex(r))]
-    with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as pool:
-        for f in [pool.submit(s) for s in steps]:
-            f.result()
-    return out
+def blocks(tdc_layouts):
+    """Both blocks with DRC, LVS and extraction, built once per session (conftest.py)."""
+    return tdc_layouts
 
 
 @pytest.mark.parametrize("name", BLOCKS)

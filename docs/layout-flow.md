@@ -26,7 +26,11 @@ deck's value file `rule_decks/sg13g2_tech_default.json`.
 
 Layer numbers (`layers.py`) are those of the deck's `layers_def.drc`. Pins are written as a
 shape on the `pin` purpose (e.g. 8/2) and a label on `text` (8/25), where the LVS deck reads
-net names.
+net names. The deck pairs pins by name only, so the port order is carried as well: each layout
+generator declares its ports once, in the order of its `.subckt` line
+(`export.declare_ports(dsn, names)` for a laygo2 design, `Top(name, ports)` for a block), and
+every pin label of the top cell carries GDS property 1 = its index in that list (`ports.py`).
+The writers refuse a pin whose net is not declared and a declared port without a pin.
 
 Templates (`templates.py`, laygo2 `UserDefinedTemplate`s making `VirtualInstance`s):
 
@@ -70,6 +74,7 @@ dsn.place(mn, pg, [0, 2])                              # placement grid: columns
 dsn.route(grid=r12, mn=[[1, 4], [1, 8]])                 # Metal1 on track 1, rows 4..8
 dsn.route(grid=r12, mn=[[0, 1], [3, 1]], via_tag=[True, True])  # Metal2 with via12 at both ends
 dsn.pin(name="y", grid=r12, mn=[[1, 5], [1, 7]], netname="y")
+export.declare_ports(dsn, ["y"])                         # the port order of its .subckt line
 export.write_gds(dsn, "build/layout/mycell/mycell.gds")
 ```
 
@@ -102,14 +107,24 @@ laygo2 computes lies on exported Metal1.
 * **LVS** (`lvs.run`): `run_lvs.py --run_mode=deep`. It exits 0 on a mismatch, so the
   result is read from the log line *and* from the `.lvsdb` cross-reference (nets, devices,
   pins), and W/L of every paired device are compared (a wrong W is reported as
-  `N0: W 1.2u in layout vs 1u in schematic`). CDL: `.SUBCKT`, devices with the `M` prefix
-  and kit model names, `lvs.stdcell_include()` for the standard cells.
+  `N0: W 1.2u in layout vs 1u in schematic`; the nets the deck flags only because such a
+  device hangs on them, everything on them paired, are counted apart from bad nets). CDL:
+  `.SUBCKT`, devices with the `M` prefix and kit model names, `lvs.stdcell_include()` for the
+  standard cells. **Port order**: `lvs.run` reads the order the layout declares from the GDS
+  top cell and compares it with the CDL's `.SUBCKT <top>` line; a difference makes the result
+  a mismatch (`port order: layout (a y vdd vss) vs schematic (y a vdd vss)`). A layout with
+  pins but no declared order, an index twice or missing, or a CDL without the top's `.SUBCKT`
+  line raises `ToolError` before the deck runs; a `.lvsdb` that does not read or holds no
+  cross-reference of the top, and a log without exactly one of the deck's verdict lines, raise
+  it after.
 * **Extraction** (`pex.extract`): Magic (`ext2spice lvs`, then `cthresh 0`, with coupling),
   on a flattened copy of the layout (a device is split over the template cell and the
   PCell; Magic's hierarchical extractor would not join it). Magic rather than klayout-pex:
   it is installed, takes < 1 s, and writes kit model calls that simulate as they are;
   klayout-pex needs a separate Python 3.12 environment. Capacitance only (to substrate and
-  coupling), no wire resistance.
+  coupling), no wire resistance. The cell flows (`cellflow.run_pex`) write the extracted
+  subcircuit with the port order the layout declares, and refuse (`ToolError`) when it is not
+  the schematic's: no reordering of the extracted ports can hide a port mismatch.
 * **Simulation** (`pex.simulate`): one ngspice run beside the kit `.spiceinit`; the runner's
   log reader decides whether it is to be trusted.
 
@@ -137,6 +152,18 @@ Planted faults (`tests/test_layout_drc.py`, `tests/test_layout_lvs.py`): Metal1 
 M1.b -> only M1.b, markers only in that gap (a probe at exactly M1.b beside it passes);
 input shorted to output -> 3 layout nets vs 4, net `a,y`; output strap opened -> 5 vs 4;
 nmos W 1.2 um against 1 um -> connectivity matches, size mismatch on N0 W.
+
+Schematic-copy faults (`tests/test_lvs_faults.py`, patches in `tests/cases/faults/<design>/`
+applied to copies; the layout, the GDS the session's DRC passed, is untouched): on each of
+the five designs (dinv6, srff, therm2bin, both TDCs) one device's W and one device's L 5 nm
+over the layout's (the smallest drawable step; the kit deck sets no tolerance for MOS, only
+for inductors and diodes) fail LVS on exactly the stepped devices with both values (dinv6 six
+unit devices, srff one, the decoder one inside the kit's `sg13g2_and2_1`, through a patched
+copy of the kit CDL, the TDCs one per flip-flop: 16 and 24), no bad net; two ports swapped in
+the `.subckt` line fail on the port order alone. The edges: an order that agrees passes, a
+layout without an order, with an index twice or missing, a truncated `.lvsdb`, one without
+its cross-reference and a log without the verdict each raise `ToolError`. Measured: the 15
+fault runs take 110-116 s on one core (the blocks' six about 70 s of it); they run one per core.
 
 ## Limits
 

@@ -64,14 +64,16 @@ flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks), `filler.
   stitched in every flip-flop (on its vss Metal3 tracks, and on its vdd rails at its two edge
   tracks, which the cell is checked to keep free) and between the outputs in the clock row;
   all stripes reach the straps. Pins: start (Metal4), stop (Metal2),
-  q0-q3 (Metal3, decoder outputs), ofs (Metal4), vdd/vss (Metal4 straps).
+  q0-q3 (Metal3, decoder outputs), ofs (Metal4), vdd/vss (Metal4 straps), declared in the
+  order of the `.subckt` line (`PORTS` in `layout.py`, carried on the pin labels in the GDS),
+  which LVS checks.
 
 **Checks** (`tests/test_tdc_layouts.py`, both TDCs in 1.8-2.5 min on 2 cores of a loaded machine):
 
 | check | result | time |
 |---|---|---|
 | DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 27-82 s (load) |
-| LVS (deep, no simplify) against the CDL from `tdc_delayline.sp` + cell netlists | match: 303/303 nets, 898/898 devices (W and L each), 56/56 kit cells, 9 pins | 4-8 s |
+| LVS (deep, no simplify) against the CDL from `tdc_delayline.sp` + cell netlists | match: 303/303 nets, 898/898 devices (W and L each), 56/56 kit cells, 9 pins in the `.subckt` order (`PORTS` in `layout.py`) | 4-8 s |
 | Magic extraction (coupling capacitances, no wire R) | 1252 devices, 3940 capacitances, 1068 fF | 1.5-1.7 s |
 
 The tap nets (sa, sb, a1 ... a15, b1 ... b15) and clk carry labels, so the extracted netlist

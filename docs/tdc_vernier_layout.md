@@ -59,7 +59,7 @@ the width.
 | check | result | time |
 |---|---|---|
 | DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 157 s (3 tools sharing 3 cores) |
-| LVS (deep, no simplify) against the CDL from `tdc_vernier.sp` + cell netlists | match: 454/454 nets, 4046/4046 devices (W and L each), 56/56 kit cells, 9 pins | 52 s |
+| LVS (deep, no simplify) against the CDL from `tdc_vernier.sp` + cell netlists | match: 454/454 nets, 4046/4046 devices (W and L each), 56/56 kit cells, 9 pins in the `.subckt` order (`PORTS` in `layout.py`) | 52 s |
 | Magic extraction (coupling capacitances, no wire R) | 4400 devices, 4651 capacitances, 2084 fF | 53 s |
 
 The nets the composite bench probes (s0, sb0, s1 ... s15, sb1 ... sb15, p0 ... p15; the lead-in's ls*, lsb*, lp* too) carry

@@ -212,9 +212,11 @@ abutted, under a routing channel of 12 Metal3 tracks.
 
 **Checks.** DRC clean on the full deck (862 rules, density off, 9-25 s). LVS against the CDL
 written from `therm2bin.sp` with the kit's standard-cell CDL included: 56/56 cell instances,
-104/104 nets, every device inside the cells with W and L (2.5-7 s). Magic extraction of the
-flattened row: 380 transistors, 327 fF of capacitance in all (0.4 s); the extracted netlist has
-the schematic's port order, so `bench.py` runs on it through its `netlist=` argument.
+104/104 nets, every device inside the cells with W and L (2.5-7 s), and the port order that
+`layout.py` declares (`PORTS`, carried on the pin labels in the GDS) against the `.subckt`
+line. Magic extraction of the flattened row: 380 transistors, 327 fF of capacitance in all
+(0.4 s); the extracted netlist has the layout's declared port order, checked equal to the
+schematic's, so `bench.py` runs on it through its `netlist=` argument.
 
 **Pre- vs post-layout** (`python -m cells.decoder.postlayout`, the bench's ci form, 39 words
 per corner, each output loaded by one kit inverter):

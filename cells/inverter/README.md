@@ -132,7 +132,9 @@ gate row; it ran beside the two `y` wires and raised the a-y (Miller) coupling f
 
 **LVS.** The CDL is written from `inverter.sp` (flattened to kit devices, each unit device
 kept) and compared with `--no_simplify`, so no parallel devices are merged on either side:
-`dinv6` 12/12 devices, `dinv14` 28/28, each with W and L checked. Clean on the full DRC deck
+`dinv6` 12/12 devices, `dinv14` 28/28, each with W and L checked. The port order of each
+cell is declared in `layout.py` (`PORTS`), carried on the pin labels in the GDS and checked
+against the cell's `.subckt` line; the extracted netlist takes it. Clean on the full DRC deck
 (862 rules, density off).
 
 **Extraction** (Magic, capacitance to substrate and coupling, no wire resistance):

@@ -162,8 +162,9 @@ to 0.51 fF but made them differ by 0.30 fF; matching was kept.
 written from `srff.sp`: 24/24 devices with W and L, 16/16 nets (3.3 s). The internal nets
 carry text labels (s, r, sm, sp, x, y, tail, n1, n2), so the extracted netlist keeps their
 names and `bench.py` reads `v(xff.s)`, `v(xff.r)` on it unchanged. Magic extraction: 24
-devices, 88 capacitances, 22.9 fF in all (0.3 s); the extracted subcircuit has the
-schematic's port order, so `netlist=build/layout/srff/srff_pex.sp` drops into every bench.
+devices, 88 capacitances, 22.9 fF in all (0.3 s); the extracted subcircuit has the port order
+`layout.py` declares (`PORTS`, carried on the pin labels in the GDS), which LVS checks against
+the `.subckt` line, so `netlist=build/layout/srff/srff_pex.sp` drops into every bench.
 
 **Pre- vs post-layout** (`python -m cells.srff.postlayout`, threshold bisected to 0.01 ps,
 clock to decision 0.1-30 ps either side of the threshold, tau and 3 ns window from
