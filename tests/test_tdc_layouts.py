@@ -3,7 +3,8 @@ the CDL written from the committed netlists (every kit device paired, W and L in
 standard cells by reference), Magic extraction keeping the nets the post-layout bench probes,
 and the matching the floorplans promise (tap wires alike, every clock path alike).
 
-The tools run side by side, at most one process per core, to keep within the CI budget.
+The layouts and their checks are built once per session (conftest.py tdc_layouts, shared with
+test_lvs_faults.py), the tools side by side, at most one process per core.
 """
 import re
 
@@ -20,7 +21,7 @@ BLOCKS = {"tdc_delayline": (dl_layout, dl_bench), "tdc_vernier": (vn_layout, vn_
 
 @pytest.fixture(scope="module")
 def blocks(tdc_layouts):
-    """Both TDC layouts drawn, DRC, LVS and extraction run once per test worker (conftest)."""
+    """Both blocks with DRC, LVS and extraction, built once per session (conftest.py)."""
     return tdc_layouts
 
 
