@@ -59,6 +59,7 @@ coupling) reads below Magic by a median factor 0.79 over 245 labelled nets, stat
 | pre/post-layout tables (LSB, DNL, INL, offset, skew) | `overtake_tdc/tdc_postlayout.py`, committed `tdc_*/postlayout.json` | recomputed from X_k, C_k, phi by a second implementation; the pre LSB against the literal reference | 1e-6; 1 % | `tests/test_layout_crosscheck.py::test_postlayout_table_is_the_committed_run`, `::test_postlayout_figures_recomputed_from_tap_times`, `::test_delay_line_pre_layout_against_the_literal_reference` |
 | LSB growth, stage slow-down, offset move after layout | same | the first milestone's line model with the extracted node capacitance, Miller coupling and shared drains (`sizing/layout_model.py`) | factor 1.4 | `tests/test_tdc_layouts.py::test_line_growth_by_hand`, `tests/test_layout_crosscheck.py::test_delay_line_lsb_growth_printed`, `::test_delay_line_offset_shift_by_hand`, `::test_delay_line_phi_and_skew`, `::test_vernier_text_figures` |
 | flip-flop, inverter, decoder post-layout tables | `cells/*/postlayout.py`, committed `postlayout.json` | tau two ways (fit and two points) and against tau before layout scaled by the node capacitance; chain growth by the line model; decoder added capacitance against Magic | factor 1.4 | `tests/test_layout_crosscheck.py::test_srff_postlayout_as_printed_and_by_a_second_way`, `tests/test_cell_layouts.py::test_inverter_chain_growth_by_hand`, `::test_decoder_postlayout_as_printed_and_by_a_second_way`, `::test_decoder_wire_length_printed_and_measured` |
+| post-layout figures the checker judges (blocks `tdc_*_pex`: LSB, DNL, INL, codes, monotonic at typical and ss_1p08_120 in CI, the five CI corners in the long form) | `overtake_tdc/tdc_postlayout.py` judge, on CI's own extraction | CI's tap and clock times equal to the committed long form's at its corners (same ordered extraction, same decks), whose figures are recomputed from the tap times by a second implementation and whose LSB growth is held by the line model (rows above) | 1e-6 ps | `tests/test_postlayout_spec.py::test_ci_agrees_with_the_committed_long_form`, `tests/test_tdc_layouts.py::test_line_growth_by_hand` |
 | the committed post-layout runs are today's layout | — | their stored extraction figures against the CI extraction | 1e-6 | `tests/test_tdc_layouts.py::test_postlayout_run_is_todays_layout`, `tests/test_cell_layouts.py::test_postlayout_runs_are_todays_layout` |
 
 ## Findings the cross-checks made (and what was fixed)
