@@ -66,7 +66,8 @@ make test    # the tests CI runs: the short form of every bench (.ci/run calls e
 `make all` ends by printing the unmet list at the long form's scope and fails only on a figure
 that is not met and not on the list (or a listed row that is now met). `make test` ends with
 the unmet list at the CI scope, just above pytest's closing line. `.ci/run` first installs those of
-the Debian packages the project runs (`make`, `python3`, `python3-venv`) that are missing
+the Debian packages the project runs (`make`, `python3`, `python3-venv`, and `patch`, which
+applies the planted faults to copies) that are missing
 (`apt-get update` first; nothing already installed is upgraded),
 then `.ci/check-tools` checks what the machine image provides and no registry serves (ngspice
 45, KLayout 0.30, Magic, Netgen, a Python with `klayout` for the kit's DRC/LVS scripts
