@@ -1,11 +1,14 @@
 """DRC with the kit's full deck: the inverter and the routing grids are clean; a Metal1 gap
 cut 10 nm below minimum is caught as M1.b at that gap and nowhere else; Metal1 and Metal2
-bars one grid step under their minimum width fail M1.a/M2.a there, at the minimum they pass."""
+bars one grid step under their minimum width fail M1.a/M2.a there, at the minimum they pass;
+a missing or garbled report is an error naming it."""
+import klayout.db as kdb
+import klayout.rdb as krdb
 import laygo2.object as lo
 import pytest
 
 from overtake_tdc import runner
-from overtake_tdc.layout import drc, export, inverter, rules, technology
+from overtake_tdc.layout import drc, export, inverter, rules, technology, tools
 from overtake_tdc.layout.grids import COL, ROW, TRACK0
 
 # test workers (make test): the layout flow: one worker writes build/layout/ (cells and TDCs)
@@ -118,3 +121,55 @@ def test_missing_layout_and_broken_input_are_clear_errors(tmp_path, monkeypatch)
     monkeypatch.setattr(tools, "EDA_PYTHON", tmp_path / "no" / "python")
     with pytest.raises(tools.ToolError, match=r"needs .*no/python.*TDC_EDA_PYTHON"):
         drc.run(junk, cell="junk_drc")
+
+
+def _fake_drc(monkeypatch, report, exit_code=0):
+    """drc.run with the kit's script replaced: it writes `report` (None: nothing, str: these
+    bytes, a callable: the report it saves at the path) as x_x_full.lyrdb and exits."""
+    def fake_run(cmd, cwd, log_name, stdin=None):
+        (cwd / log_name).write_text("fake DRC run\n")
+        path = cwd / "x_x_full.lyrdb"
+        if callable(report):
+            report(path)
+        elif report is not None:
+            path.write_text(report)
+        return tools.Run(exit_code, cwd / log_name, 0.1)
+    monkeypatch.setattr(tools, "run", fake_run)
+    monkeypatch.setattr(tools, "need", lambda program, what: str(program))
+
+
+def _report(path, violations=0):
+    """A well-formed report of one rule, M1.b, with `violations` markers."""
+    db = krdb.ReportDatabase("drc")
+    cat = db.create_category("M1.b")
+    cell = db.create_cell("x")
+    for k in range(violations):
+        db.create_item(cell.rdb_id(), cat.rdb_id()).add_value(kdb.DBox(k, 0, k + 0.1, 0.1))
+    db.save(str(path))
+
+
+def test_drc_report_missing_or_garbled_is_a_clear_error(tmp_path, monkeypatch, build_dir):
+    """The verdict comes from the report: a run that leaves none, or one that cannot be read
+    (empty, not a report, cut short, no rule in it), fails naming the report file; a readable
+    report is read as it says (clean, or one M1.b marker)."""
+    gds = tmp_path / "x.gds"
+    ly = kdb.Layout()
+    ly.create_cell("x")
+    ly.write(str(gds))
+    _fake_drc(monkeypatch, _report)
+    res = drc.run(gds, "x", cell="x")
+    assert res.clean and res.rules == {"M1.b"}, res.summary()
+    _fake_drc(monkeypatch, lambda p: _report(p, 1), exit_code=1)
+    res = drc.run(gds, "x", cell="x")
+    assert res.violations == {"M1.b": 1} and res.marker_cells == {"M1.b": ["x"]}, res.summary()
+    cut = '<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <categories>\n  <category>\n'
+    for bad in (None, "", "not a report", cut, "<report-database></report-database>"):
+        _fake_drc(monkeypatch, bad)
+        with pytest.raises(tools.ToolError, match=r"x_x_full\.lyrdb") as err:
+            drc.run(gds, "x", cell="x")
+        print(repr(bad)[:30], "->", err.value)
+    with pytest.raises(tools.ToolError, match=r"none\.lyrdb is missing"):
+        drc.read_report(tmp_path / "none.lyrdb")
+    (tmp_path / "cut.lyrdb").write_text(cut)
+    with pytest.raises(tools.ToolError, match=r"cut\.lyrdb cannot be read"):
+        drc.read_report(tmp_path / "cut.lyrdb")

@@ -26,6 +26,9 @@ class DrcResult:
     violations: dict[str, int] = field(default_factory=dict)  # rule -> count, only rules that fired
     rules: set[str] = field(default_factory=set)  # every rule in the report
     markers: dict[str, list[kdb.DBox]] = field(default_factory=dict)  # rule -> marker boxes (um)
+    # rule -> the cell each marker box lies in (same order as markers[rule]); a box is in that
+    # cell's coordinates: a hierarchical run reports a violation in the cell that holds it
+    marker_cells: dict[str, list[str]] = field(default_factory=dict)
     report: Path | None = None
     log: Path | None = None
     seconds: float = 0.0
@@ -59,18 +62,41 @@ def _bbox(value) -> kdb.DBox | None:
     return None
 
 
-def read_report(path: Path) -> tuple[dict[str, int], set[str], dict[str, list[kdb.DBox]]]:
-    """Violations per rule, every rule name, and the marker boxes of a KLayout .lyrdb report."""
+@dataclass
+class Report:
+    violations: dict[str, int]
+    rules: set[str]
+    markers: dict[str, list[kdb.DBox]]
+    marker_cells: dict[str, list[str]]
+
+
+def read_report(path: Path) -> Report:
+    """Violations per rule, every rule name, and the marker boxes (with the cell each lies in)
+    of a KLayout .lyrdb report. A missing or unreadable report is a ToolError naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise tools.ToolError(f"DRC report {path} is missing: the DRC run did not write it; rerun the DRC "
+                              "(python -m overtake_tdc.layout.drc) and read drc.log beside it")
     db = krdb.ReportDatabase("drc")
-    db.load(str(path))
-    counts, names, markers = {}, set(), {}
+    try:
+        db.load(str(path))
+    except RuntimeError as e:
+        raise tools.ToolError(f"DRC report {path} cannot be read ({e}): it is garbled or cut short; "
+                              "rerun the DRC (python -m overtake_tdc.layout.drc) and read drc.log beside it") from e
+    rep = Report({}, set(), {}, {})
     for cat in db.each_category():
-        names.add(cat.name())
+        rep.rules.add(cat.name())
         items = list(_items(cat))
         if items:
-            counts[cat.name()] = len(items)
-            markers[cat.name()] = [b for it in items for b in map(_bbox, it.each_value()) if b is not None]
-    return counts, names, markers
+            rep.violations[cat.name()] = len(items)
+            boxes, cells = rep.markers.setdefault(cat.name(), []), rep.marker_cells.setdefault(cat.name(), [])
+            for it in items:
+                cell = db.cell_by_id(it.cell_id())
+                for b in map(_bbox, it.each_value()):
+                    if b is not None:
+                        boxes.append(b)
+                        cells.append(cell.name() if cell is not None else "?")
+    return rep
 
 
 def run(gds: Path, top: str | None = None, *, antenna: bool = False, density: bool = False,
@@ -94,11 +120,12 @@ def run(gds: Path, top: str | None = None, *, antenna: bool = False, density: bo
     if not reports:
         tail = "\n".join(r.text().splitlines()[-15:])
         raise tools.ToolError(
-            f"DRC of {gds} produced no *_full.lyrdb (exit {r.returncode}); read {r.log}. "
-            f"Last lines:\n{tail}"
+            f"DRC of {gds} wrote no report {d}/{gds.stem}_{top or '<top>'}_full.lyrdb (exit {r.returncode}); "
+            f"read {r.log}. Last lines:\n{tail}"
         )
-    violations, names, markers = read_report(reports[0])
-    if not names:
+    rep = read_report(reports[0])
+    violations = rep.violations
+    if not rep.rules:
         raise tools.ToolError(f"DRC report {reports[0]} holds no rules at all: the deck did not run; see {r.log}")
     # The script exits 1 on violations and 0 when clean; anything else, or a disagreement
     # with the report, means the run itself is not to be trusted.
@@ -107,7 +134,7 @@ def run(gds: Path, top: str | None = None, *, antenna: bool = False, density: bo
             f"DRC exit code {r.returncode} disagrees with report {reports[0]} "
             f"({sum(violations.values())} violations); see {r.log}"
         )
-    return DrcResult(name, violations, names, markers, reports[0], r.log, r.seconds)
+    return DrcResult(name, violations, rep.rules, rep.markers, rep.marker_cells, reports[0], r.log, r.seconds)
 
 
 def main(argv=None) -> int:

@@ -138,6 +138,19 @@ M1.b -> only M1.b, markers only in that gap (a probe at exactly M1.b beside it p
 input shorted to output -> 3 layout nets vs 4, net `a,y`; output strap opened -> 5 vs 4;
 nmos W 1.2 um against 1 um -> connectivity matches, size mismatch on N0 W.
 
+Planted faults in every layout itself (`tests/test_layout_faults.py`): four edit scripts per
+design in `tests/cases/faults/<design>/` (inverter = dinv6, srff, decoder, both TDCs), each
+run on a copy of the design's GDS and failing only its target: `missized` (one device's Activ
+5 nm longer, W +5 nm; in a TDC inside a private copy of one inverter; in the decoder in the
+kit nand2 as placed, since a renamed kit cell has no schematic partner) -> size mismatch on
+that device's W, DRC clean; `short` (two nets bridged at legal width) -> the merged net,
+DRC clean; `open` (a via removed) -> one net split, DRC clean; `spacing` (a loose bar one
+grid step under M1.b/M2.b/M3.b) -> that rule alone, at the bar, LVS match. The copies' DRC
+runs in two runs of the flow's own step (cells: full deck; TDCs: with antenna rules), every
+copy placed unflattened in one wrapper and each marker laid to its copy by the cell that
+holds it; on one core the module takes about 7 minutes (TDC copies' DRC 172-180 s, cell
+copies' 61-64 s, 20 LVS runs 125-165 s, building the five layouts 26-30 s).
+
 ## Limits
 
 * MOS templates support L = 0.13 um only: the column grid is the PCell's S/D pitch, which
