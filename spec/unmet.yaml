@@ -164,16 +164,6 @@ unbuilt:
     what: "post-layout figures at every corner: the extracted view is held to the specification at typical and ss_1p08_120 in CI and at the five CI corners in the long form (<block>/postlayout.json), not yet at all 45"
     issue: "11"
     met_by: "tests/test_postlayout_spec.py::test_every_corner_after_extraction[tdc_vernier]"
-  - id: layout_faults_delayline
-    block: tdc_delayline
-    what: "planted DRC/LVS faults in the TDC layout itself (today planted in a test inverter cell)"
-    issue: "11"
-    met_by: "tests/test_layout_faults.py::test_fault_fails_its_check"
-  - id: layout_faults_vernier
-    block: tdc_vernier
-    what: "planted DRC/LVS faults in the TDC layout itself (today planted in a test inverter cell)"
-    issue: "11"
-    met_by: "tests/test_layout_faults.py::test_fault_fails_its_check"
   - id: edge_rate_row
     block: tdc_delayline
     what: "START/STOP transition-time condition: with a weak single-inverter driver the delay line's DNL alternates +-0.3 LSB (independent literal re-measurement); no edge-rate row or bench yet"

@@ -25,7 +25,7 @@ def test_committed_list_agrees_with_the_checker(delayline_data, vernier_data):
     # what the brief asks for and is not built yet stands on the list, one row each
     ids = {u.id for u in v.entries.unbuilt}
     assert {"looped_line", "longform_delayline", "longform_vernier", "postlayout_corners_delayline",
-            "postlayout_corners_vernier", "layout_faults_delayline", "layout_faults_vernier"} <= ids
+            "postlayout_corners_vernier"} <= ids
     for b in ("delayline", "vernier"):
         assert {f"{view}_{b}" for view in ("lef", "liberty", "verilog", "cdl")} <= ids
     # the delay line's LSB rows are on it, with their measured figures
