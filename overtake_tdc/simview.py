@@ -10,6 +10,12 @@ times faster, with the same tap times (tests/test_simview.py).
 
 Used for every deck without mismatch; Monte Carlo decks and extracted netlists keep every
 device. The merged files are derived, written under build/, never edited.
+
+One exception (`keep`, nested_cells): instances of a cell whose own merged body carries an
+m (a `dinv6` is one `dinv_unit` with m=6) are never merged. ngspice 45 drops that inner m for
+every instance of the cell as soon as one instance of it carries an m of its own: one
+`dinv6 ... m=1` in a deck made every dinv6 of it one unit wide (a loaded stage 4.1x slower),
+with no message. Such an instance with an m already written is refused.
 """
 from __future__ import annotations
 
@@ -52,10 +58,11 @@ def _instance_line(name, nodes, sub, params, m) -> str:
     return " ".join((name,) + tuple(nodes) + (sub,) + tuple(params)) + ("" if m == 1 else f" m={m:g}")
 
 
-def merge_parallel(text: str, only=None) -> str:
+def merge_parallel(text: str, only=None, keep=frozenset()) -> str:
     """Merge X instances that differ only in their name (same nodes, subcircuit and
     parameters, inside the same subcircuit) into the first of them with m = their count;
-    `only(subckt)`: merge just the instances of the subcircuits it accepts."""
+    `only(subckt)`: merge just the instances of the subcircuits it accepts; instances of the
+    subcircuits in `keep` (nested_cells) are left as they are, and refused if they carry an m."""
     lines = _logical_lines(text)
     groups: dict = {}
     order: list = []
@@ -68,7 +75,11 @@ def merge_parallel(text: str, only=None) -> str:
             scope = ""
         elif line[:1] in ("x", "X"):
             name, nodes, sub, params, m = _split_instance(line)
-            key = (scope, nodes, sub.lower(), params) if only is None or only(sub) else ("", i)
+            if sub in keep and m != 1:
+                raise ValueError(f"instance {name} of {sub} carries m={m:g}: ngspice 45 would drop the "
+                                 f"m inside every {sub} (module docstring); draw {m:g} instances instead")
+            merge = (only is None or only(sub)) and sub not in keep
+            key = (scope, nodes, sub.lower(), params) if merge else ("", i)
             if key not in groups:
                 groups[key] = [i, name, 0.0]
                 order.append(key)
@@ -90,11 +101,28 @@ def merge_parallel(text: str, only=None) -> str:
     return "\n".join(out) + "\n"
 
 
-def merged_file(path: Path | str, text: str | None = None) -> Path:
+def nested_cells(paths) -> frozenset[str]:
+    """The subcircuits of these cell files whose merged body holds an instance with an m:
+    their instances must not be merged (module docstring)."""
+    out = set()
+    for p in paths:
+        scope = ""
+        for line in _logical_lines(merge_parallel(Path(p).read_text())):
+            low = line.strip().lower()
+            if low.startswith(".subckt"):
+                scope = line.split()[1]
+            elif low.startswith(".ends"):
+                scope = ""
+            elif line[:1] in ("x", "X") and scope and _split_instance(line)[4] != 1:
+                out.add(scope)
+    return frozenset(out)
+
+
+def merged_file(path: Path | str, text: str | None = None, keep=frozenset()) -> Path:
     """The merged view of a netlist file (or of `text` standing for it), written under
     build/netlists/merged/ with a name keyed by its content."""
     path = Path(path)
-    body = merge_parallel(path.read_text() if text is None else text)
+    body = merge_parallel(path.read_text() if text is None else text, keep=keep)
     tag = hashlib.sha256(body.encode()).hexdigest()[:10]
     out = runner.BUILD / "netlists" / "merged" / f"{path.stem}_{tag}.sp"
     if not out.is_file():
@@ -131,13 +159,14 @@ def nominal_cells(paths) -> str:
     return merge_parallel("\n".join(out))
 
 
-def retarget(text: str, prefixes: tuple[str, ...]) -> str:
+def retarget(text: str, prefixes: tuple[str, ...], keep=frozenset()) -> str:
     """Instances whose names start with one of `prefixes` call the NAME_nom cells instead
-    (merged where parallel); every other line is left as it is."""
+    (merged where parallel, but for the cells in `keep`); every other line is left as it is."""
     out = []
     for line in _logical_lines(text):
         if line[:1] in ("x", "X") and line.split()[0].startswith(prefixes):
             name, nodes, sub, params, m = _split_instance(line)
             line = _instance_line(name, nodes, sub + NOM, params, m)
         out.append(line)
-    return merge_parallel("\n".join(out), only=lambda sub: sub.endswith(NOM))
+    return merge_parallel("\n".join(out), only=lambda sub: sub.endswith(NOM),
+                          keep=frozenset(k + NOM for k in keep))

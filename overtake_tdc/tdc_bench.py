@@ -92,17 +92,18 @@ def _without_decoder(netlist: Path) -> str:
 def _body(d: Design, c: kit.Corner, start_rises, stop_rises, extra: str = "", highs=None,
           decoder: bool = True, merged: bool = False) -> str:
     """`merged`: the nominal simulation view (overtake_tdc/simview.py), for decks without mismatch."""
-    view = simview.merged_file if merged else (lambda p, text=None: p)
     cells = [p for p in tdc.CELL_NETLISTS if decoder or "decoder" not in p.parts]
+    keep = simview.nested_cells(cells)    # parallel dinv6/dinv14 stay apart (simview docstring)
+    view = (lambda p, text=None: simview.merged_file(p, text, keep)) if merged else (lambda p, text=None: p)
     inc = "".join(deck.include(view(p)) for p in cells)
     if decoder:
         inc += deck.include(view(d.netlist))
     else:
         text = _without_decoder(Path(d.netlist))
         if merged:
-            text = simview.merge_parallel(text)
+            text = simview.merge_parallel(text, keep=keep)
         elif d.offset_only:
-            text = simview.nominal_cells(cells) + simview.retarget(text, d.offset_only)
+            text = simview.nominal_cells(cells) + simview.retarget(text, d.offset_only, keep)
         inc += "\n" + text
     return inc + f"""
 Vdd vdd 0 {{vdd}}

@@ -91,3 +91,52 @@ def test_merged_view_keeps_the_tap_times(build_dir):
         return sum(len(re.findall(r"^\s*X", Path(p).read_text(), re.M)) for p in paths)
     assert 0 < devices(mer) < 0.7 * devices(sep)     # 30 instance lines against 48
     assert "netlists/merged/inverter_" in mer.job.deck and "merged" not in sep.job.deck
+
+
+# ------------------------------------------------------------------ cells whose body is merged
+def test_instances_of_nested_cells_stay_apart():
+    from overtake_tdc import tdc
+    keep = simview.nested_cells(tdc.CELL_NETLISTS)
+    assert keep == {"dinv6", "dinv14"}          # one dinv_unit with m=6 / m=14 each, merged
+    text = ".subckt a x y vdd vss\n" + "".join(f"X{i} x y vdd vss dinv6\n" for i in range(4)) + \
+           "XG1 y vdd vss gload_unit\nXG2 y vdd vss gload_unit\n.ends a\n"
+    out = simview.merge_parallel(text, keep=keep).splitlines()
+    assert [l for l in out if "dinv6" in l] == [f"X{i} x y vdd vss dinv6" for i in range(4)]
+    assert "XG1 y vdd vss gload_unit m=2" in out      # anything else is merged as before
+    assert "X0 x y vdd vss dinv6 m=4" in simview.merge_parallel(text).splitlines()   # without keep
+    with pytest.raises(ValueError, match="X9 of dinv6 carries m=2"):
+        simview.merge_parallel(text.replace(".ends", "X9 x y vdd vss dinv6 m=2\n.ends"), keep=keep)
+
+
+def _loaded_chain(cells, tag: str, merge=None, extra: str = "") -> runner.Job:
+    """Six dinv6 stages, each output loaded by 6 gate-load units, stage 2 drawn 4x wide."""
+    from overtake_tdc import deck
+    lines = [f"X{i} n{i} n{i + 1} vdd 0 dinv6" for i in range(6)] + [f"X2_{k} n2 n3 vdd 0 dinv6" for k in (1, 2, 3)]
+    lines += [f"XL{i}_{j} n{i} vdd 0 gload_unit" for i in range(1, 7) for j in range(6)]
+    text = "\n".join(lines) + "\n"
+    body = (deck.include(cells) + "Vdd vdd 0 {vdd}\nVin n0 0 pulse(0 {vdd} 100p 20p 20p 1n 2n)\n"
+            + (merge(text) if merge else text) + extra)
+    cmds = "tran 1p 0.6n\n" + "\n".join(f"meas tran d{i} trig v(n{i}) val=0.6 fall=1 targ v(n{i + 1}) val=0.6 rise=1"
+                                          for i in (1, 3))
+    return runner.Job("simview", "nested", "tt_1p20_27", deck.build(kit.TYPICAL[0], body, cmds, title=tag),
+                      ("d1", "d3"), point=tag)
+
+
+def test_a_wide_stage_of_dinv6_is_simulated_as_drawn(build_dir):
+    """The merged view of a chain with a stage of four parallel dinv6 (as a block-level fault
+    of tests/cases/faults draws it) gives the unit view's delays; with an m on any one dinv6,
+    ngspice 45 loses the six units of every dinv6 (why their instances are kept apart)."""
+    from overtake_tdc import tdc
+    cell = tdc.CELLS / "inverter" / "inverter.sp"
+    keep = simview.nested_cells([cell])
+    merged = simview.merged_file(cell)
+    units, kept, lost = runner.run(
+        [_loaded_chain(cell, "units"),
+         _loaded_chain(merged, "merged", lambda text: simview.merge_parallel(text, keep=keep)),
+         _loaded_chain(merged, "m1", simview.merge_parallel, "XO o0 o1 vdd 0 dinv6 m=1\nVo o0 0 0\n")],
+        progress=False)
+    assert "gload_unit m=6" in kept.job.deck and "dinv6 m=" not in kept.job.deck
+    for k in ("d1", "d3"):
+        assert abs(kept[k] - units[k]) < 0.05e-12, k
+    assert units["d1"] > 1.5 * units["d3"]    # stage 1 drives the wide stage's four gates
+    assert lost["d3"] > 2 * units["d3"]       # an unused dinv6 with m=1 slowed every other one
