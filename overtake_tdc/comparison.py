@@ -141,11 +141,6 @@ def main(argv=None) -> int:
                 "\n\nKept: the plain line. The delay-matched START split already gives the first stage a "
                 "line-like input edge, so the dummy buys no linearity; it adds a stage of offset and "
                 "the power of two more inverters.\n\n")
-        if "fault" in data:
-            f = data["fault"]["typical"]
-            extra += (f"## Planted fault\n\nStage {data['fault']['stage']} drawn {data['fault']['factor']}x "
-                      f"wide (four `dinv6` in parallel): max abs DNL {f['dnl_max_lsb']:.3f} LSB at typical, "
-                      "which the specification check reports as FAIL (tests/test_tdc_delayline.py).\n\n")
         if "lead" in data:
             extra += lead_section(data)
         if "iso" in data:

@@ -182,6 +182,12 @@ unbuilt:
     issue: "14 (finding), 12"
     best: "0.330 ps over 200 seeds"
     built_when: cells/srff/offset_sigma_redesign.md
+  - id: srff_input_symmetry
+    block: srff
+    what: "no gate or row holds the flip-flop's threshold symmetry between its two input polarities: the planted fault tests/cases/faults/srff/input_missized.patch (input device XM1 drawn 3 um against XM2's 2 um) moves the threshold with d rising by 0.93 ps at typical and the one with d falling 2.5 ps away from it; every gate of the flip-flop (state dependence, clock to decision, 3 ns window, offset sigma) keeps its verdict, and every TDC flip-flop samples d rising, so a TDC sees only an offset, which has no row. Only the swept-bench cross-check catches it (cells/srff/crosscheck.py threshold_errors; tests/test_netlist_faults.py)"
+    issue: "21 (finding)"
+    best: "caught by the swept-bench cross-check only; no limit in spec/tdc.yaml"
+    built_when: cells/srff/input_symmetry_gate.md
   # The project's CI limit: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
   - id: ci_time_2_cores
     block: ci

@@ -1,15 +1,14 @@
 """Benches of the delay-line TDC: the shared TDC benches (overtake_tdc/tdc_bench.py,
-tdc_flow.py) on this netlist, plus its two variants -- the planted oversized-inverter fault
-and the dummy input inverter.
+tdc_flow.py) on this netlist, plus its variant with a dummy input inverter (`--variants`).
 
-    python -m tdc_delayline.bench [--scope ci|full] [--no-literal]
+    python -m tdc_delayline.bench [--scope ci|full] [--no-literal] [--variants]
     python -m tdc_delayline.bench --jitter-long     # rewrites jitter_long.json (24 noise runs per extreme corner, tdc_flow.cli)
 """
 from __future__ import annotations
 
 from pathlib import Path
 
-from overtake_tdc import kit, results, runner, tdc_bench, tdc_flow
+from overtake_tdc import kit, runner, tdc_bench, tdc_flow
 
 from . import netlist
 
@@ -19,32 +18,17 @@ BLOCK = "tdc_delayline"
 REFERENCE_TOL = 0.3e-12    # midpoint within 0.006 LSB
 
 
-def design(dummy: bool = False, oversize=None, block: str = BLOCK) -> tdc_bench.Design:
-    """The plain netlist is the committed one; variants are written under build/."""
-    if dummy or oversize:
-        tag = "dummy" if dummy else f"oversize{oversize[0]}x{oversize[1]}"
-        path = netlist.write(runner.BUILD / "netlists" / f"{BLOCK}_{tag}.sp", name=f"{BLOCK}_{tag}",
-                             dummy=dummy, oversize=oversize)
-        name = f"{BLOCK}_{tag}"
+def design(dummy: bool = False, block: str = BLOCK) -> tdc_bench.Design:
+    """The plain netlist is the committed one; the dummy variant is written under build/."""
+    if dummy:
+        name = f"{BLOCK}_dummy"
+        path = netlist.write(runner.BUILD / "netlists" / f"{name}.sp", name=name, dummy=True)
     else:
         path, name = netlist.NETLIST, BLOCK
     return tdc_bench.Design(block=block, subckt=name, netlist=path,
                             flop_inputs=netlist.flop_pairs(dummy), flop_clocks=["clk"] * 16,
                             noisy_nodes=netlist.stage_outputs(dummy), span=(-150e-12, 750e-12), settle=1.0e-9, literal_tol=REFERENCE_TOL,
-                            reference=None if (dummy or oversize) else REFERENCE)
-
-
-FAULT = (8, 4)     # stage 8 drawn 4x wide: a real sizing error, not an ideal element
-
-
-def fault_figures(corner=None) -> dict:
-    """Composite transfer of the planted-fault netlist, stored as block `tdc_delayline_fault`
-    so the checker can be run on it."""
-    c = corner or kit.TYPICAL[0]
-    d = design(oversize=FAULT, block=f"{BLOCK}_fault")
-    figs = tdc_flow.transfer(d, [c])[c.name]
-    results.write(d.block, "transfer", c.name, figs)
-    return figs
+                            reference=None if dummy else REFERENCE)
 
 
 def dummy_comparison(corners=None) -> dict:
@@ -65,7 +49,6 @@ def dummy_comparison(corners=None) -> dict:
 
 
 def variants(data: dict) -> None:
-    data["fault"] = {"stage": FAULT[0], "factor": FAULT[1], "typical": fault_figures()}
     data["dummy"] = dummy_comparison(kit.corners("ci"))
 
 

@@ -8,9 +8,8 @@ bubble-tolerant decoder.
 
     python -m tdc_delayline.netlist        # rewrites tdc_delayline.sp
 
-Variants (built under build/ by the benches, never committed): `dummy=True` puts one more
-inverter in front of both lines (the thesis's sec. 5.1.6); `oversize=(stage, factor)` draws
-one stage `factor` times wider -- the planted DNL fault.
+Variant (built under build/ by the benches, never committed): `dummy=True` puts one more
+inverter in front of both lines (the thesis's sec. 5.1.6).
 """
 from __future__ import annotations
 
@@ -49,8 +48,7 @@ def stage_outputs(dummy: bool = False) -> list[tuple[str, str]]:
 SPLIT_LOAD = 12   # gload units on the one-inverter branch of the START split (tuned, README)
 
 
-def netlist(name: str = "tdc_delayline", dummy: bool = False, oversize: tuple[int, int] | None = None,
-            split_load: int = SPLIT_LOAD) -> str:
+def netlist(name: str = "tdc_delayline", dummy: bool = False, split_load: int = SPLIT_LOAD) -> str:
     # The two lines must switch together: a tap is read where A and B cross, and only a
     # mid-swing crossing averages the rising and falling stage delays. Branch A inverts
     # twice, branch B once, so B's single inverter is slowed by gate loads to match.
@@ -71,10 +69,7 @@ def netlist(name: str = "tdc_delayline", dummy: bool = False, oversize: tuple[in
         prev = first
         for k in range(1, STAGES + 2):
             node = f"{line}{k}"
-            copies = oversize[1] if oversize and oversize[0] == k else 1
-            for m in range(copies):
-                suffix = "" if copies == 1 else f"_{m}"
-                L.append(f"X{line.upper()}{k}{suffix} {prev} {node} vdd vss {CELL}")
+            L.append(f"X{line.upper()}{k} {prev} {node} vdd vss {CELL}")
             prev = node
         L.append(f"XG{line.upper()} {line}{STAGES + 1} vdd vss gload_unit")
     L.append("* flip-flops: even taps (a rises) d=a, odd taps d=b, so q=1 once START passed")
@@ -82,8 +77,6 @@ def netlist(name: str = "tdc_delayline", dummy: bool = False, oversize: tuple[in
         L.append(tdc.flop(k, d, db, "clk"))
     L += ["* thermometer-to-binary decoder", tdc.decoder()]
     what = "with a dummy inverter in front of both lines" if dummy else ""
-    if oversize:
-        what += f" FAULT: stage {oversize[0]} drawn {oversize[1]}x wide"
     return tdc.subckt(name, tdc.header(f"Inverter delay-line TDC {what}", "tdc_delayline/netlist.py"), L)
 
 

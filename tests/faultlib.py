@@ -10,7 +10,9 @@ product code. Its first line says so ("DELIBERATE TEST BUG: ...", what it breaks
   run on a copy of the design's GDS; it returns what it changed.
 
 Targets: ``lvs:size`` ``lvs:short`` ``lvs:open`` ``lvs:ports`` ``drc:<rule>`` (LVS or DRC of the
-layout flow), ``spec:<row>`` (a row of spec/tdc.yaml), ``gate:<name>`` (a gate of spec/tdc.yaml).
+layout flow), ``spec:<row>`` (a row of spec/tdc.yaml), ``gate:<name>`` (a gate of spec/tdc.yaml),
+``check:<design>.<name>`` (a design's own check that has no limit in spec/tdc.yaml, named by
+the test that runs it, e.g. the decoder's logic against its rule).
 """
 from __future__ import annotations
 
@@ -60,7 +62,7 @@ def read(path: Path) -> Fault:
     targets = [m.group(1) for l in lines[:8] if (m := re.match(r"^[#\s]*target:\s*(\S+)\s*$", l))]
     if len(targets) != 1:
         raise FaultFileError(f"{path}: expected one 'target: <check>' line among the first 8")
-    if not re.fullmatch(r"(lvs:(size|short|open|ports)|drc:\S+|spec:\w+|gate:[\w.]+)", targets[0]):
+    if not re.fullmatch(r"(lvs:(size|short|open|ports)|drc:\S+|spec:\w+|gate:[\w.]+|check:\w+\.\w+)", targets[0]):
         raise FaultFileError(f"{path}: unknown target {targets[0]!r}")
     return Fault(path, design, targets[0], first[len(HEAD):].lstrip(": "))
 
@@ -91,8 +93,9 @@ def apply_patch(fault: Fault, dest: Path) -> dict[str, Path]:
         (dest / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(src, dest / rel)
         out[rel] = dest / rel
-    r = subprocess.run([patch, "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-i",
-                        str(fault.path)], cwd=dest, capture_output=True, text=True)
+    # --fuzz=0: every context line must match today's file, or the fault is remade
+    r = subprocess.run([patch, "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
+                        "-i", str(fault.path.resolve())], cwd=dest, capture_output=True, text=True)
     if r.returncode != 0:
         raise FaultFileError(f"{fault.path} does not apply to today's files: {r.stdout}{r.stderr}"
                              "-- remake the patch against the committed file")

@@ -78,15 +78,14 @@ def test_every_single_cell_fault_is_caught_by_the_short_set(tmp_path):
 
 @pytest.fixture(scope="module")
 def spice(tmp_path_factory):
-    """The short form at the ci corners and the same bench on a netlist with a planted fault
-    (carry of adder 9 made a OR b: wrong only when exactly one of a, b is set and c is not),
-    in one runner batch so both fill the cores together."""
+    """The short form at the ci corners and the same bench on a copy of the netlist with the
+    planted fault tests/cases/faults/decoder/carry_gate_swapped.patch (carry of adder 9 made
+    a OR b: wrong only when exactly one of a, b is set and c is not), in one runner batch so
+    both fill the cores together."""
+    import faultlib
     tmp = tmp_path_factory.mktemp("decoder")
-    faulty = tmp / "therm2bin.sp"
-    good = "Xfa9_g fa9_g c4 c5 vdd vss sg13g2_nand2_1"
-    text = model.NETLIST.read_text()
-    assert good in text
-    faulty.write_text(text.replace(good, good.replace("nand2", "nor2")))
+    fault = faultlib.read(faultlib.FAULTS_DIR / "decoder" / "carry_gate_swapped.patch")
+    faulty = faultlib.apply_patch(fault, tmp / "copy")["cells/decoder/therm2bin.sp"]
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(runner, "BUILD", tmp / "build")
         main = bench.jobs(kit.corners("ci"), "ci")
@@ -110,9 +109,11 @@ def test_transistor_level_matches_rule_at_ci_corners(spice):
 
 
 def test_planted_fault_fails_the_transistor_check(spice):
+    """The logic check fails on the faulty copy (wrong codes); its delay gate keeps its verdict."""
     _, per = spice
     f = bench.figures(per[kit.TYPICAL[0].name], kit.TYPICAL[0].vdd)
     assert f["errors"] > 0
+    assert spec.gate(bench.DELAY_GATE).holds(f["delay_max_s"]), f["delay_max_s"]
 
 
 # ----------------------------------------------------------------------------- cross-check

@@ -10,9 +10,18 @@ def test_chain_delay_at_corners():
     d = bench.delays(kit.corners("ci"), "dinv6")
     tt, ss, ff = d["tt_1p20_27"], d["ss_1p08_120"], d["ff_1p32_m40"]
     # rising and falling delays match at typical (Wp/Wn = 1.4): the complementary lines rely on it
-    assert abs(tt["tphl"] - tt["tplh"]) < 0.05 * tt["tphl"]
+    assert bench.edges_match(tt)
     assert ff["tphl"] < tt["tphl"] < ss["tphl"]
     assert 20 < tt["tphl"] < 32
+
+
+def test_edge_match_at_its_limit():
+    """5 % of tpHL either way: just inside holds, just outside fails; a missing edge is an error."""
+    assert bench.edges_match({"tphl": 100.0, "tplh": 104.9}) and bench.edges_match({"tphl": 100.0, "tplh": 95.1})
+    assert not bench.edges_match({"tphl": 100.0, "tplh": 105.1})
+    assert not bench.edges_match({"tphl": 100.0, "tplh": 94.9})
+    with pytest.raises(KeyError):
+        bench.edges_match({"tphl": 100.0})
 
 
 def test_trnoise_reproduces_noise_psd_at_typical():

@@ -1,7 +1,7 @@
 """Delay-line TDC, short form: every figure of the specification at typical and extremes plus
 20 Monte Carlo seeds, held against spec/tdc.yaml (what fails must stand on spec/unmet.yaml);
-the composite form against the committed literal reference; the planted oversized-inverter
-fault; the dummy input inverter variant."""
+the composite form against the committed literal reference; the dummy input inverter variant.
+(Its planted fault is tests/test_netlist_faults.py's.)"""
 import numpy as np
 import pytest
 
@@ -50,14 +50,6 @@ def test_composite_agrees_with_literal_reference(data):
     typ = data["transfer"]["tt_1p20_27"]
     assert typ["interaction"] == "literal"
     assert typ["inl_max_lsb"] == pytest.approx(ref["literal"]["inl_max_lsb"], rel=1e-6)
-
-
-def test_planted_oversized_inverter_fails_dnl(data):
-    bench.fault_figures()
-    def dnl_status(block):
-        return {l.corner: l.status for l in check.evaluate(spec.load(), "ci", [block]) if l.row == "dnl"}
-    assert dnl_status(f"{BLOCK}_fault")["tt_1p20_27"] == "FAIL"
-    assert dnl_status(BLOCK)["tt_1p20_27"] == "PASS"
 
 
 def test_dummy_input_inverter_comparison():

@@ -18,6 +18,9 @@ NETLIST = HERE / "inverter.sp"
 STAGES = 9
 MID = 4  # stage MID -> MID+1; node MID is even, so it rises with the input
 MEASURES = ("tphl", "tplh", "t4")
+# The delay line reads a tap where its two complementary lines cross, one edge rising and one
+# falling: a stage's two delays must match at typical (Wp/Wn = 1.4 puts them 1.3 % apart)
+EDGE_MATCH = 0.05
 
 
 def deck_text(c: kit.Corner, cell: str = "dinv6", netlist: Path = NETLIST) -> str:
@@ -42,6 +45,11 @@ def delays(corners, cell: str = "dinv6", netlist: Path = NETLIST, bench: str = "
     """corner -> {tphl, tplh, t4} in ps."""
     res = runner.run(jobs(corners, cell, netlist, bench), progress=False)
     return {r.job.corner: {k: r[k] * 1e12 for k in MEASURES} for r in res}
+
+
+def edges_match(d: dict) -> bool:
+    """tpHL and tpLH of one corner (`delays`) within EDGE_MATCH of tpHL."""
+    return abs(d["tphl"] - d["tplh"]) < EDGE_MATCH * d["tphl"]
 
 
 def main(argv=None):

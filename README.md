@@ -27,7 +27,8 @@ mission not built yet (the looped line, the hand-over views LEF/Liberty/Verilog/
 the long form on the current netlists, post-layout figures at every corner, planted faults in
 the TDC layouts) and every open finding (issues 12-13; the flip-flop's threshold sigma over
 200 seeds, 0.33 ps against its 0.30 ps gate; the extracted flip-flop's metastability window at
-ss_1p08_120; CI on two cores, 73.0 min against the project's 60-minute CI limit, issue 20). A test holds the list against the
+ss_1p08_120; the flip-flop's threshold symmetry between its input polarities, which no gate
+holds, issue 21; CI on two cores, 73.0 min against the project's 60-minute CI limit, issue 20). A test holds the list against the
 checker: a figure not met and not listed fails CI, and so does a listed row that is now met.
 No release is cut while the list holds a row. Today it holds the delay line's LSB rows
 (42 of 45 corners, 27.5 ps at typical) and the unbuilt parts above.

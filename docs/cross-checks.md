@@ -27,9 +27,11 @@ command that remakes it.
 | jitter bench itself | the same runs | noise off gives exactly 0, amplitude x0.1 gives 0.05-0.15 and x2 gives 1.8-2.2 of the figure (delay line, tt, same seeds); START and STOP paths independent (pooled correlation); a TDC noise run repeats bit for bit | as stated; \|r\| < 3/sqrt(N) | `tests/test_tdc_jitter.py::test_noise_off_and_doubled`, `::test_start_and_stop_paths_are_independent`, `::test_tdc_noise_run_repeats_bit_for_bit` |
 | composite against literal (datasheets' section) | literal bisection (two-period runs) at typical, committed | it is itself a cross-check | 0.02 LSB | as above |
 | dummy input inverter table (delay line) | composite taps of the variant | the offset moves by one stage delay (hand: one LSB); both composite, the flip-flop threshold cancels | factor 1.5 | `tests/test_tdc_delayline.py::test_dummy_input_inverter_comparison` |
-| planted fault, max abs DNL (delay line) | composite taps of the netlist with stage 8 drawn 4x wide | the checker fails it and passes the committed netlist; hand: the load-linear stage model predicts DNL 1.2 LSB at code 7 (measured 0.72: see below) | verdict only | `tests/test_tdc_delayline.py::test_planted_oversized_inverter_fails_dnl` |
+| planted netlist faults (each design) | the design's own bench on a copy patched by a fault of `tests/cases/faults/` (`tests/faultlib.py`): the composite transfer at typical (TDCs), the characterisation and swept bench at typical (flip-flop), the chain delays at typical (inverter), the gate-level proof (decoder) | each copy fails the one check its file names, which the committed design passes, and every other check judged at the same corner keeps the committed verdict: delay line, stage 8 4x wide: DNL 0.66 LSB at code 7 and INL 0.46 (hand: the load-linear stage model predicts DNL 1.2 LSB at code 7); Vernier, START stage 8 1.5x wide: DNL 0.64, INL 0.56; flip-flop, XM1 3 um: the two input polarities' thresholds 2.5 ps apart; inverter, PMOS 1.0 um: edges 11.8 % apart; decoder, a carry nand2 drawn as nor2: 16384 of 65536 words wrong | verdict only (INL moves with DNL, named in the fault files) | `tests/test_netlist_faults.py` |
 | lead-in and iso variants (Vernier datasheet, comparison) | racing runs and composite taps of the variants | the racing deck on the committed design against the two-period literal reference (INL 0.007 against 0.009 LSB) | 0.02 LSB | `tests/test_tdc_vernier.py::test_lead_in_leaves_no_bow` |
 | worst corner of each row (comparison) | `check.worst`: smallest margin | a table whose first failing line is not the worst | exact | `tests/test_spec_check.py::test_worst_is_the_smallest_margin_not_the_first_failure` |
+
+The delay line's planted fault was a switch in its netlist generator until issue 21 and printed DNL 0.718 LSB: the merged simulation view (`overtake_tdc/simview.py`) had written its four parallel `dinv6` as one with m=4, and ngspice 45 then drops the six units inside every `dinv6` of the deck (LSB 38.4 ps instead of 29.3 ps, the STOP buffer 2.4x slower). The merged view now leaves instances of such cells apart and refuses one written with an m (`tests/test_simview.py::test_a_wide_stage_of_dinv6_is_simulated_as_drawn`).
 
 ## Cells
 

@@ -106,10 +106,6 @@ First four transitions at the skewed corners, literal (cold racing runs) against
 
 Kept: the plain line. The delay-matched START split already gives the first stage a line-like input edge, so the dummy buys no linearity; it adds a stage of offset and the power of two more inverters.
 
-## Planted fault
-
-Stage 8 drawn 4x wide (four `dinv6` in parallel): max abs DNL 0.718 LSB at typical, which the specification check reports as FAIL (tests/test_tdc_delayline.py).
-
 
 ## CPU time of the benches
 
