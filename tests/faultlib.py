@@ -100,7 +100,7 @@ def apply_patch(fault: Fault, dest: Path) -> dict[str, Path]:
     for rel in patched_files(fault):
         src = source(rel)
         if not src.is_file():
-            raise FaultFileError(f"{fault.path} patches {rel}, which is not at {src}")
+            raise FaultFileError(f"{fault.path} patches {rel}, which is not in the repository (or the kit): no {src}")
         (dest / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(src, dest / rel)
         out[rel] = dest / rel

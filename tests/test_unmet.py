@@ -1,5 +1,7 @@
 """The one list of what is unmet (spec/unmet.yaml) against what the checker computes: the
 committed list on the short form of both TDCs, and the rules on figures the test writes."""
+import re
+
 import pytest
 import yaml
 
@@ -30,7 +32,7 @@ def test_committed_list_agrees_with_the_checker(delayline_data, vernier_data):
         assert {f"{view}_{b}" for view in ("lef", "liberty", "verilog", "cdl")} <= ids
     # the delay line's LSB rows are on it, with their measured figures
     text = unmet.render(v)
-    assert "tdc_delayline  resolution " in text and "FAIL" in text
+    assert re.search(r"^tdc_delayline +resolution +tt_1p20_27 +FAIL ", text, re.M), text
 
 
 def fill_pex():

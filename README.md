@@ -24,14 +24,31 @@ every CI run and by `make unmet` (`overtake_tdc/unmet.py`): every specification 
 fails, is missing or is refused (too few Monte Carlo samples), with its measured or best
 figure, limit, the row's reference figure and where its attempts are recorded; and every part of the
 mission not built yet (the looped line, the hand-over views LEF/Liberty/Verilog/CDL of each TDC,
-the long form on the current netlists, post-layout figures at every corner, planted faults in
-the TDC layouts) and every open finding (issues 12-13; the flip-flop's threshold sigma over
+the long form on the current netlists, post-layout figures at all 45 corners) and every open finding (issues 12-13; the flip-flop's threshold sigma over
 200 seeds, 0.33 ps against its 0.30 ps gate; the extracted flip-flop's metastability window at
 ss_1p08_120; the flip-flop's threshold symmetry between its input polarities, which no gate
-holds, issue 21; CI on two cores, 73.0 min against the project's 60-minute CI limit, issue 20). A test holds the list against the
-checker: a figure not met and not listed fails CI, and so does a listed row that is now met.
-No release is cut while the list holds a row. Today it holds the delay line's LSB rows
-(42 of 45 corners, 27.5 ps at typical) and the unbuilt parts above.
+holds, issue 21; CI on two cores, 73.0 min against the project's 60-minute CI limit, issue 20). The
+list is held against the checker and against the run: a figure not met and not listed fails CI,
+and so does a listed figure that is now met; an unbuilt row names the test that proves it met
+(`met_by`) and leaves only when that test passed in the run (checked at the end of every run,
+`tests/conftest.py`), never because a file appeared. No release is cut while the list holds a
+row. Today it holds the delay line's LSB rows (42 of 45 corners, 27.5 ps at typical; after
+extraction 31.0 ps at typical and 48.8 ps at ss_1p08_120) and the unbuilt parts above.
+
+Sign-off (issue 21): the extracted view of both TDCs is judged in CI by the same checker and
+rows as the schematic (blocks `tdc_*_pex`: LSB, LSB over PVT, DNL, INL, codes, monotonic at
+typical and ss_1p08_120; the long form `python -m tdc_*.postlayout` at the five CI corners, the
+datasheets' "After extraction" tables; `tests/test_postlayout_spec.py`). LVS checks the port
+order: every layout generator declares its ports once, each pin label carries its index in the
+GDS, and LVS and the extracted view compare it with the `.subckt` line. A fixed list of planted
+faults, `tests/cases/faults/<design>/` (each file a deliberate test bug applied to a copy, never
+a switch in product code), runs on all five designs in every CI run and each fails only the check
+it names: one device's W and one device's L 5 nm over the layout's and two ports swapped in a
+schematic copy (LVS alone, `tests/test_lvs_faults.py`); a device mis-sized, two nets shorted,
+one net opened, a spacing cut in a copy of the layout (LVS or the named DRC rule,
+`tests/test_layout_faults.py`); one netlist fault per design against its own check (DNL of
+each TDC, the flip-flop's threshold polarity cross-check, the inverter's edge match, the
+decoder's logic; `tests/test_netlist_faults.py`). The list itself: `tests/test_fault_list.py`.
 
 The Vernier meets every row of the specification in the CI scope (typical, the four
 extremes, 20 Monte Carlo seeds at typical); the delay line meets every row but the LSB
