@@ -141,7 +141,11 @@ def cpu_table(block: str) -> str:
     from . import runner
     rows = []
     root = runner.BUILD / "sim" / block
-    for bench in sorted(p.name for p in root.iterdir() if p.is_dir()) if root.is_dir() else []:
+    # eq_*: the replaced CI forms the equality report runs beside CI's (overtake_tdc/equal_forms.py),
+    # not benches of the block
+    benches = sorted(p.name for p in root.iterdir() if p.is_dir() and not p.name.startswith("eq_")) \
+        if root.is_dir() else []
+    for bench in benches:
         cpu = [json.loads(f.read_text())["cpu_s"] for f in (root / bench).rglob("result.json")]
         if cpu:
             rows.append([bench, len(cpu), sum(cpu), sum(cpu) / len(cpu)])

@@ -75,6 +75,38 @@ The composite form measures each line with the other line's edge far away; the l
 
 - tt_1p20_27: literal bisection (131 runs, brackets 0.30 ps): LSB 27.488 ps, max abs DNL 0.023, max abs INL 0.022 LSB; composite transitions differ by +18.07 ps on average (offset) and by at most **0.017 LSB** after it (the short form's target: 0.02 LSB)
 
+## After extraction
+
+The Magic-extracted layout (coupling capacitances, no wire resistance) in the composite taps bench, held to the rows resolution, resolution_pvt, inl, dnl, codes, monotonic at the ci scope's post-layout corners (block `tdc_delayline_pex`; CI: `tests/test_postlayout_spec.py`; long form: `TDC_JOBS=4 python -m tdc_delayline.postlayout`). This section: `overtake_tdc/tdc_report.py` postlayout_section on the results `make test` wrote at commit c30d979 (build/results/tdc_delayline_pex), added to the page made by the earlier run named above.
+
+```
+row             block              corner       measured  limit       brief                      margin  status  note
+--------------  -----------------  -----------  --------  ----------  -------------------------  ------  ------  -------------------
+resolution      tdc_delayline_pex  tt_1p20_27   31.01     < 20 ps     < 20 ps                    -11.01  FAIL
+resolution_pvt  tdc_delayline_pex  tt_1p20_27   31.01     < 20 ps     none (project row)         -11.01  FAIL
+resolution_pvt  tdc_delayline_pex  ss_1p08_120  48.81     < 20 ps     none (project row)         -28.81  FAIL
+inl             tdc_delayline_pex  tt_1p20_27   0.01063   < 0.25 LSB  < 0.25 LSB                 0.2394  PASS    inl_pp_lsb=0.01063
+inl             tdc_delayline_pex  ss_1p08_120  0.009659  < 0.25 LSB  < 0.25 LSB                 0.2403  PASS    inl_pp_lsb=0.009659
+dnl             tdc_delayline_pex  tt_1p20_27   0.01022   < 0.25 LSB  < 0.25 LSB                 0.2398  PASS    dnl_pp_lsb=0.01735
+dnl             tdc_delayline_pex  ss_1p08_120  0.00945   < 0.25 LSB  < 0.25 LSB                 0.2406  PASS    dnl_pp_lsb=0.01653
+codes           tdc_delayline_pex  tt_1p20_27   16        = 16 codes  16 codes, no missing code  0       PASS
+codes           tdc_delayline_pex  ss_1p08_120  16        = 16 codes  16 codes, no missing code  0       PASS
+monotonic       tdc_delayline_pex  tt_1p20_27   1         = 1 (yes)   none (project row)         0       PASS
+monotonic       tdc_delayline_pex  ss_1p08_120  1         = 1 (yes)   none (project row)         0       PASS
+
+11 figures: 8 PASS, 3 FAIL, 0 MISSING, 0 REFUSED
+```
+
+Pre- against post-layout, the committed long form `tdc_delayline/postlayout.json` (5 corners; made by `TDC_JOBS=4 python -m tdc_delayline.postlayout`):
+
+| corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) | clock skew post (ps) |
+|---|---|---|---|---|---|
+| tt_1p20_27 | 27.48 / 31.01 | 0.006 / 0.010 | 0.009 / 0.011 | -44.0 / -63.6 | 0.00 |
+| ss_1p08_120 | 43.38 / 48.81 | 0.004 / 0.009 | 0.008 / 0.010 | -70.1 / -100.1 | 0.00 |
+| ff_1p32_m40 | 18.17 / 20.53 | 0.013 / 0.016 | 0.014 / 0.017 | -30.6 / -43.3 | 0.00 |
+| sf_1p08_m40 | 34.13 / 38.50 | 0.012 / 0.015 | 0.013 / 0.016 | -52.2 / -71.8 | 0.00 |
+| fs_1p08_m40 | 35.42 / 39.97 | 0.012 / 0.007 | 0.008 / 0.006 | -51.9 / -77.5 | 0.00 |
+
 ## Cross-checks
 
 Each figure of the corner table against a second way of getting it (`overtake_tdc/tdc_crosscheck.py`; the long form is committed in `tdc_delayline/crosscheck_long.json`; every figure of the project: [cross-checks.md](cross-checks.md)). **Offset and LSB** are the literal ones at every CI corner: T1 and T15 of the committed two-period reference at typical, elsewhere bisected on warm racing runs (a warm-up period, then both edges racing, every flip-flop read), the composite curve mapped onto them (DNL and INL unchanged); two-period conversions through the decoder 0.05 LSB either side of T1 and T15 read the codes they imply. The composite form's own offset (beside it) rests on the flip-flop threshold of the cell bench, measured with other edges than the TDC's: it is what this page printed before. **Power**: the conversion the table reports (every output bit toggles) against the average over 4 such conversions and against C V^2 f of the netlist's device capacitances (`sizing/power_model.py`, every net switching once: no wires, no short-circuit current). **Conversion time**: the reported 0->15 conversion against the worst of 0->15, 15->0, 7->8 and 8->7 (each final code held against the transfer curve), and against the code read every 50 ps after STOP.

@@ -75,6 +75,38 @@ The composite form measures each line with the other line's edge far away; the l
 
 - tt_1p20_27: literal bisection (127 runs, brackets 0.15 ps): LSB 11.513 ps, max abs DNL 0.010, max abs INL 0.009 LSB; composite transitions differ by +24.15 ps on average (offset) and by at most **0.009 LSB** after it (the short form's target: 0.02 LSB)
 
+## After extraction
+
+The Magic-extracted layout (coupling capacitances, no wire resistance) in the composite taps bench, held to the rows resolution, resolution_pvt, inl, dnl, codes, monotonic at the ci scope's post-layout corners (block `tdc_vernier_pex`; CI: `tests/test_postlayout_spec.py`; long form: `TDC_JOBS=4 python -m tdc_vernier.postlayout`). This section: `overtake_tdc/tdc_report.py` postlayout_section on the results `make test` wrote at commit c30d979 (build/results/tdc_vernier_pex), added to the page made by the earlier run named above.
+
+```
+row             block            corner       measured  limit       brief                      margin  status  note
+--------------  ---------------  -----------  --------  ----------  -------------------------  ------  ------  -------------------
+resolution      tdc_vernier_pex  tt_1p20_27   11.72     < 20 ps     < 20 ps                    8.284   PASS
+resolution_pvt  tdc_vernier_pex  tt_1p20_27   11.72     < 20 ps     none (project row)         8.284   PASS
+resolution_pvt  tdc_vernier_pex  ss_1p08_120  17.96     < 20 ps     none (project row)         2.036   PASS
+inl             tdc_vernier_pex  tt_1p20_27   0.001207  < 0.25 LSB  < 0.25 LSB                 0.2488  PASS    inl_pp_lsb=0.002244
+inl             tdc_vernier_pex  ss_1p08_120  0.001694  < 0.25 LSB  < 0.25 LSB                 0.2483  PASS    inl_pp_lsb=0.002425
+dnl             tdc_vernier_pex  tt_1p20_27   0.001378  < 0.25 LSB  < 0.25 LSB                 0.2486  PASS    dnl_pp_lsb=0.00239
+dnl             tdc_vernier_pex  ss_1p08_120  0.001022  < 0.25 LSB  < 0.25 LSB                 0.249   PASS    dnl_pp_lsb=0.001948
+codes           tdc_vernier_pex  tt_1p20_27   16        = 16 codes  16 codes, no missing code  0       PASS
+codes           tdc_vernier_pex  ss_1p08_120  16        = 16 codes  16 codes, no missing code  0       PASS
+monotonic       tdc_vernier_pex  tt_1p20_27   1         = 1 (yes)   none (project row)         0       PASS
+monotonic       tdc_vernier_pex  ss_1p08_120  1         = 1 (yes)   none (project row)         0       PASS
+
+11 figures: 11 PASS, 0 FAIL, 0 MISSING, 0 REFUSED
+```
+
+Pre- against post-layout, the committed long form `tdc_vernier/postlayout.json` (5 corners; made by `TDC_JOBS=4 python -m tdc_vernier.postlayout`):
+
+| corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) |
+|---|---|---|---|---|
+| tt_1p20_27 | 11.43 / 11.72 | 0.001 / 0.001 | 0.001 / 0.001 | 47.2 / 48.4 |
+| ss_1p08_120 | 17.45 / 17.96 | 0.002 / 0.001 | 0.002 / 0.002 | 69.6 / 72.0 |
+| ff_1p32_m40 | 7.87 / 8.10 | 0.001 / 0.002 | 0.001 / 0.002 | 33.3 / 34.4 |
+| sf_1p08_m40 | 14.07 / 14.58 | 0.001 / 0.001 | 0.001 / 0.001 | 59.7 / 62.9 |
+| fs_1p08_m40 | 14.06 / 14.23 | 0.001 / 0.001 | 0.001 / 0.002 | 57.7 / 57.4 |
+
 ## Cross-checks
 
 Each figure of the corner table against a second way of getting it (`overtake_tdc/tdc_crosscheck.py`; the long form is committed in `tdc_vernier/crosscheck_long.json`; every figure of the project: [cross-checks.md](cross-checks.md)). **Offset and LSB** are the literal ones at every CI corner: T1 and T15 of the committed two-period reference at typical, elsewhere bisected on warm racing runs (a warm-up period, then both edges racing, every flip-flop read), the composite curve mapped onto them (DNL and INL unchanged); two-period conversions through the decoder 0.05 LSB either side of T1 and T15 read the codes they imply. The composite form's own offset (beside it) rests on the flip-flop threshold of the cell bench, measured with other edges than the TDC's: it is what this page printed before. **Power**: the conversion the table reports (every output bit toggles) against the average over 4 such conversions and against C V^2 f of the netlist's device capacitances (`sizing/power_model.py`, every net switching once: no wires, no short-circuit current). **Conversion time**: the reported 0->15 conversion against the worst of 0->15, 15->0, 7->8 and 8->7 (each final code held against the transfer curve), and against the code read every 50 ps after STOP.
