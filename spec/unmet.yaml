@@ -191,7 +191,7 @@ unbuilt:
   # The project's CI limit: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
   - id: ci_time_2_cores
     block: ci
-    what: "CI on two cores (a fresh clone, empty HOME, CI=true taskset -c 0,1 bash .ci/run) took 73.0 min at commit 83667e0 against the project's 60-minute CI limit (issue 20 asks for 45); the simulations alone are 121 CPU-min, every lever within issue 20's equality bar is taken, the ones that remain drop or replace a check (docs/ci-time.md)"
+    what: "CI on two cores (a fresh clone, empty HOME, CI=true taskset -c 0,1 bash .ci/run) took 68.6 min at commit c30d979 (455 tests, the sign-off of issue 21 included: extraction and post-layout runs of both TDCs, 40 planted faults) against the project's 60-minute CI limit (73.0 min at 83667e0 with 352 tests; issue 20 asks for 45); the simulations alone are 106 CPU-min, every lever within issue 20's equality bar is taken, the ones that remain drop or replace a check (docs/ci-time.md)"
     issue: "20"
-    best: "73.0 min, 352 tests (83667e0)"
+    best: "68.6 min, 455 tests (c30d979)"
     met_by: "tests/test_ci_time.py::test_measured_ci_time_within_limit"

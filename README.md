@@ -27,7 +27,7 @@ mission not built yet (the looped line, the hand-over views LEF/Liberty/Verilog/
 the long form on the current netlists, post-layout figures at all 45 corners) and every open finding (issues 12-13; the flip-flop's threshold sigma over
 200 seeds, 0.33 ps against its 0.30 ps gate; the extracted flip-flop's metastability window at
 ss_1p08_120; the flip-flop's threshold symmetry between its input polarities, which no gate
-holds, issue 21; CI on two cores, 73.0 min against the project's 60-minute CI limit, issue 20). The
+holds, issue 21; CI on two cores, 68.6 min against the project's 60-minute CI limit, issues 20 and 21). The
 list is held against the checker and against the run: a figure not met and not listed fails CI,
 and so does a listed figure that is now met; an unbuilt row names the test that proves it met
 (`met_by`) and leaves only when that test passed in the run (checked at the end of every run,
@@ -92,8 +92,11 @@ then `.ci/check-tools` checks what the machine image provides and no registry se
 (`PYTHON_EXE`), the kit under `PDK_ROOT`), naming whatever is missing; then `make test`. It
 passes with `HOME` set to an empty folder.
 
-Measured CI time (issue 20, [docs/ci-time.md](docs/ci-time.md)): `d=$(mktemp -d); git clone .
-$d/ci && cd $d/ci && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit 83667e0,
+Measured CI time (issues 20 and 21, [docs/ci-time.md](docs/ci-time.md)): `d=$(mktemp -d); git clone .
+$d/ci && cd $d/ci && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit c30d979
+(the sign-off of issue 21 in it): **68.6 minutes (4116 s), 455 passed** (pytest 68.2 min); ngspice
+106.3 CPU-minutes over 577 runs. **Over the project's 60-minute CI limit**, as before it. The
+figures below are the earlier run's, at commit 83667e0,
 nothing else running on the machine: **73.0 minutes, 352 passed** (pytest 72.5 min). The project's
 CI limit is 60 minutes and issue 20 asks for 45: **CI on two cores is over both.** Before issue 20 it
 was 83.3 minutes (337 tests, commit cf92aa6). The Vernier's 20 Monte Carlo decks alone are 41.5

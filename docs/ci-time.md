@@ -1,6 +1,21 @@
 # CI time on 2 cores (issue 20)
 
-## The measured run
+## The latest run (issue 21)
+
+The same command at commit c30d979 (the sign-off of issue 21: both TDCs extracted and their
+extracted views simulated at typical and ss_1p08_120, 40 planted faults on five designs, LVS
+of 15 schematic copies and 20 layout copies, the copies' DRC), December 17 2026, `make report`
+on other cores for its first minutes: **455 passed in 68.2 minutes of pytest, 68.6 minutes for
+the whole `.ci/run`** (4116 s). ngspice 106.3 CPU-minutes over 577 runs
+(`../shared/tools/sim-cpu build/sim`). Per test file (`python -m overtake_tdc.ci_times
+build/test-times.xml`; a file's time includes the fixtures its first test set up, and the two
+workers run side by side): test_ci_speed.py 3642 s (the TDCs' characterisation),
+test_postlayout_spec.py 754 s (the extracted views' runs), test_lvs_faults.py 470 s,
+test_layout_faults.py 438 s, test_decoder.py 380 s, test_netlist_faults.py 335 s. Still over
+the 60-minute limit (`ci_time_2_cores` on the unmet list). The run below is the one issue 20
+measured.
+
+## The measured run (issue 20)
 
 `d=$(mktemp -d); git clone . $d/ci && cd $d/ci && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`
 at commit 83667e0, on this machine with nothing else running, December 17 2026:
