@@ -1,6 +1,6 @@
 """Hold every measured figure against spec/tdc.yaml (``make check`` / ``tdc-check``).
 
-Prints one table: row, block, corner, measured, limit, the brief's figure, margin, status.
+Prints one table: row, block, corner, measured, limit, the row's reference figure, margin, status.
 Status is PASS, FAIL, MISSING (no finite figure) or REFUSED (a Monte Carlo set with fewer
 samples than the scope asks). Exits 1 on anything but PASS, 2 if the table itself is refused.
 """

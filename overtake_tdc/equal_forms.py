@@ -127,7 +127,7 @@ def deck_fingerprint(job: runner.Job) -> str:
                 .replace(kit_root, "<kit>"))
 
     def add(h, text: str, depth: int = 0) -> None:
-        h.update(norm(text).encode())
+        h.update(norm(runner.spice_content(text)).encode())     # comment lines do not count
         names = re.findall(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', text, re.I | re.M)
         for name in sorted(set(names + re.findall(r'file="([^"]+)"', text))):
             p = Path(name)

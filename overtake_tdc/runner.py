@@ -124,6 +124,13 @@ def deck_files(deck: str) -> dict[str, str]:
             CIRCUIT_FILE: head + "\n.end\n"}
 
 
+def spice_content(text: str) -> str:
+    """What the simulator reads of a netlist: its lines without comment lines (`*` first) and
+    blank lines. Fingerprints of committed results hash this, so a reworded comment leaves them
+    standing while any change to an element, a parameter or a model moves them."""
+    return "\n".join(l for l in text.splitlines() if l.strip() and not l.lstrip().startswith("*"))
+
+
 _INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', re.I | re.M)
 
 

@@ -1,8 +1,8 @@
 """The specification table (spec/tdc.yaml): loading and guarding it.
 
-The brief's rows are written here once more, as the reference the table is held to: a table
-that drops a brief row, misquotes the brief's figure, or holds a figure to a limit looser than
-the brief's (whatever reason it gives) is refused before anything is checked against it.
+The specification's reference rows are written here once more, as what the table is held to: a
+table that drops a reference row, misquotes its reference figure, or holds a figure to a limit
+looser than that figure (whatever reason it gives) is refused before anything is checked against it.
 Below the rows, `gates` holds the limits of the cells and methods (flip-flop, inverter noise
 fit, decoder delay, hand models, literal agreement): every check reads its limit from here.
 """

@@ -351,11 +351,12 @@ def characterise(d: tb.Design, scope: str = "ci", literal: bool = True) -> dict:
 
 # ------------------------------------------------------------------ literal reference at typical
 def fingerprint(d: tb.Design) -> str:
-    """Content hash of the block's netlist and every cell netlist it uses."""
+    """Content hash of the block's netlist and every cell netlist it uses (what the simulator
+    reads: comment lines do not count, runner.spice_content)."""
     import hashlib
     h = hashlib.sha256()
     for p in (d.netlist,) + tb.tdc.CELL_NETLISTS:
-        h.update(p.read_bytes())
+        h.update(runner.spice_content(p.read_text()).encode())
     return h.hexdigest()[:16]
 
 

@@ -158,12 +158,12 @@ def report(checks, dl, vn, dls, vns, figs, t_run: float, long: bool) -> str:
     w("| in-band floor at 2.4 GHz (dBc/Hz) | " + " | ".join(
         f"{budget.floor_dbc(x * 1e-12):.1f}" for x in (10, 15, 20, 25, 30)) + " |\n")
     w(f"- LSB needed: floor <= {budget.L_TARGET_DBC - budget.TDC_SHARE_DB:g} dBc/Hz gives "
-      f"LSB <= {lsb_need * 1e12:.1f} ps: the brief's 20 ps is confirmed. The in-band target holds over "
+      f"LSB <= {lsb_need * 1e12:.1f} ps: the specification's 20 ps is confirmed. The in-band target holds over "
       "supply and temperature, so the project adds a row holding the LSB below 20 ps at all 45 "
       "corners (a written tightening, not a silent one).")
     w(f"- Jitter: TDC jitter adds (2 pi f_DCO sigma)^2 / f_ref; kept {budget.JITTER_BELOW_DB:g} dB "
       f"under the quantisation noise of a 20 ps LSB it must stay below "
-      f"{budget.jitter_limit(20e-12) * 1e12:.2f} ps rms: the brief's 'reported' becomes a limit of "
+      f"{budget.jitter_limit(20e-12) * 1e12:.2f} ps rms: the specification's 'reported' becomes a limit of "
       "< 1.8 ps.")
     w(f"- Range: in lock the phase error is about {budget.LOCK_SIGMA_PS:g} ps rms; +-6 sigma needs "
       f"{budget.range_needed(20e-12):.1f} LSB of 20 ps, far inside 16 codes; acquisition errors "

@@ -134,3 +134,14 @@ def test_save_names_every_vector_the_measures_read():
     assert deck.saves("tran 1p 1n") == ""
     built = deck.build(kit.TYPICAL[0], "R1 a 0 1k", cmds, title="t")
     assert built.index(".save") < built.index(".control")
+
+
+def test_spice_content_drops_comments_only():
+    """Fingerprints of committed results hash what the simulator reads: a reworded comment or a
+    blank line leaves it, a changed element, value or model line moves it."""
+    base = "* a cell\n.subckt x a y vdd vss\nXM1 y a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    same = "* the cell, reworded\n\n.subckt x a y vdd vss\n  * inner note\nXM1 y a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    assert runner.spice_content(base) == runner.spice_content(same)
+    for changed in (base.replace("w=1u", "w=1.005u"), base.replace("XM1 y a", "XM1 a y"),
+                    base.replace(".ends", "C1 y 0 1f\n.ends")):
+        assert runner.spice_content(changed) != runner.spice_content(base)

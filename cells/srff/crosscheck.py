@@ -27,7 +27,7 @@ import json
 
 import numpy as np
 
-from overtake_tdc import kit
+from overtake_tdc import kit, runner
 
 from . import bench
 
@@ -112,7 +112,7 @@ def _fingerprint() -> str:
     """The netlists the Monte Carlo result depends on (flop, and the inverters that drive it)."""
     h = hashlib.sha256()
     for p in (bench.NETLIST, bench.CELLS / "inverter" / "inverter.sp"):
-        h.update(p.read_bytes())
+        h.update(runner.spice_content(p.read_text()).encode())   # comment lines do not count
     return h.hexdigest()
 
 

@@ -8,9 +8,9 @@
 * resets itself while the clock is low (no static current, no memory of the last decision),
 * and compares two complementary taps differentially, which is what the twisted complementary
 * lines deliver. The always-on device between the two discharge nodes keeps the low output
-* tied to ground after the decision even if the inputs swap (kit-notes: otherwise a mid-level
+* tied to ground after the decision even if the inputs swap (the kit notes: otherwise a mid-level
 * can appear nanoseconds later). The SR latch is driven through inverters, not directly
-* (kit-notes: a direct drive gave a state-dependent offset).
+* (the kit notes: a direct drive gave a state-dependent offset).
 *
 * Pins: d, db inputs; clk; q = 1 when d > db at the rising clk edge; qb its complement.
 

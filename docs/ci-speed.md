@@ -1,40 +1,40 @@
 # CI short forms made cheaper, each against the form it replaced (issue 20)
 
-Made by `python -m shortforms` (data: `docs/ci_speed.json`, which `tests/test_ci_speed.py` holds: every case agrees, and its new decks are CI's decks of today). Bar: every measured time within 0.05 ps, Monte Carlo DNL and INL within 0.1 of their margin; a deck that also measures voltages, currents or charges (flip-flop, conversion, literal points) equal in every measure. CPU seconds are each run's own, taken with up to 6 runs side by side on the machine: a rough guide, not the gain (the gain is the CI run's, README).
+Made by `python -m shortforms` (data: `docs/ci_speed.json`, which `tests/test_ci_speed.py` holds: every case agrees, and its new decks are CI's decks of today). Bar: every measured time within 0.05 ps, Monte Carlo DNL and INL within 0.1 of their margin; a deck that also measures voltages, currents or charges (flip-flop, conversion, literal points) equal in every measure. CPU seconds are each run's own, taken with up to 8 runs side by side on the machine: a rough guide, not the gain (the gain is the CI run's, README).
 
 | case | run | measures | largest difference | old CPU (s) | new CPU (s) | agrees |
 |---|---|---|---|---|---|---|
-| parse_once | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 17.3 | 13.6 | yes |
-| window_tail | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 15.0 | 13.6 | yes |
-| parse_once | tdc_delayline Monte Carlo seed 2 | 34 | 0 ps | 18.4 | 13.9 | yes |
-| window_tail | tdc_delayline Monte Carlo seed 2 | 34 | 0 ps | 11.9 | 13.9 | yes |
-| window_tail | tdc_delayline noise run 1 at tt_1p20_27 | 34 | 0 ps | 10.4 | 12.7 | yes |
-| window_tail | tdc_delayline noise run 2 at tt_1p20_27 | 34 | 0 ps | 12.4 | 10.8 | yes |
-| window_tail | tdc_delayline noise run 1 at ss_1p08_120 | 34 | 0 ps | 11.0 | 11.2 | yes |
-| window_tail | tdc_delayline noise run 2 at ss_1p08_120 | 34 | 0 ps | 12.7 | 11.1 | yes |
-| parse_once | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 113.4 | 94.5 | yes |
-| window_tail | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 102.0 | 94.5 | yes |
-| parse_once | tdc_vernier Monte Carlo seed 2 | 34 | 0 ps | 117.4 | 101.7 | yes |
-| window_tail | tdc_vernier Monte Carlo seed 2 | 34 | 0 ps | 110.6 | 101.7 | yes |
-| window_tail | tdc_vernier noise run 1 at tt_1p20_27 | 34 | 0 ps | 33.8 | 30.1 | yes |
-| window_tail | tdc_vernier noise run 2 at tt_1p20_27 | 34 | 0 ps | 31.4 | 24.7 | yes |
-| window_tail | tdc_vernier noise run 1 at ss_1p08_120 | 34 | 0 ps | 41.9 | 31.5 | yes |
-| window_tail | tdc_vernier noise run 2 at ss_1p08_120 | 34 | 0 ps | 44.3 | 36.7 | yes |
-| save_measured | tdc_delayline nominal taps | 68 | 0 ps | 20.5 | 22.3 | yes |
-| save_measured | tdc_delayline conversion | 419 | 0 (any unit) | 65.5 | 46.6 | yes |
-| save_measured | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 18.0 | 13.6 | yes |
-| save_measured | tdc_delayline noise run 1 | 34 | 0 ps | 9.3 | 12.7 | yes |
-| save_measured | tdc_delayline two-period literal point | 12 | 0 (any unit) | 51.2 | 51.9 | yes |
-| save_measured | tdc_delayline racing point | 18 | 0 (any unit) | 5.7 | 8.5 | yes |
-| save_measured | tdc_vernier nominal taps | 68 | 0 ps | 136.3 | 126.9 | yes |
-| save_measured | tdc_vernier conversion | 419 | 0 (any unit) | 170.5 | 184.2 | yes |
-| save_measured | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 109.2 | 94.5 | yes |
-| save_measured | tdc_vernier noise run 1 | 34 | 0 ps | 37.6 | 30.1 | yes |
-| save_measured | tdc_vernier two-period literal point | 12 | 0 (any unit) | 150.2 | 158.8 | yes |
-| save_measured | tdc_vernier racing point | 18 | 0 (any unit) | 37.4 | 39.2 | yes |
-| save_measured | srff threshold point | 6 | 0 (any unit) | 1.8 | 2.0 | yes |
-| parse_once | srff Monte Carlo seed 1 | 6 | 0 (any unit) | 2.0 | 1.1 | yes |
-| parse_once | srff Monte Carlo seed 2 | 6 | 0 (any unit) | 2.1 | 1.9 | yes |
+| parse_once | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 14.3 | 11.9 | yes |
+| window_tail | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 11.4 | 11.9 | yes |
+| parse_once | tdc_delayline Monte Carlo seed 2 | 34 | 0 ps | 15.6 | 10.7 | yes |
+| window_tail | tdc_delayline Monte Carlo seed 2 | 34 | 0 ps | 13.2 | 10.7 | yes |
+| window_tail | tdc_delayline noise run 1 at tt_1p20_27 | 34 | 0 ps | 8.0 | 6.7 | yes |
+| window_tail | tdc_delayline noise run 2 at tt_1p20_27 | 34 | 0 ps | 7.8 | 6.7 | yes |
+| window_tail | tdc_delayline noise run 1 at ss_1p08_120 | 34 | 0 ps | 9.3 | 7.6 | yes |
+| window_tail | tdc_delayline noise run 2 at ss_1p08_120 | 34 | 0 ps | 8.7 | 7.8 | yes |
+| parse_once | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 80.5 | 72.5 | yes |
+| window_tail | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 75.6 | 72.5 | yes |
+| parse_once | tdc_vernier Monte Carlo seed 2 | 34 | 0 ps | 82.5 | 76.5 | yes |
+| window_tail | tdc_vernier Monte Carlo seed 2 | 34 | 0 ps | 79.1 | 76.5 | yes |
+| window_tail | tdc_vernier noise run 1 at tt_1p20_27 | 34 | 0 ps | 22.2 | 22.6 | yes |
+| window_tail | tdc_vernier noise run 2 at tt_1p20_27 | 34 | 0 ps | 19.7 | 18.3 | yes |
+| window_tail | tdc_vernier noise run 1 at ss_1p08_120 | 34 | 0 ps | 25.1 | 24.4 | yes |
+| window_tail | tdc_vernier noise run 2 at ss_1p08_120 | 34 | 0 ps | 28.0 | 23.7 | yes |
+| save_measured | tdc_delayline nominal taps | 68 | 0 ps | 14.1 | 15.7 | yes |
+| save_measured | tdc_delayline conversion | 419 | 0 (any unit) | 39.9 | 37.9 | yes |
+| save_measured | tdc_delayline Monte Carlo seed 1 | 34 | 0 ps | 8.9 | 11.9 | yes |
+| save_measured | tdc_delayline noise run 1 | 34 | 0 ps | 6.1 | 6.7 | yes |
+| save_measured | tdc_delayline two-period literal point | 12 | 0 (any unit) | 30.1 | 32.6 | yes |
+| save_measured | tdc_delayline racing point | 18 | 0 (any unit) | 5.0 | 4.8 | yes |
+| save_measured | tdc_vernier nominal taps | 68 | 0 ps | 82.4 | 74.9 | yes |
+| save_measured | tdc_vernier conversion | 419 | 0 (any unit) | 129.1 | 114.5 | yes |
+| save_measured | tdc_vernier Monte Carlo seed 1 | 34 | 0 ps | 79.7 | 72.5 | yes |
+| save_measured | tdc_vernier noise run 1 | 34 | 0 ps | 22.9 | 22.6 | yes |
+| save_measured | tdc_vernier two-period literal point | 12 | 0 (any unit) | 113.7 | 118.0 | yes |
+| save_measured | tdc_vernier racing point | 18 | 0 (any unit) | 21.7 | 25.1 | yes |
+| save_measured | srff threshold point | 6 | 0 (any unit) | 1.1 | 1.1 | yes |
+| parse_once | srff Monte Carlo seed 1 | 6 | 0 (any unit) | 1.3 | 1.1 | yes |
+| parse_once | srff Monte Carlo seed 2 | 6 | 0 (any unit) | 1.3 | 1.1 | yes |
 
 Monte Carlo figures, old against new:
 
@@ -55,14 +55,14 @@ Levers measured and not taken (the first Monte Carlo deck of each TDC at typical
 
 | block | lever | largest time difference (ps) | CI deck CPU (s) | with the lever (s) |
 |---|---|---|---|---|
-| tdc_delayline | operating point by gmin stepping at once, without the direct Newton attempt | 0.162 | 13.6 | 20.2 |
-| tdc_delayline | Gear integration instead of the trapezoidal rule | 0.883 | 13.6 | 19.2 |
-| tdc_delayline | KLU instead of the default sparse solver | 0.144 | 13.6 | 16.8 |
-| tdc_delayline | truncation-error tolerance trtol=3 instead of 1 | 1.337 | 13.6 | 13.0 |
-| tdc_vernier | operating point by gmin stepping at once, without the direct Newton attempt | 0.060 | 94.5 | 109.6 |
-| tdc_vernier | Gear integration instead of the trapezoidal rule | 1.152 | 94.5 | 143.4 |
-| tdc_vernier | KLU instead of the default sparse solver | 0.046 | 94.5 | 106.4 |
-| tdc_vernier | truncation-error tolerance trtol=3 instead of 1 | 1.076 | 94.5 | 92.1 |
+| tdc_delayline | operating point by gmin stepping at once, without the direct Newton attempt | 0.162 | 11.9 | 13.8 |
+| tdc_delayline | Gear integration instead of the trapezoidal rule | 0.883 | 11.9 | 11.9 |
+| tdc_delayline | KLU instead of the default sparse solver | 0.144 | 11.9 | 10.1 |
+| tdc_delayline | truncation-error tolerance trtol=3 instead of 1 | 1.337 | 11.9 | 7.8 |
+| tdc_vernier | operating point by gmin stepping at once, without the direct Newton attempt | 0.060 | 72.5 | 74.9 |
+| tdc_vernier | Gear integration instead of the trapezoidal rule | 1.152 | 72.5 | 90.2 |
+| tdc_vernier | KLU instead of the default sparse solver | 0.046 | 72.5 | 70.5 |
+| tdc_vernier | truncation-error tolerance trtol=3 instead of 1 | 1.076 | 72.5 | 62.0 |
 
 Jitter verdict (the runs of the committed long forms; limit 1.8 ps):
 

@@ -10,8 +10,8 @@ Application assumed: a 2.4 GHz ISM-band ADPLL, 100 MHz reference (N = 24), whole
 |---|---|---|---|---|---|
 | in-band floor at 2.4 GHz (dBc/Hz) | -107.2 | -103.7 | -101.2 | -99.3 | -97.7 |
 
-- LSB needed: floor <= -101 dBc/Hz gives LSB <= 20.5 ps: the brief's 20 ps is confirmed. The in-band target holds over supply and temperature, so the project adds a row holding the LSB below 20 ps at all 45 corners (a written tightening, not a silent one).
-- Jitter: TDC jitter adds (2 pi f_DCO sigma)^2 / f_ref; kept 10 dB under the quantisation noise of a 20 ps LSB it must stay below 1.83 ps rms: the brief's 'reported' becomes a limit of < 1.8 ps.
+- LSB needed: floor <= -101 dBc/Hz gives LSB <= 20.5 ps: the specification's 20 ps is confirmed. The in-band target holds over supply and temperature, so the project adds a row holding the LSB below 20 ps at all 45 corners (a written tightening, not a silent one).
+- Jitter: TDC jitter adds (2 pi f_DCO sigma)^2 / f_ref; kept 10 dB under the quantisation noise of a 20 ps LSB it must stay below 1.83 ps rms: the specification's 'reported' becomes a limit of < 1.8 ps.
 - Range: in lock the phase error is about 3 ps rms; +-6 sigma needs 1.8 LSB of 20 ps, far inside 16 codes; acquisition errors saturate the code and are the loop's frequency-acquisition job. 16 codes confirmed.
 - INL/DNL < 0.25 LSB confirmed: a DNL of 0.25 LSB raises the quantisation noise by under 0.3 dB; INL below 0.25 LSB keeps fractional spurs under the floor.
 - Conversion time: the loop filter registers the code anywhere in the window from the STOP edge plus the conversion time to the next STOP edge; half a period (5 ns) must stay open, so conversion time < 5 ns at all corners (a project row).
