@@ -39,7 +39,7 @@ from cells.decoder import layout as dec_layout
 from cells.inverter import layout as inv_layout
 from cells.srff import layout as ff_layout
 from overtake_tdc import runner
-from overtake_tdc.layout import cellflow, drc, rules, topflow
+from overtake_tdc.layout import cellflow, drc, rules, tools, topflow
 from tdc_delayline import layout as dl_layout
 from tdc_vernier import layout as vn_layout
 
@@ -174,7 +174,12 @@ def _wrapper(copies: list[Copy], path: Path, top: str) -> kdb.Layout:
     y = 0
     for cp in copies:
         ly = kdb.Layout()
-        ly.read(str(cp.gds))
+        # reading rebuilds kit PCells, not thread-safe: the two wrappers and the LVS runs'
+        # port reads are made side by side (tools.GDS_READ_LOCK). Read without the lock, the
+        # cells' wrapper held inverter copies whose geometry was not their files' (DRC then
+        # found Gat.d, Act.d and Cnt.g in all four, and the four tests failed).
+        with tools.GDS_READ_LOCK:
+            ly.read(str(cp.gds))
         if ly.dbu != w.dbu:
             raise ValueError(f"{cp.gds}: database unit {ly.dbu}, not {w.dbu}")
         for ci in ly.each_cell_bottom_up():          # children first: a renamed child changes its parents
@@ -190,7 +195,8 @@ def _wrapper(copies: list[Copy], path: Path, top: str) -> kdb.Layout:
         ly.write(str(tmp))
         opt = kdb.LoadLayoutOptions()
         opt.cell_conflict_resolution = kdb.LoadLayoutOptions.SkipNewCell   # same name: same content (above)
-        w.read(str(tmp), opt)
+        with tools.GDS_READ_LOCK:
+            w.read(str(tmp), opt)
         cell = w.cell(cp.name)
         bb = cell.bbox()
         wrap.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(-bb.left, y - bb.bottom)))
