@@ -8,6 +8,11 @@ import pytest
 from cells.decoder import bench, coverage, crosscheck, gates, model, rule, stimulus
 from overtake_tdc import kit, report, runner, spec
 
+# test workers (make test): one worker runs this file, so that the transistor-level fixture
+# below (its decks in a private build folder, not shared through the runner's cache) is
+# simulated once; ungrouped, its tests went to both workers and each ran the fixture.
+pytestmark = pytest.mark.xdist_group("decoder")
+
 CLEAN = [w for w, _ in rule.clean_words()]
 
 
