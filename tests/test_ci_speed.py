@@ -161,3 +161,24 @@ def test_levers_not_taken_fail_the_bar(report):
         worst = max(r["max_abs_diff"] for r in rows if r["lever"] == lever)
         assert worst > TOL, (lever, worst)
         assert {r["block"] for r in rows if r["lever"] == lever} == {"tdc_delayline", "tdc_vernier"}
+
+
+def test_ci_profile_summary_adds_up_each_kind(tmp_path):
+    """overtake_tdc/ci_profile.py: the summary adds the records of every worker's file by kind,
+    and a folder without records, or a garbled record, is an error, not an empty table."""
+    from overtake_tdc import ci_profile
+    recs = {"gw0": [{"ev": "sim", "dir": "a", "cpu": 90.0}, {"ev": "tool", "cmd": "python run_drc.py x", "cpu": 30.0},
+                    {"ev": "test", "id": "t1", "self": 6.0, "children": 120.0}],
+            "gw1": [{"ev": "sim", "dir": "b", "cpu": 30.0}, {"ev": "tool", "cmd": "python run_lvs.py y", "cpu": 12.0},
+                    {"ev": "tool", "cmd": "python run_drc.py z", "cpu": 6.0}]}
+    for worker, rows in recs.items():
+        (tmp_path / f"{worker}.jsonl").write_text("".join(json.dumps(r) + "\n" for r in rows))
+    table = ci_profile.summary(tmp_path)
+    assert "| ngspice (runner, every build folder) | 2 | 2.0 |" in table        # (90 + 30) s
+    assert "| DRC | 2 | 0.6 |" in table and "| LVS | 1 | 0.2 |" in table
+    assert "| test workers' own CPU (Python) | 1 tests | 0.1 |" in table
+    with pytest.raises(SystemExit, match="no profile records"):
+        ci_profile.summary(tmp_path / "none")
+    (tmp_path / "gw1.jsonl").write_text('{"ev": "sim", "dir": "b", "cpu"\n')
+    with pytest.raises(json.JSONDecodeError):
+        ci_profile.summary(tmp_path)

@@ -1,5 +1,56 @@
 # CI time on 2 cores (issue 20)
 
+## Where the time goes at 7c2e7ad (profile on four cores)
+
+Not a 2-core CI run: the figures below come from runs on cores 4-7 of this machine while
+other work ran unpinned on all eight cores (load average 9-12), so their wall times are long
+and their CPU times are this machine's of that hour. **The full 2-core CI was not run after
+these changes; no CI-time saving is claimed from it.**
+
+- Run A: `TDC_JOBS=4 taskset -c 4-7 .venv/bin/python -m pytest -q -rfE -n 2 --dist loadgroup
+  --junitxml=build/test-times.xml tests` at 7c2e7ad: 456 passed in 37.7 minutes;
+  `../shared/tools/sim-cpu build/sim`: 577 runs, 88.9 CPU-minutes (Vernier Monte Carlo 26.0,
+  Vernier conversion 10.3, Vernier nominal taps 7.0, Vernier extracted view 6.5 in 2 runs,
+  delay line literal T1..T4 6.2, Vernier jitter 4.6, delay line Monte Carlo 4.3, srff Monte
+  Carlo 4.2).
+- Run B, the same in a fresh build folder with the CPU profile (`TDC_BUILD=<new folder>
+  TDC_PROFILE=<folder> ... -p overtake_tdc.ci_profile`, made with the prototype of that
+  module, the same records; table by `python -m overtake_tdc.ci_profile <folder>`): 39.5
+  minutes, 452 passed and 4 failed (the layout-fault race below, fixed in f890b01).
+
+| what (run B) | runs | CPU-min |
+|---|---|---|
+| ngspice, every build folder (the decoder's and the private ones too) | 666 | 95.1 |
+| DRC (KLayout, kit deck) | 12 | 7.1 |
+| LVS (KLayout, kit deck) | 50 | 4.7 |
+| Magic extraction | 9 | 0.3 |
+| the test workers' own Python (per test, fixtures with their first test) | 456 tests | 1.8 |
+
+About 109 CPU-minutes: on two cores at least 54.5 minutes at that hour's speed, however the
+work is packed; 87 % of it is ngspice. The CI is CPU-bound, so its time follows the
+machine's speed: a Vernier Monte Carlo deck took 78-85 CPU-seconds here (four copies at once
+on two cores, `taskset -c 6,7`: 78.7-81.3 s each; two at once: 77.4-84.8 s, so four decks on
+two cores cost no extra CPU) and 124 s on average in the issue-20 CI run (41.5 CPU-minutes
+for 20 runs, table below).
+
+What the profile found, each measured:
+
+| finding | measured | taken |
+|---|---|---|
+| test_decoder.py's transistor-level fixture (decks in a private build folder) ran on both test workers when both took decoder tests (run A: 131 s and 137 s of setup, one per worker) | the file alone on two cores, `taskset -c 6,7 pytest -n 2 --dist loadgroup tests/test_decoder.py`: 606.9 s user CPU, 308.9 s wall before; 294.2 s, 193.8 s with the file in its own group | yes, e2a4c67. In the full CI it saves only when both workers reach the file (run A yes, run B no): up to 5 CPU-minutes |
+| the layout-fault DRC wrappers read GDS files without tools.GDS_READ_LOCK while the other wrapper and the LVS port reads ran: run B's cells wrapper held inverter copies whose cell digests differ from their files' (run A's match), and four tests failed | tests/test_layout_faults.py with the lock: 24 passed (`TDC_BUILD=<new> taskset -c 4-7 pytest tests/test_layout_faults.py`) | yes, f890b01 (a flaky failure, not time) |
+| decks simulated twice | every deck of run A (build/sim and the private folders) hashed with its run folder's path taken out: 6 decks twice (srff clk_to_q and state at one lead per corner, dinv6 test_pre and chain), 10.6 CPU-seconds | no: too small, and the flip-flop's benches are being redesigned |
+| the TDC tests that simulate after the characterisation (planted faults, literal T1..T4 at sf and fs, dummy input, noise scaled, window) as units of their own, so an idle worker takes some | those tests with the characterisation cached, two cores, two workers: 581 s wall, 737 CPU-s in one group; 610 s, 887 CPU-s split (the same decks took 20 % more CPU in the second run; xdist hands each worker two units ahead, so one worker got three of them) | no: no saving measured |
+| DRC with one thread instead of the machine's count (`--density_thr=1`; the deck's `threads`) | delay line with antenna rules: 51.2 against 50.5 s user; srff: 25.7 against 19.9 s (one pair each, beside other load); reports byte-identical | no: no clear gain |
+| the layout-fault fixture rebuilds the five layouts the session fixtures already built | 19 CPU-seconds (delay line 8.2, Vernier 7.6, decoder 3.3) | no: too small |
+
+So the exact levers left are worth seconds to a few minutes; the remaining 2-core minutes are
+the simulations, whose steps the bar of docs/ci-speed.md forbids to change. Cutting 12
+minutes (about 24 CPU-minutes at this hour's speed) needs one of the decisions listed at the
+end of this page: for instance the Vernier Monte Carlo taken from a committed long form with a
+few seeds repeated (26 CPU-minutes here), or the extracted Vernier at one CI corner instead of
+two (6.5 CPU-minutes for both).
+
 ## The latest run (issue 21)
 
 The same command at commit c30d979 (the sign-off of issue 21: both TDCs extracted and their
