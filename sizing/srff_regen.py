@@ -39,7 +39,9 @@ cells/srff/study.py; 16 operating-point decks, about 2 s CPU) on this module's f
 the same point (checks the stamping: within 0.3 %). Simulated tau: ss_1p08_120 measured by
 cells/srff/study.py, study.json; tt_1p20_27 from the redesign study's independent bench,
 context only. Wire C: 3.1 fF from sm and from sp to ground and 0.8 fF between them, added to C
-(not simulated).
+(not simulated). The same command prints each loop device's gm, gds, gmb and the node C of
+sm, sp, x, y (current cell at tt: XM3 287, XM4 124, XM5 194, XM6 95 uS gm; sm 9.2, sp 9.4,
+x 6.2, y 5.2 fF).
 
 | circuit | corner | sp - sm at balance (V) | gA (uS) | gB (uS) | C diff (fF) | C/max(gA,gB) (ps) | C/sqrt(gA gB) (ps) | 2x2 (ps) | full, hand (ps) | full, simulator's G/C (ps) | simulated (ps) | error of full hand |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -52,7 +54,7 @@ context only. Wire C: 3.1 fF from sm and from sp to ground and 0.8 fF between th
 
 Reading it: the degenerated side (XM4, source y tied to the tail only through the 0.15/1 um
 equaliser) feeds back 3.6-3.8 times less than the other (gB against gA), which makes tau
-sqrt(gA/gB) = 1.9 times what two equally strong sides would give (C/max against
+sqrt(gA/gB) = 1.9-2.0 times what two equally strong sides would give (C/max against
 C/sqrt). Footers on x and y (footers_delayed) bring gB up to gA and the balance back to
 sp = sm: tau about half the current cell's at both corners. The layout's wire C costs
 +37 % (tt) and +38 % (ss) on the current cell's tau (152 ps at ss).

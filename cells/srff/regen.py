@@ -23,11 +23,17 @@ CORNERS = ("tt_1p20_27", "ss_1p08_120")
 # bench of the redesign study, context only
 SIMULATED = {("current", "ss_1p08_120"): (112.0, "cells/srff/study.py, study.json"),
              ("current", "tt_1p20_27"): (61.8, "independent bench (context)")}
+LOOP_DEVICES = ("xm1", "xm2", "xms", "xf1", "xf2", "xm3", "xm4", "xm5", "xm6")
 WIRE_C = (3.1e-15, 0.8e-15)     # the drawn layout's wire C: each node to ground, between them
 
 
 def rows_for(name: str, path, params, corner: str) -> list[list]:
     r = model.run_point(kit.corner(corner), name, path, params)
+    print(f"{name} {corner}: " + ", ".join(
+        f"{d} gm {p['gm'] * 1e6:.1f} gds {p['gds'] * 1e6:.1f} gmb {p['gmb'] * 1e6:.1f} uS"
+        for d, p in r["devices"].items() if d in LOOP_DEVICES))
+    print(f"{name} {corner}: node C (fF) " + ", ".join(
+        f"{n} {r['C'][i, i] * 1e15:.2f}" for i, n in enumerate(model.STATE) if n in ("sm", "sp", "x", "y")))
     G, C = r["G"], r["C"]
     two = model.two_node(*model.reduce(G, C))
     full = model.tau(G, C) * 1e12
