@@ -1,7 +1,11 @@
-"""Short form of every SR flip-flop bench, held to the cell's own limits (cells/srff/README.md)."""
+"""Short form of every SR flip-flop bench, held to the cell's own limits (cells/srff/README.md),
+and the committed long forms."""
+import json
+
+import numpy as np
 import pytest
 
-from cells.srff import bench, crosscheck
+from cells.srff import bench, characterise, crosscheck, postlayout
 from overtake_tdc import kit, report
 
 # test workers (make test): the flip-flop's benches
@@ -27,12 +31,34 @@ def test_no_state_dependence(char):
 
 
 def test_clock_to_decision_and_metastability(char):
+    """Gates on the regeneration nodes' timing; each side of the threshold regenerates (its
+    decision slows down towards the threshold) and is fitted on its own: tau the larger side's,
+    the window the sum of both sides'."""
     for name, d in char["corners"].items():
         assert bench.gate("nominal_ps").holds(d["nominal_ps"]), name
         assert bench.gate("window_fs_3ns").holds(d["window_fs_3ns"]), name
-        # decisions slow down as the input approaches the threshold: regeneration is seen
-        rows = sorted((r for r in d["clk_to_dec_rows"] if r["dlead_ps"] > 0), key=lambda r: r["dlead_ps"])
-        assert rows[0]["clk_to_dec_ps"] > rows[-1]["clk_to_dec_ps"] + 50, name
+        m = d["meta"]
+        for side, sgn in (("d", 1), ("db", -1)):
+            rows = sorted((r for r in m["rows"] if sgn * r["dlead_ps"] > 0), key=lambda r: abs(r["dlead_ps"]))
+            assert [r["code"] for r in rows] == [int(sgn > 0)] * len(rows), (name, side)
+            assert rows[0]["clk_to_dec_ps"] > rows[-1]["clk_to_dec_ps"] + 100, (name, side)
+            assert m["sides"][side]["tau_ps"] > 20, (name, side)
+        assert d["tau_ps"] == max(s["tau_ps"] for s in m["sides"].values()), name
+        assert d["window_fs_3ns"] == pytest.approx(sum(s["window_fs_3ns"] for s in m["sides"].values()), rel=1e-12)
+        assert m["bracket_fs"] * 1e-3 * 10 <= min(abs(r["dlead_ps"]) for r in m["rows"]), name
+        # the short form's cost, by count (its CPU time is printed in the datasheet)
+        assert m["runs"] <= 30, (name, m["runs"])
+
+
+def test_kickback_and_input_capacitance_are_measured(char):
+    """Disturbance of the tap: present at every corner, mirror-symmetric between the two input
+    polarities (d low on d is d high on db), and the input capacitance positive both ways."""
+    for name, d in char["corners"].items():
+        k, c = d["kickback"], d["cin"]
+        assert k["d low"]["dv_d_mV"] == pytest.approx(k["d high"]["dv_db_mV"], rel=0.02), name
+        assert k["d high"]["dv_d_mV"] == pytest.approx(k["d low"]["dv_db_mV"], rel=0.02), name
+        assert 1 < k["worst_dv_mV"] < 600 and 0 < k["worst_charge_fC"] < 50, name
+        assert 0.5 < c["by_delay_fF"] < 20 and 0.5 < c["by_charge_fF"] < 20, name
 
 
 def test_mid_rail_output_is_an_error_not_a_code():
@@ -68,6 +94,16 @@ def test_printed_figures_are_the_checked_ones(char):
     for name, d in char["corners"].items():
         assert float(rows[name]["threshold offset (ps)"]) == pytest.approx(d["offset_ps"], abs=0.01), name
         assert float(rows[name]["clock to decision (ps)"]) == pytest.approx(d["nominal_ps"], rel=1e-3), name
+        for side in ("d", "db"):
+            s = d["meta"]["sides"][side]
+            assert float(rows[name][f"tau {side} side (ps)"]) == pytest.approx(s["tau_ps"], rel=1e-3), name
+            assert float(rows[name][f"window {side} side (fs)"]) == pytest.approx(s["window_fs_3ns"], rel=1e-2), name
+        assert float(rows[name]["window undecided at 3 ns (fs)"]) == pytest.approx(d["window_fs_3ns"], rel=1e-2), name
+    dist = {r["corner"]: r for r in report.read_table(bench.HERE / "README.md", "corner")
+            if "kick-back on d, worst (mV)" in r}
+    for name, d in char["corners"].items():
+        assert float(dist[name]["kick-back on d, worst (mV)"]) == pytest.approx(d["kickback"]["worst_dv_mV"], rel=1e-3)
+        assert float(dist[name]["input C by delay (fF)"]) == pytest.approx(d["cin"]["by_delay_fF"], rel=1e-3)
     text = (bench.HERE / "README.md").read_text()
     assert f"sigma **{char['mc']['offset_sigma_ps']:.3f} ps**" in text
 
@@ -121,14 +157,75 @@ def test_long_result_made_on_other_netlists_is_refused(tmp_path, monkeypatch):
         crosscheck.load_long()
 
 
-def test_long_form_sigma_is_judged_and_listed():
-    """The long form's 200 seeds (cells/srff/montecarlo_long.json) against the srff.offset_sigma_ps
-    gate: 0.33 ps there where 20 seeds said 0.25. A sigma over the gate stands on the unmet list
-    (spec/unmet.yaml, srff_offset_sigma) and only then."""
-    from overtake_tdc import spec, unmet
-    long = crosscheck.load_mc_long()
-    assert long["samples"] >= spec.committed().mc_samples("full") and long["seeds"] == [1, long["samples"]]
-    assert long["offset_sigma_ps"] == pytest.approx(float(__import__("numpy").std(long["offsets_ps"], ddof=1)))
-    holds = spec.gate("srff.offset_sigma_ps").holds(long["offset_sigma_ps"])
-    listed = "srff_offset_sigma" in {u.id for u in unmet.load().unbuilt}
-    assert holds != listed, (long["offset_sigma_ps"], holds, listed)
+# ----------------------------------------------------------------------------- long forms
+def test_offset_sigma_long_form_within_gate():
+    """The long form's Monte Carlo (cells/srff/montecarlo_long.json, `python -m
+    cells.srff.crosscheck --long`): at least 200 seeds at typical and at ss_1p08_120, none of
+    them the CI's 1..20, each sigma under the srff.offset_sigma_ps gate. Unmet while it fails
+    (spec/unmet.yaml, srff_offset_sigma)."""
+    assert crosscheck.mc_long_errors(crosscheck.load_mc_long()) == []
+
+
+def test_mc_long_check_fails_short_overlapping_and_over_gate_samples():
+    g = bench.gate("offset_sigma_ps").value
+    rng = np.random.default_rng(5)
+
+    def mc(sigma, n=200, seed0=21):
+        x = rng.standard_normal(n)
+        x = (x - x.mean()) / x.std(ddof=1) * sigma
+        return {"samples": n, "seeds": [seed0, seed0 + n - 1], "offsets_ps": x.tolist(),
+                "offset_sigma_ps": float(np.std(x, ddof=1))}
+    good = {"corners": {c: mc(g * (1 - 1e-6)) for c in crosscheck.MC_LONG_CORNERS}}
+    assert crosscheck.mc_long_errors(good) == []
+    for c in crosscheck.MC_LONG_CORNERS:
+        for bad in (mc(g * (1 + 1e-6)), mc(g * 0.9, n=199), mc(g * 0.9, seed0=20)):
+            assert crosscheck.mc_long_errors({"corners": dict(good["corners"], **{c: bad})}), c
+        assert crosscheck.mc_long_errors({"corners": {k: v for k, v in good["corners"].items() if k != c}})
+        garbled = dict(good["corners"][c], offset_sigma_ps=0.5 * g)
+        assert crosscheck.mc_long_errors({"corners": dict(good["corners"], **{c: garbled})})
+
+
+def test_window_after_extraction_within_gate():
+    """The extracted flip-flop's window undecided 3 ns after the edge, from the committed
+    post-layout run (cells/srff/postlayout.json, `python -m cells.srff.postlayout`, the
+    metastability bench on the regeneration nodes), at every `ci` corner, against the
+    srff.window_fs_3ns gate. A file of other netlists, another layout or the older bench is
+    refused. Unmet while it fails (spec/unmet.yaml, srff_postlayout_metastability)."""
+    assert postlayout.window_errors(postlayout.load(), [c.name for c in kit.corners("ci")]) == []
+
+
+def test_stale_committed_results_are_refused(tmp_path, monkeypatch):
+    """A committed long form or post-layout result of other netlists, or missing, is refused."""
+    for mod, attr, loader, err in ((postlayout, "COMMITTED", postlayout.load, postlayout.StaleResult),
+                                   (characterise, "META_LONG", characterise.load_meta_long, crosscheck.CrossCheckError)):
+        p = tmp_path / f"{attr}.json"
+        p.write_text(json.dumps({"fingerprint": "0" * 64, "netlists_sha256": "0" * 64, "corners": {}}))
+        monkeypatch.setattr(mod, attr, p)
+        with pytest.raises(err, match="other netlists"):
+            loader()
+        p.unlink()
+        with pytest.raises((err, FileNotFoundError), match="missing"):
+            loader()
+
+
+def test_long_metastable_case_and_step_halving():
+    """The long form (cells/srff/metastability_long.json, `python -m cells.srff.characterise
+    --long`): at typical and ss_1p08_120, 1 ps down to 1e-8 ps either side of a threshold
+    bracketed to 1e-21 s, at 0.5 and 0.25 ps largest step: the two steps agree
+    (bench.precision_errors) and each window is under the gate. The deep case at ss_1p08_120
+    (threshold +- 1e-6 ps, both signs): the latch changes at most once after the edge, never
+    after the read time (3 ns, the code window), and is clean before the next edge."""
+    long = characterise.load_meta_long()
+    assert long["precision_errors"] and all(v == [] for v in long["precision_errors"].values()), long["precision_errors"]
+    for step, by_corner in long["steps"].items():
+        assert set(by_corner) == set(characterise.META_LONG_CORNERS), step
+        for name, m in by_corner.items():
+            assert min(abs(r["dlead_ps"]) for r in m["rows"]) <= 1e-8 * (1 + 1e-9) and m["bracket_fs"] <= 1e-6, name
+            assert bench.gate("window_fs_3ns").holds(m["window_fs_3ns"]), (step, name)
+    deep = long["deep"]
+    assert deep["corner"] == "ss_1p08_120" and deep["offset_ps"] == 1e-6
+    assert sorted(np.sign(c["dlead_ps"]) for c in deep["cases"]) == [-1, 1]
+    for case in deep["cases"]:
+        assert case["errors"] == [], case
+        assert len(case["q_crossings_ns"]) <= 1 and all(t < bench.READ_S * 1e9 for t in case["q_crossings_ns"]), case
+        assert case["code"] == int(case["dlead_ps"] > 0), case

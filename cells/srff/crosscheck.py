@@ -127,21 +127,50 @@ def run_long() -> dict:
 
 MC_LONG = bench.HERE / "montecarlo_long.json"
 MC_LONG_SAMPLES = 200     # the long form's count (spec/tdc.yaml scopes: full)
+MC_LONG_SEED0 = 21        # after the CI's seeds 1..20, so the two samples are independent
+MC_LONG_CORNERS = ("tt_1p20_27", "ss_1p08_120")
 
 
 def run_mc_long() -> dict:
-    """The datasheet's own seeds 1..200 at typical: the sigma the srff.offset_sigma_ps gate is
-    judged on in the long form (20 seeds in CI say 0.25 ps; 200 say 0.33 ps)."""
-    mc = bench.characterise([], kit.TYPICAL[0], MC_LONG_SAMPLES)["mc"]
-    data = {"what": "flip-flop threshold offset, Monte Carlo over the datasheet's seeds, long form",
-            "written_by": "python -m cells.srff.crosscheck --long", "netlists_sha256": _fingerprint(), **mc}
+    """The long form's Monte Carlo: MC_LONG_SAMPLES seeds from MC_LONG_SEED0 at typical and at
+    ss_1p08_120, the sigma the srff.offset_sigma_ps gate is judged on in the long form."""
+    corners = {}
+    for name in MC_LONG_CORNERS:
+        corners[name] = bench.characterise([], kit.corner(name), MC_LONG_SAMPLES, mc_seed0=MC_LONG_SEED0)["mc"]
+    data = {"what": "flip-flop threshold offset, Monte Carlo, long form (seeds disjoint from the CI's 1..20)",
+            "written_by": "python -m cells.srff.crosscheck --long", "netlists_sha256": _fingerprint(),
+            "corners": corners}
     MC_LONG.write_text(json.dumps(data, indent=1) + "\n")
     return data
 
 
-def _load(path) -> dict:
+def mc_long_errors(data: dict, ci_seeds=range(1, 21)) -> list[str]:
+    """The long form's Monte Carlo against the srff.offset_sigma_ps gate: at each of
+    MC_LONG_CORNERS, at least MC_LONG_SAMPLES seeds, none of them a CI seed, sigma the sample's
+    own, under the gate."""
+    g = bench.gate("offset_sigma_ps")
+    bad = []
+    for name in MC_LONG_CORNERS:
+        mc = data.get("corners", {}).get(name)
+        if mc is None:
+            bad.append(f"{name}: no long-form Monte Carlo")
+            continue
+        seeds = set(range(mc["seeds"][0], mc["seeds"][1] + 1))
+        if mc["samples"] < MC_LONG_SAMPLES or len(mc["offsets_ps"]) != mc["samples"] or len(seeds) != mc["samples"]:
+            bad.append(f"{name}: {mc['samples']} samples ({len(mc['offsets_ps'])} offsets), need {MC_LONG_SAMPLES}")
+        if not seeds.isdisjoint(ci_seeds):
+            bad.append(f"{name}: seeds {mc['seeds']} overlap the CI's {min(ci_seeds)}..{max(ci_seeds)}")
+        if abs(float(np.std(mc["offsets_ps"], ddof=1)) - mc["offset_sigma_ps"]) > 1e-9:
+            bad.append(f"{name}: sigma {mc['offset_sigma_ps']} is not its offsets'")
+        if not g.holds(mc["offset_sigma_ps"]):
+            bad.append(f"{name}: sigma {mc['offset_sigma_ps']:.3f} ps over {mc['samples']} seeds, gate "
+                       f"{g.name} {g.limit.text()}")
+    return bad
+
+
+def _load(path, made_by: str = "python -m cells.srff.crosscheck --long") -> dict:
     """A committed long-form result, refused if missing or made on other netlists."""
-    fix = "run `python -m cells.srff.crosscheck --long` and commit the file"
+    fix = f"run `{made_by}` and commit the file"
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing: {fix}")
     data = json.loads(path.read_text())
@@ -182,8 +211,10 @@ def main(argv=None):
     ap.add_argument("--long", action="store_true", help=f"also the disjoint seeds, written to {LONG_RESULT.name}")
     a = ap.parse_args(argv)
     if a.long:
-        for d, path in ((run_long(), LONG_RESULT), (run_mc_long(), MC_LONG)):
-            print(f"wrote {path}: sigma {d['offset_sigma_ps']:.3f} ps over seeds {d['seeds']}")
+        d = run_long()
+        print(f"wrote {LONG_RESULT}: sigma {d['offset_sigma_ps']:.3f} ps over seeds {d['seeds']}")
+        for name, mc in run_mc_long()["corners"].items():
+            print(f"wrote {MC_LONG}: {name} sigma {mc['offset_sigma_ps']:.3f} ps over seeds {mc['seeds']}")
     char = bench.characterise(kit.corners("ci"), kit.TYPICAL[0], 20)
     sweep = bench.swept_threshold(kit.corners("ci"))
     res = check(char, sweep, load_long() if LONG_RESULT.is_file() else None)

@@ -37,8 +37,33 @@ mid-rail level, is an error (the kit notes), never a code.
 - **threshold**: parallel bisection (overtake_tdc/staircase.py) of the lead where q flips,
   to 0.02 ps; the offset is the d/db crossing time before the clock edge at the flop's pins.
 - **state dependence**: the threshold again after a previous 1, bisected +-1 ps around it.
-- **clock to decision** vs input lead (10 fs ... 30 ps either side of the threshold), and the
-  metastability fit: log-linear delay growth near the threshold extrapolated to 3 ns.
+- **clock to decision**: the slower of the two decisions 30 ps either side of the threshold,
+  timed on the amplifier's regeneration nodes (`bench.REGEN`: sp/sm, decided when they are
+  half the supply apart), not on the buffered outputs.
+- **metastability** (`bench.metastability_regen`): a deck of its own in precise settings
+  (gear, reltol 1e-6, 0.5 ps largest step), started from the operating point with the clock
+  low (the amplifier precharged, the latch holding 0). The threshold is bracketed on the
+  regeneration nodes (the sign of v(sp) - v(sm) read at a fixed time after the edge, a run
+  undecided there or whose first decision the read contradicts is an error) by a bisection
+  that places its points where the regeneration law puts the threshold; then the decision
+  time at offsets either side of it. Each side is fitted on its own (delay against ln of the
+  lead beyond the threshold): tau per side, the window per side whose decision would take
+  longer than 3 ns; the window is the sum of the two, tau the larger. Timing the first
+  buffered output instead (as before) flattened one side: at the metastable point one
+  amplifier node sags below its buffer's trip point, which then crosses mid-rail at a fixed
+  time; one line through both sides gave tau 15-22 % low and a window orders of magnitude
+  small. Short form (CI): 0.01, 0.1, 1 ps, threshold to 1e-4 ps, read 2 ns after the edge.
+  Long form (typical and ss_1p08_120, `metastability_long.json`): 1 ps down to 1e-8 ps,
+  threshold to 1e-21 s, read 3 ns after the edge, at 0.5 and 0.25 ps largest step (the two
+  must agree: tau within 2 %, window within a factor 3 per side), and the deep case:
+  threshold +- 1e-6 ps at ss_1p08_120, the latch watched to the next edge (q changes at most
+  once, never after the 3 ns read time).
+- **kick-back** (`bench.kickback`): d and db driven by two `dinv6` each as the TDC taps are; a
+  copy of drivers and flop whose clock stays low is the reference; the peak of v(d) - v(d of
+  the copy) after the edge and the charge drawn through the pin, inputs static at each
+  polarity and crossing at the edge.
+- **input capacitance** (`bench.input_capacitance`, clock low): from the tap driver's delay
+  against a known 2 fF, and from the charge over a full swing.
 - **Monte Carlo** (`mos_tt_mismatch`, seeds 1..N, `setseed` + `reset`): threshold per seed.
 - **swept** (the second bench of the cross-checks below): one transient, a train of clock
   edges 3 ns apart; before each edge d toggles at its own lead, rising before one edge and
@@ -64,18 +89,31 @@ edge before it regenerates): it is common to all 16 flops and only shifts the TD
 <!-- begin measured (generated, do not edit) -->
 Measured by `python -m cells.srff.characterise`.
 
-| corner | threshold offset (ps) | state dependence (ps) | clock to decision (ps) | tau (ps) | window undecided at 3 ns (fs) |
-|---|---|---|---|---|---|
-| tt_1p20_27 | -25.42 | -0.01953 | 118 | 42.73 | 1.54e-25 |
-| ss_1p08_120 | -41.3 | -0.01172 | 212.8 | 91.39 | 1.49e-09 |
-| ff_1p32_m40 | -17.37 | -0.01953 | 71.75 | 33.49 | 1.13e-34 |
-| sf_1p08_m40 | -32.88 | -0.05859 | 190.3 | 77.25 | 3.71e-12 |
-| fs_1p08_m40 | -29.27 | -0.05859 | 192.9 | 59.12 | 1.49e-16 |
+| corner | threshold offset (ps) | state dependence (ps) | clock to decision (ps) | tau d side (ps) | tau db side (ps) | window d side (fs) | window db side (fs) | window undecided at 3 ns (fs) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20_27 | -25.42 | -0.01953 | 82.1 | 61.53 | 63.03 | 1.47e-17 | 9.96e-17 | 1.14e-16 |
+| ss_1p08_120 | -41.3 | -0.01172 | 133.8 | 112.1 | 113.9 | 7.15e-08 | 2.47e-07 | 3.18e-07 |
+| ff_1p32_m40 | -17.37 | -0.01953 | 54.79 | 37.28 | 38.38 | 2.14e-31 | 4.32e-30 | 4.53e-30 |
+| sf_1p08_m40 | -32.88 | -0.05859 | 129.8 | 90.27 | 91.31 | 9.48e-11 | 3.69e-10 | 4.64e-10 |
+| fs_1p08_m40 | -29.27 | -0.05859 | 119.7 | 91.94 | 92.22 | 1.38e-10 | 4.10e-10 | 5.48e-10 |
+
+Clock to decision and the metastability figures are timed on the amplifier's regeneration nodes (sp/sm: decided when they are half the supply apart). Each side of the threshold is fitted on its own (delay against ln of the lead beyond it, 0.01, 0.1, 1 ps, the threshold bracketed to 0.0001 ps in the precise settings); the window is the sum of the sides', tau the larger side's.
 
 - Monte Carlo at tt_1p20_27 (20 seeds): offset mean -25.464 ps, sigma **0.252 ps** (limit 0.3 ps: PASS)
 - State dependence, worst corner: 0.059 ps (limit 0.1 ps: PASS)
-- Clock to decision (the slower of the 0 and 1 decisions at 30 ps overdrive), slowest corner: 213 ps (limit 500 ps: PASS)
-- Undecided 3 ns after the edge: window 1.5e-09 fs (limit 1e-06 fs: PASS)
+- Clock to decision (the slower of the 0 and 1 decisions at 30 ps overdrive), slowest corner: 134 ps (limit 500 ps: PASS)
+- Undecided 3 ns after the edge: window 3.2e-07 fs (limit 1e-06 fs: PASS)
+- The metastability bench's short form: 114 runs, 16.2 CPU-min for the 5 corners (at most 3.5 per corner)
+
+Disturbance of the line tap (d and db driven by two `dinv6` each, as the taps are): the peak of v(d) against an unclocked copy of drivers and flop, and the charge the clock edge draws through the d or db pin, worst of d low, d high, d rising and d falling at the edge; the d pin's capacitance with the clock low, by the driver's delay against a 2 fF capacitor and by the charge over a full swing.
+
+| corner | kick-back on d, worst (mV) | charge from the driver, worst (fC) | input C by delay (fF) | input C by charge (fF) |
+|---|---|---|---|---|
+| tt_1p20_27 | 41.33 | 3.631 | 2.102 | 2.435 |
+| ss_1p08_120 | 32.29 | 3.024 | 2.092 | 2.391 |
+| ff_1p32_m40 | 46.68 | 4.303 | 2.128 | 2.476 |
+| sf_1p08_m40 | 28.55 | 3.121 | 2.138 | 2.438 |
+| fs_1p08_m40 | 37.06 | 3.286 | 2.118 | 2.489 |
 
 ![clock to decision](clk_to_decision.png)
 <!-- end measured -->
