@@ -99,8 +99,8 @@ def test_printed_figures_are_the_checked_ones(char):
             assert float(rows[name][f"tau {side} side (ps)"]) == pytest.approx(s["tau_ps"], rel=1e-3), name
             assert float(rows[name][f"window {side} side (fs)"]) == pytest.approx(s["window_fs_3ns"], rel=1e-2), name
         assert float(rows[name]["window undecided at 3 ns (fs)"]) == pytest.approx(d["window_fs_3ns"], rel=1e-2), name
-    dist = {r["corner"]: r for r in report.read_table(bench.HERE / "README.md", "corner")
-            if "kick-back on d, worst (mV)" in r}
+    dist = {r["tap at corner"]: r for r in report.read_table(bench.HERE / "README.md", "tap at corner")}
+    assert set(dist) == set(char["corners"])
     for name, d in char["corners"].items():
         assert float(dist[name]["kick-back on d, worst (mV)"]) == pytest.approx(d["kickback"]["worst_dv_mV"], rel=1e-3)
         assert float(dist[name]["input C by delay (fF)"]) == pytest.approx(d["cin"]["by_delay_fF"], rel=1e-3)

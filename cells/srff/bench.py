@@ -364,8 +364,9 @@ M_EDGE = 0.3e-9        # source time of the measured edge. The deck starts from 
                        # after it the threshold moves by up to 1.5 ps (ss_1p08_120): the tail node
                        # recharges slowly through the one input device that is on
 READ_S = 3e-9          # the code window: a decision later than this after the edge is undecided
-READ_S_SHORT = 2e-9    # the short form reads earlier (its latest decision is ~1.7 ns, at ss): a
-                       # transient of 3.1 instead of 4.1 ns
+READ_S_SHORT = 1.5e-9  # the short form reads earlier: its latest timed decision is 1.0 ns (ss,
+                       # 0.01 ps on the db side); its search points, 1e-5 ps or more from the
+                       # threshold, are still tens of mV apart there; a transient of 1.9 ns
 CLK_LAG_MAX = 0.1e-9   # the flop's edge lags the source edge by the two clock drivers (< 0.1 ns,
                        # checked): the sign is read at M_EDGE + READ_S + CLK_LAG_MAX
 READ_FLOOR_V = 1e-3    # a bisection point still regenerating at the read: its sign counts only
@@ -848,7 +849,7 @@ def _offset(c, st, prev, seed, bench, netlist) -> Threshold:
 
 
 # The metastability bench's two forms. Short (CI): 0.01-1 ps either side of a threshold
-# bracketed to 1e-4 ps, read 2 ns after the edge. Long: 1 ps down to 1e-8 ps on a threshold
+# bracketed to 1e-4 ps, read 1.5 ns after the edge. Long: 1 ps down to 1e-8 ps on a threshold
 # bracketed to 1e-21 s, read 3 ns after the edge (the code window).
 META_FORMS = {"short": {"offsets_ps": (0.01, 0.1, 1.0), "tol_s": 1e-16, "read_s": READ_S_SHORT},
               "long": {"offsets_ps": (1.0, 0.1, 0.01, 1e-3, 1e-4, 1e-5, 1e-6, 1e-7, 1e-8), "tol_s": 1e-21,

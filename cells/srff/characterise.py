@@ -88,7 +88,7 @@ def plot(data: dict) -> str:
 HEADER = ["corner", "threshold offset (ps)", "state dependence (ps)", "clock to decision (ps)",
           "tau d side (ps)", "tau db side (ps)", "window d side (fs)", "window db side (fs)",
           "window undecided at 3 ns (fs)"]
-DISTURB_HEADER = ["corner", "kick-back on d, worst (mV)", "charge from the driver, worst (fC)",
+DISTURB_HEADER = ["tap at corner", "kick-back on d, worst (mV)", "charge from the driver, worst (fC)",
                   "input C by delay (fF)", "input C by charge (fF)"]
 
 

@@ -54,8 +54,11 @@ def measure(cs, netlist, tag: str, tol: float) -> dict[str, dict]:
                                      netlist=netlist)
         out[c.name] = {"offset_ps": thr.offset_ps, "lead_ps": thr.lead_ps, "bracket_ps": thr.bracket_ps,
                        "c2d_ps": {f"{r['dlead_ps']:+g}": r["clk_to_dec_ps"] for r in rows}, **bench.nominal(rows)}
+    # the short form's offsets and bracket, read at 3 ns: the extracted view regenerates slower
+    # (tau up to ~150 ps at ss), its search points would still be close to even at 1.5 ns
+    form = dict(bench.META_FORMS["short"], read_s=bench.READ_S)
     meta = bench.metastability_regen(cs, {n: v["lead_ps"] * 1e-12 for n, v in out.items()}, bench=f"meta_{tag}",
-                                     netlist=netlist, **bench.META_FORMS["short"])
+                                     netlist=netlist, **form)
     for n, m in meta.items():
         out[n].update(tau_ps=m["tau_ps"], window_fs_3ns=m["window_fs_3ns"], meta=m)
     return out

@@ -52,7 +52,7 @@ mid-rail level, is an error (the kit notes), never a code.
   buffered output instead (as before) flattened one side: at the metastable point one
   amplifier node sags below its buffer's trip point, which then crosses mid-rail at a fixed
   time; one line through both sides gave tau 15-22 % low and a window orders of magnitude
-  small. Short form (CI): 0.01, 0.1, 1 ps, threshold to 1e-4 ps, read 2 ns after the edge.
+  small. Short form (CI): 0.01, 0.1, 1 ps, threshold to 1e-4 ps, read 1.5 ns after the edge.
   Long form (typical and ss_1p08_120, `metastability_long.json`): 1 ps down to 1e-8 ps,
   threshold to 1e-21 s, read 3 ns after the edge, at 0.5 and 0.25 ps largest step (the two
   must agree: tau within 2 %, window within a factor 3 per side), and the deep case:
@@ -92,10 +92,10 @@ Measured by `python -m cells.srff.characterise`.
 | corner | threshold offset (ps) | state dependence (ps) | clock to decision (ps) | tau d side (ps) | tau db side (ps) | window d side (fs) | window db side (fs) | window undecided at 3 ns (fs) |
 |---|---|---|---|---|---|---|---|---|
 | tt_1p20_27 | -25.42 | -0.01953 | 82.1 | 61.53 | 63.03 | 1.47e-17 | 9.96e-17 | 1.14e-16 |
-| ss_1p08_120 | -41.3 | -0.01172 | 133.8 | 112.1 | 113.9 | 7.15e-08 | 2.47e-07 | 3.18e-07 |
+| ss_1p08_120 | -41.3 | -0.01172 | 133.8 | 112.1 | 114 | 7.05e-08 | 2.50e-07 | 3.20e-07 |
 | ff_1p32_m40 | -17.37 | -0.01953 | 54.79 | 37.28 | 38.38 | 2.14e-31 | 4.32e-30 | 4.53e-30 |
 | sf_1p08_m40 | -32.88 | -0.05859 | 129.8 | 90.27 | 91.31 | 9.48e-11 | 3.69e-10 | 4.64e-10 |
-| fs_1p08_m40 | -29.27 | -0.05859 | 119.7 | 91.94 | 92.22 | 1.38e-10 | 4.10e-10 | 5.48e-10 |
+| fs_1p08_m40 | -29.27 | -0.05859 | 119.7 | 91.86 | 92.27 | 1.35e-10 | 4.16e-10 | 5.51e-10 |
 
 Clock to decision and the metastability figures are timed on the amplifier's regeneration nodes (sp/sm: decided when they are half the supply apart). Each side of the threshold is fitted on its own (delay against ln of the lead beyond it, 0.01, 0.1, 1 ps, the threshold bracketed to 0.0001 ps in the precise settings); the window is the sum of the sides', tau the larger side's.
 
@@ -103,11 +103,11 @@ Clock to decision and the metastability figures are timed on the amplifier's reg
 - State dependence, worst corner: 0.059 ps (limit 0.1 ps: PASS)
 - Clock to decision (the slower of the 0 and 1 decisions at 30 ps overdrive), slowest corner: 134 ps (limit 500 ps: PASS)
 - Undecided 3 ns after the edge: window 3.2e-07 fs (limit 1e-06 fs: PASS)
-- The metastability bench's short form: 114 runs, 16.2 CPU-min for the 5 corners (at most 3.5 per corner)
+- The metastability bench's short form: 116 runs, 12.2 CPU-min for the 5 corners (at most 2.5 per corner)
 
 Disturbance of the line tap (d and db driven by two `dinv6` each, as the taps are): the peak of v(d) against an unclocked copy of drivers and flop, and the charge the clock edge draws through the d or db pin, worst of d low, d high, d rising and d falling at the edge; the d pin's capacitance with the clock low, by the driver's delay against a 2 fF capacitor and by the charge over a full swing.
 
-| corner | kick-back on d, worst (mV) | charge from the driver, worst (fC) | input C by delay (fF) | input C by charge (fF) |
+| tap at corner | kick-back on d, worst (mV) | charge from the driver, worst (fC) | input C by delay (fF) | input C by charge (fF) |
 |---|---|---|---|---|
 | tt_1p20_27 | 41.33 | 3.631 | 2.102 | 2.435 |
 | ss_1p08_120 | 32.29 | 3.024 | 2.092 | 2.391 |
@@ -133,11 +133,16 @@ read by the same tests (refused if the netlists changed since).
 
 | corner | offset (ps) | swept, d rising / d falling (ps) | clock to decision (ps) | swept slowest case (ps) |
 |---|---|---|---|---|
-| tt_1p20_27 | -25.42 | [-25.56, -24.56] / [-25.54, -24.52] | 118.0 | 118.9 |
-| ss_1p08_120 | -41.30 | [-41.56, -40.46] / [-41.48, -40.59] | 212.8 | 214.8 |
-| ff_1p32_m40 | -17.37 | [-17.83, -16.82] / [-17.84, -16.83] | 71.8 | 71.8 |
-| sf_1p08_m40 | -32.88 | [-33.43, -32.44] / [-33.42, -32.41] | 190.3 | 191.5 |
-| fs_1p08_m40 | -29.27 | [-30.12, -29.03] / [-30.03, -29.04] | 192.9 | 194.5 |
+| tt_1p20_27 | -25.42 | [-25.56, -24.54] / [-25.58, -24.57] | 82.1 | 82.2 |
+| ss_1p08_120 | -41.30 | [-41.56, -40.45] / [-41.56, -40.47] | 133.8 | 133.6 |
+| ff_1p32_m40 | -17.37 | [-17.83, -16.82] / [-17.84, -16.82] | 54.8 | 54.8 |
+| sf_1p08_m40 | -32.88 | [-33.41, -32.40] / [-33.37, -32.39] | 129.8 | 130.7 |
+| fs_1p08_m40 | -29.27 | [-30.10, -29.06] / [-30.11, -29.08] | 119.7 | 119.6 |
+
+Both benches time the decision on the regeneration nodes (`bench.REGEN`); the table is from
+`bench.swept_threshold` and the short characterisation of this section's run (both in
+tests/test_srff.py). Before the regeneration-node timing they timed the first buffered output:
+72-213 ps, 31-61 % above these: the buffer's own delay.
 
 Offset sigma at tt_1p20_27: 0.252 ps over seeds 1..20 (the datasheet), **0.299 ps** over seeds
 2001..2060 (mean -25.43 ps): ratio 0.84. Both are under the 0.30 ps limit, the larger sample by
@@ -203,6 +208,12 @@ names and `bench.py` reads `v(xff.s)`, `v(xff.r)` on it unchanged. Magic extract
 devices, 88 capacitances, 22.9 fF in all (0.3 s); the extracted subcircuit has the port order
 `layout.py` declares (`PORTS`, carried on the pin labels in the GDS), which LVS checks against
 the `.subckt` line, so `netlist=build/layout/srff/srff_pex.sp` drops into every bench.
+
+The table below is the committed run of the earlier post-layout bench (first buffered output,
+one fit through both sides, three corners); `postlayout.py` now runs the regeneration-node
+bench at the five `ci` corners and stamps its result with the netlists' and the layout
+generator's fingerprint; `tests/test_srff.py::test_window_after_extraction_within_gate` refuses
+this file until it is re-run.
 
 **Pre- vs post-layout** (`python -m cells.srff.postlayout`, threshold bisected to 0.01 ps,
 clock to decision 0.1-30 ps either side of the threshold, tau and 3 ns window from
