@@ -47,7 +47,7 @@ def control(commands: str, *, seed: int | None = None) -> str:
 
 _VECTOR = re.compile(r"\b([vi])\(([^()]+)\)", re.I)
 # control commands of a deck whose vectors `saves` may restrict: one transient and its measures
-_SAVE_SAFE = {"tran", "meas", "set", "setseed", "reset", "echo", "rusage"}
+_SAVE_SAFE = {"tran", "meas", "let", "set", "setseed", "reset", "echo", "rusage"}
 
 
 def saves(commands: str) -> str:
@@ -61,7 +61,7 @@ def saves(commands: str) -> str:
     if "tran" not in words or not words <= _SAVE_SAFE:
         return ""
     vecs = []
-    for kind, args in _VECTOR.findall("\n".join(l for l in lines if l.split()[0].lower() == "meas")):
+    for kind, args in _VECTOR.findall("\n".join(l for l in lines if l.split()[0].lower() in ("meas", "let"))):
         vecs += [f"{kind.lower()}({a.strip()})" for a in args.split(",")]
     return (".save " + " ".join(dict.fromkeys(vecs)) + "\n") if vecs else ""
 

@@ -62,17 +62,19 @@ XFF d db clk q qb vdd 0 srff
 Xlq q nq vdd 0 dinv_unit
 Xlqb qb nqb vdd 0 dinv_unit
 """
-# the regeneration nodes' difference, probed by an ideal source of the bench (it loads nothing)
-PROBE = f"Bregen regen 0 v=v(xff.{REGEN[0]})-v(xff.{REGEN[1]})\n"
+# the regeneration nodes' difference, a vector of the control block (no element is added to
+# the circuit, so the threshold decks the TDC flows share keep their time steps)
+REGEN_LET = f"let regen = v(xff.{REGEN[0]}) - v(xff.{REGEN[1]})"
 
 
 def body(pwl_ck: str, pwl_d: str, pwl_db: str, netlist: Path) -> str:
     """Drivers, flop, loads and the regeneration probe of every transient bench."""
     return (deck.include(CELLS / "inverter" / "inverter.sp") + deck.include(netlist)
-            + BODY.format(pwl_ck=pwl_ck, pwl_d=pwl_d, pwl_db=pwl_db) + PROBE)
+            + BODY.format(pwl_ck=pwl_ck, pwl_d=pwl_d, pwl_db=pwl_db))
 
 CONTROL = """
 tran {tstep} {tstop} 0 {tmax}
+""" + REGEN_LET + """
 meas tran tclk when v(clk)={half} rise=2
 meas tran tx when v(d)=v(db) rise=1
 meas tran q_early find v(q) at={t_early}
@@ -80,8 +82,8 @@ meas tran q_late find v(q) at={t_late}
 meas tran qb_late find v(qb) at={t_late}
 meas tran tdec when v(xff.s)={half} rise=1 from={t_from}
 meas tran tdec_r when v(xff.r)={half} rise=1 from={t_from}
-meas tran treg_d when v(regen)={half} rise=1 from={t_from}
-meas tran treg_db when v(regen)=-{half} fall=1 from={t_from}
+meas tran treg_d when regen={half} rise=1 from={t_from}
+meas tran treg_db when regen=-{half} fall=1 from={t_from}
 """
 MEASURES = ("tclk", "tx", "q_early", "q_late", "qb_late")
 OPTIONAL = ("tdec", "tdec_r", "treg_d", "treg_db")
@@ -132,7 +134,7 @@ def _row(r: runner.Result, lead: float, centre: float, vdd: float) -> dict:
 
 
 def regen_decision(values: dict, d_key: str, db_key: str) -> tuple[int, float] | None:
-    """(1 if d won else 0, time) of the first crossing of |v(regen)| = VDD/2 (REGEN's
+    """(1 if d won else 0, time) of the first crossing of |regen| = VDD/2 (REGEN's
     difference), from the measures named d_key (rising to +VDD/2) and db_key (falling to -VDD/2)."""
     td, tdb = values.get(d_key), values.get(db_key)
     if td is None and tdb is None:
@@ -260,7 +262,7 @@ def sweep_deck(c: kit.Corner, leads_ps, netlist: Path = NETLIST) -> tuple[str, t
         d += [(t - lead, before), (t - lead + r, after)]
     db = [(t, v - x) for t, x in d]
     text = body(_pwl(ck), _pwl(d), _pwl(db), netlist)
-    meas, names, optional = [f"tran {TSTEP} {SWEEP_T0 + len(seq) * per:.6e} 0 {TMAX}"], [], []
+    meas, names, optional = [f"tran {TSTEP} {SWEEP_T0 + len(seq) * per:.6e} 0 {TMAX}", REGEN_LET], [], []
     for k in range(len(seq)):
         t_edge = SWEEP_T0 + k * per
         t_read = t_edge + per - 0.1e-9
@@ -269,8 +271,8 @@ def sweep_deck(c: kit.Corner, leads_ps, netlist: Path = NETLIST) -> tuple[str, t
                  f"meas tran q{k} find v(q) at={t_read:.6e}",
                  f"meas tran qb{k} find v(qb) at={t_read:.6e}",
                  # the regeneration nodes, as the clock-to-decision bench times them
-                 f"meas tran ts{k} when v(regen)={v / 2} rise=1 from={t_edge - 0.2e-9:.6e} to={t_read:.6e}",
-                 f"meas tran tr{k} when v(regen)=-{v / 2} fall=1 from={t_edge - 0.2e-9:.6e} to={t_read:.6e}"]
+                 f"meas tran ts{k} when regen={v / 2} rise=1 from={t_edge - 0.2e-9:.6e} to={t_read:.6e}",
+                 f"meas tran tr{k} when regen=-{v / 2} fall=1 from={t_edge - 0.2e-9:.6e} to={t_read:.6e}"]
         names += [f"tclk{k}", f"tx{k}", f"q{k}", f"qb{k}"]
         optional += [f"ts{k}", f"tr{k}"]
     return (deck.build(c, text, "\n".join(meas), title=f"srff swept threshold, {len(seq)} edges"),
@@ -404,12 +406,12 @@ def meta_deck(c: kit.Corner, lead: float, step: str = STEP, netlist: Path = NETL
     t_read = M_EDGE + read_s + CLK_LAG_MAX
     t_stop = M_EDGE + PERIOD - 0.1e-9 if watch_q else t_read + 0.02e-9
     half = v / 2
-    cmds = [f"tran 1p {t_stop:.6e} 0 {step}",
+    cmds = [f"tran 1p {t_stop:.6e} 0 {step}", REGEN_LET,
             f"meas tran tclk when v(clk)={half} rise=1",
             f"meas tran tx when v(d)=v(db) rise=1",
-            f"meas tran treg_d when v(regen)={half} rise=1 from={M_EDGE:.6e}",
-            f"meas tran treg_db when v(regen)=-{half} fall=1 from={M_EDGE:.6e}",
-            f"meas tran regen_read find v(regen) at={t_read:.6e}"]
+            f"meas tran treg_d when regen={half} rise=1 from={M_EDGE:.6e}",
+            f"meas tran treg_db when regen=-{half} fall=1 from={M_EDGE:.6e}",
+            f"meas tran regen_read find regen at={t_read:.6e}"]
     if watch_q:
         cmds += [f"meas tran {n} when v(q)={half} cross={k + 1} from={M_EDGE:.6e}" for k, n in enumerate(Q_WATCH)]
         cmds += [f"meas tran q_end find v(q) at={t_stop - 0.01e-9:.6e}",

@@ -103,7 +103,7 @@ Clock to decision and the metastability figures are timed on the amplifier's reg
 - State dependence, worst corner: 0.059 ps (limit 0.1 ps: PASS)
 - Clock to decision (the slower of the 0 and 1 decisions at 30 ps overdrive), slowest corner: 134 ps (limit 500 ps: PASS)
 - Undecided 3 ns after the edge: window 3.2e-07 fs (limit 1e-06 fs: PASS)
-- The metastability bench's short form: 116 runs, 12.2 CPU-min for the 5 corners (at most 2.5 per corner)
+- The metastability bench's short form: 116 runs, 11.5 CPU-min for the 5 corners (at most 2.4 per corner)
 
 Disturbance of the line tap (d and db driven by two `dinv6` each, as the taps are): the peak of v(d) against an unclocked copy of drivers and flop, and the charge the clock edge draws through the d or db pin, worst of d low, d high, d rising and d falling at the edge; the d pin's capacitance with the clock low, by the driver's delay against a 2 fF capacitor and by the charge over a full swing.
 
@@ -133,11 +133,11 @@ read by the same tests (refused if the netlists changed since).
 
 | corner | offset (ps) | swept, d rising / d falling (ps) | clock to decision (ps) | swept slowest case (ps) |
 |---|---|---|---|---|
-| tt_1p20_27 | -25.42 | [-25.56, -24.54] / [-25.58, -24.57] | 82.1 | 82.2 |
-| ss_1p08_120 | -41.30 | [-41.56, -40.45] / [-41.56, -40.47] | 133.8 | 133.6 |
-| ff_1p32_m40 | -17.37 | [-17.83, -16.82] / [-17.84, -16.82] | 54.8 | 54.8 |
-| sf_1p08_m40 | -32.88 | [-33.41, -32.40] / [-33.37, -32.39] | 129.8 | 130.7 |
-| fs_1p08_m40 | -29.27 | [-30.10, -29.06] / [-30.11, -29.08] | 119.7 | 119.6 |
+| tt_1p20_27 | -25.42 | [-25.56, -24.56] / [-25.54, -24.52] | 82.1 | 82.2 |
+| ss_1p08_120 | -41.30 | [-41.56, -40.46] / [-41.48, -40.59] | 133.8 | 133.6 |
+| ff_1p32_m40 | -17.37 | [-17.83, -16.82] / [-17.84, -16.83] | 54.8 | 54.8 |
+| sf_1p08_m40 | -32.88 | [-33.43, -32.44] / [-33.42, -32.41] | 129.8 | 130.6 |
+| fs_1p08_m40 | -29.27 | [-30.12, -29.03] / [-30.03, -29.04] | 119.7 | 119.5 |
 
 Both benches time the decision on the regeneration nodes (`bench.REGEN`); the table is from
 `bench.swept_threshold` and the short characterisation of this section's run (both in
