@@ -7,19 +7,27 @@
 * line after STOP rises, overwriting every later flop. The sense amplifier samples at the edge,
 * resets itself while the clock is low (no static current, no memory of the last decision),
 * and compares two complementary taps differentially, which is what the twisted complementary
-* lines deliver. The always-on device between the two discharge nodes keeps the low output
-* tied to ground after the decision even if the inputs swap (the kit notes: otherwise a mid-level
-* can appear nanoseconds later). The SR latch is driven through inverters, not directly
-* (the kit notes: a direct drive gave a state-dependent offset).
+* lines deliver.
+*
+* Footers XF1/XF2 on a delayed clock (two inverters): once the inputs have
+* been sampled they tie x and y to ground, so both halves of the cross-coupled pair regenerate
+* through equal source conductances whatever the inputs do afterwards (the TDC taps go full
+* swing, which starves one input device), and the low output stays tied to ground after the
+* decision. The earlier cell did this with an always-on 0.15/1 um device between x and y,
+* which degenerated one side and doubled tau (cells/srff/README.md, redesign study). The
+* input pair is 4 um for the threshold sigma (the study's input-pair rows).
+* The SR latch is driven through inverters, not directly (the kit notes: a direct drive gave
+* a state-dependent offset).
 *
 * Pins: d, db inputs; clk; q = 1 when d > db at the rising clk edge; qb its complement.
 
 .subckt srff d db clk q qb vdd vss
 * --- sense amplifier (outputs sp/sm precharged high while clk is low)
-XMT tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-XM1 x d tail vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM2 y db tail vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMS x vdd y vss sg13_lv_nmos w=0.15u l=1u ng=1
+XMT tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=1
+XM1 x d tail vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM2 y db tail vss sg13_lv_nmos w=4u l=0.13u ng=1
+XF1 x clkd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XF2 y clkd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM3 sm sp x vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM4 sp sm y vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM5 sm sp vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
@@ -28,6 +36,11 @@ XR1 sm clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XR2 sp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XR3 x clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XR4 y clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* --- footers' clock: clk delayed by two inverters
+XD1P ckn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XD1N ckn clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XD2P clkd ckn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XD2N clkd ckn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * --- buffers: s goes high when d won (sm fell), r when db won (sp fell)
 XBP1 s sm vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XBN1 s sm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
