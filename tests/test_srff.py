@@ -212,3 +212,27 @@ def test_long_metastable_case_and_step_halving():
         assert case["errors"] == [], case
         assert len(case["q_crossings_ns"]) <= 1 and all(t < bench.READ_S * 1e9 for t in case["q_crossings_ns"]), case
         assert case["code"] == int(case["dlead_ps"] > 0), case
+
+
+# ----------------------------------------------------------------------------- Monte Carlo decks
+def test_monte_carlo_deck_draws_mismatch_on_the_flip_flop_only():
+    """The Monte Carlo decks carry the drivers and loads with mismatch off (mm_ok=0 on every
+    device of the inverter library) and the flip-flop with it on; the nominal decks include
+    the library unchanged."""
+    c = kit.corner("tt_1p20_27")
+    mc = bench.deck_text(c, 0.0, 0, mismatch=True, seed=3)
+    nom = bench.deck_text(c, 0.0, 0)
+    lib = [ln for ln in bench.INVERTERS.read_text().splitlines() if " sg13_lv_" in ln and ln.startswith("X")]
+    assert lib
+    for ln in lib:
+        assert ln + " mm_ok=0" in mc, ln
+    assert "mm_ok" not in bench.NETLIST.read_text() and str(bench.NETLIST.resolve()) in mc
+    assert "mm_ok" not in nom and str(bench.INVERTERS.resolve()) in nom
+
+
+def test_matched_inverters_refuses_a_library_without_device_lines(tmp_path, monkeypatch):
+    garbled = tmp_path / "inverter.sp"
+    garbled.write_text(".subckt dinv_unit a y vdd vss\nR1 a y 1k\n.ends\n")
+    monkeypatch.setattr(bench, "INVERTERS", garbled)
+    with pytest.raises(bench.FlopError, match="inverter.sp"):
+        bench.matched_inverters()

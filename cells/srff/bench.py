@@ -14,6 +14,7 @@ metastability time constant it gives.
 from __future__ import annotations
 
 import argparse
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,7 @@ from overtake_tdc import deck, kit, runner, spec, staircase
 
 HERE = Path(__file__).resolve().parent
 CELLS = HERE.parent
+INVERTERS = CELLS / "inverter" / "inverter.sp"
 BLOCK = "srff"
 NETLIST = HERE / "srff.sp"   # a bench may be pointed at an extracted netlist instead
 PERIOD = 10e-9         # the TDC's 100 MHz: the amplifier has 5 ns (clock high) to decide
@@ -67,10 +69,24 @@ Xlqb qb nqb vdd 0 dinv_unit
 REGEN_LET = f"let regen = v(xff.{REGEN[0]}) - v(xff.{REGEN[1]})"
 
 
-def body(pwl_ck: str, pwl_d: str, pwl_db: str, netlist: Path) -> str:
-    """Drivers, flop, loads and the regeneration probe of every transient bench."""
-    return (deck.include(CELLS / "inverter" / "inverter.sp") + deck.include(netlist)
-            + BODY.format(pwl_ck=pwl_ck, pwl_d=pwl_d, pwl_db=pwl_db))
+def matched_inverters() -> str:
+    """The inverter library with mismatch off on every device (the kit's instance parameter
+    mm_ok=0): the drivers and loads of a Monte Carlo deck. The flip-flop's threshold sigma is
+    the flip-flop's own; the clock and data drivers' mismatch belongs to the line and the clock
+    distribution, whose Monte Carlo (the TDCs') holds it. With it, the drivers alone gave
+    0.28 ps at ss_1p08_120 (cells/srff/README.md, redesign study)."""
+    text, n = re.subn(r"^(X\S+ .* sg13_lv_[np]mos .*)$", r"\1 mm_ok=0", INVERTERS.read_text(), flags=re.M)
+    if n == 0:
+        raise FlopError(f"{INVERTERS}: no sg13_lv device line found to switch mismatch off; "
+                        f"the inverter library's format changed: update bench.matched_inverters")
+    return f"* {INVERTERS.name}, every device with mismatch off (mm_ok=0)\n" + text + "\n"
+
+
+def body(pwl_ck: str, pwl_d: str, pwl_db: str, netlist: Path, matched_drivers: bool = False) -> str:
+    """Drivers, flop, loads and the regeneration probe of every transient bench; with
+    matched_drivers (Monte Carlo decks) the drivers and loads carry no mismatch."""
+    drivers = matched_inverters() if matched_drivers else deck.include(INVERTERS)
+    return drivers + deck.include(netlist) + BODY.format(pwl_ck=pwl_ck, pwl_d=pwl_d, pwl_db=pwl_db)
 
 CONTROL = """
 tran {tstep} {tstop} 0 {tmax}
@@ -107,7 +123,7 @@ def deck_text(c: kit.Corner, lead: float, prev: int, mismatch: bool = False, see
     else:
         d = [(0, 0), (t_event, 0), (t_event + r, v)]
     db = [(t, v - x) for t, x in d]
-    text = body(_pwl(ck), _pwl(d), _pwl(db), netlist)
+    text = body(_pwl(ck), _pwl(d), _pwl(db), netlist, matched_drivers=mismatch)
     cmds = CONTROL.format(tstep=TSTEP, tmax=TMAX, tstop=T_CLK + T_LATE + 0.05e-9, half=v / 2, t_early=T_CLK + T_EARLY,
                           t_late=T_CLK + T_LATE, t_from=T_CLK - 0.2e-9)
     return deck.build(c, text, cmds, title=f"srff lead={lead * 1e12:.3f}ps prev={prev}",

@@ -44,7 +44,7 @@ def rows_for(name: str, path, params, corner: str) -> list[list]:
     out = [[name, corner, r["nodes"]["sp"] - r["nodes"]["sm"], two["gA"] * 1e6, two["gB"] * 1e6,
             two["c_diff"] * 1e15, two["tau_strong"] * 1e12, two["tau2"] * 1e12, eig2, full, sim_lin,
             "-" if meas is None else meas, err, src]]
-    if name == "current":
+    if name in ("current", "srff"):
         Cw = model.with_wire(C, *WIRE_C)
         two_w = model.two_node(*model.reduce(G, Cw))
         out.append([name + " + wire C", corner, "", "", "", two_w["c_diff"] * 1e15, two_w["tau_strong"] * 1e12,
@@ -55,18 +55,18 @@ def rows_for(name: str, path, params, corner: str) -> list[list]:
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--only", default="current,footers_delayed")
+    ap.add_argument("--only", default="srff,current,footers_delayed")
     a = ap.parse_args(argv)
     rows = []
     for name in a.only.split(","):
-        if name == "current":
+        if name == "srff":
             path, params = HERE / "srff.sp", {}
         elif name in study.CANDIDATES:
             study.check_candidate(name)
             net, params, _, _ = study.CANDIDATES[name]
             path = study.STUDY / net
         else:
-            raise SystemExit(f"cells/srff/regen.py: unknown candidate '{name}'; known: current, "
+            raise SystemExit(f"cells/srff/regen.py: unknown candidate '{name}'; known: srff, "
                              f"{', '.join(study.CANDIDATES)}")
         for c in CORNERS:
             rows += rows_for(name, path, params, c)
