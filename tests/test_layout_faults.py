@@ -82,7 +82,7 @@ EXPECT = {
     "inverter/missized.py": Size(r"\d+_N", "W", 1.005, 1.0),       # one of the six unit nmos
     "inverter/short.py": Short(frozenset({"a", "y"})),
     "inverter/open.py": Open("y"),
-    "srff/missized.py": Size("M1", "W", 2.005, 2.0),
+    "srff/missized.py": Size("M3", "W", 2.005, 2.0),
     "srff/short.py": Short(frozenset({"sm", "sp"})),
     "srff/open.py": Open("x"),
     "decoder/missized.py": Size("N1", "W", 0.745, 0.74),           # the kit nand2's MN1, gate B

@@ -46,10 +46,10 @@ KIT_CDL = "kit/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 # (LVS keeps kit cells hierarchical), though the decoder holds one and2_1.
 SIZE = {
     ("inverter", "w_step"): ("W", 1.0, 1.005, 6), ("inverter", "l_step"): ("L", 0.13, 0.135, 6),
-    ("srff", "w_step"): ("W", 4.0, 4.005, 1), ("srff", "l_step"): ("L", 1.0, 1.005, 1),
+    ("srff", "w_step"): ("W", 8.0, 8.005, 1), ("srff", "l_step"): ("L", 0.13, 0.135, 1),
     ("decoder", "w_step"): ("W", 0.74, 0.745, 1), ("decoder", "l_step"): ("L", 0.13, 0.135, 1),
-    ("tdc_delayline", "w_step"): ("W", 4.0, 4.005, 16), ("tdc_delayline", "l_step"): ("L", 1.0, 1.005, 16),
-    ("tdc_vernier", "w_step"): ("W", 4.0, 4.005, 24), ("tdc_vernier", "l_step"): ("L", 1.0, 1.005, 24),
+    ("tdc_delayline", "w_step"): ("W", 8.0, 8.005, 16), ("tdc_delayline", "l_step"): ("L", 0.13, 0.135, 16),
+    ("tdc_vernier", "w_step"): ("W", 8.0, 8.005, 24), ("tdc_vernier", "l_step"): ("L", 0.13, 0.135, 24),
 }
 # the two ports each swap exchanges in the .subckt line
 SWAPPED = {"inverter": ("a", "y"), "srff": ("q", "qb"), "decoder": ("b0", "b1"),
@@ -357,7 +357,7 @@ def _fresh():
 def test_the_copied_run_reads_as_a_match(srff_run):
     log, db = srff_run
     res = lvs.judge(_fresh(), log, db)
-    assert res.match and res.log_says_match and res.layout_devices == 24
+    assert res.match and res.log_says_match and res.layout_devices == 29
 
 
 def test_a_truncated_lvsdb_is_an_error(srff_run):

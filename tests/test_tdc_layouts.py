@@ -112,7 +112,7 @@ from overtake_tdc.layout.grids import COL, ROW  # noqa: E402
 pytestmark = pytest.mark.xdist_group("layout")
 
 PAGES = {"tdc_delayline": "docs/tdc_delayline_layout.md", "tdc_vernier": "docs/tdc_vernier_layout.md"}
-CELL_ROWS, FLOP_ROWS = 13, 43          # inverter row and flip-flop heights in rows (cell pages)
+CELL_ROWS, FLOP_ROWS = 13, 49          # inverter row and flip-flop heights in rows (cell pages)
 STRAP_COLS = 3                         # the Metal4 supply strap at the right end
 
 
@@ -282,10 +282,11 @@ def test_delay_line_clock_and_tap_wires_by_hand(blocks, traced):
     clock, = xc.numbers(text, r"{n} um of wire from the root to every flip-flop", "delay-line page")
     tap, = xc.numbers(text, r"up to line A's output row \({n} um\)", "delay-line page")
     pos = 14 * COL / 1000                                          # one position, 7.14 um
-    ga = 14                                                        # the flip-flop's d/db row
+    ga = 3                                                         # the flip-flop's d/db row (GA: one
+    # row over its bottom tap, cells/srff/layout.py)
     # the H-tree levels span 8, 4, 2, 1 positions (a node feeds the middle of its level), three
     # one-row Metal4 steps between levels, the riser from level 4 (two rows under the flip-flop
-    # row) to the clock bar on the flip-flop's row 43 - (ga + 1), half a column of the bar
+    # row) to the clock bar on the flip-flop's row FLOP_ROWS - (ga + 1), half a column of the bar
     riser_rows = 2 + (FLOP_ROWS - (ga + 1))
     hand = (4 + 2 + 1 + 0.5) * pos + 3 * ROW / 1000 + riser_rows * ROW / 1000 + COL / 2000
     clock.check("clock path (plan)", plan.clock_leaf_len[0] / 1000)

@@ -17,9 +17,9 @@ from .grids import COL, ROW, TRACK0
 from .top import Top
 
 D_TRACK, DB_TRACK = 5, 8          # block Metal3 lands on the d / db Metal2 here (via12 below)
-CLK_TRACKS = (6, 7)               # centre tracks: clock Metal3 of the cell (GA .. GA+2)
+CLK_TRACKS = (6, 7)               # centre tracks: clock Metal3 of the cell (from GA up)
 Q_TRACK = 4                       # q Metal3 of the cell (GC-1 .. GC+1)
-VSS_TRACKS = (2, 11)              # vss Metal3 of the cell, from the top vss rail down
+VSS_TRACKS = (2, 11)              # vss Metal3 of the cell at each of its vss rails
 EDGE_TRACKS = (0, 13)             # free of Metal3 at the two vdd rails: a block's stacks land there
 
 
@@ -28,7 +28,7 @@ class FlopRows:
     """Cell-local Metal2 rows (from the cell's bottom, as drawn upright)."""
     height_rows: int
     ga: int        # d / db row
-    clk: int       # clock pin row (GA + 2)
+    clk: int       # clock pin row
     q: int         # q pin row (GC + 1)
     vss: tuple[int, ...]
     vdd: tuple[int, ...]

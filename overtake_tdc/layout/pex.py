@@ -13,7 +13,7 @@ and our templates split a device over several cells (the gate extension and cont
 in the template cell, the channel in the PCell), which Magic's hierarchical extractor
 would not join into one device.
 
-    python -m overtake_tdc.layout.pex X.gds [--top CELL]
+    python -m overtake_tdc.layout.pex X.gds [--top CELL] [--net NET ...]
 """
 from __future__ import annotations
 
@@ -68,6 +68,16 @@ class PexResult:
     def cap_on(self, net: str) -> float:
         """Everything hanging on one net (to substrate and coupling), in farad."""
         return sum(c for a, b, c in self.caps if net in (a, b))
+
+    def partners(self, net: str) -> dict[str, float]:
+        """One net's capacitance by the net at the other end (vss: substrate, vdd: n-well
+        and the supply), in farad; they sum to cap_on(net)."""
+        out: dict[str, float] = {}
+        for a, b, c in self.caps:
+            if net in (a, b):
+                other = b if a == net else a
+                out[other] = out.get(other, 0.0) + c
+        return out
 
     def summary(self) -> str:
         return (f"PEX {self.cell}: {self.devices} devices, {len(self.caps)} capacitances, "
@@ -186,8 +196,13 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("gds", type=Path)
     ap.add_argument("--top")
+    ap.add_argument("--net", nargs="+", default=[], help="print these nets' capacitance in all and by partner net")
     a = ap.parse_args(argv)
-    print(extract(a.gds, a.top).summary())
+    res = extract(a.gds, a.top)
+    print(res.summary())
+    for net in a.net:
+        parts = sorted(res.partners(net).items(), key=lambda kv: -kv[1])
+        print(f"{net}: {res.cap_on(net) * 1e15:.3f} fF -- " + ", ".join(f"{o} {c * 1e15:.3f}" for o, c in parts))
     return 0
 
 

@@ -33,8 +33,10 @@ from .rules import AREAS
 from .rules import rule as R
 
 L_SUPPORTED = (130,)  # column pitch = PCell S/D pitch only at L = 0.13 um (see grids.COL)
-# Longer gates: one finger only, the device centred between two tracks a whole number of
-# columns apart, each S/D strip joined to its track by a Metal1 landing (see _mos_layout).
+# Longer gates, and fingers narrower than a contact (the PCell widens their Activ at the
+# contacts, so the S/D pitch grows): one finger only, the device centred between two tracks
+# a whole number of columns apart, each S/D strip joined to its track by a Metal1 landing
+# (see _mos_layout).
 L_LONG_MAX = 10_000  # model validity (the kit notes)
 
 # Gate contact: Cont in a poly pad (Cnt.d each side) under a Metal1 pad big enough for a
@@ -131,12 +133,13 @@ def _mos_layout(kind: str, params):
     height = -(-(END_MARGIN + wf + GATE_LINE) // ROW) * ROW  # whole rows
     dy = height - GATE_LINE - ay1  # PCell offset: channel top sits GATE_LINE under the top
     first_sd_x = (g.sd_strips[0][0] + g.sd_strips[0][2]) // 2
-    if l in L_SUPPORTED:
+    pitch = (g.sd_strips[1][0] + g.sd_strips[1][2]) // 2 - first_sd_x
+    if l in L_SUPPORTED and (nf > 1 or pitch == COL):
         span, off = nf, 0
     else:
-        # one long finger: its S/D pitch is no whole number of columns; centre the device
-        # between track 0 and the first track far enough out, `off` nm from each
-        pitch = (g.sd_strips[1][0] + g.sd_strips[1][2]) // 2 - first_sd_x
+        # one finger whose S/D pitch is no whole number of columns (a long gate, or a finger
+        # narrower than a contact, whose Activ the PCell widens at the contacts): centre the
+        # device between track 0 and the first track far enough out, `off` nm from each
         span = -(-pitch // COL)
         off = (span * COL - pitch) // 2
         if (span * COL - pitch) % (2 * R("grid")):
@@ -206,8 +209,9 @@ def _mos_generate(kind):
         el["gcont"] = _rect("Cont", TRACK0 - c, yg - c, TRACK0 + c, yg + c)
         el["gpad"] = _rect("Metal1", TRACK0 - M1_PAD // 2, yg - M1_PAD // 2, TRACK0 + M1_PAD // 2, yg + M1_PAD // 2)
         if m["off"]:
-            for k, box in enumerate(_sd_boxes(m)):
-                el[f"landing{k}"] = _rect("Metal1", *box)
+            # the landing reaches across to the PCell's strip, however far off the track it is
+            for k, ((sx0, _, sx1, _), (x0, y0, x1, y1)) in enumerate(zip(g.sd_strips, _sd_boxes(m))):
+                el[f"landing{k}"] = _rect("Metal1", min(x0, sx0 + dx), y0, max(x1, sx1 + dx), y1)
         if kind == "pmos":
             # N-well filled out to the template's far edge, so it merges with an abutting
             # N-well tap whatever the row rounding left between them (PCell: NW.c around Activ).

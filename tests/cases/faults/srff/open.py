@@ -1,8 +1,8 @@
-# DELIBERATE TEST BUG: the flip-flop's node x cut between M1's drain and the rest of x (one Via1 removed); it breaks LVS (an open)
+# DELIBERATE TEST BUG: the flip-flop's node x cut between the input/footer drains and the reset R3 (one Via1 removed); it breaks LVS (an open)
 # target: lvs:open
-"""The Metal2 row of x carries two Via1 and one Via2 (to the Metal3 riser of x): the Via1 under
-the Via2 joins M1's drain strip to the row. It is removed: x splits into M1's drain alone and
-the rest of x."""
+"""The Metal2 row of x carries one Via1 under one Via2 (the Metal3 riser of x up to the reset
+R3): the Via1 joins the footer F1's drain strip, and through it M1's and M3's, to the row. It
+is removed: x splits into the strips of F1, M1 and M3 and the riser with R3's drain."""
 import faultedit as fe
 
 
@@ -14,4 +14,4 @@ def apply(layout, top):
         raise ValueError(f"{top.name}: expected one Via1 under the Via2 of row x, found {len(cut)}")
     at = cut[0].trans.disp
     cut[0].delete()
-    return f"{top.name}: Via1 at ({at.x}, {at.y}) between M1's drain and row x removed"
+    return f"{top.name}: Via1 at ({at.x}, {at.y}) between F1's drain and row x removed"

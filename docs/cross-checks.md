@@ -55,9 +55,9 @@ coupling) reads below Magic by a median factor 0.79 over 245 labelled nets, stat
 |---|---|---|---|---|
 | block and cell size, area | prBoundary of the GDS | hand count from the floorplan (cell sizes, rows, columns, gaps, straps; decoder width from the kit LEF) | 1 nm | `tests/test_tdc_layouts.py::test_size_printed_and_by_hand`, `tests/test_cell_layouts.py::test_cell_sizes_printed_and_by_hand` |
 | floorplan figures (columns, tracks, loads, gaps, unused area) | the generators' plans | cell sizes and the netlists' constants | exact; "about" within 10 % | `tests/test_tdc_layouts.py::test_floorplan_figures_by_hand` |
-| clock wire 67.3 um, tap wire 13.5 um | the plan | hand sum of the H-tree spans and risers; the traced Metal3 | 0.1 % | `tests/test_tdc_layouts.py::test_delay_line_clock_and_tap_wires_by_hand` |
+| clock wire 74.3 um, tap wire 9.0 um | the plan | hand sum of the H-tree spans and risers; the traced Metal3 | 0.1 % | `tests/test_tdc_layouts.py::test_delay_line_clock_and_tap_wires_by_hand` |
 | LVS nets, devices, kit cells, pins; extracted devices; DRC rule count | KLayout LVS, Magic, the kit deck | counted from the simulation netlists and the kit CDL; pins from the GDS; the block's rules less `Ant.*` = the cells' | exact | `tests/test_tdc_layouts.py::test_check_table_counts_by_hand`, `tests/test_cell_layouts.py::test_cell_counts_printed_and_by_hand` |
-| extracted net and total capacitances, matched pairs | Magic | hand capacitance from the geometry | factor 1.4 | `tests/test_tdc_layouts.py::test_delay_line_caps_printed_and_by_hand`, `::test_vernier_caps_printed_and_by_hand`, `::test_block_totals_by_hand`, `tests/test_cell_layouts.py::test_cell_capacitances_by_hand` |
+| extracted net and total capacitances, matched pairs | Magic | hand capacitance from the geometry | factor 1.4 (the flip-flop's sm-sp coupling, 0.35 fF, partly beyond the hand count's 1 um side reach: within 0.25 fF) | `tests/test_tdc_layouts.py::test_delay_line_caps_printed_and_by_hand`, `::test_vernier_caps_printed_and_by_hand`, `::test_block_totals_by_hand`, `tests/test_cell_layouts.py::test_cell_capacitances_by_hand` |
 | pre/post-layout tables (LSB, DNL, INL, offset, skew) | `overtake_tdc/tdc_postlayout.py`, committed `tdc_*/postlayout.json` | recomputed from X_k, C_k, phi by a second implementation; the pre LSB against the literal reference | 1e-6; 1 % | `tests/test_layout_crosscheck.py::test_postlayout_table_is_the_committed_run`, `::test_postlayout_figures_recomputed_from_tap_times`, `::test_delay_line_pre_layout_against_the_literal_reference` |
 | LSB growth, stage slow-down, offset move after layout | same | the first milestone's line model with the extracted node capacitance, Miller coupling and shared drains (`sizing/layout_model.py`) | factor 1.4 | `tests/test_tdc_layouts.py::test_line_growth_by_hand`, `tests/test_layout_crosscheck.py::test_delay_line_lsb_growth_printed`, `::test_delay_line_offset_shift_by_hand`, `::test_delay_line_phi_and_skew`, `::test_vernier_text_figures` |
 | flip-flop, inverter, decoder post-layout tables | `cells/*/postlayout.py`, committed `postlayout.json` | tau two ways (fit and two points) and against tau before layout scaled by the node capacitance; chain growth by the line model; decoder added capacitance against Magic | factor 1.4 | `tests/test_layout_crosscheck.py::test_srff_postlayout_as_printed_and_by_a_second_way`, `tests/test_cell_layouts.py::test_inverter_chain_growth_by_hand`, `::test_decoder_postlayout_as_printed_and_by_a_second_way`, `::test_decoder_wire_length_printed_and_measured` |

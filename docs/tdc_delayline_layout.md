@@ -17,7 +17,7 @@ reference, wires and vias up to Metal4), `cellrow.py` (rows of inverter cells wi
 flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks), `filler.py`;
 `overtake_tdc/tdc_postlayout.py` (pre/post comparison).
 
-**Size** 159.63 x 54.94 um = 8770 um2. The decoder row (155.5 um) sets the width.
+**Size** 159.63 x 57.40 um = 9163 um2. The decoder row (155.5 um) sets the width.
 
 **Floorplan**, bottom to top; one *position* is one flip-flop width, 14 columns = 7.14 um:
 
@@ -40,18 +40,18 @@ flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks), `filler.
   XS3 -> sb, read by the offset flip-flop F0); its 12 gate loads sit left of XS3 on a Metal2
   bus; START reaches XS1 and XS3 through Metal3 verticals from a Metal4 bus above line A.
 * **Tap wires.** Both taps of a position are identical Metal3 verticals from the flip-flop's
-  d/db row up to line A's output row (13.5 um): line A's tap ends on its own output, line B's
+  d/db row up to line A's output row (9.0 um): line A's tap ends on its own output, line B's
   lands on line B with a Via2 halfway and continues as a stub of the same length. Even
   positions take d from line A and db from line B, odd ones the other way round (the
   netlist's twist); the two landing tracks (5 and 8) are mirror images in the flip-flop, and
   the flip-flop cell is checked (`flopbank.check`) to have no Metal3 in that corridor.
-  Extracted capacitance of the tap nets a1 ... b15: 6.856 ... 6.889 fF (spread 0.5 %);
-  sa 6.97 fF, sb 12.30 fF (its loads' bus).
+  Extracted capacitance of the tap nets a1 ... b15: 6.395 ... 6.446 fF (spread 0.8 %);
+  sa 6.51 fF, sb 11.86 fF (its loads' bus).
 * **STOP clock.** XC2's output goes up a Metal4 root at the tree's centre line to a binary
   H-tree (levels of 8, 4, 2, 1 positions on Metal3, each fed in its middle by Metal4 from the
   level below), then a Metal4 riser up each flip-flop's centre line to a bar across its two
-  clock tracks: 67.3 um of wire from the root to every flip-flop, identical for all 16
-  (geometry, checked by a test). Clock net: 133 fF extracted.
+  clock tracks: 74.3 um of wire from the root to every flip-flop, identical for all 16
+  (geometry, checked by a test). Clock net: 146 fF extracted.
 * **Outputs.** Each flip-flop's q leaves on Metal4 from its q track; where the decoder pin lies
   under it the wire drops straight onto the pin, otherwise a channel track joins it to a
   Metal4 drop inside the pin (all Metal4 verticals a pitch apart, tracks packed left edge
@@ -74,13 +74,14 @@ flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks), `filler.
 | check | result | time |
 |---|---|---|
 | DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 27-82 s (load) |
-| LVS (deep, no simplify) against the CDL from `tdc_delayline.sp` + cell netlists | match: 303/303 nets, 898/898 devices (W and L each), 56/56 kit cells, 9 pins in the `.subckt` order (`PORTS` in `layout.py`) | 4-8 s |
-| Magic extraction (coupling capacitances, no wire R) | 1252 devices, 3940 capacitances, 1068 fF | 1.5-1.7 s |
+| LVS (deep, no simplify) against the CDL from `tdc_delayline.sp` + cell netlists | match: 335/335 nets, 978/978 devices (W and L each), 56/56 kit cells, 9 pins in the `.subckt` order (`PORTS` in `layout.py`) | 4-8 s |
+| Magic extraction (coupling capacitances, no wire R) | 1332 devices, 4382 capacitances, 1173 fF | 1.5-1.7 s |
 
 The tap nets (sa, sb, a1 ... a15, b1 ... b15) and clk carry labels, so the extracted netlist
 keeps their names and the composite bench reads `v(xdut.a1)` ... on it unchanged.
 
-**Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_delayline.postlayout`): the composite
+**Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_delayline.postlayout`; the committed run,
+made on the previous flip-flop and its layout, commit 2e5eaae, not yet re-run on today's): the composite
 "taps" bench (`tdc_bench.taps_job`) on the schematic and on the extracted netlist, transitions T_k = X_k - C_k + phi with the flip-flop's schematic
 threshold phi (-25.4 ps at typical, -41.3 ps at ss_1p08_120, -17.4 ps at ff_1p32_m40, -32.9 ps at
 sf_1p08_m40, -29.3 ps at fs_1p08_m40), at the five CI corners (the long form of the post-layout
@@ -98,8 +99,9 @@ this run there, `tests/test_postlayout_spec.py`):
 All codes present and monotonic at the five corners, pre and post. After extraction the LSB
 is over the specification's 20 ps at all five corners (ff_1p32_m40: 20.53 ps, 18.17 ps before);
 the unmet list holds the rows CI judges (issue 15). The LSB grows by 12.8 %
-(tt): every stage output carries about 6.9 fF of wire (the tap wire, which has to cross the
-flip-flop's top band to reach d/db, and the inter-stage Metal2). DNL and INL stay at 0.01-0.02
+(tt) in this run, with 6.9 fF of wire on every stage output (the tap wire, which then crossed
+the flip-flop's top band to reach d/db, and the inter-stage Metal2); on today's layout every
+stage output carries about 6.4 fF of wire. DNL and INL stay at 0.01-0.02
 LSB: the wires are alike. The offset moves by -19.6 ps (tt): the 133 fF clock tree slows the
 STOP buffer (C_0 77.3 -> 103.7 ps after the STOP pin) more than the START split is slowed
 (X_0 56.2 -> 62.5 ps). The extracted flip-flop's own threshold is -33.0 ps at tt
@@ -120,6 +122,7 @@ shifts from the extracted capacitances, `sizing/layout_model.py`), `tests/test_t
 
 **Weak points.** Capacitance only (Magic, no R): the H-tree's balance and the supply's IR
 drop are geometric, not simulated. The decoder row takes its supply only at the two ends
-(0.3-0.5 um Metal1 rails, 155 um long). The tap wires have to cross the flip-flop's upper
-band (5.7 um of the 13.5 um) to reach d/db, which costs most of the 12.8 % LSB increase;
+(0.3-0.5 um Metal1 rails, 155 um long). The tap wires cross only the flip-flop's edge row
+(1.2 um of the 9.0 um) to reach d/db; on the previous flip-flop they crossed its upper band
+(5.7 of 13.5 um), which cost most of the 12.8 % LSB increase above;
 the line's LSB already misses the 20 ps limit before layout (docs/milestone1.md).

@@ -14,7 +14,7 @@ typical and ss_1p08_120), tests
 `tests/test_tdc_layouts.py`; the same block helpers as the delay line
 (`docs/tdc_delayline_layout.md`).
 
-**Size** 387.60 x 51.25 um = 19865 um2. One position is one stage, two `dinv14` = 30 columns
+**Size** 387.60 x 53.71 um = 20818 um2. One position is one stage, two `dinv14` = 30 columns
 = 15.3 um; 24 stages (8 lead-in, 15 measuring and the load stage) and the input buffers set
 the width.
 
@@ -39,11 +39,11 @@ the width.
   the centre. Each tap is one Metal3 vertical from the load bus down over its inverter's
   output to the flip-flop's input row: both taps of a stage are the same wire (mirror images
   in the flip-flop), and the loads hang on the tap wire, not on a branch of their own.
-  Extracted: s1 ... s14 14.08 fF, sb1 ... sb14 14.12 fF (with the load bus), the lead-in's
-  ls1 ... ls7 14.08 fF: a lead-in stage is loaded like a measuring one.
+  Extracted: s1 ... s14 13.62 fF, sb1 ... sb14 13.67 fF (with the load bus), the lead-in's
+  ls1 ... ls7 13.62 fF: a lead-in stage is loaded like a measuring one.
 * **Clocks.** STOP tap k (XPkb's output) goes up a Metal4 riser on the flip-flop's centre
   line to a bar across its two clock tracks, the same for every stage: p0 ... p14 extracted
-  17.15-17.20 fF, the lead-in's lp0 ... lp7 16.90-16.99 fF.
+  18.09-18.14 fF, the lead-in's lp0 ... lp7 17.81-17.93 fF.
 * **Lead-in.** Eight positions to the left of flip-flop 0, drawn exactly as a measuring
   position (stage pair, loads, flip-flop, tap wires, clock riser); the dummy flip-flops'
   outputs end on their own Q tracks. The decoder stays under the 16 measuring flip-flops, so
@@ -60,13 +60,14 @@ the width.
 | check | result | time |
 |---|---|---|
 | DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 157 s (3 tools sharing 3 cores) |
-| LVS (deep, no simplify) against the CDL from `tdc_vernier.sp` + cell netlists | match: 454/454 nets, 4046/4046 devices (W and L each), 56/56 kit cells, 9 pins in the `.subckt` order (`PORTS` in `layout.py`) | 52 s |
-| Magic extraction (coupling capacitances, no wire R) | 4400 devices, 4651 capacitances, 2084 fF | 53 s |
+| LVS (deep, no simplify) against the CDL from `tdc_vernier.sp` + cell netlists | match: 502/502 nets, 4166/4166 devices (W and L each), 56/56 kit cells, 9 pins in the `.subckt` order (`PORTS` in `layout.py`) | 52 s |
+| Magic extraction (coupling capacitances, no wire R) | 4520 devices, 5171 capacitances, 2275 fF | 53 s |
 
 The nets the composite bench probes (s0, sb0, s1 ... s15, sb1 ... sb15, p0 ... p15; the lead-in's ls*, lsb*, lp* too) carry
 labels and keep their names in the extracted netlist.
 
-**Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_vernier.postlayout`; composite "taps" bench,
+**Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_vernier.postlayout`; the committed run, made
+on the previous flip-flop and its layout, commit 2e5eaae, not yet re-run on today's; composite "taps" bench,
 phi = the flip-flop's schematic threshold, -25.4 ps at typical), at the five CI corners (the long
 form of the post-layout rows, spec/tdc.yaml `postlayout`; CI holds typical and ss_1p08_120 to
 the specification, equal to this run there, `tests/test_postlayout_spec.py`):
@@ -106,7 +107,7 @@ nodes pb_k carry labels now, for that model.
 
 **Weak points.** Capacitance only (no wire R): supply drop along the 388 um rails is not
 simulated; the decoder row takes its supply only at the block's ends. The flip-flop row has
-16-column gaps between flip-flops (a stage is twice as wide as a flip-flop): about 3500 um2
+16-column gaps between flip-flops (a stage is twice as wide as a flip-flop): about 3900 um2
 of the area holds only rail bridges, and the corner under the lead-in (about 2200 um2) only
 the channel's supply (this page said 120 x 20 um and 2400 um2 before: the hand count from
 the floorplan gives 124 x 18 um, 2190 um2).

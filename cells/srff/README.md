@@ -168,52 +168,85 @@ sigma agreed with their checks as printed.
 
 Generator `layout.py` (`python -m cells.srff.layout`: draw, DRC, LVS, extract; everything
 under `build/layout/srff/`), post-layout bench `postlayout.py` (several minutes, not in CI),
-tests `tests/test_cell_layouts.py`. Device sizes are read from `srff.sp`.
+tests `tests/test_cell_layouts.py`. Every device size is read from `srff.sp`; the rows follow
+the devices' heights (the same generator draws a 6 um input pair and a 12 um tail, DRC and
+LVS clean, 59 rows: the cell flow run on a copy of `srff.sp` with XM1/XM2 at 6 um and XMT at
+12 um, not committed).
 
-**Size** 7.14 x 17.63 um (125.9 um2), 14 columns by 43 rows, three bands of devices:
+**Size** 7.14 x 20.09 um (143.4 um2), 14 columns by 49 rows (the previous layout, commit
+2e5eaae: 7.14 x 17.63 um, 43 rows), two bands, each a tap row, nmos, pmos and a tap row:
 
-| band | devices (left half, centre, right half) |
+| band | devices, columns 0 ... 13 (left half, centre, right half) |
 |---|---|
-| C (top) | buffer 1, latch pair 1 (s), latch pair 2 (q) - latch pair 4 (qb), latch pair 3 (r), buffer 2 |
-| B | R1, M5/M3 pair, MS (centre) - M6/M4 pair, R2 |
-| A (bottom) | R3, M1, MT (centre) - M2, R4 |
+| 2 (top) | latch: LN3/LP3 (r), LN4/LP4 (qb) - LN2/LP2 (q), LN1/LP1 (s); n below its gate row, p above |
+| 1 | sense amplifier, bottom to top: M1, MT (centre), M2 with their gates on the row next to the bottom edge; the delay inverters' n halves D2N / D1N at the edges; the footers F1 / F2; then, sharing the gate row GB, BN2/BP2 (buffer of sp), M3/M5, M4/M6, BN1/BP1 (buffer of sm) and D2P / D1P at the edges; on top R3, R1 - R2, R4 |
 
-Each band is a tap row, an nmos row, one gate line and a pmos row; band B is upside down so
-it shares its vdd tap with A and its vss tap with C. Where an nmos and a pmos share a gate
-(M3/M5, M4/M6, buffers, latch) they abut on the gate line with one gate contact.
+**Sense amplifier.** Each half is one column of devices from vss to vdd, MT-M1-M3-M5-R1: x is
+M1's drain strip continued on its track into M3's source strip, sm is M3's drain strip
+continued across the gate row into M5's and R1's (sp, y the mirror images). The half-circuits
+are mirror images about the centre line between columns 6 and 7 (template transform MY): the
+input pair, the footers, the cross-coupled pairs, the resets and the buffers; the tail MT
+sits on the centre line. The cross-coupled gates are contacted on the outer tracks; the
+drains sm and sp face each other three columns apart with nothing between them above MT.
+Each drain reaches the other half's gate through one Metal2 row and a Metal3 hop, sm two rows
+above the gate row and sp two rows below it (the one wiring the other turned half a turn
+about the centre). The buffers' gate contacts abut the cross-coupled pair's in Metal1, so sm
+and sp carry no wire for them. x and y reach their resets R3/R4 (on the buffers' pmos) on a
+Metal3 riser each. The clock delay is D1 at the right edge (clk -> ckn) and D2 at the left
+edge (ckn -> clkd, on one Metal2 row to both footers' gates); their 0.15 um n halves are
+three columns wide (the kit's cell widens such a finger's Activ at the contacts) and sit
+below the footers. The two vss rails meet in metal only in the TDC layouts' stripes; in the
+cell they meet through the substrate taps (as the kit's LVS deck connects them).
 
-**Symmetry.** The sense amplifier (bands A and B) is mirror-symmetric about the centre line
-between columns 6 and 7: each device of the left half has its mirror image (template
-transform MY) at the mirrored columns of the right half, and the tail MT and the 1 um
-equaliser MS sit on the centre line (MT gate contacted on both sides of it). The
-cross-coupled nets sm and sp cannot be mirror images where they cross; they take the same
-layers and lengths (a Metal2 row each, a Metal3 hop, a pad stub). Extracted capacitance of
-the matched nets:
+**Extracted capacitance** (`python -m cells.srff.layout`, then `python -m
+overtake_tdc.layout.pex build/layout/srff/srff.gds --top srff --net sm sp x y`: a net's
+figure is the sum of every capacitor in Magic's netlist with the net at one end, to the
+substrate (vss), the n-wells (vdd) and every other net; the pair rows below are the same sums
+in `build/layout/srff/srff_pex.sp`):
 
 | net pair | extracted C (fF) | difference |
 |---|---|---|
-| d / db | 0.60 / 0.60 | +0.00 |
-| x / y | 2.31 / 2.27 | +0.04 |
-| sm / sp | 3.91 / 3.96 | -0.05 |
-| s / r | 0.86 / 0.86 | +0.00 |
-| q / qb | 2.53 / 2.26 | +0.26 (latch, after the decision) |
+| d / db | 0.52 / 0.54 | -0.02 |
+| x / y | 2.99 / 2.96 | +0.02 |
+| sm / sp | 2.51 / 2.61 | -0.09 |
+| s / r | 2.09 / 2.19 | -0.09 |
+| q / qb | 2.63 / 2.54 | +0.09 (latch) |
 
-Putting sm and sp on Metal2 rows two apart instead of adjacent cut their coupling from 0.82
-to 0.51 fF but made them differ by 0.30 fF; matching was kept.
+sm and sp carry 2.16 and 2.25 fF of wire to the substrate, the supplies and other nets, and
+0.35 fF between them; the previous layout (commit 2e5eaae, the same extraction) had 3.08 and
+3.14 fF and 0.82 fF between them. Of the 0.35 fF, 0.15 fF is each half's gate wiring beside
+its own drain strap (0.075 fF a half), 0.08 fF the two drain strips three columns apart and
+0.10 fF the two crossings (extractions of this layout with the wiring taken apart: the hops
+left out, then the crossing rows too). x and y carry 2.99 and 2.96 fF (2.31 and 2.27 fF
+before): M1's drain strip is twice as long (4 um), the footers hang on them, MT (8 um) puts
+M3 three rows above M1, and the riser to the reset costs them about 1.1 fF (extraction
+without it). With the crossing rows one either side of the gate row the extraction gave
+sm-sp 0.44 fF; a Metal2 shield on the gate row between them, tied to the clock spine, would
+cut their coupling from 0.35 to 0.29 fF but add 0.11 fF to each node and 0.39 fF to the
+clock: not drawn. What sm and sp see differently: MT's vss strip faces sm, its tail strip
+sp (sp-tail 0.21 fF, sm-tail 0.00 fF), and the clock delay at the two edges couples clk 0.26
+/ 0.21 fF and ckn 0.03 / 0.11 fF onto sm / sp. The clock nets carry wire of their own: clk
+6.45 fF (5.68 fF before; the mirror image of the Metal3 drop to D1, beside r, is 1.0 fF of
+it and keeps s and r matched), ckn 3.52 fF and clkd 2.39 fF (0.82 fF between them): the
+footers' clock comes later than in the schematic, which only the post-layout bench shows.
 
-**Checks.** DRC clean on the full deck (862 rules, density off), 21 s. LVS against the CDL
-written from `srff.sp`: 24/24 devices with W and L, 16/16 nets (3.3 s). The internal nets
-carry text labels (s, r, sm, sp, x, y, tail, n1, n2), so the extracted netlist keeps their
-names and `bench.py` reads `v(xff.s)`, `v(xff.r)` on it unchanged. Magic extraction: 24
-devices, 88 capacitances, 22.9 fF in all (0.3 s); the extracted subcircuit has the port order
-`layout.py` declares (`PORTS`, carried on the pin labels in the GDS), which LVS checks against
-the `.subckt` line, so `netlist=build/layout/srff/srff_pex.sp` drops into every bench.
+**Checks.** DRC clean on the full deck (862 rules, density off), 20 s. LVS against the CDL
+written from `srff.sp`: 29/29 devices with W and L, 18/18 nets (3.8 s). The internal nets
+carry text labels (s, r, sm, sp, x, y, tail, clkd, ckn, n1, n2), so the extracted netlist
+keeps their names and `bench.py` reads `v(xff.s)`, `v(xff.r)` on it unchanged. Magic
+extraction: 29 devices, 112 capacitances, 29.6 fF in all (0.3 s); the extracted subcircuit
+has the port order `layout.py` declares (`PORTS`, carried on the pin labels in the GDS),
+which LVS checks against the `.subckt` line, so `netlist=build/layout/srff/srff_pex.sp`
+drops into every bench. Figures of this section: `python -m cells.srff.layout` on the commit
+that brought this layout.
 
-The table below is the committed run of the earlier post-layout bench (first buffered output,
-one fit through both sides, three corners); `postlayout.py` now runs the regeneration-node
-bench at the five `ci` corners and stamps its result with the netlists' and the layout
-generator's fingerprint; `tests/test_srff.py::test_window_after_extraction_within_gate` refuses
-this file until it is re-run.
+The table below is the committed run of the earlier post-layout bench on the previous layout
+(commit 2e5eaae: 24 devices with the always-on equaliser, input pair 2 um, tail 4 um; first
+buffered output, one fit through both sides, three corners); it has not been run on this
+layout. `postlayout.py` now runs the regeneration-node bench at the five `ci` corners and
+stamps its result with the netlists' and the layout generator's fingerprint;
+`tests/test_srff.py::test_window_after_extraction_within_gate` refuses this file until it
+is re-run.
 
 **Pre- vs post-layout** (`python -m cells.srff.postlayout`, threshold bisected to 0.01 ps,
 clock to decision 0.1-30 ps either side of the threshold, tau and 3 ns window from
