@@ -10,12 +10,17 @@ The sampling element of both TDCs: 16 per TDC, the first measuring the offset. N
 
 ## Circuit
 
-A StrongARM sense amplifier (tail 4 um, input pair 2 um, cross-coupled NMOS 2 um and
+A StrongARM sense amplifier (tail 8 um, input pair 4 um, cross-coupled NMOS 2 um and
 PMOS 1.4 um, precharge PMOS 0.3 um, all L = 0.13 um) decides at the rising clock edge which
 input is higher; inverters (0.3/0.45 um) buffer its outputs into a NOR SR latch (NMOS 0.5 um,
 PMOS 1.4 um in series pairs) that holds the decision while the amplifier resets (clock low).
-A weak always-on device (0.15/1 um) joins the two discharge nodes so that the low output
-stays tied to ground if the inputs swap after the decision.
+Two footers (1 um) tie the discharge nodes x and y to ground on a copy of the clock delayed by
+two small inverters: once the inputs have been sampled both halves of the cross-coupled pair
+regenerate through equal source conductances whatever the inputs do afterwards (a TDC tap
+goes full swing and starves one input device), and the low output stays tied to ground after
+the decision. The cell before this one did that with a weak always-on device (0.15/1 um)
+between x and y, which degenerated one side and doubled the regeneration time constant (the
+redesign study below).
 
 Why this and not the reference thesis's 8-transistor clocked SR latch (its Fig. 3.9): that
 latch is transparent while the clock is high, and in a TDC the start edge keeps travelling
@@ -161,6 +166,33 @@ was 7 % below it at tt and 14-17 % at ss, sf and fs, and 8-18 % below the swept 
 case (ff: 1 %, the two decisions take the same time there). The figure is now the slower decision: the slowest corner is ss_1p08_120 at 213 ps
 (it was printed as 179 ps); still inside the 500 ps limit. The threshold offsets and the
 sigma agreed with their checks as printed.
+
+## Redesign study (issue 22)
+
+The cell misses two of its gates (the unmet list: the 3 ns window after extraction, the offset
+sigma over 200 seeds), and the tau and window of the measured section above are timed on the
+first buffered output (`xff.s`/`xff.r` at VDD/2), where one side of the threshold is
+compressed: timed on the amplifier's own regeneration nodes (|v(sp) - v(sm)| = VDD/2) the
+cell's tau at ss_1p08_120 is the study's `current` row below, not 91 ps. The datasheet's tau
+and window are therefore optimistic until the bench times the regeneration nodes (on the unmet
+list).
+
+**Why it is slow.** Long after a near-threshold edge d = VDD and db = 0: x hangs on the tail
+through XM1, y only through the 0.15/1 um equaliser, so XM4 is degenerated and one side feeds
+back 3.6-3.8 times less than the other. The hand model (`python -m cells.srff.regen`,
+sizing/srff_regen.py: a seven-node linearisation at the metastable balance, within 2 % of the
+simulated tau) puts the cost at a factor 1.9-2.0 on tau, and the layout's wire C (3.1 fF on
+each node, 0.8 fF between) at a further +37 %.
+
+**Candidates** (`python -m cells.srff.study`, netlists in `study/`; regeneration at
+ss_1p08_120 with the threshold bisected to 2e-16 s in precise settings, tau per side from the
+decision times at 1e-3 ps and 1 ps; offset sigma at tt_1p20_27 over seeds 1..40 in the
+flip-flop bench's settings):
+
+<!-- begin study (generated, do not edit) -->
+<!-- end study -->
+
+STUDY_READING
 
 ## Layout
 
