@@ -1,0 +1,66 @@
+* Redesign study candidate: StrongARM with footers on x and y driven by a delayed clock (two
+* inverters), engaged after the input has been sampled; cw/cx: wire capacitance on sm/sp.
+.subckt srff d db clk q qb vdd vss
+XMT_1 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMT_2 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMT_3 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMT_4 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMT_5 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMT_6 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMT_7 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMT_8 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM1_1 x d tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM1_2 x d tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM1_3 x d tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM1_4 x d tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM1_5 x d tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM1_6 x d tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM1_7 x d tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM1_8 x d tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2_1 y db tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2_2 y db tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2_3 y db tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2_4 y db tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2_5 y db tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2_6 y db tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2_7 y db tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2_8 y db tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XF1 x clkd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XF2 y clkd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM3_1 sm sp x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM3_2 sm sp x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM3_3 sm sp x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM3_4 sm sp x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM4_1 sp sm y vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM4_2 sp sm y vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM4_3 sp sm y vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM4_4 sp sm y vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM5_1 sm sp vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
+XM5_2 sm sp vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
+XM5_3 sm sp vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
+XM5_4 sm sp vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
+XM6_1 sp sm vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
+XM6_2 sp sm vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
+XM6_3 sp sm vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
+XM6_4 sp sm vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
+XR1 sm clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XR2 sp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XR3 x clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XR4 y clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XD1P ck1n clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XD1N ck1n clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XD2P clkd ck1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XD2N clkd ck1n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XBP1 s sm vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XBN1 s sm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBP2 r sp vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XBN2 r sp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XLP1 n1 s vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+XLP2 qb q n1 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+XLN1 qb s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLP3 n2 r vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+XLP4 q qb n2 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+XLN3 q r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN4 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends srff

@@ -169,20 +169,21 @@ sigma agreed with their checks as printed.
 
 ## Redesign study (issue 22)
 
-The cell misses two of its gates (the unmet list: the 3 ns window after extraction, the offset
-sigma over 200 seeds), and the tau and window of the measured section above are timed on the
-first buffered output (`xff.s`/`xff.r` at VDD/2), where one side of the threshold is
-compressed: timed on the amplifier's own regeneration nodes (|v(sp) - v(sm)| = VDD/2) the
-cell's tau at ss_1p08_120 is the study's `current` row below, not 91 ps. The datasheet's tau
-and window are therefore optimistic until the bench times the regeneration nodes (on the unmet
-list).
+The cell before this one (an always-on 0.15/1 um equaliser between x and y) missed two of its
+gates: the 3 ns window after extraction (2.9e-4 fs at ss_1p08_120, tau 151 ps) and the offset
+sigma over 200 seeds (0.330 ps at typical). Its datasheet timed the first buffered output,
+where one side of the threshold is compressed; the bench now times the regeneration nodes
+(`bench.REGEN`, each side fitted on its own).
 
-**Why it is slow.** Long after a near-threshold edge d = VDD and db = 0: x hangs on the tail
-through XM1, y only through the 0.15/1 um equaliser, so XM4 is degenerated and one side feeds
-back 3.6-3.8 times less than the other. The hand model (`python -m cells.srff.regen`,
-sizing/srff_regen.py: a seven-node linearisation at the metastable balance, within 2 % of the
-simulated tau) puts the cost at a factor 1.9-2.0 on tau, and the layout's wire C (3.1 fF on
-each node, 0.8 fF between) at a further +37 %.
+**Why it was slow.** Long after a near-threshold edge d = VDD and db = 0: x hangs on the tail
+through XM1, y only through the equaliser, so XM4 is degenerated and one side feeds back 3.6-3.8
+times less than the other. The hand model (`python -m cells.srff.regen`, sizing/srff_regen.py:
+a seven-node linearisation at the metastable balance) puts the cost at a factor 1.9-2.0 on tau,
+and that layout's wire C (3.1 fF on each node, 0.8 fF between) at a further +37 %. With the
+footers on a delayed clock both halves see the same source conductance: the hand model gives
+56.8 ps at ss_1p08_120 for this cell without wire, 77.6 ps with the old layout's wire C and
+69.6 ps with this layout's (2.2 fF on each node, 0.35 fF between; scratch run of
+`sizing.srff_regen.run_point` on srff.sp, the wire added with `with_wire`).
 
 **Candidates** (`python -m cells.srff.study`, netlists in `study/`; regeneration at
 ss_1p08_120 with the threshold bisected to 2e-16 s in precise settings, tau per side from the
@@ -192,7 +193,70 @@ flip-flop bench's settings):
 <!-- begin study (generated, do not edit) -->
 <!-- end study -->
 
-STUDY_READING
+**Where the threshold sigma comes from** (`python -m cells.srff.study_sigma`, netlists in
+`study/sigma/`, results `study_sigma.json`; each Monte Carlo over seeds 21..60 unless the
+table says otherwise):
+
+<!-- begin sigma (generated, do not edit) -->
+Measured by `python -m cells.srff.study_sigma` (results: `cells/srff/study_sigma.json`).
+
+| netlist (study/sigma/) | corner | drivers' mismatch | seeds | offset mean (ps) | offset sigma (ps) |
+|---|---|---|---|---|---|
+| bigdel | ss_1p08_120 | off | 21..60 | -37.13 | 0.433 |
+| fing4 | ss_1p08_120 | off | 21..60 | -41.31 | 0.411 |
+| fing8 | ss_1p08_120 | off | 21..60 | -43.59 | 0.453 |
+| g_d | ss_1p08_120 | off | 21..60 | -37.47 | 0.036 |
+| g_f | ss_1p08_120 | off | 21..60 | -37.49 | 0.029 |
+| g_in | ss_1p08_120 | on | 21..60 | -37.45 | 0.313 |
+| g_latch | ss_1p08_120 | on | 21..60 | -37.43 | 0.284 |
+| g_mt | ss_1p08_120 | off | 21..60 | -37.43 | 0.238 |
+| g_none | ss_1p08_120 | on | 21..60 | -37.43 | 0.278 |
+| g_rst | ss_1p08_120 | on | 21..60 | -37.43 | 0.281 |
+| g_tail | ss_1p08_120 | on | 21..60 | -37.43 | 0.389 |
+| g_xc | ss_1p08_120 | on | 21..60 | -37.44 | 0.319 |
+| in4 | ss_1p08_120 | on | 21..220 | -37.48 | 0.424 |
+| in4 | ss_1p08_120 | off | 21..60 | -37.37 | 0.423 |
+| in4 | tt_1p20_27 | on | 21..220 | -23.12 | 0.247 |
+| in4 | tt_1p20_27 | off | 21..60 | -23.05 | 0.235 |
+| in6 | ss_1p08_120 | on | 21..60 | -37.73 | 0.478 |
+| nofoot | ss_1p08_120 | on | 21..60 | -37.57 | 0.456 |
+| noxpre | ss_1p08_120 | off | 21..60 | -29.51 | 0.386 |
+| nx_t16 | ss_1p08_120 | off | 21..60 | -28.91 | 0.389 |
+| nx_t16_xc4 | ss_1p08_120 | off | 21..60 | -31.71 | 0.718 |
+| nx_xc1 | ss_1p08_120 | off | 21..60 | -26.60 | 0.439 |
+| slowdel | ss_1p08_120 | on | 21..60 | -38.37 | 0.486 |
+| tail16 | ss_1p08_120 | off | 21..60 | -37.03 | 0.392 |
+| tailL | ss_1p08_120 | off | 21..60 | -39.38 | 0.425 |
+| xc1 | ss_1p08_120 | off | 21..60 | -35.71 | 0.432 |
+<!-- end sigma -->
+
+- **The bench's own drivers.** With mismatch on the bench's clock and data inverters only
+  (`g_none`, every flip-flop device mm_ok=0) the threshold moved by 0.278 ps (sigma) at
+  ss_1p08_120: that is the drivers' delay mismatch, which belongs to the line and the clock
+  distribution (the TDCs' Monte Carlo holds it), not to the flip-flop. The cell's Monte Carlo
+  decks now switch it off (`bench.matched_inverters`); the sigma below is the flip-flop's own.
+- **The tail device dominates at ss_1p08_120**, not the input pair: XMT alone gives 0.238 ps
+  (`g_mt`), the footers 0.029 and their clock delay 0.036. The sensitivity breakdown
+  (`sens/in4/ss_1p08_120`: each device's gate shifted 10 mV, W 1 %, L 2 nm, weighed with the
+  kit's mismatch sigmas) says why: a 10 mV higher tail threshold moves the decision threshold by
+  0.53 ps, because the tail turns on later on the clock edge and integrates for longer; the
+  cross-coupled NMOS XM3/XM4 follow (0.18 and 0.15 ps from their threshold voltages), the input
+  pair is third (0.04-0.09 ps). The breakdown's root sum of squares (0.57 ps) is inflated by the
+  bench's numerical scatter: devices of the SR latch, which cannot move the threshold, show
+  shifts of 0.03-0.09 ps.
+- **What was tried** (three levers, each measured; none reaches the 0.30 ps limit at
+  ss_1p08_120): (1) the input pair's area: with 4 um the sigma at typical is 0.247 ps over 200
+  seeds (`in4`, drivers' mismatch on), and 6 um changes nothing at ss_1p08_120 (`in6` 0.478
+  against 0.479 over seeds 21..60, drivers' mismatch on); (2) every core device split into 4 or 8
+  parallel instances, which averages the kit's per-instance length mismatch (2 nm whatever the
+  width): 0.411 and 0.453 against 0.423 ps (`fing4`, `fing8`); (3) the tail and the
+  regenerative devices: tail 16 um 0.392, tail 16/0.26 um 0.425, no precharge of x/y 0.386,
+  both 0.389, cross-coupled NMOS 1 um 0.432, 4 um 0.718, a local clock buffer for the tail and
+  a 0.7 um PMOS pair put some seeds' thresholds more than 3 ps from the nominal (no sigma).
+  With 40 seeds a sigma is known to about +-11 %, so only the 4 um cross-coupled pair and the
+  clock buffer differ clearly from the committed cell. The committed cell keeps the 4 um input
+  pair and 8 um tail: the levers that might gain 5-10 % cost a new layout and the limit needs
+  about 30 %.
 
 ## Layout
 
