@@ -21,7 +21,7 @@ class Line:
     corner: str
     value: float | None
     limit: str
-    brief: str
+    requirement: str   # the requirement's figure the row's limit answers
     margin: float | None
     status: str  # PASS / FAIL / MISSING / REFUSED
     note: str = ""
@@ -47,11 +47,11 @@ def _worst_sample(row: spec_mod.Row, values: list[float]) -> float:
 def _judge(row, block, corner, value, note=""):
     lim = row.limit
     if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
-        return Line(row.id, block, corner, None, lim.text(), row.brief_text, None, "MISSING",
+        return Line(row.id, block, corner, None, lim.text(), row.requirement_text, None, "MISSING",
                     note or "no figure measured")
     ok = lim.holds(value)
-    return Line(row.id, block, corner, float(value), lim.text(), row.brief_text, lim.margin(value),
-                "PASS" if ok else "FAIL", note)
+    return Line(row.id, block, corner, float(value), lim.text(), row.requirement_text,
+                lim.margin(value), "PASS" if ok else "FAIL", note)
 
 
 def _judge_bound(row, block, corner, fig, scope):
@@ -126,8 +126,9 @@ def worst(lines: list[Line]) -> Line | None:
 
 
 def render(lines: list[Line]) -> str:
-    head = ("row", "block", "corner", "measured", "limit", "brief", "margin", "status", "note")
-    rows = [head] + [(l.row, l.block, l.corner, fmt(l.value), l.limit, l.brief, fmt(l.margin),
+    head = ("row", "block", "corner", "measured", "limit", "requirement", "margin", "status",
+            "note")
+    rows = [head] + [(l.row, l.block, l.corner, fmt(l.value), l.limit, l.requirement, fmt(l.margin),
                       l.status, l.note) for l in lines]
     widths = [max(len(r[i]) for r in rows) for i in range(len(head))]
     out = ["  ".join(c.ljust(w) for c, w in zip(r, widths)).rstrip() for r in rows]

@@ -150,7 +150,7 @@ def main(argv=None) -> int:
     png = lsb_plot(datas)
     rows = []
     for r in sp.rows:
-        row = [r.title, r.brief_text, r.limit.text()]
+        row = [r.title, r.requirement_text, r.limit.text()]
         for block in BLOCKS:
             row += list(_worst(verdicts[block], r.id))
         rows.append(row)
@@ -232,7 +232,8 @@ def main(argv=None) -> int:
         next_step(passes),
         "",
         "## Row by row (worst corner of each)\n",
-        report.table(["row", "brief", "limit", "delay line worst", "verdict", "Vernier worst", "verdict"], rows),
+        report.table(["row", "requirement", "limit", "delay line worst", "verdict",
+                      "Vernier worst", "verdict"], rows),
         "",
         f"![LSB over the corners]({png})",
     ]

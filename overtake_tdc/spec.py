@@ -21,8 +21,9 @@ from . import kit
 REPO = Path(__file__).resolve().parent.parent
 SPEC_PATH = REPO / "spec" / "tdc.yaml"
 
-# id -> (brief's text, compare, value, unit): the figures of the developers' brief.
-BRIEF = {
+# id -> (requirement's text, compare, value, unit): the figures the ADPLL requires of the TDC,
+# which each reference row's limit answers.
+REQUIREMENTS = {
     "resolution": ("< 20 ps", "lt", 20, "ps"),
     "inl": ("< 0.25 LSB", "lt", 0.25, "LSB"),
     "dnl": ("< 0.25 LSB", "lt", 0.25, "LSB"),
@@ -74,31 +75,31 @@ class Limit:
         return None
 
 
-def at_least_as_strict(limit: Limit, brief: Limit) -> bool:
-    """True if every figure that passes `limit` also passes `brief` (same unit): the project's
-    limit may equal the brief's or be stricter, never looser."""
-    if limit.unit != brief.unit:
+def at_least_as_strict(limit: Limit, requirement: Limit) -> bool:
+    """True if every figure that passes `limit` also passes `requirement` (same unit): the
+    specification's limit may equal the requirement's or be stricter, never looser."""
+    if limit.unit != requirement.unit:
         return False
-    if brief.compare == "report":
+    if requirement.compare == "report":
         return True            # any limit asks more than 'reported' (a finite figure)
     if limit.compare == "report":
         return False
-    a, b = limit.value, brief.value
+    a, b = limit.value, requirement.value
     if limit.compare == "eq":
-        return COMPARES[brief.compare](a, b)
-    if brief.compare in ("lt", "le"):
+        return COMPARES[requirement.compare](a, b)
+    if requirement.compare in ("lt", "le"):
         if limit.compare == "lt":
             return a <= b
         if limit.compare == "le":
-            return a < b if brief.compare == "lt" else a <= b
+            return a < b if requirement.compare == "lt" else a <= b
         return False
-    if brief.compare in ("gt", "ge"):
+    if requirement.compare in ("gt", "ge"):
         if limit.compare == "gt":
             return a >= b
         if limit.compare == "ge":
-            return a > b if brief.compare == "gt" else a >= b
+            return a > b if requirement.compare == "gt" else a >= b
         return False
-    return False                # brief 'eq': only the same 'eq' (handled above) holds it
+    return False                # requirement 'eq': only the same 'eq' (handled above) holds it
 
 
 @dataclass(frozen=True)
@@ -138,7 +139,7 @@ class Bound:
 class Row:
     id: str
     title: str
-    brief_text: str
+    requirement_text: str
     limit: Limit
     reason: str | None
     metric: str
@@ -243,10 +244,10 @@ def load(path: Path | str = SPEC_PATH) -> Spec:
         if not isinstance(r, dict):
             raise SpecError(f"{where}: a row must be a mapping")
         rid = _need(r, "id", where)
-        b, lim = _need(r, "brief", where), _need(r, "limit", where)
+        b, lim = _need(r, "requirement", where), _need(r, "limit", where)
         if b is None:
-            if rid in BRIEF:
-                raise SpecError(f"{where}: a brief row must quote the brief's figure")
+            if rid in REQUIREMENTS:
+                raise SpecError(f"{where}: a requirement row must quote the requirement's figure")
             b = {"text": "none (project row)"}
         limit = Limit(_need(lim, "compare", where), lim.get("value"), _need(lim, "unit", where))
         if limit.compare not in COMPARES and limit.compare != "report":
@@ -263,26 +264,29 @@ def load(path: Path | str = SPEC_PATH) -> Spec:
                   corners, bool(r.get("mismatch", False)), tuple(r.get("also_report") or ()),
                   str(r.get("decision") or ""), tuple(r.get("ci_corners") or ()),
                   _bound(r.get("bound"), raw.get("scopes"), where))
-        if rid not in BRIEF and not (isinstance(row.reason, str) and len(row.reason.split()) >= 8):
+        written = isinstance(row.reason, str) and len(row.reason.split()) >= 8
+        if rid not in REQUIREMENTS and not written:
             raise SpecError(f"{where}: a row the project added needs a written reason")
-        if rid in BRIEF:
-            text, cmp_, value, unit = BRIEF[rid]
+        if rid in REQUIREMENTS:
+            text, cmp_, value, unit = REQUIREMENTS[rid]
             if (b.get("text"), b.get("compare"), b.get("value"), b.get("unit")) != (text, cmp_, value, unit):
-                raise SpecError(f"{where}: the brief's figure is {text!r} ({cmp_} {value} {unit}); "
-                                f"the table quotes {b!r}. Restore the brief's figure.")
+                raise SpecError(f"{where}: the requirement's figure is {text!r} "
+                                f"({cmp_} {value} {unit}); the table quotes {b!r}. "
+                                f"Restore the requirement's figure.")
             moved = (limit.compare, limit.value, limit.unit) != (cmp_, value, unit)
             if moved and not at_least_as_strict(limit, Limit(cmp_, value, unit)):
-                raise SpecError(f"{where}: limit {limit.text()} is looser than the brief's {text!r}; "
-                                f"a limit may only equal the brief's or be stricter, no reason eases it")
-            if moved and not (isinstance(row.reason, str) and len(row.reason.split()) >= 8):
-                raise SpecError(f"{where}: limit {limit.text()} is stricter than the brief's {text!r} "
-                                f"without a written engineering reason (field 'reason')")
+                raise SpecError(f"{where}: limit {limit.text()} is looser than the requirement's "
+                                f"{text!r}; a limit may only equal the requirement's or be "
+                                f"stricter, no reason eases it")
+            if moved and not written:
+                raise SpecError(f"{where}: limit {limit.text()} is stricter than the requirement's "
+                                f"{text!r} without a written engineering reason (field 'reason')")
         rows.append(row)
     ids = [r.id for r in rows]
-    dropped = [k for k in BRIEF if k not in ids]
+    dropped = [k for k in REQUIREMENTS if k not in ids]
     if dropped:
-        raise SpecError(f"{path}: the brief's row(s) {', '.join(dropped)} were deleted; every "
-                        f"row of the brief stays in the table")
+        raise SpecError(f"{path}: the requirement row(s) {', '.join(dropped)} were deleted; every "
+                        f"requirement row stays in the table")
     if len(set(ids)) != len(ids):
         raise SpecError(f"{path}: duplicate row ids")
     scopes = _need(raw, "scopes", str(path))

@@ -3,7 +3,7 @@
 Two kinds of row:
 
 * figures -- every specification figure the checker finds not PASS (FAIL, MISSING, REFUSED)
-  at a scope, with its measured or best figure, limit and the brief's figure;
+  at a scope, with its measured or best figure, limit and the requirement's figure;
 * unbuilt -- every part of the mission (and every open finding) not built or not met yet.
   Each names the check that proves it met (`met_by`: a test's node id); it leaves the list only
   when that test ran and passed, never because a file appeared.
@@ -200,7 +200,8 @@ def render(v: Verdict) -> str:
     # a block with no figure at all is one line, not a hundred MISSING ones
     empty = {b for b in {l.block for l in v.lines}
              if all(l.status == "MISSING" for l in v.lines if l.block == b)}
-    rows = [("block", "row", "corner / set", "status", "measured", "limit", "brief", "best so far / attempts")]
+    rows = [("block", "row", "corner / set", "status", "measured", "limit", "requirement",
+             "best so far / attempts")]
     for b in sorted(empty):
         n = sum(l.block == b for l in v.lines)
         rows.append((b, "(every row)", "-", "MISSING", "-", "-", "-",
@@ -210,7 +211,7 @@ def render(v: Verdict) -> str:
             continue
         e = v.by_key.get((l.block, l.row, l.corner))
         note = f"{e.best}; {e.attempts}" if e else f"NOT ON THE LIST ({l.note})"
-        rows.append((l.block, l.row, l.corner, l.status, check.fmt(l.value), l.limit, l.brief, note))
+        rows.append((l.block, l.row, l.corner, l.status, check.fmt(l.value), l.limit, l.requirement, note))
     evaluated = {(l.block, l.row, l.corner) for l in v.lines}
     def elsewhere(f):   # acknowledged at another scope, not judged at this one
         return f.key not in evaluated or f.scope not in ("", v.scope)
@@ -232,7 +233,7 @@ def render(v: Verdict) -> str:
     out.append("Specification figures not met:")
     out += _table(rows) if len(rows) > 1 else ["  (none)"]
     out.append("")
-    out.append("Parts of the brief not built, and open findings:")
+    out.append("Parts of the mission not built, and open findings:")
     parts = [("id", "block", "issue", "status", "best so far", "met when this passes", "what")]
     for u in v.entries.unbuilt:
         status = "MET: take it off" if u in v.built else ("OPEN" if u.best else "UNBUILT")

@@ -13,7 +13,7 @@ from __future__ import annotations
 
 import numpy as np
 
-F_REF = 100e6            # brief: 100 MHz reference
+F_REF = 100e6            # requirement: 100 MHz reference
 F_DCO = 2.4e9            # the application assumed here: a 2.4 GHz ISM-band ADPLL (N = 24)
 L_TARGET_DBC = -100.0    # in-band phase-noise target at 2.4 GHz for the whole loop
 TDC_SHARE_DB = 1.0       # the TDC floor must sit at least this far below the target

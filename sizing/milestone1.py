@@ -222,7 +222,7 @@ def report(checks, dl, vn, dls, vns, figs, t_run: float, long: bool) -> str:
         w(f"| {name} | {f(dl)} | {f(vn)} |")
     w("")
     w("## Decision table (frozen after this milestone)\n")
-    w("| row | brief's figure | limit | decision | delay line (hand) | Vernier (hand) |")
+    w("| row | requirement's figure | limit | decision | delay line (hand) | Vernier (hand) |")
     w("|---|---|---|---|---|---|")
     pred = {"resolution": (_fmt_ps(dl.lsb_tt) + " FAILS", _fmt_ps(vn.lsb_tt)),
             "resolution_pvt": (_fmt_ps(dl_pvt.max()) + " FAILS", _fmt_ps(vn_pvt.max())),
@@ -235,7 +235,7 @@ def report(checks, dl, vn, dls, vns, figs, t_run: float, long: bool) -> str:
             "conversion_time": ("< 0.1 ns + decoder", f"{vn.extra['conversion_worst'] * 1e9:.2f} ns + decoder")}
     for r in sp.rows:
         p = pred.get(r.id, ("-", "-"))
-        w(f"| {r.title} | {r.brief_text} | {r.limit.text()} | {r.decision} | {p[0]} | {p[1]} |")
+        w(f"| {r.title} | {r.requirement_text} | {r.limit.text()} | {r.decision} | {p[0]} | {p[1]} |")
     w("")
     w("Reading: the delay-line TDC cannot reach 20 ps on SG13G2 -- one inverter delay inside a "
       "loaded line is about 27 ps at tt whatever its width -- so it is expected to fail both "

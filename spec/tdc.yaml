@@ -1,11 +1,11 @@
 # The specification of both TDCs: one table, read by every check (overtake_tdc/spec.py).
 #
-# Each row keeps the brief's figure; `limit` is the project's limit. A limit may only be equal
-# to the brief's figure or stricter (a stricter one carries its written `reason`); a looser
-# limit is refused whatever its reason. Rows the project added (`brief: null`) carry the reason
-# they were added. `decision` says what the first milestone (docs/milestone1.md) did with the
-# row. The limits are frozen in spec/tdc.frozen.json: a test fails if one moves. What is not
-# met stands in spec/unmet.yaml.
+# Each row keeps its requirement's figure (what the ADPLL asks of the TDC); `limit` is the
+# specification's limit. A limit may only be equal to the requirement's figure or stricter (a
+# stricter one carries its written `reason`); a looser limit is refused whatever its reason.
+# Rows the project added (`requirement: null`) carry the reason they were added. `decision`
+# says what the first milestone (docs/milestone1.md) did with the row. The limits are frozen
+# in spec/tdc.frozen.json: a test fails if one moves. What is not met stands in spec/unmet.yaml.
 # `compare`: lt/le/gt/ge/eq against `limit`, or `report` (the figure must be measured and
 # finite; there is no limit). `corners`: typical | extremes | all, mapped to corner sets by
 # `scopes` below. `mismatch`: every Monte Carlo sample is held to the row too.
@@ -17,7 +17,7 @@ blocks: [tdc_delayline, tdc_vernier]
 
 # Corner sets per scope. `extremes` rows are held at typical + the extreme corners.
 # `mc_samples`: the least number of Monte Carlo samples the checker accepts per MC corner
-# (the brief: >= 20 in CI, >= 200 in the long form); fewer are refused, not counted.
+# (the specification asks >= 20 in CI, >= 200 in the long form); fewer are refused, not counted.
 scopes:
   ci:   {all: ci, extremes: ci, typical: typical, mc: [tt_1p20_27], mc_samples: 20}
   full: {all: full, extremes: ci, typical: typical, mc: [tt_1p20_27, ss_1p08_120], mc_samples: 200}
@@ -34,7 +34,7 @@ postlayout:
 rows:
   - id: resolution
     title: resolution (LSB)
-    brief: {text: "< 20 ps", compare: lt, value: 20, unit: ps}
+    requirement: {text: "< 20 ps", compare: lt, value: 20, unit: ps}
     limit: {compare: lt, value: 20, unit: ps}
     reason: null
     decision: >-
@@ -48,7 +48,7 @@ rows:
 
   - id: resolution_pvt
     title: resolution over PVT (project row)
-    brief: null
+    requirement: null
     limit: {compare: lt, value: 20, unit: ps}
     reason: >-
       added at the first milestone: the in-band phase-noise target (-100 dBc/Hz at 2.4 GHz,
@@ -63,7 +63,7 @@ rows:
 
   - id: inl
     title: INL
-    brief: {text: "< 0.25 LSB", compare: lt, value: 0.25, unit: LSB}
+    requirement: {text: "< 0.25 LSB", compare: lt, value: 0.25, unit: LSB}
     limit: {compare: lt, value: 0.25, unit: LSB}
     reason: null
     decision: >-
@@ -77,7 +77,7 @@ rows:
 
   - id: dnl
     title: DNL
-    brief: {text: "< 0.25 LSB", compare: lt, value: 0.25, unit: LSB}
+    requirement: {text: "< 0.25 LSB", compare: lt, value: 0.25, unit: LSB}
     limit: {compare: lt, value: 0.25, unit: LSB}
     reason: null
     decision: >-
@@ -91,7 +91,7 @@ rows:
 
   - id: codes
     title: codes
-    brief: {text: "16 codes, no missing code", compare: eq, value: 16, unit: codes}
+    requirement: {text: "16 codes, no missing code", compare: eq, value: 16, unit: codes}
     limit: {compare: eq, value: 16, unit: codes}
     reason: null
     decision: >-
@@ -105,7 +105,7 @@ rows:
 
   - id: monotonic
     title: monotonic transfer (project row)
-    brief: null
+    requirement: null
     limit: {compare: eq, value: 1, unit: (yes)}
     reason: >-
       added at the first milestone: a non-monotonic phase detector reverses the loop's
@@ -119,7 +119,7 @@ rows:
 
   - id: jitter
     title: RMS jitter
-    brief: {text: reported, compare: report, value: null, unit: ps}
+    requirement: {text: reported, compare: report, value: null, unit: ps}
     limit: {compare: lt, value: 1.8, unit: ps}
     reason: >-
       revised at the first milestone from 'reported' to a limit: TDC jitter adds
@@ -147,7 +147,7 @@ rows:
 
   - id: power
     title: power
-    brief: {text: "reported (at 100 MHz conversion rate)", compare: report, value: null, unit: uW}
+    requirement: {text: "reported (at 100 MHz conversion rate)", compare: report, value: null, unit: uW}
     limit: {compare: report, value: null, unit: uW}
     reason: null
     decision: "confirmed: the application sets no power budget; reported"
@@ -159,7 +159,7 @@ rows:
 
   - id: conversion_time
     title: conversion time (project row)
-    brief: null
+    requirement: null
     limit: {compare: lt, value: 5, unit: ns}
     reason: >-
       added at the first milestone: the loop filter registers the code anywhere between the

@@ -128,22 +128,22 @@ unbuilt:
     what: "looped delay line with integer wrap-around (the project's later phase; ../shared/reference/)"
     issue: "16"
     met_by: "tests/test_tdc_looped.py::test_looped_line_meets_the_specification"
-  - {id: lef_delayline, block: tdc_delayline, what: "hand-over view: LEF abstract", issue: "brief",
+  - {id: lef_delayline, block: tdc_delayline, what: "hand-over view: LEF abstract", issue: "mission",
      met_by: "tests/test_views.py::test_lef_matches_the_layout[tdc_delayline]"}
-  - {id: liberty_delayline, block: tdc_delayline, what: "hand-over view: Liberty timing/power model", issue: "brief",
+  - {id: liberty_delayline, block: tdc_delayline, what: "hand-over view: Liberty timing/power model", issue: "mission",
      met_by: "tests/test_views.py::test_liberty_agrees_with_simulation[tdc_delayline]"}
-  - {id: verilog_delayline, block: tdc_delayline, what: "hand-over view: Verilog behavioural model", issue: "brief",
+  - {id: verilog_delayline, block: tdc_delayline, what: "hand-over view: Verilog behavioural model", issue: "mission",
      met_by: "tests/test_views.py::test_verilog_agrees_with_the_netlist[tdc_delayline]"}
   - {id: cdl_delayline, block: tdc_delayline, what: "hand-over view: CDL netlist for integration (today built for LVS under build/ only)",
-     issue: "brief", met_by: "tests/test_views.py::test_cdl_passes_lvs[tdc_delayline]"}
-  - {id: lef_vernier, block: tdc_vernier, what: "hand-over view: LEF abstract", issue: "brief",
+     issue: "mission", met_by: "tests/test_views.py::test_cdl_passes_lvs[tdc_delayline]"}
+  - {id: lef_vernier, block: tdc_vernier, what: "hand-over view: LEF abstract", issue: "mission",
      met_by: "tests/test_views.py::test_lef_matches_the_layout[tdc_vernier]"}
-  - {id: liberty_vernier, block: tdc_vernier, what: "hand-over view: Liberty timing/power model", issue: "brief",
+  - {id: liberty_vernier, block: tdc_vernier, what: "hand-over view: Liberty timing/power model", issue: "mission",
      met_by: "tests/test_views.py::test_liberty_agrees_with_simulation[tdc_vernier]"}
-  - {id: verilog_vernier, block: tdc_vernier, what: "hand-over view: Verilog behavioural model", issue: "brief",
+  - {id: verilog_vernier, block: tdc_vernier, what: "hand-over view: Verilog behavioural model", issue: "mission",
      met_by: "tests/test_views.py::test_verilog_agrees_with_the_netlist[tdc_vernier]"}
   - {id: cdl_vernier, block: tdc_vernier, what: "hand-over view: CDL netlist for integration (today built for LVS under build/ only)",
-     issue: "brief", met_by: "tests/test_views.py::test_cdl_passes_lvs[tdc_vernier]"}
+     issue: "mission", met_by: "tests/test_views.py::test_cdl_passes_lvs[tdc_vernier]"}
   - id: longform_delayline
     block: tdc_delayline
     what: "long form on the netlist as it is now: all 45 corners, >= 200 Monte Carlo samples at typical and ss_1p08_120, results committed"

@@ -44,7 +44,7 @@ def _edge_spec(tmp_path):
     raw = yaml.safe_load(spec.SPEC_PATH.read_text())
     for cmp_ in EXPECT:
         raw["rows"].append({
-            "id": f"edge_{cmp_}", "title": f"edge {cmp_}", "brief": None,
+            "id": f"edge_{cmp_}", "title": f"edge {cmp_}", "requirement": None,
             "limit": {"compare": cmp_, "value": None if cmp_ == "report" else LIMIT, "unit": "x"},
             "reason": "a project row written by the test to reach every comparison of the checker",
             "metric": "edge", "bench": f"edge_{cmp_}", "definition": "test figure",

@@ -25,9 +25,9 @@ def statuses(lines, row=None):
     return {l.status for l in lines if row is None or l.row == row}
 
 
-def test_table_loads_with_every_brief_row():
+def test_table_loads_with_every_requirement_row():
     sp = spec.load()
-    assert set(spec.BRIEF) <= {r.id for r in sp.rows}
+    assert set(spec.REQUIREMENTS) <= {r.id for r in sp.rows}
     assert set(sp.blocks) == {"tdc_delayline", "tdc_vernier"}
 
 
@@ -82,10 +82,10 @@ def test_refuses_deleted_row(tmp_path):
     assert check.main(["--spec", str(p)]) == 2
 
 
-LOOSER = [   # (row, limit fields changed): each looser than the brief's, each with a reason
+LOOSER = [   # (row, limit fields changed): each looser than the requirement's, each with a reason
     ("inl", {"value": 0.5}),            # the old test loaded this one because it had a reason
     ("inl", {"compare": "le"}),         # the same number, weaker comparison: le 0.25 lets 0.25 pass
-    ("resolution", {"unit": "ns"}),     # another unit is not comparable with the brief's
+    ("resolution", {"unit": "ns"}),     # another unit is not comparable with the requirement's
     ("codes", {"value": 15}),
 ]
 
@@ -95,7 +95,7 @@ def test_no_reason_eases_a_limit(tmp_path, rid, change):
     def loosen(raw):
         _row(raw, rid)["limit"].update(change)
         _row(raw, rid)["reason"] = "a reason written to ease the limit: the loop filter averages 64 codes"
-    with pytest.raises(spec.SpecError, match="looser than the brief.*no reason eases it"):
+    with pytest.raises(spec.SpecError, match="looser than the requirement.*no reason eases it"):
         spec.load(_edited(tmp_path, loosen))
 
 
@@ -112,7 +112,7 @@ def test_a_stricter_limit_loads_with_its_reason(tmp_path):
     assert next(r for r in loaded.rows if r.id == "inl").limit.value == 0.2
 
 
-@pytest.mark.parametrize("limit, brief, stricter", [
+@pytest.mark.parametrize("limit, requirement, stricter", [
     (("lt", 20, "ps"), ("lt", 20, "ps"), True),
     (("lt", 19.9, "ps"), ("lt", 20, "ps"), True),
     (("lt", 20.0000001, "ps"), ("lt", 20, "ps"), False),
@@ -130,13 +130,13 @@ def test_a_stricter_limit_loads_with_its_reason(tmp_path):
     (("report", None, "ps"), ("lt", 20, "ps"), False),
     (("lt", 1.8, "ns"), ("lt", 20, "ps"), False),
 ])
-def test_strictness_rule(limit, brief, stricter):
-    assert spec.at_least_as_strict(spec.Limit(*limit), spec.Limit(*brief)) is stricter
+def test_strictness_rule(limit, requirement, stricter):
+    assert spec.at_least_as_strict(spec.Limit(*limit), spec.Limit(*requirement)) is stricter
 
 
-def test_limits_are_the_briefs_own():
-    """The brief's figures written here, not read from the table: every limit equals them or is
-    stricter, over the brief's whole supply, temperature and process span."""
+def test_limits_answer_the_requirements():
+    """The requirements' figures written here, not read from the table: every limit equals them
+    or is stricter, over the requirements' whole supply, temperature and process span."""
     sp = spec.load()
     rows = {r.id: r for r in sp.rows}
     lim = lambda rid: (rows[rid].limit.compare, rows[rid].limit.value, rows[rid].limit.unit)
@@ -154,7 +154,7 @@ def test_limits_are_the_briefs_own():
     for rid in ("jitter", "power"):
         assert not rows[rid].limit.holds(float("nan")) and not rows[rid].limit.holds(float("inf"))
         assert rows[rid].limit.unit == {"jitter": "ps", "power": "uW"}[rid]
-    # the brief's span: 1.08 and 1.32 V, -40 and 120 C, five process corners
+    # the requirements' span: 1.08 and 1.32 V, -40 and 120 C, five process corners
     for scope in ("ci", "full"):
         cs = sp.corners_for(rows["inl"], scope)
         assert {c.vdd for c in cs} >= {1.08, 1.32} and {c.temp for c in cs} >= {-40, 120}
@@ -187,10 +187,10 @@ def test_too_few_monte_carlo_samples_are_refused(build_dir):
     assert statuses(check.evaluate(spec.load(), "ci", ["tdc_delayline"])) == {"PASS"}
 
 
-def test_refuses_misquoted_brief(tmp_path):
+def test_refuses_misquoted_requirement(tmp_path):
     def misquote(raw):
-        _row(raw, "resolution")["brief"]["value"] = 30
-    with pytest.raises(spec.SpecError, match="brief's figure is '< 20 ps'"):
+        _row(raw, "resolution")["requirement"]["value"] = 30
+    with pytest.raises(spec.SpecError, match="requirement's figure is '< 20 ps'"):
         spec.load(_edited(tmp_path, misquote))
 
 

@@ -24,7 +24,7 @@ def test_committed_list_agrees_with_the_checker(delayline_data, vernier_data):
     assert not [l for l in v.unlisted if not sp.is_pex(l.block)], unmet.render(v)
     assert not [f for f in v.stale_figures if not sp.is_pex(f.block)], unmet.render(v)
     assert not v.built, unmet.render(v)
-    # what the brief asks for and is not built yet stands on the list, one row each
+    # what the mission asks for and is not built yet stands on the list, one row each
     ids = {u.id for u in v.entries.unbuilt}
     assert {"looped_line", "longform_delayline", "longform_vernier", "postlayout_corners_delayline",
             "postlayout_corners_vernier"} <= ids

@@ -13,7 +13,7 @@ The Vernier survives the supply and temperature range; the delay line does not, 
 
 ## Row by row (worst corner of each)
 
-| row | brief | limit | delay line worst | verdict | Vernier worst | verdict |
+| row | requirement | limit | delay line worst | verdict | Vernier worst | verdict |
 |---|---|---|---|---|---|---|
 | resolution (LSB) | < 20 ps | < 20 ps | 27.49 @ tt_1p20_27 | FAIL (1 of 1) | 11.51 @ tt_1p20_27 | PASS |
 | resolution over PVT (project row) | none (project row) | < 20 ps | 43.39 @ ss_1p08_120 | FAIL (4 of 5) | 17.59 @ ss_1p08_120 | PASS |

@@ -75,7 +75,7 @@ The delay model (alpha-power law with the input-slope term, loads from the probe
 
 ## Decision table (frozen after this milestone)
 
-| row | brief's figure | limit | decision | delay line (hand) | Vernier (hand) |
+| row | requirement's figure | limit | decision | delay line (hand) | Vernier (hand) |
 |---|---|---|---|---|---|
 | resolution (LSB) | < 20 ps | < 20 ps | confirmed: a 2.4 GHz ADPLL with a 100 MHz reference and a -100 dBc/Hz in-band target leaves the TDC floor -101 dBc/Hz, which needs LSB <= 20.5 ps (docs/milestone1.md) | 29.4 ps FAILS | 11.0 ps |
 | resolution over PVT (project row) | none (project row) | < 20 ps | added (tightening written down, not silent) | 46.8 ps FAILS | 18.1 ps |

@@ -7,7 +7,7 @@ Figures from `python -m tdc_delayline.bench --scope ci` (CPU per bench in the ta
 ## Specification check
 
 ```
-row              block          corner         measured  limit       brief                                  margin  status  note
+row              block          corner         measured  limit       requirement                            margin  status  note
 ---------------  -------------  -------------  --------  ----------  -------------------------------------  ------  ------  ------------------------------
 resolution       tdc_delayline  tt_1p20_27     27.49     < 20 ps     < 20 ps                                -7.488  FAIL
 resolution_pvt   tdc_delayline  tt_1p20_27     27.49     < 20 ps     none (project row)                     -7.488  FAIL
@@ -80,7 +80,7 @@ The composite form measures each line with the other line's edge far away; the l
 The Magic-extracted layout (coupling capacitances, no wire resistance) in the composite taps bench, held to the rows resolution, resolution_pvt, inl, dnl, codes, monotonic at the ci scope's post-layout corners (block `tdc_delayline_pex`; CI: `tests/test_postlayout_spec.py`; long form: `TDC_JOBS=4 python -m tdc_delayline.postlayout`). This section: `overtake_tdc/tdc_report.py` postlayout_section on the results `make test` wrote at commit c30d979 (build/results/tdc_delayline_pex), added to the page made by the earlier run named above.
 
 ```
-row             block              corner       measured  limit       brief                      margin  status  note
+row             block              corner       measured  limit       requirement                margin  status  note
 --------------  -----------------  -----------  --------  ----------  -------------------------  ------  ------  -------------------
 resolution      tdc_delayline_pex  tt_1p20_27   31.01     < 20 ps     < 20 ps                    -11.01  FAIL
 resolution_pvt  tdc_delayline_pex  tt_1p20_27   31.01     < 20 ps     none (project row)         -11.01  FAIL

@@ -7,7 +7,7 @@ Figures from `python -m tdc_vernier.bench --scope ci` (CPU per bench in the tabl
 ## Specification check
 
 ```
-row              block        corner         measured  limit       brief                                  margin   status  note
+row              block        corner         measured  limit       requirement                            margin   status  note
 ---------------  -----------  -------------  --------  ----------  -------------------------------------  -------  ------  ------------------------------
 resolution       tdc_vernier  tt_1p20_27     11.51     < 20 ps     < 20 ps                                8.487    PASS
 resolution_pvt   tdc_vernier  tt_1p20_27     11.51     < 20 ps     none (project row)                     8.487    PASS
@@ -80,7 +80,7 @@ The composite form measures each line with the other line's edge far away; the l
 The Magic-extracted layout (coupling capacitances, no wire resistance) in the composite taps bench, held to the rows resolution, resolution_pvt, inl, dnl, codes, monotonic at the ci scope's post-layout corners (block `tdc_vernier_pex`; CI: `tests/test_postlayout_spec.py`; long form: `TDC_JOBS=4 python -m tdc_vernier.postlayout`). This section: `overtake_tdc/tdc_report.py` postlayout_section on the results `make test` wrote at commit c30d979 (build/results/tdc_vernier_pex), added to the page made by the earlier run named above.
 
 ```
-row             block            corner       measured  limit       brief                      margin  status  note
+row             block            corner       measured  limit       requirement                margin  status  note
 --------------  ---------------  -----------  --------  ----------  -------------------------  ------  ------  -------------------
 resolution      tdc_vernier_pex  tt_1p20_27   11.72     < 20 ps     < 20 ps                    8.284   PASS
 resolution_pvt  tdc_vernier_pex  tt_1p20_27   11.72     < 20 ps     none (project row)         8.284   PASS
