@@ -111,6 +111,32 @@ def lead_section(data: dict) -> str:
                       "max abs INL, edges apart", "offset (ps)", "runs"], rows), "\n"])
 
 
+BEFORE = tdc_report.DOCS / "comparison_srff_before.json"
+
+
+def moved_section(rows_now: dict[str, dict[str, tuple[str, str]]], scopes: str) -> str:
+    """Each row's worst figure of both TDCs before the flip-flop of issue 22 (the committed
+    snapshot BEFORE) beside today's. A row missing on either side is printed as missing."""
+    if not BEFORE.is_file():
+        raise FileNotFoundError(f"{BEFORE}: the snapshot of the figures before the flip-flop change is missing")
+    before = json.loads(BEFORE.read_text())
+    rows = []
+    for title, now in rows_now.items():
+        b = before["rows"].get(title)
+        line = [title]
+        for block in BLOCKS:
+            old = f"{b[block]['worst']} ({b[block]['verdict']})" if b else "missing"
+            new = f"{now[block][0]} ({now[block][1]})"
+            line += [old, new]
+        rows.append(line)
+    return ("## What moved with the flip-flop of issue 22\n\n"
+            "The flip-flop's always-on equaliser gave way to footers on a delayed clock, its input pair "
+            "grew from 2 to 4 um and its tail from 4 to 8 um (cells/srff/README.md). Before: "
+            f"{before['source']}. After: this page's figures ({scopes}).\n\n"
+            + report.table(["row", "delay line before", "delay line after", "Vernier before", "Vernier after"], rows)
+            + "\n")
+
+
 def main(argv=None) -> int:
     datas = {}
     for block in BLOCKS:
@@ -148,11 +174,14 @@ def main(argv=None) -> int:
         tdc_report.write(block, title, intro, data, scope, extra)
         verdicts[block] = check.evaluate(sp, scope, [block])
     png = lsb_plot(datas)
-    rows = []
+    rows, now = [], {}
     for r in sp.rows:
         row = [r.title, r.requirement_text, r.limit.text()]
+        now[r.title] = {}
         for block in BLOCKS:
-            row += list(_worst(verdicts[block], r.id))
+            worst = list(_worst(verdicts[block], r.id))
+            row += worst
+            now[r.title][block] = tuple(str(x) for x in worst)
         rows.append(row)
     dl, vn = datas["tdc_delayline"][0], datas["tdc_vernier"][0]
     lsb = {b: {n: f["lsb_ps"] for n, f in d[0]["transfer"].items()} for b, d in datas.items()}
@@ -236,6 +265,8 @@ def main(argv=None) -> int:
                       "Vernier worst", "verdict"], rows),
         "",
         f"![LSB over the corners]({png})",
+        "",
+        moved_section(now, f"delay line: {datas['tdc_delayline'][1]} scope, Vernier: {datas['tdc_vernier'][1]} scope"),
     ]
     (tdc_report.DOCS / "comparison.md").write_text("\n".join(text) + "\n")
     print(f"wrote {tdc_report.DOCS / 'comparison.md'}")

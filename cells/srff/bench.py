@@ -390,8 +390,11 @@ CLK_LAG_MAX = 0.1e-9   # the flop's edge lags the source edge by the two clock d
 READ_FLOOR_V = 1e-3    # a bisection point still regenerating at the read: its sign counts only
                        # above this (the precise tolerances resolve microvolts)
 FIT_MAX_PS = 1.0       # the regeneration-dominated part of the curve (log-linear)
-META_HALF_PS = 3.0     # the search starts from the ordinary threshold +- this: the precharged
-                       # start puts the threshold 1.3 ps (tt) to 2.2 ps (ss) earlier
+META_HALF_PS = 6.0     # the search starts from the ordinary threshold +- this: the precharged
+                       # start (no cycle before the edge) moves the threshold; with the footer
+                       # cell about 3.5 ps later at sf_1p08_m40 (threshold lead between -30.2
+                       # and -28 ps against -33.2 ps in the two-cycle deck); 1.3-2.2 ps earlier
+                       # with the cell before it
 
 
 class MetaError(RuntimeError):
