@@ -27,7 +27,7 @@ import json
 
 import numpy as np
 
-from overtake_tdc import kit, runner
+from overtake_tdc import report, kit, runner
 
 from . import bench
 
@@ -222,12 +222,28 @@ def main(argv=None):
         print(f"{name}: {'agrees' if not errs else 'DISAGREES'}")
         for e in errs:
             print(f"  {e}")
+    rows = []
     for c, s in sweep.items():
         d = char["corners"][c]
         cases = swept_clk_to_dec(s["points"], d["overdrive_ps"])
         print(f"{c}: offset {d['offset_ps']:+.3f} ps, swept d rising [{s['rising_ps'][0]:+.2f}, "
               f"{s['rising_ps'][1]:+.2f}] falling [{s['falling_ps'][0]:+.2f}, {s['falling_ps'][1]:+.2f}]; "
               f"clock to decision {d['nominal_ps']:.1f} ps, swept {max(cases.values()):.1f} ps")
+        rows.append([c, f"{d['offset_ps']:.2f}", f"[{s['rising_ps'][0]:.2f}, {s['rising_ps'][1]:.2f}] / "
+                     f"[{s['falling_ps'][0]:.2f}, {s['falling_ps'][1]:.2f}]", f"{d['nominal_ps']:.1f}",
+                     f"{max(cases.values()):.1f}"])
+    verdict = "; ".join(f"{k}: {'agrees' if not v else 'DISAGREES'}" for k, v in res.items())
+    sigma = ""
+    if LONG_RESULT.is_file():
+        lg = load_long()
+        sigma = (f"\n\nOffset sigma at {char['mc']['corner']}: {char['mc']['offset_sigma_ps']:.3f} ps over seeds "
+                 f"{char['mc']['seeds'][0]}..{char['mc']['seeds'][1]} (the datasheet's short form), "
+                 f"{lg['offset_sigma_ps']:.3f} ps over seeds {lg['seeds'][0]}..{lg['seeds'][1]} "
+                 f"(`{LONG_RESULT.name}`): ratio {char['mc']['offset_sigma_ps'] / lg['offset_sigma_ps']:.2f}.")
+    report.replace_section(bench.HERE / "README.md", "crosscheck",
+                           "Made by `python -m cells.srff.crosscheck` (the `ci` corners). " + verdict + ".\n\n"
+                           + report.table(["corner", "offset (ps)", "swept, d rising / d falling (ps)",
+                                           "clock to decision (ps)", "swept slowest case (ps)"], rows) + sigma)
 
 
 if __name__ == "__main__":

@@ -136,29 +136,20 @@ read by the same tests (refused if the netlists changed since).
 | clock to decision (slower decision at 30 ps overdrive) | the swept bench's amplifier timing of the four cases (d rising/falling, caught/missed), interpolated at 30 ps overdrive; the slowest | +-5 % |
 | offset sigma (seeds 1..20) | Monte Carlo over seeds 2001..2060 | ratio within 1/1.6..1.6 (the 99 % scatter of two such samples is 0.58..1.55) |
 
-| corner | offset (ps) | swept, d rising / d falling (ps) | clock to decision (ps) | swept slowest case (ps) |
-|---|---|---|---|---|
-| tt_1p20_27 | -25.42 | [-25.56, -24.56] / [-25.54, -24.52] | 82.1 | 82.2 |
-| ss_1p08_120 | -41.30 | [-41.56, -40.46] / [-41.48, -40.59] | 133.8 | 133.6 |
-| ff_1p32_m40 | -17.37 | [-17.83, -16.82] / [-17.84, -16.83] | 54.8 | 54.8 |
-| sf_1p08_m40 | -32.88 | [-33.43, -32.44] / [-33.42, -32.41] | 129.8 | 130.6 |
-| fs_1p08_m40 | -29.27 | [-30.12, -29.03] / [-30.03, -29.04] | 119.7 | 119.5 |
+<!-- begin crosscheck (generated, do not edit) -->
+<!-- end crosscheck -->
 
 Both benches time the decision on the regeneration nodes (`bench.REGEN`); the table is from
-`bench.swept_threshold` and the short characterisation of this section's run (both in
-tests/test_srff.py). Before the regeneration-node timing they timed the first buffered output:
-72-213 ps, 31-61 % above these: the buffer's own delay.
-
-Offset sigma at tt_1p20_27: 0.252 ps over seeds 1..20 (the datasheet), **0.299 ps** over seeds
-2001..2060 (mean -25.43 ps): ratio 0.84. Both are under the 0.30 ps limit, the larger sample by
-only 0.001 ps: the 20-seed figure above flatters the margin.
+`bench.swept_threshold` and the short characterisation (both in tests/test_srff.py). On the
+cell before the footers, timing the first buffered output instead gave 72-213 ps, 31-61 %
+above the regeneration-node figures: the buffer's own delay.
 
 The tests also feed each comparison a doubled, a halved and a sign-flipped threshold, a
 doubled and a halved clock to decision, the faster of the two decisions, a doubled and a halved
 sigma, and a sweep whose falling-input decisions are inverted (a swapped polarity leaves no
 clean step): each fails.
 
-**What was wrong.** The clock to decision was the *faster* of the two decisions at the largest
+**What was wrong** (issue 14, on the cell before the footers). The clock to decision was the *faster* of the two decisions at the largest
 overdrive (`bench.metastability` took the minimum): a minimum printed where the limit (< 500 ps)
 and the slowest-corner line want the maximum. The decision against a late input (the input
 still moving the wrong way while the amplifier integrates) is the slower one: the old figure
