@@ -185,7 +185,7 @@ def test_search_brackets_a_synthetic_threshold_and_refuses_a_flip(monkeypatch):
         s.record([(x, R(x)) for x in s.next_points()])
     r = s.result()
     assert s.done() and abs(r["lead"] - thr) < 1e-21 and r["bracket_s"] <= 1e-21
-    assert r["runs"] < 0.6 * math.log2(6e-12 / 1e-21)      # halving would need 32 runs
+    assert r["runs"] < 0.6 * math.log2(2 * bench.META_HALF_PS * 1e-12 / 1e-21)   # halving: 33-34 runs
     # a pair whose lower point decided 1 and upper 0: the decision flips back
     s = bench.MetaSearch(c, -24.9e-12, 1e-21, bench.READ_S)
     s.record([(x, R(x)) for x in s.next_points()])

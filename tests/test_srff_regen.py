@@ -103,5 +103,5 @@ def test_read_cell_refuses_a_cell_without_the_header(tmp_path):
 def test_read_cell_reads_the_committed_cell():
     mos, caps = m.read_cell(Path(__file__).resolve().parent.parent / "cells" / "srff" / "srff.sp", {})
     names = {x.name for x in mos}
-    assert {"xm3", "xm4", "xm5", "xm6", "xms", "xm1", "xm2", "xmt"} <= names
+    assert {"xm3", "xm4", "xm5", "xm6", "xf1", "xf2", "xm1", "xm2", "xmt"} <= names
     assert not caps

@@ -69,7 +69,11 @@ mid-rail level, is an error (the kit notes), never a code.
   polarity and crossing at the edge.
 - **input capacitance** (`bench.input_capacitance`, clock low): from the tap driver's delay
   against a known 2 fF, and from the charge over a full swing.
-- **Monte Carlo** (`mos_tt_mismatch`, seeds 1..N, `setseed` + `reset`): threshold per seed.
+- **Monte Carlo** (`mos_tt_mismatch`, seeds 1..N, `setseed` + `reset`): threshold per seed,
+  mismatch on the flip-flop's devices only: the drivers and loads of these decks come from a
+  copy of the inverter library with the kit's `mm_ok=0` on every device
+  (`bench.matched_inverters`), since their delay mismatch is the line's and the clock
+  distribution's (0.278 ps at ss_1p08_120 on their own, the redesign study below).
 - **swept** (the second bench of the cross-checks below): one transient, a train of clock
   edges 3 ns apart; before each edge d toggles at its own lead, rising before one edge and
   falling before the next, so every lead is played with both input polarities; q is read
