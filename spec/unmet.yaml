@@ -170,17 +170,11 @@ unbuilt:
     issue: "13"
     best: "max |DNL| 0.32 LSB, max |INL| 0.33 LSB with a weak driver"
     met_by: "tests/test_edge_rate.py::test_edge_rate_row_is_met"
-  - id: srff_postlayout_metastability
-    block: srff
-    what: "after extraction the flip-flop's window still undecided 3 ns after the clock edge is 2.91e-4 fs at ss_1p08_120 (tau 151 ps) against the srff.window_fs_3ns gate of 1e-6 fs (3.76e-9 fs before layout): the layout's capacitance on the regeneration nodes sm/sp (3.9 fF of wire on 9.5 fF of devices) slows regeneration by 32-63 %; found by the cross-check of tau two ways (cells/srff/README.md, post-layout); the flip-flop needs a faster regeneration or a shorter layout of sm/sp"
-    issue: "14 (finding)"
-    best: "2.91e-4 fs at ss_1p08_120 after layout (tau 151 ps)"
-    met_by: "tests/test_srff.py::test_window_after_extraction_within_gate"
   - id: srff_offset_sigma
     block: srff
-    what: "flip-flop threshold sigma over the long form's 200 seeds at typical is 0.330 ps against the srff.offset_sigma_ps gate of 0.30 ps (the first milestone's Vernier budget); 20 seeds (CI) say 0.252 ps, 60 disjoint seeds 0.299 ps (cells/srff/montecarlo_long.json, crosscheck_long.json). The Vernier's DNL budget rests on it (issue 12)"
-    issue: "14 (finding), 12"
-    best: "0.330 ps over 200 seeds"
+    what: "flip-flop threshold sigma (its own devices' mismatch; the bench's drivers matched) over the long form's 200 seeds 21..220 is 0.213 ps at typical but 0.379 ps at ss_1p08_120, against the srff.offset_sigma_ps gate of 0.30 ps (the first milestone's Vernier budget); cells/srff/montecarlo_long.json. At ss_1p08_120 the tail device dominates (its threshold voltage moves the sampling instant on the clock edge: 0.238 ps alone), then the cross-coupled NMOS (cells/srff/README.md, redesign study). Three levers tried and recorded (cells/srff/study_sigma.json, seeds 21..60): the input pair's area (4 and 6 um), every core device in 4 or 8 parallel instances, and tail, x/y precharge and cross-coupled sizes; the best reached 0.386 ps against 0.423 ps of the committed cell. The Vernier's DNL budget rests on it (issue 12)"
+    issue: "22, 12"
+    best: "0.379 ps over 200 seeds at ss_1p08_120 (0.213 ps at typical)"
     met_by: "tests/test_srff.py::test_offset_sigma_long_form_within_gate"
   - id: srff_input_symmetry
     block: srff

@@ -177,6 +177,15 @@ def test_mc_long_check_fails_short_overlapping_and_over_gate_samples():
         assert crosscheck.mc_long_errors({"corners": dict(good["corners"], **{c: garbled})})
 
 
+def test_window_after_extraction_within_gate():
+    """The extracted flip-flop's window undecided 3 ns after the edge, from the committed
+    post-layout run (cells/srff/postlayout.json, `python -m cells.srff.postlayout`, the
+    metastability bench on the regeneration nodes), at every `ci` corner, against the
+    srff.window_fs_3ns gate. A file of other netlists, another layout or the older bench is
+    refused."""
+    assert postlayout.window_errors(postlayout.load(), [c.name for c in kit.corners("ci")]) == []
+
+
 def test_stale_committed_results_are_refused(tmp_path, monkeypatch):
     """A committed long form or post-layout result of other netlists, or missing, is refused."""
     for mod, attr, loader, err in ((postlayout, "COMMITTED", postlayout.load, postlayout.StaleResult),

@@ -19,7 +19,7 @@ import json
 import time
 from pathlib import Path
 
-from overtake_tdc import kit, runner
+from overtake_tdc import kit, report, runner
 from overtake_tdc.layout import cellflow
 
 from . import bench, crosscheck, layout
@@ -30,7 +30,8 @@ PAIRS = (("d", "db"), ("x", "y"), ("sm", "sp"), ("s", "r"), ("q", "qb"))
 # (TOL_PS) and the simulator's noise (bench.TOL, 0.01 ps)
 OVERDRIVE_PS = (0.1, 0.3, 1, 10, 30)
 TOL_PS = 0.01
-COMMITTED = Path(__file__).resolve().parent / "postlayout.json"
+HERE = Path(__file__).resolve().parent
+COMMITTED = HERE / "postlayout.json"
 MADE_BY = "python -m cells.srff.postlayout"
 
 
@@ -144,11 +145,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default=CORNERS)
     ap.add_argument("--tol", type=float, default=TOL_PS, help="bisection tolerance, ps")
+    ap.add_argument("--table", action="store_true", help="rewrite the README's table from the committed run, no runs")
     a = ap.parse_args(argv)
-    res = run(a.corners, a.tol)
-    print(table(res))
-    print()
-    print(caps_table(res))
+    res = load() if a.table else run(a.corners, a.tol)
+    text = table(res) + "\n\n" + caps_table(res)
+    report.replace_section(HERE / "README.md", "postlayout",
+                           f"Made by `{MADE_BY}` (committed run `cells/srff/{COMMITTED.name}`, "
+                           f"{res['seconds'] / 60:.0f} minutes of wall time).\n\n" + text)
+    print(text)
     print(f"\n{res['seconds']:.0f} s")
 
 

@@ -331,39 +331,44 @@ which LVS checks against the `.subckt` line, so `netlist=build/layout/srff/srff_
 drops into every bench. Figures of this section: `python -m cells.srff.layout` on the commit
 that brought this layout.
 
-The table below is the committed run of the earlier post-layout bench on the previous layout
-(commit 2e5eaae: 24 devices with the always-on equaliser, input pair 2 um, tail 4 um; first
-buffered output, one fit through both sides, three corners); it has not been run on this
-layout. `postlayout.py` now runs the regeneration-node bench at the five `ci` corners and
-stamps its result with the netlists' and the layout generator's fingerprint;
-`tests/test_srff.py::test_window_after_extraction_within_gate` refuses this file until it
-is re-run.
+**Pre- vs post-layout** (`python -m cells.srff.postlayout`: the schematic and the extracted
+netlist at the five `ci` corners; threshold bisected to 0.01 ps, clock to decision 0.1-30 ps
+either side of it, tau and the 3 ns window from the metastability bench's short form on the
+regeneration nodes, each side fitted on its own):
 
-**Pre- vs post-layout** (`python -m cells.srff.postlayout`, threshold bisected to 0.01 ps,
-clock to decision 0.1-30 ps either side of the threshold, tau and 3 ns window from
-`bench.metastability` over the points up to 1 ps):
+<!-- begin postlayout (generated, do not edit) -->
+Made by `python -m cells.srff.postlayout` (committed run `cells/srff/postlayout.json`, 13 minutes of wall time).
 
 | corner | offset (ps) | clk->decision at -10 / +10 ps (ps) | at -1 / +1 ps (ps) | tau (ps) | window undecided at 3 ns (fs) |
 |---|---|---|---|---|---|
-| tt_1p20_27 pre | -25.42 | 151.5 / 115.0 | 254.1 / 205.5 | 48.1 | 1.94e-22 |
-| tt_1p20_27 post | -32.97 | 210.0 / 144.5 | 346.9 / 300.1 | 78.4 | 2.82e-12 |
-| ss_1p08_120 pre | -41.30 | 297.9 / 197.1 | 484.5 / 405.8 | 94.8 | 3.76e-09 |
-| ss_1p08_120 post | -53.56 | 423.8 / 276.4 | 676.9 / 597.4 | 150.7 | 2.91e-04 |
-| ff_1p32_m40 pre | -17.37 | 87.2 / 74.0 | 143.5 / 119.8 | 28.3 | 1.72e-41 |
-| ff_1p32_m40 post | -22.54 | 116.3 / 92.5 | 193.2 / 173.4 | 37.4 | 3.77e-30 |
+| tt_1p20_27 pre | -23.11 | 62.7 / 80.3 | 149.4 / 140.0 | 32.6 | 9.01e-36 |
+| tt_1p20_27 post | -27.78 | 68.8 / 91.1 | 226.9 / 189.7 | 43.8 | 1.64e-25 |
+| ss_1p08_120 pre | -37.47 | 115.0 / 134.3 | 279.1 / 261.7 | 57.4 | 3.59e-18 |
+| ss_1p08_120 post | -44.93 | 127.4 / 156.0 | 417.7 / 370.9 | 74.3 | 5.09e-13 |
+| ff_1p32_m40 pre | -15.49 | 40.8 / 51.4 | 86.3 / 81.1 | 19.4 | 4.83e-63 |
+| ff_1p32_m40 post | -18.54 | 44.2 / 58.4 | 130.5 / 107.1 | 26.7 | 1.16e-44 |
+| sf_1p08_m40 pre | -31.02 | 102.2 / 130.5 | 227.9 / 220.4 | 58.1 | 3.66e-18 |
+| sf_1p08_m40 post | -36.87 | 109.8 / 146.6 | 344.7 / 304.6 | 74.2 | 1.90e-13 |
+| fs_1p08_m40 pre | -27.86 | 93.0 / 118.5 | 246.2 / 224.6 | 62.3 | 7.56e-17 |
+| fs_1p08_m40 post | -33.73 | 100.8 / 129.7 | 357.5 / 306.5 | 80.5 | 3.30e-12 |
 
-The layout's capacitance on x/y and sm/sp slows the discharge before regeneration and the
-regeneration itself: clock to decision grows by 25-42 %, tau by 32-63 % (sm/sp carry 3.9 fF
-of wire on about 9.5 fF of devices), and the systematic offset (common to all flops, a TDC
-offset) grows from -25 to -33 ps at tt. The slowest clock to decision at 10 ps overdrive,
-424 ps, stays inside its limit (500 ps). **The window undecided at 3 ns does not**: 2.91e-04 fs
-at ss_1p08_120 after layout against the 1e-6 fs limit (3.76e-09 fs before layout), from tau
-151 ps. An earlier run of this table had 1.40e-10 fs there and tau hardly changed by the
-layout: its tau was fitted to points 0.01 ps from a threshold bisected to 0.05 ps, inside the
-bracket and the simulator's noise (tau 76.0 ps at ss in one run, 39.4 ps at tt in the next).
-The tau above agrees with a two-point estimate from the 0.1 and 1 ps delays, and before
-layout with the measured section's. Not measured after layout: Monte Carlo offset sigma and
-state dependence.
+| net pair | extracted C (fF) | difference |
+|---|---|---|
+| d / db | 0.52 / 0.54 | -0.02 |
+| x / y | 2.99 / 2.96 | +0.02 |
+| sm / sp | 2.51 / 2.61 | -0.09 |
+| s / r | 2.09 / 2.19 | -0.09 |
+| q / qb | 2.63 / 2.54 | +0.09 |
+<!-- end postlayout -->
+
+After extraction the worst window undecided 3 ns after the edge is 3.3e-12 fs (fs_1p08_m40;
+5.1e-13 fs at ss_1p08_120), more than 10^5 times under the 1e-6 fs limit at every `ci`
+corner; tau grows by 28-38 % with the layout (74.3 ps at ss_1p08_120 against 57.4 ps before
+it; the hand model with this layout's wire C gave 69.6 ps). The cell before the footers had
+2.9e-4 fs and tau 151 ps there after its layout. The clock to decision at 10 ps overdrive,
+156 ps at ss_1p08_120, is well inside its 500 ps limit; the offset (common to all flops, a TDC
+offset) moves from -23.1 to -27.8 ps at typical. Not measured after layout: Monte Carlo offset
+sigma and state dependence.
 
 Table and figures: the committed run `cells/srff/postlayout.json`. Cross-checks: size from the
 grid, LVS and extraction counts from `srff.sp`, the matched nets' and the total capacitance by
