@@ -178,7 +178,7 @@ unbuilt:
     met_by: "tests/test_srff.py::test_offset_sigma_long_form_within_gate"
   - id: srff_input_symmetry
     block: srff
-    what: "no gate or row holds the flip-flop's threshold symmetry between its two input polarities: the planted fault tests/cases/faults/srff/input_missized.patch (input device XM1 drawn 3 um against XM2's 2 um) moves the threshold with d rising by 0.93 ps at typical and the one with d falling 2.5 ps away from it; every gate of the flip-flop (state dependence, clock to decision, 3 ns window, offset sigma) keeps its verdict, and every TDC flip-flop samples d rising, so a TDC sees only an offset, which has no row. Only the swept-bench cross-check catches it (cells/srff/crosscheck.py threshold_errors; tests/test_netlist_faults.py)"
+    what: "no gate or row holds the flip-flop's threshold symmetry between its two input polarities: the planted fault tests/cases/faults/srff/input_missized.patch (input device XM1 drawn 6 um against XM2's 4 um) leaves every gate of the flip-flop (state dependence, clock to decision, 3 ns window) with its verdict at typical (tests/test_netlist_faults.py), and every TDC flip-flop samples d rising, so a TDC sees only an offset, which has no row. Only the swept-bench cross-check catches it (cells/srff/crosscheck.py threshold_errors). On the cell before the footers the same step (3 um against 2 um) moved the d-rising threshold by 0.93 ps and the d-falling one 2.5 ps away from it"
     issue: "21 (finding)"
     best: "caught by the swept-bench cross-check only; no limit in spec/tdc.yaml"
     met_by: "tests/test_netlist_faults.py::test_srff_symmetry_gate_fails_the_missized_input"

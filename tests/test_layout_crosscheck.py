@@ -28,8 +28,8 @@ from sizing import tdc_sizing as ts
 pytestmark = pytest.mark.xdist_group("layout")
 
 REPO = Path(__file__).resolve().parent.parent
-CORNERS = ("tt_1p20_27", "ss_1p08_120", "ff_1p32_m40")     # the flip-flop's post-layout run
-TDC_CORNERS = CORNERS + ("sf_1p08_m40", "fs_1p08_m40")    # the TDCs' long form: the five CI corners
+CORNERS = ("tt_1p20_27", "ss_1p08_120", "ff_1p32_m40", "sf_1p08_m40", "fs_1p08_m40")   # the five CI corners:
+TDC_CORNERS = CORNERS                       # the flip-flop's post-layout run and the TDCs' long form
 DL_PAGE, VN_PAGE = "docs/tdc_delayline_layout.md", "docs/tdc_vernier_layout.md"
 
 
@@ -277,8 +277,8 @@ def test_srff_postlayout_as_printed_and_by_a_second_way():
     c2d, lim = xc.numbers(text, r"slowest clock to decision at 10 ps overdrive, {n} ps, stays inside its limit \({n} ps\)",
                           SRFF_PAGE)
     win, wlim, win_pre, tau_ss = xc.numbers(
-        text, r"The window undecided at 3 ns does not\*\*: {n} fs at ss_1p08_120 after layout against the {n} fs "
-              r"limit \({n} fs before layout\), from tau {n} ps", SRFF_PAGE)
+        text, r"The window undecided at 3 ns meets its\s+limit\*\*: {n} fs at the worst corner after layout against the {n} fs "
+              r"limit \({n} fs\s+at ss_1p08_120 before layout\), from tau {n} ps at ss_1p08_120", SRFF_PAGE)
     post = [res["corners"][c]["post"] for c in CORNERS]
     ss = res["corners"]["ss_1p08_120"]
     c2d.check("slowest c2d at 10 ps", max(max(v["c2d_ps"]["-10"], v["c2d_ps"]["+10"]) for v in post))
@@ -286,7 +286,7 @@ def test_srff_postlayout_as_printed_and_by_a_second_way():
     win_pre.check("ss window before layout", ss["pre"]["window_fs_3ns"])
     tau_ss.check("ss tau after layout", ss["post"]["tau_ps"])
     assert (lim.value, wlim.value) == (fb.LIMITS["nominal_ps"], fb.LIMITS["window_fs_3ns"])
-    assert c2d.value < lim.value and win.value > wlim.value      # as the page says: one in, one out
+    assert c2d.value < lim.value and win.value < wlim.value      # as the page says: both inside
     a, b = xc.numbers(text, r"offset\) grows from {n} to {n} ps at tt", SRFF_PAGE)
     tt = res["corners"]["tt_1p20_27"]
     a.check("offset pre", tt["pre"]["offset_ps"])

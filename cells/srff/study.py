@@ -184,6 +184,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--only", default=",".join(CANDIDATES))
     ap.add_argument("--table", action="store_true", help="rewrite the README's table from study.json, no runs")
+    ap.add_argument("--no-sigma", action="store_true",
+                    help="regeneration only (the threshold sigma: python -m cells.srff.study_sigma)")
     a = ap.parse_args(argv)
     if a.table:
         if not OUT.is_file():
@@ -196,9 +198,9 @@ def main(argv=None):
         raise SystemExit(f"cells/srff/study.py: unknown candidate(s) {unknown}; known: {', '.join(CANDIDATES)}")
     data = json.loads(OUT.read_text()) if OUT.exists() else {}
     reg = regeneration(names)
-    sig = sigma([n for n in names if n not in NO_MONTE_CARLO])
+    sig = {} if a.no_sigma else sigma([n for n in names if n not in NO_MONTE_CARLO])
     for n in names:
-        data[n] = {"regeneration": reg[n], "sigma": sig.get(n)}
+        data[n] = {"regeneration": reg[n], "sigma": sig.get(n, (data.get(n) or {}).get("sigma"))}
     OUT.write_text(json.dumps(data, indent=1) + "\n")
     write_table(data)
 

@@ -361,14 +361,16 @@ Made by `python -m cells.srff.postlayout` (committed run `cells/srff/postlayout.
 | q / qb | 2.63 / 2.54 | +0.09 |
 <!-- end postlayout -->
 
-After extraction the worst window undecided 3 ns after the edge is 3.3e-12 fs (fs_1p08_m40;
-5.1e-13 fs at ss_1p08_120), more than 10^5 times under the 1e-6 fs limit at every `ci`
-corner; tau grows by 28-38 % with the layout (74.3 ps at ss_1p08_120 against 57.4 ps before
-it; the hand model with this layout's wire C gave 69.6 ps). The cell before the footers had
-2.9e-4 fs and tau 151 ps there after its layout. The clock to decision at 10 ps overdrive,
-156 ps at ss_1p08_120, is well inside its 500 ps limit; the offset (common to all flops, a TDC
-offset) moves from -23.1 to -27.8 ps at typical. Not measured after layout: Monte Carlo offset
-sigma and state dependence.
+The layout's capacitance on x/y and sm/sp slows the discharge before regeneration and the
+regeneration itself: clock to decision grows by 7-16 %, tau by 28-38 % (sm/sp carry 2.56 fF
+of wire on about 9.55 fF of devices), and the systematic offset (common to all flops, a TDC
+offset) grows from -23.11 to -27.78 ps at tt. The slowest clock to decision at 10 ps
+overdrive, 156.0 ps, stays inside its limit (500 ps). **The window undecided at 3 ns meets its
+limit**: 3.30e-12 fs at the worst corner after layout against the 1e-6 fs limit (3.59e-18 fs
+at ss_1p08_120 before layout), from tau 74.3 ps at ss_1p08_120 after layout: more than 10^5
+times under the limit at every `ci` corner (the hand model with this layout's wire C gave
+69.6 ps at ss_1p08_120). The cell before the footers had 2.91e-4 fs and tau 151 ps there
+after its layout. Not measured after layout: Monte Carlo offset sigma and state dependence.
 
 Table and figures: the committed run `cells/srff/postlayout.json`. Cross-checks: size from the
 grid, LVS and extraction counts from `srff.sp`, the matched nets' and the total capacitance by
