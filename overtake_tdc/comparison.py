@@ -137,6 +137,21 @@ def moved_section(rows_now: dict[str, dict[str, tuple[str, str]]], scopes: str) 
             + "\n")
 
 
+FLOP_MC = tdc_report.DOCS.parent / "cells" / "srff" / "montecarlo_long.json"
+
+
+def flop_sentence() -> str:
+    """The flip-flop's threshold sigma from its committed long form, against its gate
+    (spec/tdc.yaml srff.offset_sigma_ps)."""
+    data = json.loads(FLOP_MC.read_text())
+    gate = spec.committed().gates["srff.offset_sigma_ps"]
+    parts = [f"{v['offset_sigma_ps']:.3f} ps at {name}" for name, v in data["corners"].items()]
+    over = [name for name, v in data["corners"].items() if not gate.holds(v["offset_sigma_ps"])]
+    head = (f"its threshold sigma over {min(v['samples'] for v in data['corners'].values())} seeds is "
+            + ", ".join(parts) + f" against the limit ({gate.limit.text()}) the Vernier's DNL budget assumed")
+    return head + (f", over it at {', '.join(over)} (spec/unmet.yaml)." if over else ".")
+
+
 def main(argv=None) -> int:
     datas = {}
     for block in BLOCKS:
@@ -224,9 +239,7 @@ def main(argv=None) -> int:
                     "and no sizing brings it there: its LSB is a loaded inverter delay. What remains "
                     "weak in the Vernier: its INL margin under mismatch (the Monte Carlo above), its "
                     "power (two 24-stage lines of 14-unit inverters) and the lead-in's area; and, under both, "
-                    "the flip-flop: its threshold sigma over 200 seeds is above the 0.30 ps the Vernier's DNL "
-                    "budget assumed, and after layout it misses its metastability window at ss_1p08_120 "
-                    "(spec/unmet.yaml).")
+                    "the flip-flop: " + flop_sentence())
         if not passes["tdc_vernier"]:
             return ("The Vernier fails a row (table below): its linearity under mismatch is where it is "
                     "closest to its limit; larger line inverters or a larger LSB (ss_1p08_120 leaves "

@@ -32,3 +32,30 @@ def test_missing_snapshot_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(comparison, "BEFORE", tmp_path / "gone.json")
     with pytest.raises(FileNotFoundError, match="gone.json"):
         comparison.moved_section(_now("1", "2"), "ci scope")
+
+
+def _flop_file(tmp_path, tt, ss):
+    p = tmp_path / "montecarlo_long.json"
+    p.write_text(json.dumps({"corners": {"tt_1p20_27": {"offset_sigma_ps": tt, "samples": 200},
+                                         "ss_1p08_120": {"offset_sigma_ps": ss, "samples": 200}}}))
+    return p
+
+
+@pytest.mark.parametrize("tt, ss, over", [(0.21, 0.38, ["ss_1p08_120"]), (0.38, 0.21, ["tt_1p20_27"]),
+                                          (0.299, 0.21, []), (0.30, 0.21, ["tt_1p20_27"])])
+def test_flip_flop_sentence_names_the_corner_over_the_gate(tmp_path, monkeypatch, tt, ss, over):
+    """Either corner over the 0.30 ps gate (and the gate's edge, which is 'lt') is named; none
+    over names none."""
+    monkeypatch.setattr(comparison, "FLOP_MC", _flop_file(tmp_path, tt, ss))
+    text = comparison.flop_sentence()
+    assert f"{tt:.3f} ps at tt_1p20_27" in text and f"{ss:.3f} ps at ss_1p08_120" in text
+    if over:
+        assert text.endswith(f"over it at {over[0]} (spec/unmet.yaml).")
+    else:
+        assert "over it" not in text
+
+
+def test_flip_flop_sentence_fails_without_its_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(comparison, "FLOP_MC", tmp_path / "gone.json")
+    with pytest.raises(FileNotFoundError):
+        comparison.flop_sentence()
