@@ -96,33 +96,34 @@ edge before it regenerates): it is common to all 16 flops and only shifts the TD
 ## Measured
 
 <!-- begin measured (generated, do not edit) -->
-Measured by `python -m cells.srff.characterise`.
+Measured by `python -m cells.srff.characterise --long`.
 
 | corner | threshold offset (ps) | state dependence (ps) | clock to decision (ps) | tau d side (ps) | tau db side (ps) | window d side (fs) | window db side (fs) | window undecided at 3 ns (fs) |
 |---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | -25.42 | -0.01953 | 82.1 | 61.53 | 63.03 | 1.47e-17 | 9.96e-17 | 1.14e-16 |
-| ss_1p08_120 | -41.3 | -0.01172 | 133.8 | 112.1 | 114 | 7.05e-08 | 2.50e-07 | 3.20e-07 |
-| ff_1p32_m40 | -17.37 | -0.01953 | 54.79 | 37.28 | 38.38 | 2.14e-31 | 4.32e-30 | 4.53e-30 |
-| sf_1p08_m40 | -32.88 | -0.05859 | 129.8 | 90.27 | 91.31 | 9.48e-11 | 3.69e-10 | 4.64e-10 |
-| fs_1p08_m40 | -29.27 | -0.05859 | 119.7 | 91.86 | 92.27 | 1.35e-10 | 4.16e-10 | 5.51e-10 |
+| tt_1p20_27 | -23.11 | -0.03516 | 76.44 | 32.57 | 31.75 | 7.98e-36 | 1.03e-36 | 9.01e-36 |
+| ss_1p08_120 | -37.47 | -0.08984 | 123.9 | 57.44 | 56.72 | 2.18e-18 | 1.41e-18 | 3.59e-18 |
+| ff_1p32_m40 | -15.49 | 0.01172 | 50.49 | 19.4 | 18.88 | 4.73e-63 | 9.95e-65 | 4.83e-63 |
+| sf_1p08_m40 | -31.02 | 0.04297 | 122 | 58.08 | 57.99 | 1.78e-18 | 1.88e-18 | 3.66e-18 |
+| fs_1p08_m40 | -27.86 | -0.08984 | 114.5 | 62.33 | 61.11 | 5.02e-17 | 2.54e-17 | 7.56e-17 |
 
 Clock to decision and the metastability figures are timed on the amplifier's regeneration nodes (sp/sm: decided when they are half the supply apart). Each side of the threshold is fitted on its own (delay against ln of the lead beyond it, 0.01, 0.1, 1 ps, the threshold bracketed to 0.0001 ps in the precise settings); the window is the sum of the sides', tau the larger side's.
 
-- Monte Carlo at tt_1p20_27 (20 seeds): offset mean -25.464 ps, sigma **0.252 ps** (limit 0.3 ps: PASS)
-- State dependence, worst corner: 0.059 ps (limit 0.1 ps: PASS)
-- Clock to decision (the slower of the 0 and 1 decisions at 30 ps overdrive), slowest corner: 134 ps (limit 500 ps: PASS)
-- Undecided 3 ns after the edge: window 3.2e-07 fs (limit 1e-06 fs: PASS)
-- The metastability bench's short form: 116 runs, 11.5 CPU-min for the 5 corners (at most 2.4 per corner)
+- Monte Carlo at tt_1p20_27 (200 seeds): offset mean -23.109 ps, sigma **0.208 ps** (limit 0.3 ps: PASS)
+- Monte Carlo at ss_1p08_120 (200 seeds): offset mean -37.457 ps, sigma **0.371 ps** (limit 0.3 ps: FAIL)
+- State dependence, worst corner: 0.090 ps (limit 0.1 ps: PASS)
+- Clock to decision (the slower of the 0 and 1 decisions at 30 ps overdrive), slowest corner: 124 ps (limit 500 ps: PASS)
+- Undecided 3 ns after the edge: window 7.6e-17 fs (limit 1e-06 fs: PASS)
+- The metastability bench's short form: 112 runs, 9.9 CPU-min for the 5 corners (at most 2.3 per corner)
 
 Disturbance of the line tap (d and db driven by two `dinv6` each, as the taps are): the peak of v(d) against an unclocked copy of drivers and flop, and the charge the clock edge draws through the d or db pin, worst of d low, d high, d rising and d falling at the edge; the d pin's capacitance with the clock low, by the driver's delay against a 2 fF capacitor and by the charge over a full swing.
 
 | tap at corner | kick-back on d, worst (mV) | charge from the driver, worst (fC) | input C by delay (fF) | input C by charge (fF) |
 |---|---|---|---|---|
-| tt_1p20_27 | 41.33 | 3.631 | 2.102 | 2.435 |
-| ss_1p08_120 | 32.29 | 3.024 | 2.092 | 2.391 |
-| ff_1p32_m40 | 46.68 | 4.303 | 2.128 | 2.476 |
-| sf_1p08_m40 | 28.55 | 3.121 | 2.138 | 2.438 |
-| fs_1p08_m40 | 37.06 | 3.286 | 2.118 | 2.489 |
+| tt_1p20_27 | 84.61 | 7.285 | 3.905 | 4.854 |
+| ss_1p08_120 | 66.86 | 6.075 | 3.904 | 4.765 |
+| ff_1p32_m40 | 94.67 | 8.645 | 3.949 | 4.935 |
+| sf_1p08_m40 | 57.35 | 6.283 | 3.968 | 4.859 |
+| fs_1p08_m40 | 77.09 | 6.594 | 3.926 | 4.961 |
 
 ![clock to decision](clk_to_decision.png)
 <!-- end measured -->
@@ -187,6 +188,20 @@ flip-flop bench's settings):
 
 <!-- begin study (generated, do not edit) -->
 <!-- end study -->
+
+**What the footer cell changed** (the measured section above against the same benches on the
+cell before it, commit 2e5eaae's datasheet): tau at ss_1p08_120 57.4 ps against 112 ps on the
+regeneration nodes, the 3 ns window 3.6e-18 fs against 3.2e-7 fs before layout (after layout:
+the section below). The price is the 4 um input pair: kick-back on the tap at its edge 57-95 mV
+against 29-47 mV (charge from the driver 6.1-8.6 fC against 3.0-4.3 fC), input capacitance
+3.9 fF by the driver's delay against 2.1 fF (4.8-5.0 fF by charge against 2.4-2.5 fF). By hand
+the input device's gate capacitance with its source grounded is 6.3 fF at typical (2u: 3.2 fF;
+sizing.delay_model `cgg_avg`); both measurements sit at 0.6-0.8 of it, the same share as on the
+old cell, since the input device's source follows the tail node. The larger input C lengthens
+the delay line's stage: its LSB at typical 28.7 ps against 27.5 ps (tdc_delayline/postlayout.json,
+schematic). The long-form metastability (`metastability_long.json`): tau 32.1 ps (typical) and
+57.0 ps (ss_1p08_120) at both time steps, windows agreeing within 2 %, and the deep case (1e-6 ps
+either side at ss_1p08_120) decides once, 1.06 ns after the edge, q never crossing again.
 
 **Where the threshold sigma comes from** (`python -m cells.srff.study_sigma`, netlists in
 `study/sigma/`, results `study_sigma.json`; each Monte Carlo over seeds 21..60 unless the
