@@ -162,7 +162,7 @@ def test_delay_line_offset_shift_by_hand(dl):
 
 def test_delay_line_phi_and_skew(dl):
     """phi per corner: the flip-flop page's pre-layout threshold (its own bench); the extracted
-    flip-flop's -33.0 ps: its page's post-layout run; clock skew 0: no wire resistance is
+    flip-flop's threshold: its page's post-layout run; clock skew 0: no wire resistance is
     extracted (pex.py has no extresist), so the clock is one node and every C_k is the same."""
     from overtake_tdc.layout import pex
     text = xc.page(DL_PAGE)
@@ -219,9 +219,11 @@ SRFF_PAGE = "cells/srff/README.md"
 
 
 def _two_point_tau(c2d: dict) -> float:
-    """tau from the decision delay at 0.1 and 1 ps either side of the threshold (outside the
-    bisection's bracket and the simulator's noise): t(0.1) - t(1) = tau ln 10."""
-    return np.mean([(c2d[f"{s}0.1"] - c2d[f"{s}1"]) / np.log(10) for s in "+-"])
+    """tau from the decision delay at 0.3 and 1 ps either side of the threshold:
+    t(0.3) - t(1) = tau ln(10/3). Not 0.1 ps: the ordinary bench's threshold scatters by up
+    to about 0.05 ps with any change of the circuit (the redesign study's sensitivity runs,
+    cells/srff/study_sigma.json), half of a 0.1 ps overdrive."""
+    return np.mean([(c2d[f"{s}0.3"] - c2d[f"{s}1"]) / np.log(1 / 0.3) for s in "+-"])
 
 
 def test_srff_postlayout_as_printed_and_by_a_second_way():
@@ -273,7 +275,7 @@ def test_srff_postlayout_as_printed_and_by_a_second_way():
         for tag in ("pre", "post"):    # the window from tau and the 1 ps delays, two ways
             t1 = np.mean([v[tag]["c2d_ps"][f"{s_}1"] for s_ in "+-"])
             w = 2 * 1e3 * np.exp(-(3000 - t1) / _two_point_tau(v[tag]["c2d_ps"]))
-            xc.agree(f"{c} {tag} window (fs), fit vs two points", v[tag]["window_fs_3ns"], w)
+            _windows_agree(f"{c} {tag} window (fs), fit vs two points", v[tag]["window_fs_3ns"], w)
     c2d, lim = xc.numbers(text, r"slowest clock to decision at 10 ps overdrive, {n} ps, stays inside its limit \({n} ps\)",
                           SRFF_PAGE)
     win, wlim, win_pre, tau_ss = xc.numbers(
@@ -291,6 +293,30 @@ def test_srff_postlayout_as_printed_and_by_a_second_way():
     tt = res["corners"]["tt_1p20_27"]
     a.check("offset pre", tt["pre"]["offset_ps"])
     b.check("offset post", tt["post"]["offset_ps"])
+
+
+WINDOW_NEAR_GATE_FS = 1e-9        # three decades under the srff.window_fs_3ns gate
+
+
+def _windows_agree(what: str, fit: float, second: float) -> None:
+    """Two estimates of a window exp(-(3 ns - t1) / tau): their exponents within 15 % (a
+    factor 2 on tau doubles it); a window near the gate (>= 1e-9 fs) also within the usual
+    ratio. Far under it the exponent is what can be held: at tau 33 ps a 1 % difference in tau
+    moves a 1e-35 fs window by a factor 2.5."""
+    xc.agree(what + ", exponent", -np.log(fit), -np.log(second), tol=1.15)
+    if max(fit, second) >= WINDOW_NEAR_GATE_FS:
+        xc.agree(what, fit, second)
+
+
+def test_window_check_catches_a_doubled_tau_and_a_factor_2_near_the_gate():
+    w = 2e3 * np.exp(-3000 / 60.0)
+    _windows_agree("same", w, w * 1.3)
+    for tau in (30.0, 120.0):                      # tau halved or doubled: the exponent doubles or halves
+        with pytest.raises(xc.CrossCheckError):
+            _windows_agree("tau", 2e3 * np.exp(-3000 / tau), w)
+    for f in (2.0, 0.5):                           # near the gate a factor 2 on the window itself
+        with pytest.raises(xc.CrossCheckError):
+            _windows_agree("near", 3e-7 * f, 3e-7)
 
 
 def _sm_devices(corner: str) -> float:

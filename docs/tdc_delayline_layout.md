@@ -81,41 +81,42 @@ The tap nets (sa, sb, a1 ... a15, b1 ... b15) and clk carry labels, so the extra
 keeps their names and the composite bench reads `v(xdut.a1)` ... on it unchanged.
 
 **Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_delayline.postlayout`; the committed run,
-made on the previous flip-flop and its layout, commit 2e5eaae, not yet re-run on today's): the composite
+made on the footer flip-flop and its layout): the composite
 "taps" bench (`tdc_bench.taps_job`) on the schematic and on the extracted netlist, transitions T_k = X_k - C_k + phi with the flip-flop's schematic
-threshold phi (-25.4 ps at typical, -41.3 ps at ss_1p08_120, -17.4 ps at ff_1p32_m40, -32.9 ps at
-sf_1p08_m40, -29.3 ps at fs_1p08_m40), at the five CI corners (the long form of the post-layout
+threshold phi (-23.1 ps at typical, -37.5 ps at ss_1p08_120, -15.5 ps at ff_1p32_m40, -31.0 ps at
+sf_1p08_m40, -27.9 ps at fs_1p08_m40), at the five CI corners (the long form of the post-layout
 rows, spec/tdc.yaml `postlayout`; CI holds typical and ss_1p08_120 to the specification, equal to
 this run there, `tests/test_postlayout_spec.py`):
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) | clock skew post (ps) |
 |---|---|---|---|---|---|
-| tt_1p20_27 | 27.48 / 31.01 | 0.006 / 0.010 | 0.009 / 0.011 | -44.0 / -63.6 | 0.00 |
-| ss_1p08_120 | 43.38 / 48.81 | 0.004 / 0.009 | 0.008 / 0.010 | -70.1 / -100.1 | 0.00 |
-| ff_1p32_m40 | 18.17 / 20.53 | 0.013 / 0.016 | 0.014 / 0.017 | -30.6 / -43.3 | 0.00 |
-| sf_1p08_m40 | 34.13 / 38.50 | 0.012 / 0.015 | 0.013 / 0.016 | -52.2 / -71.8 | 0.00 |
-| fs_1p08_m40 | 35.42 / 39.97 | 0.012 / 0.007 | 0.008 / 0.006 | -51.9 / -77.5 | 0.00 |
+| tt_1p20_27 | 28.74 / 31.95 | 0.005 / 0.010 | 0.008 / 0.010 | -58.3 / -80.3 | 0.00 |
+| ss_1p08_120 | 45.40 / 50.29 | 0.004 / 0.009 | 0.007 / 0.009 | -89.7 / -123.9 | 0.00 |
+| ff_1p32_m40 | 18.98 / 21.13 | 0.012 / 0.016 | 0.013 / 0.016 | -40.9 / -55.2 | 0.00 |
+| sf_1p08_m40 | 35.71 / 39.69 | 0.012 / 0.013 | 0.012 / 0.014 | -64.2 / -85.6 | 0.00 |
+| fs_1p08_m40 | 37.08 / 41.22 | 0.012 / 0.008 | 0.007 / 0.007 | -70.4 / -99.0 | 0.00 |
 
 All codes present and monotonic at the five corners, pre and post. After extraction the LSB
-is over the specification's 20 ps at all five corners (ff_1p32_m40: 20.53 ps, 18.17 ps before);
-the unmet list holds the rows CI judges (issue 15). The LSB grows by 12.8 %
-(tt) in this run, with 6.9 fF of wire on every stage output (the tap wire, which then crossed
-the flip-flop's top band to reach d/db, and the inter-stage Metal2); on today's layout every
-stage output carries about 6.4 fF of wire. DNL and INL stay at 0.01-0.02
-LSB: the wires are alike. The offset moves by -19.6 ps (tt): the 133 fF clock tree slows the
-STOP buffer (C_0 77.3 -> 103.7 ps after the STOP pin) more than the START split is slowed
-(X_0 56.2 -> 62.5 ps). The extracted flip-flop's own threshold is -33.0 ps at tt
-(cells/srff/README.md), not the -25.4 ps used here: that moves every transition by another
--7.6 ps, and changes neither LSB, DNL nor INL. Clock skew 0.00 ps is what this extraction can
+is over the specification's 20 ps at all five corners (ff_1p32_m40: 21.13 ps, 18.98 ps before);
+the unmet list holds the rows CI judges (issue 15). The LSB grows by 11.2 %
+(tt) in this run, with about 6.4 fF of wire on every stage output (the tap wire and the
+inter-stage Metal2). With the footer flip-flop (input pair 4 um) the pre-layout LSB is 28.74 ps
+at typical against 27.48 ps with the cell before it (its input capacitance 3.9 fF against
+2.1 fF, cells/srff/README.md). DNL and INL stay at 0.01-0.02
+LSB: the wires are alike. The offset moves by -21.96 ps (tt): the 146 fF clock tree slows the
+STOP buffer (C_0 94.64 -> 123.15 ps after the STOP pin) more than the START split is slowed
+(X_0 56.89 -> 63.05 ps); the flip-flop's 8 um tail doubled the tree's load, so C_0 was 77.3 ps
+before layout with the cell before it. The extracted flip-flop's own threshold is -27.8 ps at tt
+(cells/srff/README.md), not the -23.1 ps used here: that moves every transition by another
+-4.67 ps, and changes neither LSB, DNL nor INL. Clock skew 0.00 ps is what this extraction can
 show: it has no wire resistance, so the tree is one node and only the loads could differ.
 The literal reference at typical (`tdc_delayline/reference_tt.json`: literal runs, the code read
-from the decoder) gives the same pre-layout LSB, 27.49 ps, and puts every transition 17.9 ps
+from the decoder) gives the same pre-layout LSB, 28.73 ps, and puts every transition 18.25 ps
 earlier than this composite form with the cell bench's phi: an offset common to pre and post
 (docs/tdc_delayline.md, composite against literal), so the offset's move stands.
 
 Table and figures: the committed run `tdc_delayline/postlayout.json` (this section was
-rewritten from it: the pre-layout column before was an older run's, the LSB growth 12.6 % and
-C_0 77.5 ps with it). Cross-checks: `tests/test_layout_crosscheck.py` (the figures recomputed
+rewritten from it). Cross-checks: `tests/test_layout_crosscheck.py` (the figures recomputed
 from the run's tap times, the literal reference, the hand model's LSB growth and C_0/X_0
 shifts from the extracted capacitances, `sizing/layout_model.py`), `tests/test_tdc_layouts.py`
 (size and counts by hand, capacitances by hand, `overtake_tdc/layout/handcap.py`).
@@ -124,5 +125,5 @@ shifts from the extracted capacitances, `sizing/layout_model.py`), `tests/test_t
 drop are geometric, not simulated. The decoder row takes its supply only at the two ends
 (0.3-0.5 um Metal1 rails, 155 um long). The tap wires cross only the flip-flop's edge row
 (1.2 um of the 9.0 um) to reach d/db; on the previous flip-flop they crossed its upper band
-(5.7 of 13.5 um), which cost most of the 12.8 % LSB increase above;
+(5.7 of 13.5 um), which cost most of the 12.8 % LSB increase of that layout;
 the line's LSB already misses the 20 ps limit before layout (docs/milestone1.md).
