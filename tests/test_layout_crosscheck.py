@@ -190,7 +190,7 @@ def test_vernier_text_figures(vn):
     from tdc_vernier import bench as vb
     text = xc.page(VN_PAGE)
     tt, ss = vn["corners"]["tt_1p20_27"], vn["corners"]["ss_1p08_120"]
-    g, = xc.numbers(text, r"grows by only {n} %", VN_PAGE)
+    g, = xc.numbers(text, r"the LSB, their difference, changes by {n} %", VN_PAGE)
     g.check("Vernier LSB growth (%)", 100 * (tt["post"]["lsb_ps"] / tt["pre"]["lsb_ps"] - 1))
     limit, worst = xc.numbers(text, r"stays under the {n} ps limit at ss_1p08_120\s+\({n} ps\)", VN_PAGE)
     worst.check("Vernier LSB at ss", ss["post"]["lsb_ps"])

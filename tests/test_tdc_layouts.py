@@ -337,6 +337,21 @@ def _node_growth(c, pex, node, opposite, units, c_ext):
     return lm.line_growth(c, ts.unit_inverter(units), c_ext, added)
 
 
+def _flop_gate_c(n, p, pin: str) -> float:
+    """Gate capacitance (F) the flip-flop puts on its pin `pin`: every device of cells/srff/srff.sp
+    whose gate is that net, by the device table's cgg_avg at its width."""
+    from cells.srff import bench as ff_bench
+    total, found = 0.0, 0
+    for ln in ff_bench.NETLIST.read_text().splitlines():
+        f = ln.split()
+        if ln.startswith("X") and len(f) > 5 and f[2] == pin and "sg13_lv_" in f[5]:
+            w = float(re.search(r"\bw=([\d.]+)u", ln).group(1))
+            total += (p if "pmos" in f[5] else n).at("cgg_avg", w)
+            found += 1
+    assert found, f"no device of srff.sp is gated by {pin}"
+    return total
+
+
 def test_line_growth_by_hand(blocks):
     """Post-layout stage delays (the committed runs) against the first milestone's line model
     fed with what the extraction adds to each node: the wire, once more its coupling to the
@@ -352,8 +367,8 @@ def test_line_growth_by_hand(blocks):
     for cname in dl["corners"]:
         c = kit.corner(cname)
         n, p = dm.Device(cname, "n"), dm.Device(cname, "p")
-        flop_d = n.at("cgg_avg", 2.0)                                     # srff M1/M2, 2 um
-        flop_clk = n.at("cgg_avg", 4.0) + 4 * p.at("cgg_avg", 0.3)        # MT and R1..R4
+        flop_d = _flop_gate_c(n, p, "d")          # srff's devices gated by d (read from srff.sp)
+        flop_clk = _flop_gate_c(n, p, "clk")      # and by clk: tail, resets, the footer clock's inverter
         gload = n.at("cgg_avg", 1.0) + p.at("cgg_avg", 1.4)
         # delay line: node a_k between a_(k-1), a_(k+1) and its complement b_k
         hand = np.mean([_node_growth(c, pex_dl, f"{l}{j}", [f"{l}{j - 1}", f"{l}{j + 1}", f"{o}{j}"], 6, flop_d)

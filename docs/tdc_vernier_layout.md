@@ -67,32 +67,35 @@ The nets the composite bench probes (s0, sb0, s1 ... s15, sb1 ... sb15, p0 ... p
 labels and keep their names in the extracted netlist.
 
 **Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_vernier.postlayout`; the committed run, made
-on the previous flip-flop and its layout, commit 2e5eaae, not yet re-run on today's; composite "taps" bench,
-phi = the flip-flop's schematic threshold, -25.4 ps at typical), at the five CI corners (the long
+on the footer flip-flop and its layout; composite "taps" bench,
+phi = the flip-flop's schematic threshold, -23.1 ps at typical), at the five CI corners (the long
 form of the post-layout rows, spec/tdc.yaml `postlayout`; CI holds typical and ss_1p08_120 to
 the specification, equal to this run there, `tests/test_postlayout_spec.py`):
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) |
 |---|---|---|---|---|
-| tt_1p20_27 | 11.43 / 11.72 | 0.001 / 0.001 | 0.001 / 0.001 | 47.2 / 48.4 |
-| ss_1p08_120 | 17.45 / 17.96 | 0.002 / 0.001 | 0.002 / 0.002 | 69.6 / 72.0 |
-| ff_1p32_m40 | 7.87 / 8.10 | 0.001 / 0.002 | 0.001 / 0.002 | 33.3 / 34.4 |
-| sf_1p08_m40 | 14.07 / 14.58 | 0.001 / 0.001 | 0.001 / 0.001 | 59.7 / 62.9 |
-| fs_1p08_m40 | 14.06 / 14.23 | 0.001 / 0.001 | 0.001 / 0.002 | 57.7 / 57.4 |
+| tt_1p20_27 | 9.85 / 9.66 | 0.001 / 0.002 | 0.001 / 0.002 | 36.9 / 33.9 |
+| ss_1p08_120 | 15.16 / 14.87 | 0.003 / 0.003 | 0.002 / 0.003 | 55.2 / 50.9 |
+| ff_1p32_m40 | 6.84 / 6.77 | 0.001 / 0.001 | 0.001 / 0.001 | 26.9 / 25.4 |
+| sf_1p08_m40 | 12.37 / 12.30 | 0.000 / 0.003 | 0.000 / 0.002 | 48.3 / 46.6 |
+| fs_1p08_m40 | 11.77 / 11.25 | 0.001 / 0.001 | 0.001 / 0.001 | 40.7 / 34.4 |
 
 (schematic side on the merged simulation view, `overtake_tdc/simview.py`; the extracted
-netlist as extracted, its capacitors in one order; the extracted view's five runs 582 s with
-`TDC_JOBS=4`, the schematic's taken from their run folders.) All codes present and monotonic. Both lines
-slow down alike (tt: START stage 66.5 -> 71.9 ps, STOP stage 55.0 -> 60.1 ps), so the LSB,
-their difference, grows by only 2.5 % and stays under the 20 ps limit at ss_1p08_120
-(17.96 ps). DNL and INL stay below 0.01 LSB. The offset uses the schematic flip-flop's
-threshold; the extracted flip-flop's (-33.0 ps at tt, cells/srff) would move it by another
--7.6 ps, LSB, DNL and INL unchanged. The offset is positive since the lead-in: eight stages of
-td1 - td2 before flip-flop 0.
+netlist as extracted, its capacitors in one order; the extracted view's five runs 1268 s with
+`TDC_JOBS=4` beside other runs, the schematic's taken from their run folders.) All codes present and monotonic. The STOP
+line slows a little more than the START line (tt: START stage 67.50 -> 72.66 ps, STOP stage 57.65 -> 63.00 ps),
+so the LSB, their difference, changes by -1.96 % and stays under the 20 ps limit at ss_1p08_120
+(14.87 ps). DNL and INL stay below 0.01 LSB. With the footer flip-flop the STOP line carries
+its clock input (the 8 um tail, the four resets and the footer clock's first inverter: about
+14.9 fF at typical against 7.9 fF of the cell before it, by the device table), so the STOP stage is slower and the
+LSB smaller than with the earlier cell (11.43 / 11.72 ps at typical then). The offset uses the
+schematic flip-flop's threshold; the extracted flip-flop's (-27.8 ps at tt, cells/srff) would
+move it by another -4.67 ps, LSB, DNL and INL unchanged. The offset is positive since the
+lead-in: eight stages of td1 - td2 before flip-flop 0.
 
 The bench's window (`settle` 3.4 ns in `tdc_vernier/bench.py`) holds the extracted lines:
-START tap 15 crosses 2.67 ns after the START pin and STOP tap 15 rises 2.29 ns after the
-STOP pin at ss_1p08_120 (2.47 and 2.10 ns before layout).
+START tap 15 crosses 2.70 ns after the START pin and STOP tap 15 rises 2.39 ns after the
+STOP pin at ss_1p08_120 (2.51 and 2.19 ns before layout).
 
 Table and figures: the committed run `tdc_vernier/postlayout.json`. The post-layout DNL/INL at
 ff_1p32_m40 read 0.002/0.002, 0.003/0.004 and 0.003/0.005 LSB on earlier runs of the same layout:
