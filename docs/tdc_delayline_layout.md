@@ -99,7 +99,7 @@ this run there, `tests/test_postlayout_spec.py`):
 All codes present and monotonic at the five corners, pre and post. After extraction the LSB
 is over the specification's 20 ps at all five corners (ff_1p32_m40: 21.13 ps, 18.98 ps before);
 the unmet list holds the rows CI judges (issue 15). The LSB grows by 11.2 %
-(tt) in this run, with about 6.4 fF of wire on every stage output (the tap wire and the
+(tt) in this run: every stage output carries about 6.4 fF of wire (the tap wire and the
 inter-stage Metal2). With the footer flip-flop (input pair 4 um) the pre-layout LSB is 28.74 ps
 at typical against 27.48 ps with the cell before it (its input capacitance 3.9 fF against
 2.1 fF, cells/srff/README.md). DNL and INL stay at 0.01-0.02
