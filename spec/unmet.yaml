@@ -182,6 +182,12 @@ unbuilt:
     issue: "21 (finding)"
     best: "caught by the swept-bench cross-check only; no limit in spec/tdc.yaml"
     met_by: "tests/test_netlist_faults.py::test_srff_symmetry_gate_fails_the_missized_input"
+  - id: srff_first_cycle
+    block: srff
+    what: "the first clock edge after a long rest (the operating point, clock low) decides with a threshold moved by about 3.5 ps against the edges that follow a full cycle (sf_1p08_m40: the metastability bench's precharged start against the two-cycle threshold bench; the swept bench showed the same on its first edge and now takes a warm-up edge): a node of the sense amplifier remembers how long the reset lasted, most likely the tail node charging through the input device that is on. In a TDC clocked every period it is common to all flip-flops (an offset); the first conversion after a pause carries it. No gate or row holds it, and no bench measures the threshold against the reset time"
+    issue: "22 (finding)"
+    best: "about 3.5 ps at sf_1p08_m40 (first edge against steady state)"
+    met_by: "tests/test_srff.py::test_threshold_does_not_depend_on_the_reset_time"
   # The project's CI limit: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
   - id: ci_time_2_cores
     block: ci

@@ -41,8 +41,9 @@ def test_clock_to_decision_and_metastability(char):
         for side, sgn in (("d", 1), ("db", -1)):
             rows = sorted((r for r in m["rows"] if sgn * r["dlead_ps"] > 0), key=lambda r: abs(r["dlead_ps"]))
             assert [r["code"] for r in rows] == [int(sgn > 0)] * len(rows), (name, side)
-            assert rows[0]["clk_to_dec_ps"] > rows[-1]["clk_to_dec_ps"] + 100, (name, side)
-            assert m["sides"][side]["tau_ps"] > 20, (name, side)
+            # 0.01 ps against 1 ps: tau ln 100, about 90 ps at the fastest corner (tau 19 ps)
+            assert rows[0]["clk_to_dec_ps"] > rows[-1]["clk_to_dec_ps"] + 50, (name, side)
+            assert m["sides"][side]["tau_ps"] > 10, (name, side)   # C / gm of these devices: > 10 fF / 1 mS
         assert d["tau_ps"] == max(s["tau_ps"] for s in m["sides"].values()), name
         assert d["window_fs_3ns"] == pytest.approx(sum(s["window_fs_3ns"] for s in m["sides"].values()), rel=1e-12)
         assert m["bracket_fs"] * 1e-3 * 10 <= min(abs(r["dlead_ps"]) for r in m["rows"]), name

@@ -256,7 +256,10 @@ def nominal(rows: list[dict]) -> dict:
 # the threshold is read off the literal list of decisions, with no bisection and no staircase.
 SWEEP_PERIOD = 3e-9     # 1.5 ns high: the slowest decision near the threshold takes ~0.9 ns;
                         # 1.5 ns low: the precharge time the threshold bench's first cycle gives
-SWEEP_T0 = 3e-9         # first sampling edge (source time)
+SWEEP_T0 = 4.5e-9       # first measured edge (source time); one warm-up edge a period before it,
+                        # d steady: the first edge after the start, from the operating point,
+                        # decides with the threshold moved by up to 3.5 ps (a precharged start, the
+                        # metastability bench's note), so every measured edge follows a full cycle
 SWEEP_COARSE_PS = tuple(float(x) for x in range(-100, 101, 10))   # the threshold bench's range
 SWEEP_FINE_STEP_PS = 1.0
 
@@ -266,11 +269,12 @@ class SweepError(RuntimeError):
 
 
 def sweep_deck(c: kit.Corner, leads_ps, netlist: Path = NETLIST) -> tuple[str, tuple[str, ...], tuple[str, ...]]:
-    """Deck, measures and optional measures: each source lead (ps) twice in a row, d rising
-    then d falling."""
+    """Deck, measures and optional measures: a warm-up edge with d low, then each source lead
+    (ps) twice in a row, d rising then d falling."""
     v, r, per = c.vdd, 20e-12, SWEEP_PERIOD
     seq = [x * 1e-12 for x in leads_ps for _ in (0, 1)]
-    ck, d = [(0, 0)], [(0, 0)]
+    tw = SWEEP_T0 - per                                    # the warm-up edge
+    ck, d = [(0, 0), (tw, 0), (tw + r, v), (tw + per / 2, v), (tw + per / 2 + r, 0)], [(0, 0)]
     for k, lead in enumerate(seq):
         t = SWEEP_T0 + k * per
         ck += [(t, 0), (t + r, v), (t + per / 2, v), (t + per / 2 + r, 0)]
@@ -282,7 +286,7 @@ def sweep_deck(c: kit.Corner, leads_ps, netlist: Path = NETLIST) -> tuple[str, t
     for k in range(len(seq)):
         t_edge = SWEEP_T0 + k * per
         t_read = t_edge + per - 0.1e-9
-        meas += [f"meas tran tclk{k} when v(clk)={v / 2} rise={k + 1}",
+        meas += [f"meas tran tclk{k} when v(clk)={v / 2} rise={k + 2}",   # rise 1: the warm-up edge
                  f"meas tran tx{k} when v(d)=v(db) cross={k + 1}",
                  f"meas tran q{k} find v(q) at={t_read:.6e}",
                  f"meas tran qb{k} find v(qb) at={t_read:.6e}",

@@ -14,6 +14,7 @@ import json
 import time
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -92,6 +93,9 @@ DISTURB_HEADER = ["tap at corner", "kick-back on d, worst (mV)", "charge from th
                   "input C by delay (fF)", "input C by charge (fF)"]
 
 
+CI_SEEDS = 20     # the short form's Monte Carlo count (tests/test_srff.py)
+
+
 def datasheet(data: dict, png: str) -> str:
     lim = bench.LIMITS
     rows, dist = [], []
@@ -112,6 +116,12 @@ def datasheet(data: dict, png: str) -> str:
             f"{form['tol_s'] * 1e12:g} ps in the precise settings); the window is the sum of the sides', "
             f"tau the larger side's.\n"]
     mcs = [data["mc"]] + ([data["mc_slow"]] if "mc_slow" in data else [])
+    ci = data["mc"]
+    if ci["samples"] > CI_SEEDS and ci["seeds"][0] == 1:
+        # the CI's short form draws seeds 1..CI_SEEDS, the first of the long form's: its figure too
+        first = np.asarray(ci["offsets_ps"][:CI_SEEDS])
+        mcs.insert(0, {**ci, "samples": CI_SEEDS, "offset_mean_ps": float(first.mean()),
+                       "offset_sigma_ps": float(first.std(ddof=1))})
     for mc in mcs:
         text.append(f"- Monte Carlo at {mc['corner']} ({mc['samples']} seeds): offset mean "
                     f"{mc['offset_mean_ps']:.3f} ps, sigma **{mc['offset_sigma_ps']:.3f} ps** "
@@ -143,8 +153,15 @@ def datasheet(data: dict, png: str) -> str:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true")
+    ap.add_argument("--table", action="store_true", help="rewrite the datasheet from the stored run of this form, no runs")
     a = ap.parse_args(argv)
-    data = run(a.long)
+    if a.table:
+        stored = results.path("srff", "characterise", "long" if a.long else "short")
+        if not stored.is_file():
+            raise SystemExit(f"{stored}: no stored run; run python -m cells.srff.characterise{' --long' if a.long else ''}")
+        data = json.loads(stored.read_text())
+    else:
+        data = run(a.long)
     report.replace_section(README, "measured", datasheet(data, plot(data)))
     print(f"updated {README}")
 

@@ -108,6 +108,7 @@ Measured by `python -m cells.srff.characterise --long`.
 
 Clock to decision and the metastability figures are timed on the amplifier's regeneration nodes (sp/sm: decided when they are half the supply apart). Each side of the threshold is fitted on its own (delay against ln of the lead beyond it, 0.01, 0.1, 1 ps, the threshold bracketed to 0.0001 ps in the precise settings); the window is the sum of the sides', tau the larger side's.
 
+- Monte Carlo at tt_1p20_27 (20 seeds): offset mean -23.087 ps, sigma **0.190 ps** (limit 0.3 ps: PASS)
 - Monte Carlo at tt_1p20_27 (200 seeds): offset mean -23.109 ps, sigma **0.208 ps** (limit 0.3 ps: PASS)
 - Monte Carlo at ss_1p08_120 (200 seeds): offset mean -37.457 ps, sigma **0.371 ps** (limit 0.3 ps: FAIL)
 - State dependence, worst corner: 0.090 ps (limit 0.1 ps: PASS)
