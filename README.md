@@ -25,9 +25,9 @@ fails, is missing or is refused (too few Monte Carlo samples), with its measured
 figure, limit, the row's reference figure and where its attempts are recorded; and every part of the
 mission not built yet (the looped line, the hand-over views LEF/Liberty/Verilog/CDL of each TDC,
 the long form on the current netlists, post-layout figures at all 45 corners) and every open finding (issues 12-13; the flip-flop's threshold sigma over
-200 seeds, 0.33 ps against its 0.30 ps gate; the extracted flip-flop's metastability window at
-ss_1p08_120; the flip-flop's threshold symmetry between its input polarities, which no gate
-holds, issue 21; CI on two cores, 68.6 min against the project's 60-minute CI limit, issues 20 and 21). The
+200 seeds at ss_1p08_120, 0.379 ps against its 0.30 ps gate (0.213 ps at typical); the flip-flop's
+threshold on the first edge after a long rest, about 3.5 ps off; its threshold symmetry between
+its input polarities, which no gate holds, issue 21; CI on two cores, 68.6 min against the project's 60-minute CI limit, issues 20 and 21). The
 list is held against the checker and against the run: a figure not met and not listed fails CI,
 and so does a listed figure that is now met; an unbuilt row names the test that proves it met
 (`met_by`) and leaves only when that test passed in the run (checked at the end of every run,
@@ -60,7 +60,11 @@ lead-in that bent the first codes (0.15 LSB of INL at typical); eight lead-in st
 dummy flip-flops give every code the same interaction, an offset (literal INL 0.009 LSB).
 What is weakest: the Vernier's INL under mismatch (worst of 20 seeds 0.20 LSB against 0.25;
 the 200-seed long form has not been run since the lead-in), the flip-flop under it (sigma
-0.33 ps over 200 seeds, the budget assumed 0.30), and its power (about 2 mW).
+0.379 ps over 200 seeds at ss_1p08_120, the budget assumed 0.30), and its power (about 2 mW).
+The figures of this paragraph are those of the flip-flop before issue 22 (footers on a delayed
+clock, 4 um input pair): its delay line and Vernier figures on the new cell are in
+[docs/comparison.md](docs/comparison.md) once the Vernier's long-form cross-check is re-made
+(`python -m tdc_vernier.bench --crosscheck`, then `make report`).
 
 How the figures are made: one transient per corner gives every tap and clock time (the
 composite form); the literal two-period conversion, bisected, is the truth it is held
