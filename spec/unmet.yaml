@@ -188,6 +188,12 @@ unbuilt:
     issue: "22 (finding)"
     best: "about 3.5 ps at sf_1p08_m40 (first edge against steady state)"
     met_by: "tests/test_srff.py::test_threshold_does_not_depend_on_the_reset_time"
+  - id: vernier_crosscheck_long_stale
+    block: tdc_vernier
+    what: "the Vernier's committed long-form cross-check (tdc_vernier/crosscheck_long.json) is still the flip-flop's before issue 22: its re-run on the footer flip-flop (python -m tdc_vernier.bench --crosscheck) stopped at the conversion pairs of sf_1p08_m40 with 'no output bit settled after the STOP edge at 5.2 ns' (run of 2026-12-18, not investigated: the STOP line now carries the flip-flop's larger clock input, 14.9 fF against 7.9 fF). Until it is re-made the Vernier's characterisation refuses to run and docs/comparison.md, docs/tdc_vernier.md hold the old cell's figures"
+    issue: "22 (finding)"
+    best: "literal ends, point reads, cold-racing first transitions and power re-made; conversion pairs fail at sf_1p08_m40"
+    met_by: "tests/test_tdc_crosschecks.py::test_lsb_against_the_literal_ends_at_every_ci_corner[tdc_vernier]"
   # The project's CI limit: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
   - id: ci_time_2_cores
     block: ci
