@@ -42,7 +42,8 @@ def _flop_file(tmp_path, tt, ss):
 
 
 @pytest.mark.parametrize("tt, ss, over", [(0.21, 0.38, ["ss_1p08_120"]), (0.38, 0.21, ["tt_1p20_27"]),
-                                          (0.299, 0.21, []), (0.30, 0.21, ["tt_1p20_27"])])
+                                          (0.299, 0.21, []), (0.30, 0.21, ["tt_1p20_27"]),
+                                          (0.21, 0.299, []), (0.21, 0.30, ["ss_1p08_120"])])
 def test_flip_flop_sentence_names_the_corner_over_the_gate(tmp_path, monkeypatch, tt, ss, over):
     """Either corner over the 0.30 ps gate (and the gate's edge, which is 'lt') is named; none
     over names none."""

@@ -317,6 +317,18 @@ def test_window_check_catches_a_doubled_tau_and_a_factor_2_near_the_gate():
     for f in (2.0, 0.5):                           # near the gate a factor 2 on the window itself
         with pytest.raises(xc.CrossCheckError):
             _windows_agree("near", 3e-7 * f, 3e-7)
+    # the near-gate term's edge: a factor 2 just under 1e-9 fs is held by the exponent only
+    _windows_agree("under", 0.99 * WINDOW_NEAR_GATE_FS, 0.495 * WINDOW_NEAR_GATE_FS)
+    with pytest.raises(xc.CrossCheckError):
+        _windows_agree("at", WINDOW_NEAR_GATE_FS, 0.5 * WINDOW_NEAR_GATE_FS)
+    # the exponent's edge, 15 % either way
+    x = -np.log(w)
+    for r, ok in ((1.14, True), (1.16, False), (1 / 1.14, True), (1 / 1.16, False)):
+        if ok:
+            _windows_agree("exp", np.exp(-x * r), w)
+        else:
+            with pytest.raises(xc.CrossCheckError):
+                _windows_agree("exp", np.exp(-x * r), w)
 
 
 def _sm_devices(corner: str) -> float:
