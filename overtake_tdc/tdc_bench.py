@@ -476,30 +476,37 @@ READ_SPAN = 5e-9       # ... from the STOP edge to the end of the conversion-tim
 
 
 def conversion_deck(d: Design, c: kit.Corner, delay_from: float, delay_to: float, full: int = 2,
-                    delays: list[float] | None = None) -> str:
+                    delays: list[float] | None = None, lead: int = 0) -> str:
     """A warm-up period at one code, then full periods at another (or at `delays`, one per
     period): every bit that differs must settle after the second STOP edge -- the conversion
     time is that edge (at the pin) to the last bit within 10 % of its final rail -- and the
     DUT's supply current averaged over the full periods gives the power at a 100 MHz
     conversion rate (`qlast`: the charge of the last period alone). The output bits are also
     read every READ_STEP after the second STOP edge: the literal code against which the
-    conversion time is checked (overtake_tdc/tdc_crosscheck.py)."""
-    delays = list(delays) if delays is not None else [delay_to] * full
-    full = len(delays)
-    starts = [T0] + [T0 + WARMUP + i * PERIOD for i in range(full)]
+    conversion time is checked (overtake_tdc/tdc_crosscheck.py).
+
+    `lead` full periods at `delay_from` come between the warm-up and the measured periods, so
+    that the first code is one of a settled period: the power-up period is not (at
+    sf_1p08_m40 it gave the Vernier code 8 for an input in the middle of code 7). Every
+    figure then refers to the first measured period ("the second STOP edge" above counts
+    the lead periods out)."""
+    delays = [delay_from] * lead + (list(delays) if delays is not None else [delay_to] * full)
+    full = len(delays) - lead
+    starts = [T0] + [T0 + WARMUP + i * PERIOD for i in range(lead + full)]
     stops = [starts[0] + delay_from] + [t + dl for t, dl in zip(starts[1:], delays)]
-    highs = [WARMUP / 2] + [PERIOD / 2] * full
+    highs = [WARMUP / 2] + [PERIOD / 2] * (lead + full)
+    t_start, t_stop = starts[1 + lead], stops[1 + lead]        # the first measured period
     h, lo, hi = c.vdd / 2, 0.1 * c.vdd, 0.9 * c.vdd
-    t_read = stops[1] + READ_LATE
-    m = [f"meas tran tsto when v(stop)={h} rise=2",
-         f"meas tran idut avg i(vdut) from={starts[1]:.6e} to={starts[1] + full * PERIOD:.6e}",
+    t_read = t_stop + READ_LATE
+    m = [f"meas tran tsto when v(stop)={h} rise={2 + lead}",
+         f"meas tran idut avg i(vdut) from={t_start:.6e} to={t_start + full * PERIOD:.6e}",
          f"meas tran qlast integ i(vdut) from={starts[-1]:.6e} to={starts[-1] + PERIOD:.6e}"]
     for b in ("q0", "q1", "q2", "q3"):
         m += [f"meas tran {b}_hi when v({b})={hi} cross=LAST to={t_read:.6e}",
               f"meas tran {b}_lo when v({b})={lo} cross=LAST to={t_read:.6e}",
               f"meas tran {b}_end find v({b}) at={t_read:.6e}"]
-        m += [f"meas tran {b}_r{i} find v({b}) at={stops[1] + i * READ_STEP:.6e}" for i in range(_N_READS)]
-    end = max(starts[1] + full * PERIOD, t_read + 0.05e-9)
+        m += [f"meas tran {b}_r{i} find v({b}) at={t_stop + i * READ_STEP:.6e}" for i in range(_N_READS)]
+    end = max(t_start + full * PERIOD, t_read + 0.05e-9)
     cmds = f"tran 5p {end:.6e} 0 {TMAX}\n" + "\n".join(m)
     return deck.build(c, _body(d, c, starts, stops, highs=highs, merged=True), cmds,
                       title=f"{d.block} conversion and power",
@@ -510,21 +517,22 @@ _N_READS = int(round(READ_SPAN / READ_STEP)) + 1
 
 
 def conversion_job(d: Design, c: kit.Corner, delay_from: float, delay_to: float, full: int = 2,
-                   delays: list[float] | None = None, bench: str = "conversion") -> runner.Job:
+                   delays: list[float] | None = None, bench: str = "conversion", lead: int = 0) -> runner.Job:
     opt = tuple(f"{b}_{s}" for b in ("q0", "q1", "q2", "q3") for s in ("hi", "lo"))
     reads = tuple(f"{b}_r{i}" for b in ("q0", "q1", "q2", "q3") for i in range(_N_READS))
     tag = (f"{delay_from * 1e12:+.0f}_{delay_to * 1e12:+.0f}ps_{full}" if delays is None else
            f"{delay_from * 1e12:+.0f}_" + "_".join(f"{x * 1e12:+.0f}" for x in delays) + "ps")
-    return runner.Job(d.block, bench, c.name, conversion_deck(d, c, delay_from, delay_to, full, delays),
+    tag += f"_lead{lead}" if lead else ""
+    return runner.Job(d.block, bench, c.name, conversion_deck(d, c, delay_from, delay_to, full, delays, lead),
                       ("tsto", "idut", "qlast") + tuple(f"{b}_end" for b in ("q0", "q1", "q2", "q3")) + reads,
                       point=tag, optional=opt)
 
 
-def literal_reads(r: runner.Result, vdd: float, delay_to: float) -> list[tuple[float, int | None]]:
-    """The code read every READ_STEP after the second STOP source edge (at T0 + WARMUP +
-    `delay_to`), as (seconds after the STOP pin edge, code); None where a bit is not within
-    10 % of a rail."""
-    t0 = T0 + WARMUP + delay_to - r["tsto"]
+def literal_reads(r: runner.Result, vdd: float, delay_to: float, lead: int = 0) -> list[tuple[float, int | None]]:
+    """The code read every READ_STEP after the measured STOP source edge (at T0 + WARMUP +
+    `lead` periods + `delay_to`), as (seconds after the STOP pin edge, code); None where a bit
+    is not within 10 % of a rail."""
+    t0 = T0 + WARMUP + lead * PERIOD + delay_to - r["tsto"]
     out = []
     for i in range(_N_READS):
         v = [r[f"{b}_r{i}"] for b in ("q0", "q1", "q2", "q3")]
@@ -564,6 +572,6 @@ def read_check(reads: list[tuple[float, int | None]], t: float, want: int) -> di
             "before_not_final": bool(before) and before[-1] != want}
 
 
-def conversion_check(r: runner.Result, vdd: float, delay_to: float, want: int) -> dict:
+def conversion_check(r: runner.Result, vdd: float, delay_to: float, want: int, lead: int = 0) -> dict:
     """read_check of the conversion time this run reports."""
-    return read_check(literal_reads(r, vdd, delay_to), conversion_time(r, vdd), want)
+    return read_check(literal_reads(r, vdd, delay_to, lead), conversion_time(r, vdd), want)

@@ -41,6 +41,7 @@ SKEWED = "sf_1p08_m40,fs_1p08_m40"
 FIRST_LEVELS = (1, 2, 3, 4)
 MID_CODES = (7, 8)        # 0111 <-> 1000: every bit moves, through the decoder's carry chain
 POWER_PERIODS = 4
+PAIR_LEAD = 1             # conversion pairs start from a settled period at the first code
 ENDS_TOL = 0.3e-12        # T1 and T15 bracketed to 0.3 ps: the offset to 0.15 ps, the LSB to 0.02 ps
 
 
@@ -197,7 +198,10 @@ def power_several(d: tb.Design, corners) -> dict[str, dict]:
 
 def conversion_pairs(d: tb.Design, corners, ends: dict) -> dict[str, list]:
     """0->15, 15->0 and mid-code pairs per corner (input at the middle of a code, from the
-    literal transitions), each conversion time and its check."""
+    literal transitions), each conversion time and its check. The first code is held for a
+    full period after the warm-up (tb.conversion_deck's `lead`): the literal ends are those
+    of a settled period, and the power-up period is not one (on the footer flip-flop of
+    issue 22 it read the Vernier's middle of code 7 as 8 at sf_1p08_m40)."""
     plan = []
     lo, hi = d.span
     for c in corners:
@@ -206,12 +210,13 @@ def conversion_pairs(d: tb.Design, corners, ends: dict) -> dict[str, list]:
         a, b = MID_CODES
         for x, y, want in ((lo, hi, 15), (hi, lo, 0), (mid[a], mid[b], b), (mid[b], mid[a], a)):
             plan.append((c, x, y, want))
-    res = runner.run([tb.conversion_job(d, c, x, y, full=1, bench="conversion_pairs") for c, x, y, _ in plan],
+    res = runner.run([tb.conversion_job(d, c, x, y, full=1, bench="conversion_pairs", lead=PAIR_LEAD)
+                      for c, x, y, _ in plan],
                      progress=False)
     out: dict = {}
     for (c, x, y, want), r in zip(plan, res):
         code = sum(int(r[f"q{k}_end"] > c.vdd / 2) << k for k in range(4))
-        chk = tb.conversion_check(r, c.vdd, y, want)
+        chk = tb.conversion_check(r, c.vdd, y, want, PAIR_LEAD)
         chk.update({"from_ps": x * 1e12, "to_ps": y * 1e12, "final_code": code})
         out.setdefault(c.name, []).append(chk)
     return out

@@ -194,6 +194,12 @@ unbuilt:
     issue: "22 (finding)"
     best: "literal ends, point reads, cold-racing first transitions and power re-made; conversion pairs fail at sf_1p08_m40"
     met_by: "tests/test_tdc_crosschecks.py::test_lsb_against_the_literal_ends_at_every_ci_corner[tdc_vernier]"
+  - id: dl_composite_literal_agreement
+    block: tdc_delayline
+    what: "the delay line's composite short form (tap times of one transient and one flip-flop threshold for all flip-flops) against its committed literal reference at typical (tdc_delayline/reference_tt.json, 131 literal two-period runs on the footer flip-flop): after the offset, the largest difference is 0.026 LSB at T1 against the tdc.literal_agreement_lsb gate of 0.02 LSB (0.016 LSB on the flip-flop before issue 22). The literal steps alternate 28.1-28.3 / 29.2-29.4 ps between odd and even transitions (the two line polarities), the composite's do not (28.7-29.0 ps); the first step is 28.1 ps literally and 29.0 ps in the composite form. The figures CI holds at typical are the literal curve's, at the other corners the composite curve corrected with the literal shape of the long form, so no reported figure rests on the composite shape alone; the Monte Carlo samples do. Found by CI at c4f711e (tests/test_tdc_delayline.py); not analysed further: the flip-flop's threshold against the slope of its input (the two polarities' edges differ) is the first suspect, and issue 13's edge-rate bench measures it"
+    issue: "22 (finding)"
+    best: "0.026 LSB at typical (T1), the rest within 0.014 LSB"
+    met_by: "tests/test_tdc_delayline.py::test_composite_agrees_with_literal_reference"
   # The project's CI limit: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
   - id: ci_time_2_cores
     block: ci
