@@ -3,6 +3,7 @@
 and docs/ci-speed.md.
 
     python -m shortforms [--mc-seeds N] [--noise-seeds N]
+    python -m shortforms --not-taken      (the levers not taken only; the pairs as committed)
 """
 from __future__ import annotations
 
@@ -25,8 +26,13 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--mc-seeds", type=int, default=2)
     ap.add_argument("--noise-seeds", type=int, default=2)
+    ap.add_argument("--not-taken", action="store_true",
+                    help="re-measure the levers not taken only, keep the committed pairs")
     a = ap.parse_args(argv)
-    data = equal_forms.run(designs(), LONG_FORMS, a.mc_seeds, a.noise_seeds)
+    if a.not_taken:
+        data = json.loads(equal_forms.REPORT_JSON.read_text())
+    else:
+        data = equal_forms.run(designs(), LONG_FORMS, a.mc_seeds, a.noise_seeds)
     data["not_taken"] = equal_forms.not_taken(designs())
     equal_forms.REPORT_JSON.write_text(json.dumps(data, indent=1) + "\n")
     equal_forms.REPORT_MD.write_text(equal_forms.markdown(data))

@@ -254,21 +254,24 @@ def _with_options(job: runner.Job, key: str) -> runner.Job:
 
 
 def not_taken(designs: dict) -> list[dict]:
-    """Each lever of NOT_TAKEN on the first Monte Carlo deck of each TDC at typical: the
-    largest change of a measured time against the deck CI runs, and both runs' CPU."""
-    typ = kit.TYPICAL[0]
+    """Each lever of NOT_TAKEN on the first Monte Carlo deck of each TDC at every Monte Carlo
+    corner of the long form (typical and ss_1p08_120): the largest change of a measured time against the deck CI runs,
+    and both runs' CPU. (At typical alone the operating-point lever moved the Vernier by
+    0.032 ps and the delay line not at all; at ss_1p08_120 it moved the delay line by 0.139 ps.)"""
     plan_ = []
     for block, d in designs.items():
-        win = tdc_flow.windows(d, [typ])[typ.name]
-        base = tb.taps_job(d, typ, bench="taps_mc", seed=tdc_flow.MC_SEED0, window=win)
-        plan_ += [(block, key, base, _with_options(base, key)) for key in NOT_TAKEN]
-    done = _run_once([j for _, _, a, b in plan_ for j in (a, b)])
+        for c in tdc_flow.SCOPES["full"].mc_corners:
+            win = tdc_flow.windows(d, [c])[c.name]
+            base = tb.taps_job(d, c, bench="taps_mc", seed=tdc_flow.MC_SEED0, window=win)
+            plan_ += [(block, c.name, key, base, _with_options(base, key)) for key in NOT_TAKEN]
+    done = _run_once([j for *_, a, b in plan_ for j in (a, b)])
     out = []
-    for block, key, a, b in plan_:
+    for block, corner, key, a, b in plan_:
         ra, rb = done[a.run_dir], done[b.run_dir]
         c = compare(ra.values, rb.values, True)
-        out.append({"block": block, "lever": key, "what": NOT_TAKEN[key][0], "max_abs_diff": c["max_abs_diff"],
-                    "measures": c["measures"], "ci_cpu_s": ra.cpu_s, "lever_cpu_s": rb.cpu_s})
+        out.append({"block": block, "corner": corner, "lever": key, "what": NOT_TAKEN[key][0],
+                    "max_abs_diff": c["max_abs_diff"], "measures": c["measures"],
+                    "ci_cpu_s": ra.cpu_s, "lever_cpu_s": rb.cpu_s})
     return out
 
 
@@ -346,15 +349,16 @@ def markdown(data: dict) -> str:
             L.append(f"| {r['case']} | {r['label']} | {f['dnl_max_lsb']['old']:.5f} / {f['dnl_max_lsb']['new']:.5f} "
                      f"| {f['inl_max_lsb']['old']:.5f} / {f['inl_max_lsb']['new']:.5f} |")
     if data.get("not_taken"):
-        L += ["", "Levers measured and not taken (the first Monte Carlo deck of each TDC at typical, "
-              "against the deck CI runs): each changes the steps of the transient and moves a measured "
-              f"time by more than {TIME_TOL_S * 1e12:g} ps on at least one TDC. The two CPU columns were "
-              "taken at different times under different loads: they do not give the lever's gain.", "",
-              "| block | lever | largest time difference (ps) | CI deck CPU (s) | with the lever (s) |",
-              "|---|---|---|---|---|"]
+        L += ["", "Levers measured and not taken (the first Monte Carlo deck of each TDC at every Monte "
+              "Carlo corner of the long form, against the deck CI runs): each changes the steps of the "
+              f"transient and moves a measured time by more than {TIME_TOL_S * 1e12:g} ps on at least one "
+              "TDC. The two CPU columns were taken at different times under different loads: they do not "
+              "give the lever's gain.", "",
+              "| block | corner | lever | largest time difference (ps) | CI deck CPU (s) | with the lever (s) |",
+              "|---|---|---|---|---|---|"]
         for r in data["not_taken"]:
-            L.append(f"| {r['block']} | {r['what']} | {r['max_abs_diff'] * 1e12:.3f} | {r['ci_cpu_s']:.1f} | "
-                     f"{r['lever_cpu_s']:.1f} |")
+            L.append(f"| {r['block']} | {r.get('corner', '-')} | {r['what']} | {r['max_abs_diff'] * 1e12:.3f} | "
+                     f"{r['ci_cpu_s']:.1f} | {r['lever_cpu_s']:.1f} |")
     L += ["", "Jitter verdict (the runs of the committed long forms; limit "
           f"{data['jitter_bound'][0]['limit_ps']:g} ps):", "",
           "| block | corner | old: runs, estimate (ps), verdict | new: runs, estimate, 99 % bound (ps), verdict |",

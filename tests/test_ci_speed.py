@@ -9,7 +9,7 @@ import pytest
 
 import shortforms
 from overtake_tdc import equal_forms as ef
-from overtake_tdc import spec
+from overtake_tdc import spec, tdc_flow
 
 # test workers (make test): the TDC benches: one worker characterises both TDCs (tests/conftest.py)
 pytestmark = pytest.mark.xdist_group("tdc")
@@ -161,6 +161,11 @@ def test_levers_not_taken_fail_the_bar(report):
         worst = max(r["max_abs_diff"] for r in rows if r["lever"] == lever)
         assert worst > TOL, (lever, worst)
         assert {r["block"] for r in rows if r["lever"] == lever} == {"tdc_delayline", "tdc_vernier"}
+        # measured at every Monte Carlo corner of the long form (one corner alone hid the
+        # operating-point lever's 0.139 ps on the delay line at ss_1p08_120)
+        mc = {c.name for c in tdc_flow.SCOPES["full"].mc_corners}
+        for block in ("tdc_delayline", "tdc_vernier"):
+            assert {r["corner"] for r in rows if r["lever"] == lever and r["block"] == block} == mc, (lever, block)
 
 
 def test_ci_profile_summary_adds_up_each_kind(tmp_path):

@@ -51,18 +51,26 @@ Monte Carlo figures, old against new:
 | save_measured | tdc_delayline Monte Carlo seed 1 | 0.03206 / 0.03206 | 0.05448 / 0.05448 |
 | save_measured | tdc_vernier Monte Carlo seed 1 | 0.08026 / 0.08026 | 0.10431 / 0.10431 |
 
-Levers measured and not taken (the first Monte Carlo deck of each TDC at typical, against the deck CI runs): each changes the steps of the transient and moves a measured time by more than 0.05 ps on at least one TDC. The two CPU columns were taken at different times under different loads: they do not give the lever's gain.
+Levers measured and not taken (the first Monte Carlo deck of each TDC at every Monte Carlo corner of the long form, against the deck CI runs): each changes the steps of the transient and moves a measured time by more than 0.05 ps on at least one TDC. The two CPU columns were taken at different times under different loads: they do not give the lever's gain.
 
-| block | lever | largest time difference (ps) | CI deck CPU (s) | with the lever (s) |
-|---|---|---|---|---|
-| tdc_delayline | operating point by gmin stepping at once, without the direct Newton attempt | 0.000 | 15.6 | 12.8 |
-| tdc_delayline | Gear integration instead of the trapezoidal rule | 0.661 | 15.6 | 15.4 |
-| tdc_delayline | KLU instead of the default sparse solver | 0.118 | 15.6 | 11.1 |
-| tdc_delayline | truncation-error tolerance trtol=3 instead of 1 | 0.720 | 15.6 | 11.2 |
-| tdc_vernier | operating point by gmin stepping at once, without the direct Newton attempt | 0.032 | 104.7 | 90.1 |
-| tdc_vernier | Gear integration instead of the trapezoidal rule | 0.747 | 104.7 | 113.6 |
-| tdc_vernier | KLU instead of the default sparse solver | 0.036 | 104.7 | 82.0 |
-| tdc_vernier | truncation-error tolerance trtol=3 instead of 1 | 0.950 | 104.7 | 82.1 |
+| block | corner | lever | largest time difference (ps) | CI deck CPU (s) | with the lever (s) |
+|---|---|---|---|---|---|
+| tdc_delayline | tt_1p20_27 | operating point by gmin stepping at once, without the direct Newton attempt | 0.000 | 15.6 | 12.8 |
+| tdc_delayline | tt_1p20_27 | Gear integration instead of the trapezoidal rule | 0.661 | 15.6 | 15.4 |
+| tdc_delayline | tt_1p20_27 | KLU instead of the default sparse solver | 0.118 | 15.6 | 11.1 |
+| tdc_delayline | tt_1p20_27 | truncation-error tolerance trtol=3 instead of 1 | 0.720 | 15.6 | 11.2 |
+| tdc_delayline | ss_1p08_120 | operating point by gmin stepping at once, without the direct Newton attempt | 0.139 | 16.8 | 23.5 |
+| tdc_delayline | ss_1p08_120 | Gear integration instead of the trapezoidal rule | 1.297 | 16.8 | 19.4 |
+| tdc_delayline | ss_1p08_120 | KLU instead of the default sparse solver | 0.024 | 16.8 | 10.7 |
+| tdc_delayline | ss_1p08_120 | truncation-error tolerance trtol=3 instead of 1 | 1.137 | 16.8 | 14.3 |
+| tdc_vernier | tt_1p20_27 | operating point by gmin stepping at once, without the direct Newton attempt | 0.032 | 104.7 | 90.1 |
+| tdc_vernier | tt_1p20_27 | Gear integration instead of the trapezoidal rule | 0.747 | 104.7 | 113.6 |
+| tdc_vernier | tt_1p20_27 | KLU instead of the default sparse solver | 0.036 | 104.7 | 82.0 |
+| tdc_vernier | tt_1p20_27 | truncation-error tolerance trtol=3 instead of 1 | 0.950 | 104.7 | 82.1 |
+| tdc_vernier | ss_1p08_120 | operating point by gmin stepping at once, without the direct Newton attempt | 0.044 | 82.6 | 85.5 |
+| tdc_vernier | ss_1p08_120 | Gear integration instead of the trapezoidal rule | 1.319 | 82.6 | 100.7 |
+| tdc_vernier | ss_1p08_120 | KLU instead of the default sparse solver | 0.032 | 82.6 | 78.0 |
+| tdc_vernier | ss_1p08_120 | truncation-error tolerance trtol=3 instead of 1 | 1.503 | 82.6 | 69.0 |
 
 Jitter verdict (the runs of the committed long forms; limit 1.8 ps):
 
