@@ -64,6 +64,19 @@ def test_capacitors_in_one_order_whatever_magic_wrote():
     other = pex.canonical(head + "\n".join(caps[::-1]).replace("C2", "Cz") + "\n.ends\n")
     assert one == other
     assert one.startswith(head) and one.endswith(".ends\n")
-    assert sorted(l.split(None, 1)[1] for l in one.splitlines() if l.startswith("C")) == \
-        sorted(c.split(None, 1)[1] for c in caps)
+    def body(line):                    # nodes in either order, and the value
+        _, a, b, v = line.split()
+        return (*sorted((a, b)), v)
+    assert sorted(body(l) for l in one.splitlines() if l.startswith("C")) == sorted(body(c) for c in caps)
     assert [l.split()[0] for l in one.splitlines() if l.startswith("C")] == ["C0", "C1", "C2"]
+
+
+def test_capacitor_nodes_in_one_order_whatever_magic_wrote():
+    """Magic also writes a coupling capacitor's two nodes either way round (ls1 lsb1 and lsb1
+    ls1 in two runs of the Vernier): the canonical netlist is the same for both."""
+    from overtake_tdc.layout import pex
+    head = ".subckt x a y vdd vss\nX0 y a vss vss sg13_lv_nmos w=1u l=0.13u\n"
+    one = pex.canonical(head + "C0 a y 0.1f\nC1 y vss 0.25f\n.ends\n")
+    other = pex.canonical(head + "C0 vss y 0.25f\nC1 y a 0.1f\n.ends\n")
+    assert one == other
+    assert "C0 a y 0.1f" in one and "C1 vss y 0.25f" in one

@@ -100,13 +100,19 @@ _CAP_LINE = re.compile(r"^C\S*\s+(\S+\s+\S+\s+\S+)\s*$")
 
 
 def canonical(text: str) -> str:
-    """The netlist with its capacitors in one order (sorted by nodes and value, renumbered):
-    Magic writes the same set of capacitors in a different order on every run, and ngspice's
-    result moves in its last digits with the order of the elements. Devices and node names
+    """The netlist with its capacitors in one order (each one's two nodes sorted, then the
+    lines sorted by nodes and value, renumbered): Magic writes the same set of capacitors in
+    a different order on every run, sometimes with a coupling capacitor's nodes swapped
+    (ls1 lsb1 against lsb1 ls1 on the Vernier), and ngspice's result moves in its last
+    digits with the order of the elements (0.002 ps on a tap time). Devices and node names
     come out the same on every run and stay as written."""
     lines = text.split("\n")
     idx = [i for i, l in enumerate(lines) if _CAP_LINE.match(l)]
-    body = sorted(_CAP_LINE.match(lines[i]).group(1) for i in idx)
+
+    def ordered(body: str) -> str:
+        a, b, v = body.split()
+        return " ".join((*sorted((a, b)), v))
+    body = sorted(ordered(_CAP_LINE.match(lines[i]).group(1)) for i in idx)
     for n, (i, b) in enumerate(zip(idx, body)):
         lines[i] = f"C{n} {b}"
     return "\n".join(lines)
