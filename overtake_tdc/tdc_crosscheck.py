@@ -41,7 +41,7 @@ SKEWED = "sf_1p08_m40,fs_1p08_m40"
 FIRST_LEVELS = (1, 2, 3, 4)
 MID_CODES = (7, 8)        # 0111 <-> 1000: every bit moves, through the decoder's carry chain
 POWER_PERIODS = 4
-PAIR_LEAD = 1             # conversion pairs start from a settled period at the first code
+MID_LEAD = 1              # mid-code pairs start from a settled period at the first code
 ENDS_TOL = 0.3e-12        # T1 and T15 bracketed to 0.3 ps: the offset to 0.15 ps, the LSB to 0.02 ps
 
 
@@ -198,26 +198,29 @@ def power_several(d: tb.Design, corners) -> dict[str, dict]:
 
 def conversion_pairs(d: tb.Design, corners, ends: dict) -> dict[str, list]:
     """0->15, 15->0 and mid-code pairs per corner (input at the middle of a code, from the
-    literal transitions), each conversion time and its check. The first code is held for a
-    full period after the warm-up (tb.conversion_deck's `lead`): the literal ends are those
-    of a settled period, and the power-up period is not one (on the footer flip-flop of
-    issue 22 it read the Vernier's middle of code 7 as 8 at sf_1p08_m40)."""
+    literal transitions), each conversion time and its check. In a mid-code pair the first
+    code is held for a full period after the warm-up (tb.conversion_deck's `lead`): its input
+    lies half an LSB from a transition of a settled period (the literal ends), and the
+    power-up period is not one (on the footer flip-flop of issue 22 it read the Vernier's
+    middle of code 7 as 8 at sf_1p08_m40). The 0->15 and 15->0 pairs start far outside the
+    range, where any period reads the end code: they are CI's own decks."""
     plan = []
     lo, hi = d.span
     for c in corners:
         e = ends[c.name]
         mid = {k: _source((e["t1_ps"] + (k - 0.5) * e["lsb_ps"]) * 1e-12, e["source_to_pin"]) for k in MID_CODES}
         a, b = MID_CODES
-        for x, y, want in ((lo, hi, 15), (hi, lo, 0), (mid[a], mid[b], b), (mid[b], mid[a], a)):
-            plan.append((c, x, y, want))
-    res = runner.run([tb.conversion_job(d, c, x, y, full=1, bench="conversion_pairs", lead=PAIR_LEAD)
-                      for c, x, y, _ in plan],
+        for x, y, want, lead in ((lo, hi, 15, 0), (hi, lo, 0, 0), (mid[a], mid[b], b, MID_LEAD),
+                                 (mid[b], mid[a], a, MID_LEAD)):
+            plan.append((c, x, y, want, lead))
+    res = runner.run([tb.conversion_job(d, c, x, y, full=1, bench="conversion_pairs", lead=lead)
+                      for c, x, y, _, lead in plan],
                      progress=False)
     out: dict = {}
-    for (c, x, y, want), r in zip(plan, res):
+    for (c, x, y, want, lead), r in zip(plan, res):
         code = sum(int(r[f"q{k}_end"] > c.vdd / 2) << k for k in range(4))
-        chk = tb.conversion_check(r, c.vdd, y, want, PAIR_LEAD)
-        chk.update({"from_ps": x * 1e12, "to_ps": y * 1e12, "final_code": code})
+        chk = tb.conversion_check(r, c.vdd, y, want, lead)
+        chk.update({"from_ps": x * 1e12, "to_ps": y * 1e12, "final_code": code, "lead_periods": lead})
         out.setdefault(c.name, []).append(chk)
     return out
 

@@ -188,12 +188,6 @@ unbuilt:
     issue: "22 (finding)"
     best: "about 3.5 ps at sf_1p08_m40 (first edge against steady state)"
     met_by: "tests/test_srff.py::test_threshold_does_not_depend_on_the_reset_time"
-  - id: vernier_crosscheck_long_stale
-    block: tdc_vernier
-    what: "the Vernier's committed long-form cross-check (tdc_vernier/crosscheck_long.json) is still the flip-flop's before issue 22: its re-run on the footer flip-flop (python -m tdc_vernier.bench --crosscheck) stopped at the conversion pairs of sf_1p08_m40 with 'no output bit settled after the STOP edge at 5.2 ns' (run of 2026-12-18, not investigated: the STOP line now carries the flip-flop's larger clock input, 14.9 fF against 7.9 fF). Until it is re-made the Vernier's characterisation refuses to run and docs/comparison.md, docs/tdc_vernier.md hold the old cell's figures"
-    issue: "22 (finding)"
-    best: "literal ends, point reads, cold-racing first transitions and power re-made; conversion pairs fail at sf_1p08_m40"
-    met_by: "tests/test_tdc_crosschecks.py::test_lsb_against_the_literal_ends_at_every_ci_corner[tdc_vernier]"
   - id: dl_composite_literal_agreement
     block: tdc_delayline
     what: "the delay line's composite short form (tap times of one transient and one flip-flop threshold for all flip-flops) against its committed literal reference at typical (tdc_delayline/reference_tt.json, 131 literal two-period runs on the footer flip-flop): after the offset, the largest difference is 0.026 LSB at T1 against the tdc.literal_agreement_lsb gate of 0.02 LSB (0.016 LSB on the flip-flop before issue 22). The literal steps alternate 28.1-28.3 / 29.2-29.4 ps between odd and even transitions (the two line polarities), the composite's do not (28.7-29.0 ps); the first step is 28.1 ps literally and 29.0 ps in the composite form. The figures CI holds at typical are the literal curve's, at the other corners the composite curve corrected with the literal shape of the long form, so no reported figure rests on the composite shape alone; the Monte Carlo samples do. Found by CI at c4f711e (tests/test_tdc_delayline.py); not analysed further: the flip-flop's threshold against the slope of its input (the two polarities' edges differ) is the first suspect, and issue 13's edge-rate bench measures it"
