@@ -244,7 +244,8 @@ def _clock_tree(top: Top, ck: CellRow, row0: int, y_bar: int, c_root: int) -> li
 
 
 def _power(top: Top, xr: int, dec, xdec: int, ydec: int, ck: CellRow, lb: CellRow, la: CellRow, yf, ffr) -> None:
-    pw = power.Power(top, xr, 0, la.y1, STRAP)
+    # each supply pin where its lowest TopMetal1 bus meets the strap (below: _buses)
+    pw = power.Power(top, xr, 0, la.y1, STRAP, pin_y={"vss": ck.rail_y("vss"), "vdd": ck.rail_y("vdd")})
     # decoder rails (Metal1, at the bottom and top edge of its cell row)
     dec_w = top.size("therm2bin")[0]
     for p in dec.pins.values():
@@ -281,6 +282,29 @@ def _power(top: Top, xr: int, dec, xdec: int, ydec: int, ck: CellRow, lb: CellRo
     free = [col0(k) + 10 for k in range(16) if not any(col0(k) + 10 in r for r in cells)]
     for net in ("vss", "vdd"):
         pw.stripe5(net, [ck.rail_y(net)], [(xs(c), ck.rail_y(net), 1) for c in free])
+    _buses(pw, ck, lb, la, yf, ffr)
+
+
+def _buses(pw: power.Power, ck: CellRow, lb: CellRow, la: CellRow, yf, ffr) -> None:
+    """TopMetal1 buses over every stripe, bottom to top: the clock row's vss; its vdd with the
+    flip-flops' lower vdd; the flip-flops' vss with line b's; line b's and a's vdd; line a's
+    vss (its Metal5 reaches down below the stripe, where the TopVia1s keep TM1.b from the
+    vdd bus). The flip-flops' upper vdd rail lies under the vss bus and keeps its Metal5."""
+    h = power.HALF
+    y_ff = yf(min(ffr.vss))
+    lb_vss = (y_ff + lb.rail_y("vss")) // 2
+    lab_vdd = (lb.rail_y("vdd") + la.rail_y("vdd")) // 2
+    pw.metal5_over("vss", y_ff - h, lb.rail_y("vss") + h, [lb_vss - 400, lb_vss + 400])
+    pw.metal5_over("vdd", lb.rail_y("vdd") - h, la.rail_y("vdd") + h, [lab_vdd - 400, lab_vdd + 400])
+    la_vss = la.rail_y("vss")
+    la_tv1 = la_vss - h - 1000
+    pw.metal5_over("vss", la_tv1 - power.TV1_M5 - 100, la_vss + h, [la_vss])
+    ff_vdd = sorted(yf(r) for r in ffr.vdd)
+    pw.buses([("vss", [ck.rail_y("vss")]),
+              ("vdd", [ck.rail_y("vdd"), ff_vdd[0]]),
+              ("vss", [yf(r) for r in ffr.vss if r != min(ffr.vss)] + [lb_vss - 420, lb_vss + 420]),
+              ("vdd", [lab_vdd - 420, lab_vdd + 420]),
+              ("vss", [la_tv1])], 0, la.y1)
 
 
 def _stitch_cols() -> list[int]:

@@ -218,7 +218,9 @@ def build() -> tuple[Top, Plan]:
 
 def _power(top: Top, xr: int, dec, xdec: int, ydec: int, stop: CellRow, start: CellRow, loads: CellRow,
            yf, ffr) -> None:
-    pw = power.Power(top, xr, 0, loads.y1, STRAP)
+    # each supply pin where its lowest TopMetal1 bus meets the strap (below: _buses)
+    pw = power.Power(top, xr, 0, loads.y1, STRAP,
+                     pin_y={"vss": stop.rail_y("vss"), "vdd": (stop.rail_y("vdd") + yf(max(ffr.vdd))) // 2})
     dec_w = top.size("therm2bin")[0]
     for p in dec.pins.values():
         if p.netname in ("vss", "vdd"):
@@ -263,6 +265,28 @@ def _power(top: Top, xr: int, dec, xdec: int, ydec: int, stop: CellRow, start: C
     pw.stripe5("vdd", [stop.rail_y("vdd"), bottom_vdd], ff_stitch(max(ffr.vdd), flopbank.EDGE_TRACKS, 2)
                + [(xs(c), stop.rail_y("vdd"), 2) for c in stop_cols])
     pw.stripe5("vss", [stop.rail_y("vss")], [(xs(c), stop.rail_y("vss"), 2) for c in stop_cols])
+    _buses(pw, stop, start, loads, yf, ffr)
+
+
+def _buses(pw: power.Power, stop: CellRow, start: CellRow, loads: CellRow, yf, ffr) -> None:
+    """TopMetal1 buses over every stripe, bottom to top: STOP vss; STOP and flip-flop vdd;
+    the flip-flops' vss with the START row's; the START and loads vdd; the loads' vss (its
+    Metal5 reaches down below the stripe, where the TopVia1s keep TM1.b from the vdd bus)."""
+    h = power.HALF
+    y_ff = yf(min(ffr.vss))
+    stop_vdd = (stop.rail_y("vdd") + yf(max(ffr.vdd))) // 2          # the shared stripe's centre
+    start_vss = (y_ff + start.rail_y("vss")) // 2
+    start_vdd = (start.rail_y("vdd") + loads.rail_y("vdd")) // 2
+    pw.metal5_over("vss", y_ff - h, start.rail_y("vss") + h, [start_vss - 400, start_vss + 400])
+    pw.metal5_over("vdd", start.rail_y("vdd") - h, loads.rail_y("vdd") + h, [start_vdd - 400, start_vdd + 400])
+    loads_vss = loads.rail_y("vss")
+    loads_tv1 = loads_vss - h - 1000
+    pw.metal5_over("vss", loads_tv1 - power.TV1_M5 - 100, loads_vss + h, [loads_vss])
+    pw.buses([("vss", [stop.rail_y("vss")]),
+              ("vdd", [stop_vdd - 420, stop_vdd + 420]),
+              ("vss", [yf(r) for r in ffr.vss if r != min(ffr.vss)] + [start_vss - 420, start_vss + 420]),
+              ("vdd", [start_vdd - 420, start_vdd + 420]),
+              ("vss", [loads_tv1])], 0, loads.y1)
 
 
 def main(argv=None) -> int:

@@ -27,6 +27,8 @@ _NUMBERS = {
     "Metal4": 50,
     "Via4": 66,
     "Metal5": 67,
+    "TopVia1": 125,
+    "TopMetal1": 126,
     "TEXT": 63,
     "prBoundary": 189,
 }

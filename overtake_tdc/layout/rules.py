@@ -64,6 +64,13 @@ RULES: dict[str, int] = {
     "M3.b": 210,  # main: Min. Metal3 space or notch
     "M3.c": 5,  # extra: Min. Metal3 enclosure of Via2
     "M3.c1": 50,  # extra: Min. Metal3 endcap enclosure of Via2
+    # TopVia1 / TopMetal1 (the supply buses over a block, overtake_tdc/layout/power.py)
+    "TV1.a": 420,  # main: Min. and max. TopVia1 width
+    "TV1.b": 420,  # main: Min. TopVia1 space
+    "TV1.c": 100,  # main: Min. Metal5 enclosure of TopVia1
+    "TV1.d": 420,  # main: Min. TopMetal1 enclosure of TopVia1
+    "TM1.a": 1640,  # main: Min. TopMetal1 width
+    "TM1.b": 1640,  # main: Min. TopMetal1 space or notch
 }
 
 # Minimum areas in nm^2 (the deck states them in um^2).
