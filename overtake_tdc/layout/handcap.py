@@ -19,7 +19,7 @@ permittivities, not Magic's coefficient tables) through textbook formulas, per n
   between their top and bottom faces as between two coplanar strips of the layer's minimum
   width W (conformal map, k = s / (s + 2W), K the complete elliptic integral).
 
-Conductors: gate poly off the channels (the channel is the device's), Metal1 ... Metal5;
+Conductors: gate poly off the channels (the channel is the device's), Metal1 ... Metal5, TopMetal1;
 source/drain diffusion only as the plate that metal above sees (its junction capacitance is
 in the device model, as in Magic's netlist, which carries it as AD/PD).
 
@@ -47,9 +47,10 @@ EPS0_AF_PER_UM = 8.854          # vacuum permittivity, aF/um
 SIDE_REACH_UM = 1.0             # an edge with a conductor of its layer nearer than this couples
                                 # sideways to it instead of fringing down (about two pitches)
 SUBSTRATE, NWELL = "vss", "vdd"  # what the silicon surface is tied to, outside and inside NWell
-CONDUCTORS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CONDUCTORS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 CUTS = {("Activ", "Metal1"): "Cont", ("GatPoly", "Metal1"): "Cont", ("Metal1", "Metal2"): "Via1",
-        ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+        ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4",
+        ("Metal5", "TopMetal1"): "TopVia1"}
 GROUND = ""                     # partner name of the silicon surface before it is mapped
 
 
