@@ -75,6 +75,9 @@ class Plan:
     tap_x: dict[str, int] = field(default_factory=dict)
     tap_span: dict[str, tuple[int, int]] = field(default_factory=dict)
     clock_leaf_len: list[int] = field(default_factory=list)
+    # RC view node names (overtake_tdc/layout/pex_rc.py): alias -> (net, x, y); the clock is
+    # one net, labelled once at its root, and the bench reads each flip-flop's at its bar
+    probes: dict[str, tuple[str, int, int]] = field(default_factory=dict)
     channel_tracks: int = 0
 
 
@@ -187,7 +190,8 @@ def build() -> tuple[Top, Plan]:
     top.wire("Metal2", (x_stop, ck.y(GATE)), (xs(c_root - 16), ck.y(GATE)))
     top.via(1, xs(c_root - 16), ck.y(GATE), "v", "h")
     top.pin("stop", "Metal2", x_stop - 145, ck.y(GATE) - 100, x_stop + 600, ck.y(GATE) + 100)
-    plan.clock_leaf_len = _clock_tree(top, ck, tree_row0, yf(ffr.ga + 1), c_root)
+    plan.clock_leaf_len, bars = _clock_tree(top, ck, tree_row0, yf(ffr.ga + 1), c_root)
+    plan.probes.update({f"clk.ff{k}": ("clk", x, y) for k, (x, y) in bars.items()})
 
     # ---- flip-flop outputs to the decoder
     y_q = yf(ffr.q - 1)
@@ -204,8 +208,10 @@ def build() -> tuple[Top, Plan]:
     return top, plan
 
 
-def _clock_tree(top: Top, ck: CellRow, row0: int, y_bar: int, c_root: int) -> list[int]:
-    """H-tree from XC2's output to the 16 clock bars; returns each leaf's wire length (nm)."""
+def _clock_tree(top: Top, ck: CellRow, row0: int, y_bar: int, c_root: int) -> tuple[list[int], dict]:
+    """H-tree from XC2's output to the 16 clock bars; returns each leaf's wire length (nm) and
+    where each flip-flop's riser meets its bar ({k: (x, y)}). The net is labelled once, at
+    the root: a second label makes the RC extraction short the wire between the two."""
     y = lambda level: (row0 + level) * ROW  # noqa: E731  level 1 lowest, 4 next to the flip-flops
     # root: XC2 output (its middle track, next to the tree's centre line) up to level 1
     x_root = c_root * COL
@@ -213,7 +219,7 @@ def _clock_tree(top: Top, ck: CellRow, row0: int, y_bar: int, c_root: int) -> li
     top.wire("Metal4", (xs(c_root), ck.y(OUT)), (x_root, ck.y(OUT)))
     top.wire("Metal4", (x_root, ck.y(OUT)), (x_root, y(1)))
     top.label("clk", "Metal4", x_root, ck.y(OUT))
-    lengths = np.zeros(16)
+    lengths, bars = np.zeros(16), {}
     nodes = [(x_root, 0, 16)]  # (x of the node, first flip-flop, count) fed from below
     for level in range(1, 5):
         nxt = []
@@ -226,8 +232,6 @@ def _clock_tree(top: Top, ck: CellRow, row0: int, y_bar: int, c_root: int) -> li
                 top.wire("Metal4", (x, y(level - 1)), (x, y(level)), cap=(MIN_LEN - ROW) // 2)
             top.via(3, x, y(level), "h", "v")
             top.wire("Metal3", (xl, y(level)), (xr, y(level)))
-            if level == 1:
-                top.label("clk", "Metal3", x, y(1))
             for f in range(first, first + n):
                 lengths[f] += (xr - xl) / 2 + (ROW if level > 1 else 0)
             nxt += [(xl, first, half), (xr, first + half, half)]
@@ -240,7 +244,8 @@ def _clock_tree(top: Top, ck: CellRow, row0: int, y_bar: int, c_root: int) -> li
         for c in (c6, c7):
             top.via(3, c, y_bar, "v", "h")
         lengths[k] += y_bar - y(4) + (c7 - c6) / 2
-    return [int(v) for v in lengths]
+        bars[k] = (x, y_bar)
+    return [int(v) for v in lengths], bars
 
 
 def _power(top: Top, xr: int, dec, xdec: int, ydec: int, ck: CellRow, lb: CellRow, la: CellRow, yf, ffr) -> None:
