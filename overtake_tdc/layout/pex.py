@@ -48,6 +48,16 @@ _SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*(?:\n\+.*)*)$", re.I | re.M)
 _MOS = re.compile(r"^X\S*\s.*\bsg13_(lv|hv)_(n|p)mos\b", re.I | re.M)
 _CAP = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpnu]?)F?\s*$", re.I | re.M)
 _SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+_VALUE = re.compile(r"^([0-9.eE+-]+)(meg|[afpnumk]?)[fF]?$", re.I)
+_UNITS = {**_SCALE, "a": 1e-18, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def value(text: str) -> float:
+    """A SPICE number as Magic writes it (0.13936f, 19.7393, 1.2e-16); ValueError otherwise."""
+    m = _VALUE.match(text)
+    if not m:
+        raise ValueError(f"not a SPICE value: {text!r}")
+    return float(m.group(1)) * _UNITS[m.group(2).lower()]
 
 
 @dataclass
