@@ -2,7 +2,8 @@
 netlist, DRC (full deck, no density), LVS (port order included), Magic extraction with the
 ports in the layout's declared order, and a PNG. Everything goes to build/layout/<cell>/.
 
-The extracted netlist (<cell>_pex.sp) defines the cell under its own name and with the
+The extracted netlists (<cell>_pex.sp, capacitance only; <cell>_pex_rc.sp, the RC view of
+pex_rc.py: wire and supply resistance, each capacitance counted once) define the cell under its own name and with the
 port order the layout declares in its GDS (ports.py); run_pex refuses a layout whose order
 is not the schematic's, so a bench that includes the extracted view instead of the
 schematic file runs on it unchanged, and no reordering can hide a port mismatch.
@@ -17,7 +18,7 @@ from pathlib import Path
 import laygo2.object as lo
 
 from .. import runner
-from . import cdl, drc, export, lvs, pex, picture, ports, tools
+from . import cdl, drc, export, lvs, pex, pex_rc, picture, ports, tools
 
 
 @dataclass
@@ -31,6 +32,8 @@ class CellResult:
     drc: drc.DrcResult | None = None
     lvs: lvs.LvsResult | None = None
     pex: pex.PexResult | None = None
+    rc: pex_rc.RcResult | None = None
+    rc_netlist: Path | None = None  # the RC view, ports in the layout's declared order
     schematic: Path | None = None  # the simulation netlist the CDL was written from
     seconds: dict[str, float] = field(default_factory=dict)
     drc_gds_sha256: str = ""  # the GDS file DRC read (a later check can show it is the same)
@@ -46,7 +49,7 @@ class CellResult:
     def summary(self) -> str:
         w, h = self.size_um
         lines = [f"{self.cell}: {w:.2f} x {h:.2f} um = {self.area_um2:.1f} um2"]
-        for part in (self.drc, self.lvs, self.pex):
+        for part in (self.drc, self.lvs, self.pex, self.rc):
             if part is not None:
                 lines.append("  " + part.summary().replace("\n", "\n  "))
         lines.append("  times: " + ", ".join(f"{k} {v:.1f} s" for k, v in self.seconds.items()))
@@ -119,15 +122,28 @@ def run_pex(res: CellResult) -> None:
     res.netlist.write_text(pex.with_ports(res.pex.netlist.read_text(), res.cell, order))
 
 
+def run_pex_rc(res: CellResult, probes: dict | None = None) -> None:
+    """The RC view beside the C-only one (after run_pex, from the same flattened layout):
+    <cell>_pex_rc.sp, same name and port order; `probes` name nodes for the benches (pex_rc)."""
+    if res.pex is None:
+        raise tools.ToolError(f"RC view of {res.cell}: no C-only extraction yet (run_pex first)")
+    res.rc = pex_rc.extract(res.pex, res.cell, probes, cell=res.cell)
+    res.seconds["pex_rc"] = res.rc.seconds
+    _, order = ports.read(res.gds, res.cell)
+    res.rc_netlist = res.gds.parent / f"{res.cell}_pex_rc.sp"
+    res.rc_netlist.write_text(pex.with_ports(res.rc.netlist.read_text(), res.cell, order))
+
+
 def run_png(res: CellResult) -> None:
     w, h = res.size_um
     res.png = picture.png(res.gds, res.gds.parent / f"{res.cell}.png", res.cell, texts=w < 4 * h)
 
 
 def check(dsn: lo.Design, netlist: Path, cell: str, *, stdcells: bool = False, do_drc: bool = True,
-          do_lvs: bool = True, do_pex: bool = True, do_png: bool = True) -> CellResult:
+          do_lvs: bool = True, do_pex: bool = True, do_png: bool = True, do_rc: bool = True) -> CellResult:
     res = prepare(dsn, netlist, cell, stdcells=stdcells)
-    for wanted, step in ((do_drc, run_drc), (do_lvs, run_lvs), (do_pex, run_pex), (do_png, run_png)):
+    for wanted, step in ((do_drc, run_drc), (do_lvs, run_lvs), (do_pex, run_pex), (do_pex and do_rc, run_pex_rc),
+                         (do_png, run_png)):
         if wanted:
             step(res)
     return res

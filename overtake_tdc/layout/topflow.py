@@ -1,5 +1,5 @@
 """A TDC block's layout through the checks: GDS, CDL, DRC (full deck with antenna rules, no
-density), LVS, Magic extraction, PNG -- like cellflow, for a block assembled in a Top.
+density), LVS, Magic extraction (C-only and RC views), PNG -- like cellflow, for a block assembled in a Top.
 
 The block netlist (tdc_*.sp) calls the library cells (inverter.sp, srff.sp, therm2bin.sp)
 without defining them, so the CDL is written from the cell netlists and the block netlist
@@ -53,10 +53,18 @@ def run_png(res: cellflow.CellResult) -> None:
 
 
 def check(top: Top, netlist: Path, cell: str, *, do_drc: bool = True, do_lvs: bool = True,
-          do_pex: bool = True, do_png: bool = True, jobs: int = 3) -> cellflow.CellResult:
-    """The steps run side by side (separate tool processes); `jobs` of them at once."""
+          do_pex: bool = True, do_png: bool = True, jobs: int = 3, do_rc: bool = True,
+          probes: dict | None = None) -> cellflow.CellResult:
+    """The steps run side by side (separate tool processes); `jobs` of them at once. The RC
+    view follows the C-only one (it reads its flattened layout and capacitors); `probes` are
+    the layout plan's RC node names (pex_rc)."""
     res = prepare(top, netlist, cell)
-    steps = [s for wanted, s in ((do_drc, run_drc), (do_lvs, cellflow.run_lvs), (do_pex, cellflow.run_pex))
+
+    def extraction(r):
+        cellflow.run_pex(r)
+        if do_rc:
+            cellflow.run_pex_rc(r, probes)
+    steps = [s for wanted, s in ((do_drc, run_drc), (do_lvs, cellflow.run_lvs), (do_pex, extraction))
              if wanted]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         for f in [pool.submit(s, res) for s in steps]:
@@ -68,7 +76,7 @@ def check(top: Top, netlist: Path, cell: str, *, do_drc: bool = True, do_lvs: bo
 
 def main_for(build, netlist, cell) -> int:
     """Command line of a block's layout module: draw, check, print the verdict."""
-    top, _ = build()
-    res = check(top, netlist, cell)
+    top, plan = build()
+    res = check(top, netlist, cell, probes=getattr(plan, "probes", None))
     print(res.summary())
     return 0 if res.clean else 1

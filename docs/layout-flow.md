@@ -125,6 +125,16 @@ laygo2 computes lies on exported Metal1.
   coupling), no wire resistance. The cell flows (`cellflow.run_pex`) write the extracted
   subcircuit with the port order the layout declares, and refuse (`ToolError`) when it is not
   the schematic's: no reordering of the extracted ports can hide a port mismatch.
+* **RC view** (`pex_rc.extract`, `cellflow.run_pex_rc`, run by both flows after the C-only
+  extraction, `<cell>_pex_rc.sp` beside `<cell>_pex.sp`, same name and port order): Magic's
+  `extresist` resistor network (wire and supply resistance) on the same flattened layout,
+  with the C-only view's capacitors put on its nodes, each counted once (Magic's own RC
+  netlist counts the coupling capacitance twice: 1869 fF against 1173 fF on the delay line).
+  The module docstring says how the capacitors are placed and why; the written view is
+  checked against the C-only one (total and per net within 1 %) and for every port and
+  labelled net by name. A net must be labelled at one place (`pex_rc.labels_once`; a port's
+  several pins excepted): two labels make Magic join the two places into one node. Figures
+  of both views: [postlayout-rc.md](postlayout-rc.md).
 * **Simulation** (`pex.simulate`): one ngspice run beside the kit `.spiceinit`; the runner's
   log reader decides whether it is to be trusted.
 
@@ -184,4 +194,5 @@ copies' 61-64 s, 20 LVS runs 125-165 s, building the five layouts 26-30 s).
   grows with L (0.38 um + L). Longer L needs its own column pitch.
 * nmos and pmos gates are tied when the two abut at the gate line; separate gates need a
   spacer row or a non-abutting placement.
-* No wire resistance in the extracted netlist.
+* No wire resistance in the C-only extracted netlist (the one the checker judges); the RC
+  view has it and is compared, not judged ([postlayout-rc.md](postlayout-rc.md)).
