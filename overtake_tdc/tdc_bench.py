@@ -323,7 +323,8 @@ def literal_sweep(d: Design, c: kit.Corner, lo: float, hi: float, step: float,
 # ---------------------------------------------------------------------------- composite form
 def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int = 1,
               period: float = PERIOD, decoder: bool = False,
-              window: tuple[float, float] | None = None, merged: bool = True) -> str:
+              window: tuple[float, float] | None = None, merged: bool = True,
+              options: str = deck.TIMING_OPTIONS) -> str:
     """START edges, then STOP edges late enough that the START edge has crossed every tap
     first; X_k and C_k measured in every period. A single period ends once the STOP edge has
     crossed its line, with both inputs still high: no falling edge is simulated for nothing.
@@ -347,17 +348,17 @@ def taps_deck(d: Design, c: kit.Corner, mismatch=False, seed=None, periods: int 
     end = stops[-1] + tail
     return deck.build(c, _body(d, c, starts, stops, "", highs, decoder, merged=not mismatch and merged),
                       f"tran 5p {end:.6e} 0 {TMAX}\n" + "\n".join(m), title=f"{d.block} tap crossings",
-                      mismatch=mismatch, seed=seed if mismatch else None, stdcells=decoder)
+                      mismatch=mismatch, seed=seed if mismatch else None, stdcells=decoder, options=options)
 
 
 def taps_job(d: Design, c: kit.Corner, bench: str = "taps", seed=None, periods: int = 1,
              period: float = PERIOD, decoder: bool = False, window: tuple[float, float] | None = None,
-             merged: bool = True) -> runner.Job:
+             merged: bool = True, options: str = deck.TIMING_OPTIONS) -> runner.Job:
     ms = [f"tsta{p}" for p in range(periods)] + [f"tsto{p}" for p in range(periods)]
     ms += [f"{v}{k}_{p}" for p in range(periods) for k in range(N_CODES) for v in ("x", "c")]
     point = "" if seed is None else f"s{seed:04d}"
     return runner.Job(d.block, bench, c.name,
-                      taps_deck(d, c, seed is not None, seed, periods, period, decoder, window, merged),
+                      taps_deck(d, c, seed is not None, seed, periods, period, decoder, window, merged, options),
                       tuple(ms), point=point)
 
 
