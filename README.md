@@ -182,7 +182,8 @@ the Vernier's), `make shortforms` (each cheaper CI short form against the form i
 | `overtake_tdc/ci_times.py` | where CI's time goes per test file, from the JUnit times `make test` writes (`docs/ci-time.md`) |
 | `overtake_tdc/jitter.py` | the transient-noise method (source sizing, seeded noise sources, PSD, edge times) |
 | `overtake_tdc/tdc_report.py`, `comparison.py`, `report.py` | datasheet pages and the comparison |
-| `overtake_tdc/layout/` | the layout flow: laygo2 technology for SG13G2, klayout.db export, DRC/LVS/extraction wrappers ([docs/layout-flow.md](docs/layout-flow.md)) |
+| `overtake_tdc/layout/` | the layout flow: laygo2 technology for SG13G2, klayout.db export, DRC/LVS/extraction wrappers ([docs/layout-flow.md](docs/layout-flow.md)); `pex_rc.py` the RC view (wire and supply resistance, each capacitance counted once) |
+| `overtake_tdc/postlayout_rc.py` | both TDCs on the C-only and the RC extracted view at typical ([docs/postlayout-rc.md](docs/postlayout-rc.md)) |
 | `sizing/` | first milestone: device probe, delay/mismatch/noise hand models, ADPLL budget |
 | `cells/inverter/` | delay inverters: netlist, chain bench, noise and trnoise method, layout, datasheet |
 | `cells/srff/` | the clocked SR flip-flop: netlist, benches, layout, datasheet |
