@@ -364,7 +364,8 @@ def check_counted_once(rc: Path, c_only: Path, top: str, nets=(), tol: float = T
     t_rc, n_rc = caps_by_net(rc, top)
     t_c, n_c = caps_by_net(c_only, top)
     out = []
-    for what, x, ref in [("total", t_rc, t_c)] + [(f"net {n}", n_rc.get(n, 0.0), n_c.get(n, 0.0)) for n in nets]:
+    per_net = sorted({net_of(n) for n in nets})   # a probe node (clk.ff3) stands for its net
+    for what, x, ref in [("total", t_rc, t_c)] + [(f"net {n}", n_rc.get(n, 0.0), n_c.get(n, 0.0)) for n in per_net]:
         if ref <= 0 or abs(x - ref) > tol * ref:
             out.append(f"{what}: {x * 1e15:.3f} fF in the RC view, {ref * 1e15:.3f} fF in the C-only "
                        f"view (limit {tol:.0%})")
