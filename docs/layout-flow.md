@@ -134,7 +134,9 @@ laygo2 computes lies on exported Metal1.
   checked against the C-only one (total and per net within 1 %) and for every port and
   labelled net by name. A net must be labelled at one place (`pex_rc.labels_once`; a port's
   several pins excepted): two labels make Magic join the two places into one node. Figures
-  of both views: [postlayout-rc.md](postlayout-rc.md).
+  of both views: [postlayout-rc.md](postlayout-rc.md). Measured (December 2026, shared
+  machine): delay line 13 s (Magic about 6 s of it), Vernier 57 s (Magic 39 s); a cell well
+  under a second.
 * **Simulation** (`pex.simulate`): one ngspice run beside the kit `.spiceinit`; the runner's
   log reader decides whether it is to be trusted.
 
