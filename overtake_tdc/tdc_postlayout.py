@@ -12,7 +12,7 @@ by the checker as block <block>_pex), and "rc", the RC view of overtake_tdc/layo
 (<block>_pex_rc.sp: wire and supply resistance, each capacitance counted once), on which
 the bench reads every flip-flop's clock where the flip-flop gets it (the probe node
 `<clock>.ff<k>` the layout plan names, where one clock net feeds several flip-flops). The RC
-view is compared, not judged (`python -m overtake_tdc.tdc_postlayout --rc`, docs/postlayout-rc.md).
+view is compared, not judged (`python -m overtake_tdc.postlayout_rc`, docs/postlayout-rc.md).
 """
 from __future__ import annotations
 
@@ -27,7 +27,9 @@ from . import tdc_bench as tb
 from .layout import tools
 
 VIEWS = ("c", "rc")
-KLU = deck.TIMING_OPTIONS + "\n.options klu"   # ngspice's KLU solver (RC view: measured equal, doc)
+# ngspice's KLU solver: 14x faster on the delay line's RC view, but its offset 0.075 ps off the
+# default solver's (docs/postlayout-rc.md), so its RC figures are marked, never judged
+KLU = deck.TIMING_OPTIONS + "\n.options klu"
 
 FIGS = ("lsb_ps", "dnl_max_lsb", "inl_max_lsb", "offset_ps", "ofs_transition_ps", "monotonic")
 
