@@ -196,7 +196,8 @@ def cli(block_bench, block_layout, clock_caps, argv=None, doc: str = "", common_
     ap.add_argument("--corners", default=CORNERS)
     a = ap.parse_args(argv)
     top, plan = block_layout.build()
-    cell = topflow.check(top, block_layout.NETLIST, block_layout.CELL, do_drc=False, do_lvs=False, do_png=False)
+    cell = topflow.check(top, block_layout.NETLIST, block_layout.CELL, do_drc=False, do_lvs=False, do_png=False,
+                         probes=getattr(plan, "probes", None))
     res = compare(block_bench.design(), cell.netlist, a.corners)
     # the checker's results of the extracted view (block <block>_pex) at the long form's
     # corners: the same decks as compare's post runs, taken from their run folders
