@@ -200,3 +200,18 @@ gates:
   tdc.literal_agreement_lsb:
     {compare: lt, value: 0.02, unit: LSB, abs: false,
      reason: "composite short form against the literal transfer curve, after the offset, in LSB"}
+  # Point-to-point resistance of the RC-extracted TDCs (overtake_tdc/layout/p2p_check.py);
+  # derivation and inputs: overtake_tdc/layout/p2p_bounds.py, docs/p2p-resistance.md. Each is the
+  # derived bound rounded down to two digits.
+  tdc_delayline.clock_spread_ohm:
+    {compare: lt, value: 0.95, unit: ohm, abs: false,
+     reason: "0.02 LSB (18.98 ps) of clock skew: the spread of the flip-flops' clock path resistance times the whole clock net (399 fF)"}
+  tdc_vernier.clock_spread_ohm:
+    {compare: lt, value: 3.9, unit: ohm, abs: false,
+     reason: "0.02 LSB (6.77 ps) of clock skew: the spread of the risers' resistance times one flip-flop's clock input and its tap wire (34 fF)"}
+  tdc_delayline.stage_supply_ohm:
+    {compare: lt, value: 3.6, unit: ohm, abs: false,
+     reason: "a dinv6 stage's peak current through this resistance moves its supply enough to change its delay by 0.02 LSB (worst CI corner and rail)"}
+  tdc_vernier.stage_supply_ohm:
+    {compare: lt, value: 0.48, unit: ohm, abs: false,
+     reason: "a dinv14 stage's peak current through this resistance moves its supply enough to change its delay by 0.02 LSB (worst CI corner and rail)"}

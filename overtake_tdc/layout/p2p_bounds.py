@@ -1,0 +1,216 @@
+"""The bounds of the point-to-point resistance check, derived from the design (spec/tdc.yaml
+gates `tdc_*.clock_spread_ohm`, `tdc_*.stage_supply_ohm`), and the bench that measures the
+stage's supply sensitivity and peak current they rest on.
+
+Budget: wire resistance may cost each TDC at most FRACTION = 0.02 LSB of DNL through the clock
+and 0.02 LSB through the supply, at the TDC's smallest LSB (the DNL limit is 0.25 LSB; the
+first milestone's mismatch model takes 0.167 LSB of it at the 99th percentile for the Vernier,
+docs/milestone1.md; the C-only extracted view holds the wires' capacitance already).
+
+* **Clock spread** (`clock_spread_ohm`): a flip-flop whose clock path has dR more resistance
+  than another's is clocked later by at most dR x C, C the load that resistance charges. For
+  the delay line's H-tree any segment may carry the difference: C is the whole clock net (16
+  flip-flops' clock inputs and the tree's wire); for the Vernier each flip-flop has its own
+  riser from its STOP tap: C is one flip-flop's clock input and that tap net's wire. So
+  dR <= FRACTION x LSB_min / C.
+* **Stage supply** (`stage_supply_ohm`): a stage whose source contacts sit R from the supply
+  pin sees its supply move by at most I_peak x R while it switches (its whole peak current,
+  held for the whole edge: conservative) and its delay grows by s x td x I_peak x R, with s
+  the relative delay change per volt of its own supply (the bench below: one stage of a
+  fan-out-1 chain on its own supply, 50 mV lower vdd or higher vss) and td the stage's delay
+  in the TDC (the delay line: tap to tap; the Vernier: half the START line's position delay,
+  its slower inverter). That delay change is a code's width error: R <= FRACTION x LSB /
+  (s x td x I_peak), the smallest over the CI corners and both rails.
+
+Numbers (`python -m overtake_tdc.layout.p2p_bounds`, which runs the bench and prints the
+table; LSB and td from the committed post-layout runs tdc_*/postlayout.json, the smaller of
+schematic and extracted, C from the kit's probed gate capacitance (sizing/device_params.csv,
+largest over the CI corners) and the C-only extraction of the clock nets (docs/p2p-resistance.md)):
+see BOUND_INPUTS and docs/p2p-resistance.md.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import deck, kit, runner, tdc
+from . import p2p_targets
+
+REPO = Path(__file__).resolve().parents[2]
+FRACTION = 0.02        # LSB of DNL that each of clock skew and supply drop may cost
+DV = 0.05              # V: the supply step of the sensitivity bench
+STAGES, MID = 9, 4     # chain of the sensitivity bench; stage MID on its own supply
+CELL_OF = {"tdc_delayline": "dinv6", "tdc_vernier": "dinv14"}
+
+# Inputs as measured (docs/p2p-resistance.md names the runs): the clock nets' wire capacitance
+# from the C-only extraction (pex.extract) of the layouts at commit 7c5783b (clk; of the Vernier's
+# STOP tap nets lp0, p0, p5, p15 the largest, p5), and the sensitivity bench (`python -m overtake_tdc.layout.p2p_bounds`):
+# cell -> corner -> (s_vdd, s_vss in 1/V, peak current from vdd, into vss in A). The gates in
+# spec/tdc.yaml are `gates()` of these, rounded down to two significant digits.
+BOUND_INPUTS = {
+    "tdc_delayline": {"clock_wire_fF": 145.926, "flops_on_net": 16},
+    "tdc_vernier": {"clock_wire_fF": 18.131, "flops_on_net": 1},
+}
+SENSITIVITY = {
+    "dinv6": {
+        "tt_1p20_27": (2.2094, 2.2606, 1.3230e-03, 1.4678e-03),
+        "ss_1p08_120": (2.5827, 2.5747, 7.4528e-04, 8.0873e-04),
+        "ff_1p32_m40": (1.9234, 1.9887, 2.2537e-03, 2.4699e-03),
+        "sf_1p08_m40": (2.5691, 2.8785, 1.1031e-03, 1.0128e-03),
+        "fs_1p08_m40": (2.8818, 2.6879, 9.0949e-04, 1.1178e-03),
+    },
+    "dinv14": {
+        "tt_1p20_27": (2.2094, 2.2606, 3.0871e-03, 3.4248e-03),
+        "ss_1p08_120": (2.5827, 2.5747, 1.7390e-03, 1.8870e-03),
+        "ff_1p32_m40": (1.9234, 1.9887, 5.2586e-03, 5.7631e-03),
+        "sf_1p08_m40": (2.5691, 2.8785, 2.5740e-03, 2.3631e-03),
+        "fs_1p08_m40": (2.8818, 2.6879, 2.1221e-03, 2.6081e-03),
+    },
+}
+
+
+def stored_sensitivity(cell: str) -> dict[str, dict]:
+    return {c: dict(zip(("s_vdd", "s_vss", "i_vdd", "i_vss"), v)) for c, v in SENSITIVITY[cell].items()}
+
+
+def gates() -> dict[str, float]:
+    """The gate values the stored inputs give (spec/tdc.yaml holds these)."""
+    out = {}
+    for block, cell in CELL_OF.items():
+        d = derive(block, stored_sensitivity(cell), **BOUND_INPUTS[block])
+        out[f"{block}.clock_spread_ohm"] = round_down(d["clock_spread_ohm"])
+        out[f"{block}.stage_supply_ohm"] = round_down(d["stage_supply_ohm"])
+    return out
+
+
+def skew_bound_ohm(lsb_ps: float, c_fF: float, fraction: float = FRACTION) -> float:
+    """Largest resistance difference between two flip-flops' clock paths: dR x C <= fraction x LSB."""
+    return fraction * lsb_ps * 1e-12 / (c_fF * 1e-15)
+
+
+def supply_bound_ohm(lsb_ps, td_ps, s_per_v, i_peak_a, fraction: float = FRACTION) -> float:
+    """Largest resistance from a supply pin to a stage, the worst of the cases given (arrays
+    over corners and rails): s x td x I_peak x R <= fraction x LSB."""
+    lsb, td, s, i = (np.asarray(x, float) for x in (lsb_ps, td_ps, s_per_v, i_peak_a))
+    return float(np.min(fraction * lsb / (np.abs(s) * td * np.abs(i))))
+
+
+def round_down(x: float, digits: int = 2) -> float:
+    """A gate value from a derived bound: two significant digits, never above the bound."""
+    e = int(np.floor(np.log10(x))) - digits + 1
+    return round(float(np.floor(x / 10.0 ** e) * 10.0 ** e), max(0, -e))
+
+
+# ------------------------------------------------------------------ the kit's gate capacitance
+def gate_c_fF(devices, corners) -> float:
+    """Gate capacitance of devices [(model, W um)] from the kit probe (cgg_avg per um at W = 1 um),
+    the largest over `corners`."""
+    rows = list(csv.DictReader(open(REPO / "sizing" / "device_params.csv")))
+    best = 0.0
+    for c in corners:
+        per = {r["dev"]: float(r["cgg_avg"]) * 1e15 for r in rows
+               if r["corner"] == c.name and float(r["w_um"]) == 1.0}
+        if set(per) != {"n", "p"}:
+            raise ValueError(f"sizing/device_params.csv has no W = 1 um row of both devices at {c.name}")
+        best = max(best, sum(per["p" if "pmos" in m else "n"] * w for m, w in devices))
+    return best
+
+
+def flop_clock_c_fF(corners) -> float:
+    """One flip-flop's clock input: its devices gated by clk (srff.sp), at the kit's largest cgg."""
+    sig = p2p_targets.cell_signature(p2p_targets.FLOP, "clk")
+    return gate_c_fF([(m, w) for (m, w, _), n in sig.items() for _ in range(n)], corners)
+
+
+# ------------------------------------------------------------------ the sensitivity bench
+def supply_deck(c: kit.Corner, cell: str, dvdd: float = 0.0, dvss: float = 0.0) -> str:
+    stages = "\n".join(f"X{i} n{i} n{i + 1} {'vddm vssm' if i == MID else 'vdd 0'} {cell}" for i in range(STAGES))
+    body = (deck.include(tdc.CELL_NETLISTS[0]) + "Vdd vdd 0 {vdd}\n"
+            f"Vdm vddm 0 {{vdd - {dvdd:g}}}\nVsm vssm 0 {dvss:g}\n"
+            "Vin n0 0 pulse(0 {vdd} 100p 20p 20p 1n 2n)\n" + stages)
+    h = f"{c.vdd / 2:g}"
+    cmds = f"""
+tran 1p 2.2n
+meas tran tphl trig v(n{MID}) val={h} rise=1 targ v(n{MID + 1}) val={h} fall=1
+meas tran tplh trig v(n{MID}) val={h} fall=1 targ v(n{MID + 1}) val={h} rise=1
+meas tran idd min i(vdm) from=50p to=2.2n
+meas tran iss max i(vsm) from=50p to=2.2n
+"""
+    return deck.build(c, body, cmds, title=f"{cell} stage on its own supply")
+
+
+def sensitivity(cell: str, corners) -> dict[str, dict]:
+    """corner -> s_vdd, s_vss (relative delay change per volt of the stage's own supply moved
+    against it, the worse edge), i_vdd, i_vss (peak current, A)."""
+    cases = {"nom": (0.0, 0.0), "vdd": (DV, 0.0), "vss": (0.0, DV)}
+    jobs = [runner.Job("p2p_bounds", f"supply_{cell}", c.name, supply_deck(c, cell, *v),
+                       ("tphl", "tplh", "idd", "iss"), point=k) for c in corners for k, v in cases.items()]
+    res = {(r.job.corner, r.job.point): r for r in runner.run(jobs, progress=False)}
+    out = {}
+    for c in corners:
+        nom = res[(c.name, "nom")]
+        td = np.array([nom["tphl"], nom["tplh"]])
+        rel = {k: np.max((np.array([res[(c.name, k)]["tphl"], res[(c.name, k)]["tplh"]]) - td) / td) / DV
+               for k in ("vdd", "vss")}
+        out[c.name] = {"s_vdd": float(rel["vdd"]), "s_vss": float(rel["vss"]),
+                       "i_vdd": float(-nom["idd"]), "i_vss": float(nom["iss"]),
+                       "tphl_ps": float(nom["tphl"] * 1e12), "tplh_ps": float(nom["tplh"] * 1e12)}
+    return out
+
+
+def stage_delay_ps(block: str) -> dict[str, float]:
+    """The stage delay inside the TDC per CI corner (committed post-layout run): the delay
+    line's tap-to-tap time, the Vernier START line's position delay over its two inverters;
+    the larger of schematic and extracted."""
+    d = json.loads((REPO / block / "postlayout.json").read_text())["corners"]
+    per = 1 if block == "tdc_delayline" else 2
+    return {c: max(float(np.mean(np.diff(v[k]["x_ps"]))) / per for k in ("pre", "post")) for c, v in d.items()}
+
+
+def lsb_ps(block: str) -> dict[str, float]:
+    """The TDC's LSB per CI corner, the smaller of schematic and extracted (postlayout.json)."""
+    d = json.loads((REPO / block / "postlayout.json").read_text())["corners"]
+    return {c: min(float(v[k]["lsb_ps"]) for k in ("pre", "post")) for c, v in d.items()}
+
+
+def derive(block: str, sens: dict[str, dict], clock_wire_fF: float, flops_on_net: int) -> dict:
+    corners = kit.corners("ci")
+    lsb, td = lsb_ps(block), stage_delay_ps(block)
+    names = [c.name for c in corners]
+    c_ff = flop_clock_c_fF(corners)
+    c_clk = flops_on_net * c_ff + clock_wire_fF
+    lsb_min = min(lsb[n] for n in names)
+    rows = [(lsb[n], td[n], sens[n][f"s_{r}"], sens[n][f"i_{r}"]) for n in names for r in ("vdd", "vss")]
+    supply = supply_bound_ohm(*zip(*rows))
+    return {"lsb_min_ps": lsb_min, "flop_clock_c_fF": c_ff, "clock_c_fF": c_clk,
+            "clock_spread_ohm": skew_bound_ohm(lsb_min, c_clk), "stage_supply_ohm": supply,
+            "lsb_ps": lsb, "td_ps": td}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.parse_args(argv)
+    corners = kit.corners("ci")
+    for block, cell in CELL_OF.items():
+        sens = sensitivity(cell, corners)
+        print(f"{block} ({cell}): stage on its own supply, fan-out-1 chain, DV = {DV * 1e3:g} mV")
+        print("  corner        tpHL/tpLH (ps)  s_vdd (1/V)  s_vss (1/V)  I_pk vdd/vss (mA)  td in TDC (ps)  LSB (ps)")
+        d = derive(block, sens, BOUND_INPUTS[block]["clock_wire_fF"], BOUND_INPUTS[block]["flops_on_net"])
+        for c in corners:
+            s = sens[c.name]
+            print(f"  {c.name:13s} {s['tphl_ps']:6.2f}/{s['tplh_ps']:6.2f}  {s['s_vdd']:11.4f}  {s['s_vss']:11.4f}"
+                  f"  {s['i_vdd'] * 1e3:7.3f}/{s['i_vss'] * 1e3:7.3f}  {d['td_ps'][c.name]:14.2f}  {d['lsb_ps'][c.name]:8.3f}")
+        print(f"  flip-flop clock input {d['flop_clock_c_fF']:.2f} fF; clock load {d['clock_c_fF']:.1f} fF; "
+              f"LSB_min {d['lsb_min_ps']:.3f} ps")
+        print(f"  clock_spread_ohm bound {d['clock_spread_ohm']:.4f} (gate {round_down(d['clock_spread_ohm'])}); "
+              f"stage_supply_ohm bound {d['stage_supply_ohm']:.4f} (gate {round_down(d['stage_supply_ohm'])})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

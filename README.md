@@ -201,7 +201,8 @@ Process {tt, ss, ff, sf, fs} x VDD {1.08, 1.20, 1.32} V x T {-40, 27, 120} C, na
 
 All packages the project was set to use are served by PyPI and used as named: numpy, matplotlib,
 PyYAML, pytest, klayout, laygo2 (versions in `requirements.txt`); `make test` also runs
-pytest-xdist (with its execnet), for its two test workers. laygo2 ships nothing for
+pytest-xdist (with its execnet), for its two test workers; scipy's sparse LU solves the
+resistor networks of the point-to-point resistance check (`overtake_tdc/layout/p2p.py`). laygo2 ships nothing for
 SG13G2 and its own GDS export drops rotations, paths and labels: the technology and the
 export to klayout.db are the project's own (`overtake_tdc/layout/`).
 
