@@ -14,7 +14,9 @@ SPACING = {"inverter": "drc:M2.b", "srff": "drc:M1.b", "decoder": "drc:M2.b",
            "tdc_delayline": "drc:M3.b", "tdc_vernier": "drc:M3.b"}
 NETLIST = {"inverter": "pmos_narrow.patch", "srff": "input_missized.patch", "decoder": "carry_gate_swapped.patch",
            "tdc_delayline": "stage_oversized.patch", "tdc_vernier": "stage_oversized.patch"}
-RUN_BY = {"w_step.patch": "tests/test_lvs_faults.py", "l_step.patch": "tests/test_lvs_faults.py",
+# wire resistance only (the point-to-point check of the RC extraction, tests/test_p2p.py)
+RESISTANCE = {"tdc_delayline": ("clock_via_single.patch",)}
+RUN_BY = {"clock_via_single.patch": "tests/test_p2p.py", "w_step.patch": "tests/test_lvs_faults.py", "l_step.patch": "tests/test_lvs_faults.py",
           "ports_swapped.patch": "tests/test_lvs_faults.py", "missized.py": "tests/test_layout_faults.py",
           "short.py": "tests/test_layout_faults.py", "open.py": "tests/test_layout_faults.py",
           "spacing.py": "tests/test_layout_faults.py"}
@@ -23,7 +25,7 @@ RUN_BY = {"w_step.patch": "tests/test_lvs_faults.py", "l_step.patch": "tests/tes
 def test_the_list_is_fixed_and_every_design_has_it():
     faults = faultlib.load_all()
     have = {(f.design, f.path.name) for f in faults}
-    want = {(d, n) for d in faultlib.DESIGNS for n in (*LAYOUT, "spacing.py", NETLIST[d])}
+    want = {(d, n) for d in faultlib.DESIGNS for n in (*LAYOUT, "spacing.py", NETLIST[d], *RESISTANCE.get(d, ()))}
     assert have == want, (sorted(have - want), sorted(want - have))
     for f in faults:
         if f.path.name in LAYOUT:

@@ -132,12 +132,17 @@ RUN_HERE = {"tdc_delayline/stage_oversized.patch", "tdc_vernier/stage_oversized.
             "srff/input_missized.patch", "inverter/pmos_narrow.patch", "decoder/carry_gate_swapped.patch"}
 
 
+# patches of a layout generator whose gate only another check can judge
+RUN_ELSEWHERE = {"tdc_delayline/clock_via_single.patch": "tests/test_p2p.py"}
+
+
 def test_every_netlist_fault_is_run_here():
     """Each patch whose target is a specification row, a gate or a design's check is one of the
     tests above; each design has one."""
     netlist = {f.name for f in faultlib.load_all() if f.kind == "patch" and f.target.split(":")[0]
                in ("spec", "gate", "check")}
-    assert netlist == RUN_HERE
+    assert netlist - set(RUN_ELSEWHERE) == RUN_HERE
+    assert set(RUN_ELSEWHERE) <= netlist
     assert {n.split("/")[0] for n in netlist} == set(faultlib.DESIGNS)
 
 

@@ -294,8 +294,10 @@ class Groups:
             fails.append(f"{self.what}: largest {s['largest']:.3f} ohm (at {g}) against "
                          f"{largest_gate.name} {largest_gate.limit.text()}")
         if spread_gate is not None and not spread_gate.holds(s["spread"]):
-            fails.append(f"{self.what}: spread {s['spread']:.3f} ohm against "
-                         f"{spread_gate.name} {spread_gate.limit.text()}")
+            w = self.worst()
+            hi, lo = max(w, key=w.get), min(w, key=w.get)
+            fails.append(f"{self.what}: spread {s['spread']:.3f} ohm (largest at {hi}, smallest at {lo}) "
+                         f"against {spread_gate.name} {spread_gate.limit.text()}")
         return fails
 
 

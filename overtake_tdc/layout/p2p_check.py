@@ -64,9 +64,10 @@ def clock_groups(net: p2p.Network, found: p2p_targets.Found) -> p2p.Groups:
 
 
 def measure(netlist: Path | str, block: str) -> Measured:
+    sch = schematic(block)
     rc = p2p.parse(netlist, block)
     net = p2p.Network(rc)
-    found = p2p_targets.find(rc, schematic(block), block)
+    found = p2p_targets.find(rc, sch, block)
     stages, flops = {}, {}
     for s in p2p_targets.SUPPLIES:
         stages[s] = p2p.Groups.measure(net, f"{s} to stages", s,
