@@ -184,4 +184,6 @@ copies' 61-64 s, 20 LVS runs 125-165 s, building the five layouts 26-30 s).
   grows with L (0.38 um + L). Longer L needs its own column pitch.
 * nmos and pmos gates are tied when the two abut at the gate line; separate gates need a
   spacer row or a non-abutting placement.
-* No wire resistance in the extracted netlist.
+* No wire resistance in the extracted netlist. The point-to-point resistance check (`overtake_tdc/layout/p2p_check.py`,
+  [p2p-resistance.md](p2p-resistance.md)) reads Magic's RC extraction of the TDCs instead:
+  clock path and supply resistance against gates of their own.
