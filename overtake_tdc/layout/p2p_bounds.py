@@ -22,11 +22,18 @@ docs/milestone1.md; the C-only extracted view holds the wires' capacitance alrea
   its slower inverter). That delay change is a code's width error: R <= FRACTION x LSB /
   (s x td x I_peak), the smallest over the CI corners and both rails.
 
-Numbers (`python -m overtake_tdc.layout.p2p_bounds`, which runs the bench and prints the
-table; LSB and td from the committed post-layout runs tdc_*/postlayout.json, the smaller of
-schematic and extracted, C from the kit's probed gate capacitance (sizing/device_params.csv,
-largest over the CI corners) and the C-only extraction of the clock nets (docs/p2p-resistance.md)):
-see BOUND_INPUTS and docs/p2p-resistance.md.
+Numbers (`python -m overtake_tdc.layout.p2p_bounds` runs the bench and prints them; the stored
+inputs are SENSITIVITY and BOUND_INPUTS below; LSB and td from the committed post-layout runs
+tdc_*/postlayout.json; the flip-flop's clock input from the kit probe sizing/device_params.csv):
+
+    clock spread, delay line: 0.02 x 18.983 ps / (16 x 15.84 fF + 145.9 fF wire) = 0.951 -> 0.95 ohm
+    clock spread, Vernier:    0.02 x 6.772 ps / (15.84 fF + 18.13 fF wire)        = 3.987 -> 3.9 ohm
+    stage supply, delay line (dinv6, ff_1p32_m40, vss):
+        0.02 x 18.983 ps / (1.989 /V x 21.26 ps x 2.470 mA)                        = 3.636 -> 3.6 ohm
+    stage supply, Vernier (dinv14, ff_1p32_m40, vss):
+        0.02 x 6.772 ps / (1.989 /V x 24.20 ps x 5.763 mA)                         = 0.488 -> 0.48 ohm
+
+The other corners and the vdd rail give larger bounds (docs/p2p-resistance.md has the table).
 """
 from __future__ import annotations
 
