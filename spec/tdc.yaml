@@ -209,9 +209,9 @@ gates:
   tdc_vernier.clock_spread_ohm:
     {compare: lt, value: 3.9, unit: ohm, abs: false,
      reason: "0.02 LSB (6.77 ps) of clock skew: the spread of the risers' resistance times one flip-flop's clock input and its tap wire (34 fF)"}
-  tdc_delayline.stage_supply_ohm:
-    {compare: lt, value: 3.6, unit: ohm, abs: false,
-     reason: "a dinv6 stage's peak current through this resistance moves its supply enough to change its delay by 0.02 LSB (worst CI corner and rail)"}
-  tdc_vernier.stage_supply_ohm:
-    {compare: lt, value: 0.48, unit: ohm, abs: false,
-     reason: "a dinv14 stage's peak current through this resistance moves its supply enough to change its delay by 0.02 LSB (worst CI corner and rail)"}
+  tdc_delayline.stage_supply_spread_ohm:
+    {compare: lt, value: 2.0, unit: ohm, abs: false,
+     reason: "spread of the supply resistance over line A's or line B's 15 stages, per rail: a dinv6's whole peak current held through it changes a stage's delay by 0.02 LSB / 1.75, and a linear ramp of it along the line accumulates to 0.02 LSB of INL (worst CI corner and rail); what all stages share moves the LSB, not the INL"}
+  tdc_vernier.stage_supply_spread_ohm:
+    {compare: lt, value: 0.27, unit: ohm, abs: false,
+     reason: "spread of the supply resistance over the START or STOP line's 15 positions, per rail: a dinv14's whole peak current held through it changes a stage's delay by 0.02 LSB / 1.75, and a linear ramp of it along the line accumulates to 0.02 LSB of INL (worst CI corner and rail); what all stages share moves the LSB, not the INL"}

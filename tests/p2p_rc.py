@@ -9,10 +9,16 @@ the tests move to pex_rc.py by changing `extract` alone.
 """
 from __future__ import annotations
 
+import importlib.util
+import sys
 from pathlib import Path
 
+import faultlib
 from overtake_tdc import kit
 from overtake_tdc.layout import pex, tools
+
+# the planted fault the clock spread gate must catch (tests/test_p2p.py)
+FAULT = faultlib.FAULTS_DIR / "tdc_delayline" / "clock_via_single.patch"
 
 SCRIPT = """\
 gds read {gds}
@@ -48,9 +54,25 @@ def extract(gds: Path, top: str, key: str) -> Path:
     return out
 
 
+def faulty_delayline(dest: Path):
+    """The delay line's top from a copy of its generator with FAULT applied, under dest (the
+    product code is not touched)."""
+    fault = faultlib.read(FAULT)
+    path = faultlib.apply_patch(fault, Path(dest))["tdc_delayline/layout.py"]
+    spec_ = importlib.util.spec_from_file_location("tdc_delayline._p2p_fault_layout", path)
+    mod = importlib.util.module_from_spec(spec_)
+    sys.modules[spec_.name] = mod          # dataclasses look their module up here
+    try:
+        spec_.loader.exec_module(mod)
+        return mod.build()[0]
+    finally:
+        sys.modules.pop(spec_.name, None)
+
+
 def main(argv=None) -> int:
     """Both TDCs as their generators draw them (the delay line optionally with its Metal3
-    'clk' label dropped, as the layout will be): RC extraction, then the check's table."""
+    'clk' label dropped, as the layout will be; or only the delay line with the planted clock
+    via fault): RC extraction, then the check's table."""
     import argparse
 
     import klayout.db  # noqa: F401  (the layout's text layers)
@@ -60,10 +82,15 @@ def main(argv=None) -> int:
     from tdc_vernier import layout as vn_layout
     ap = argparse.ArgumentParser(description=main.__doc__.splitlines()[0])
     ap.add_argument("--one-clk-label", action="store_true", help="drop the delay line's Metal3 'clk' label")
+    ap.add_argument("--fault", action="store_true", help="only the delay line, with " + FAULT.name)
     a = ap.parse_args(argv)
-    for lay in (dl_layout, vn_layout):
-        top, _ = lay.build()
+    for lay in ((dl_layout,) if a.fault else (dl_layout, vn_layout)):
         key = lay.CELL
+        if a.fault:
+            top = faulty_delayline(runner.BUILD / "layout" / "p2p_fault_delayline" / "src")
+            key = "p2p_fault_delayline"
+        else:
+            top, _ = lay.build()
         if lay is dl_layout and a.one_clk_label:
             li = top.ly.layer(*layers.text_of(["Metal3", "text"]))
             drop = [s for s in top.cell.shapes(li).each() if s.is_text() and s.text.string == "clk"]
@@ -90,5 +117,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    import sys
     sys.exit(main())

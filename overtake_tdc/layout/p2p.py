@@ -269,6 +269,14 @@ class Groups:
         src = [source] if isinstance(source, str) else list(source)
         return cls(what, src, out, {g: list(ns) for g, ns in groups.items()})
 
+    def subset(self, what: str, names) -> "Groups":
+        """These groups only (a line's stages out of all stages on a rail), in the order given."""
+        names = list(names)
+        missing = [n for n in names if n not in self.ohm]
+        if not names or missing:
+            raise P2PError(f"{what}: {'no group asked for' if not names else f'no group {missing[:4]} in {self.what}'}")
+        return Groups(what, self.source, {n: self.ohm[n] for n in names}, {n: self.nodes[n] for n in names})
+
     def worst(self) -> dict[str, float]:
         return {g: float(np.max(v)) for g, v in self.ohm.items()}
 
@@ -280,19 +288,15 @@ class Groups:
         return {"groups": len(w), "largest": float(w.max()), "smallest": float(w.min()),
                 "spread": float(w.max() - w.min())}
 
-    def check(self, largest_gate=None, spread_gate=None) -> list[str]:
-        """Failures against the gates (empty: pass). A disconnected node raises: it is a
-        broken layout or a wrong target, never a figure."""
+    def check(self, spread_gate=None) -> list[str]:
+        """Failures against the gate on the spread, largest minus smallest group (empty: pass).
+        A disconnected node raises: it is a broken layout or a wrong target, never a figure."""
         bad = self.disconnected()
         if bad:
             raise P2PError(f"{self.what}: no resistor path from {self.source[:3]} to {bad[:5]} "
                            f"({len(bad)} node(s)): infinite resistance")
         s = self.summary()
         fails = []
-        if largest_gate is not None and not largest_gate.holds(s["largest"]):
-            g = max(self.worst().items(), key=lambda kv: kv[1])[0]
-            fails.append(f"{self.what}: largest {s['largest']:.3f} ohm (at {g}) against "
-                         f"{largest_gate.name} {largest_gate.limit.text()}")
         if spread_gate is not None and not spread_gate.holds(s["spread"]):
             w = self.worst()
             hi, lo = max(w, key=w.get), min(w, key=w.get)

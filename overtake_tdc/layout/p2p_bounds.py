@@ -1,11 +1,11 @@
 """The bounds of the point-to-point resistance check, derived from the design (spec/tdc.yaml
-gates `tdc_*.clock_spread_ohm`, `tdc_*.stage_supply_ohm`), and the bench that measures the
-stage's supply sensitivity and peak current they rest on.
+gates `tdc_*.clock_spread_ohm`, `tdc_*.stage_supply_spread_ohm`), and the bench that measures
+the stage's supply sensitivity and peak current they rest on.
 
-Budget: wire resistance may cost each TDC at most FRACTION = 0.02 LSB of DNL through the clock
-and 0.02 LSB through the supply, at the TDC's smallest LSB (the DNL limit is 0.25 LSB; the
-first milestone's mismatch model takes 0.167 LSB of it at the 99th percentile for the Vernier,
-docs/milestone1.md; the C-only extracted view holds the wires' capacitance already).
+Budget: wire resistance may cost each TDC at most FRACTION = 0.02 LSB through the clock and
+0.02 LSB through the supply, at the TDC's smallest LSB (the DNL and INL limits are 0.25 LSB;
+the first milestone's mismatch model takes 0.167 LSB of the DNL at the 99th percentile for the
+Vernier, docs/milestone1.md; the C-only extracted view holds the wires' capacitance already).
 
 * **Clock spread** (`clock_spread_ohm`): a flip-flop whose clock path has dR more resistance
   than another's is clocked later by at most dR x C, C the load that resistance charges. For
@@ -13,14 +13,24 @@ docs/milestone1.md; the C-only extracted view holds the wires' capacitance alrea
   flip-flops' clock inputs and the tree's wire); for the Vernier each flip-flop has its own
   riser from its STOP tap: C is one flip-flop's clock input and that tap net's wire. So
   dR <= FRACTION x LSB_min / C.
-* **Stage supply** (`stage_supply_ohm`): a stage whose source contacts sit R from the supply
-  pin sees its supply move by at most I_peak x R while it switches (its whole peak current,
-  held for the whole edge: conservative) and its delay grows by s x td x I_peak x R, with s
-  the relative delay change per volt of its own supply (the bench below: one stage of a
-  fan-out-1 chain on its own supply, 50 mV lower vdd or higher vss) and td the stage's delay
-  in the TDC (the delay line: tap to tap; the Vernier: half the START line's position delay,
-  its slower inverter). That delay change is a code's width error: R <= FRACTION x LSB /
-  (s x td x I_peak), the smallest over the CI corners and both rails.
+* **Stage supply spread** (`stage_supply_spread_ohm`): a stage whose source contacts sit R
+  from the supply pin sees its supply move by at most I_peak x R while it switches (its whole
+  peak current held for the whole edge: the conservative current model) and its delay grows
+  by s x td x I_peak x R, with s the relative delay change per volt of its own supply (the
+  bench below: one stage of a fan-out-1 chain on its own supply, 50 mV lower vdd or higher
+  vss) and td the stage's delay in the TDC (the delay line: tap to tap; the Vernier: half the
+  START line's position delay, its slower inverter: of a position's two inverters one carries
+  the measured edge on each rail). What every stage of a line sees alike moves every stage's
+  delay alike: the LSB, not the DNL or INL (the RC view's simulation judges it against the LSB
+  row; the check reports the largest resistance and the delay change it predicts as a
+  cross-check). DNL and INL see how R varies from stage to stage along a line, and the
+  transitions of both TDCs are running sums of stage delays: a ramp along a line accumulates.
+  For a linear ramp of spread dR over a line's N = 15 measuring stages the INL peaks at
+  ACCUMULATION = (N - 1)/8 = 1.75 times the delay change dR makes at the end of the ramp
+  (`accumulation()`: the project's endpoint-fit INL of such a ramp, in numpy; the DNL peaks
+  at 0.46 times it; the continuous estimate N/8 is 1.875; a step at mid-line of the same
+  spread gives 3.43). So dR <= FRACTION x LSB / (s x td x I_peak) / ACCUMULATION, the smallest
+  over the CI corners and both rails.
 
 Numbers (`python -m overtake_tdc.layout.p2p_bounds` runs the bench and prints them; the stored
 inputs are SENSITIVITY and BOUND_INPUTS below; LSB and td from the committed post-layout runs
@@ -28,10 +38,10 @@ tdc_*/postlayout.json; the flip-flop's clock input from the kit probe sizing/dev
 
     clock spread, delay line: 0.02 x 18.983 ps / (16 x 15.84 fF + 145.9 fF wire) = 0.951 -> 0.95 ohm
     clock spread, Vernier:    0.02 x 6.772 ps / (15.84 fF + 18.13 fF wire)        = 3.987 -> 3.9 ohm
-    stage supply, delay line (dinv6, ff_1p32_m40, vss):
-        0.02 x 18.983 ps / (1.989 /V x 21.26 ps x 2.470 mA)                        = 3.636 -> 3.6 ohm
-    stage supply, Vernier (dinv14, ff_1p32_m40, vss):
-        0.02 x 6.772 ps / (1.989 /V x 24.20 ps x 5.763 mA)                         = 0.488 -> 0.48 ohm
+    stage supply spread, delay line (dinv6, ff_1p32_m40, vss):
+        0.02 x 18.983 ps / (1.989 /V x 21.26 ps x 2.470 mA) / 1.75 = 3.636 / 1.75  = 2.078 -> 2.0 ohm
+    stage supply spread, Vernier (dinv14, ff_1p32_m40, vss):
+        0.02 x 6.772 ps / (1.989 /V x 24.20 ps x 5.763 mA) / 1.75  = 0.4883 / 1.75 = 0.2790 -> 0.27 ohm
 
 The other corners and the vdd rail give larger bounds (docs/p2p-resistance.md has the table).
 """
@@ -45,7 +55,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import deck, kit, runner, tdc
+from .. import deck, kit, measure, runner, tdc
 from . import p2p_targets
 
 REPO = Path(__file__).resolve().parents[2]
@@ -53,6 +63,7 @@ FRACTION = 0.02        # LSB of DNL that each of clock skew and supply drop may 
 DV = 0.05              # V: the supply step of the sensitivity bench
 STAGES, MID = 9, 4     # chain of the sensitivity bench; stage MID on its own supply
 CELL_OF = {"tdc_delayline": "dinv6", "tdc_vernier": "dinv14"}
+N_STAGES = 15          # measuring stages of a line: tap 0 to tap 15, the 15 transitions of 16 codes
 
 # Inputs as measured (docs/p2p-resistance.md names the runs): the clock nets' wire capacitance
 # from the C-only extraction (pex.extract) of the layouts at commit 7c5783b (clk; of the Vernier's
@@ -91,7 +102,7 @@ def gates() -> dict[str, float]:
     for block, cell in CELL_OF.items():
         d = derive(block, stored_sensitivity(cell), **BOUND_INPUTS[block])
         out[f"{block}.clock_spread_ohm"] = round_down(d["clock_spread_ohm"])
-        out[f"{block}.stage_supply_ohm"] = round_down(d["stage_supply_ohm"])
+        out[f"{block}.stage_supply_spread_ohm"] = round_down(d["stage_supply_spread_ohm"])
     return out
 
 
@@ -100,11 +111,61 @@ def skew_bound_ohm(lsb_ps: float, c_fF: float, fraction: float = FRACTION) -> fl
     return fraction * lsb_ps * 1e-12 / (c_fF * 1e-15)
 
 
+def _positive(*arrays) -> list[np.ndarray]:
+    out = [np.asarray(x, float) for x in arrays]
+    if any(x.size == 0 or not np.all(np.isfinite(x)) or np.any(x == 0) for x in out):
+        raise ValueError(f"a bound needs finite, non-zero inputs: {arrays}")
+    return out
+
+
 def supply_bound_ohm(lsb_ps, td_ps, s_per_v, i_peak_a, fraction: float = FRACTION) -> float:
-    """Largest resistance from a supply pin to a stage, the worst of the cases given (arrays
-    over corners and rails): s x td x I_peak x R <= fraction x LSB."""
-    lsb, td, s, i = (np.asarray(x, float) for x in (lsb_ps, td_ps, s_per_v, i_peak_a))
-    return float(np.min(fraction * lsb / (np.abs(s) * td * np.abs(i))))
+    """Resistance from a supply pin to one stage that changes its delay by `fraction` LSB, the
+    worst of the cases given (arrays over corners and rails): s x td x I_peak x R = fraction x LSB."""
+    lsb, td, s, i = _positive(lsb_ps, td_ps, s_per_v, i_peak_a)
+    return float(np.min(fraction * np.abs(lsb) / (np.abs(s) * np.abs(td) * np.abs(i))))
+
+
+def accumulation(profile=None, n: int = N_STAGES) -> float:
+    """Peak |INL| (the project's endpoint fit, measure.from_transitions) per unit of stage delay
+    spread along a line whose n stages' delay errors follow `profile` (default: a linear ramp):
+    the transitions are the running sums of the stage delays. Errors 1e-6 of a stage delay:
+    the linear regime. A ramp gives (n - 1)/8, 1.75 for 15 stages."""
+    p = np.linspace(0.0, 1.0, n) if profile is None else np.asarray(profile, float)
+    if p.shape != (n,) or not np.all(np.isfinite(p)) or np.ptp(p) <= 0:
+        raise ValueError(f"a profile of {n} finite stage errors that vary, not {profile!r}")
+    e = 1e-6
+    fig = measure.from_transitions(np.cumsum(1.0 + e * (p - p.min()) / np.ptp(p)), n_codes=n + 1)
+    return fig.inl_max_lsb / e
+
+
+def spread_bound_ohm(lsb_ps, td_ps, s_per_v, i_peak_a, fraction: float = FRACTION) -> float:
+    """Largest spread of the supply resistance over a line's stages: a linear ramp of it keeps
+    the INL it accumulates within `fraction` LSB (the per-stage bound over `accumulation()`)."""
+    return supply_bound_ohm(lsb_ps, td_ps, s_per_v, i_peak_a, fraction) / accumulation()
+
+
+def lsb_per_ohm(block: str, sens: dict[str, dict] | None = None) -> dict[str, tuple[str, float]]:
+    """rail -> (corner, LSB per ohm): the delay change of one stage per ohm of supply resistance,
+    s x td x I_peak / LSB (the same model as the gate), at the CI corner where it is largest."""
+    sens = sens or stored_sensitivity(CELL_OF[block])
+    lsb, td = lsb_ps(block), stage_delay_ps(block)
+    out = {}
+    for rail in p2p_targets.SUPPLIES:
+        per = {c.name: abs(sens[c.name][f"s_{rail}"] * td[c.name] * sens[c.name][f"i_{rail}"]) / lsb[c.name]
+               for c in kit.corners("ci")}
+        worst = max(per, key=per.get)
+        out[rail] = (worst, per[worst])
+    return out
+
+
+def model_inl_lsb(ohm_by_stage, lsb_per_ohm_: float) -> float:
+    """Peak |INL| (LSB) the model predicts from a line's measured resistances, stage 1..N in
+    order (a stage's delay moved by lsb_per_ohm_ x R LSB; nominal stages one LSB long: the
+    delay line's; a Vernier position's error in its own LSB, the same thing)."""
+    r = np.asarray(ohm_by_stage, float)
+    if r.ndim != 1 or len(r) < 3 or not np.all(np.isfinite(r)):
+        raise ValueError(f"a line's resistances, stage by stage: {ohm_by_stage!r}")
+    return measure.from_transitions(np.cumsum(1.0 + lsb_per_ohm_ * r), n_codes=len(r) + 1).inl_max_lsb
 
 
 def round_down(x: float, digits: int = 2) -> float:
@@ -193,9 +254,10 @@ def derive(block: str, sens: dict[str, dict], clock_wire_fF: float, flops_on_net
     c_clk = flops_on_net * c_ff + clock_wire_fF
     lsb_min = min(lsb[n] for n in names)
     rows = [(lsb[n], td[n], sens[n][f"s_{r}"], sens[n][f"i_{r}"]) for n in names for r in ("vdd", "vss")]
-    supply = supply_bound_ohm(*zip(*rows))
     return {"lsb_min_ps": lsb_min, "flop_clock_c_fF": c_ff, "clock_c_fF": c_clk,
-            "clock_spread_ohm": skew_bound_ohm(lsb_min, c_clk), "stage_supply_ohm": supply,
+            "clock_spread_ohm": skew_bound_ohm(lsb_min, c_clk),
+            "stage_ohm": supply_bound_ohm(*zip(*rows)), "accumulation": accumulation(),
+            "stage_supply_spread_ohm": spread_bound_ohm(*zip(*rows)),
             "lsb_ps": lsb, "td_ps": td}
 
 
@@ -215,7 +277,8 @@ def main(argv=None) -> int:
         print(f"  flip-flop clock input {d['flop_clock_c_fF']:.2f} fF; clock load {d['clock_c_fF']:.1f} fF; "
               f"LSB_min {d['lsb_min_ps']:.3f} ps")
         print(f"  clock_spread_ohm bound {d['clock_spread_ohm']:.4f} (gate {round_down(d['clock_spread_ohm'])}); "
-              f"stage_supply_ohm bound {d['stage_supply_ohm']:.4f} (gate {round_down(d['stage_supply_ohm'])})")
+              f"one stage {d['stage_ohm']:.4f} ohm / accumulation {d['accumulation']:.4f}: stage_supply_spread_ohm "
+              f"bound {d['stage_supply_spread_ohm']:.4f} (gate {round_down(d['stage_supply_spread_ohm'])})")
     return 0
 
 
