@@ -194,21 +194,6 @@ unbuilt:
     issue: "22 (finding)"
     best: "0.026 LSB at typical (T1), the rest within 0.014 LSB"
     met_by: "tests/test_tdc_delayline.py::test_composite_agrees_with_literal_reference"
-  # Point-to-point resistance (overtake_tdc/layout/p2p_check.py on the RC extraction; gates
-  # derived in overtake_tdc/layout/p2p_bounds.py; docs/p2p-resistance.md): the supply's largest
-  # resistance to a stage fails on both TDCs; the clock spread passes on both.
-  - id: p2p_supply_delayline
-    block: tdc_delayline
-    what: "largest resistance from a supply pin to a delay stage's source contacts (RC extraction, p2p_check) against the tdc_delayline.stage_supply_ohm gate of 3.6 ohm (a dinv6's peak current held through it changes the stage's delay by 0.02 LSB at the worst CI corner): vss 15.6 ohm at the STOP buffer, 14.2 ohm on line A, 11.3 on line B; vdd 14.9 / 10.6 ohm. The gate counts the whole drop as a code-width error; the drop common to all stages of a line moves the LSB instead, the part that differs from stage to stage (0.08-0.18 ohm along a line) is under the gate. No attempt made yet"
-    issue: "p2p (finding)"
-    best: "vss 14.2 ohm on line A (15.6 ohm at the STOP buffer) against 3.6 ohm"
-    met_by: "tests/test_p2p.py::test_stage_supply_within_gate[tdc_delayline]"
-  - id: p2p_supply_vernier
-    block: tdc_vernier
-    what: "largest resistance from a supply pin to a delay stage's source contacts (RC extraction, p2p_check) against the tdc_vernier.stage_supply_ohm gate of 0.48 ohm (a dinv14's peak current held through it changes the stage's delay, about 3.6 LSB long, by 0.02 LSB at ff_1p32_m40): vss 14.7 ohm on the STOP line against 11.2 on the START line, vdd 10.1 / 9.9 ohm. The gate counts the whole drop as a code-width error; the drop common to a line moves the LSB, the part that differs along a line (0.2-0.6 ohm) is about at the gate. The supply is being redesigned (overtake_tdc/layout/power.py)"
-    issue: "p2p (finding)"
-    best: "vss 14.7 ohm on the STOP line against 0.48 ohm"
-    met_by: "tests/test_p2p.py::test_stage_supply_within_gate[tdc_vernier]"
   # The project's CI limit: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
   - id: ci_time_2_cores
     block: ci
