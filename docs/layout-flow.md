@@ -186,4 +186,5 @@ copies' 61-64 s, 20 LVS runs 125-165 s, building the five layouts 26-30 s).
   spacer row or a non-abutting placement.
 * No wire resistance in the extracted netlist. The point-to-point resistance check (`overtake_tdc/layout/p2p_check.py`,
   [p2p-resistance.md](p2p-resistance.md)) reads Magic's RC extraction of the TDCs instead:
-  clock path and supply resistance against gates of their own.
+  the spread of the clock paths and of the supply resistance along each delay line against gates
+  of their own.
