@@ -197,4 +197,8 @@ copies' 61-64 s, 20 LVS runs 125-165 s, building the five layouts 26-30 s).
 * nmos and pmos gates are tied when the two abut at the gate line; separate gates need a
   spacer row or a non-abutting placement.
 * No wire resistance in the C-only extracted netlist (the one the checker judges); the RC
-  view has it and is compared, not judged ([postlayout-rc.md](postlayout-rc.md)).
+  view has it and is compared, not judged ([postlayout-rc.md](postlayout-rc.md)). The
+  point-to-point resistance check (`overtake_tdc/layout/p2p_check.py`,
+  [p2p-resistance.md](p2p-resistance.md)) reads Magic's RC extraction of the TDCs: the
+  spread of the clock paths and of the supply resistance along each delay line against gates
+  of their own.
