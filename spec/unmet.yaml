@@ -194,6 +194,30 @@ unbuilt:
     issue: "22 (finding)"
     best: "0.026 LSB at typical (T1), the rest within 0.014 LSB"
     met_by: "tests/test_tdc_delayline.py::test_composite_agrees_with_literal_reference"
+  - id: rc_view_signed_off
+    block: tdc_delayline
+    what: "the RC extracted view (overtake_tdc/layout/pex_rc.py: Magic's extresist network with the C-only capacitors counted once) is compared at typical (python -m overtake_tdc.postlayout_rc, docs/postlayout-rc.md) but is not the view the specification check judges: the checker still judges the C-only view (block <block>_pex) in CI at typical and ss_1p08_120 and in the long form at the five CI corners, and the datasheets show schematic and C-only only. What stops it is simulation cost: one RC transient of the delay line took 1148 s of ngspice CPU on the default solver (22 s C-only), the Vernier's is estimated at about 3 CPU-hours; KLU is 14 times faster but moved the delay line's tap times by up to 0.085 ps against the default solver (over the 0.05 ps equality bar) and its operating point passes through singular-matrix warnings the runner refuses. A reduced RC network (nodes of small time constant eliminated, series resistors merged), shown equal to the full one on the default solver, is the next lever"
+    issue: "23"
+    best: "RC view at typical only, both TDCs, KLU (refused runs read on request); checker judges C-only"
+    met_by: "tests/test_postlayout_spec.py::test_rc_view_judged_at_every_ci_corner"
+  - id: vernier_rc_inl
+    block: tdc_vernier
+    what: "the Vernier's INL on the RC view is to stay within 0.025 LSB (a tenth of the INL limit) of its C-only INL at every CI corner. At typical, KLU runs (python -m overtake_tdc.postlayout_rc tdc_vernier --solver klu): before the TopMetal1 supply buses 0.109 LSB against 0.002 (layouts of 7c5783b, docs/postlayout-rc.md); with the buses (5e51891) 0.058 LSB against 0.003, max |DNL| 0.012 against 0.002, LSB 9.14 against 9.49 ps. The START line's stage delay is flat (78.71-78.73 ps), the STOP line's climbs along the line from 69.47 to 69.69 ps: the bow is the STOP line's. The point-to-point check measures at most 0.06 ohm of supply-resistance spread along either line with the buses (docs/p2p-resistance.md), too little by its own current model to explain 0.2 ps: the cause is not traced (candidates: the flip-flops' currents on the STOP row's shared vdd stripe, resistance inside the cells, the clock risers). Not run at the other corners; no decoupling cells drawn"
+    issue: "23"
+    best: "0.058 LSB against 0.003 C-only at typical with the buses (0.109 before)"
+    met_by: "tests/test_postlayout_spec.py::test_vernier_rc_inl_within_a_tenth_of_the_limit_of_c_only"
+  - id: well_and_decap_capacitance
+    block: tdc_vernier
+    what: "the well and decoupling capacitance is not in any extracted view: the kit's Magic extraction rules carry no n-well junction capacitance (their note: 'TBD values for nwell'), and neither TDC has decoupling cells. The supply benches drive the pins from ideal sources, so neither would show today; both matter once the bench carries a supply impedance"
+    issue: "23"
+    best: "not built"
+    met_by: "tests/test_pex_rc.py::test_well_and_decap_capacitance_extracted"
+  - id: p2p_supply_gate_blind
+    block: tdc_vernier
+    what: "the point-to-point check's supply gate (tdc_*.stage_supply_spread_ohm, overtake_tdc/layout/p2p_check.py) passes the Vernier layout before the TopMetal1 buses (spread 0.176 ohm against 0.27), whose RC view bowed the INL by 0.109 LSB: its current model (one stage's own peak current, docs/p2p-resistance.md) predicts at most 0.007 LSB there, about 15 times too little, so the gate cannot catch the fault it is meant for. The clock-spread gate does catch its planted fault (a Via3 left out of flip-flop 5's clock bar)"
+    issue: "23"
+    best: "model INL 0.007 LSB where the RC simulation gives 0.109"
+    met_by: "tests/test_p2p.py::test_supply_gate_fails_the_layout_before_the_buses"
   # The project's CI limit: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
   - id: ci_time_2_cores
     block: ci

@@ -53,6 +53,36 @@ run, at the delay line's ratio of about 14, would take about 3 CPU-hours and was
 good for LSB, DNL and INL to the digits above but not for the offset to better than about
 0.1 ps.
 
+## With the TopMetal1 supply buses
+
+The figures above are of the layouts before the supply buses (7c5783b). With the buses
+(`overtake_tdc/layout/power.py` `buses`; layouts of 5e51891, the delay line with one `clk`
+label), the same commands on main at d03dbfc, KLU for both RC views:
+
+```sh
+PDK_ROOT=/opt/pdk TDC_JOBS=3 python -m overtake_tdc.postlayout_rc tdc_vernier --solver klu
+PDK_ROOT=/opt/pdk TDC_JOBS=3 python -m overtake_tdc.postlayout_rc tdc_delayline --solver klu
+```
+
+| block | view | LSB (ps) | offset (ps) | max abs DNL (LSB) | max abs INL (LSB) | ngspice CPU per run |
+|---|---|---|---|---|---|---|
+| delay line | schematic | 28.74 | -58.30 | 0.005 | 0.008 | 12 s |
+| delay line | C-only | 32.09 | -83.38 | 0.009 | 0.010 | 24 s |
+| delay line | RC, KLU | 33.96 | -92.86 | 0.018 | 0.026 | refused by the runner |
+| Vernier | schematic | 9.85 | 36.87 | 0.001 | 0.001 | 71 s |
+| Vernier | C-only | 9.49 | 32.27 | 0.002 | 0.003 | 255 s |
+| Vernier | RC, KLU | 9.14 | 28.84 | 0.012 | 0.058 | refused by the runner |
+
+The buses halve the Vernier's RC bow (0.109 -> 0.058 LSB) but do not remove it: the limit
+of issue 23 (within 0.025 LSB of the C-only INL) is not met (unmet row `vernier_rc_inl`).
+The START line's stage delay on the RC view is flat (78.71-78.73 ps), the STOP line's
+climbs along the line (69.47 ps at stage 1 to 69.69 ps at stage 14): the bow is the STOP
+line's, while the supply resistance along either line now varies by at most 0.06 ohm
+(docs/p2p-resistance.md). The buses add wire capacitance under them: the C-only delay
+line's LSB moves 31.95 -> 32.09 ps, its clock net 145.9 -> 164.6 fF; the Vernier's C-only
+LSB 9.66 -> 9.49 ps. The delay line's RC INL went from 0.019 to 0.026 LSB (its C-only
+from 0.010 to 0.010): not analysed.
+
 ## What the RC view changes
 
 * **Capacitance counted once**: delay line 1172.5 fF in both views (Magic's own RC netlist:
