@@ -8,25 +8,25 @@ Figures from `python -m tdc_delayline.bench --scope ci` (CPU per bench in the ta
 
 ```
 row              block          corner         measured  limit       requirement                            margin  status  note
----------------  -------------  -------------  --------  ----------  -------------------------------------  ------  ------  ------------------------------
-resolution       tdc_delayline  tt_1p20_27     27.49     < 20 ps     < 20 ps                                -7.488  FAIL
-resolution_pvt   tdc_delayline  tt_1p20_27     27.49     < 20 ps     none (project row)                     -7.488  FAIL
-resolution_pvt   tdc_delayline  ss_1p08_120    43.39     < 20 ps     none (project row)                     -23.39  FAIL
-resolution_pvt   tdc_delayline  ff_1p32_m40    18.17     < 20 ps     none (project row)                     1.832   PASS
-resolution_pvt   tdc_delayline  sf_1p08_m40    34.14     < 20 ps     none (project row)                     -14.14  FAIL
-resolution_pvt   tdc_delayline  fs_1p08_m40    35.45     < 20 ps     none (project row)                     -15.45  FAIL
-inl              tdc_delayline  tt_1p20_27     0.02203   < 0.25 LSB  < 0.25 LSB                             0.228   PASS    inl_pp_lsb=0.0274
-inl              tdc_delayline  ss_1p08_120    0.04004   < 0.25 LSB  < 0.25 LSB                             0.21    PASS    inl_pp_lsb=0.04318
-inl              tdc_delayline  ff_1p32_m40    0.03145   < 0.25 LSB  < 0.25 LSB                             0.2186  PASS    inl_pp_lsb=0.03983
-inl              tdc_delayline  sf_1p08_m40    0.03665   < 0.25 LSB  < 0.25 LSB                             0.2134  PASS    inl_pp_lsb=0.0377
-inl              tdc_delayline  fs_1p08_m40    0.07692   < 0.25 LSB  < 0.25 LSB                             0.1731  PASS    inl_pp_lsb=0.08425
-inl              tdc_delayline  MC tt_1p20_27  0.07212   < 0.25 LSB  < 0.25 LSB                             0.1779  PASS    n=20, yield 100%, worst sample
-dnl              tdc_delayline  tt_1p20_27     0.02311   < 0.25 LSB  < 0.25 LSB                             0.2269  PASS    dnl_pp_lsb=0.04514
-dnl              tdc_delayline  ss_1p08_120    0.04057   < 0.25 LSB  < 0.25 LSB                             0.2094  PASS    dnl_pp_lsb=0.08061
-dnl              tdc_delayline  ff_1p32_m40    0.03145   < 0.25 LSB  < 0.25 LSB                             0.2186  PASS    dnl_pp_lsb=0.0587
-dnl              tdc_delayline  sf_1p08_m40    0.03351   < 0.25 LSB  < 0.25 LSB                             0.2165  PASS    dnl_pp_lsb=0.06597
-dnl              tdc_delayline  fs_1p08_m40    0.07692   < 0.25 LSB  < 0.25 LSB                             0.1731  PASS    dnl_pp_lsb=0.1538
-dnl              tdc_delayline  MC tt_1p20_27  0.07212   < 0.25 LSB  < 0.25 LSB                             0.1779  PASS    n=20, yield 100%, worst sample
+---------------  -------------  -------------  --------  ----------  -------------------------------------  ------  ------  ---------------------------------------------------
+resolution       tdc_delayline  tt_1p20_27     28.73     < 20 ps     < 20 ps                                -8.729  FAIL
+resolution_pvt   tdc_delayline  tt_1p20_27     28.73     < 20 ps     none (project row)                     -8.729  FAIL
+resolution_pvt   tdc_delayline  ss_1p08_120    45.39     < 20 ps     none (project row)                     -25.39  FAIL
+resolution_pvt   tdc_delayline  ff_1p32_m40    18.97     < 20 ps     none (project row)                     1.031   PASS
+resolution_pvt   tdc_delayline  sf_1p08_m40    35.75     < 20 ps     none (project row)                     -15.75  FAIL
+resolution_pvt   tdc_delayline  fs_1p08_m40    37.09     < 20 ps     none (project row)                     -17.09  FAIL
+inl              tdc_delayline  tt_1p20_27     0.02108   < 0.25 LSB  < 0.25 LSB                             0.2289  PASS    inl_pp_lsb=0.02725
+inl              tdc_delayline  ss_1p08_120    0.03727   < 0.25 LSB  < 0.25 LSB                             0.2127  PASS    inl_pp_lsb=0.04199
+inl              tdc_delayline  ff_1p32_m40    0.02516   < 0.25 LSB  < 0.25 LSB                             0.2248  PASS    inl_pp_lsb=0.02935
+inl              tdc_delayline  sf_1p08_m40    0.03195   < 0.25 LSB  < 0.25 LSB                             0.218   PASS    inl_pp_lsb=0.0351
+inl              tdc_delayline  fs_1p08_m40    0.07233   < 0.25 LSB  < 0.25 LSB                             0.1777  PASS    inl_pp_lsb=0.07652
+inl              tdc_delayline  MC tt_1p20_27  0.0628    < 0.25 LSB  < 0.25 LSB                             0.1872  PASS    n=20, yield 100%, worst sample
+dnl              tdc_delayline  tt_1p20_27     0.02211   < 0.25 LSB  < 0.25 LSB                             0.2279  PASS    dnl_pp_lsb=0.04319
+dnl              tdc_delayline  ss_1p08_120    0.03727   < 0.25 LSB  < 0.25 LSB                             0.2127  PASS    dnl_pp_lsb=0.06982
+dnl              tdc_delayline  ff_1p32_m40    0.02725   < 0.25 LSB  < 0.25 LSB                             0.2227  PASS    dnl_pp_lsb=0.04403
+dnl              tdc_delayline  sf_1p08_m40    0.03195   < 0.25 LSB  < 0.25 LSB                             0.218   PASS    dnl_pp_lsb=0.05867
+dnl              tdc_delayline  fs_1p08_m40    0.06813   < 0.25 LSB  < 0.25 LSB                             0.1819  PASS    dnl_pp_lsb=0.1321
+dnl              tdc_delayline  MC tt_1p20_27  0.0628    < 0.25 LSB  < 0.25 LSB                             0.1872  PASS    n=20, yield 100%, worst sample
 codes            tdc_delayline  tt_1p20_27     16        = 16 codes  16 codes, no missing code              0       PASS
 codes            tdc_delayline  ss_1p08_120    16        = 16 codes  16 codes, no missing code              0       PASS
 codes            tdc_delayline  ff_1p32_m40    16        = 16 codes  16 codes, no missing code              0       PASS
@@ -39,18 +39,18 @@ monotonic        tdc_delayline  ff_1p32_m40    1         = 1 (yes)   none (proje
 monotonic        tdc_delayline  sf_1p08_m40    1         = 1 (yes)   none (project row)                     0       PASS
 monotonic        tdc_delayline  fs_1p08_m40    1         = 1 (yes)   none (project row)                     0       PASS
 monotonic        tdc_delayline  MC tt_1p20_27  1         = 1 (yes)   none (project row)                     0       PASS    n=20, yield 100%, worst sample
-jitter           tdc_delayline  tt_1p20_27     0.07463   < 1.8 ps    reported                               1.725   PASS
-jitter           tdc_delayline  ss_1p08_120    0.12      < 1.8 ps    reported                               1.68    PASS
-power            tdc_delayline  tt_1p20_27     439       reported    reported (at 100 MHz conversion rate)  -       PASS
-power            tdc_delayline  ss_1p08_120    347.7     reported    reported (at 100 MHz conversion rate)  -       PASS
-power            tdc_delayline  ff_1p32_m40    549.3     reported    reported (at 100 MHz conversion rate)  -       PASS
-power            tdc_delayline  sf_1p08_m40    353.4     reported    reported (at 100 MHz conversion rate)  -       PASS
-power            tdc_delayline  fs_1p08_m40    354       reported    reported (at 100 MHz conversion rate)  -       PASS
-conversion_time  tdc_delayline  tt_1p20_27     1.058     < 5 ns      none (project row)                     3.942   PASS
-conversion_time  tdc_delayline  ss_1p08_120    1.699     < 5 ns      none (project row)                     3.301   PASS
-conversion_time  tdc_delayline  ff_1p32_m40    0.6845    < 5 ns      none (project row)                     4.315   PASS
-conversion_time  tdc_delayline  sf_1p08_m40    1.372     < 5 ns      none (project row)                     3.628   PASS
-conversion_time  tdc_delayline  fs_1p08_m40    1.442     < 5 ns      none (project row)                     3.558   PASS
+jitter           tdc_delayline  tt_1p20_27     0.3121    < 1.8 ps    reported                               1.488   PASS    99 % upper bound of jitter_rms_ps=0.07101, n=5 runs
+jitter           tdc_delayline  ss_1p08_120    0.7173    < 1.8 ps    reported                               1.083   PASS    99 % upper bound of jitter_rms_ps=0.1632, n=5 runs
+power            tdc_delayline  tt_1p20_27     523.4     reported    reported (at 100 MHz conversion rate)  -       PASS
+power            tdc_delayline  ss_1p08_120    413.3     reported    reported (at 100 MHz conversion rate)  -       PASS
+power            tdc_delayline  ff_1p32_m40    657.1     reported    reported (at 100 MHz conversion rate)  -       PASS
+power            tdc_delayline  sf_1p08_m40    419.2     reported    reported (at 100 MHz conversion rate)  -       PASS
+power            tdc_delayline  fs_1p08_m40    419.7     reported    reported (at 100 MHz conversion rate)  -       PASS
+conversion_time  tdc_delayline  tt_1p20_27     1.024     < 5 ns      none (project row)                     3.976   PASS
+conversion_time  tdc_delayline  ss_1p08_120    1.618     < 5 ns      none (project row)                     3.382   PASS
+conversion_time  tdc_delayline  ff_1p32_m40    0.6756    < 5 ns      none (project row)                     4.324   PASS
+conversion_time  tdc_delayline  sf_1p08_m40    1.286     < 5 ns      none (project row)                     3.714   PASS
+conversion_time  tdc_delayline  fs_1p08_m40    1.349     < 5 ns      none (project row)                     3.651   PASS
 
 42 figures: 37 PASS, 5 FAIL, 0 MISSING, 0 REFUSED
 ```
@@ -59,36 +59,36 @@ conversion_time  tdc_delayline  fs_1p08_m40    1.442     < 5 ns      none (proje
 
 | corner | LSB (ps) | offset (ps) | full scale (ps) | max abs DNL | DNL p-p | max abs INL | INL p-p | codes | monotonic | power (uW) | conversion, worst over codes (ns) | jitter (ps) | max abs INL, composite |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | 27.49 | -61.66 | 439.8 | 0.02311 | 0.04514 | 0.02203 | 0.0274 | 16 | yes | 439 | 1.058 | 0.07463 | 0.00883 |
-| ss_1p08_120 | 43.39 | -98.06 | 694.2 | 0.04057 | 0.08061 | 0.04004 | 0.04318 | 16 | yes | 347.7 | 1.699 | 0.12 | 0.008523 |
-| ff_1p32_m40 | 18.17 | -41.23 | 290.7 | 0.03145 | 0.0587 | 0.03145 | 0.03983 | 16 | yes | 549.3 | 0.6845 | - | 0.01355 |
-| sf_1p08_m40 | 34.14 | -77.29 | 546.3 | 0.03351 | 0.06597 | 0.03665 | 0.0377 | 16 | yes | 353.4 | 1.372 | - | 0.01351 |
-| fs_1p08_m40 | 35.45 | -77.57 | 567.2 | 0.07692 | 0.1538 | 0.07692 | 0.08425 | 16 | yes | 354 | 1.442 | - | 0.007697 |
+| tt_1p20_27 | 28.73 | -76.14 | 459.7 | 0.02211 | 0.04319 | 0.02108 | 0.02725 | 16 | yes | 523.4 | 1.024 | 0.07101 | 0.009729 |
+| ss_1p08_120 | 45.39 | -120.3 | 726.3 | 0.03727 | 0.06982 | 0.03727 | 0.04199 | 16 | yes | 413.3 | 1.618 | 0.1632 | 0.02196 |
+| ff_1p32_m40 | 18.97 | -50.04 | 303.5 | 0.02725 | 0.04403 | 0.02516 | 0.02935 | 16 | yes | 657.1 | 0.6756 | - | 0.01334 |
+| sf_1p08_m40 | 35.75 | -95.35 | 571.9 | 0.03195 | 0.05867 | 0.03195 | 0.0351 | 16 | yes | 419.2 | 1.286 | - | 0.01461 |
+| fs_1p08_m40 | 37.09 | -99.67 | 593.4 | 0.06813 | 0.1321 | 0.07233 | 0.07652 | 16 | yes | 419.7 | 1.349 | - | 0.01249 |
 
 ## Monte Carlo
 
-- tt_1p20_27, 20 seeds: LSB 27.49 ps (sigma 0.116); max abs DNL median 0.048, worst 0.072 LSB; max abs INL median 0.037, worst 0.072 LSB; sigma of one code width 0.442 ps (0.016 LSB); yield against the limits 100 %
+- tt_1p20_27, 20 seeds: LSB 28.68 ps (sigma 0.120); max abs DNL median 0.039, worst 0.063 LSB; max abs INL median 0.035, worst 0.063 LSB; sigma of one code width 0.385 ps (0.013 LSB); yield against the limits 100 %
 
 ## Composite form against the literal transfer curve
 
 The composite form measures each line with the other line's edge far away; the literal form is the real conversion. Where they differ in shape, the figures above carry the literal shape (`overtake_tdc/tdc_flow.py`): the corner table's INL is the corrected one, the composite's own INL is beside it.
 
-- tt_1p20_27: literal bisection (131 runs, brackets 0.30 ps): LSB 27.488 ps, max abs DNL 0.023, max abs INL 0.022 LSB; composite transitions differ by +18.07 ps on average (offset) and by at most **0.017 LSB** after it (the short form's target: 0.02 LSB)
+- tt_1p20_27: literal bisection (131 runs, brackets 0.30 ps): LSB 28.729 ps, max abs DNL 0.022, max abs INL 0.021 LSB; composite transitions differ by +19.01 ps on average (offset) and by at most **0.026 LSB** after it (the short form's target: 0.02 LSB)
 
 ## After extraction
 
-The Magic-extracted layout (coupling capacitances, no wire resistance) in the composite taps bench, held to the rows resolution, resolution_pvt, inl, dnl, codes, monotonic at the ci scope's post-layout corners (block `tdc_delayline_pex`; CI: `tests/test_postlayout_spec.py`; long form: `TDC_JOBS=4 python -m tdc_delayline.postlayout`). This section: `overtake_tdc/tdc_report.py` postlayout_section on the results `make test` wrote at commit c30d979 (build/results/tdc_delayline_pex), added to the page made by the earlier run named above.
+The Magic-extracted layout (coupling capacitances, no wire resistance) in the composite taps bench, held to the rows resolution, resolution_pvt, inl, dnl, codes, monotonic at the ci scope's post-layout corners (block `tdc_delayline_pex`; CI: `tests/test_postlayout_spec.py`; long form: `TDC_JOBS=4 python -m tdc_delayline.postlayout`).
 
 ```
 row             block              corner       measured  limit       requirement                margin  status  note
 --------------  -----------------  -----------  --------  ----------  -------------------------  ------  ------  -------------------
-resolution      tdc_delayline_pex  tt_1p20_27   31.01     < 20 ps     < 20 ps                    -11.01  FAIL
-resolution_pvt  tdc_delayline_pex  tt_1p20_27   31.01     < 20 ps     none (project row)         -11.01  FAIL
-resolution_pvt  tdc_delayline_pex  ss_1p08_120  48.81     < 20 ps     none (project row)         -28.81  FAIL
-inl             tdc_delayline_pex  tt_1p20_27   0.01063   < 0.25 LSB  < 0.25 LSB                 0.2394  PASS    inl_pp_lsb=0.01063
-inl             tdc_delayline_pex  ss_1p08_120  0.009659  < 0.25 LSB  < 0.25 LSB                 0.2403  PASS    inl_pp_lsb=0.009659
-dnl             tdc_delayline_pex  tt_1p20_27   0.01022   < 0.25 LSB  < 0.25 LSB                 0.2398  PASS    dnl_pp_lsb=0.01735
-dnl             tdc_delayline_pex  ss_1p08_120  0.00945   < 0.25 LSB  < 0.25 LSB                 0.2406  PASS    dnl_pp_lsb=0.01653
+resolution      tdc_delayline_pex  tt_1p20_27   32.09     < 20 ps     < 20 ps                    -12.09  FAIL
+resolution_pvt  tdc_delayline_pex  tt_1p20_27   32.09     < 20 ps     none (project row)         -12.09  FAIL
+resolution_pvt  tdc_delayline_pex  ss_1p08_120  50.53     < 20 ps     none (project row)         -30.53  FAIL
+inl             tdc_delayline_pex  tt_1p20_27   0.009736  < 0.25 LSB  < 0.25 LSB                 0.2403  PASS    inl_pp_lsb=0.009736
+inl             tdc_delayline_pex  ss_1p08_120  0.008759  < 0.25 LSB  < 0.25 LSB                 0.2412  PASS    inl_pp_lsb=0.008759
+dnl             tdc_delayline_pex  tt_1p20_27   0.008917  < 0.25 LSB  < 0.25 LSB                 0.2411  PASS    dnl_pp_lsb=0.01558
+dnl             tdc_delayline_pex  ss_1p08_120  0.008378  < 0.25 LSB  < 0.25 LSB                 0.2416  PASS    dnl_pp_lsb=0.01494
 codes           tdc_delayline_pex  tt_1p20_27   16        = 16 codes  16 codes, no missing code  0       PASS
 codes           tdc_delayline_pex  ss_1p08_120  16        = 16 codes  16 codes, no missing code  0       PASS
 monotonic       tdc_delayline_pex  tt_1p20_27   1         = 1 (yes)   none (project row)         0       PASS
@@ -101,11 +101,11 @@ Pre- against post-layout, the committed long form `tdc_delayline/postlayout.json
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) | clock skew post (ps) |
 |---|---|---|---|---|---|
-| tt_1p20_27 | 27.48 / 31.01 | 0.006 / 0.010 | 0.009 / 0.011 | -44.0 / -63.6 | 0.00 |
-| ss_1p08_120 | 43.38 / 48.81 | 0.004 / 0.009 | 0.008 / 0.010 | -70.1 / -100.1 | 0.00 |
-| ff_1p32_m40 | 18.17 / 20.53 | 0.013 / 0.016 | 0.014 / 0.017 | -30.6 / -43.3 | 0.00 |
-| sf_1p08_m40 | 34.13 / 38.50 | 0.012 / 0.015 | 0.013 / 0.016 | -52.2 / -71.8 | 0.00 |
-| fs_1p08_m40 | 35.42 / 39.97 | 0.012 / 0.007 | 0.008 / 0.006 | -51.9 / -77.5 | 0.00 |
+| tt_1p20_27 | 28.74 / 32.09 | 0.005 / 0.009 | 0.008 / 0.010 | -58.3 / -83.4 | 0.00 |
+| ss_1p08_120 | 45.40 / 50.53 | 0.004 / 0.008 | 0.007 / 0.009 | -89.7 / -128.8 | 0.00 |
+| ff_1p32_m40 | 18.98 / 21.22 | 0.012 / 0.016 | 0.013 / 0.016 | -40.9 / -57.1 | 0.00 |
+| sf_1p08_m40 | 35.71 / 39.87 | 0.012 / 0.014 | 0.012 / 0.015 | -64.2 / -88.5 | 0.00 |
+| fs_1p08_m40 | 37.08 / 41.41 | 0.012 / 0.008 | 0.007 / 0.007 | -70.4 / -102.9 | 0.00 |
 
 ## Cross-checks
 
@@ -113,28 +113,28 @@ Each figure of the corner table against a second way of getting it (`overtake_td
 
 | corner | offset (ps) | composite offset (ps) | point reads agree | literal LSB (ps) | composite LSB (ps) | power (uW) | power, 4 conversions (uW) | power by hand (uW) | conversion 0->15 (ns) | worst conversion over codes (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | -61.66 | -44.06 | yes | 27.49 | 27.5 | 439 | 440.5 | 487.5 | 1.006 | 1.058 (to code 7) |
-| ss_1p08_120 | -98.06 | -69.92 | yes | 43.39 | 43.41 | 347.7 | 348.3 | 386.8 | 1.585 | 1.699 (to code 7) |
-| ff_1p32_m40 | -41.23 | -30.6 | yes | 18.17 | 18.19 | 549.3 | 551.4 | 607.2 | 0.6643 | 0.6845 (to code 7) |
-| sf_1p08_m40 | -77.29 | -52.28 | yes | 34.14 | 34.16 | 353.4 | 354.9 | 392.3 | 1.248 | 1.372 (to code 7) |
-| fs_1p08_m40 | -77.57 | -51.93 | yes | 35.45 | 35.45 | 354 | 354.6 | 392.2 | 1.322 | 1.442 (to code 7) |
+| tt_1p20_27 | -76.14 | -57.94 | yes | 28.73 | 28.78 | 523.4 | 526.5 | 560.4 | 1.02 | 1.024 (to code 8) |
+| ss_1p08_120 | -120.3 | -88.64 | yes | 45.39 | 45.55 | 413.3 | 415.4 | 444.6 | 1.607 | 1.618 (to code 8) |
+| ff_1p32_m40 | -50.04 | -40.67 | yes | 18.97 | 19.01 | 657.1 | 660.1 | 698.1 | 0.672 | 0.6756 (to code 8) |
+| sf_1p08_m40 | -95.35 | -63.96 | yes | 35.75 | 35.78 | 419.2 | 421.9 | 450.6 | 1.261 | 1.286 (to code 8) |
+| fs_1p08_m40 | -99.67 | -69.86 | yes | 37.09 | 37.17 | 419.7 | 421.8 | 451.4 | 1.345 | 1.349 (to code 8) |
 
-First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference once a straight line (offset and LSB, the literal ends' to hold) is removed: sf_1p08_m40 0.002 LSB, fs_1p08_m40 0.004 LSB.
+First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference once a straight line (offset and LSB, the literal ends' to hold) is removed: sf_1p08_m40 0.004 LSB, fs_1p08_m40 0.003 LSB.
 
 ## Dummy input inverter (thesis sec. 5.1.6)
 
 | corner | variant | first stage (ps) | LSB (ps) | max abs DNL | max abs INL | offset (ps) | power (uW) |
 |---|---|---|---|---|---|---|---|
-| tt_1p20_27 | plain | 30.05 | 27.5 | 0.005688 | 0.00883 | -44.06 | 439 |
-| tt_1p20_27 | dummy | 27.64 | 27.49 | 0.006445 | 0.006445 | -17.68 | 453.4 |
-| ss_1p08_120 | plain | 47.56 | 43.41 | 0.005068 | 0.008523 | -69.92 | 347.7 |
-| ss_1p08_120 | dummy | 43.55 | 43.39 | 0.008215 | 0.008215 | -28.52 | 358.5 |
-| ff_1p32_m40 | plain | 19.83 | 18.19 | 0.01276 | 0.01355 | -30.6 | 549.3 |
-| ff_1p32_m40 | dummy | 18.4 | 18.17 | 0.002634 | 0.004638 | -13.04 | 566.1 |
-| sf_1p08_m40 | plain | 37.93 | 34.16 | 0.01232 | 0.01351 | -52.28 | 353.4 |
-| sf_1p08_m40 | dummy | 34.51 | 34.13 | 0.008393 | 0.008393 | -19.33 | 364.5 |
-| fs_1p08_m40 | plain | 39.05 | 35.45 | 0.01152 | 0.007697 | -51.93 | 354 |
-| fs_1p08_m40 | dummy | 35.24 | 35.44 | 0.01663 | 0.01663 | -18.5 | 365.2 |
+| tt_1p20_27 | plain | 31.39 | 28.78 | 0.006949 | 0.009729 | -57.94 | 523.4 |
+| tt_1p20_27 | dummy | 28.9 | 28.76 | 0.005985 | 0.005985 | -31.59 | 536.9 |
+| ss_1p08_120 | plain | 50.15 | 45.55 | 0.01219 | 0.02196 | -88.64 | 413.3 |
+| ss_1p08_120 | dummy | 45.8 | 45.49 | 0.009546 | 0.01579 | -47.46 | 423.8 |
+| ff_1p32_m40 | plain | 20.67 | 19.01 | 0.01198 | 0.01334 | -40.67 | 657.1 |
+| ff_1p32_m40 | dummy | 19.21 | 19 | 0.00282 | 0.003835 | -23.03 | 673.4 |
+| sf_1p08_m40 | plain | 39.75 | 35.78 | 0.01329 | 0.01461 | -63.96 | 419.2 |
+| sf_1p08_m40 | dummy | 36.09 | 35.75 | 0.008352 | 0.008352 | -31.15 | 430.3 |
+| fs_1p08_m40 | plain | 40.99 | 37.17 | 0.01234 | 0.01249 | -69.86 | 419.7 |
+| fs_1p08_m40 | dummy | 37 | 37.15 | 0.01633 | 0.0164 | -36.57 | 431.2 |
 
 Kept: the plain line. The delay-matched START split already gives the first stage a line-like input edge, so the dummy buys no linearity; it adds a stage of offset and the power of two more inverters.
 
@@ -143,17 +143,19 @@ Kept: the plain line. The delay-matched START split already gives the first stag
 
 | bench | runs | CPU total (s) | CPU per run (s) |
 |---|---|---|---|
-| conversion | 5 | 204.2 | 40.84 |
-| conversion_pairs | 20 | 738 | 36.9 |
-| first_levels | 66 | 332.8 | 5.042 |
-| first_levels_ci | 66 | 353.4 | 5.354 |
-| jitter | 50 | 499.5 | 9.989 |
-| literal_curves | 488 | 5659 | 11.6 |
-| literal_ends | 90 | 956.4 | 10.63 |
-| point_reads | 20 | 661 | 33.05 |
-| power_several | 5 | 447.2 | 89.45 |
-| taps | 5 | 71.08 | 14.22 |
-| taps_mc | 20 | 219.8 | 10.99 |
+| conversion | 90 | 3722 | 41.36 |
+| conversion_pairs | 30 | 1378 | 45.94 |
+| first_levels | 132 | 768.5 | 5.822 |
+| jitter | 120 | 1153 | 9.609 |
+| literal_curves | 976 | 1.471e+04 | 15.07 |
+| literal_ends | 180 | 2619 | 14.55 |
+| point_reads | 40 | 1649 | 41.22 |
+| power_several | 5 | 524.9 | 105 |
+| racing | 1 | 10.91 | 10.91 |
+| taps | 45 | 917.9 | 20.4 |
+| taps_mc | 54 | 932.8 | 17.27 |
+| transfer_bisect | 131 | 5792 | 44.21 |
+| transfer_point | 1 | 57.57 | 57.57 |
 
 ## Plots
 

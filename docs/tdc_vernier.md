@@ -8,25 +8,25 @@ Figures from `python -m tdc_vernier.bench --scope ci` (CPU per bench in the tabl
 
 ```
 row              block        corner         measured  limit       requirement                            margin   status  note
----------------  -----------  -------------  --------  ----------  -------------------------------------  -------  ------  ------------------------------
-resolution       tdc_vernier  tt_1p20_27     11.51     < 20 ps     < 20 ps                                8.487    PASS
-resolution_pvt   tdc_vernier  tt_1p20_27     11.51     < 20 ps     none (project row)                     8.487    PASS
-resolution_pvt   tdc_vernier  ss_1p08_120    17.59     < 20 ps     none (project row)                     2.411    PASS
-resolution_pvt   tdc_vernier  ff_1p32_m40    7.919     < 20 ps     none (project row)                     12.08    PASS
-resolution_pvt   tdc_vernier  sf_1p08_m40    14.24     < 20 ps     none (project row)                     5.759    PASS
-resolution_pvt   tdc_vernier  fs_1p08_m40    14.24     < 20 ps     none (project row)                     5.765    PASS
-inl              tdc_vernier  tt_1p20_27     0.008525  < 0.25 LSB  < 0.25 LSB                             0.2415   PASS    inl_pp_lsb=0.01377
-inl              tdc_vernier  ss_1p08_120    0.01006   < 0.25 LSB  < 0.25 LSB                             0.2399   PASS    inl_pp_lsb=0.01293
-inl              tdc_vernier  ff_1p32_m40    0.009449  < 0.25 LSB  < 0.25 LSB                             0.2406   PASS    inl_pp_lsb=0.01653
-inl              tdc_vernier  sf_1p08_m40    0.009329  < 0.25 LSB  < 0.25 LSB                             0.2407   PASS    inl_pp_lsb=0.01359
-inl              tdc_vernier  fs_1p08_m40    0.006621  < 0.25 LSB  < 0.25 LSB                             0.2434   PASS    inl_pp_lsb=0.01218
-inl              tdc_vernier  MC tt_1p20_27  0.203     < 0.25 LSB  < 0.25 LSB                             0.04696  PASS    n=20, yield 100%, worst sample
-dnl              tdc_vernier  tt_1p20_27     0.009836  < 0.25 LSB  < 0.25 LSB                             0.2402   PASS    dnl_pp_lsb=0.01836
-dnl              tdc_vernier  ss_1p08_120    0.01087   < 0.25 LSB  < 0.25 LSB                             0.2391   PASS    dnl_pp_lsb=0.02093
-dnl              tdc_vernier  ff_1p32_m40    0.01231   < 0.25 LSB  < 0.25 LSB                             0.2377   PASS    dnl_pp_lsb=0.02175
-dnl              tdc_vernier  sf_1p08_m40    0.0113    < 0.25 LSB  < 0.25 LSB                             0.2387   PASS    dnl_pp_lsb=0.02063
-dnl              tdc_vernier  fs_1p08_m40    0.009799  < 0.25 LSB  < 0.25 LSB                             0.2402   PASS    dnl_pp_lsb=0.01853
-dnl              tdc_vernier  MC tt_1p20_27  0.1861    < 0.25 LSB  < 0.25 LSB                             0.06387  PASS    n=20, yield 100%, worst sample
+---------------  -----------  -------------  --------  ----------  -------------------------------------  -------  ------  --------------------------------------------------
+resolution       tdc_vernier  tt_1p20_27     10.04     < 20 ps     < 20 ps                                9.959    PASS
+resolution_pvt   tdc_vernier  tt_1p20_27     10.04     < 20 ps     none (project row)                     9.959    PASS
+resolution_pvt   tdc_vernier  ss_1p08_120    15.47     < 20 ps     none (project row)                     4.532    PASS
+resolution_pvt   tdc_vernier  ff_1p32_m40    6.96      < 20 ps     none (project row)                     13.04    PASS
+resolution_pvt   tdc_vernier  sf_1p08_m40    12.73     < 20 ps     none (project row)                     7.268    PASS
+resolution_pvt   tdc_vernier  fs_1p08_m40    12.15     < 20 ps     none (project row)                     7.852    PASS
+inl              tdc_vernier  tt_1p20_27     0.01053   < 0.25 LSB  < 0.25 LSB                             0.2395   PASS    inl_pp_lsb=0.01053
+inl              tdc_vernier  ss_1p08_120    0.02816   < 0.25 LSB  < 0.25 LSB                             0.2218   PASS    inl_pp_lsb=0.02816
+inl              tdc_vernier  ff_1p32_m40    0.01283   < 0.25 LSB  < 0.25 LSB                             0.2372   PASS    inl_pp_lsb=0.01311
+inl              tdc_vernier  sf_1p08_m40    0.009969  < 0.25 LSB  < 0.25 LSB                             0.24     PASS    inl_pp_lsb=0.01356
+inl              tdc_vernier  fs_1p08_m40    0.01788   < 0.25 LSB  < 0.25 LSB                             0.2321   PASS    inl_pp_lsb=0.01788
+inl              tdc_vernier  MC tt_1p20_27  0.2329    < 0.25 LSB  < 0.25 LSB                             0.01706  PASS    n=20, yield 100%, worst sample
+dnl              tdc_vernier  tt_1p20_27     0.01053   < 0.25 LSB  < 0.25 LSB                             0.2395   PASS    dnl_pp_lsb=0.02105
+dnl              tdc_vernier  ss_1p08_120    0.01768   < 0.25 LSB  < 0.25 LSB                             0.2323   PASS    dnl_pp_lsb=0.02954
+dnl              tdc_vernier  ff_1p32_m40    0.01311   < 0.25 LSB  < 0.25 LSB                             0.2369   PASS    dnl_pp_lsb=0.02504
+dnl              tdc_vernier  sf_1p08_m40    0.01356   < 0.25 LSB  < 0.25 LSB                             0.2364   PASS    dnl_pp_lsb=0.02347
+dnl              tdc_vernier  fs_1p08_m40    0.01614   < 0.25 LSB  < 0.25 LSB                             0.2339   PASS    dnl_pp_lsb=0.02833
+dnl              tdc_vernier  MC tt_1p20_27  0.2219    < 0.25 LSB  < 0.25 LSB                             0.02811  PASS    n=20, yield 100%, worst sample
 codes            tdc_vernier  tt_1p20_27     16        = 16 codes  16 codes, no missing code              0        PASS
 codes            tdc_vernier  ss_1p08_120    16        = 16 codes  16 codes, no missing code              0        PASS
 codes            tdc_vernier  ff_1p32_m40    16        = 16 codes  16 codes, no missing code              0        PASS
@@ -39,18 +39,18 @@ monotonic        tdc_vernier  ff_1p32_m40    1         = 1 (yes)   none (project
 monotonic        tdc_vernier  sf_1p08_m40    1         = 1 (yes)   none (project row)                     0        PASS
 monotonic        tdc_vernier  fs_1p08_m40    1         = 1 (yes)   none (project row)                     0        PASS
 monotonic        tdc_vernier  MC tt_1p20_27  1         = 1 (yes)   none (project row)                     0        PASS    n=20, yield 100%, worst sample
-jitter           tdc_vernier  tt_1p20_27     0.2252    < 1.8 ps    reported                               1.575    PASS
-jitter           tdc_vernier  ss_1p08_120    0.3593    < 1.8 ps    reported                               1.441    PASS
-power            tdc_vernier  tt_1p20_27     1997      reported    reported (at 100 MHz conversion rate)  -        PASS
-power            tdc_vernier  ss_1p08_120    1712      reported    reported (at 100 MHz conversion rate)  -        PASS
-power            tdc_vernier  ff_1p32_m40    2502      reported    reported (at 100 MHz conversion rate)  -        PASS
-power            tdc_vernier  sf_1p08_m40    1642      reported    reported (at 100 MHz conversion rate)  -        PASS
-power            tdc_vernier  fs_1p08_m40    1655      reported    reported (at 100 MHz conversion rate)  -        PASS
-conversion_time  tdc_vernier  tt_1p20_27     2.072     < 5 ns      none (project row)                     2.928    PASS
-conversion_time  tdc_vernier  ss_1p08_120    3.268     < 5 ns      none (project row)                     1.732    PASS
-conversion_time  tdc_vernier  ff_1p32_m40    1.365     < 5 ns      none (project row)                     3.635    PASS
-conversion_time  tdc_vernier  sf_1p08_m40    2.581     < 5 ns      none (project row)                     2.419    PASS
-conversion_time  tdc_vernier  fs_1p08_m40    2.728     < 5 ns      none (project row)                     2.272    PASS
+jitter           tdc_vernier  tt_1p20_27     0.8098    < 1.8 ps    reported                               0.9902   PASS    99 % upper bound of jitter_rms_ps=0.1842, n=5 runs
+jitter           tdc_vernier  ss_1p08_120    0.4467    < 1.8 ps    reported                               1.353    PASS    99 % upper bound of jitter_rms_ps=0.1016, n=5 runs
+power            tdc_vernier  tt_1p20_27     2124      reported    reported (at 100 MHz conversion rate)  -        PASS
+power            tdc_vernier  ss_1p08_120    1840      reported    reported (at 100 MHz conversion rate)  -        PASS
+power            tdc_vernier  ff_1p32_m40    2663      reported    reported (at 100 MHz conversion rate)  -        PASS
+power            tdc_vernier  sf_1p08_m40    1751      reported    reported (at 100 MHz conversion rate)  -        PASS
+power            tdc_vernier  fs_1p08_m40    1764      reported    reported (at 100 MHz conversion rate)  -        PASS
+conversion_time  tdc_vernier  tt_1p20_27     2.119     < 5 ns      none (project row)                     2.881    PASS
+conversion_time  tdc_vernier  ss_1p08_120    3.303     < 5 ns      none (project row)                     1.697    PASS
+conversion_time  tdc_vernier  ff_1p32_m40    1.394     < 5 ns      none (project row)                     3.606    PASS
+conversion_time  tdc_vernier  sf_1p08_m40    2.664     < 5 ns      none (project row)                     2.336    PASS
+conversion_time  tdc_vernier  fs_1p08_m40    2.796     < 5 ns      none (project row)                     2.204    PASS
 
 42 figures: 42 PASS, 0 FAIL, 0 MISSING, 0 REFUSED
 ```
@@ -59,36 +59,36 @@ conversion_time  tdc_vernier  fs_1p08_m40    2.728     < 5 ns      none (project
 
 | corner | LSB (ps) | offset (ps) | full scale (ps) | max abs DNL | DNL p-p | max abs INL | INL p-p | codes | monotonic | power (uW) | conversion, worst over codes (ns) | jitter (ps) | max abs INL, composite |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | 11.51 | 23.77 | 184.2 | 0.009836 | 0.01836 | 0.008525 | 0.01377 | 16 | yes | 1997 | 2.072 | 0.2252 | 0.002482 |
-| ss_1p08_120 | 17.59 | 32.37 | 281.4 | 0.01087 | 0.02093 | 0.01006 | 0.01293 | 16 | yes | 1712 | 3.268 | 0.3593 | 0.005035 |
-| ff_1p32_m40 | 7.919 | 17.7 | 126.7 | 0.01231 | 0.02175 | 0.009449 | 0.01653 | 16 | yes | 2502 | 1.365 | - | 0.001533 |
-| sf_1p08_m40 | 14.24 | 29.3 | 227.9 | 0.0113 | 0.02063 | 0.009329 | 0.01359 | 16 | yes | 1642 | 2.581 | - | 0.003159 |
-| fs_1p08_m40 | 14.24 | 27.62 | 227.8 | 0.009799 | 0.01853 | 0.006621 | 0.01218 | 16 | yes | 1655 | 2.728 | - | 0.003663 |
+| tt_1p20_27 | 10.04 | 24.28 | 160.7 | 0.01053 | 0.02105 | 0.01053 | 0.01053 | 16 | yes | 2124 | 2.119 | 0.1842 | 0.002135 |
+| ss_1p08_120 | 15.47 | 34.65 | 247.5 | 0.01768 | 0.02954 | 0.02816 | 0.02816 | 16 | yes | 1840 | 3.303 | 0.1016 | 0.01942 |
+| ff_1p32_m40 | 6.96 | 18.31 | 111.4 | 0.01311 | 0.02504 | 0.01283 | 0.01311 | 16 | yes | 2663 | 1.394 | - | 0.003291 |
+| sf_1p08_m40 | 12.73 | 31.15 | 203.7 | 0.01356 | 0.02347 | 0.009969 | 0.01356 | 16 | yes | 1751 | 2.664 | - | 0.002914 |
+| fs_1p08_m40 | 12.15 | 25.93 | 194.4 | 0.01614 | 0.02833 | 0.01788 | 0.01788 | 16 | yes | 1764 | 2.796 | - | 0.006996 |
 
 ## Monte Carlo
 
-- tt_1p20_27, 20 seeds: LSB 11.33 ps (sigma 0.117); max abs DNL median 0.101, worst 0.186 LSB; max abs INL median 0.123, worst 0.203 LSB; sigma of one code width 0.577 ps (0.051 LSB); yield against the limits 100 %
+- tt_1p20_27, 20 seeds: LSB 9.76 ps (sigma 0.118); max abs DNL median 0.110, worst 0.222 LSB; max abs INL median 0.134, worst 0.233 LSB; sigma of one code width 0.540 ps (0.055 LSB); yield against the limits 100 %
 
 ## Composite form against the literal transfer curve
 
 The composite form measures each line with the other line's edge far away; the literal form is the real conversion. Where they differ in shape, the figures above carry the literal shape (`overtake_tdc/tdc_flow.py`): the corner table's INL is the corrected one, the composite's own INL is beside it.
 
-- tt_1p20_27: literal bisection (127 runs, brackets 0.15 ps): LSB 11.513 ps, max abs DNL 0.010, max abs INL 0.009 LSB; composite transitions differ by +24.15 ps on average (offset) and by at most **0.009 LSB** after it (the short form's target: 0.02 LSB)
+- tt_1p20_27: literal bisection (126 runs, brackets 0.15 ps): LSB 10.041 ps, max abs DNL 0.011, max abs INL 0.011 LSB; composite transitions differ by +14.38 ps on average (offset) and by at most **0.011 LSB** after it (the short form's target: 0.02 LSB)
 
 ## After extraction
 
-The Magic-extracted layout (coupling capacitances, no wire resistance) in the composite taps bench, held to the rows resolution, resolution_pvt, inl, dnl, codes, monotonic at the ci scope's post-layout corners (block `tdc_vernier_pex`; CI: `tests/test_postlayout_spec.py`; long form: `TDC_JOBS=4 python -m tdc_vernier.postlayout`). This section: `overtake_tdc/tdc_report.py` postlayout_section on the results `make test` wrote at commit c30d979 (build/results/tdc_vernier_pex), added to the page made by the earlier run named above.
+The Magic-extracted layout (coupling capacitances, no wire resistance) in the composite taps bench, held to the rows resolution, resolution_pvt, inl, dnl, codes, monotonic at the ci scope's post-layout corners (block `tdc_vernier_pex`; CI: `tests/test_postlayout_spec.py`; long form: `TDC_JOBS=4 python -m tdc_vernier.postlayout`).
 
 ```
 row             block            corner       measured  limit       requirement                margin  status  note
 --------------  ---------------  -----------  --------  ----------  -------------------------  ------  ------  -------------------
-resolution      tdc_vernier_pex  tt_1p20_27   11.72     < 20 ps     < 20 ps                    8.284   PASS
-resolution_pvt  tdc_vernier_pex  tt_1p20_27   11.72     < 20 ps     none (project row)         8.284   PASS
-resolution_pvt  tdc_vernier_pex  ss_1p08_120  17.96     < 20 ps     none (project row)         2.036   PASS
-inl             tdc_vernier_pex  tt_1p20_27   0.001207  < 0.25 LSB  < 0.25 LSB                 0.2488  PASS    inl_pp_lsb=0.002244
-inl             tdc_vernier_pex  ss_1p08_120  0.001694  < 0.25 LSB  < 0.25 LSB                 0.2483  PASS    inl_pp_lsb=0.002425
-dnl             tdc_vernier_pex  tt_1p20_27   0.001378  < 0.25 LSB  < 0.25 LSB                 0.2486  PASS    dnl_pp_lsb=0.00239
-dnl             tdc_vernier_pex  ss_1p08_120  0.001022  < 0.25 LSB  < 0.25 LSB                 0.249   PASS    dnl_pp_lsb=0.001948
+resolution      tdc_vernier_pex  tt_1p20_27   9.488     < 20 ps     < 20 ps                    10.51   PASS
+resolution_pvt  tdc_vernier_pex  tt_1p20_27   9.488     < 20 ps     none (project row)         10.51   PASS
+resolution_pvt  tdc_vernier_pex  ss_1p08_120  14.61     < 20 ps     none (project row)         5.389   PASS
+inl             tdc_vernier_pex  tt_1p20_27   0.003162  < 0.25 LSB  < 0.25 LSB                 0.2468  PASS    inl_pp_lsb=0.005646
+inl             tdc_vernier_pex  ss_1p08_120  0.001388  < 0.25 LSB  < 0.25 LSB                 0.2486  PASS    inl_pp_lsb=0.002611
+dnl             tdc_vernier_pex  tt_1p20_27   0.002484  < 0.25 LSB  < 0.25 LSB                 0.2475  PASS    dnl_pp_lsb=0.004953
+dnl             tdc_vernier_pex  ss_1p08_120  0.001423  < 0.25 LSB  < 0.25 LSB                 0.2486  PASS    dnl_pp_lsb=0.002464
 codes           tdc_vernier_pex  tt_1p20_27   16        = 16 codes  16 codes, no missing code  0       PASS
 codes           tdc_vernier_pex  ss_1p08_120  16        = 16 codes  16 codes, no missing code  0       PASS
 monotonic       tdc_vernier_pex  tt_1p20_27   1         = 1 (yes)   none (project row)         0       PASS
@@ -101,11 +101,11 @@ Pre- against post-layout, the committed long form `tdc_vernier/postlayout.json` 
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) |
 |---|---|---|---|---|
-| tt_1p20_27 | 11.43 / 11.72 | 0.001 / 0.001 | 0.001 / 0.001 | 47.2 / 48.4 |
-| ss_1p08_120 | 17.45 / 17.96 | 0.002 / 0.001 | 0.002 / 0.002 | 69.6 / 72.0 |
-| ff_1p32_m40 | 7.87 / 8.10 | 0.001 / 0.002 | 0.001 / 0.002 | 33.3 / 34.4 |
-| sf_1p08_m40 | 14.07 / 14.58 | 0.001 / 0.001 | 0.001 / 0.001 | 59.7 / 62.9 |
-| fs_1p08_m40 | 14.06 / 14.23 | 0.001 / 0.001 | 0.001 / 0.002 | 57.7 / 57.4 |
+| tt_1p20_27 | 9.85 / 9.49 | 0.001 / 0.002 | 0.001 / 0.003 | 36.9 / 32.3 |
+| ss_1p08_120 | 15.16 / 14.61 | 0.003 / 0.001 | 0.002 / 0.001 | 55.2 / 48.3 |
+| ff_1p32_m40 | 6.84 / 6.68 | 0.001 / 0.002 | 0.001 / 0.002 | 26.9 / 24.5 |
+| sf_1p08_m40 | 12.37 / 12.13 | 0.000 / 0.002 | 0.000 / 0.004 | 48.3 / 44.9 |
+| fs_1p08_m40 | 11.77 / 11.02 | 0.001 / 0.003 | 0.001 / 0.002 | 40.7 / 32.3 |
 
 ## Cross-checks
 
@@ -113,13 +113,13 @@ Each figure of the corner table against a second way of getting it (`overtake_td
 
 | corner | offset (ps) | composite offset (ps) | point reads agree | literal LSB (ps) | composite LSB (ps) | power (uW) | power, 4 conversions (uW) | power by hand (uW) | conversion 0->15 (ns) | worst conversion over codes (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | 23.77 | 47.93 | yes | 11.52 | 11.51 | 1997 | 1998 | 1668 | 2.072 | 2.072 (to code 15) |
-| ss_1p08_120 | 32.37 | 71.03 | yes | 17.59 | 17.59 | 1712 | 1607 | 1317 | 3.268 | 3.268 (to code 15) |
-| ff_1p32_m40 | 17.7 | 33.69 | yes | 7.919 | 7.919 | 2502 | 2506 | 2086 | 1.365 | 1.365 (to code 15) |
-| sf_1p08_m40 | 29.3 | 61.05 | yes | 14.24 | 14.25 | 1642 | 1625 | 1342 | 2.463 | 2.581 (to code 0) |
-| fs_1p08_m40 | 27.62 | 59.14 | yes | 14.24 | 14.24 | 1655 | 1625 | 1340 | 2.728 | 2.728 (to code 15) |
+| tt_1p20_27 | 24.28 | 38.69 | yes | 10.05 | 10.04 | 2124 | 2128 | 1777 | 2.119 | 2.119 (to code 15) |
+| ss_1p08_120 | 34.65 | 61.31 | yes | 15.47 | 15.52 | 1840 | 1716 | 1403 | 3.302 | 3.303 (to code 15) |
+| ff_1p32_m40 | 18.31 | 27.73 | yes | 6.96 | 6.946 | 2663 | 2670 | 2222 | 1.393 | 1.394 (to code 15) |
+| sf_1p08_m40 | 31.15 | 51.87 | yes | 12.73 | 12.75 | 1751 | 1730 | 1430 | 2.482 | 2.664 (to code 0) |
+| fs_1p08_m40 | 25.93 | 45.34 | yes | 12.15 | 12.15 | 1764 | 1729 | 1428 | 2.795 | 2.796 (to code 15) |
 
-First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference once a straight line (offset and LSB, the literal ends' to hold) is removed: sf_1p08_m40 0.007 LSB, fs_1p08_m40 0.006 LSB.
+First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference once a straight line (offset and LSB, the literal ends' to hold) is removed: sf_1p08_m40 0.006 LSB, fs_1p08_m40 0.004 LSB.
 
 ## Lead-in stages: the racing edges' interaction made an offset
 
@@ -127,8 +127,8 @@ Racing-edge transfer at tt_1p20_27 (`overtake_tdc/tdc_bench.py`: racing_deck, bo
 
 | lead-in stages | LSB (ps) | max abs DNL | max abs INL | INL p-p | max abs INL, edges apart | offset (ps) | runs |
 |---|---|---|---|---|---|---|---|
-| 0 | 11.66 | 0.04807 | 0.156 | 0.1852 | 0.004405 | -73.44 | 125 |
-| 8 | 11.41 | 0.007252 | 0.007252 | 0.0145 | 0.002482 | 21.67 | 125 |
+| 0 | 10.49 | 0.1166 | 0.4417 | 0.4417 | 0.004976 | -66.86 | 123 |
+| 8 | 9.834 | 0.007477 | 0.01495 | 0.02056 | 0.002135 | 21.55 | 122 |
 
 ## Variant: isolated flip-flop inputs (not the committed design)
 
@@ -136,13 +136,13 @@ Every flip-flop input (d, db, clock) through its own buffer of two unit inverter
 
 | corner | LSB committed (ps) | LSB iso (ps) | max abs DNL iso | max abs INL iso |
 |---|---|---|---|---|
-| tt_1p20_27 | 11.51 | 12.2 | 0.01037 | 0.009722 |
-| ss_1p08_120 | 17.59 | 18.51 | 0.009301 | 0.0127 |
-| ff_1p32_m40 | 7.919 | 8.292 | 0.00267 | 0.002584 |
-| sf_1p08_m40 | 14.25 | 14.65 | 0.004047 | 0.004047 |
-| fs_1p08_m40 | 14.24 | 15.61 | 0.008192 | 0.009382 |
+| tt_1p20_27 | 10.04 | 12.15 | 0.006348 | 0.007758 |
+| ss_1p08_120 | 15.52 | 18.39 | 0.009127 | 0.01996 |
+| ff_1p32_m40 | 6.946 | 8.259 | 0.001297 | 0.001557 |
+| sf_1p08_m40 | 12.75 | 14.62 | 0.003957 | 0.004983 |
+| fs_1p08_m40 | 12.15 | 15.53 | 0.004323 | 0.006898 |
 
-- Monte Carlo at typical, 20 seeds, composite: committed design max abs DNL median 0.098, worst 0.194 LSB, INL median 0.118, worst 0.209 LSB; iso variant DNL median 0.161, worst 0.216 LSB, INL median 0.174, worst 0.287 LSB.
+- Monte Carlo at typical, 20 seeds, composite: committed design max abs DNL median 0.109, worst 0.211 LSB, INL median 0.133, worst 0.233 LSB; iso variant DNL median 0.174, worst 0.311 LSB, INL median 0.178, worst 0.313 LSB.
 - What the buffers buy against the edge interaction needs the variant's literal curve (long form only, `--scope full --variants`): not measured in this scope.
 
 
@@ -150,16 +150,20 @@ Every flip-flop input (d, db, clock) through its own buffer of two unit inverter
 
 | bench | runs | CPU total (s) | CPU per run (s) |
 |---|---|---|---|
-| conversion | 5 | 842.6 | 168.5 |
-| conversion_pairs | 20 | 2907 | 145.3 |
-| first_levels | 58 | 1417 | 24.43 |
-| jitter | 26 | 1012 | 38.94 |
-| literal_ends | 78 | 3894 | 49.92 |
-| point_reads | 20 | 2323 | 116.1 |
-| power_several | 5 | 1567 | 313.4 |
-| taps | 5 | 486.8 | 97.36 |
-| taps_mc | 20 | 1658 | 82.9 |
-| taps_window | 1 | 34.6 | 34.6 |
+| conversion | 5 | 680.2 | 136 |
+| conversion_pairs | 40 | 6626 | 165.6 |
+| first_levels | 60 | 1767 | 29.45 |
+| jitter | 120 | 4309 | 35.91 |
+| literal_ends | 166 | 1.078e+04 | 64.95 |
+| point_reads | 31 | 4094 | 132.1 |
+| power_several | 5 | 1683 | 336.5 |
+| racing | 1 | 38.71 | 38.71 |
+| taps | 5 | 369 | 73.81 |
+| taps_far | 1 | 34.74 | 34.74 |
+| taps_mc | 21 | 2232 | 106.3 |
+| taps_window | 1 | 24.82 | 24.82 |
+| transfer_bisect | 126 | 1.828e+04 | 145.1 |
+| transfer_point | 1 | 158.3 | 158.3 |
 
 ## Plots
 
