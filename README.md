@@ -32,8 +32,19 @@ list is held against the checker and against the run: a figure not met and not l
 and so does a listed figure that is now met; an unbuilt row names the test that proves it met
 (`met_by`) and leaves only when that test passed in the run (checked at the end of every run,
 `tests/conftest.py`), never because a file appeared. No release is cut while the list holds a
-row. Today it holds the delay line's LSB rows (42 of 45 corners, 27.5 ps at typical; after
-extraction 31.0 ps at typical and 48.8 ps at ss_1p08_120) and the unbuilt parts above.
+row. Today it holds the delay line's LSB rows (42 of 45 corners, 28.7 ps at typical; after
+extraction 32.1 ps at typical and 50.5 ps at ss_1p08_120, `tdc_delayline/postlayout.json`) and
+the unbuilt parts above.
+
+Wire and supply resistance (issue 23, open): both TDCs carry TopMetal1 supply buses over
+every stripe, and an RC view (`overtake_tdc/layout/pex_rc.py`, each capacitance counted once,
+one label per net) is compared with the C-only view at typical
+([docs/postlayout-rc.md](docs/postlayout-rc.md)); a point-to-point resistance check holds the
+clock paths and the supply along each line ([docs/p2p-resistance.md](docs/p2p-resistance.md)).
+Not yet met and listed: the RC view as the judged view (one RC transient costs 20 minutes
+to hours of ngspice CPU), the Vernier's RC INL (0.058 LSB against 0.003 on the C-only view at
+typical with the buses, 0.109 before them), the well and decoupling capacitance, and the
+supply gate's model, which passes the pre-bus layout.
 
 Sign-off (issue 21): the extracted view of both TDCs is judged in CI by the same checker and
 rows as the schematic (blocks `tdc_*_pex`: LSB, LSB over PVT, DNL, INL, codes, monotonic at
