@@ -19,7 +19,7 @@ flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks), `filler.
 
 **Size** 159.63 x 57.40 um = 9163 um2. The decoder row (155.5 um) sets the width.
 
-**Floorplan**, bottom to top; one *position* is one flip-flop width, 14 columns = 7.14 um:
+**Floorplan**, top to bottom; one *position* is one flip-flop width, 14 columns = 7.14 um:
 
 | row | content |
 |---|---|
@@ -45,13 +45,15 @@ flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks), `filler.
   positions take d from line A and db from line B, odd ones the other way round (the
   netlist's twist); the two landing tracks (5 and 8) are mirror images in the flip-flop, and
   the flip-flop cell is checked (`flopbank.check`) to have no Metal3 in that corridor.
-  Extracted capacitance of the tap nets a1 ... b15: 6.395 ... 6.446 fF (spread 0.8 %);
-  sa 6.51 fF, sb 11.86 fF (its loads' bus).
+  Extracted capacitance of the tap nets a1 ... b15: 6.625 ... 6.704 fF (spread 1.2 %);
+  sa 6.75 fF, sb 12.30 fF (its loads' bus) (extraction of the check run below).
 * **STOP clock.** XC2's output goes up a Metal4 root at the tree's centre line to a binary
   H-tree (levels of 8, 4, 2, 1 positions on Metal3, each fed in its middle by Metal4 from the
   level below), then a Metal4 riser up each flip-flop's centre line to a bar across its two
   clock tracks: 74.3 um of wire from the root to every flip-flop, identical for all 16
-  (geometry, checked by a test). Clock net: 146 fF extracted.
+  (geometry, checked by a test). Clock net: 165 fF extracted (check run below). The net
+  carries one `clk` label, at the root; each flip-flop's bar is an RC probe point `clk.ff<k>`
+  of the plan, not a label (a second label made the RC extraction join both places).
 * **Outputs.** Each flip-flop's q leaves on Metal4 from its q track; where the decoder pin lies
   under it the wire drops straight onto the pin, otherwise a channel track joins it to a
   Metal4 drop inside the pin (all Metal4 verticals a pitch apart, tracks packed left edge
@@ -64,24 +66,44 @@ flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks), `filler.
   three other rails and the clock row's two (the tree and the outputs cross those on Metal4),
   stitched in every flip-flop (on its vss Metal3 tracks, and on its vdd rails at its two edge
   tracks, which the cell is checked to keep free) and between the outputs in the clock row;
-  all stripes reach the straps. Pins: start (Metal4), stop (Metal2),
+  all stripes reach the straps. Each Metal4 stripe has a Metal5 stripe over it, joined by
+  Via4s every column (`power.metal5_over`). Over all of them, five TopMetal1 buses across the
+  whole width (`power.buses`, drawn by `_buses` in `layout.py`), bottom to top: vss over the
+  clock row's vss rail (reaching down over the channel and the decoder, 19.5 um), vdd over the
+  clock row's vdd and the flip-flops' lower vdd rail (5.9 um), vss over the flip-flops' vss
+  rails and the stripe of line B's vss (18.7 um; the flip-flops' upper vdd rail lies under it
+  and keeps its Metal5 only), vdd over the shared vdd of lines A and B (3.0 um), vss over line
+  A's vss (2.5 um); each bus grown into the gaps to its neighbours up to the TopMetal1 space.
+  Rows of TopVia1 every 2.04 um join each bus to the Metal5 under it (693 TopVia1s). The
+  buses are for the resistance along the block: the kit's Magic extraction rules give 88
+  mohm/sq for Metal2-5 and 18 mohm/sq for TopMetal1 (and the buses are wider than the
+  stripes), so a stage's supply resistance no longer grows with its distance from the strap.
+  The decoder row takes no TopVia1: its rails are still fed only at the two ends. Measured
+  resistances before and after the buses: docs/p2p-resistance.md; the RC-view simulation:
+  docs/postlayout-rc.md (made on the layout before the buses). Pins: start (Metal4), stop (Metal2),
   q0-q3 (Metal3, decoder outputs), ofs (Metal4), vdd/vss (Metal4 straps), declared in the
   order of the `.subckt` line (`PORTS` in `layout.py`, carried on the pin labels in the GDS),
-  which LVS checks.
+  which LVS checks. Each supply pin sits on its strap where the net's lowest bus meets it
+  (vss at y = 18.04 um, vdd at 22.55 um, the clock row's rails).
 
-**Checks** (`tests/test_tdc_layouts.py`, both TDCs in 1.8-2.5 min on 2 cores of a loaded machine):
+**Checks** (`tests/test_tdc_layouts.py`; this table and the extracted capacitances above are
+from `taskset -c 4-7 env TDC_JOBS=4 python -m pytest tests/test_tdc_layouts.py
+tests/test_layout_crosscheck.py tests/test_postlayout_spec.py` at commit d6bfc1d, the layouts of
+5e51891 with the one-label clock of 3064f43; times are wall times of that run, both TDCs' DRC,
+LVS and extraction side by side on 4 cores):
 
 | check | result | time |
 |---|---|---|
-| DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 27-82 s (load) |
-| LVS (deep, no simplify) against the CDL from `tdc_delayline.sp` + cell netlists | match: 335/335 nets, 978/978 devices (W and L each), 56/56 kit cells, 9 pins in the `.subckt` order (`PORTS` in `layout.py`) | 4-8 s |
-| Magic extraction (coupling capacitances, no wire R) | 1332 devices, 4382 capacitances, 1173 fF | 1.5-1.7 s |
+| DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 51 s |
+| LVS (deep, no simplify) against the CDL from `tdc_delayline.sp` + cell netlists | match: 335/335 nets, 978/978 devices (W and L each), 56/56 kit cells, 9 pins in the `.subckt` order (`PORTS` in `layout.py`) | 8 s |
+| Magic extraction (coupling capacitances, no wire R) | 1332 devices, 4392 capacitances, 1325 fF | 3 s |
 
 The tap nets (sa, sb, a1 ... a15, b1 ... b15) and clk carry labels, so the extracted netlist
 keeps their names and the composite bench reads `v(xdut.a1)` ... on it unchanged.
 
-**Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_delayline.postlayout`; the committed run,
-made on the footer flip-flop and its layout): the composite
+**Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_delayline.postlayout`; the committed run of
+commit e7bae1a, `tdc_delayline/postlayout.json`, made on the footer flip-flop and the layout with
+the TopMetal1 buses, its extraction canonical; 77 s for the extracted view's five runs): the composite
 "taps" bench (`tdc_bench.taps_job`) on the schematic and on the extracted netlist, transitions T_k = X_k - C_k + phi with the flip-flop's schematic
 threshold phi (-23.1 ps at typical, -37.5 ps at ss_1p08_120, -15.5 ps at ff_1p32_m40, -31.0 ps at
 sf_1p08_m40, -27.9 ps at fs_1p08_m40), at the five CI corners (the long form of the post-layout
@@ -90,22 +112,22 @@ this run there, `tests/test_postlayout_spec.py`):
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) | clock skew post (ps) |
 |---|---|---|---|---|---|
-| tt_1p20_27 | 28.74 / 31.95 | 0.005 / 0.010 | 0.008 / 0.010 | -58.3 / -80.3 | 0.00 |
-| ss_1p08_120 | 45.40 / 50.29 | 0.004 / 0.009 | 0.007 / 0.009 | -89.7 / -123.9 | 0.00 |
-| ff_1p32_m40 | 18.98 / 21.13 | 0.012 / 0.016 | 0.013 / 0.016 | -40.9 / -55.2 | 0.00 |
-| sf_1p08_m40 | 35.71 / 39.69 | 0.012 / 0.013 | 0.012 / 0.014 | -64.2 / -85.6 | 0.00 |
-| fs_1p08_m40 | 37.08 / 41.22 | 0.012 / 0.008 | 0.007 / 0.007 | -70.4 / -99.0 | 0.00 |
+| tt_1p20_27 | 28.74 / 32.09 | 0.005 / 0.009 | 0.008 / 0.010 | -58.3 / -83.4 | 0.00 |
+| ss_1p08_120 | 45.40 / 50.53 | 0.004 / 0.008 | 0.007 / 0.009 | -89.7 / -128.8 | 0.00 |
+| ff_1p32_m40 | 18.98 / 21.22 | 0.012 / 0.016 | 0.013 / 0.016 | -40.9 / -57.1 | 0.00 |
+| sf_1p08_m40 | 35.71 / 39.87 | 0.012 / 0.014 | 0.012 / 0.015 | -64.2 / -88.5 | 0.00 |
+| fs_1p08_m40 | 37.08 / 41.41 | 0.012 / 0.008 | 0.007 / 0.007 | -70.4 / -102.9 | 0.00 |
 
 All codes present and monotonic at the five corners, pre and post. After extraction the LSB
-is over the specification's 20 ps at all five corners (ff_1p32_m40: 21.13 ps, 18.98 ps before);
-the unmet list holds the rows CI judges (issue 15). The LSB grows by 11.2 %
-(tt) in this run: every stage output carries about 6.4 fF of wire (the tap wire and the
+is over the specification's 20 ps at all five corners (ff_1p32_m40: 21.22 ps, 18.98 ps before);
+the unmet list holds the rows CI judges (issue 15). The LSB grows by 11.7 %
+(tt) in this run: every stage output carries about 6.7 fF of wire (the tap wire and the
 inter-stage Metal2). With the footer flip-flop (input pair 4 um) the pre-layout LSB is 28.74 ps
 at typical against 27.48 ps with the cell before it (its input capacitance 3.9 fF against
 2.1 fF, cells/srff/README.md). DNL and INL stay at 0.01-0.02
-LSB: the wires are alike. The offset moves by -21.96 ps (tt): the 146 fF clock tree slows the
-STOP buffer (C_0 94.64 -> 123.15 ps after the STOP pin) more than the START split is slowed
-(X_0 56.89 -> 63.05 ps); the flip-flop's 8 um tail doubled the tree's load, so C_0 was 77.3 ps
+LSB: the wires are alike. The offset moves by -25.09 ps (tt): the 165 fF clock tree slows the
+STOP buffer (C_0 94.64 -> 126.52 ps after the STOP pin) more than the START split is slowed
+(X_0 56.89 -> 63.29 ps); the flip-flop's 8 um tail doubled the tree's load, so C_0 was 77.3 ps
 before layout with the cell before it. The extracted flip-flop's own threshold is -27.8 ps at tt
 (cells/srff/README.md), not the -23.1 ps used here: that moves every transition by another
 -4.67 ps, and changes neither LSB, DNL nor INL. Clock skew 0.00 ps is what this extraction can
@@ -115,15 +137,21 @@ from the decoder) gives the same pre-layout LSB, 28.73 ps, and puts every transi
 earlier than this composite form with the cell bench's phi: an offset common to pre and post
 (docs/tdc_delayline.md, composite against literal), so the offset's move stands.
 
-Table and figures: the committed run `tdc_delayline/postlayout.json` (this section was
-rewritten from it). Cross-checks: `tests/test_layout_crosscheck.py` (the figures recomputed
+Table and figures: the committed run `tdc_delayline/postlayout.json` (commit e7bae1a; this
+section was rewritten from it; its extraction figures, 1332 devices, 4392 capacitances, 1325 fF,
+are those of the check run above). Before the buses the same bench gave 31.95 ps at typical
+(LSB growth 11.2 %, offset move -21.96 ps) on tap nets of 6.40-6.45 fF and a clock net of
+146 fF: the metal added with the buses (Metal5 over the Metal4 stripes, TopMetal1) adds
+capacitance to the wires under it. Cross-checks: `tests/test_layout_crosscheck.py` (the figures recomputed
 from the run's tap times, the literal reference, the hand model's LSB growth and C_0/X_0
 shifts from the extracted capacitances, `sizing/layout_model.py`), `tests/test_tdc_layouts.py`
 (size and counts by hand, capacitances by hand, `overtake_tdc/layout/handcap.py`).
 
-**Weak points.** Capacitance only (Magic, no R): the H-tree's balance and the supply's IR
-drop are geometric, not simulated. The decoder row takes its supply only at the two ends
-(0.3-0.5 um Metal1 rails, 155 um long). The tap wires cross only the flip-flop's edge row
+**Weak points.** The table is capacitance only (Magic, no R): the H-tree's balance and the
+supply's IR drop are checked by the point-to-point resistances (docs/p2p-resistance.md), and the
+RC view's simulation (docs/postlayout-rc.md) was made on the layout before the buses; neither is
+in this table. The decoder row takes its supply only at the two ends (0.3-0.5 um Metal1 rails,
+155 um long; the vss bus over it has no TopVia1 there). The tap wires cross only the flip-flop's edge row
 (1.2 um of the 9.0 um) to reach d/db; on the previous flip-flop they crossed its upper band
 (5.7 of 13.5 um), which cost most of the 12.8 % LSB increase of that layout;
 the line's LSB already misses the 20 ps limit before layout (docs/milestone1.md).
