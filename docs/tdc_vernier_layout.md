@@ -18,7 +18,7 @@ typical and ss_1p08_120), tests
 = 15.3 um; 24 stages (8 lead-in, 15 measuring and the load stage) and the input buffers set
 the width.
 
-**Floorplan**, bottom to top:
+**Floorplan**, top to bottom:
 
 | row | content |
 |---|---|
@@ -39,11 +39,11 @@ the width.
   the centre. Each tap is one Metal3 vertical from the load bus down over its inverter's
   output to the flip-flop's input row: both taps of a stage are the same wire (mirror images
   in the flip-flop), and the loads hang on the tap wire, not on a branch of their own.
-  Extracted: s1 ... s14 13.62 fF, sb1 ... sb14 13.67 fF (with the load bus), the lead-in's
-  ls1 ... ls7 13.62 fF: a lead-in stage is loaded like a measuring one.
+  Extracted (check run below): s1 ... s14 14.07 fF, sb1 ... sb14 14.12 fF (with the load bus), the lead-in's
+  ls1 ... ls7 14.07 fF: a lead-in stage is loaded like a measuring one.
 * **Clocks.** STOP tap k (XPkb's output) goes up a Metal4 riser on the flip-flop's centre
   line to a bar across its two clock tracks, the same for every stage: p0 ... p14 extracted
-  18.09-18.14 fF, the lead-in's lp0 ... lp7 17.81-17.93 fF.
+  19.40-19.44 fF, the lead-in's lp0 ... lp7 19.13-19.26 fF.
 * **Lead-in.** Eight positions to the left of flip-flop 0, drawn exactly as a measuring
   position (stage pair, loads, flip-flop, tap wires, clock riser); the dummy flip-flops'
   outputs end on their own Q tracks. The decoder stays under the 16 measuring flip-flops, so
@@ -54,38 +54,60 @@ the width.
   flip-flops' vss tracks; Metal5 stripes over the STOP row's rails and the flip-flops' three
   other rails (the risers and outputs cross those on Metal4), the STOP vdd rail and the
   flip-flops' bottom vdd rail under one stripe, stitched in every stage and every flip-flop.
+  Each Metal4 stripe has a Metal5 stripe over it, joined by Via4s every column
+  (`power.metal5_over`). Over all of them, five TopMetal1 buses across the whole 387.6 um
+  (`power.buses`, drawn by `_buses` in `layout.py`), bottom to top: vss over the STOP row's
+  vss rail (reaching down over the channel and the decoder, 19.5 um), vdd over the stripe the
+  STOP row and the flip-flops share (3.5 um), vss over the flip-flops' vss rails and the START
+  row's vss stripe (18.7 um), vdd over the START and loads' vdd stripe (3.0 um), vss over the
+  loads' vss (2.5 um); each grown into the gaps to its neighbours up to the TopMetal1 space,
+  joined to the Metal5 under it by rows of TopVia1 every 2.04 um (1701 TopVia1s). The kit's
+  Magic extraction rules give 88 mohm/sq for Metal2-5 and 18 mohm/sq for TopMetal1: along
+  388 um a 0.8 um Metal5 stripe is about 43 ohm end to end, a 20 um bus under 0.4 ohm
+  (`overtake_tdc/layout/power.py`), so a stage's supply resistance no longer grows with its
+  distance from the strap. The decoder row takes no TopVia1: its rails are
+  still fed only at the block's ends. Each supply pin sits on its strap where the net's lowest
+  bus meets it (vss at y = 18.04 um on the STOP row's vss rail, vdd at 22.96 um, the centre of
+  the shared vdd stripe). Measured resistances before and after the buses:
+  docs/p2p-resistance.md; the RC-view simulation: docs/postlayout-rc.md (made on the layout
+  before the buses).
 
-**Checks** (`tests/test_tdc_layouts.py`):
+**Checks** (`tests/test_tdc_layouts.py`; this table and the extracted capacitances above are from
+`taskset -c 4-7 env TDC_JOBS=4 python -m pytest tests/test_tdc_layouts.py
+tests/test_layout_crosscheck.py tests/test_postlayout_spec.py` at commit d6bfc1d, the layout of
+5e51891; times are wall times of that run, both TDCs' DRC, LVS and extraction side by side on
+4 cores):
 
 | check | result | time |
 |---|---|---|
-| DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 157 s (3 tools sharing 3 cores) |
-| LVS (deep, no simplify) against the CDL from `tdc_vernier.sp` + cell netlists | match: 502/502 nets, 4166/4166 devices (W and L each), 56/56 kit cells, 9 pins in the `.subckt` order (`PORTS` in `layout.py`) | 52 s |
-| Magic extraction (coupling capacitances, no wire R) | 4520 devices, 5171 capacitances, 2275 fF | 53 s |
+| DRC, full KLayout deck with antenna rules, density off | clean, 893 rules | 58 s |
+| LVS (deep, no simplify) against the CDL from `tdc_vernier.sp` + cell netlists | match: 502/502 nets, 4166/4166 devices (W and L each), 56/56 kit cells, 9 pins in the `.subckt` order (`PORTS` in `layout.py`) | 13 s |
+| Magic extraction (coupling capacitances, no wire R) | 4520 devices, 5182 capacitances, 2574 fF | 19 s |
 
 The nets the composite bench probes (s0, sb0, s1 ... s15, sb1 ... sb15, p0 ... p15; the lead-in's ls*, lsb*, lp* too) carry
 labels and keep their names in the extracted netlist.
 
-**Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_vernier.postlayout`; the committed run, made
-on the footer flip-flop and its layout; composite "taps" bench,
+**Pre- vs post-layout** (`TDC_JOBS=4 python -m tdc_vernier.postlayout`; the committed run of
+commit e7bae1a, `tdc_vernier/postlayout.json`, made on the footer flip-flop and the layout with
+the TopMetal1 buses, its extraction canonical; composite "taps" bench,
 phi = the flip-flop's schematic threshold, -23.1 ps at typical), at the five CI corners (the long
 form of the post-layout rows, spec/tdc.yaml `postlayout`; CI holds typical and ss_1p08_120 to
 the specification, equal to this run there, `tests/test_postlayout_spec.py`):
 
 | corner | LSB pre / post (ps) | max abs DNL pre / post (LSB) | max abs INL pre / post (LSB) | offset pre / post (ps) |
 |---|---|---|---|---|
-| tt_1p20_27 | 9.85 / 9.66 | 0.001 / 0.002 | 0.001 / 0.002 | 36.9 / 33.9 |
-| ss_1p08_120 | 15.16 / 14.87 | 0.003 / 0.003 | 0.002 / 0.003 | 55.2 / 50.9 |
-| ff_1p32_m40 | 6.84 / 6.77 | 0.001 / 0.001 | 0.001 / 0.001 | 26.9 / 25.4 |
-| sf_1p08_m40 | 12.37 / 12.30 | 0.000 / 0.003 | 0.000 / 0.002 | 48.3 / 46.6 |
-| fs_1p08_m40 | 11.77 / 11.25 | 0.001 / 0.001 | 0.001 / 0.001 | 40.7 / 34.4 |
+| tt_1p20_27 | 9.85 / 9.49 | 0.001 / 0.002 | 0.001 / 0.003 | 36.9 / 32.3 |
+| ss_1p08_120 | 15.16 / 14.61 | 0.003 / 0.001 | 0.002 / 0.001 | 55.2 / 48.3 |
+| ff_1p32_m40 | 6.84 / 6.68 | 0.001 / 0.002 | 0.001 / 0.002 | 26.9 / 24.5 |
+| sf_1p08_m40 | 12.37 / 12.13 | 0.000 / 0.002 | 0.000 / 0.004 | 48.3 / 44.9 |
+| fs_1p08_m40 | 11.77 / 11.02 | 0.001 / 0.003 | 0.001 / 0.002 | 40.7 / 32.3 |
 
 (schematic side on the merged simulation view, `overtake_tdc/simview.py`; the extracted
-netlist as extracted, its capacitors in one order; the extracted view's five runs 1268 s with
-`TDC_JOBS=4` beside other runs, the schematic's taken from their run folders.) All codes present and monotonic. The STOP
-line slows a little more than the START line (tt: START stage 67.50 -> 72.66 ps, STOP stage 57.65 -> 63.00 ps),
-so the LSB, their difference, changes by -1.96 % and stays under the 20 ps limit at ss_1p08_120
-(14.87 ps). DNL and INL stay below 0.01 LSB. With the footer flip-flop the STOP line carries
+netlist as extracted, its capacitors in one order; the extracted view's five runs 666 s with
+`TDC_JOBS=4`, the run's `seconds`.) All codes present and monotonic. The STOP
+line slows a little more than the START line (tt: START stage 67.50 -> 72.89 ps, STOP stage 57.65 -> 63.40 ps),
+so the LSB, their difference, changes by -3.66 % and stays under the 20 ps limit at ss_1p08_120
+(14.61 ps). DNL and INL stay below 0.01 LSB. With the footer flip-flop the STOP line carries
 its clock input (the 8 um tail, the four resets and the footer clock's first inverter: about
 14.9 fF at typical against 7.9 fF of the cell before it, by the device table), so the STOP stage is slower and the
 LSB smaller than with the earlier cell (11.43 / 11.72 ps at typical then). The offset uses the
@@ -94,11 +116,18 @@ move it by another -4.67 ps, LSB, DNL and INL unchanged. The offset is positive 
 lead-in: eight stages of td1 - td2 before flip-flop 0.
 
 The bench's window (`settle` 3.4 ns in `tdc_vernier/bench.py`) holds the extracted lines:
-START tap 15 crosses 2.70 ns after the START pin and STOP tap 15 rises 2.39 ns after the
+START tap 15 crosses 2.71 ns after the START pin and STOP tap 15 rises 2.40 ns after the
 STOP pin at ss_1p08_120 (2.51 and 2.19 ns before layout).
 
-Table and figures: the committed run `tdc_vernier/postlayout.json`. The post-layout DNL/INL at
-ff_1p32_m40 read 0.002/0.002, 0.003/0.004 and 0.003/0.005 LSB on earlier runs of the same layout:
+Table and figures: the committed run `tdc_vernier/postlayout.json` (commit e7bae1a; its
+extraction figures, 4520 devices, 5182 capacitances, 2574 fF, are those of the check run above).
+Before the buses the same bench gave 9.66 ps at typical (-1.96 %; START stage 72.66 ps, STOP
+stage 63.00 ps) on taps of 13.62 / 13.67 fF and STOP taps of 18.09-18.14 fF: the metal added
+with the buses (Metal5 over the Metal4 stripes, TopMetal1) adds capacitance to the wires under
+it, and the STOP stage grew by more (63.00 -> 63.40 ps against 72.66 -> 72.89 ps), so the LSB,
+their difference, fell further. The post-layout DNL/INL at
+ff_1p32_m40 read 0.002/0.002, 0.003/0.004 and 0.003/0.005 LSB on earlier runs of the layout
+before the buses:
 Magic wrote the same capacitors in another order each time, and ngspice's tap times moved in
 their last digits with it; the extraction now sorts them (`overtake_tdc/layout/pex.py`
 canonical), so a rerun gives the same file and the same figures. Cross-checks: `tests/test_layout_crosscheck.py` (the figures
@@ -108,8 +137,11 @@ window), `tests/test_tdc_layouts.py` (size and counts by hand; capacitances by h
 fed with the extracted node capacitances, `sizing/layout_model.py`). The STOP line's inner
 nodes pb_k carry labels now, for that model.
 
-**Weak points.** Capacitance only (no wire R): supply drop along the 388 um rails is not
-simulated; the decoder row takes its supply only at the block's ends. The flip-flop row has
+**Weak points.** The table is capacitance only (no wire R): the supply's resistance along the
+388 um rails is checked by the point-to-point resistances (docs/p2p-resistance.md), and the RC
+view's simulation (docs/postlayout-rc.md) was made on the layout before the buses; neither is in
+this table. The decoder row takes its supply only at the block's ends (the vss bus over it has
+no TopVia1 there). The flip-flop row has
 16-column gaps between flip-flops (a stage is twice as wide as a flip-flop): about 3900 um2
 of the area holds only rail bridges, and the corner under the lead-in (about 2200 um2) only
 the channel's supply (this page said 120 x 20 um and 2400 um2 before: the hand count from
