@@ -74,7 +74,8 @@ flip-flop, checked in the cell), `power.py`, `topflow.py` (the checks), `filler.
   rails and the stripe of line B's vss (18.7 um; the flip-flops' upper vdd rail lies under it
   and keeps its Metal5 only), vdd over the shared vdd of lines A and B (3.0 um), vss over line
   A's vss (2.5 um); each bus grown into the gaps to its neighbours up to the TopMetal1 space.
-  Rows of TopVia1 every 2.04 um join each bus to the Metal5 under it (693 TopVia1s). The
+  Rows of TopVia1 every 2.04 um join each bus to the Metal5 under it (693 TopVia1s; widths
+  and count read from the check run's GDS, below). The
   buses are for the resistance along the block: the kit's Magic extraction rules give 88
   mohm/sq for Metal2-5 and 18 mohm/sq for TopMetal1 (and the buses are wider than the
   stripes), so a stage's supply resistance no longer grows with its distance from the strap.
@@ -139,7 +140,7 @@ earlier than this composite form with the cell bench's phi: an offset common to 
 
 Table and figures: the committed run `tdc_delayline/postlayout.json` (commit e7bae1a; this
 section was rewritten from it; its extraction figures, 1332 devices, 4392 capacitances, 1325 fF,
-are those of the check run above). Before the buses the same bench gave 31.95 ps at typical
+are those of the check run above). Before the buses the same bench gave (the file as bbdbe16 committed it) 31.95 ps at typical
 (LSB growth 11.2 %, offset move -21.96 ps) on tap nets of 6.40-6.45 fF and a clock net of
 146 fF: the metal added with the buses (Metal5 over the Metal4 stripes, TopMetal1) adds
 capacitance to the wires under it. Cross-checks: `tests/test_layout_crosscheck.py` (the figures recomputed

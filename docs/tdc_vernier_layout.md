@@ -61,7 +61,8 @@ the width.
   STOP row and the flip-flops share (3.5 um), vss over the flip-flops' vss rails and the START
   row's vss stripe (18.7 um), vdd over the START and loads' vdd stripe (3.0 um), vss over the
   loads' vss (2.5 um); each grown into the gaps to its neighbours up to the TopMetal1 space,
-  joined to the Metal5 under it by rows of TopVia1 every 2.04 um (1701 TopVia1s). The kit's
+  joined to the Metal5 under it by rows of TopVia1 every 2.04 um (1701 TopVia1s; widths and
+  count read from the check run's GDS, below). The kit's
   Magic extraction rules give 88 mohm/sq for Metal2-5 and 18 mohm/sq for TopMetal1: along
   388 um a 0.8 um Metal5 stripe is about 43 ohm end to end, a 20 um bus under 0.4 ohm
   (`overtake_tdc/layout/power.py`), so a stage's supply resistance no longer grows with its
@@ -121,8 +122,9 @@ STOP pin at ss_1p08_120 (2.51 and 2.19 ns before layout).
 
 Table and figures: the committed run `tdc_vernier/postlayout.json` (commit e7bae1a; its
 extraction figures, 4520 devices, 5182 capacitances, 2574 fF, are those of the check run above).
-Before the buses the same bench gave 9.66 ps at typical (-1.96 %; START stage 72.66 ps, STOP
-stage 63.00 ps) on taps of 13.62 / 13.67 fF and STOP taps of 18.09-18.14 fF: the metal added
+Before the buses the same bench gave (the file as 1d04316 committed it) 9.66 ps at typical (-1.96 %; START stage 72.66 ps, STOP
+stage 63.00 ps) on taps of 13.62 / 13.67 fF and STOP taps of 18.09-18.14 fF (this page's check run at
+1d04316): the metal added
 with the buses (Metal5 over the Metal4 stripes, TopMetal1) adds capacitance to the wires under
 it, and the STOP stage grew by more (63.00 -> 63.40 ps against 72.66 -> 72.89 ps), so the LSB,
 their difference, fell further. The post-layout DNL/INL at
