@@ -218,6 +218,12 @@ unbuilt:
     issue: "23"
     best: "model INL 0.007 LSB where the RC simulation gives 0.109"
     met_by: "tests/test_p2p.py::test_supply_gate_fails_the_layout_before_the_buses"
+  - id: dl_taps_alike_by_hand
+    block: tdc_delayline
+    what: "the delay line's 30 tap nets are to be alike by the hand capacitance count too (overtake_tdc/layout/handcap.py, spread under HAND_SPREAD = 10 % of tests/test_tdc_layouts.py). On the layout with the TopMetal1 buses it is 11.5 %, by parity: line A's odd taps 5.666 fF, even 5.424; line B's odd 5.039, even 5.485 (Magic: 6.625-6.704 fF, 1.2 %); the same count on the layout before the buses gave 8.8 % (Magic 0.8 %). Measured by running tests/test_tdc_layouts.py at 3e9f129. Not traced: the TopVia1 rows repeat every 4 columns and a position is 14 columns wide, so every other position has its TopVia1s at another place over the same wires, which the hand count's plate and fringe rules may see where Magic does not"
+    issue: "23 (finding)"
+    best: "11.5 % by hand (Magic 1.2 %)"
+    met_by: "tests/test_tdc_layouts.py::test_delay_line_taps_alike_by_hand"
   # The project's CI limit: CI ends within 60 minutes on 2 cores. Measured, not met (issue 20, docs/ci-time.md).
   - id: ci_time_2_cores
     block: ci
