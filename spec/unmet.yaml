@@ -202,7 +202,7 @@ unbuilt:
     met_by: "tests/test_postlayout_spec.py::test_rc_view_judged_at_every_ci_corner"
   - id: vernier_rc_inl
     block: tdc_vernier
-    what: "the Vernier's INL on the RC view is to stay within 0.025 LSB (a tenth of the INL limit) of its C-only INL at every CI corner. At typical, KLU runs (python -m overtake_tdc.postlayout_rc tdc_vernier --solver klu): before the TopMetal1 supply buses 0.109 LSB against 0.002 (layouts of 7c5783b, docs/postlayout-rc.md); with the buses (5e51891) 0.058 LSB against 0.003, max |DNL| 0.012 against 0.002, LSB 9.14 against 9.49 ps. The START line's stage delay is flat (78.71-78.73 ps), the STOP line's climbs along the line from 69.47 to 69.69 ps: the bow is the STOP line's. The point-to-point check measures at most 0.06 ohm of supply-resistance spread along either line with the buses (docs/p2p-resistance.md), too little by its own current model to explain 0.2 ps: the cause is not traced (candidates: the flip-flops' currents on the STOP row's shared vdd stripe, resistance inside the cells, the clock risers). Not run at the other corners; no decoupling cells drawn"
+    what: "the Vernier's INL on the RC view is to stay within 0.025 LSB (a tenth of the INL limit) of its C-only INL at every CI corner. At typical, KLU runs (python -m overtake_tdc.postlayout_rc tdc_vernier --solver klu): before the TopMetal1 supply buses 0.109 LSB against 0.002 (layouts of 7c5783b, docs/postlayout-rc.md); with the buses (5e51891) 0.058 LSB against 0.003, max |DNL| 0.012 against 0.002, LSB 9.14 against 9.49 ps. The START line's stage delay is flat (78.71-78.73 ps), the STOP line's climbs along the line from 69.47 to 69.69 ps: the bow is the STOP line's. The point-to-point check measures at most 0.06 ohm of supply-resistance spread along either line with the buses (docs/p2p-resistance.md), too little by its own current model to explain 0.2 ps: with the supply nets collapsed to one node each (signal wires' resistance kept) the INL is 0.004 LSB, with vdd ideal 0.020, with vss ideal 0.040 (docs/postlayout-rc.md): the bow is the supply network's, both rails, a dynamic drop not traced further (candidates: the flip-flops' and the lines' currents summed on the shared rails, the resistance inside the cells). Not run at the other corners; no decoupling cells drawn"
     issue: "23"
     best: "0.058 LSB against 0.003 C-only at typical with the buses (0.109 before)"
     met_by: "tests/test_postlayout_spec.py::test_vernier_rc_inl_within_a_tenth_of_the_limit_of_c_only"

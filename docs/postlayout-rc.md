@@ -83,6 +83,23 @@ line's LSB moves 31.95 -> 32.09 ps, its clock net 145.9 -> 164.6 fF; the Vernier
 LSB 9.66 -> 9.49 ps. The delay line's RC INL went from 0.019 to 0.026 LSB (its C-only
 from 0.010 to 0.010): not analysed.
 
+**Which supply.** The same RC view of the bus Vernier with its supply nets collapsed, each
+`vdd.N` node to `vdd` and/or each `vss.N` to `vss` (the supply resistors dropped, every signal
+wire's resistance kept), KLU at typical (`python -m tdc_vernier.rc_supply_diagnosis 'vdd|vss'`,
+then `vdd`, then `vss`; a diagnosis, not a check):
+
+| supply resistance kept | LSB (ps) | max abs DNL (LSB) | max abs INL (LSB) | STOP stage delay along the line (ps) |
+|---|---|---|---|---|
+| both (the RC view) | 9.14 | 0.012 | 0.058 | 69.47 -> 69.69 |
+| vss only (vdd ideal) | 9.29 | 0.006 | 0.020 | 68.37 -> 68.41 |
+| vdd only (vss ideal) | 9.58 | 0.011 | 0.040 | 68.04 -> 68.14 |
+| neither | 9.75 | 0.004 | 0.004 | 66.90 -> 66.89 |
+
+The signal wires' resistance leaves the C-only INL (0.003) as it is: the bow is the supply
+network's, both rails, vss's twice vdd's. A static resistance spread of 0.06 ohm cannot make
+it (docs/p2p-resistance.md): the drop that builds along the line is a dynamic one, most likely
+the flip-flops' and the lines' currents summed over the conversion on the shared rails.
+
 ## What the RC view changes
 
 * **Capacitance counted once**: delay line 1172.5 fF in both views (Magic's own RC netlist:
