@@ -96,7 +96,7 @@ then `vdd`, then `vss`; a diagnosis, not a check):
 | neither | 9.75 | 0.004 | 0.004 | 66.90 -> 66.89 |
 
 The signal wires' resistance leaves the C-only INL (0.003) as it is: the bow is the supply
-network's, both rails, vss's twice vdd's. A static resistance spread of 0.06 ohm cannot make
+network's, both rails, vdd's about twice vss's. A static resistance spread of 0.06 ohm cannot make
 it (docs/p2p-resistance.md): the drop that builds along the line is a dynamic one, most likely
 the flip-flops' and the lines' currents summed over the conversion on the shared rails.
 
