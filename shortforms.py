@@ -3,7 +3,8 @@
 and docs/ci-speed.md.
 
     python -m shortforms [--mc-seeds N] [--noise-seeds N]
-    python -m shortforms --not-taken      (the levers not taken only; the pairs as committed)
+    python -m shortforms --not-taken      (the levers not taken and the jitter-bound case from the
+                                           committed long forms; the pairs as committed)
 """
 from __future__ import annotations
 
@@ -27,10 +28,11 @@ def main(argv=None) -> int:
     ap.add_argument("--mc-seeds", type=int, default=2)
     ap.add_argument("--noise-seeds", type=int, default=2)
     ap.add_argument("--not-taken", action="store_true",
-                    help="re-measure the levers not taken only, keep the committed pairs")
+                    help="re-measure the levers not taken, re-judge the jitter bound, keep the committed pairs")
     a = ap.parse_args(argv)
     if a.not_taken:
         data = json.loads(equal_forms.REPORT_JSON.read_text())
+        data["jitter_bound"] = equal_forms.jitter_bound_case(designs(), LONG_FORMS)
     else:
         data = equal_forms.run(designs(), LONG_FORMS, a.mc_seeds, a.noise_seeds)
     data["not_taken"] = equal_forms.not_taken(designs())

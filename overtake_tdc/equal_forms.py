@@ -16,8 +16,8 @@ specification's limit. The cases:
   last crossing, where they ran 0.3 ns on (OLD_TAIL_AFTER_LAST).
 * save_measured -- a transient deck saves only the vectors its measures read (deck.saves),
   where ngspice kept every node of the circuit. Old: the same deck without its `.save` line.
-* jitter_bound -- the jitter row is judged on the 99 % upper confidence bound of the first 5
-  runs (spec/tdc.yaml) where it was judged on the estimate of 13-24 runs. No simulation: the
+* jitter_bound -- the jitter row is judged on the 99 % upper confidence bound of the first
+  runs (as many as spec/tdc.yaml's jitter bound asks for in CI) where it was judged on the estimate of 13-24 runs. No simulation: the
   runs are those of the committed long forms (CI's runs are their first runs, held there by
   tests/test_tdc_jitter.py), so both verdicts are computed from the same runs.
 

@@ -141,8 +141,10 @@ rows:
     # the estimate (which is reported beside it): the START and STOP path variances each
     # bounded by chi-square at (1 + confidence) / 2, summed (overtake_tdc/tdc_jitter.py
     # upper_bound). Fewer runs than the scope's are refused. The long form's 24 runs give the
-    # datasheet's figure to +-15 %; CI's 5 prove the limit with 99 % confidence.
-    bound: {metric: jitter_ucb_ps, confidence: 0.99, runs: {ci: 5, full: 24}}
+    # datasheet's figure to +-15 %; CI's 10 prove the limit with 99 % confidence and hold the
+    # estimate to the hand model within a factor of 2 (5 runs did not: the Vernier's first 5
+    # at ss_1p08_120 on the footer flip-flop gave 0.10 ps against 0.38 ps over 24 runs).
+    bound: {metric: jitter_ucb_ps, confidence: 0.99, runs: {ci: 10, full: 24}}
     mismatch: false
 
   - id: power

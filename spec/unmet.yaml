@@ -212,7 +212,7 @@ unbuilt:
     issue: "23"
     best: "not built"
     met_by: "tests/test_pex_rc.py::test_well_and_decap_capacitance_extracted"
-  - id: p2p_supply_gate_blind
+  - id: supply_spread_gate_blind
     block: tdc_vernier
     what: "the point-to-point check's supply gate (tdc_*.stage_supply_spread_ohm, overtake_tdc/layout/p2p_check.py) passes the Vernier layout before the TopMetal1 buses (spread 0.176 ohm against 0.27), whose RC view bowed the INL by 0.109 LSB: its current model (one stage's own peak current, docs/p2p-resistance.md) predicts at most 0.007 LSB there, about 15 times too little, so the gate cannot catch the fault it is meant for. The clock-spread gate does catch its planted fault (a Via3 left out of flip-flop 5's clock bar)"
     issue: "23"

@@ -6,7 +6,7 @@ from overtake_tdc import check, kit, results, spec
 
 GOOD = {"lsb_ps": 15.0, "inl_max_lsb": 0.1, "inl_pp_lsb": 0.15, "dnl_max_lsb": 0.12,
         "dnl_pp_lsb": 0.2, "codes_seen": 16, "monotonic": True, "jitter_rms_ps": 0.8,
-        "jitter_ucb_ps": 1.2, "runs": 5, "power_uw": 120.0, "conversion_ns": 1.5}
+        "jitter_ucb_ps": 1.2, "runs": 10, "power_uw": 120.0, "conversion_ns": 1.5}
 BENCHES = {"transfer": ["lsb_ps", "inl_max_lsb", "inl_pp_lsb", "dnl_max_lsb", "dnl_pp_lsb",
                         "codes_seen", "monotonic"],
            "jitter": ["jitter_rms_ps", "jitter_ucb_ps", "runs"], "power": ["power_uw"],
@@ -165,9 +165,9 @@ def test_limits_answer_the_requirements():
     assert sp.mc_samples("ci") >= 20 and sp.mc_samples("full") >= 200
     assert [c.name for c in sp.mc_corners("ci")] == ["tt_1p20_27"]
     assert {c.name for c in sp.mc_corners("full")} >= {"tt_1p20_27", "ss_1p08_120"}
-    # jitter: judged on its 99 % upper bound from 5 runs in CI, 24 in the long form (+-15 %)
+    # jitter: judged on its 99 % upper bound from 10 runs in CI, 24 in the long form (+-15 %)
     b = rows["jitter"].bound
-    assert (b.metric, b.confidence, b.runs) == ("jitter_ucb_ps", 0.99, {"ci": 5, "full": 24})
+    assert (b.metric, b.confidence, b.runs) == ("jitter_ucb_ps", 0.99, {"ci": 10, "full": 24})
 
 
 def test_flow_scopes_ask_what_the_table_asks():

@@ -170,8 +170,8 @@ def test_ci_figures_repeat_the_long_form(block, request):
         assert np.allclose(f["x15_ps"], ref["x15_ps"][:n], rtol=0, atol=tol), c.name
         assert np.allclose(f["c15_ps"], ref["c15_ps"][:n], rtol=0, atol=tol), c.name
         # the verdict's bound is the runs' own, above the estimate, and not wildly above the long
-        # form's figure (5 runs at 99 %: x4.4 of the runs' own spread; x3.0-6.1 of the long
-        # forms' figures on these runs; a quantile taken from the wrong tail gives x100 or more)
+        # form's figure (at 99 % the bound is a few times the runs' own spread -- 5 runs gave
+        # x4.4 -- while a quantile taken from the wrong tail gives x100 or more)
         x, cc = np.array(f["x15_ps"]), np.array(f["c15_ps"])
         ucb = tj.upper_bound(x.var(ddof=1), cc.var(ddof=1), n, 0.99)
         assert f["jitter_ucb_ps"] == pytest.approx(ucb, rel=1e-9), c.name

@@ -76,9 +76,9 @@ Jitter verdict (the runs of the committed long forms; limit 1.8 ps):
 
 | block | corner | old: runs, estimate (ps), verdict | new: runs, estimate, 99 % bound (ps), verdict |
 |---|---|---|---|
-| tdc_delayline | tt_1p20_27 | 24, 0.086, PASS | 5, 0.071, 0.312, PASS |
-| tdc_delayline | ss_1p08_120 | 18, 0.124, PASS | 5, 0.163, 0.717, PASS |
-| tdc_vernier | tt_1p20_27 | 13, 0.221, PASS | 5, 0.184, 0.810, PASS |
-| tdc_vernier | ss_1p08_120 | 13, 0.413, PASS | 5, 0.102, 0.447, PASS |
+| tdc_delayline | tt_1p20_27 | 24, 0.086, PASS | 10, 0.095, 0.216, PASS |
+| tdc_delayline | ss_1p08_120 | 18, 0.124, PASS | 10, 0.129, 0.293, PASS |
+| tdc_vernier | tt_1p20_27 | 13, 0.221, PASS | 10, 0.231, 0.527, PASS |
+| tdc_vernier | ss_1p08_120 | 13, 0.413, PASS | 10, 0.377, 0.858, PASS |
 
 Verdict: every case agrees.

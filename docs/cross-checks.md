@@ -19,7 +19,7 @@ command that remakes it.
 |---|---|---|---|---|
 | offset (datasheets: corner table, spec table; comparison) | composite taps transient mapped onto literal T1, T15: the committed two-period reference's at typical, elsewhere those of warm racing runs (`tdc_crosscheck.literal_ends`, long form `tdc_*/crosscheck_long.json`, `python -m tdc_delayline.bench --crosscheck`) | (1) two-period literal conversions through the decoder 0.05 LSB below and above T1 and T15 read 0/1 and 14/15; (2) at typical, the warm racing ends against the reference | (1) the reads bracket the reported T1, T15; (2) +-0.5 ps | `tests/test_tdc_crosschecks.py::test_offset_is_the_literal_one`, `::test_point_reads_catch_a_wrong_offset` |
 | LSB, full scale (corner table, spec table, comparison, LSB plot) | as the offset (the literal ends' LSB at every CI corner) | (1) the point reads above; (2) the composite transient's own LSB; (3) the first milestone's loaded-stage hand model (`sizing/tdc_sizing.py`) | (2) 1 %; (3) the `milestone1.delay_model_error` gate, 25 % | `tests/test_tdc_crosschecks.py::test_lsb_against_the_literal_ends_at_every_ci_corner`, `::test_lsb_against_the_hand_model`; `tests/test_tdc_vernier.py::test_lsb_tracks_supply_and_temperature` |
-| DNL, INL (max abs, p-p), codes, monotonic | composite transitions, corrected by the literal shape: typical's reference (Vernier everywhere), the delay line's own literal curve at each CI corner (`tdc_crosscheck.literal_curves`, long form) | (1) at typical the two-period literal reference; (2) T1..T4 bisected literally on cold racing runs at sf_1p08_m40 and fs_1p08_m40 (delay line in CI, Vernier long form); (3) the Monte Carlo sigmas against the Pelgrom model | (1), (2) the `tdc.literal_agreement_lsb` gate, 0.02 LSB after the mean | `tests/test_tdc_delayline.py::test_composite_agrees_with_literal_reference` (not met on the footer flip-flop: 0.026 LSB, unmet row `dl_composite_literal_agreement`; the test returns when it holds), `tests/test_tdc_vernier.py::test_composite_agrees_with_literal_reference`, `tests/test_tdc_crosschecks.py::test_first_transitions_at_skewed_corners_delay_line`, `::test_first_transitions_at_skewed_corners_vernier` |
+| DNL, INL (max abs, p-p), codes, monotonic | composite transitions, corrected by the literal shape: typical's reference (Vernier everywhere), the delay line's own literal curve at each CI corner (`tdc_crosscheck.literal_curves`, long form) | (1) at typical the two-period literal reference; (2) T1..T4 bisected literally on cold racing runs at sf_1p08_m40 and fs_1p08_m40 (delay line in CI, Vernier long form); (3) the Monte Carlo sigmas against the Pelgrom model | (1), (2) the `tdc.literal_agreement_lsb` gate, 0.02 LSB after the mean | the delay line's agreement at typical is not met on the footer flip-flop (0.026 LSB, unmet row `dl_composite_literal_agreement`; its test returns when it holds), `tests/test_tdc_vernier.py::test_composite_agrees_with_literal_reference`, `tests/test_tdc_crosschecks.py::test_first_transitions_at_skewed_corners_delay_line`, `::test_first_transitions_at_skewed_corners_vernier` |
 | Monte Carlo: sigma of a code, worst max abs DNL/INL, yield | composite mismatch transients, 20 seeds (CI) | sigma of DNL per code and of mid-scale INL against the first milestone's Pelgrom model (`sizing/mismatch_model.py`) with the committed sizes | factor 1.5 | `tests/test_tdc_crosschecks.py::test_mismatch_sigma_against_the_hand_model` |
 | power (corner table, spec table, comparison) | supply current averaged over one conversion in which every output bit toggles (`tdc_bench.conversion_deck`) | (1) the average over four such conversions (long form); (2) C V^2 f of every net's device capacitance in the flattened netlist (`sizing/power_model.py`) | (1) 10 %; (2) factor 1.5 | `tests/test_tdc_crosschecks.py::test_power_two_ways_and_by_hand`; the flow refuses a power of zero or the wrong sign (`tests/test_gates.py::test_conversion_bench_guards_at_their_edges`) |
 | conversion time (corner table, spec table, comparison) | worst over 0->15 (CI) and 15->0, 7->8, 8->7 (long form, each final code held against the transfer curve) of STOP pin edge to the last bit within 10 % of its rail | (1) the code read literally every 50 ps after STOP: final from one step after the time on, not final one step before; (2) CI's 0->15 equals the long form's (same deck) | (1) one read step, 50 ps; (2) 1 fs | `tests/test_tdc_crosschecks.py::test_conversion_time_against_the_literal_reads`, `::test_conversion_time_is_the_worst_over_codes` |
