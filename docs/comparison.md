@@ -16,14 +16,14 @@ The Vernier survives the supply and temperature range; the delay line does not, 
 | row | requirement | limit | delay line worst | verdict | Vernier worst | verdict |
 |---|---|---|---|---|---|---|
 | resolution (LSB) | < 20 ps | < 20 ps | 28.73 @ tt_1p20_27 | FAIL (1 of 1) | 10.04 @ tt_1p20_27 | PASS |
-| resolution over PVT (project row) | none (project row) | < 20 ps | 45.39 @ ss_1p08_120 | FAIL (4 of 5) | 15.47 @ ss_1p08_120 | PASS |
-| INL | < 0.25 LSB | < 0.25 LSB | 0.07233 @ fs_1p08_m40 | PASS | 0.2329 @ MC tt_1p20_27 | PASS |
-| DNL | < 0.25 LSB | < 0.25 LSB | 0.06813 @ fs_1p08_m40 | PASS | 0.2219 @ MC tt_1p20_27 | PASS |
+| resolution over PVT (project row) | none (project row) | < 20 ps | 45.41 @ ss_1p08_120 | FAIL (4 of 5) | 15.47 @ ss_1p08_120 | PASS |
+| INL | < 0.25 LSB | < 0.25 LSB | 0.07499 @ fs_1p08_m40 | PASS | 0.2329 @ MC tt_1p20_27 | PASS |
+| DNL | < 0.25 LSB | < 0.25 LSB | 0.07499 @ fs_1p08_m40 | PASS | 0.2219 @ MC tt_1p20_27 | PASS |
 | codes | 16 codes, no missing code | = 16 codes | 16 @ tt_1p20_27 | PASS | 16 @ tt_1p20_27 | PASS |
 | monotonic transfer (project row) | none (project row) | = 1 (yes) | 1 @ tt_1p20_27 | PASS | 1 @ tt_1p20_27 | PASS |
-| RMS jitter | reported | < 1.8 ps | 0.7173 @ ss_1p08_120 | PASS | 0.8098 @ tt_1p20_27 | PASS |
+| RMS jitter | reported | < 1.8 ps | 0.2931 @ ss_1p08_120 | PASS | 0.8579 @ ss_1p08_120 | PASS |
 | power | reported (at 100 MHz conversion rate) | reported | 657.1 @ ff_1p32_m40 | PASS | 2663 @ ff_1p32_m40 | PASS |
-| conversion time (project row) | none (project row) | < 5 ns | 1.618 @ ss_1p08_120 | PASS | 3.303 @ ss_1p08_120 | PASS |
+| conversion time (project row) | none (project row) | < 5 ns | 1.622 @ ss_1p08_120 | PASS | 3.302 @ ss_1p08_120 | PASS |
 
 ![LSB over the corners](comparison_lsb.png)
 
@@ -34,12 +34,12 @@ The flip-flop's always-on equaliser gave way to footers on a delayed clock, its 
 | row | delay line before | delay line after | Vernier before | Vernier after |
 |---|---|---|---|---|
 | resolution (LSB) | 27.49 @ tt_1p20_27 (FAIL (1 of 1)) | 28.73 @ tt_1p20_27 (FAIL (1 of 1)) | 11.51 @ tt_1p20_27 (PASS) | 10.04 @ tt_1p20_27 (PASS) |
-| resolution over PVT (project row) | 43.39 @ ss_1p08_120 (FAIL (4 of 5)) | 45.39 @ ss_1p08_120 (FAIL (4 of 5)) | 17.59 @ ss_1p08_120 (PASS) | 15.47 @ ss_1p08_120 (PASS) |
-| INL | 0.07692 @ fs_1p08_m40 (PASS) | 0.07233 @ fs_1p08_m40 (PASS) | 0.203 @ MC tt_1p20_27 (PASS) | 0.2329 @ MC tt_1p20_27 (PASS) |
-| DNL | 0.07692 @ fs_1p08_m40 (PASS) | 0.06813 @ fs_1p08_m40 (PASS) | 0.1861 @ MC tt_1p20_27 (PASS) | 0.2219 @ MC tt_1p20_27 (PASS) |
+| resolution over PVT (project row) | 43.39 @ ss_1p08_120 (FAIL (4 of 5)) | 45.41 @ ss_1p08_120 (FAIL (4 of 5)) | 17.59 @ ss_1p08_120 (PASS) | 15.47 @ ss_1p08_120 (PASS) |
+| INL | 0.07692 @ fs_1p08_m40 (PASS) | 0.07499 @ fs_1p08_m40 (PASS) | 0.203 @ MC tt_1p20_27 (PASS) | 0.2329 @ MC tt_1p20_27 (PASS) |
+| DNL | 0.07692 @ fs_1p08_m40 (PASS) | 0.07499 @ fs_1p08_m40 (PASS) | 0.1861 @ MC tt_1p20_27 (PASS) | 0.2219 @ MC tt_1p20_27 (PASS) |
 | codes | 16 @ tt_1p20_27 (PASS) | 16 @ tt_1p20_27 (PASS) | 16 @ tt_1p20_27 (PASS) | 16 @ tt_1p20_27 (PASS) |
 | monotonic transfer (project row) | 1 @ tt_1p20_27 (PASS) | 1 @ tt_1p20_27 (PASS) | 1 @ tt_1p20_27 (PASS) | 1 @ tt_1p20_27 (PASS) |
-| RMS jitter | 0.12 @ ss_1p08_120 (PASS) | 0.7173 @ ss_1p08_120 (PASS) | 0.3593 @ ss_1p08_120 (PASS) | 0.8098 @ tt_1p20_27 (PASS) |
+| RMS jitter | 0.12 @ ss_1p08_120 (PASS) | 0.2931 @ ss_1p08_120 (PASS) | 0.3593 @ ss_1p08_120 (PASS) | 0.8579 @ ss_1p08_120 (PASS) |
 | power | 549.3 @ ff_1p32_m40 (PASS) | 657.1 @ ff_1p32_m40 (PASS) | 2502 @ ff_1p32_m40 (PASS) | 2663 @ ff_1p32_m40 (PASS) |
-| conversion time (project row) | 1.699 @ ss_1p08_120 (PASS) | 1.618 @ ss_1p08_120 (PASS) | 3.268 @ ss_1p08_120 (PASS) | 3.303 @ ss_1p08_120 (PASS) |
+| conversion time (project row) | 1.699 @ ss_1p08_120 (PASS) | 1.622 @ ss_1p08_120 (PASS) | 3.268 @ ss_1p08_120 (PASS) | 3.302 @ ss_1p08_120 (PASS) |
 

@@ -8,24 +8,24 @@ Figures from `python -m tdc_delayline.bench --scope ci` (CPU per bench in the ta
 
 ```
 row              block          corner         measured  limit       requirement                            margin  status  note
----------------  -------------  -------------  --------  ----------  -------------------------------------  ------  ------  ---------------------------------------------------
+---------------  -------------  -------------  --------  ----------  -------------------------------------  ------  ------  ----------------------------------------------------
 resolution       tdc_delayline  tt_1p20_27     28.73     < 20 ps     < 20 ps                                -8.729  FAIL
 resolution_pvt   tdc_delayline  tt_1p20_27     28.73     < 20 ps     none (project row)                     -8.729  FAIL
-resolution_pvt   tdc_delayline  ss_1p08_120    45.39     < 20 ps     none (project row)                     -25.39  FAIL
-resolution_pvt   tdc_delayline  ff_1p32_m40    18.97     < 20 ps     none (project row)                     1.031   PASS
-resolution_pvt   tdc_delayline  sf_1p08_m40    35.75     < 20 ps     none (project row)                     -15.75  FAIL
-resolution_pvt   tdc_delayline  fs_1p08_m40    37.09     < 20 ps     none (project row)                     -17.09  FAIL
+resolution_pvt   tdc_delayline  ss_1p08_120    45.41     < 20 ps     none (project row)                     -25.41  FAIL
+resolution_pvt   tdc_delayline  ff_1p32_m40    18.99     < 20 ps     none (project row)                     1.01    PASS
+resolution_pvt   tdc_delayline  sf_1p08_m40    35.73     < 20 ps     none (project row)                     -15.73  FAIL
+resolution_pvt   tdc_delayline  fs_1p08_m40    37.11     < 20 ps     none (project row)                     -17.11  FAIL
 inl              tdc_delayline  tt_1p20_27     0.02108   < 0.25 LSB  < 0.25 LSB                             0.2289  PASS    inl_pp_lsb=0.02725
-inl              tdc_delayline  ss_1p08_120    0.03727   < 0.25 LSB  < 0.25 LSB                             0.2127  PASS    inl_pp_lsb=0.04199
-inl              tdc_delayline  ff_1p32_m40    0.02516   < 0.25 LSB  < 0.25 LSB                             0.2248  PASS    inl_pp_lsb=0.02935
-inl              tdc_delayline  sf_1p08_m40    0.03195   < 0.25 LSB  < 0.25 LSB                             0.218   PASS    inl_pp_lsb=0.0351
-inl              tdc_delayline  fs_1p08_m40    0.07233   < 0.25 LSB  < 0.25 LSB                             0.1777  PASS    inl_pp_lsb=0.07652
+inl              tdc_delayline  ss_1p08_120    0.03752   < 0.25 LSB  < 0.25 LSB                             0.2125  PASS    inl_pp_lsb=0.0391
+inl              tdc_delayline  ff_1p32_m40    0.02096   < 0.25 LSB  < 0.25 LSB                             0.229   PASS    inl_pp_lsb=0.02516
+inl              tdc_delayline  sf_1p08_m40    0.02776   < 0.25 LSB  < 0.25 LSB                             0.2222  PASS    inl_pp_lsb=0.033
+inl              tdc_delayline  fs_1p08_m40    0.07499   < 0.25 LSB  < 0.25 LSB                             0.175   PASS    inl_pp_lsb=0.07813
 inl              tdc_delayline  MC tt_1p20_27  0.0628    < 0.25 LSB  < 0.25 LSB                             0.1872  PASS    n=20, yield 100%, worst sample
 dnl              tdc_delayline  tt_1p20_27     0.02211   < 0.25 LSB  < 0.25 LSB                             0.2279  PASS    dnl_pp_lsb=0.04319
-dnl              tdc_delayline  ss_1p08_120    0.03727   < 0.25 LSB  < 0.25 LSB                             0.2127  PASS    dnl_pp_lsb=0.06982
-dnl              tdc_delayline  ff_1p32_m40    0.02725   < 0.25 LSB  < 0.25 LSB                             0.2227  PASS    dnl_pp_lsb=0.04403
-dnl              tdc_delayline  sf_1p08_m40    0.03195   < 0.25 LSB  < 0.25 LSB                             0.218   PASS    dnl_pp_lsb=0.05867
-dnl              tdc_delayline  fs_1p08_m40    0.06813   < 0.25 LSB  < 0.25 LSB                             0.1819  PASS    dnl_pp_lsb=0.1321
+dnl              tdc_delayline  ss_1p08_120    0.03752   < 0.25 LSB  < 0.25 LSB                             0.2125  PASS    dnl_pp_lsb=0.0698
+dnl              tdc_delayline  ff_1p32_m40    0.01677   < 0.25 LSB  < 0.25 LSB                             0.2332  PASS    dnl_pp_lsb=0.02935
+dnl              tdc_delayline  sf_1p08_m40    0.02672   < 0.25 LSB  < 0.25 LSB                             0.2233  PASS    dnl_pp_lsb=0.05134
+dnl              tdc_delayline  fs_1p08_m40    0.07499   < 0.25 LSB  < 0.25 LSB                             0.175   PASS    dnl_pp_lsb=0.1395
 dnl              tdc_delayline  MC tt_1p20_27  0.0628    < 0.25 LSB  < 0.25 LSB                             0.1872  PASS    n=20, yield 100%, worst sample
 codes            tdc_delayline  tt_1p20_27     16        = 16 codes  16 codes, no missing code              0       PASS
 codes            tdc_delayline  ss_1p08_120    16        = 16 codes  16 codes, no missing code              0       PASS
@@ -39,18 +39,18 @@ monotonic        tdc_delayline  ff_1p32_m40    1         = 1 (yes)   none (proje
 monotonic        tdc_delayline  sf_1p08_m40    1         = 1 (yes)   none (project row)                     0       PASS
 monotonic        tdc_delayline  fs_1p08_m40    1         = 1 (yes)   none (project row)                     0       PASS
 monotonic        tdc_delayline  MC tt_1p20_27  1         = 1 (yes)   none (project row)                     0       PASS    n=20, yield 100%, worst sample
-jitter           tdc_delayline  tt_1p20_27     0.3121    < 1.8 ps    reported                               1.488   PASS    99 % upper bound of jitter_rms_ps=0.07101, n=5 runs
-jitter           tdc_delayline  ss_1p08_120    0.7173    < 1.8 ps    reported                               1.083   PASS    99 % upper bound of jitter_rms_ps=0.1632, n=5 runs
+jitter           tdc_delayline  tt_1p20_27     0.2159    < 1.8 ps    reported                               1.584   PASS    99 % upper bound of jitter_rms_ps=0.09481, n=10 runs
+jitter           tdc_delayline  ss_1p08_120    0.2931    < 1.8 ps    reported                               1.507   PASS    99 % upper bound of jitter_rms_ps=0.1287, n=10 runs
 power            tdc_delayline  tt_1p20_27     523.4     reported    reported (at 100 MHz conversion rate)  -       PASS
 power            tdc_delayline  ss_1p08_120    413.3     reported    reported (at 100 MHz conversion rate)  -       PASS
 power            tdc_delayline  ff_1p32_m40    657.1     reported    reported (at 100 MHz conversion rate)  -       PASS
 power            tdc_delayline  sf_1p08_m40    419.2     reported    reported (at 100 MHz conversion rate)  -       PASS
 power            tdc_delayline  fs_1p08_m40    419.7     reported    reported (at 100 MHz conversion rate)  -       PASS
-conversion_time  tdc_delayline  tt_1p20_27     1.024     < 5 ns      none (project row)                     3.976   PASS
-conversion_time  tdc_delayline  ss_1p08_120    1.618     < 5 ns      none (project row)                     3.382   PASS
-conversion_time  tdc_delayline  ff_1p32_m40    0.6756    < 5 ns      none (project row)                     4.324   PASS
-conversion_time  tdc_delayline  sf_1p08_m40    1.286     < 5 ns      none (project row)                     3.714   PASS
-conversion_time  tdc_delayline  fs_1p08_m40    1.349     < 5 ns      none (project row)                     3.651   PASS
+conversion_time  tdc_delayline  tt_1p20_27     1.026     < 5 ns      none (project row)                     3.974   PASS
+conversion_time  tdc_delayline  ss_1p08_120    1.622     < 5 ns      none (project row)                     3.378   PASS
+conversion_time  tdc_delayline  ff_1p32_m40    0.6764    < 5 ns      none (project row)                     4.324   PASS
+conversion_time  tdc_delayline  sf_1p08_m40    1.287     < 5 ns      none (project row)                     3.713   PASS
+conversion_time  tdc_delayline  fs_1p08_m40    1.351     < 5 ns      none (project row)                     3.649   PASS
 
 42 figures: 37 PASS, 5 FAIL, 0 MISSING, 0 REFUSED
 ```
@@ -59,11 +59,11 @@ conversion_time  tdc_delayline  fs_1p08_m40    1.349     < 5 ns      none (proje
 
 | corner | LSB (ps) | offset (ps) | full scale (ps) | max abs DNL | DNL p-p | max abs INL | INL p-p | codes | monotonic | power (uW) | conversion, worst over codes (ns) | jitter (ps) | max abs INL, composite |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | 28.73 | -76.14 | 459.7 | 0.02211 | 0.04319 | 0.02108 | 0.02725 | 16 | yes | 523.4 | 1.024 | 0.07101 | 0.009729 |
-| ss_1p08_120 | 45.39 | -120.3 | 726.3 | 0.03727 | 0.06982 | 0.03727 | 0.04199 | 16 | yes | 413.3 | 1.618 | 0.1632 | 0.02196 |
-| ff_1p32_m40 | 18.97 | -50.04 | 303.5 | 0.02725 | 0.04403 | 0.02516 | 0.02935 | 16 | yes | 657.1 | 0.6756 | - | 0.01334 |
-| sf_1p08_m40 | 35.75 | -95.35 | 571.9 | 0.03195 | 0.05867 | 0.03195 | 0.0351 | 16 | yes | 419.2 | 1.286 | - | 0.01461 |
-| fs_1p08_m40 | 37.09 | -99.67 | 593.4 | 0.06813 | 0.1321 | 0.07233 | 0.07652 | 16 | yes | 419.7 | 1.349 | - | 0.01249 |
+| tt_1p20_27 | 28.73 | -76.14 | 459.7 | 0.02211 | 0.04319 | 0.02108 | 0.02725 | 16 | yes | 523.4 | 1.026 | 0.09481 | 0.009729 |
+| ss_1p08_120 | 45.41 | -120.5 | 726.5 | 0.03752 | 0.0698 | 0.03752 | 0.0391 | 16 | yes | 413.3 | 1.622 | 0.1287 | 0.02196 |
+| ff_1p32_m40 | 18.99 | -50.1 | 303.8 | 0.01677 | 0.02935 | 0.02096 | 0.02516 | 16 | yes | 657.1 | 0.6764 | - | 0.01334 |
+| sf_1p08_m40 | 35.73 | -95.14 | 571.6 | 0.02672 | 0.05134 | 0.02776 | 0.033 | 16 | yes | 419.2 | 1.287 | - | 0.01461 |
+| fs_1p08_m40 | 37.11 | -99.78 | 593.7 | 0.07499 | 0.1395 | 0.07499 | 0.07813 | 16 | yes | 419.7 | 1.351 | - | 0.01249 |
 
 ## Monte Carlo
 
@@ -113,30 +113,13 @@ Each figure of the corner table against a second way of getting it (`overtake_td
 
 | corner | offset (ps) | composite offset (ps) | point reads agree | literal LSB (ps) | composite LSB (ps) | power (uW) | power, 4 conversions (uW) | power by hand (uW) | conversion 0->15 (ns) | worst conversion over codes (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | -76.14 | -57.94 | yes | 28.73 | 28.78 | 523.4 | 526.5 | 560.4 | 1.02 | 1.024 (to code 8) |
-| ss_1p08_120 | -120.3 | -88.64 | yes | 45.39 | 45.55 | 413.3 | 415.4 | 444.6 | 1.607 | 1.618 (to code 8) |
-| ff_1p32_m40 | -50.04 | -40.67 | yes | 18.97 | 19.01 | 657.1 | 660.1 | 698.1 | 0.672 | 0.6756 (to code 8) |
-| sf_1p08_m40 | -95.35 | -63.96 | yes | 35.75 | 35.78 | 419.2 | 421.9 | 450.6 | 1.261 | 1.286 (to code 8) |
-| fs_1p08_m40 | -99.67 | -69.86 | yes | 37.09 | 37.17 | 419.7 | 421.8 | 451.4 | 1.345 | 1.349 (to code 8) |
+| tt_1p20_27 | -76.14 | -57.94 | yes | 28.73 | 28.78 | 523.4 | 526.5 | 560.4 | 1.02 | 1.026 (to code 8) |
+| ss_1p08_120 | -120.5 | -88.64 | yes | 45.41 | 45.55 | 413.3 | 415.4 | 444.6 | 1.607 | 1.622 (to code 8) |
+| ff_1p32_m40 | -50.1 | -40.67 | yes | 18.99 | 19.01 | 657.1 | 660.1 | 698.1 | 0.672 | 0.6764 (to code 8) |
+| sf_1p08_m40 | -95.14 | -63.96 | yes | 35.73 | 35.78 | 419.2 | 421.9 | 450.6 | 1.261 | 1.287 (to code 8) |
+| fs_1p08_m40 | -99.78 | -69.86 | yes | 37.11 | 37.17 | 419.7 | 421.8 | 451.4 | 1.345 | 1.351 (to code 8) |
 
-First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference once a straight line (offset and LSB, the literal ends' to hold) is removed: sf_1p08_m40 0.004 LSB, fs_1p08_m40 0.003 LSB.
-
-## Dummy input inverter (thesis sec. 5.1.6)
-
-| corner | variant | first stage (ps) | LSB (ps) | max abs DNL | max abs INL | offset (ps) | power (uW) |
-|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | plain | 31.39 | 28.78 | 0.006949 | 0.009729 | -57.94 | 523.4 |
-| tt_1p20_27 | dummy | 28.9 | 28.76 | 0.005985 | 0.005985 | -31.59 | 536.9 |
-| ss_1p08_120 | plain | 50.15 | 45.55 | 0.01219 | 0.02196 | -88.64 | 413.3 |
-| ss_1p08_120 | dummy | 45.8 | 45.49 | 0.009546 | 0.01579 | -47.46 | 423.8 |
-| ff_1p32_m40 | plain | 20.67 | 19.01 | 0.01198 | 0.01334 | -40.67 | 657.1 |
-| ff_1p32_m40 | dummy | 19.21 | 19 | 0.00282 | 0.003835 | -23.03 | 673.4 |
-| sf_1p08_m40 | plain | 39.75 | 35.78 | 0.01329 | 0.01461 | -63.96 | 419.2 |
-| sf_1p08_m40 | dummy | 36.09 | 35.75 | 0.008352 | 0.008352 | -31.15 | 430.3 |
-| fs_1p08_m40 | plain | 40.99 | 37.17 | 0.01234 | 0.01249 | -69.86 | 419.7 |
-| fs_1p08_m40 | dummy | 37 | 37.15 | 0.01633 | 0.0164 | -36.57 | 431.2 |
-
-Kept: the plain line. The delay-matched START split already gives the first stage a line-like input edge, so the dummy buys no linearity; it adds a stage of offset and the power of two more inverters.
+First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference once a straight line (offset and LSB, the literal ends' to hold) is removed: sf_1p08_m40 0.001 LSB, fs_1p08_m40 0.002 LSB.
 
 
 ## CPU time of the benches
@@ -146,13 +129,14 @@ Kept: the plain line. The delay-matched START split already gives the first stag
 | conversion | 90 | 3722 | 41.36 |
 | conversion_pairs | 30 | 1378 | 45.94 |
 | first_levels | 132 | 768.5 | 5.822 |
-| jitter | 120 | 1153 | 9.609 |
+| first_levels_ci | 66 | 640.1 | 9.699 |
+| jitter | 128 | 1229 | 9.604 |
 | literal_curves | 976 | 1.471e+04 | 15.07 |
 | literal_ends | 180 | 2619 | 14.55 |
 | point_reads | 40 | 1649 | 41.22 |
 | power_several | 5 | 524.9 | 105 |
 | racing | 1 | 10.91 | 10.91 |
-| taps | 45 | 917.9 | 20.4 |
+| taps | 45 | 1030 | 22.89 |
 | taps_mc | 54 | 932.8 | 17.27 |
 | transfer_bisect | 131 | 5792 | 44.21 |
 | transfer_point | 1 | 57.57 | 57.57 |

@@ -8,7 +8,7 @@ Figures from `python -m tdc_vernier.bench --scope ci` (CPU per bench in the tabl
 
 ```
 row              block        corner         measured  limit       requirement                            margin   status  note
----------------  -----------  -------------  --------  ----------  -------------------------------------  -------  ------  --------------------------------------------------
+---------------  -----------  -------------  --------  ----------  -------------------------------------  -------  ------  ---------------------------------------------------
 resolution       tdc_vernier  tt_1p20_27     10.04     < 20 ps     < 20 ps                                9.959    PASS
 resolution_pvt   tdc_vernier  tt_1p20_27     10.04     < 20 ps     none (project row)                     9.959    PASS
 resolution_pvt   tdc_vernier  ss_1p08_120    15.47     < 20 ps     none (project row)                     4.532    PASS
@@ -39,18 +39,18 @@ monotonic        tdc_vernier  ff_1p32_m40    1         = 1 (yes)   none (project
 monotonic        tdc_vernier  sf_1p08_m40    1         = 1 (yes)   none (project row)                     0        PASS
 monotonic        tdc_vernier  fs_1p08_m40    1         = 1 (yes)   none (project row)                     0        PASS
 monotonic        tdc_vernier  MC tt_1p20_27  1         = 1 (yes)   none (project row)                     0        PASS    n=20, yield 100%, worst sample
-jitter           tdc_vernier  tt_1p20_27     0.8098    < 1.8 ps    reported                               0.9902   PASS    99 % upper bound of jitter_rms_ps=0.1842, n=5 runs
-jitter           tdc_vernier  ss_1p08_120    0.4467    < 1.8 ps    reported                               1.353    PASS    99 % upper bound of jitter_rms_ps=0.1016, n=5 runs
+jitter           tdc_vernier  tt_1p20_27     0.5269    < 1.8 ps    reported                               1.273    PASS    99 % upper bound of jitter_rms_ps=0.2313, n=10 runs
+jitter           tdc_vernier  ss_1p08_120    0.8579    < 1.8 ps    reported                               0.9421   PASS    99 % upper bound of jitter_rms_ps=0.3767, n=10 runs
 power            tdc_vernier  tt_1p20_27     2124      reported    reported (at 100 MHz conversion rate)  -        PASS
 power            tdc_vernier  ss_1p08_120    1840      reported    reported (at 100 MHz conversion rate)  -        PASS
 power            tdc_vernier  ff_1p32_m40    2663      reported    reported (at 100 MHz conversion rate)  -        PASS
 power            tdc_vernier  sf_1p08_m40    1751      reported    reported (at 100 MHz conversion rate)  -        PASS
 power            tdc_vernier  fs_1p08_m40    1764      reported    reported (at 100 MHz conversion rate)  -        PASS
 conversion_time  tdc_vernier  tt_1p20_27     2.119     < 5 ns      none (project row)                     2.881    PASS
-conversion_time  tdc_vernier  ss_1p08_120    3.303     < 5 ns      none (project row)                     1.697    PASS
-conversion_time  tdc_vernier  ff_1p32_m40    1.394     < 5 ns      none (project row)                     3.606    PASS
-conversion_time  tdc_vernier  sf_1p08_m40    2.664     < 5 ns      none (project row)                     2.336    PASS
-conversion_time  tdc_vernier  fs_1p08_m40    2.796     < 5 ns      none (project row)                     2.204    PASS
+conversion_time  tdc_vernier  ss_1p08_120    3.302     < 5 ns      none (project row)                     1.698    PASS
+conversion_time  tdc_vernier  ff_1p32_m40    1.393     < 5 ns      none (project row)                     3.607    PASS
+conversion_time  tdc_vernier  sf_1p08_m40    2.669     < 5 ns      none (project row)                     2.331    PASS
+conversion_time  tdc_vernier  fs_1p08_m40    2.795     < 5 ns      none (project row)                     2.205    PASS
 
 42 figures: 42 PASS, 0 FAIL, 0 MISSING, 0 REFUSED
 ```
@@ -59,11 +59,11 @@ conversion_time  tdc_vernier  fs_1p08_m40    2.796     < 5 ns      none (project
 
 | corner | LSB (ps) | offset (ps) | full scale (ps) | max abs DNL | DNL p-p | max abs INL | INL p-p | codes | monotonic | power (uW) | conversion, worst over codes (ns) | jitter (ps) | max abs INL, composite |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | 10.04 | 24.28 | 160.7 | 0.01053 | 0.02105 | 0.01053 | 0.01053 | 16 | yes | 2124 | 2.119 | 0.1842 | 0.002135 |
-| ss_1p08_120 | 15.47 | 34.65 | 247.5 | 0.01768 | 0.02954 | 0.02816 | 0.02816 | 16 | yes | 1840 | 3.303 | 0.1016 | 0.01942 |
-| ff_1p32_m40 | 6.96 | 18.31 | 111.4 | 0.01311 | 0.02504 | 0.01283 | 0.01311 | 16 | yes | 2663 | 1.394 | - | 0.003291 |
-| sf_1p08_m40 | 12.73 | 31.15 | 203.7 | 0.01356 | 0.02347 | 0.009969 | 0.01356 | 16 | yes | 1751 | 2.664 | - | 0.002914 |
-| fs_1p08_m40 | 12.15 | 25.93 | 194.4 | 0.01614 | 0.02833 | 0.01788 | 0.01788 | 16 | yes | 1764 | 2.796 | - | 0.006996 |
+| tt_1p20_27 | 10.04 | 24.28 | 160.7 | 0.01053 | 0.02105 | 0.01053 | 0.01053 | 16 | yes | 2124 | 2.119 | 0.2313 | 0.002135 |
+| ss_1p08_120 | 15.47 | 34.65 | 247.5 | 0.01768 | 0.02954 | 0.02816 | 0.02816 | 16 | yes | 1840 | 3.302 | 0.3767 | 0.01942 |
+| ff_1p32_m40 | 6.96 | 18.31 | 111.4 | 0.01311 | 0.02504 | 0.01283 | 0.01311 | 16 | yes | 2663 | 1.393 | - | 0.003291 |
+| sf_1p08_m40 | 12.73 | 31.15 | 203.7 | 0.01356 | 0.02347 | 0.009969 | 0.01356 | 16 | yes | 1751 | 2.669 | - | 0.002914 |
+| fs_1p08_m40 | 12.15 | 25.93 | 194.4 | 0.01614 | 0.02833 | 0.01788 | 0.01788 | 16 | yes | 1764 | 2.795 | - | 0.006996 |
 
 ## Monte Carlo
 
@@ -114,10 +114,10 @@ Each figure of the corner table against a second way of getting it (`overtake_td
 | corner | offset (ps) | composite offset (ps) | point reads agree | literal LSB (ps) | composite LSB (ps) | power (uW) | power, 4 conversions (uW) | power by hand (uW) | conversion 0->15 (ns) | worst conversion over codes (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt_1p20_27 | 24.28 | 38.69 | yes | 10.05 | 10.04 | 2124 | 2128 | 1777 | 2.119 | 2.119 (to code 15) |
-| ss_1p08_120 | 34.65 | 61.31 | yes | 15.47 | 15.52 | 1840 | 1716 | 1403 | 3.302 | 3.303 (to code 15) |
-| ff_1p32_m40 | 18.31 | 27.73 | yes | 6.96 | 6.946 | 2663 | 2670 | 2222 | 1.393 | 1.394 (to code 15) |
-| sf_1p08_m40 | 31.15 | 51.87 | yes | 12.73 | 12.75 | 1751 | 1730 | 1430 | 2.482 | 2.664 (to code 0) |
-| fs_1p08_m40 | 25.93 | 45.34 | yes | 12.15 | 12.15 | 1764 | 1729 | 1428 | 2.795 | 2.796 (to code 15) |
+| ss_1p08_120 | 34.65 | 61.31 | yes | 15.47 | 15.52 | 1840 | 1716 | 1403 | 3.302 | 3.302 (to code 15) |
+| ff_1p32_m40 | 18.31 | 27.73 | yes | 6.96 | 6.946 | 2663 | 2670 | 2222 | 1.393 | 1.393 (to code 15) |
+| sf_1p08_m40 | 31.15 | 51.87 | yes | 12.73 | 12.75 | 1751 | 1730 | 1430 | 2.482 | 2.669 (to code 0) |
+| fs_1p08_m40 | 25.93 | 45.34 | yes | 12.15 | 12.15 | 1764 | 1729 | 1428 | 2.795 | 2.795 (to code 15) |
 
 First four transitions at the skewed corners, literal (cold racing runs) against the figures above, largest difference once a straight line (offset and LSB, the literal ends' to hold) is removed: sf_1p08_m40 0.006 LSB, fs_1p08_m40 0.004 LSB.
 
@@ -158,7 +158,7 @@ Every flip-flop input (d, db, clock) through its own buffer of two unit inverter
 | point_reads | 31 | 4094 | 132.1 |
 | power_several | 5 | 1683 | 336.5 |
 | racing | 1 | 38.71 | 38.71 |
-| taps | 5 | 369 | 73.81 |
+| taps | 5 | 669.7 | 133.9 |
 | taps_far | 1 | 34.74 | 34.74 |
 | taps_mc | 21 | 2232 | 106.3 |
 | taps_window | 1 | 24.82 | 24.82 |
